@@ -1,0 +1,143 @@
+# function.tcl: the whole aretank powered up, trimmed and amplifying
+# (a signoff command bench).
+#
+# 1. The trim search, as production runs it: at full supply (DC), S21 at
+#    5.5 GHz for each code from a 50-ohm port into a 50-ohm load, and the
+#    trim procedure (trim/trim.tcl) keeps the highest.
+# 2. One transient of the whole circuit: VDD ramps from 0 to vdd in 10 us
+#    through 0.5 ohm, IREF (0.5 mA drawn from that supply) and the TRIM pins
+#    (the picked code) follow the ramp; after 2 us of settling a -30 dBm
+#    5.5 GHz tone arrives from a 50-ohm source for 5 + 100 cycles.
+#    Time steps are 1 ns until the tone starts; the tone is a PWL of 64
+#    points a cycle, whose corners hold the steps at RF over its window alone.
+#    This transient integrates by the trapezoidal rule: gear's numerical
+#    damping read 0.4 dB low at 32 points a cycle (run at tt, against a
+#    0.3 ps step limit).
+#
+# Printed figures:
+#   gain_db         transducer gain of the tone: 20 log10(2 |Vout| / |Vemf|),
+#                   |Vout| from the 5.5 GHz Fourier component of V(RFOUT)
+#                   over the last 100 cycles
+#   p_mw            supply power (VDD pin voltage times its current, IREF
+#                   included) averaged over the 1 us before the tone
+#   iclamp_peak_ua  peak drain current of the power clamp's NMOS from the
+#                   start of the ramp to the tone
+#   code            the code that the search picked
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here rfmeas.tcl]
+source [file join $here .. trim trim.tcl]
+set root [file normalize [file join $here ..]]
+
+proc env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} { error "function: $name is not set (run under signoff)" }
+    return $::env($name)
+}
+set dir [env SIGNOFF_DIR]
+set vdd [env SIGNOFF_VDD]
+set temp [env SIGNOFF_TEMP]
+set header [env SIGNOFF_HEADER]
+set netlist [env SIGNOFF_NETLIST]
+
+set f0 5.5e9
+set t_ramp 10e-6
+set t_tone 12e-6
+set cycles_settle 5
+set cycles_meas 100
+set points_per_cycle 64
+# -30 dBm available from 50 ohm: EMF amplitude = sqrt(8 * 50 ohm * 1 uW) = 20 mV
+set p_avail_w 1e-6
+set emf [expr {sqrt(8.0*50.0*$p_avail_w)}]
+set clamp_probe "@n.xdut.xcore.xpc.xmcl.nsg13_lv_nmos\[ids\]"
+
+# ---- 1. the trim search at full supply ----
+set ctl {}
+foreach code {0 1 2 3 4 5 6 7} {
+    foreach n {2 1 0} {
+        lappend ctl "alter vtrim$n dc = [expr {(($code >> $n) & 1) ? $vdd : 0}]"
+    }
+    lappend ctl [rf::control_case $dir/search$code vport1 vport2 rfin rfout "lin 1 $f0 $f0" $f0 0]
+}
+set deck [join [list \
+    "* aretank trim search at $::env(SIGNOFF_CORNER)" \
+    ".include $header" ".include $netlist" ".include $root/spice/aretank.spice" \
+    [rf::ports rfin rfout $temp] \
+    "Vdd vdd 0 dc $vdd" "Iref vdd iref dc 0.5m" \
+    "Vtrim2 trim2 0 dc 0" "Vtrim1 trim1 0 dc 0" "Vtrim0 trim0 0 dc 0" \
+    "Xdut rfin rfout vdd 0 iref trim2 trim1 trim0 aretank" \
+    ".control" "set wr_singlescale" "set wr_vecnames" {*}$ctl ".endc" ".end"] "\n"]
+set fh [open $dir/search.sp w]; puts $fh $deck; close $fh
+rf::ngspice $dir/search.sp $dir/search.ngspice.log
+
+proc measure_s21 {code} {
+    set r [rf::at [rf::sparams $::dir/search${code}_fwd.txt $::dir/search${code}_rev.txt v(rfin) v(rfout)] $::f0]
+    rf::db20 [dict get $r S21]
+}
+lassign [trim::sweep measure_s21] code table
+
+# ---- 2. the transient ----
+set period [expr {1.0/$f0}]
+set t_meas [expr {$t_tone + $cycles_settle*$period}]
+set t_end [expr {$t_meas + $cycles_meas*$period}]
+set pwl [list 0 0 [format %.6e $t_tone] 0]
+set n [expr {($cycles_settle + $cycles_meas)*$points_per_cycle}]
+for {set i 1} {$i <= $n} {incr i} {
+    set t [expr {$t_tone + $i*$period/$points_per_cycle}]
+    lappend pwl [format %.9e $t] [format %.6e [expr {$emf*sin(2*acos(-1)*$i/$points_per_cycle)}]]
+}
+set pwl_lines {}
+for {set i 0} {$i < [llength $pwl]} {incr i 8} {
+    lappend pwl_lines "+ [lrange $pwl $i [expr {$i+7}]]"
+}
+proc ramp {level} { format "PWL(0 0 %g %g)" $::t_ramp $level }
+
+set trims {}
+foreach n {2 1 0} {
+    lappend trims "Vtrim$n trim$n 0 [ramp [expr {(($code >> $n) & 1) ? $vdd : 0}]]"
+}
+set deck [join [list \
+    "* aretank power-up, trim and tone at $::env(SIGNOFF_CORNER), code $code" \
+    ".include $header" ".include $netlist" ".include $root/spice/aretank.spice" \
+    "* supply: 0 to vdd in 10 us through 0.5 ohm" \
+    "Vsup sup 0 [ramp $vdd]" "Rsup sup vdd 0.5" \
+    "* IREF follows the ramp, drawn from the supply" \
+    "Iref vdd iref [ramp 0.5e-3]" \
+    {*}$trims \
+    "* the tone: -30 dBm available from 50 ohm" \
+    "Vrf rfemf 0 PWL(" {*}$pwl_lines "+ )" \
+    "Rrf rfemf rfin 50" \
+    "Rload rfout 0 50" \
+    "Xdut rfin rfout vdd 0 iref trim2 trim1 trim0 aretank" \
+    ".save v(vdd) v(sup) v(rfout) v(rfin) $clamp_probe" ".option method=trap" \
+    ".control" \
+    [format "tran 1n %.9e 0 1n" $t_end] \
+    "let isup = (v(sup) - v(vdd))/0.5" \
+    "let psup = v(vdd)*isup" \
+    [format "meas tran p_w avg psup from=%.9e to=%.9e" [expr {$t_tone - 1e-6}] $t_tone] \
+    "let iclamp = $clamp_probe" \
+    [format "meas tran iclamp_peak max iclamp from=0 to=%.9e" $t_tone] \
+    [format "let wt = 2*pi*%g*(time - %.9e)" $f0 $t_tone] \
+    "let vs = v(rfout)*sin(wt)" "let vc = v(rfout)*cos(wt)" \
+    [format "meas tran xs integ vs from=%.9e to=%.9e" $t_meas $t_end] \
+    [format "meas tran xc integ vc from=%.9e to=%.9e" $t_meas $t_end] \
+    "echo \"RESULT p_w \$&p_w\"" \
+    "echo \"RESULT iclamp_peak \$&iclamp_peak\"" \
+    "echo \"RESULT xs \$&xs\"" \
+    "echo \"RESULT xc \$&xc\"" \
+    ".endc" ".end"] "\n"]
+set fh [open $dir/function.sp w]; puts $fh $deck; close $fh
+set log [rf::ngspice $dir/function.sp $dir/function.ngspice.log]
+
+foreach name {p_w iclamp_peak xs xc} {
+    if {![regexp -line "^RESULT $name (\\S+)\\s*$" $log -> v($name)] || ![string is double -strict $v($name)] || [regexp -nocase {nan|inf} $v($name)]} {
+        error "function: the measure $name gave no number"
+    }
+}
+set window [expr {$t_end - $t_meas}]
+set vout [expr {2.0/$window*hypot($v(xs), $v(xc))}]
+if {$vout <= 0} { error "function: no tone at RFOUT" }
+puts [format "gain_db = %.6g" [expr {20.0*log10(2.0*$vout/$emf)}]]
+puts [format "p_mw = %.6g" [expr {1e3*$v(p_w)}]]
+puts [format "iclamp_peak_ua = %.6g" [expr {1e6*$v(iclamp_peak)}]]
+puts [format "code = %d" $code]
+puts [format "search_s21_db = %.6g" [dict get $table $code]]

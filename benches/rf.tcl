@@ -1,0 +1,181 @@
+# rf.tcl: the small-signal bench of aretank (a signoff command bench).
+#
+# One ngspice run, one parse, so one mismatch draw: the protection (tank, bank,
+# clamps) is joined to the pad through a bench link that `alter` sets to
+# 1 mohm (protected) or 1 Tohm (the same LNA without protection), and the code
+# is set by `alter` on the TRIM sources. For each code and state it runs AC
+# from 0.1 to 20 GHz in 50 MHz steps, forward and reverse, and .noise at
+# 5.5 GHz (see rfmeas.tcl for the ports and formulas). The trim procedure
+# (trim/trim.tcl) then picks the code with the highest S21 at 5.5 GHz, and
+# every figure below is at that code unless its name says otherwise.
+#
+# Printed figures (name = number):
+#   s21_db s11_db nf_db zesd_ohm penalty_db   at the picked code, 5.5 GHz
+#   penalty_mid_db                            the same penalty at the mid code 4
+#   nf_penalty_db                             NF protected less NF unprotected
+#   s11_band_db      worst S11 from 5.3 to 5.7 GHz at the code that makes it least
+#   k_min delta_max  Rollett K and |Delta|, 0.1-20 GHz, every code (protected)
+#   code             the picked code
+#   zpeak_code zpeak_ohm   the code of the largest |Z_ESD| and that |Z_ESD|
+#   gesd_ms          Re Y_ESD at the picked code (mS)
+#   zesd_open_ohm penalty_open_db   TRIM pins open (only their weak pulls)
+#   zesd_pickable_min_ohm  least |Z_ESD| over the codes within
+#                    pick_tolerance_db of the best S21 (a tester's repeatability)
+#   im1_ma           M1's drain current (mA); the bench fails if it differs
+#                    between codes or states by more than 1 nA
+#
+# Z_ESD is the admittance that protect adds at the pad: the input admittance
+# with the link closed less the one with it open, Y = (1-S11)/(1+S11)/50.
+#
+# Options (for the project's own tests, not the product):
+#   --both-closed    the "unprotected" state keeps the link closed too, so the
+#                    penalty must read 0.00 dB in every sample.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here rfmeas.tcl]
+source [file join $here .. trim trim.tcl]
+
+set root [file normalize [file join $here ..]]
+set f0 5.5e9
+set sweep "lin 399 0.1e9 20e9"
+set pick_tolerance_db 0.05
+# M1's drain current: the DC current of the source coil Ls.
+set m1_probe "l.xdut.xlna.xls.l1#branch"
+
+proc env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} { error "rf: $name is not set (run under signoff)" }
+    return $::env($name)
+}
+
+set both_closed [expr {"--both-closed" in $argv}]
+set dir [env SIGNOFF_DIR]
+set vdd [env SIGNOFF_VDD]
+set temp [env SIGNOFF_TEMP]
+set header [env SIGNOFF_HEADER]
+set netlist [env SIGNOFF_NETLIST]
+
+# states: p = protected (link closed), u = unprotected (link open),
+#         o = protected with the TRIM pins open
+set link_closed 1e-3
+set link_open [expr {$both_closed ? 1e-3 : 1e12}]
+set cases {}
+foreach code {0 1 2 3 4 5 6 7} {
+    lappend cases [list p $code $link_closed 1]
+    lappend cases [list u $code $link_open 1]
+}
+lappend cases [list o 4 $link_closed 1e12]
+
+set ctl {}
+foreach c $cases {
+    lassign $c state code rlink rtrim
+    set bits [list [expr {($code >> 2) & 1}] [expr {($code >> 1) & 1}] [expr {$code & 1}]]
+    lappend ctl "* state $state code $code" "alter rlink = $rlink"
+    foreach b $bits n {2 1 0} {
+        lappend ctl "alter vtrim$n dc = [expr {$b ? $vdd : 0}]" "alter rtrim$n = $rtrim"
+    }
+    lappend ctl "op" "wrdata $dir/${state}${code}_op.txt $m1_probe"
+    lappend ctl [rf::control_case $dir/${state}${code} vport1 vport2 rfin rfout $sweep $f0]
+}
+
+set deck [join [list \
+    "* aretank rf bench at $::env(SIGNOFF_CORNER) [expr {$both_closed ? {(link closed in both states)} : {}}]" \
+    ".include $header" \
+    ".include $netlist" \
+    ".include $root/spice/aretank.spice" \
+    [rf::ports rfin rfout $temp] \
+    "* the bench link from the pad to the protection" \
+    "Rlink rfin prot $link_closed" \
+    "Vdd vdd 0 dc $vdd" \
+    "* IREF: 0.5 mA sunk into the pin, drawn from the supply" \
+    "Iref vdd iref dc 0.5m" \
+    "Vtrim2 t2 0 dc 0" "Rtrim2 t2 trim2 1" \
+    "Vtrim1 t1 0 dc 0" "Rtrim1 t1 trim1 1" \
+    "Vtrim0 t0 0 dc 0" "Rtrim0 t0 trim0 1" \
+    "Xdut rfin prot rfout vdd 0 iref trim2 trim1 trim0 aretank_core" \
+    ".control" "set wr_singlescale" "set wr_vecnames" \
+    {*}$ctl \
+    ".endc" ".end"] "\n"]
+
+set fh [open $dir/rf.sp w]; puts $fh $deck; close $fh
+rf::ngspice $dir/rf.sp $dir/rf.ngspice.log
+
+# ---- read every case ----
+proc op_current {file} {
+    set fh [open $file r]; set lines [split [string trim [read $fh]] "\n"]; close $fh
+    set v [lindex [regexp -all -inline {\S+} [lindex $lines end]] end]
+    if {[llength $lines] < 2 || ![string is double -strict $v]} { error "rf: no M1 current in $file" }
+    return $v
+}
+
+foreach c $cases {
+    lassign $c state code
+    set rec($state$code) [rf::sparams $dir/${state}${code}_fwd.txt $dir/${state}${code}_rev.txt v(rfin) v(rfout)]
+    set nf($state$code) [rf::nf_db [rf::read_inoise $dir/${state}${code}_noise.txt]]
+    set im($state$code) [op_current $dir/${state}${code}_op.txt]
+    set at($state$code) [rf::at $rec($state$code) $f0]
+}
+
+# M1's current must be the same in every case of the sample (one draw, no re-parse).
+set i0 $im(p0)
+foreach key [array names im] {
+    if {abs($im($key) - $i0) > 1e-9} {
+        error "rf: M1's current differs between cases in one sample: $key [format %.6g $im($key)] A against p0 [format %.6g $i0] A"
+    }
+}
+
+proc s21db {key} { rf::db20 [dict get $::at($key) S21] }
+proc yesd {code {state p}} {
+    rf::c- [rf::yin [dict get $::at($state$code) S11]] [rf::yin [dict get $::at(u$code) S11]]
+}
+proc zesd {code {state p}} {
+    set y [yesd $code $state]
+    if {[rf::cabs $y] == 0} { return 1e12 }
+    expr {1.0/[rf::cabs $y]}
+}
+
+set table [dict create]
+foreach code {0 1 2 3 4 5 6 7} { dict set table $code [s21db p$code] }
+set code [trim::pick $table]
+
+set kmin ""; set dmax ""; set band ""; set zpeak ""; set zpick ""
+foreach c {0 1 2 3 4 5 6 7} {
+    lassign [rf::stability $rec(p$c) 0.1e9 20e9] k d
+    if {$kmin eq "" || $k < $kmin} { set kmin $k }
+    if {$dmax eq "" || $d > $dmax} { set dmax $d }
+    set b [rf::s11_worst_db $rec(p$c) 5.3e9 5.7e9]
+    if {$band eq "" || $b < $band} { set band $b }
+    set z [zesd $c]
+    if {$zpeak eq "" || $z > $zpeak} { set zpeak $z; set zpeak_code $c }
+    if {[dict get $table $code] - [dict get $table $c] <= $pick_tolerance_db} {
+        if {$zpick eq "" || $z < $zpick} { set zpick $z }
+    }
+}
+
+set figures [list \
+    s21_db [s21db p$code] \
+    s11_db [rf::db20 [dict get $at(p$code) S11]] \
+    nf_db $nf(p$code) \
+    zesd_ohm [zesd $code] \
+    penalty_db [expr {[s21db u$code] - [s21db p$code]}] \
+    penalty_mid_db [expr {[s21db u4] - [s21db p4]}] \
+    nf_penalty_db [expr {$nf(p$code) - $nf(u$code)}] \
+    s11_band_db $band \
+    k_min $kmin \
+    delta_max $dmax \
+    code $code \
+    zpeak_code $zpeak_code \
+    zpeak_ohm $zpeak \
+    gesd_ms [expr {1e3*[lindex [yesd $code] 0]}] \
+    zesd_open_ohm [zesd 4 o] \
+    penalty_open_db [expr {[s21db u4] - [s21db o4]}] \
+    zesd_pickable_min_ohm $zpick \
+    im1_ma [expr {1e3*$i0}]]
+
+puts "code   S21p(dB)  S21u(dB)   S11p(dB)  NFp(dB)  NFu(dB)  |Zesd|(ohm)"
+foreach c {0 1 2 3 4 5 6 7} {
+    puts [format "%4d %9.3f %9.3f %9.2f %8.3f %8.3f %9.1f" $c [s21db p$c] [s21db u$c] \
+        [rf::db20 [dict get $at(p$c) S11]] $nf(p$c) $nf(u$c) [zesd $c]]
+}
+foreach {name value} $figures {
+    puts [format "%s = %.6g" $name $value]
+}

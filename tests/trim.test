@@ -1,0 +1,49 @@
+# Known answers for the trim procedure trim/trim.tcl.
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. trim trim.tcl]
+
+test best-code {the code with the highest S21 is picked} -body {
+    trim::pick {0 10.1 1 10.4 2 10.9 3 11.3 4 11.2 5 10.8 6 10.2 7 9.5}
+} -result 3
+test best-code-last {the best may be the last code} -body {
+    trim::pick {0 9.0 1 9.1 2 9.2 3 9.3 4 9.4 5 9.5 6 9.6 7 9.7}
+} -result 7
+test best-unordered {the table's order does not matter} -body {
+    trim::pick {7 9.5 3 11.3 0 10.1 5 10.8 1 10.4 6 10.2 2 10.9 4 11.2}
+} -result 3
+test tie-up {a tie goes to the lower code, the lower given first} -body {
+    trim::pick {0 1 1 2 2 12.5 3 3 4 4 5 12.5 6 5 7 6}
+} -result 2
+test tie-down {a tie goes to the lower code, the higher given first} -body {
+    trim::pick {7 6 6 5 5 12.5 4 4 3 3 2 12.5 1 2 0 1}
+} -result 2
+test tie-within {S21 within 1e-6 dB is a tie} -body {
+    trim::pick {0 1 1 2 2 12.5 3 3 4 4 5 12.5000005 6 5 7 6}
+} -result 2
+test no-tie {a step of 1e-5 dB is not a tie} -body {
+    trim::pick {0 1 1 2 2 12.5 3 3 4 4 5 12.50001 6 5 7 6}
+} -result 5
+test missing-code {a sweep that lacks a code fails} -body {
+    trim::pick {0 1 1 2 2 3 3 4 4 5 5 6 7 8}
+} -returnCodes error -result {trim: the sweep has no S21 for code 6}
+test nan-code {a code whose S21 is not a number fails} -body {
+    trim::pick {0 1 1 2 2 3 3 nan 4 5 5 6 6 7 7 8}
+} -returnCodes error -match glob -result {*code 3 has no number*}
+test extra-code {a code that the bank lacks fails} -body {
+    trim::pick {0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9}
+} -returnCodes error -match glob -result {*does not*}
+test garbled {a sweep that is no table fails} -body {
+    trim::pick {0 1 2}
+} -returnCodes error -match glob -result {*not a table*}
+test sweep-order {trim::sweep measures every code once and picks} -body {
+    set ::seen {}
+    proc fake {code} { lappend ::seen $code; expr {-abs($code - 5) + 20.0} }
+    list [trim::sweep fake] $::seen
+} -result {{5 {0 15.0 1 16.0 2 17.0 3 18.0 4 19.0 5 20.0 6 19.0 7 18.0}} {0 1 2 3 4 5 6 7}}
+test sweep-fails {a measurement that fails stops the sweep} -body {
+    proc broken {code} { if {$code == 4} { error "no S21" }; return 1.0 }
+    trim::sweep broken
+} -returnCodes error -result {no S21}
+
+cleanupTests

@@ -1,0 +1,103 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lna_core: input device M1, cascode M2, mirror reference Mb, gate-source MIM Cex} -500 -420 0 0 0.4 0.4 {}
+T {M2: cascode, gate at VDD, same 56 x 4 um as M1:
+a low-impedance cascode node; M1 keeps 0.38 V of
+Vds at ss_cold (1.14 V, -40 C) against 0.20 V Vdsat.} -120 -330 0 0 0.25 0.25 {}
+T {M1: common-source input, 56 fingers of 4 um at L = 0.13 um
+(224 um): 8.0 mA at 36 uA/um, moderate inversion for gm/Id;
+its Cgg (0.29 pF at 5.5 GHz) is most of the input C.} -120 80 0 0 0.25 0.25 {}
+T {Mb: mirror reference, diode-connected; same L and
+4 um fingers as M1, 3 fingers (12 um, 1.56 um2 for
+matching): N = 56/3, so 0.5 mA in gives 8.0 mA in M1
+(M1 sits at lower Vds than Mb, and Ls drops 9 mV).} -560 80 0 0 0.25 0.25 {}
+T {Cex: 10 x 10 um MIM (150 fF) from gate to source:
+gate-source C = 0.29 + 0.15 = 0.44 pF (>= 0.35 pF),
+a low-Q input; |Im Y| at the pad stays <= 1.1 mS
+over the five corners. More Cex costs gain (wT/C).} 160 80 0 0 0.25 0.25 {}
+T {Wire loads (estimated): gate and drain wires to the
+coils outside the core 10 and 20 fF, source to Ls
+10 fF, bias line 5 fF.} 380 -330 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M2
+l=0.13u
+w=224u
+ng=56
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -230 0 0 {name=p1 lab=D}
+C {lab_pin.sym} -20 -200 0 0 {name=p2 lab=VDD}
+C {lab_pin.sym} 20 -170 0 0 {name=p3 lab=C}
+C {lab_pin.sym} 20 -200 0 0 {name=p4 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
+l=0.13u
+w=224u
+ng=56
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -30 0 0 {name=p5 lab=C}
+C {lab_pin.sym} -20 0 0 0 {name=p6 lab=G}
+C {lab_pin.sym} 20 30 0 0 {name=p7 lab=S}
+C {lab_pin.sym} 20 0 0 0 {name=p8 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 0 0 0 {name=Mb
+l=0.13u
+w=12u
+ng=3
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -280 -30 0 0 {name=p9 lab=BIAS}
+C {lab_pin.sym} -320 0 0 0 {name=p10 lab=BIAS}
+C {lab_pin.sym} -280 30 0 0 {name=p11 lab=VSS}
+C {lab_pin.sym} -280 0 0 0 {name=p12 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=Cex
+model=cap_cmim
+w=10u
+l=10u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 200 -30 0 0 {name=p13 lab=G}
+C {lab_pin.sym} 200 30 0 0 {name=p14 lab=S}
+C {sg13g2_pr/cap_cpara.sym} 400 -200 0 0 {name=CwG
+model=cparasitic
+C=10f
+spiceprefix=X
+}
+C {lab_pin.sym} 400 -230 0 0 {name=p15 lab=G}
+C {lab_pin.sym} 400 -170 0 0 {name=p16 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 500 -200 0 0 {name=CwD
+model=cparasitic
+C=20f
+spiceprefix=X
+}
+C {lab_pin.sym} 500 -230 0 0 {name=p17 lab=D}
+C {lab_pin.sym} 500 -170 0 0 {name=p18 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 -200 0 0 {name=CwS
+model=cparasitic
+C=10f
+spiceprefix=X
+}
+C {lab_pin.sym} 600 -230 0 0 {name=p19 lab=S}
+C {lab_pin.sym} 600 -170 0 0 {name=p20 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 700 -200 0 0 {name=CwB
+model=cparasitic
+C=5f
+spiceprefix=X
+}
+C {lab_pin.sym} 700 -230 0 0 {name=p21 lab=BIAS}
+C {lab_pin.sym} 700 -170 0 0 {name=p22 lab=VSS}
+C {iopin.sym} -600 -200 0 0 {name=p23 lab=G}
+C {iopin.sym} -600 -180 0 0 {name=p24 lab=S}
+C {iopin.sym} -600 -160 0 0 {name=p25 lab=D}
+C {iopin.sym} -600 -140 0 0 {name=p26 lab=BIAS}
+C {iopin.sym} -600 -120 0 0 {name=p27 lab=VDD}
+C {iopin.sym} -600 -100 0 0 {name=p28 lab=VSS}

@@ -1,0 +1,333 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -400 0 0 {name=p1 lab=A}
+C {iopin.sym} -600 -380 0 0 {name=p2 lab=B}
+C {iopin.sym} -600 -360 0 0 {name=p3 lab=TRIM2}
+C {iopin.sym} -600 -340 0 0 {name=p4 lab=TRIM1}
+C {iopin.sym} -600 -320 0 0 {name=p5 lab=TRIM0}
+C {iopin.sym} -600 -300 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -600 -280 0 0 {name=p7 lab=VSS}
+T {trim_bank: the tank capacitor between A (pad side) and B (tank node X).
+C = C0 + units 4Cu (TRIM2), 2Cu (TRIM1), Cu (TRIM0), each unit a cap_cmim in series
+with an lv NMOS switch on the B side; 1 closes a switch.} -600 -560 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} -400 -200 0 0 {name=C0
+model=cap_cmim
+w=20.7u
+l=20.7u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} -400 -230 0 0 {name=p8 lab=A}
+C {lab_pin.sym} -400 -170 0 0 {name=p9 lab=B}
+T {C0 20.7u x 20.7u (about 0.64 pF): sets the centre so that Lt = 1 nH resonates
+at 5.5 GHz between codes 3 and 4 at tt (near code 1 at ss, 6 at ff),
+with the units and strays.
+Bottom plate (c1) on B: its plate-to-substrate C adds to the 5 pF at X.} -380 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} -400 -60 0 0 {name=CPB
+model=cparasitic
+C=7f
+spiceprefix=X
+}
+C {lab_pin.sym} -400 -90 0 0 {name=p10 lab=B}
+C {lab_pin.sym} -400 -30 0 0 {name=p11 lab=VSS}
+T {C0 bottom plate to substrate, estimated from the kit's rfcmim oxide C
+(0.49 fF + 0.0965 fF/um perimeter + 0.0061 fF/um2 area).} -380 -80 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} -400 60 0 0 {name=CPA
+model=cparasitic
+C=12f
+spiceprefix=X
+}
+C {lab_pin.sym} -400 30 0 0 {name=p12 lab=A}
+C {lab_pin.sym} -400 90 0 0 {name=p13 lab=VSS}
+T {Seven unit bottom plates (1.7 fF each, same estimate) on A, the pad side:
+kept off the switch nodes so that they do not add to the off-state C.} -380 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=CU20
+model=cap_cmim
+w=5.3u
+l=5.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 0 -230 0 0 {name=p14 lab=N2}
+C {lab_pin.sym} 0 -170 0 0 {name=p15 lab=A}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -60 0 0 {name=MS20
+l=0.13u
+w=22u
+ng=11
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 0 -90 0 0 {name=p16 lab=N2}
+C {lab_pin.sym} -40 -60 0 0 {name=p17 lab=G2}
+C {lab_pin.sym} 0 -30 0 0 {name=p18 lab=B}
+C {lab_pin.sym} 0 -60 0 0 {name=p19 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 160 -200 0 0 {name=CU21
+model=cap_cmim
+w=5.3u
+l=5.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 160 -230 0 0 {name=p20 lab=N2}
+C {lab_pin.sym} 160 -170 0 0 {name=p21 lab=A}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 -60 0 0 {name=MS21
+l=0.13u
+w=22u
+ng=11
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 160 -90 0 0 {name=p22 lab=N2}
+C {lab_pin.sym} 120 -60 0 0 {name=p23 lab=G2}
+C {lab_pin.sym} 160 -30 0 0 {name=p24 lab=B}
+C {lab_pin.sym} 160 -60 0 0 {name=p25 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 320 -200 0 0 {name=CU22
+model=cap_cmim
+w=5.3u
+l=5.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -230 0 0 {name=p26 lab=N2}
+C {lab_pin.sym} 320 -170 0 0 {name=p27 lab=A}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -60 0 0 {name=MS22
+l=0.13u
+w=22u
+ng=11
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -90 0 0 {name=p28 lab=N2}
+C {lab_pin.sym} 280 -60 0 0 {name=p29 lab=G2}
+C {lab_pin.sym} 320 -30 0 0 {name=p30 lab=B}
+C {lab_pin.sym} 320 -60 0 0 {name=p31 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 480 -200 0 0 {name=CU23
+model=cap_cmim
+w=5.3u
+l=5.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 480 -230 0 0 {name=p32 lab=N2}
+C {lab_pin.sym} 480 -170 0 0 {name=p33 lab=A}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -60 0 0 {name=MS23
+l=0.13u
+w=22u
+ng=11
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 480 -90 0 0 {name=p34 lab=N2}
+C {lab_pin.sym} 440 -60 0 0 {name=p35 lab=G2}
+C {lab_pin.sym} 480 -30 0 0 {name=p36 lab=B}
+C {lab_pin.sym} 480 -60 0 0 {name=p37 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 640 -200 0 0 {name=CU10
+model=cap_cmim
+w=5.3u
+l=5.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 640 -230 0 0 {name=p38 lab=N1}
+C {lab_pin.sym} 640 -170 0 0 {name=p39 lab=A}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -60 0 0 {name=MS10
+l=0.13u
+w=22u
+ng=11
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 640 -90 0 0 {name=p40 lab=N1}
+C {lab_pin.sym} 600 -60 0 0 {name=p41 lab=G1}
+C {lab_pin.sym} 640 -30 0 0 {name=p42 lab=B}
+C {lab_pin.sym} 640 -60 0 0 {name=p43 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 800 -200 0 0 {name=CU11
+model=cap_cmim
+w=5.3u
+l=5.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 800 -230 0 0 {name=p44 lab=N1}
+C {lab_pin.sym} 800 -170 0 0 {name=p45 lab=A}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -60 0 0 {name=MS11
+l=0.13u
+w=22u
+ng=11
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 800 -90 0 0 {name=p46 lab=N1}
+C {lab_pin.sym} 760 -60 0 0 {name=p47 lab=G1}
+C {lab_pin.sym} 800 -30 0 0 {name=p48 lab=B}
+C {lab_pin.sym} 800 -60 0 0 {name=p49 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 960 -200 0 0 {name=CU00
+model=cap_cmim
+w=5.3u
+l=5.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 960 -230 0 0 {name=p50 lab=N0}
+C {lab_pin.sym} 960 -170 0 0 {name=p51 lab=A}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 -60 0 0 {name=MS00
+l=0.13u
+w=22u
+ng=11
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 960 -90 0 0 {name=p52 lab=N0}
+C {lab_pin.sym} 920 -60 0 0 {name=p53 lab=G0}
+C {lab_pin.sym} 960 -30 0 0 {name=p54 lab=B}
+C {lab_pin.sym} 960 -60 0 0 {name=p55 lab=VSS}
+T {Units: one cap_cmim size, 5.3u x 5.3u (Cu about 42 fF); 2Cu and 4Cu are two and four
+copies. Top plate (c0) on the switch node N, bottom on A.
+Switches: sg13_lv_nmos w=22u l=0.13u ng=11: Ron about 30 ohm at tt (660 ohm um),
+Ron*Cu about 1.3 ps (bank Q_C >= 60 at code 7 needs <= 1.6 ps);
+off-state C about 0.4 fF/um with N at VDD, in series with Cu: each unit
+steps the tank C by about 34 fF: f0 moves 2.2-2.4% a code (5.90 to 5.12 GHz over
+codes 0-7 at tt, about +-14% of C), enough to reach 5.5 GHz from the cap
+corners with about one code to spare at each end (LSB above the 1.7% budget
+because the span must cover the MIM spread after the off-state C).
+Source on B: X is an RF ground through 5 pF, so the off C goes to ground.} 0 -400 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 0 150 0 0 {name=RG2
+w=0.5e-6
+l=12e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 0 120 0 0 {name=p56 lab=TRIM2}
+C {lab_pin.sym} 0 180 0 0 {name=p57 lab=G2}
+C {sg13g2_pr/rhigh.sym} 0 300 0 0 {name=RN2
+w=0.5e-6
+l=17e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=3
+m=1
+}
+C {lab_pin.sym} 0 270 0 0 {name=p58 lab=VDD}
+C {lab_pin.sym} 0 330 0 0 {name=p59 lab=N2}
+C {sg13g2_pr/cap_cpara.sym} 80 300 0 0 {name=CPN2
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 80 270 0 0 {name=p60 lab=N2}
+C {lab_pin.sym} 80 330 0 0 {name=p61 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 200 150 0 0 {name=RG1
+w=0.5e-6
+l=12e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 200 120 0 0 {name=p62 lab=TRIM1}
+C {lab_pin.sym} 200 180 0 0 {name=p63 lab=G1}
+C {sg13g2_pr/rhigh.sym} 200 300 0 0 {name=RN1
+w=0.5e-6
+l=17e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=3
+m=1
+}
+C {lab_pin.sym} 200 270 0 0 {name=p64 lab=VDD}
+C {lab_pin.sym} 200 330 0 0 {name=p65 lab=N1}
+C {sg13g2_pr/cap_cpara.sym} 280 300 0 0 {name=CPN1
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 280 270 0 0 {name=p66 lab=N1}
+C {lab_pin.sym} 280 330 0 0 {name=p67 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 400 150 0 0 {name=RG0
+w=0.5e-6
+l=12e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 400 120 0 0 {name=p68 lab=TRIM0}
+C {lab_pin.sym} 400 180 0 0 {name=p69 lab=G0}
+C {sg13g2_pr/rhigh.sym} 400 300 0 0 {name=RN0
+w=0.5e-6
+l=17e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=3
+m=1
+}
+C {lab_pin.sym} 400 270 0 0 {name=p70 lab=VDD}
+C {lab_pin.sym} 400 330 0 0 {name=p71 lab=N0}
+C {sg13g2_pr/cap_cpara.sym} 480 300 0 0 {name=CPN0
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 480 270 0 0 {name=p72 lab=N0}
+C {lab_pin.sym} 480 330 0 0 {name=p73 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 0 450 0 0 {name=RW2
+w=0.5e-6
+l=45e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=14
+m=1
+}
+C {lab_pin.sym} 0 420 0 0 {name=p74 lab=VDD}
+C {lab_pin.sym} 0 480 0 0 {name=p75 lab=TRIM2}
+C {sg13g2_pr/rhigh.sym} 200 450 0 0 {name=RW1
+w=0.5e-6
+l=45e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=14
+m=1
+}
+C {lab_pin.sym} 200 420 0 0 {name=p76 lab=TRIM1}
+C {lab_pin.sym} 200 480 0 0 {name=p77 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 400 450 0 0 {name=RW0
+w=0.5e-6
+l=45e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=14
+m=1
+}
+C {lab_pin.sym} 400 420 0 0 {name=p78 lab=TRIM0}
+C {lab_pin.sym} 400 480 0 0 {name=p79 lab=VSS}
+T {RG: rhigh 0.5 x 12 um, about 35 kohm (>= 20 kohm at bcs and 85 C):
+the switch gates float at RF, so an ON switch does not load the bank with its gate C.} 600 130 0 0 0.25 0.25 {}
+T {RN: rhigh 0.5 x 17 um, 4 segments, about 0.2 Mohm from N to VDD: gives an OFF
+switch node its DC, 1.2 V of reverse bias on its junctions (off C 0.40 against
+0.51 fF/um at 0 V); an ON switch carries 6 uA of it to X and the bleed.
+CPN: estimated wire load of each switch node, 2 fF.} 600 280 0 0 0.25 0.25 {}
+T {RW: weak pulls, rhigh 0.5 x 45 um, 15 segments, about 2 Mohm (< 1 uA at bcs, 85 C):
+TRIM2 up to VDD, TRIM1 and TRIM0 down to VSS, so an open pin reads code 4
+rather than a half-on switch.} 600 440 0 0 0.25 0.25 {}
