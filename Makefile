@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core trim_bank esd_clamps power_clamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist main test tests signoff clean
+.PHONY: all netlist main test clean mim-sweep results
 all: main
 
 netlist: $(NETLISTS)
@@ -17,9 +17,36 @@ build/xschem/%.spice: xschem/%.sch
 	cd build/xschem && xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o . ../../$< >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# Both benches run even if the first misses a row; a missed row makes make fail
+# at the end (the rows not met yet are in signoff/pending).
 main: netlist
-	signoff sim signoff/aretank.toml rf --corner tt
-	signoff sim signoff/aretank.toml function --corner tt
+	@rc=0; \
+	signoff sim signoff/aretank.toml rf --corner tt || rc=1; \
+	signoff sim signoff/aretank.toml function --corner tt || rc=1; \
+	[ $$rc = 0 ] || echo "make: a row was missed at tt (signoff/pending lists those not met yet)"; \
+	exit $$rc
 
 clean:
 	rm -rf build
+
+# What CI runs. Unit tests of the project's own measurements and trim
+# procedure, then signoff run on each configuration in signoff/ (the limits
+# files are included by them), then the pending list and each bench's CPU time.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test: netlist
+	@rc=0; set -o pipefail; \
+	tclsh tests/all.tcl | tee build/tests.log || rc=1; \
+	for c in $(CONFIGS); do signoff run $$c || rc=1; done; \
+	echo "---- signoff/pending (open items) ----"; cat signoff/pending || rc=1; \
+	echo "---- CPU time of each bench (all corners and samples, from the run's logs) ----"; \
+	tclsh tests/cputime.tcl build/signoff || rc=1; \
+	tail -1 build/tests.log; exit $$rc
+
+# Recorded sweep (not in CI): MIM capacitance from -10% to +10% in steps of
+# 1.25% (about a quarter of a trim code) at the five corners.
+mim-sweep: netlist
+	tclsh benches/mim_sweep.tcl doc/runs/mim_sweep.md tt ss_cold ss_hot ff_cold ff_hot
+
+# The README's results table, from the last `signoff run signoff/aretank.toml`.
+results:
+	tclsh doc/results.tcl build/signoff/aretank README.md

@@ -1,0 +1,129 @@
+# aretank
+
+aretank is a 5.5 GHz low-noise amplifier IP for the receive input of a wireless
+microcontroller, on IHP SG13G2 at 1.2 V (1.14 to 1.26 V), -40 to 85 C. Its input ESD
+clamps sit behind a parallel LC tank, resonant at 5.5 GHz and trimmed by a 3-bit code on
+pins, in series between the RF pad and the clamps. At RF the pad sees the clamps through
+the tank's few hundred ohms, so large, robust clamps cost little gain (the specification
+allows 0.8 dB); during a discharge the tank's coil carries the current to the clamps.
+
+Stage 1 of three: the whole circuit as first-cut transistors (xschem leaf cells, SPICE
+levels above them), working at every corner on the schematic. The drawn core, the MIM
+sweep and the trim pick over a tester's window are stage 2; the Verilog-A model, the trim
+write-up and the datasheet are stage 3. What is not built or not met is in
+signoff/pending, which CI prints.
+
+## Block diagram
+
+```
+ VDD ───────────┬────────────────────┬─────────────────┬──────────────┐
+                │                    Ld (coil)         │              │
+          Dp: hv PMOS,               ├──Co──┬── RFOUT  M2 gate=VDD   power_clamp
+          g=s=b=VDD                  │      Cp, Ro     │             R─C → inverter
+                │                    M2 ───────────────┘              → big NMOS
+ RFIN ─┬──[Lt ∥ trim_bank]── X       │                                │
+ (pad) │    C0 + Cu,2Cu,4Cu  │       M1 ── Ls ── VSS                  │
+       │    TRIM2..0         Dn: hv NMOS,  ▲ gate                     │
+       │                     g=s=b=VSS     │                          │
+       │                     Cx, Rb to VSS │                          │
+       └── Cb ── Lg ───────────────────────┤── RB ── Mb (1:N) ◄── IREF │
+ VSS ───────────────────────────────────────────────────────────────────┘
+```
+
+| cell | file | what it is |
+|---|---|---|
+| lna_core | xschem/lna_core.sch | M1 input (56 fingers), M2 cascode, Mb mirror reference (M1:Mb = 56:3), Cex |
+| trim_bank | xschem/trim_bank.sch | C0 and units Cu, 2Cu, 4Cu (cap_cmim), each unit in series with an lv NMOS switch whose gate is fed through 20 kohm or more; weak pulls to code 4 |
+| esd_clamps | xschem/esd_clamps.sch | gate-tied sg13_hv_pmos (up-diode to VDD) and sg13_hv_nmos (down-diode to VSS), 600 fingers each |
+| power_clamp | xschem/power_clamp.sch | rhigh-cap_cmim RC trigger, inverter, 3000 um lv NMOS clamp |
+| coil | spice/coil.spice | lumped coil: L with R = 2π·5.5 GHz·L/15 (Q = 15 at 5.5 GHz), the same at DC |
+| lna | spice/lna.spice | Cb, Lg, lna_core, Ls, Ld, output tap Co/Cp, Ro, RB, supply decap |
+| protect | spice/protect.spice | Lt (1.0 nH) ∥ trim_bank from the pad to X; esd_clamps, Cx and the bleed Rb at X |
+| aretank | spice/aretank.spice | pads (estimated capacitance), protect, lna, power_clamp |
+
+Ports of `aretank`: RFIN (the pad, 50-ohm source), RFOUT (an on-chip port into the
+next stage's 50 ohm, AC-coupled; it is not bonded and has no clamps of its own), VDD,
+VSS, IREF (0.5 mA sunk, drawn from VDD), TRIM2..TRIM0 (static CMOS; code = 4·TRIM2 +
+2·TRIM1 + TRIM0; an open pin is pulled weakly to the mid code 4). The IP has no logic.
+
+## Results
+
+<!-- results: begin -->
+From `signoff run signoff/aretank.toml` (signoff 1.6c), run on 2026-12-22, verdict FAIL; the table is written by doc/results.tcl (`make results`). Every figure is from the schematic with estimated wire loads: no cell is drawn yet. "tt" is the typical corner; "worst" is over the five corners (and the 20 mismatch samples where the row has them).
+
+| row | about | limit | tt | worst | where | status |
+|---|---|---|---|---|---|---|
+| s21 | S21 at 5.5 GHz, trimmed code | at least 11 | 15.809 dB | 15.075 dB | ss_hot | met on the schematic |
+| nf | noise figure at 5.5 GHz from .noise, trimmed code | at most 4 | 1.6756 dB | 2.0306 dB | ss_hot | met on the schematic |
+| s11 | S11 at 5.5 GHz, trimmed code | at most -7 | -25.727 dB | -21.575 dB | ff_hot | met on the schematic |
+| zesd | \|Z\| from the pad into the tank and clamps at 5.5 GHz, trimmed code | at least 260 | 400.55 ohm | 357.27 ohm | ff_cold | met on the schematic |
+| penalty | S21 of the same LNA without protection less S21 trimmed, 5.5 GHz | at most 0.8 | 0.45856 dB | 0.46847 dB | ff_hot | met on the schematic |
+| penalty_mismatch | gain penalty after trim, every mismatch sample at typical | at most 0.8 |  | 0.46018 dB | tt sample 3 | met on the schematic |
+| penalty_mid | gain penalty at the untrimmed mid code 4, printed beside the trimmed one | no limit | 0.47903 dB | 0.45578 to 0.55514 dB |  | measured on the schematic (stretch) |
+| stability_k | least Rollett K, 0.1 to 20 GHz, every trim code | at least 1 | 3.1145 | 2.7358 | ff_hot | met on the schematic |
+| stability_delta | largest Rollett \|delta\|, 0.1 to 20 GHz, every trim code | at most 1 | 0.97639 | 0.98018 | ss_cold | met on the schematic |
+| nf_penalty | NF trimmed less NF of the same LNA without protection, 5.5 GHz | at most 0.5 | 0.45961 dB | 0.5509 dB | ff_hot | missed on the schematic (stretch) |
+| s11_band | worst S11 from 5.3 to 5.7 GHz at the one code that makes it least | at most -10 | -20.584 dB | -18.157 dB | ff_hot | met on the schematic (stretch) |
+| hbm | peak input-gate voltage, 1 kV HBM into the unpowered pad, positive to VSS | at most 4 | 2.7127 V | 2.8866 V | ss_cold | met on the schematic |
+| power | supply power after power-up, from the transient | at most 12 | 10.119 mW | 10.119 mW | tt | met on the schematic |
+| clamp_ramp | peak power-clamp current during the 10 us supply ramp (no false trigger) | at most 100 | 0.93737 uA | 20.394 uA | ff_hot | met on the schematic |
+| function_tt | whole circuit in transient after power-up and trim: 5.5 GHz gain | at least 11 | 15.597 dB | 15.597 dB | tt | met on the schematic |
+| function | whole circuit in transient after power-up and trim: 5.5 GHz gain, every corner | at least 11 | 15.597 dB | 14.903 dB | ss_hot | met on the schematic |
+| model | \|S21 of the Verilog-A model less S21 of the transistors\| at 5.5 GHz, trimmed code | at most 0.5 |  |  |  | not measured |
+| model_notank | printed reference: gain penalty of the same clamps placed on the pad without the tank (model) | no limit |  |  |  | not measured (stretch) |
+| link_closed_zero | penalty with the bench link closed in both states: must read 0.00 dB in every sample | at least -0.005, at most 0.005 |  | 0 dB | tt sample 1 | met on the schematic |
+| hbm_cal_ipeak | HBM source into a short: peak current at 1 kV | at least 0.6, at most 0.74 | 0.63554 A | 0.63554 A | tt | met |
+| hbm_cal_rise | HBM source into a short: 10-90% rise time | at least 2, at most 10 | 6.3493 ns | 6.3493 ns | tt | met |
+| hbm_oxide_ps | worst thin-oxide voltage in the PS zap (every thin gate, the input gate's bar) | at most 4 | 2.7127 V | 2.8866 V | ss_cold | met on the schematic |
+| hbm_oxide_ns | worst thin-oxide voltage, negative zap into RFIN, VSS grounded | at most 4 | 1.9945 V | 2.0879 V | ss_cold | met on the schematic |
+| hbm_oxide_nd | worst thin-oxide voltage, negative zap into RFIN, VDD grounded | at most 4 | 2.5981 V | 2.6606 V | ss_hot | met on the schematic |
+| hbm_oxide_pd | worst thin-oxide voltage, positive zap into RFIN, VDD grounded | at most 4 | 1.6723 V | 1.7225 V | ss_hot | met on the schematic |
+| hbm_oxide_vddvss | worst thin-oxide voltage, positive zap into VDD, VSS grounded | at most 4 | 0.93422 V | 1.3863 V | ff_hot | met on the schematic |
+| zesd_pickable | least \|Z_ESD\| over the codes whose S21 lies within 0.05 dB of the best (a tester's repeatability) | at least 260 | 235.8 ohm | 152.63 ohm | ff_cold | missed on the schematic |
+| zesd_open_pins | \|Z_ESD\| with the TRIM pins open (weak pulls to code 4), printed | no limit | 395.45 ohm | 212.04 to 395.45 ohm |  | measured on the schematic (stretch) |
+| penalty_open_pins | gain penalty with the TRIM pins open (weak pulls to code 4) | at most 0.8 | 0.47944 dB | 0.55527 dB | ss_cold | met on the schematic |
+<!-- results: end -->
+
+The trim code is the one with the highest S21 at 5.5 GHz (trim/trim.tcl), as a tester
+would pick it. zesd_pickable, a row of the project's own, holds |Z_ESD| at every code
+within 0.05 dB of that S21; it is missed (see signoff/pending), and so is the |Z_ESD| at
+the exact pick once the MIM capacitance lies between its corners (doc/runs/mim_sweep.md):
+both are stage 2.
+
+## Commands
+
+Two commands do all the set-up and work on a fresh machine with the tools below:
+
+    make          # netlists from xschem, then the rf and function benches at typical
+    make test     # what CI (.ci/run) calls: unit tests, signoff run on each configuration,
+                  # the pending list, and the time of each bench
+
+Others: `make results` rewrites the table above from the last `signoff run`;
+`make mim-sweep` records the rf bench with the MIM capacitance swept from -10 to +10 %
+at the five corners (doc/runs/mim_sweep.md; not in CI). One bench at one corner while
+designing: `signoff sim signoff/aretank.toml rf --corner tt`.
+
+## Tools the project needs
+
+- `signoff`, the sign-off command installed on this machine: `signoff run
+  signoff/aretank.toml` runs every bench at the five corners and in mismatch and holds
+  each figure to the locked limits. Its last line is the verdict: only SIGNOFF PASS is
+  signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+- ngspice, xschem, the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), tclsh 8.6 with
+  tcltest, make. .ci/run installs the Debian packages (make, tcl, tcllib, time) and fails
+  if a tool or the kit is missing.
+
+## Layout of the project
+
+- xschem/: the leaf cells; spice/: the levels above them.
+- benches/: rf.tcl and rfmeas.tcl (small-signal bench, the trim pick, S-parameters, NF,
+  Rollett K and |Δ|), function.tcl (power-up ramp, trim, tone), hbm.sp (1 kV HBM in five
+  modes), hbm_cal.sp (the HBM source into a short), and block benches used while
+  designing: lna_alone.sp, protect_codes.sp, pclamp_ramp.sp.
+- trim/trim.tcl: the production trim procedure (highest S21, ties to the lower code).
+- signoff/: aretank.limits.toml (a copy of the locked limits), aretank.toml (cells,
+  benches, the project's own rows, planted faults), pending.
+- tests/: tcltest files with known answers (tests/cases/), planted faults
+  (tests/faults/), tests/cputime.tcl (time of each bench from the run's logs).
+- doc/: design_review.rst (the review table), failures.md (design failures, cause and
+  fix), runs/ (recorded runs outside CI), results.tcl (the table above).

@@ -1,0 +1,85 @@
+# Design failures
+
+Each failure met while designing aretank, with its cause and its fix. Figures
+name the bench and corner that showed them (schematic, `signoff sim`).
+
+## Input clamps (esd_clamps)
+
+- **A 90-finger gate-tied hv MOS clamp dropped 10-12 V at 0.67 A** (PS zap,
+  hbm at tt; pad 12.7 V, 14.7 V at ss_hot). Cause: the kit's PSP junction
+  model turns linear above IMAX = 2.45 mA for the whole instance, not for each
+  finger; its slope grows with finger width, not finger count. Fix: 300
+  copies (m = 300, which multiplies IMAX with the rest) of 2 fingers of 10 um,
+  each for the up- and down-diode: 1.19 V and 1.15 V at 0.67 A (dc sweep, tt),
+  vgate_peak_v 2.71 V (hbm, tt). The kit's ESD diodes (diodevdd_4kv,
+  diodevss_4kv, 16 each) gave 2.67 V and were set aside: the specification
+  names gate-tied hv MOS clamps.
+
+## Power clamp (power_clamp)
+
+- **The clamp drew 83 uA on the 10 us supply ramp at ff_hot** (pclamp_ramp).
+  Cause: a 20 um inverter NMOS against a 200 um PMOS; near VDD = 0.2 V both
+  are subthreshold while the RC node lags VDD by 60 mV, and the clamp gate
+  rose. Fix: inverter NMOS 80 um: 21 uA.
+- **2500 um of clamp dropped 1.06 V at ss_hot** against the 1.0 V budget
+  (hbm). Fix: 3000 um: 0.995 V.
+
+## Isolation tank (trim_bank, protect)
+
+- **The first C0 tuned the tank too low**: code 4 resonated at 5.35 GHz at tt,
+  and after a first cut ff_hot crossed 5.5 GHz near code 6.2, leaving 0.6 of a
+  code below code 7. Cause: the corners were not centred on the code range.
+  Fix: C0 20.7 um square: about 1.1 codes of margin at each end (protect_codes
+  at all five corners).
+- **The LSB is 2.2-2.4% of f0, not the 1.7% budgeted**: the measured spread
+  from ss to ff (code 1.1 to 5.8) needs seven steps of that size once the
+  switches' off-state C is counted. Kept; half a step of detune costs about 4%
+  of |Z_ESD|.
+- **protect_codes printed nothing at first**: vectors made in .control were
+  lost at each new analysis ("no such variable"), since each op or ac opens a
+  new plot. Fix: loop state kept in control-language variables (set/foreach).
+- **`>` inside `let` is an output redirection in ngspice**: the open-pin code
+  failed with "No such file or directory". Fix: `gt`.
+
+## LNA (lna_core, lna)
+
+- **N = 48/3 = 16 gave 7.1 mA, not 8.0 mA** (lna_alone, tt). Cause: M1 runs at
+  0.50 V Vds against 0.66 V on the diode-connected Mb, and Ls's resistance
+  raises M1's source. Fix: M1 of 56 fingers (ratio 56/3).
+- **|Delta| was 0.987 at 0.1 GHz** (lna_alone): with Co and Cb open there is
+  no loss at low frequency. Fix: Ro, 1.5 kohm of rppd from OUT to VSS: 0.92,
+  for about 0.15 dB of S21; it also sets OUT's DC level.
+- **S21 of 13.4 dB with the output matched** in the first cut (Ld 1.5 nH, Cex
+  15 um square). Fix: Ld 2.5 nH, Cex 10 um square: 16.3 dB (lna_alone, tt).
+
+## Benches and measurements
+
+- **The noise source was not at 290 K**: a resistor instance's `temp=16.85`
+  in ngspice did not set its noise temperature (a noiseless network read
+  0.39 dB, as from about 317 K). Fix: `dtemp` worked out from the corner's
+  temperature (rfmeas.tcl); tests/rfmeas.test checks 3.01 dB on a 3 dB
+  attenuator at 290 K and 3.49 dB at 85 C.
+- **The function bench's tone read 0.4 dB under the small-signal S21** at 32
+  points a cycle with gear integration (function, tt). Cause: gear's numerical
+  damping at RF. Fix: the tone window integrates by the trapezoidal rule at 64
+  points a cycle; a 0.3 ps step limit converged to 12.78 dB against 13.01 dB
+  of the AC S21 on the same circuit, so about 0.2 dB between the transient and
+  the AC figure remains, not explained yet.
+
+## Trim pick and MIM between the corners
+
+- **|Z_ESD| at the exact pick falls to 208.7 ohm when the MIM does not follow
+  the MOS corner** (mim sweep, `make mim-sweep`, doc/runs/mim_sweep.md: ss_cold
+  MOS with MIM -7.5 %; 245.1 ohm at ss_hot, -8.75 %), while row zesd holds at
+  the five corners (357-422 ohm), which pair ss MOS with high MIM. Cause: the
+  pick lands one code below the |Z| peak at every corner (the switches' loss
+  and the pull of the LNA input), and between codes the detune adds up to half
+  a step; at ss with typical MIM the pick is code 0, the bank's end. Fix: not
+  made yet (stage 2: bank centred, Rp raised, the pad's susceptance aimed so
+  that the pick lands on the peak, and the sweep as a row); listed in
+  signoff/pending.
+- **Codes within 0.05 dB of the best S21 reach |Z_ESD| of 152.6 ohm**
+  (zesd_pickable, ff_cold, signoff run; 235.8 ohm at tt). Cause: S21 moves
+  with the tank's susceptance only to second order. Fix: not made yet (stage
+  2: a stated repeatability, Rp of at least 500 ohm, the pick on the peak);
+  listed in signoff/pending.
