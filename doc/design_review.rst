@@ -6,7 +6,8 @@ specification and the locked limits; later readings added cases. Each finding be
 a failing case that could be shown. Figures in the last column name their run:
 "signoff run" is ``signoff run signoff/aretank.toml`` of 2026-12-22 (schematic, five
 corners, 20 mismatch samples at tt), the run that the README's results table comes
-from; "mim sweep" is ``make mim-sweep`` of the same day (doc/runs/mim_sweep.md);
+from; "mim sweep" is ``make mim-sweep`` of the same day (doc/runs/mim_sweep.md, the
+per-point table);
 block benches are ``signoff sim signoff/aretank.toml BENCH --corner tt``.
 
 Status: *covered* means that the named row or run exists and holds now; *open* means
@@ -119,9 +120,10 @@ signoff/pending.
      - serious
      - Half a code in the detune budget; the bank's span centred; a MIM sweep as a
        row of the project's own configuration: *stage 2*.
-     - *Open*: mim sweep: with the exact pick |Z_ESD| falls to 208.7 ohm (ss_cold MOS,
-       MIM −7.5 %), 245.1 ohm (ss_hot, −8.75 %) while row zesd holds at the five
-       corners; in signoff/pending (rf_mim).
+     - *Open*: row zesd_mim (the rf bench with cap_carea swept at each corner, points
+       in parallel): with the exact pick |Z_ESD| falls to 208.7 ohm (ss_cold MOS, MIM
+       −7.5 %) and 245.1 ohm (ss_hot, −8.75 %) while row zesd holds at the five
+       corners; signoff run, and per point in the mim sweep; in signoff/pending.
    * - F13
      - No configuration holds the extracted core to the RF rows, and DRC and LVS are
        not gated: a release could carry schematic figures.

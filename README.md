@@ -86,9 +86,9 @@ From `signoff run signoff/aretank.toml` (signoff 1.6c), run on 2026-12-22, verdi
 
 The trim code is the one with the highest S21 at 5.5 GHz (trim/trim.tcl), as a tester
 would pick it. zesd_pickable, a row of the project's own, holds |Z_ESD| at every code
-within 0.05 dB of that S21; it is missed (see signoff/pending), and so is the |Z_ESD| at
-the exact pick once the MIM capacitance lies between its corners (doc/runs/mim_sweep.md):
-both are stage 2.
+within 0.05 dB of that S21; it is missed (see signoff/pending), and so is zesd_mim, the
+|Z_ESD| at the exact pick with the MIM capacitance anywhere between its corners at each
+MOS corner (per point in doc/runs/mim_sweep.md): both are stage 2.
 
 ## Commands
 

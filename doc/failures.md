@@ -76,8 +76,8 @@ name the bench and corner that showed them (schematic, `signoff sim`).
   and the pull of the LNA input), and between codes the detune adds up to half
   a step; at ss with typical MIM the pick is code 0, the bank's end. Fix: not
   made yet (stage 2: bank centred, Rp raised, the pad's susceptance aimed so
-  that the pick lands on the peak, and the sweep as a row); listed in
-  signoff/pending.
+  that the pick lands on the peak); row zesd_mim holds the case and stands
+  in signoff/pending.
 - **Codes within 0.05 dB of the best S21 reach |Z_ESD| of 152.6 ohm**
   (zesd_pickable, ff_cold, signoff run; 235.8 ohm at tt). Cause: S21 moves
   with the tank's susceptance only to second order. Fix: not made yet (stage
