@@ -55,7 +55,7 @@ set md [list \
      [clock format [file mtime $run/report.json] -format %Y-%m-%d -gmt 1], verdict $verdict;\
      the table is written by doc/results.tcl (\`make results\`). Every figure is from the\
      schematic with estimated wire loads: no cell is drawn yet. \"tt\" is the typical corner;\
-     \"worst\" is over the five corners (and the 20 mismatch samples where the row has them)." \
+     \"worst\" is over the five corners, and over the 20 mismatch samples or the MIM points where a row has them." \
     "" \
     "| row | about | limit | tt | worst | where | status |" \
     "|---|---|---|---|---|---|---|"]

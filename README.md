@@ -49,7 +49,7 @@ VSS, IREF (0.5 mA sunk, drawn from VDD), TRIM2..TRIM0 (static CMOS; code = 4·TR
 ## Results
 
 <!-- results: begin -->
-From `signoff run signoff/aretank.toml` (signoff 1.6c), run on 2026-12-22, verdict FAIL; the table is written by doc/results.tcl (`make results`). Every figure is from the schematic with estimated wire loads: no cell is drawn yet. "tt" is the typical corner; "worst" is over the five corners (and the 20 mismatch samples where the row has them).
+From `signoff run signoff/aretank.toml` (signoff 1.6c), run on 2026-12-22, verdict OPEN; the table is written by doc/results.tcl (`make results`). Every figure is from the schematic with estimated wire loads: no cell is drawn yet. "tt" is the typical corner; "worst" is over the five corners, and over the 20 mismatch samples or the MIM points where a row has them.
 
 | row | about | limit | tt | worst | where | status |
 |---|---|---|---|---|---|---|
@@ -80,6 +80,7 @@ From `signoff run signoff/aretank.toml` (signoff 1.6c), run on 2026-12-22, verdi
 | hbm_oxide_pd | worst thin-oxide voltage, positive zap into RFIN, VDD grounded | at most 4 | 1.6723 V | 1.7225 V | ss_hot | met on the schematic |
 | hbm_oxide_vddvss | worst thin-oxide voltage, positive zap into VDD, VSS grounded | at most 4 | 0.93422 V | 1.3863 V | ff_hot | met on the schematic |
 | zesd_pickable | least \|Z_ESD\| over the codes whose S21 lies within 0.05 dB of the best (a tester's repeatability) | at least 260 | 235.8 ohm | 152.63 ohm | ff_cold | missed on the schematic |
+| zesd_mim | \|Z_ESD\| at the trimmed code with the MIM capacitance anywhere from -10 to +10 % of typical, at each corner | at least 260 |  | 208.67 ohm | ss_cold cap_carea=1.3875e-15 | missed on the schematic |
 | zesd_open_pins | \|Z_ESD\| with the TRIM pins open (weak pulls to code 4), printed | no limit | 395.45 ohm | 212.04 to 395.45 ohm |  | measured on the schematic (stretch) |
 | penalty_open_pins | gain penalty with the TRIM pins open (weak pulls to code 4) | at most 0.8 | 0.47944 dB | 0.55527 dB | ss_cold | met on the schematic |
 <!-- results: end -->
