@@ -5,10 +5,9 @@ The plan was reviewed before design work, by reading and arithmetic, against the
 specification and the locked limits; later readings added cases. Each finding below is
 a failing case that could be shown. Figures in the last column name their run:
 "signoff run" is ``signoff run signoff/aretank.toml`` of 2026-12-22 (schematic, five
-corners, 20 mismatch samples at tt), the run that the README's results table comes
-from; "mim sweep" is ``make mim-sweep`` of the same day (doc/runs/mim_sweep.md, the
-per-point table);
-block benches are ``signoff sim signoff/aretank.toml BENCH --corner tt``.
+corners, 20 mismatch samples at tt, run by ``make test`` on a clean clone), the run
+that the README's results table comes from; "mim sweep" is ``make mim-sweep`` of the
+same day (doc/runs/mim_sweep.md, the per-point table); block benches are ``signoff sim signoff/aretank.toml BENCH --corner tt``.
 
 Status: *covered* means that the named row or run exists and holds now; *open* means
 that a row or run shows the case and it stands in signoff/pending; *stage 2* or
@@ -88,7 +87,7 @@ signoff/pending.
        corner.
      - moderate
      - 1 ns steps over the ramp, RF steps over the tone window only.
-     - *Covered*: CI prints each bench's time (tests/cputime.tcl): function 43.7 s
+     - *Covered*: CI prints each bench's time (tests/cputime.tcl): function 48.3 s
        for its five runs, signoff run.
    * - F9
      - With Co and Cb open at 0.1 GHz there is no loss, and Rollett |Δ| reaches
