@@ -4,8 +4,9 @@
 # usage: tclsh benches/mim_sweep.tcl OUT.md [CORNER ...]
 #
 # The kit's MIM scale cap_carea (1.5 fF/um2 typical, x0.9 at cap_bcs, x1.1 at
-# cap_wcs) is set from -10 % to +10 % of typical in steps of 1.25 % (about a
-# quarter of a trim code), at each corner named (default tt, ss_hot, ff_cold),
+# cap_wcs) is set to each point of row zesd_mim in signoff/aretank.toml (-10 %
+# to +10 % of typical in steps of 1.25 %, about a quarter of a trim code), at
+# each corner named (default tt, ss_hot, ff_cold),
 # whatever that corner's own cap corner is. One `signoff sim` a corner runs the
 # points in parallel, one ngspice thread each, no mismatch. Writes OUT.md: one
 # table a corner, and the least |Z_ESD| at the pick and over the pickable codes.
@@ -16,10 +17,12 @@ set out [lindex $argv 0]
 set corners [lrange $argv 1 end]
 if {![llength $corners]} { set corners {tt ss_hot ff_cold} }
 
-set steps {}
-for {set i -8} {$i <= 8} {incr i} { lappend steps $i }
-set points {}
-foreach i $steps { lappend points [format %.6g [expr {1.5e-15*(1 + 0.0125*$i)}]] }
+# The points are those of row zesd_mim in signoff/aretank.toml, read from there.
+set fh [open signoff/aretank.toml]; set conf [read $fh]; close $fh
+if {![regexp {name = "zesd_mim"[^\[]*?at = \{cap_carea = \[([^\]]+)\]\}} $conf -> list]} {
+    puts stderr "mim_sweep: row zesd_mim of signoff/aretank.toml has no cap_carea points"; exit 1
+}
+set points [regexp -all -inline {[0-9.e+-]+} $list]
 set cols {s21_db zesd_ohm penalty_db code zpeak_code zpeak_ohm zesd_pickable_min_ohm}
 
 set md [list "# MIM capacitance between its corners: the rf bench" "" \
@@ -35,12 +38,12 @@ foreach corner $corners {
         --at cap_carea=[join $points ,] 2>@1} log
     lappend md "## $corner" "" "| MIM | [join $cols { | }] |" "|[string repeat ---| [expr {[llength $cols]+1}]]"
     set zmin ""; set zpmin ""
-    foreach i $steps p $points {
+    foreach p $points {
         # the line "rf CORNER cap_carea=P: name=value, ..." (signoff prints P as given)
         if {![regexp -line "^rf $corner cap_carea=[string map {. \\.} $p]: (.*)$" $log -> figs]} {
             puts "mim_sweep: no figures for $corner at cap_carea=$p"; incr failed; continue
         }
-        set row [format "%+.2f %%" [expr {1.25*$i}]]
+        set row [format "%+.2f %%" [expr {100.0*($p/1.5e-15 - 1)}]]
         foreach c $cols {
             if {![regexp "(?:^|, )$c=(\[^,\]+)" $figs -> v]} {
                 puts "mim_sweep: $c missing for $corner at cap_carea=$p"; incr failed; set v ?
