@@ -7,10 +7,21 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core trim_bank esd_clamps power_clamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist main test clean mim-sweep results
+.PHONY: all netlist layout main test clean mim-sweep results
 all: main
 
 netlist: $(NETLISTS)
+
+# The drawn core: layout/core.tcl draws each leaf cell in Magic, one run a cell.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(CELLS:%=build/layout/%.gds)
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/core.tcl $(wildcard layout/draft/*.tcl)
+	@mkdir -p build/layout/$*
+	CELL=$* OUT=build/layout/$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/$*.log 2>&1 </dev/null
+	@test -s build/layout/$*/$*.gds || { echo "layout: Magic wrote no GDS for $* (build/layout/$*.log)"; exit 1; }
+	cp build/layout/$*/$*.gds $@
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem

@@ -23,6 +23,10 @@
 #   iclamp_peak_ua  peak drain current of the power clamp's NMOS from the
 #                   start of the ramp to the tone
 #   code            the code that the search picked
+#
+# Options (for the project's own runs that check the bench, not the product):
+#   --pin-dbm P      the tone's available power, dBm (default -30)
+#   --points N       PWL points a cycle of the tone (default 64)
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here rfmeas.tcl]
@@ -45,8 +49,20 @@ set t_tone 12e-6
 set cycles_settle 5
 set cycles_meas 100
 set points_per_cycle 64
-# -30 dBm available from 50 ohm: EMF amplitude = sqrt(8 * 50 ohm * 1 uW) = 20 mV
-set p_avail_w 1e-6
+set pin_dbm -30
+foreach {opt val} $argv {
+    switch -- $opt {
+        --pin-dbm { set pin_dbm $val }
+        --points { set points_per_cycle $val }
+        default { error "function: unknown option '$opt'" }
+    }
+}
+if {![string is double -strict $pin_dbm] || ![string is integer -strict $points_per_cycle] || $points_per_cycle < 16} {
+    error "function: bad option values (--pin-dbm $pin_dbm --points $points_per_cycle)"
+}
+# available power from 50 ohm: -30 dBm gives an EMF amplitude of
+# sqrt(8 * 50 ohm * 1 uW) = 20 mV
+set p_avail_w [expr {1e-3 * pow(10.0, $pin_dbm/10.0)}]
 set emf [expr {sqrt(8.0*50.0*$p_avail_w)}]
 set clamp_probe "@n.xdut.xcore.xpc.xmcl.nsg13_lv_nmos\[ids\]"
 

@@ -6,21 +6,36 @@
 # is set by `alter` on the TRIM sources. For each code and state it runs AC
 # from 0.1 to 20 GHz in 50 MHz steps, forward and reverse, and .noise at
 # 5.5 GHz (see rfmeas.tcl for the ports and formulas). The trim procedure
-# (trim/trim.tcl) then picks the code with the highest S21 at 5.5 GHz, and
-# every figure below is at that code unless its name says otherwise.
+# (trim/trim.tcl) then finds the code with the highest S21 at 5.5 GHz (the
+# exact pick). Production reads S21 code to code with a repeatability of
+# eps = 0.01 dB (the bound on the difference of two averaged code readings),
+# so every code within eps of the highest S21 is pickable, and the trimmed
+# figures are each the worst over the pickable codes.
 #
-# Printed figures (name = number):
-#   s21_db s11_db nf_db zesd_ohm penalty_db   at the picked code, 5.5 GHz
-#   penalty_mid_db                            the same penalty at the mid code 4
-#   nf_penalty_db                             NF protected less NF unprotected
+# Printed figures (name = number), at 5.5 GHz:
+#   s21_db s11_db nf_db zesd_ohm penalty_db   each the worst over the pickable
+#                    codes (least S21 and |Z_ESD|, largest S11, NF, penalty)
+#   nf_penalty_db    NF protected less NF unprotected, the largest over them
+#   penalty_mid_db   the penalty at the mid code 4
 #   s11_band_db      worst S11 from 5.3 to 5.7 GHz at the code that makes it least
 #   k_min delta_max  Rollett K and |Delta|, 0.1-20 GHz, every code (protected)
-#   code             the picked code
+#   code             the exact pick (highest S21; a tie goes to the lower code)
+#   pickable_n       how many codes are pickable
+#   pickable_lo pickable_hi   the lowest and highest pickable code
 #   zpeak_code zpeak_ohm   the code of the largest |Z_ESD| and that |Z_ESD|
-#   gesd_ms          Re Y_ESD at the picked code (mS)
+#   rp_ohm           the tank's parallel resistance, 1/Re Y_ESD at that code
+#   gesd_ms          Re Y_ESD at the exact pick (mS)
+#   x_pick           the detune of the exact pick, x = Im Y_ESD / Re Y_ESD
+#                    (Y_ESD = (1 + jx)/Rp near resonance)
+#   xstar            the pick's detune x*: the vertex of the parabola of S21
+#                    against x through the best code and its two neighbours
+#                    (the three end codes at an end of the bank)
+#   xzpeak           the same vertex for |Z_ESD| against x around its peak code
+#   xstar_off        xstar - xzpeak: how far the S21 search lands from the
+#                    |Z| peak, in x
+#   zesd_w02_ohm zesd_w05_ohm   the least |Z_ESD| over the codes within
+#                    0.02 and 0.05 dB of the best S21 (looser testers)
 #   zesd_open_ohm penalty_open_db   TRIM pins open (only their weak pulls)
-#   zesd_pickable_min_ohm  least |Z_ESD| over the codes within
-#                    pick_tolerance_db of the best S21 (a tester's repeatability)
 #   im1_ma           M1's drain current (mA); the bench fails if it differs
 #                    between codes or states by more than 1 nA
 #
@@ -38,7 +53,8 @@ source [file join $here .. trim trim.tcl]
 set root [file normalize [file join $here ..]]
 set f0 5.5e9
 set sweep "lin 399 0.1e9 20e9"
-set pick_tolerance_db 0.05
+# production's repeatability (the difference of two averaged code readings)
+set eps_db 0.01
 # M1's drain current: the DC current of the source coil Ls.
 set m1_probe "l.xdut.xlna.xls.l1#branch"
 
@@ -136,45 +152,88 @@ proc zesd {code {state p}} {
 set table [dict create]
 foreach code {0 1 2 3 4 5 6 7} { dict set table $code [s21db p$code] }
 set code [trim::pick $table]
+set pickable [trim::pickable $table $eps_db]
 
-set kmin ""; set dmax ""; set band ""; set zpeak ""; set zpick ""
+proc worst {codes script {how max}} {
+    set w ""
+    foreach c $codes {
+        set v [apply [list c $script] $c]
+        if {$w eq "" || ($how eq "max" ? $v > $w : $v < $w)} { set w $v }
+    }
+    return $w
+}
+# With the link closed in both states the protection adds nothing between
+# them: only the penalty (which must read 0.00 dB) means anything.
+if {$both_closed} {
+    puts [format "penalty_db = %.6g" [worst $pickable {expr {[s21db u$c] - [s21db p$c]}}]]
+    puts [format "im1_ma = %.6g" [expr {1e3*$i0}]]
+    exit 0
+}
+
+# per code: |Z_ESD|, the tank's detune x = Im Y / Re Y
+foreach c {0 1 2 3 4 5 6 7} {
+    lassign [yesd $c] g b
+    if {$g <= 0} { error "rf: Re Y_ESD at code $c is not positive ([format %.4g $g] S)" }
+    set zc($c) [zesd $c]
+    set xc($c) [expr {$b / $g}]
+}
+
+# the three codes around c (the three end codes at an end of the bank)
+proc around {c} {
+    set lo [expr {min(max($c - 1, 0), 5)}]
+    list $lo [expr {$lo + 1}] [expr {$lo + 2}]
+}
+
+set kmin ""; set dmax ""; set band ""; set zpeak ""
 foreach c {0 1 2 3 4 5 6 7} {
     lassign [rf::stability $rec(p$c) 0.1e9 20e9] k d
     if {$kmin eq "" || $k < $kmin} { set kmin $k }
     if {$dmax eq "" || $d > $dmax} { set dmax $d }
     set b [rf::s11_worst_db $rec(p$c) 5.3e9 5.7e9]
     if {$band eq "" || $b < $band} { set band $b }
-    set z [zesd $c]
-    if {$zpeak eq "" || $z > $zpeak} { set zpeak $z; set zpeak_code $c }
-    if {[dict get $table $code] - [dict get $table $c] <= $pick_tolerance_db} {
-        if {$zpick eq "" || $z < $zpick} { set zpick $z }
-    }
+    if {$zpeak eq "" || $zc($c) > $zpeak} { set zpeak $zc($c); set zpeak_code $c }
 }
+set xs {}; set ys {}; set zs {}
+foreach c [around $code] { lappend xs $xc($c); lappend ys [dict get $table $c] }
+set xstar [trim::vertex $xs $ys]
+set xs {}
+foreach c [around $zpeak_code] { lappend xs $xc($c); lappend zs $zc($c) }
+set xzpeak [trim::vertex $xs $zs]
 
 set figures [list \
-    s21_db [s21db p$code] \
-    s11_db [rf::db20 [dict get $at(p$code) S11]] \
-    nf_db $nf(p$code) \
-    zesd_ohm [zesd $code] \
-    penalty_db [expr {[s21db u$code] - [s21db p$code]}] \
+    s21_db [worst $pickable {s21db p$c} min] \
+    s11_db [worst $pickable {rf::db20 [dict get $::at(p$c) S11]}] \
+    nf_db [worst $pickable {set ::nf(p$c)}] \
+    zesd_ohm [worst $pickable {set ::zc($c)} min] \
+    penalty_db [worst $pickable {expr {[s21db u$c] - [s21db p$c]}}] \
+    nf_penalty_db [worst $pickable {expr {$::nf(p$c) - $::nf(u$c)}}] \
     penalty_mid_db [expr {[s21db u4] - [s21db p4]}] \
-    nf_penalty_db [expr {$nf(p$code) - $nf(u$code)}] \
     s11_band_db $band \
     k_min $kmin \
     delta_max $dmax \
     code $code \
+    pickable_n [llength $pickable] \
+    pickable_lo [lindex $pickable 0] \
+    pickable_hi [lindex $pickable end] \
     zpeak_code $zpeak_code \
     zpeak_ohm $zpeak \
+    rp_ohm [expr {1.0/[lindex [yesd $zpeak_code] 0]}] \
     gesd_ms [expr {1e3*[lindex [yesd $code] 0]}] \
+    x_pick $xc($code) \
+    xstar $xstar \
+    xzpeak $xzpeak \
+    xstar_off [expr {$xstar - $xzpeak}] \
+    zesd_w02_ohm [worst [trim::pickable $table 0.02] {set ::zc($c)} min] \
+    zesd_w05_ohm [worst [trim::pickable $table 0.05] {set ::zc($c)} min] \
     zesd_open_ohm [zesd 4 o] \
     penalty_open_db [expr {[s21db u4] - [s21db o4]}] \
-    zesd_pickable_min_ohm $zpick \
     im1_ma [expr {1e3*$i0}]]
 
-puts "code   S21p(dB)  S21u(dB)   S11p(dB)  NFp(dB)  NFu(dB)  |Zesd|(ohm)"
+puts "code   S21p(dB)  S21u(dB)   S11p(dB)  NFp(dB)  NFu(dB)  |Zesd|(ohm)      x  pickable"
 foreach c {0 1 2 3 4 5 6 7} {
-    puts [format "%4d %9.3f %9.3f %9.2f %8.3f %8.3f %9.1f" $c [s21db p$c] [s21db u$c] \
-        [rf::db20 [dict get $at(p$c) S11]] $nf(p$c) $nf(u$c) [zesd $c]]
+    puts [format "%4d %9.4f %9.4f %9.2f %8.3f %8.3f %9.1f %7.3f  %s" $c [s21db p$c] [s21db u$c] \
+        [rf::db20 [dict get $at(p$c) S11]] $nf(p$c) $nf(u$c) $zc($c) $xc($c) \
+        [expr {$c in $pickable ? "yes" : ""}]]
 }
 foreach {name value} $figures {
     puts [format "%s = %.6g" $name $value]

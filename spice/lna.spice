@@ -5,26 +5,41 @@
 * Ports: IN (the pad node), OUT (RFOUT, 50 ohm), VDD, VSS,
 *        IREF (0.5 mA sunk from VDD into the mirror; sits near 0.66 V at tt).
 * Needs coil.spice (the top level includes it) and the leaf cell lna_core.
-* Input match: Re Zin = wT*Ls, with wT = gm / (Cgs + Cex) of M1; Lg, Ls, Cb and the
-* gate-source C resonate at 5.5 GHz with the 60 fF pad C on IN; sizes from the
-* lna_alone bench (S11 and Im Y_in at the pad nulled at tt, 5.5 GHz).
+* Input match: Re Zin = wT*Ls, with wT = gm / (Cgs + Cex) of M1, and a shunt MIM Csh
+* at the pad: an L match (Csh, then Lg) from 50 ohm down to wT*Ls of about 38 ohm.
+* The pad's susceptance without the protection, B_L, is aimed, not nulled: about
+* -1.0 mS at tt, so that the highest-S21 code lands on the tank's |Z| peak (the
+* X node pulls the pick low by 2*X_X*Y0, about +0.3 in x, and the pick moves by
+* -B_L*Rp). B_L drifts with temperature (about -11 uS/K: M1's Cgd through the
+* cascode's Miller ratio, and M1's gm) and process, from -0.25 mS at ss_cold to
+* -1.84 mS at ss_hot; the aim is the middle of that spread, set from the rf
+* bench's x* over the corners and the MIM sweep (signoff/aretank_own.toml).
+* Csh makes B_L stay put when the MIM spreads: Cex and Cb are MIM, and a larger
+* MIM makes the series branch more inductive; Csh's own susceptance rises with it.
 .subckt lna IN OUT VDD VSS IREF
+* Csh: 13 x 13 um MIM, 254 fF from the pad to VSS (bottom plate on VSS): cancels the
+* series branch's MIM tracking; B_L stays within -1.02 to -0.76 mS from MIM -10 to
+* +10 % at tt (without Csh, on the first circuit, it ran +0.93 to -0.31 mS), from
+* runs of the LNA alone; the rf bench's x* is the measure.
+XCsh IN VSS cap_cmim w=13u l=13u m=1
 * Cb: DC block from the pad, 60 x 60 um MIM, 5.4 pF: 5.4 ohm at 5.5 GHz, absorbed by
 * Lg; large so that its +-10 % spread moves Im Y_in at the pad by only 0.2 mS.
 XCb IN A cap_cmim w=60u l=60u m=1
-* Lg: gate coil, 1.7 nH (R = 3.9 ohm at Q = 15, about 0.3 dB of the NF): resonates
-* the gate-source C (0.44 pF with Cex), Cb and the pad C at 5.5 GHz.
-XLg A G coil l=1.7n
+* Lg: gate coil, 2.185 nH (R = 5.0 ohm at Q = 15, about 0.4 dB of the NF): resonates
+* the gate-source C (about 0.45 pF with Cex) and Cb, and with Csh and the pad C
+* matches the 38 ohm of wT*Ls to 50 ohm at B_L = -1.0 mS.
+XLg A G coil l=2.185n
 * RB: bias feed from the mirror node to the gate, 5.0 kohm of rppd (0.5 x 9.6 um);
 * it shunts the gate by 0.2 mS, about 0.1 dB of NF.
 XRB IREF G VSS rppd w=0.5u l=9.6u b=0 m=1
 * the core: M1, M2, Mb, Cex; BIAS is the mirror node, fed with IREF.
 Xcore G S D IREF VDD VSS lna_core
-* Ls: source degeneration, 0.5 nH: wT*Ls = 50 ohm less the coil losses.
-XLs S VSS coil l=0.5n
-* Ld: drain coil, 2.5 nH: its parallel R (Q*wL = 1.3 kohm) sets the gain; it resonates
-* the drain C (about 0.14 pF) and the series Co-Cp at 5.5 GHz.
-XLd VDD D coil l=2.5n
+* Ls: source degeneration, 0.42 nH: wT*Ls = 38 ohm less the coil losses, which the
+* Csh-Lg match lifts to 50 ohm at the pad.
+XLs S VSS coil l=0.42n
+* Ld: drain coil, 2.9 nH: its parallel R (Q*wL = 1.5 kohm) sets the gain; it resonates
+* the drain C (about 0.1 pF with the 144 um cascode) and the series Co-Cp at 5.5 GHz.
+XLd VDD D coil l=2.9n
 * Co (11.5 um square, 0.20 pF) and Cp (14.5 um square, 0.32 pF): capacitive tap of the
 * drain tank down to 50 ohm at OUT.
 XCo D OUT cap_cmim w=11.5u l=11.5u m=1

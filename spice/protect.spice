@@ -26,7 +26,7 @@ Xcw X VSS cparasitic C=30f
 .subckt protect PAD VDD VSS TRIM2 TRIM1 TRIM0
 * Lt: 1.0 nH, R = 2.30 ohm (Q 15): Rp = 518 ohm of the coil alone; at HBM it
 * carries the discharge from the pad to the clamps (1.54 V at 0.67 A).
-Xlt PAD X coil l=1n
+Xlt PAD X coil l=1.25n
 * The tank capacitor, 0.84 pF at resonance in all, trimmed by the 3-bit code.
 Xbank PAD X TRIM2 TRIM1 TRIM0 VDD VSS trim_bank
 Xxn X VDD VSS protect_xnode

@@ -46,4 +46,37 @@ test sweep-fails {a measurement that fails stops the sweep} -body {
     trim::sweep broken
 } -returnCodes error -result {no S21}
 
+test pickable-window {every code within the window of the best is pickable} -body {
+    trim::pickable {0 15.800 1 15.805 2 15.809 3 15.803 4 15.790 5 15.700 6 15.5 7 15.2} 0.01
+} -result {0 1 2 3}
+test pickable-edge {a code exactly at the window's edge is pickable} -body {
+    trim::pickable {0 10.0 1 10.5 2 10.75 3 10.25 4 9 5 8 6 7 7 6} 0.25
+} -result {1 2}
+test pickable-zero {a zero window keeps the best code alone} -body {
+    trim::pickable {0 1 1 2 2 3 3 4 4 5 5 4 6 3 7 2} 0
+} -result {4}
+test pickable-bad-window {a negative window fails} -body {
+    trim::pickable {0 1 1 2 2 3 3 4 4 5 5 4 6 3 7 2} -0.01
+} -returnCodes error -match glob -result {*no bound*}
+test pickable-missing {a sweep that lacks a code fails here too} -body {
+    trim::pickable {0 1 1 2 2 3 3 4 4 5 5 6 7 8} 0.01
+} -returnCodes error -result {trim: the sweep has no S21 for code 6}
+test vertex-known {the vertex of y = -2 (x - 0.3)^2 + 5} -body {
+    set f {x {expr {-2.0*($x - 0.3)**2 + 5}}}
+    format %.9f [trim::vertex {-1 0 1.5} [list [apply $f -1] [apply $f 0] [apply $f 1.5]]]
+} -result 0.300000000
+test vertex-order {the points' order does not matter} -body {
+    set f {x {expr {-0.5*($x + 1.25)**2 + 2}}}
+    format %.9f [trim::vertex {2 -3 0} [list [apply $f 2] [apply $f -3] [apply $f 0]]]
+} -result -1.250000000
+test vertex-up {a parabola that opens up has no maximum} -body {
+    trim::vertex {0 1 2} {1 0 1}
+} -returnCodes error -match glob -result {*do not open down*}
+test vertex-line {three points on a line have no maximum} -body {
+    trim::vertex {0 1 2} {0 1 2}
+} -returnCodes error -match glob -result {*do not open down*}
+test vertex-shared {two points at one abscissa fail} -body {
+    trim::vertex {0 0 2} {0 1 2}
+} -returnCodes error -match glob -result {*share*}
+
 cleanupTests

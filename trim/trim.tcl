@@ -8,6 +8,14 @@
 #
 # trim::pick TABLE      TABLE is a dict code -> S21 in dB; returns the code.
 #                       Fails unless every code 0..7 is there, once, with a number.
+# trim::pickable TABLE EPS   the codes whose S21 lies within EPS dB of the
+#                       highest (the best included), in code order: the codes
+#                       that a tester whose two averaged code readings differ by
+#                       at most EPS may pick. Production takes EPS = 0.01 dB.
+# trim::vertex XS YS    the abscissa of the vertex of the parabola through three
+#                       points (x, y), x distinct; fails unless it opens down.
+#                       The rf bench fits S21 against the tank's detune x this
+#                       way around the best code to find the pick's detune x*.
 # trim::sweep MEASURE   calls {*}MEASURE CODE for the codes 0..7 in order, each
 #                       returning S21 in dB, and returns {code table}.
 
@@ -42,6 +50,35 @@ proc trim::pick {table} {
         }
     }
     return $best
+}
+
+proc trim::pickable {table eps} {
+    variable codes
+    if {![finite $eps] || $eps < 0} { error "trim: the window '$eps' is no bound in dB" }
+    set best [pick $table]
+    set top [dict get $table $best]
+    set out {}
+    foreach code $codes {
+        if {$top - [dict get $table $code] <= $eps} { lappend out $code }
+    }
+    return $out
+}
+
+proc trim::vertex {xs ys} {
+    if {[llength $xs] != 3 || [llength $ys] != 3} { error "trim: a vertex needs three points" }
+    foreach v [concat $xs $ys] {
+        if {![finite $v]} { error "trim: '$v' is no number" }
+    }
+    lassign $xs x1 x2 x3
+    lassign $ys y1 y2 y3
+    if {$x1 == $x2 || $x2 == $x3 || $x1 == $x3} { error "trim: two points share an abscissa" }
+    # y = a x^2 + b x + c through the three points (divided differences)
+    set d1 [expr {($y2 - $y1) / double($x2 - $x1)}]
+    set d2 [expr {($y3 - $y2) / double($x3 - $x2)}]
+    set a [expr {($d2 - $d1) / double($x3 - $x1)}]
+    if {$a >= 0} { error "trim: the three points do not open down (no maximum)" }
+    set b [expr {$d1 - $a * ($x1 + $x2)}]
+    return [expr {-$b / (2.0 * $a)}]
 }
 
 proc trim::finite {x} {

@@ -5,27 +5,31 @@ V {}
 S {}
 E {}
 T {lna_core: input device M1, cascode M2, mirror reference Mb, gate-source MIM Cex} -500 -420 0 0 0.4 0.4 {}
-T {M2: cascode, gate at VDD, same 56 x 4 um as M1:
-a low-impedance cascode node; M1 keeps 0.38 V of
-Vds at ss_cold (1.14 V, -40 C) against 0.20 V Vdsat.} -120 -330 0 0 0.25 0.25 {}
-T {M1: common-source input, 56 fingers of 4 um at L = 0.13 um
-(224 um): 8.0 mA at 36 uA/um, moderate inversion for gm/Id;
-its Cgg (0.29 pF at 5.5 GHz) is most of the input C.} -120 80 0 0 0.25 0.25 {}
+T {M2: cascode, gate at VDD, same 36 x 4 um as M1:
+a low-impedance cascode node, and M1's Cgd sees
+the same gm ratio at every temperature (a wider M2
+did not steady the input susceptance).} -120 -330 0 0 0.25 0.25 {}
+T {M1: common-source input, 36 fingers of 4 um at L = 0.13 um
+(144 um): 5.3 mA at 37 uA/um, moderate inversion for gm/Id.
+Narrower than gain alone asks: its Cgd (Miller) and Cgs move
+the pad's susceptance with temperature and process; at 224 um
+it spread 2.7 mS over the corners, at 144 um 1.6 mS.} -120 80 0 0 0.25 0.25 {}
 T {Mb: mirror reference, diode-connected; same L and
 4 um fingers as M1, 3 fingers (12 um, 1.56 um2 for
-matching): N = 56/3, so 0.5 mA in gives 8.0 mA in M1
+matching): N = 36/3, so 0.5 mA in gives 5.3 mA in M1
 (M1 sits at lower Vds than Mb, and Ls drops 9 mV).} -560 80 0 0 0.25 0.25 {}
-T {Cex: 10 x 10 um MIM (150 fF) from gate to source:
-gate-source C = 0.29 + 0.15 = 0.44 pF (>= 0.35 pF),
-a low-Q input; |Im Y| at the pad stays <= 1.1 mS
-over the five corners. More Cex costs gain (wT/C).} 160 80 0 0 0.25 0.25 {}
+T {Cex: 13 x 13 um MIM (254 fF) from gate to source:
+with M1's Cgs about 0.45 pF in all, a low-Q input whose
+C is mostly MIM (its spread is cancelled by the pad's
+shunt MIM in lna.spice) rather than M1's (which moves
+with temperature). More Cex costs gain (wT/C).} 160 80 0 0 0.25 0.25 {}
 T {Wire loads (estimated): gate and drain wires to the
 coils outside the core 10 and 20 fF, source to Ls
 10 fF, bias line 5 fF.} 380 -330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M2
 l=0.13u
-w=224u
-ng=56
+w=144u
+ng=36
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -36,8 +40,8 @@ C {lab_pin.sym} 20 -170 0 0 {name=p3 lab=C}
 C {lab_pin.sym} 20 -200 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
 l=0.13u
-w=224u
-ng=56
+w=144u
+ng=36
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -60,8 +64,8 @@ C {lab_pin.sym} -280 30 0 0 {name=p11 lab=VSS}
 C {lab_pin.sym} -280 0 0 0 {name=p12 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=Cex
 model=cap_cmim
-w=10u
-l=10u
+w=13u
+l=13u
 m=1
 spiceprefix=X
 }

@@ -16,16 +16,16 @@ C = C0 + units 4Cu (TRIM2), 2Cu (TRIM1), Cu (TRIM0), each unit a cap_cmim in ser
 with an lv NMOS switch on the B side; 1 closes a switch.} -600 -560 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} -400 -200 0 0 {name=C0
 model=cap_cmim
-w=20.7u
-l=20.7u
+w=17.7u
+l=17.7u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} -400 -230 0 0 {name=p8 lab=A}
 C {lab_pin.sym} -400 -170 0 0 {name=p9 lab=B}
-T {C0 20.7u x 20.7u (about 0.64 pF): sets the centre so that Lt = 1 nH resonates
-at 5.5 GHz between codes 3 and 4 at tt (near code 1 at ss, 6 at ff),
-with the units and strays.
+T {C0 17.7u x 17.7u (about 0.47 pF): sets the centre so that Lt = 1.25 nH resonates
+at 5.5 GHz near code 3.3 at tt (code 1.3 at both ss corners, 5.6 at both ff),
+with the units and strays (protect_codes bench, f0 per code).
 Bottom plate (c1) on B: its plate-to-substrate C adds to the 5 pF at X.} -380 -260 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} -400 -60 0 0 {name=CPB
 model=cparasitic
@@ -47,8 +47,8 @@ T {Seven unit bottom plates (1.7 fF each, same estimate) on A, the pad side:
 kept off the switch nodes so that they do not add to the off-state C.} -380 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=CU20
 model=cap_cmim
-w=5.3u
-l=5.3u
+w=5.2u
+l=5.2u
 m=1
 spiceprefix=X
 }
@@ -56,8 +56,8 @@ C {lab_pin.sym} 0 -230 0 0 {name=p14 lab=N2}
 C {lab_pin.sym} 0 -170 0 0 {name=p15 lab=A}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -60 0 0 {name=MS20
 l=0.13u
-w=22u
-ng=11
+w=36u
+ng=18
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -68,8 +68,8 @@ C {lab_pin.sym} 0 -30 0 0 {name=p18 lab=B}
 C {lab_pin.sym} 0 -60 0 0 {name=p19 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 160 -200 0 0 {name=CU21
 model=cap_cmim
-w=5.3u
-l=5.3u
+w=5.2u
+l=5.2u
 m=1
 spiceprefix=X
 }
@@ -77,8 +77,8 @@ C {lab_pin.sym} 160 -230 0 0 {name=p20 lab=N2}
 C {lab_pin.sym} 160 -170 0 0 {name=p21 lab=A}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 -60 0 0 {name=MS21
 l=0.13u
-w=22u
-ng=11
+w=36u
+ng=18
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -89,8 +89,8 @@ C {lab_pin.sym} 160 -30 0 0 {name=p24 lab=B}
 C {lab_pin.sym} 160 -60 0 0 {name=p25 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 320 -200 0 0 {name=CU22
 model=cap_cmim
-w=5.3u
-l=5.3u
+w=5.2u
+l=5.2u
 m=1
 spiceprefix=X
 }
@@ -98,8 +98,8 @@ C {lab_pin.sym} 320 -230 0 0 {name=p26 lab=N2}
 C {lab_pin.sym} 320 -170 0 0 {name=p27 lab=A}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -60 0 0 {name=MS22
 l=0.13u
-w=22u
-ng=11
+w=36u
+ng=18
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -110,8 +110,8 @@ C {lab_pin.sym} 320 -30 0 0 {name=p30 lab=B}
 C {lab_pin.sym} 320 -60 0 0 {name=p31 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 480 -200 0 0 {name=CU23
 model=cap_cmim
-w=5.3u
-l=5.3u
+w=5.2u
+l=5.2u
 m=1
 spiceprefix=X
 }
@@ -119,8 +119,8 @@ C {lab_pin.sym} 480 -230 0 0 {name=p32 lab=N2}
 C {lab_pin.sym} 480 -170 0 0 {name=p33 lab=A}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -60 0 0 {name=MS23
 l=0.13u
-w=22u
-ng=11
+w=36u
+ng=18
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -131,8 +131,8 @@ C {lab_pin.sym} 480 -30 0 0 {name=p36 lab=B}
 C {lab_pin.sym} 480 -60 0 0 {name=p37 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 640 -200 0 0 {name=CU10
 model=cap_cmim
-w=5.3u
-l=5.3u
+w=5.2u
+l=5.2u
 m=1
 spiceprefix=X
 }
@@ -140,8 +140,8 @@ C {lab_pin.sym} 640 -230 0 0 {name=p38 lab=N1}
 C {lab_pin.sym} 640 -170 0 0 {name=p39 lab=A}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 -60 0 0 {name=MS10
 l=0.13u
-w=22u
-ng=11
+w=36u
+ng=18
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -152,8 +152,8 @@ C {lab_pin.sym} 640 -30 0 0 {name=p42 lab=B}
 C {lab_pin.sym} 640 -60 0 0 {name=p43 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 800 -200 0 0 {name=CU11
 model=cap_cmim
-w=5.3u
-l=5.3u
+w=5.2u
+l=5.2u
 m=1
 spiceprefix=X
 }
@@ -161,8 +161,8 @@ C {lab_pin.sym} 800 -230 0 0 {name=p44 lab=N1}
 C {lab_pin.sym} 800 -170 0 0 {name=p45 lab=A}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 -60 0 0 {name=MS11
 l=0.13u
-w=22u
-ng=11
+w=36u
+ng=18
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -173,8 +173,8 @@ C {lab_pin.sym} 800 -30 0 0 {name=p48 lab=B}
 C {lab_pin.sym} 800 -60 0 0 {name=p49 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 960 -200 0 0 {name=CU00
 model=cap_cmim
-w=5.3u
-l=5.3u
+w=5.2u
+l=5.2u
 m=1
 spiceprefix=X
 }
@@ -182,8 +182,8 @@ C {lab_pin.sym} 960 -230 0 0 {name=p50 lab=N0}
 C {lab_pin.sym} 960 -170 0 0 {name=p51 lab=A}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 -60 0 0 {name=MS00
 l=0.13u
-w=22u
-ng=11
+w=36u
+ng=18
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -192,15 +192,16 @@ C {lab_pin.sym} 960 -90 0 0 {name=p52 lab=N0}
 C {lab_pin.sym} 920 -60 0 0 {name=p53 lab=G0}
 C {lab_pin.sym} 960 -30 0 0 {name=p54 lab=B}
 C {lab_pin.sym} 960 -60 0 0 {name=p55 lab=VSS}
-T {Units: one cap_cmim size, 5.3u x 5.3u (Cu about 42 fF); 2Cu and 4Cu are two and four
+T {Units: one cap_cmim size, 5.2u x 5.2u (Cu about 41 fF); 2Cu and 4Cu are two and four
 copies. Top plate (c0) on the switch node N, bottom on A.
-Switches: sg13_lv_nmos w=22u l=0.13u ng=11: Ron about 30 ohm at tt (660 ohm um),
-Ron*Cu about 1.3 ps (bank Q_C >= 60 at code 7 needs <= 1.6 ps);
-off-state C about 0.4 fF/um with N at VDD, in series with Cu: each unit
-steps the tank C by about 34 fF: f0 moves 2.2-2.4% a code (5.90 to 5.12 GHz over
-codes 0-7 at tt, about +-14% of C), enough to reach 5.5 GHz from the cap
-corners with about one code to spare at each end (LSB above the 1.7% budget
-because the span must cover the MIM spread after the off-state C).
+Switches: sg13_lv_nmos w=36u l=0.13u ng=18: Ron about 18 ohm at tt (660 ohm um),
+Ron*Cu about 0.75 ps (bank Q_C >= 85 at code 7, hot, with 38 % of C switched
+at MIM -10 %, needs <= 1.1 ps, and Ron rises about 20 % hot);
+off-state C about 0.4 fF/um with N at VDD (14 fF), in series with Cu: each unit
+steps the tank C by about 30 fF: f0 moves 2.2-2.5 % a code (5.95 to 5.05 GHz over
+codes 0-7 at tt, about +-16 % of C), so that the |Z| peak stays between codes 1
+and 6 at the corners and over MIM -10 to +10 % (the MIM alone moves it about
++-2.2 codes).
 Source on B: X is an RF ground through 5 pF, so the off C goes to ground.} 0 -400 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 0 150 0 0 {name=RG2
 w=0.5e-6
