@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core trim_bank esd_clamps power_clamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout main test clean mim-sweep results
+.PHONY: all netlist layout main test clean crossings results
 all: main
 
 netlist: $(NETLISTS)
@@ -53,10 +53,10 @@ test: netlist
 	tclsh tests/cputime.tcl build/signoff || rc=1; \
 	tail -1 build/tests.log; exit $$rc
 
-# Recorded sweep (not in CI): MIM capacitance from -10% to +10% in steps of
-# 1.25% (about a quarter of a trim code) at the five corners.
-mim-sweep: netlist
-	tclsh benches/mim_sweep.tcl doc/runs/mim_sweep.md tt ss_cold ss_hot ff_cold ff_hot
+# Recorded run (not in CI): every locked row and the block benches at the
+# crossing corners of signoff/parts/crossings.toml.
+crossings: netlist
+	tclsh benches/crossings.tcl doc/runs/crossings.md
 
 # The README's results table, from the last `signoff run signoff/aretank.toml`.
 results:

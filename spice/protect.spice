@@ -1,5 +1,5 @@
 * protect: the isolation tank and the input clamps of aretank.
-*   PAD --[ Lt (1 nH coil) || trim_bank (C0 + Cu, 2Cu, 4Cu) ]-- X
+*   PAD --[ Lt (1.25 nH coil) || trim_bank (C0 + Cu, 2Cu, 4Cu) ]-- X
 *   X: esd_clamps (up and down diodes), a MIM to VSS, the bleed resistor to VSS.
 * Ports: PAD VDD VSS TRIM2 TRIM1 TRIM0 (X is internal).
 * Needs coil.spice (included by the top level and by the benches).
@@ -24,10 +24,13 @@ Xcw X VSS cparasitic C=30f
 .ends protect_xnode
 
 .subckt protect PAD VDD VSS TRIM2 TRIM1 TRIM0
-* Lt: 1.0 nH, R = 2.30 ohm (Q 15): Rp = 518 ohm of the coil alone; at HBM it
-* carries the discharge from the pad to the clamps (1.54 V at 0.67 A).
+* Lt: 1.25 nH, R = 2.88 ohm (Q 15): Rp = 648 ohm of the coil alone, and about
+* 590 ohm with the bank's switch loss (rf bench, rp_ohm at tt), so that the pick's
+* window (every code within 0.01 dB of the best S21) keeps |Z_ESD| >= 260 ohm; at
+* HBM it carries the discharge from the pad to the clamps (1.9 V at 0.67 A), and the
+* gate stays <= 3.2 V at 1 kV (hbm bench).
 Xlt PAD X coil l=1.25n
-* The tank capacitor, 0.84 pF at resonance in all, trimmed by the 3-bit code.
+* The tank capacitor, 0.67 pF at resonance in all, trimmed by the 3-bit code.
 Xbank PAD X TRIM2 TRIM1 TRIM0 VDD VSS trim_bank
 Xxn X VDD VSS protect_xnode
 * Estimated wire load of the tank's pad-side net (coil end, bank plates): 10 fF.

@@ -68,18 +68,49 @@ name the bench and corner that showed them (schematic, `signoff sim`).
 
 ## Trim pick and MIM between the corners
 
-- **|Z_ESD| at the exact pick falls to 208.7 ohm when the MIM does not follow
-  the MOS corner** (mim sweep, `make mim-sweep`, doc/runs/mim_sweep.md: ss_cold
-  MOS with MIM -7.5 %; 245.1 ohm at ss_hot, -8.75 %), while row zesd holds at
-  the five corners (357-422 ohm), which pair ss MOS with high MIM. Cause: the
-  pick lands one code below the |Z| peak at every corner (the switches' loss
-  and the pull of the LNA input), and between codes the detune adds up to half
-  a step; at ss with typical MIM the pick is code 0, the bank's end. Fix: not
-  made yet (stage 2: bank centred, Rp raised, the pad's susceptance aimed so
-  that the pick lands on the peak); row zesd_mim holds the case and stands
-  in signoff/pending.
-- **Codes within 0.05 dB of the best S21 reach |Z_ESD| of 152.6 ohm**
-  (zesd_pickable, ff_cold, signoff run; 235.8 ohm at tt). Cause: S21 moves
-  with the tank's susceptance only to second order. Fix: not made yet (stage
-  2: a stated repeatability, Rp of at least 500 ohm, the pick on the peak);
-  listed in signoff/pending.
+- **|Z_ESD| at the exact pick fell to 208.7 ohm when the MIM did not follow
+  the MOS corner** (first circuit, `make mim-sweep`: ss_cold MOS with MIM
+  -7.5 %; 245.1 ohm at ss_hot), while row zesd held at the five corners.
+  Cause: the pick landed one code below the |Z| peak at every corner (the
+  switches' loss and the pull of the LNA input), between codes the detune
+  added up to half a step, and at ss with typical MIM the pick was code 0, the
+  bank's end. Fix: Lt 1.25 nH and larger switches (Rp 566-613 ohm over the
+  corners and the MIM sweep), the bank re-centred (C0 17.7 um square: the |Z|
+  peak at codes 1-5 over every corner and MIM point), and the pad's
+  susceptance aimed (below). Row mim_zesd of signoff/aretank_own.toml: at
+  least 286 ohm at every pickable code, five corners times 21 MIM points.
+- **Codes within 0.05 dB of the best S21 reached |Z_ESD| of 152.6 ohm**
+  (first circuit, ff_cold). Cause: S21 moves with the tank's susceptance only
+  to second order. Fix: production reads with eps = 0.01 dB between two
+  averaged code readings, the rf bench takes every code within eps as
+  pickable and its trimmed figures as the worst over them; with Rp near
+  590 ohm the window is about +-1 in x. The rf bench still prints the worst
+  |Z| at 0.02 and 0.05 dB (zesd_w05_ohm 227 ohm at tt: a looser tester would
+  not hold the row).
+- **The first bank for 1.25 nH centred the wrong way** (protect_codes, tt):
+  C0 18.8 um put 5.5 GHz at code 1.2. Cause: more C0 lowers f0, so fewer codes
+  are needed, not more. Fix: C0 17.7 um: code 3.3 at tt, 1.3 at ss, 5.6 at ff.
+- **The pick's detune x* spreads beyond +-0.5 of the |Z| peak over the corners**
+  (row mim_xstar, signoff/aretank_own.toml). Cause: the LNA's own
+  susceptance at the pad, B_L, drifts with temperature (about -11 uS/K; runs
+  of the LNA alone with one device at a time heated by trise: M1 alone
+  -1.24 mS from 27 to -40 C, the cascode M2 alone +1.08 mS, the mirror Mb
+  alone +0.64 mS: M1's Cgd through the cascode's Miller ratio and M1's gm)
+  and with process, and the pick moves by about B_L times Rp. Attempts:
+  1. A pad shunt MIM (Csh) that cancels the MIM tracking of Cex and Cb, with
+     Lg and Ls re-tuned and B_L aimed at the middle of its spread (224 um
+     input pair): MIM-flat at tt (B_L -0.75 to -0.50 mS over MIM +-10 %), but
+     x* from -0.95 (ss_cold) to +0.96 (ff_hot), B_L spread 2.7 mS.
+  2. A larger Cex (14 um square) with the same M1, so that less of the input
+     C is M1's: the temperature spread grew (1.77 mS from -40 to 85 C at tt,
+     against 1.45), and S21 fell 1.4 dB.
+  3. A wider cascode (336 and 448 um, Ld re-tuned for the output): the spread
+     stayed 1.3-1.6 mS from -40 to 85 C.
+  4. A 144 um input pair (M1, M2) with Cex 13 um square and Csh 13 um square,
+     B_L aimed at -1.0 mS: spread 1.6 mS over the corners, x* from -0.68
+     (ss_cold, MIM -10 %) to +0.68 (ff_hot, MIM -10 %), 22 of 105 points
+     outside +-0.5; |Z_ESD| at every pickable code >= 286 ohm (mim_zesd).
+  Kept at 4; the row stays in signoff/pending with its best figure. A bias
+  current rising with temperature would cancel the drift (+10 % of current
+  moves B_L by +0.32 mS, so about +45 % from -40 to 85 C), but IREF is a fixed
+  input of the IP and the supply power would rise with it.
