@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core trim_bank esd_clamps power_clamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout main test clean crossings results
+.PHONY: all netlist layout extract main test clean crossings results
 all: main
 
 netlist: $(NETLISTS)
@@ -23,6 +23,16 @@ build/layout/%.gds: layout/core.tcl $(wildcard layout/draft/*.tcl)
 	@test -s build/layout/$*/$*.gds || { echo "layout: Magic wrote no GDS for $* (build/layout/$*.log)"; exit 1; }
 	cp build/layout/$*/$*.gds $@
 
+# The project's own extracted netlists of the cells made of many alike devices:
+# Magic's extraction (signoff extract) with its parallel devices merged.
+MERGED := esd_clamps power_clamp
+extract: $(MERGED:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.gds signoff/%.toml layout/merge.tcl
+	@mkdir -p build/merged
+	signoff extract signoff/$*.toml $* > build/merged/$*.extract.log 2>&1 || { cat build/merged/$*.extract.log; exit 1; }
+	tclsh layout/merge.tcl build/extracted/$*.spice $@
+
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd build/xschem && xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o . ../../$< >/dev/null
@@ -30,7 +40,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # Both benches run even if the first misses a row; a missed row makes make fail
 # at the end (the rows not met yet are in signoff/pending).
-main: netlist
+main: netlist layout extract
 	@rc=0; \
 	signoff sim signoff/aretank.toml rf --corner tt || rc=1; \
 	signoff sim signoff/aretank.toml function --corner tt || rc=1; \
@@ -44,7 +54,7 @@ clean:
 # procedure, then signoff run on each configuration in signoff/ (the limits
 # files are included by them), then the pending list and each bench's CPU time.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: netlist
+test: netlist layout extract
 	@rc=0; set -o pipefail; \
 	tclsh tests/all.tcl | tee build/tests.log || rc=1; \
 	for c in $(CONFIGS); do signoff run $$c || rc=1; done; \

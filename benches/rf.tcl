@@ -4,7 +4,8 @@
 # clamps) is joined to the pad through a bench link that `alter` sets to
 # 1 mohm (protected) or 1 Tohm (the same LNA without protection), and the code
 # is set by `alter` on the TRIM sources. For each code and state it runs AC
-# from 0.1 to 20 GHz in 50 MHz steps, forward and reverse, and .noise at
+# from 0.1 to 20 GHz in 100 MHz steps (5.5 GHz alone without the link or
+# with the pins open), forward and reverse, and .noise at
 # 5.5 GHz (see rfmeas.tcl for the ports and formulas). The trim procedure
 # (trim/trim.tcl) then finds the code with the highest S21 at 5.5 GHz (the
 # exact pick). Production reads S21 code to code with a repeatability of
@@ -52,7 +53,10 @@ source [file join $here .. trim trim.tcl]
 
 set root [file normalize [file join $here ..]]
 set f0 5.5e9
-set sweep "lin 399 0.1e9 20e9"
+# protected: 0.1 to 20 GHz in 100 MHz steps (5.5 GHz is a point; K, |Delta| and
+# the S11 band need the sweep); the other states need 5.5 GHz alone
+set sweep "lin 200 0.1e9 20e9"
+set sweep_f0 "lin 1 5.5e9 5.5e9"
 # production's repeatability (the difference of two averaged code readings)
 set eps_db 0.01
 # M1's drain current: the DC current of the source coil Ls.
@@ -90,7 +94,8 @@ foreach c $cases {
         lappend ctl "alter vtrim$n dc = [expr {$b ? $vdd : 0}]" "alter rtrim$n = $rtrim"
     }
     lappend ctl "op" "wrdata $dir/${state}${code}_op.txt $m1_probe"
-    lappend ctl [rf::control_case $dir/${state}${code} vport1 vport2 rfin rfout $sweep $f0]
+    lappend ctl [rf::control_case $dir/${state}${code} vport1 vport2 rfin rfout \
+        [expr {$state eq "p" ? $sweep : $sweep_f0}] $f0]
 }
 
 set deck [join [list \

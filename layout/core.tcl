@@ -17,6 +17,9 @@ set cell $::env(CELL)
 set out [file normalize $::env(OUT)]
 file mkdir $out
 cd $out
+# Start from nothing: Magic's `load CELL -force` would read a .mag left by an
+# earlier run and draw over it.
+foreach old [glob -nocomplain -directory $out *.mag *.ext] { file delete $old }
 
 # Each cell's drawing, one proc a cell: draw_<cell>.
 foreach part [lsort [glob -nocomplain [file join $here draft *.tcl]]] { source $part }

@@ -10,7 +10,8 @@
 * that the rf bench can join it to the pad through a link that it switches with
 * `alter`: the same LNA instance, and the same mismatch draw, with and without
 * protection. In the product (aretank below) PROT is the pad itself.
-.subckt aretank_core RFIN PROT RFOUT VDD VSS IREF TRIM2 TRIM1 TRIM0
+* Parameter rcl: the clamps' series resistance, passed down to protect.
+.subckt aretank_core RFIN PROT RFOUT VDD VSS IREF TRIM2 TRIM1 TRIM0 rcl=1e-3
 * Estimated pad and wire loads (the kit's bondpad model is empty): an RF pad of
 * about 60x60 um on top metal with its ESD-free pad ring, 60 fF; the supply and
 * static pads 80 fF each.
@@ -20,11 +21,11 @@ XCiref IREF VSS cparasitic C=80f
 XCt2 TRIM2 VSS cparasitic C=80f
 XCt1 TRIM1 VSS cparasitic C=80f
 XCt0 TRIM0 VSS cparasitic C=80f
-Xprot PROT VDD VSS TRIM2 TRIM1 TRIM0 protect
+Xprot PROT VDD VSS TRIM2 TRIM1 TRIM0 protect rcl={rcl}
 Xlna RFIN RFOUT VDD VSS IREF lna
 Xpc VDD VSS power_clamp
 .ends aretank_core
 
-.subckt aretank RFIN RFOUT VDD VSS IREF TRIM2 TRIM1 TRIM0
-Xcore RFIN RFIN RFOUT VDD VSS IREF TRIM2 TRIM1 TRIM0 aretank_core
+.subckt aretank RFIN RFOUT VDD VSS IREF TRIM2 TRIM1 TRIM0 rcl=1e-3
+Xcore RFIN RFIN RFOUT VDD VSS IREF TRIM2 TRIM1 TRIM0 aretank_core rcl={rcl}
 .ends aretank

@@ -6,8 +6,12 @@
 
 * protect_xnode: everything from the tank node X to the rails. It is a cell of its
 * own so that a bench can measure the C from X to the rails on the same netlist.
-.subckt protect_xnode X VDD VSS
-Xcl X VDD VSS esd_clamps
+* Parameter rcl: the clamps' series resistance (well, diffusion and straps),
+* which the kit's junction model lacks and a C-only extraction does not give;
+* 1 mohm (a short) unless a bench sets the estimate from the drawn clamps.
+.subckt protect_xnode X VDD VSS rcl=1e-3
+Rcl X XC {rcl}
+Xcl XC VDD VSS esd_clamps
 * Cx: X must see >= 5 pF to the rails at every corner (reactance <= 6 ohm at
 * 5.5 GHz), or the highest-S21 code walks off the tank's resonance towards the
 * last code. 62 x 62 um = 5.77 pF at tt, 5.19 pF at cap_bcs: >= 5 pF on its own,
@@ -23,7 +27,7 @@ Xrb X VSS VSS rppd w=2e-6 l=7.6e-6 m=1 b=0
 Xcw X VSS cparasitic C=30f
 .ends protect_xnode
 
-.subckt protect PAD VDD VSS TRIM2 TRIM1 TRIM0
+.subckt protect PAD VDD VSS TRIM2 TRIM1 TRIM0 rcl=1e-3
 * Lt: 1.25 nH, R = 2.88 ohm (Q 15): Rp = 648 ohm of the coil alone, and about
 * 590 ohm with the bank's switch loss (rf bench, rp_ohm at tt), so that the pick's
 * window (every code within 0.01 dB of the best S21) keeps |Z_ESD| >= 260 ohm; at
@@ -32,7 +36,7 @@ Xcw X VSS cparasitic C=30f
 Xlt PAD X coil l=1.25n
 * The tank capacitor, 0.67 pF at resonance in all, trimmed by the 3-bit code.
 Xbank PAD X TRIM2 TRIM1 TRIM0 VDD VSS trim_bank
-Xxn X VDD VSS protect_xnode
+Xxn X VDD VSS protect_xnode rcl={rcl}
 * Estimated wire load of the tank's pad-side net (coil end, bank plates): 10 fF.
 Xcw PAD VSS cparasitic C=10f
 .ends protect

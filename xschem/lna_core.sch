@@ -23,9 +23,8 @@ with M1's Cgs about 0.45 pF in all, a low-Q input whose
 C is mostly MIM (its spread is cancelled by the pad's
 shunt MIM in lna.spice) rather than M1's (which moves
 with temperature). More Cex costs gain (wT/C).} 160 80 0 0 0.25 0.25 {}
-T {Wire loads (estimated): gate and drain wires to the
-coils outside the core 10 and 20 fF, source to Ls
-10 fF, bias line 5 fF.} 380 -330 0 0 0.25 0.25 {}
+T {The drawn cell (layout/core.tcl) gives its own wiring C on extraction;
+the wires from the cell to the coils outside it are estimated in lna.spice.} 380 -330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M2
 l=0.13u
 w=144u
@@ -71,34 +70,6 @@ spiceprefix=X
 }
 C {lab_pin.sym} 200 -30 0 0 {name=p13 lab=G}
 C {lab_pin.sym} 200 30 0 0 {name=p14 lab=S}
-C {sg13g2_pr/cap_cpara.sym} 400 -200 0 0 {name=CwG
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 400 -230 0 0 {name=p15 lab=G}
-C {lab_pin.sym} 400 -170 0 0 {name=p16 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 -200 0 0 {name=CwD
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 500 -230 0 0 {name=p17 lab=D}
-C {lab_pin.sym} 500 -170 0 0 {name=p18 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 -200 0 0 {name=CwS
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 600 -230 0 0 {name=p19 lab=S}
-C {lab_pin.sym} 600 -170 0 0 {name=p20 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 -200 0 0 {name=CwB
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 700 -230 0 0 {name=p21 lab=BIAS}
-C {lab_pin.sym} 700 -170 0 0 {name=p22 lab=VSS}
 C {iopin.sym} -600 -200 0 0 {name=p23 lab=G}
 C {iopin.sym} -600 -180 0 0 {name=p24 lab=S}
 C {iopin.sym} -600 -160 0 0 {name=p25 lab=D}

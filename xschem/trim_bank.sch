@@ -16,35 +16,20 @@ C = C0 + units 4Cu (TRIM2), 2Cu (TRIM1), Cu (TRIM0), each unit a cap_cmim in ser
 with an lv NMOS switch on the B side; 1 closes a switch.} -600 -560 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} -400 -200 0 0 {name=C0
 model=cap_cmim
-w=17.7u
-l=17.7u
+w=16.7u
+l=16.7u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} -400 -230 0 0 {name=p8 lab=A}
 C {lab_pin.sym} -400 -170 0 0 {name=p9 lab=B}
-T {C0 17.7u x 17.7u (about 0.47 pF): sets the centre so that Lt = 1.25 nH resonates
+T {C0 16.7u x 16.7u (about 0.42 pF): sets the centre so that Lt = 1.25 nH resonates
 at 5.5 GHz near code 3.3 at tt (code 1.3 at both ss corners, 5.6 at both ff),
 with the units and strays (protect_codes bench, f0 per code).
 Bottom plate (c1) on B: its plate-to-substrate C adds to the 5 pF at X.} -380 -260 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} -400 -60 0 0 {name=CPB
-model=cparasitic
-C=7f
-spiceprefix=X
-}
-C {lab_pin.sym} -400 -90 0 0 {name=p10 lab=B}
-C {lab_pin.sym} -400 -30 0 0 {name=p11 lab=VSS}
-T {C0 bottom plate to substrate, estimated from the kit's rfcmim oxide C
-(0.49 fF + 0.0965 fF/um perimeter + 0.0061 fF/um2 area).} -380 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} -400 60 0 0 {name=CPA
-model=cparasitic
-C=12f
-spiceprefix=X
-}
-C {lab_pin.sym} -400 30 0 0 {name=p12 lab=A}
-C {lab_pin.sym} -400 90 0 0 {name=p13 lab=VSS}
-T {Seven unit bottom plates (1.7 fF each, same estimate) on A, the pad side:
-kept off the switch nodes so that they do not add to the off-state C.} -380 40 0 0 0.25 0.25 {}
+T {Unit bottom plates on A, the pad side: kept off the switch nodes so that
+their plate-to-substrate C does not add to the off-state C (the drawn cell
+gives it on extraction).} -380 40 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=CU20
 model=cap_cmim
 w=5.2u
@@ -225,13 +210,6 @@ m=1
 }
 C {lab_pin.sym} 0 270 0 0 {name=p58 lab=VDD}
 C {lab_pin.sym} 0 330 0 0 {name=p59 lab=N2}
-C {sg13g2_pr/cap_cpara.sym} 80 300 0 0 {name=CPN2
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 80 270 0 0 {name=p60 lab=N2}
-C {lab_pin.sym} 80 330 0 0 {name=p61 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 200 150 0 0 {name=RG1
 w=0.5e-6
 l=12e-6
@@ -254,13 +232,6 @@ m=1
 }
 C {lab_pin.sym} 200 270 0 0 {name=p64 lab=VDD}
 C {lab_pin.sym} 200 330 0 0 {name=p65 lab=N1}
-C {sg13g2_pr/cap_cpara.sym} 280 300 0 0 {name=CPN1
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 280 270 0 0 {name=p66 lab=N1}
-C {lab_pin.sym} 280 330 0 0 {name=p67 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 400 150 0 0 {name=RG0
 w=0.5e-6
 l=12e-6
@@ -283,13 +254,6 @@ m=1
 }
 C {lab_pin.sym} 400 270 0 0 {name=p70 lab=VDD}
 C {lab_pin.sym} 400 330 0 0 {name=p71 lab=N0}
-C {sg13g2_pr/cap_cpara.sym} 480 300 0 0 {name=CPN0
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 480 270 0 0 {name=p72 lab=N0}
-C {lab_pin.sym} 480 330 0 0 {name=p73 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 0 450 0 0 {name=RW2
 w=0.5e-6
 l=45e-6
@@ -327,8 +291,7 @@ T {RG: rhigh 0.5 x 12 um, about 35 kohm (>= 20 kohm at bcs and 85 C):
 the switch gates float at RF, so an ON switch does not load the bank with its gate C.} 600 130 0 0 0.25 0.25 {}
 T {RN: rhigh 0.5 x 17 um, 4 segments, about 0.2 Mohm from N to VDD: gives an OFF
 switch node its DC, 1.2 V of reverse bias on its junctions (off C 0.40 against
-0.51 fF/um at 0 V); an ON switch carries 6 uA of it to X and the bleed.
-CPN: estimated wire load of each switch node, 2 fF.} 600 280 0 0 0.25 0.25 {}
+0.51 fF/um at 0 V); an ON switch carries 6 uA of it to X and the bleed.} 600 280 0 0 0.25 0.25 {}
 T {RW: weak pulls, rhigh 0.5 x 45 um, 15 segments, about 2 Mohm (< 1 uA at bcs, 85 C):
 TRIM2 up to VDD, TRIM1 and TRIM0 down to VSS, so an open pin reads code 4
 rather than a half-on switch.} 600 440 0 0 0.25 0.25 {}
