@@ -20,8 +20,8 @@
 #                   over the last 100 cycles
 #   p_mw            supply power (VDD pin voltage times its current, IREF
 #                   included) averaged over the 1 us before the tone
-#   iclamp_peak_ua  peak drain current of the power clamp's NMOS from the
-#                   start of the ramp to the tone
+#   iclamp_peak_ua  peak current of the power clamp cell (its NMOS, inverter
+#                   and RC) from the start of the ramp to the tone
 #   code            the code that the search picked
 #
 # Options (for the project's own runs that check the bench, not the product):
@@ -64,7 +64,8 @@ if {![string is double -strict $pin_dbm] || ![string is integer -strict $points_
 # sqrt(8 * 50 ohm * 1 uW) = 20 mV
 set p_avail_w [expr {1e-3 * pow(10.0, $pin_dbm/10.0)}]
 set emf [expr {sqrt(8.0*50.0*$p_avail_w)}]
-set clamp_probe "@n.xdut.xcore.xpc.xmcl.nsg13_lv_nmos\[ids\]"
+# the power clamp cell's current, through the 0 V source in its VDD lead
+set clamp_probe "i(v.xdut.xcore.vpc)"
 
 # ---- 1. the trim search at full supply ----
 set ctl {}

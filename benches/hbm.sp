@@ -16,11 +16,18 @@ hbm: 1 kV human-body-model zaps into the unpowered aretank, five pin combination
 * cascode M2 (VDD to D, C, VSS), the mirror Mb (IREF to VSS), the three trim
 * switches (gate to its unit node, to X, to VSS), the power clamp MCL (GATE to VDD
 * and VSS) and its inverter (RC to GATE, VDD, VSS).
+* The clamps' series resistance (well, diffusion, straps), which the kit's junction
+* model lacks and the C-only extraction does not give, is added as an estimate from
+* the drawn clamps (doc/layout_esd.md): 0.57 ohm, the larger of the two clamps'
+* upper bounds (the well at the kit's 3 kohm/sq well figure; 0.13-0.15 ohm with the
+* kit's ESD diode scaled instead), in series with both clamps at X (spice/protect.spice,
+* parameter rcl). It is a labelled estimate, not an extraction.
+.param rcl_est = 0.57
 .include ../spice/aretank.spice
 .include hbm_network.spice
 
 * PS: positive into RFIN, VSS grounded (the locked row)
-Xps rfin_ps rfout_ps vdd_ps 0 iref_ps trim2_ps trim1_ps trim0_ps aretank
+Xps rfin_ps rfout_ps vdd_ps 0 iref_ps trim2_ps trim1_ps trim0_ps aretank rcl={rcl_est}
 Xzps rfin_ps 0 hbm_src v0=1000
 Rps_rfout rfout_ps 0 1G
 Rps_vdd vdd_ps 0 1G
@@ -30,7 +37,7 @@ Rps_trim1 trim1_ps 0 1G
 Rps_trim0 trim0_ps 0 1G
 
 * NS: negative into RFIN, VSS grounded
-Xns rfin_ns rfout_ns vdd_ns 0 iref_ns trim2_ns trim1_ns trim0_ns aretank
+Xns rfin_ns rfout_ns vdd_ns 0 iref_ns trim2_ns trim1_ns trim0_ns aretank rcl={rcl_est}
 Xzns rfin_ns 0 hbm_src v0=-1000
 Rns_rfout rfout_ns 0 1G
 Rns_vdd vdd_ns 0 1G
@@ -40,7 +47,7 @@ Rns_trim1 trim1_ns 0 1G
 Rns_trim0 trim0_ns 0 1G
 
 * ND: negative into RFIN, VDD grounded, VSS floating
-Xnd rfin_nd rfout_nd 0 vss_nd iref_nd trim2_nd trim1_nd trim0_nd aretank
+Xnd rfin_nd rfout_nd 0 vss_nd iref_nd trim2_nd trim1_nd trim0_nd aretank rcl={rcl_est}
 Xznd rfin_nd 0 hbm_src v0=-1000
 Rnd_rfout rfout_nd vss_nd 1G
 Rnd_vss vss_nd 0 1G
@@ -50,7 +57,7 @@ Rnd_trim1 trim1_nd vss_nd 1G
 Rnd_trim0 trim0_nd vss_nd 1G
 
 * PD: positive into RFIN, VDD grounded, VSS floating
-Xpd rfin_pd rfout_pd 0 vss_pd iref_pd trim2_pd trim1_pd trim0_pd aretank
+Xpd rfin_pd rfout_pd 0 vss_pd iref_pd trim2_pd trim1_pd trim0_pd aretank rcl={rcl_est}
 Xzpd rfin_pd 0 hbm_src v0=1000
 Rpd_rfout rfout_pd vss_pd 1G
 Rpd_vss vss_pd 0 1G
@@ -60,7 +67,7 @@ Rpd_trim1 trim1_pd vss_pd 1G
 Rpd_trim0 trim0_pd vss_pd 1G
 
 * VDD-VSS: positive into VDD, VSS grounded, RFIN floating
-Xvv rfin_vv rfout_vv vdd_vv 0 iref_vv trim2_vv trim1_vv trim0_vv aretank
+Xvv rfin_vv rfout_vv vdd_vv 0 iref_vv trim2_vv trim1_vv trim0_vv aretank rcl={rcl_est}
 Xzvv vdd_vv 0 hbm_src v0=1000
 Rvv_rfin rfin_vv 0 1G
 Rvv_rfout rfout_vv 0 1G

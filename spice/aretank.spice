@@ -23,7 +23,11 @@ XCt1 TRIM1 VSS cparasitic C=80f
 XCt0 TRIM0 VSS cparasitic C=80f
 Xprot PROT VDD VSS TRIM2 TRIM1 TRIM0 protect rcl={rcl}
 Xlna RFIN RFOUT VDD VSS IREF lna
-Xpc VDD VSS power_clamp
+* Vpc: a 0 V source in the power clamp's VDD lead, a wire: the function bench reads
+* the whole clamp cell's current through it (the drawn cell's devices have no fixed
+* names in its extracted netlist).
+Vpc VDD VDDPC 0
+Xpc VDDPC VSS power_clamp
 .ends aretank_core
 
 .subckt aretank RFIN RFOUT VDD VSS IREF TRIM2 TRIM1 TRIM0 rcl=1e-3
