@@ -17,7 +17,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/core.tcl $(wildcard layout/draft/*.tcl)
+build/layout/%.gds: layout/core.tcl
 	@mkdir -p build/layout/$*
 	CELL=$* OUT=build/layout/$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/$*.log 2>&1 </dev/null
 	@test -s build/layout/$*/$*.gds || { echo "layout: Magic wrote no GDS for $* (build/layout/$*.log)"; exit 1; }
@@ -57,10 +57,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: netlist layout extract
 	@rc=0; set -o pipefail; \
 	tclsh tests/all.tcl | tee build/tests.log || rc=1; \
-	for c in $(CONFIGS); do signoff run $$c || rc=1; done; \
+	: > build/config_times.txt; \
+	for c in $(CONFIGS); do t0=$$(date +%s); signoff run $$c || rc=1; \
+	  echo "$$c: $$(( $$(date +%s) - t0 )) s wall (DRC, LVS, extraction, benches and faults)" >> build/config_times.txt; done; \
 	echo "---- signoff/pending (open items) ----"; cat signoff/pending || rc=1; \
 	echo "---- CPU time of each bench (all corners and samples, from the run's logs) ----"; \
 	tclsh tests/cputime.tcl build/signoff || rc=1; \
+	echo "---- wall time of each configuration's signoff run ----"; cat build/config_times.txt; \
 	tail -1 build/tests.log; exit $$rc
 
 # Recorded run (not in CI): every locked row and the block benches at the
@@ -68,6 +71,8 @@ test: netlist layout extract
 crossings: netlist
 	tclsh benches/crossings.tcl doc/runs/crossings.md
 
-# The README's results table, from the last `signoff run signoff/aretank.toml`.
+# The README's results tables, from the last `signoff run` of aretank.toml and
+# aretank_own.toml (RUNS= names another build folder, such as a clean clone's).
+RUNS ?= build/signoff
 results:
-	tclsh doc/results.tcl build/signoff/aretank README.md
+	tclsh doc/results.tcl README.md signoff/aretank.toml $(RUNS)/aretank signoff/aretank_own.toml $(RUNS)/aretank_own

@@ -24,8 +24,8 @@ spiceprefix=X
 C {lab_pin.sym} -400 -230 0 0 {name=p8 lab=A}
 C {lab_pin.sym} -400 -170 0 0 {name=p9 lab=B}
 T {C0 16.7u x 16.7u (about 0.42 pF): sets the centre so that Lt = 1.25 nH resonates
-at 5.5 GHz near code 3.3 at tt (code 1.3 at both ss corners, 5.6 at both ff),
-with the units and strays (protect_codes bench, f0 per code).
+at 5.5 GHz near the middle code at tt on the drawn cell, whose wiring adds about
+60 fF at code 0 (protect_codes bench, f0 per code; 17.7u on the schematic alone).
 Bottom plate (c1) on B: its plate-to-substrate C adds to the 5 pF at X.} -380 -260 0 0 0.25 0.25 {}
 T {Unit bottom plates on A, the pad side: kept off the switch nodes so that
 their plate-to-substrate C does not add to the off-state C (the drawn cell
@@ -180,13 +180,14 @@ C {lab_pin.sym} 960 -60 0 0 {name=p55 lab=VSS}
 T {Units: one cap_cmim size, 5.2u x 5.2u (Cu about 41 fF); 2Cu and 4Cu are two and four
 copies. Top plate (c0) on the switch node N, bottom on A.
 Switches: sg13_lv_nmos w=36u l=0.13u ng=18: Ron about 18 ohm at tt (660 ohm um),
-Ron*Cu about 0.75 ps (bank Q_C >= 85 at code 7, hot, with 38 % of C switched
-at MIM -10 %, needs <= 1.1 ps, and Ron rises about 20 % hot);
+Ron*Cu about 0.75 ps (bank Q_C >= 85 at code 7, ff_hot, MIM -10 %, where code 7
+is used, needs <= 1.1 ps; the drawn cell gives Q_C 90 at tt and 65 at ss_hot,
+where the tank's peak sits at the low codes: trim_bank_q bench);
 off-state C about 0.4 fF/um with N at VDD (14 fF), in series with Cu: each unit
-steps the tank C by about 30 fF: f0 moves 2.2-2.5 % a code (5.95 to 5.05 GHz over
-codes 0-7 at tt, about +-16 % of C), so that the |Z| peak stays between codes 1
-and 6 at the corners and over MIM -10 to +10 % (the MIM alone moves it about
-+-2.2 codes).
+steps the tank C by about 30 fF on the schematic and 26 fF drawn (the switch
+node's wiring C to B adds to the off C): f0 moves about 1.9 % a code on the drawn
+cell (codes 0-7 span about +-12.5 % of C), so that the |Z| peak stays between
+codes 1 and 6 at the corners and over MIM -10 to +10 % (own row mim_zpeak_code).
 Source on B: X is an RF ground through 5 pF, so the off C goes to ground.} 0 -400 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 0 150 0 0 {name=RG2
 w=0.5e-6

@@ -7,11 +7,12 @@ pins, in series between the RF pad and the clamps. At RF the pad sees the clamps
 the tank's few hundred ohms, so large, robust clamps cost little gain (the specification
 allows 0.8 dB); during a discharge the tank's coil carries the current to the clamps.
 
-Stage 1 of three: the whole circuit as first-cut transistors (xschem leaf cells, SPICE
-levels above them), working at every corner on the schematic. The drawn core, the MIM
-sweep and the trim pick over a tester's window are stage 2; the Verilog-A model, the trim
-write-up and the datasheet are stage 3. What is not built or not met is in
-signoff/pending, which CI prints.
+Stage 2 of three: the whole circuit at every corner and in mismatch, with the trim pick
+held over a tester's window and the MIM capacitance swept between its corners, and the
+four leaf cells drawn (layout/core.tcl), each clean in DRC and LVS, so that every row
+runs on their extracted netlists. The Verilog-A model, the trim write-up and the
+datasheet are stage 3. What is not built or not met is in signoff/pending, which CI
+prints.
 
 ## Block diagram
 
@@ -26,25 +27,41 @@ signoff/pending, which CI prints.
        │    TRIM2..0         Dn: hv NMOS,  ▲ gate                     │
        │                     g=s=b=VSS     │                          │
        │                     Cx, Rb to VSS │                          │
+       ├── Csh to VSS                      │                          │
        └── Cb ── Lg ───────────────────────┤── RB ── Mb (1:N) ◄── IREF │
  VSS ───────────────────────────────────────────────────────────────────┘
 ```
 
-| cell | file | what it is |
-|---|---|---|
-| lna_core | xschem/lna_core.sch | M1 input (56 fingers), M2 cascode, Mb mirror reference (M1:Mb = 56:3), Cex |
-| trim_bank | xschem/trim_bank.sch | C0 and units Cu, 2Cu, 4Cu (cap_cmim), each unit in series with an lv NMOS switch whose gate is fed through 20 kohm or more; weak pulls to code 4 |
-| esd_clamps | xschem/esd_clamps.sch | gate-tied sg13_hv_pmos (up-diode to VDD) and sg13_hv_nmos (down-diode to VSS), 600 fingers each |
-| power_clamp | xschem/power_clamp.sch | rhigh-cap_cmim RC trigger, inverter, 3000 um lv NMOS clamp |
-| coil | spice/coil.spice | lumped coil: L with R = 2π·5.5 GHz·L/15 (Q = 15 at 5.5 GHz), the same at DC |
-| lna | spice/lna.spice | Cb, Lg, lna_core, Ls, Ld, output tap Co/Cp, Ro, RB, supply decap |
-| protect | spice/protect.spice | Lt (1.0 nH) ∥ trim_bank from the pad to X; esd_clamps, Cx and the bleed Rb at X |
-| aretank | spice/aretank.spice | pads (estimated capacitance), protect, lna, power_clamp |
+| cell | file | what it is | drawn |
+|---|---|---|---|
+| lna_core | xschem/lna_core.sch | M1 input (36 fingers of 4 um), M2 cascode (the same), Mb mirror reference interdigitated with M1 (M1:Mb = 36:3), Cex | layout/core.tcl, 44 x 15 um |
+| trim_bank | xschem/trim_bank.sch | C0 and units Cu, 2Cu, 4Cu (cap_cmim, units of one size with dummies around), each unit in series with an lv NMOS switch beside it, whose gate is fed through 20 kohm or more; weak pulls to code 4 | layout/core.tcl, 93 x 91 um |
+| esd_clamps | xschem/esd_clamps.sch | gate-tied sg13_hv_pmos (up-diode to VDD) and sg13_hv_nmos (down-diode to VSS), 600 fingers each in guard rings, 24 um buses for 0.7 A | layout/core.tcl, 135 x 220 um |
+| power_clamp | xschem/power_clamp.sch | rhigh-cap_cmim RC trigger, inverter, 3000 um lv NMOS clamp | layout/core.tcl, 178 x 94 um |
+| coil | spice/coil.spice | lumped coil: L with R = 2π·5.5 GHz·L/15 (Q = 15 at 5.5 GHz), the same at DC | no (coils lie outside the core) |
+| lna | spice/lna.spice | Csh and Cb, Lg, lna_core, Ls, Ld, output tap Co/Cp, Ro, RB, supply decap | no |
+| protect | spice/protect.spice | Lt (1.25 nH) ∥ trim_bank from the pad to X; esd_clamps, Cx and the bleed Rb at X | no |
+| aretank | spice/aretank.spice | pads (estimated capacitance), protect, lna, power_clamp | no |
 
 Ports of `aretank`: RFIN (the pad, 50-ohm source), RFOUT (an on-chip port into the
 next stage's 50 ohm, AC-coupled; it is not bonded and has no clamps of its own), VDD,
 VSS, IREF (0.5 mA sunk, drawn from VDD), TRIM2..TRIM0 (static CMOS; code = 4·TRIM2 +
 2·TRIM1 + TRIM0; an open pin is pulled weakly to the mid code 4). The IP has no logic.
+
+## The trim pick
+
+Production trims the tank by the code with the highest S21 at 5.5 GHz (trim/trim.tcl).
+RFOUT is not bonded, so the tester reads S21 in relative terms, code to code, in one
+insertion, through the receive chain that RFOUT drives: a 5.5 GHz tone into RFIN and
+the chain's output read at each code, whose own gain cancels in the differences. The
+repeatability taken is eps = 0.01 dB on the difference of two averaged code readings
+(each reading's sigma at most 0.0024 dB), with a reference code read between the codes
+to take out drift; the write-up of the averaging and the order of codes is stage 3. S21
+sees the tank only to second order, so every code within eps of the highest is one that
+production may pick: the rf bench takes them all as pickable, and S21, S11, NF, |Z_ESD|
+and the penalty are each the worst over them. It prints also the exact pick, the |Z|
+peak's code, the pick's detune x* against the |Z| peak, and the worst |Z| at 0.02 and
+0.05 dB (a looser tester would not hold the |Z_ESD| row).
 
 ## Results
 
@@ -85,46 +102,55 @@ From `signoff run signoff/aretank.toml` (signoff 1.6c), run on 2026-12-22, verdi
 | penalty_open_pins | gain penalty with the TRIM pins open (weak pulls to code 4) | at most 0.8 | 0.47944 dB | 0.55527 dB | ss_cold | met on the schematic |
 <!-- results: end -->
 
-The trim code is the one with the highest S21 at 5.5 GHz (trim/trim.tcl), as a tester
-would pick it. zesd_pickable, a row of the project's own, holds |Z_ESD| at every code
-within 0.05 dB of that S21; it is missed (see signoff/pending), and so is zesd_mim, the
-|Z_ESD| at the exact pick with the MIM capacitance anywhere between its corners at each
-MOS corner (per point in doc/runs/mim_sweep.md): both are stage 2.
-
 ## Commands
 
 Two commands do all the set-up and work on a fresh machine with the tools below:
 
-    make          # netlists from xschem, then the rf and function benches at typical
+    make          # netlists from xschem, the drawn cells (Magic) and their merged
+                  # extractions, then the rf and function benches at typical
     make test     # what CI (.ci/run) calls: unit tests, signoff run on each configuration,
                   # the pending list, and the time of each bench
 
-Others: `make results` rewrites the table above from the last `signoff run`;
-`make mim-sweep` records the rf bench with the MIM capacitance swept from -10 to +10 %
-at the five corners (doc/runs/mim_sweep.md; not in CI). One bench at one corner while
-designing: `signoff sim signoff/aretank.toml rf --corner tt`.
+Others: `make results` rewrites the tables above from the last `signoff run`s;
+`make crossings` records every locked row and the block benches at the crossing corners
+(doc/runs/crossings.md; not in CI); `make layout` draws the cells into build/layout.
+One bench at one corner while designing: `signoff sim signoff/aretank.toml rf --corner tt`.
 
 ## Tools the project needs
 
 - `signoff`, the sign-off command installed on this machine: `signoff run
   signoff/aretank.toml` runs every bench at the five corners and in mismatch and holds
-  each figure to the locked limits. Its last line is the verdict: only SIGNOFF PASS is
-  signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
-- ngspice, xschem, the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), tclsh 8.6 with
-  tcltest, make. .ci/run installs the Debian packages (make, tcl, tcllib, time) and fails
-  if a tool or the kit is missing.
+  each figure to the locked limits; signoff/aretank_own.toml holds the project's own
+  rows (the MIM sweep, the trim pick's budget); signoff/lna_core.toml, trim_bank.toml,
+  esd_clamps.toml and power_clamp.toml judge each drawn cell (DRC, LVS, one row). Its
+  last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+  everything that failed stands in signoff/pending.
+- ngspice, xschem, Magic, KLayout (through $PYTHON_EXE, which has the klayout module),
+  the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), tclsh 8.6 with tcltest, make.
+  .ci/run installs the Debian packages (make, tcl, tcllib, time) and fails if a tool or
+  the kit is missing.
 
 ## Layout of the project
 
-- xschem/: the leaf cells; spice/: the levels above them.
-- benches/: rf.tcl and rfmeas.tcl (small-signal bench, the trim pick, S-parameters, NF,
-  Rollett K and |Δ|), function.tcl (power-up ramp, trim, tone), hbm.sp (1 kV HBM in five
-  modes), hbm_cal.sp (the HBM source into a short), and block benches used while
-  designing: lna_alone.sp, protect_codes.sp, pclamp_ramp.sp.
-- trim/trim.tcl: the production trim procedure (highest S21, ties to the lower code).
-- signoff/: aretank.limits.toml (a copy of the locked limits), aretank.toml (cells,
-  benches, the project's own rows, planted faults), pending.
+- xschem/: the leaf cells; spice/: the levels above them; layout/core.tcl: the four
+  leaf cells drawn in Magic with the kit's device generators; layout/merge.tcl: the
+  clamps' extracted netlists with their alike parallel devices merged; layout/plot.py:
+  the layout pictures in doc/.
+- benches/: rf.tcl and rfmeas.tcl (small-signal bench, the trim pick over its window,
+  S-parameters, NF, Rollett K and |Δ|), function.tcl (power-up ramp, trim, tone),
+  hbm.sp (1 kV HBM in five modes, with the clamps' series resistance estimated from the
+  drawing), hbm_cal.sp (the HBM source into a short), the drawn cells' own benches
+  (lna_core_mirror.sp, trim_bank_q.sp, esd_clamps_drop.sp, power_clamp_on.sp),
+  crossings.tcl, and block benches used while designing: lna_alone.sp,
+  protect_codes.sp, pclamp_ramp.sp.
+- trim/trim.tcl: the production trim procedure (highest S21, ties to the lower code;
+  the pickable codes within eps).
+- signoff/: aretank.limits.toml (a copy of the locked limits), aretank.toml (the locked
+  rows, a few own rows, a planted fault), aretank_own.toml (the project's own rows),
+  one configuration a drawn cell, parts/design.toml (cells, layouts, benches, included by
+  both aretank configurations), parts/crossings.toml (the crossing corners), pending.
 - tests/: tcltest files with known answers (tests/cases/), planted faults
   (tests/faults/), tests/cputime.tcl (time of each bench from the run's logs).
 - doc/: design_review.rst (the review table), failures.md (design failures, cause and
-  fix), runs/ (recorded runs outside CI), results.tcl (the table above).
+  fix), layout_*.png and layout_esd.md (the drawn cells, the clamps' series
+  resistance), runs/ (recorded runs outside CI), results.tcl (the tables above).

@@ -110,7 +110,71 @@ name the bench and corner that showed them (schematic, `signoff sim`).
      B_L aimed at -1.0 mS: spread 1.6 mS over the corners, x* from -0.68
      (ss_cold, MIM -10 %) to +0.68 (ff_hot, MIM -10 %), 22 of 105 points
      outside +-0.5; |Z_ESD| at every pickable code >= 286 ohm (mim_zesd).
+  On the drawn core (below) the coils were set again on the extracted lna_core
+  and B_L aimed at -1.32 mS at tt: x* from -0.77 (ss_cold) to +1.38 (ff_hot,
+  MIM -10 %, where the best S21 lies past code 7 and x* is extrapolated), 29
+  of 105 points outside +-0.5, |Z_ESD| at every pickable code >= 277 ohm.
   Kept at 4; the row stays in signoff/pending with its best figure. A bias
   current rising with temperature would cancel the drift (+10 % of current
   moves B_L by +0.32 mS, so about +45 % from -40 to 85 C), but IREF is a fixed
   input of the IP and the supply power would rise with it.
+
+## Drawing the core (layout/core.tcl)
+
+- **LVS refused every drawn cell whose schematic held estimated wire loads**
+  ("the schematic holds ideal elements, which can't be drawn": the cparasitic
+  lines of lna_core and trim_bank). Cause: a drawn cell's own wiring comes with
+  its extraction. Fix: the wire loads left the leaf schematics; the wires from
+  the core to the coils and pins, which no drawn cell holds, are estimated in
+  spice/lna.spice.
+- **A rebuild painted over the previous drawing** and shorted S, BIAS and VSS
+  in lna_core. Cause: Magic's `load CELL -force` reads a .mag left in the run
+  folder by the previous build. Fix: core.tcl deletes the folder's .mag and
+  .ext files before it draws.
+- **lna_core: the cascode node C came out as 24 nets** until the drain columns
+  were joined by one Metal3 line between the M1 and M2 rows; **dummies with
+  their gate on VSS were not dropped by LVS**: the dummies' gates, drains and
+  sources all go to S now. Magic gives one S dummy the whole S diffusion area
+  (as = 24.4 pF of junction, ps = 200 um) on top of the fingers' own, so the
+  extracted S node carries about 27 fF too much (tt, AC at 5.5 GHz: 143.6 fF
+  against 116.3 fF with it removed); kept, as it errs on the side of less gain.
+- **trim_bank: the generator's bent rhigh extracted with one end open**
+  (negative w). Fix: straight segments joined in series on Metal1. **Magic's
+  GDS lacks nSD and EXTBlock on rhigh** (the kit's known trap): both cells with
+  rhigh add them as copies of pSD through KLayout.
+- **The drawn bank's code 0 sat 61 fF above the schematic's** and its step fell
+  from 30 to 25.6 fF (trim_bank_q, tt). Cause: 25 fF of A-to-B wiring C and
+  about 9 fF a unit from each switch node to B, across the switches' off C.
+  Fix: C0 16.7 um square (from 17.7) re-centres the |Z| peak; the generator's
+  Metal2 over the switch strips was removed (15.7 to 9 fF a unit).
+- **Q_C at code 7 is 65 at ss_hot on the drawn bank** against the budget's 85
+  (which the budget states at ff_hot, MIM low, where code 7 is used: 96 and
+  up there). Kept: at the slow corners the |Z| peak sits at the low codes and
+  the tank's Rp there (row mim_rp) is >= 500 ohm.
+- **esd_clamps DRC**: a Metal1 rail plate 0.21 um from a drain strip (M1.e,
+  0.22), gate-pad Metal2 0.19 um from the generator's drain Metal2 (M2.b),
+  TopVia2 stacked on TopVia1 (TV2.a/b), and 7 rail straps at 96 mA each on
+  6 um of TopMetal1 (90 mA). Fixes: plates on Metal2, pads moved, TopVia2
+  between the TopVia1 rows, strap pitch 7.64 um (8 rail straps).
+- **One rf run took 7.5 minutes on the extracted core** (3 s on the
+  schematic). Cause: the clamps and the power clamp extract as 1858
+  single-finger devices, and each run re-extracts under `signoff sim`. Fix:
+  layout/merge.tcl merges the alike parallel devices of those two cells into
+  instances with m (`make extract`; their netlists keep all of Magic's
+  capacitance), and the rf bench sweeps 0.1-20 GHz only in the protected
+  state: 19 s a run.
+- **The function bench lost its power-clamp probe on the extracted netlist**
+  (@n...xmcl...[ids]: devices are renumbered). Fix: a 0 V source in the clamp
+  cell's VDD lead (spice/aretank.spice) carries the reading.
+- **The planted clamp-gate fault errored instead of failing a row** once the
+  power clamp was drawn: it patched the schematic, and signoff refused the
+  unchanged extraction as no extraction of the patched cell. Fix: the circuit
+  fault now sits in the hand-written top level (the power clamp's VSS pin on
+  VDD), and the layout has a fault of its own (a missing via column, caught
+  by LVS).
+- **The extracted lna_core moved the pad's susceptance by about -1.6 mS** and the
+  pick by +1 in x (rf, tt: code 5 against a |Z| peak at code 4, zesd 248 ohm).
+  Cause: the core's wiring C (G 10 fF, G-S 10 fF) and the extra junction C at S.
+  Fix: Lg 2.09 nH, Ls 0.48 nH and Csh 12 um square, set on the extracted core
+  with the other cells' schematics (runs of the LNA alone), then checked by the
+  own rows at every corner and MIM point.

@@ -40,13 +40,13 @@ resistance.
 
 Sheet figures used, all from the kit:
 - Well: 3 kΩ/sq, the only well figure in the kit: SG13G2 layout rules
-  (`libs.doc/doc/SG13G2_os_layout_rules.pdf`, section 6.5, note 4: "an average sheet
+  (section 6.5, note 4: "an average sheet
   resistance of 3 kΩ" for the isolated p-well; `libs.tech/magic/ihp-sg13g2-extract.tech`
   uses it for the p-well and leaves the n-well "TBD"). It is taken for both the n-well
   of Dp and the p-well/substrate of Dn, which makes the well figure an upper bound.
 - Contacts 17 Ω, Via1 to Via4 9 Ω, TopVia1 2.2 Ω, TopVia2 1.1 Ω a cut; Metal2 to
-  Metal5 88 mΩ/sq, TopMetal1 18 mΩ/sq, TopMetal2 11 mΩ/sq (process specification
-  `libs.doc/doc/SG13G2_os_process_spec.pdf`, sections 2.13 and 2.14, typical).
+  Metal5 88 mΩ/sq, TopMetal1 18 mΩ/sq, TopMetal2 11 mΩ/sq (SG13G2 process specification,
+  sections 2.13 and 2.14, typical).
 
 ### Well and diffusion in series with each junction
 
