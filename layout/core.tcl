@@ -10,8 +10,30 @@
 # It writes OUT/CELL.gds (GDS and extraction output are built, never committed).
 
 # The drawings come first, one proc a cell (draw_lna_core, draw_trim_bank,
-# draw_esd_clamps, draw_power_clamp, and their helpers, prefixed lna_, bank_
-# and esd_); the run is at the end.
+# draw_esd_clamps, draw_power_clamp), after the helpers they share (core_*); each
+# cell's own helpers are prefixed lna_, bank_ and esd_; the run is at the end.
+
+# ---- drawing helpers shared by the cells ----
+
+# Snap to Magic's 5 nm internal grid.
+proc core_g {v} {
+    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
+}
+
+# Paint one rectangle, corners in um.
+proc core_r {layer x1 y1 x2 y2} {
+    box values [core_g $x1]um [core_g $y1]um [core_g $x2]um [core_g $y2]um
+    paint $layer
+}
+
+# A port label on a layer at the centre of a rectangle; ports are made in call order.
+proc core_port {name layer x1 y1 x2 y2} {
+    box values [core_g $x1]um [core_g $y1]um [core_g $x2]um [core_g $y2]um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
 
 # ============================================================================
 # lna_core
@@ -40,25 +62,6 @@
 
 # ---- helpers ---------------------------------------------------------------------
 
-# Snap to Magic's 5 nm internal grid.
-proc lna_g {v} {
-    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
-}
-
-# Paint one rectangle, corners in um.
-proc lna_r {layer x1 y1 x2 y2} {
-    box values [lna_g $x1]um [lna_g $y1]um [lna_g $x2]um [lna_g $y2]um
-    paint $layer
-}
-
-# A port label on a layer over a rectangle; ports are made in call order.
-proc lna_port {name layer x1 y1 x2 y2} {
-    box values [lna_g $x1]um [lna_g $y1]um [lna_g $x2]um [lna_g $y2]um
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
 
 # Gate pitch of the row (the generator's finger pitch for l = 0.13 um, w = 4 um):
 # x of the gate centre in slot s.
@@ -83,7 +86,7 @@ proc lna_nmos {name nf s0 ydb side viagate viasd} {
         set tc 1
         set bc 0
     }
-    box values [lna_g $x]um [lna_g $y]um [lna_g $x]um [lna_g $y]um
+    box values [core_g $x]um [core_g $y]um [core_g $x]um [core_g $y]um
     magic::gencell sg13g2::sg13_lv_nmos $name w 4 l 0.13 nf $nf m 1 guard 0 \
         topc $tc botc $bc viagate $viagate viasrc $viasd viadrn $viasd \
         conn_gates 0 doports 0
@@ -91,9 +94,9 @@ proc lna_nmos {name nf s0 ydb side viagate viasd} {
 
 # A via area of one type with its two metals around it (the metals 0.06 um wider).
 proc lna_via {via lo hi x1 y1 x2 y2} {
-    lna_r $lo [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-    lna_r $hi [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-    lna_r $via $x1 $y1 $x2 $y2
+    core_r $lo [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    core_r $hi [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    core_r $via $x1 $y1 $x2 $y2
 }
 
 # ---- lna_core ----------------------------------------------------------------------
@@ -174,21 +177,21 @@ proc draw_lna_core {} {
     # straight up between them: the least wire on the cascode node.
     foreach s $ccol {
         set x [lna_x $s]
-        lna_r via1 [expr {$x - 0.1}] 3.55 [expr {$x + 0.1}] 3.85
-        lna_r via1 [expr {$x - 0.1}] 4.69 [expr {$x + 0.1}] 4.99
-        lna_r metal2 [expr {$x - 0.1}] 3.49 [expr {$x + 0.1}] 5.05
+        core_r via1 [expr {$x - 0.1}] 3.55 [expr {$x + 0.1}] 3.85
+        core_r via1 [expr {$x - 0.1}] 4.69 [expr {$x + 0.1}] 4.99
+        core_r metal2 [expr {$x - 0.1}] 3.49 [expr {$x + 0.1}] 5.05
     }
     # The columns joined by a Metal3 line across the gap (a via2 on each bridge): one
     # node, as in the schematic, at 0.25 um from the S strap's edge.
-    lna_r metal3 [expr {[lna_x [lindex $ccol 0]] - 0.16}] 4.05 \
+    core_r metal3 [expr {[lna_x [lindex $ccol 0]] - 0.16}] 4.05 \
         [expr {[lna_x [lindex $ccol end]] + 0.16}] 4.5
     foreach s $ccol {
         set x [lna_x $s]
-        lna_r via2 [expr {$x - 0.1}] 4.15 [expr {$x + 0.1}] 4.4
+        core_r via2 [expr {$x - 0.1}] 4.15 [expr {$x + 0.1}] 4.4
     }
     # The node's name on one bridge (not a port), so that benches can probe C.
     set x [lna_x [lindex $ccol 0]]
-    box values [lna_g [expr {$x - 0.1}]]um 4.4um [lna_g [expr {$x + 0.1}]]um 4.6um
+    box values [core_g [expr {$x - 0.1}]]um 4.4um [core_g [expr {$x + 0.1}]]um 4.6um
     label C c metal2
 
     # ---- S: on every S strip of M1 and the dummies' outer strips, via1 and via2
@@ -197,18 +200,18 @@ proc draw_lna_core {} {
     # end on 3.6 um of Metal3 + Metal4.
     foreach s [concat [list $sL $sR] $scol] {
         set x [lna_x $s]
-        lna_r metal2 [expr {$x - 0.1}] 0.2 [expr {$x + 0.1}] 3.2
-        lna_r via1 [expr {$x - 0.1}] 0.26 [expr {$x + 0.1}] 3.14
-        lna_r via2 [expr {$x - 0.1}] 0.26 [expr {$x + 0.1}] 3.14
+        core_r metal2 [expr {$x - 0.1}] 0.2 [expr {$x + 0.1}] 3.2
+        core_r via1 [expr {$x - 0.1}] 0.26 [expr {$x + 0.1}] 3.14
+        core_r via2 [expr {$x - 0.1}] 0.26 [expr {$x + 0.1}] 3.14
     }
     set xsL [expr {[lna_x $sL] - 0.3}]
     set xsR [expr {[lna_x $sR] + 0.3}]
     set xcex2 -3.9         ;# Cex's bottom plate right edge
-    lna_r metal3 -3.6 0.2 $xsR 3.8
-    lna_r metal4 -3.6 0.2 $xsR 3.8
+    core_r metal3 -3.6 0.2 $xsR 3.8
+    core_r metal4 -3.6 0.2 $xsR 3.8
     for {set x $xsL} {$x < $xsR - 1.0} {set x [expr {$x + 3.0}]} {
         set x2 [expr {min($x + 2.6, $xsR - 0.1)}]
-        lna_r via3 [expr {$x + 0.1}] 0.3 $x2 3.7
+        core_r via3 [expr {$x + 0.1}] 0.3 $x2 3.7
     }
 
     # ---- G: M1's gate contacts (Metal1 pads 0.08 um apart, joined by a bar each
@@ -218,28 +221,28 @@ proc draw_lna_core {} {
     foreach sg $segs {
         lassign $sg s0 nf
         set s1 [expr {$s0 + $nf - 1}]
-        lna_r metal1 [expr {[lna_x $s0] - 0.215}] -0.325 [expr {[lna_x $s1] + 0.215}] -0.115
+        core_r metal1 [expr {[lna_x $s0] - 0.215}] -0.325 [expr {[lna_x $s1] + 0.215}] -0.115
     }
     set xg1 -3.7           ;# G stack: x = -3.7 .. -1.8, left of the ring
     set xgR [expr {[lna_x 45] + 0.1}]
-    lna_r metal2 [expr {$xg1 + 0.3}] -1.3 $xgR -0.18
-    lna_r metal3 [expr {$xg1 + 0.3}] -1.3 $xgR -0.3
-    lna_r metal4 [expr {$xg1 + 0.3}] -1.3 $xgR -0.3
+    core_r metal2 [expr {$xg1 + 0.3}] -1.3 $xgR -0.18
+    core_r metal3 [expr {$xg1 + 0.3}] -1.3 $xgR -0.3
+    core_r metal4 [expr {$xg1 + 0.3}] -1.3 $xgR -0.3
     for {set x [expr {$xg1 + 0.45}]} {$x < $xgR - 1.0} {set x [expr {$x + 3.0}]} {
         set x2 [expr {min($x + 2.6, $xgR - 0.1)}]
-        lna_r via2 $x -1.2 $x2 -0.4
-        lna_r via3 $x -1.2 $x2 -0.4
+        core_r via2 $x -1.2 $x2 -0.4
+        core_r via3 $x -1.2 $x2 -0.4
     }
     # The stack: Metal2 .. Metal4 pads 1.3 um square, a Metal5 pad of 1 um under
     # one TopVia1 (0.1 um border), the TopMetal1 strip 0.45 um around it.
-    lna_r metal2 [expr {$xg1 + 0.3}] -1.6 [expr {$xg1 + 1.6}] -0.3
-    lna_r metal3 [expr {$xg1 + 0.3}] -1.6 [expr {$xg1 + 1.6}] -0.3
-    lna_r metal4 [expr {$xg1 + 0.3}] -1.6 [expr {$xg1 + 1.6}] -0.4
-    lna_r via2 [expr {$xg1 + 0.45}] -1.45 [expr {$xg1 + 1.45}] -0.45
-    lna_r via3 [expr {$xg1 + 0.45}] -1.45 [expr {$xg1 + 1.45}] -0.5
-    lna_r metal5 [expr {$xg1 + 0.45}] -1.5 [expr {$xg1 + 1.45}] -0.5
-    lna_r via4 [expr {$xg1 + 0.5}] -1.45 [expr {$xg1 + 1.4}] -0.55
-    lna_r via5 [expr {$xg1 + 0.45}] -1.5 [expr {$xg1 + 1.45}] -0.5
+    core_r metal2 [expr {$xg1 + 0.3}] -1.6 [expr {$xg1 + 1.6}] -0.3
+    core_r metal3 [expr {$xg1 + 0.3}] -1.6 [expr {$xg1 + 1.6}] -0.3
+    core_r metal4 [expr {$xg1 + 0.3}] -1.6 [expr {$xg1 + 1.6}] -0.4
+    core_r via2 [expr {$xg1 + 0.45}] -1.45 [expr {$xg1 + 1.45}] -0.45
+    core_r via3 [expr {$xg1 + 0.45}] -1.45 [expr {$xg1 + 1.45}] -0.5
+    core_r metal5 [expr {$xg1 + 0.45}] -1.5 [expr {$xg1 + 1.45}] -0.5
+    core_r via4 [expr {$xg1 + 0.5}] -1.45 [expr {$xg1 + 1.4}] -0.55
+    core_r via5 [expr {$xg1 + 0.45}] -1.5 [expr {$xg1 + 1.45}] -0.5
 
     # ---- BIAS and Mb's VSS: each Mb's gate contact joined to its drain strip in
     # Metal1 between the rows (the diode); both strips run down in Metal1 under the
@@ -250,21 +253,21 @@ proc draw_lna_core {} {
         set xg [lna_x $sg]
         set xd [lna_x $sd]
         set xs [lna_x $ss]
-        lna_r metal1 [expr {min($xg, $xd) - 0.13}] 4.14 [expr {max($xg, $xd) + 0.13}] 4.30
-        lna_r metal1 [expr {$xd - 0.13}] 3.9 [expr {$xd + 0.13}] 4.30
-        lna_r metal1 [expr {$xd - 0.13}] -1.96 [expr {$xd + 0.13}] 0.1
-        lna_r via1 [expr {$xd - 0.1}] -1.9 [expr {$xd + 0.1}] -1.7
-        lna_r metal1 [expr {$xs - 0.13}] -2.3 [expr {$xs + 0.13}] 0.1
+        core_r metal1 [expr {min($xg, $xd) - 0.13}] 4.14 [expr {max($xg, $xd) + 0.13}] 4.30
+        core_r metal1 [expr {$xd - 0.13}] 3.9 [expr {$xd + 0.13}] 4.30
+        core_r metal1 [expr {$xd - 0.13}] -1.96 [expr {$xd + 0.13}] 0.1
+        core_r via1 [expr {$xd - 0.1}] -1.9 [expr {$xd + 0.1}] -1.7
+        core_r metal1 [expr {$xs - 0.13}] -2.3 [expr {$xs + 0.13}] 0.1
         set xbl [expr {min($xbl, $xd - 0.2)}]
     }
-    lna_r metal2 $xbl -2.0 26.0 -1.6
+    core_r metal2 $xbl -2.0 26.0 -1.6
 
     # ---- Dummies: gate contact to the outer strip, in Metal1 between the rows.
     foreach {sg so} [list 0 $sL 46 $sR] {
         set xg [lna_x $sg]
         set xo [lna_x $so]
-        lna_r metal1 [expr {$xo - 0.13}] 3.9 [expr {$xo + 0.13}] 4.30
-        lna_r metal1 [expr {min($xg, $xo) - 0.13}] 4.14 [expr {max($xg, $xo) + 0.13}] 4.30
+        core_r metal1 [expr {$xo - 0.13}] 3.9 [expr {$xo + 0.13}] 4.30
+        core_r metal1 [expr {min($xg, $xo) - 0.13}] 4.14 [expr {max($xg, $xo) + 0.13}] 4.30
     }
 
     # ---- VSS: the p+ substrate ring around both rows (0.6 um of p+ with one row of
@@ -278,16 +281,16 @@ proc draw_lna_core {} {
                     [list $rx1 $ry1 $rx2 [expr {$ry1 + 0.6}]] \
                     [list $rx1 [expr {$ry2 - 0.6}] $rx2 $ry2]] {
         lassign $r a b c d
-        lna_r psd $a $b $c $d
-        lna_r metal1 $a $b $c $d
-        lna_r psc [expr {$a + 0.17}] [expr {$b + 0.17}] [expr {$c - 0.17}] [expr {$d - 0.17}]
+        core_r psd $a $b $c $d
+        core_r metal1 $a $b $c $d
+        core_r psc [expr {$a + 0.17}] [expr {$b + 0.17}] [expr {$c - 0.17}] [expr {$d - 0.17}]
     }
 
     # ---- VDD: M2's gate contacts on a Metal1 bar over the M2 row, out through a
     # via1 to Metal2 across the ring on the right.
-    lna_r metal1 [expr {[lna_x 1] - 0.13}] 8.68 24.05 9.08
+    core_r metal1 [expr {[lna_x 1] - 0.13}] 8.68 24.05 9.08
     lna_via via1 metal1 metal2 23.66 8.74 23.94 9.02
-    lna_r metal2 23.6 8.68 26.0 9.08
+    core_r metal2 23.6 8.68 26.0 9.08
 
     # ---- D: M2's drain strips up over the VDD bar and the ring to a D bus of Metal3,
     # Metal4 and Metal5 above the ring (2 um x 23 um: the drain coil lands on it).
@@ -298,19 +301,19 @@ proc draw_lna_core {} {
     }
     foreach s $dcol {
         set x [lna_x $s]
-        lna_r via1 [expr {$x - 0.1}] 8.12 [expr {$x + 0.1}] 8.42
-        lna_r metal2 [expr {$x - 0.1}] 8.06 [expr {$x + 0.1}] 11.9
-        lna_r via2 [expr {$x - 0.1}] 10.2 [expr {$x + 0.1}] 11.8
+        core_r via1 [expr {$x - 0.1}] 8.12 [expr {$x + 0.1}] 8.42
+        core_r metal2 [expr {$x - 0.1}] 8.06 [expr {$x + 0.1}] 11.9
+        core_r via2 [expr {$x - 0.1}] 10.2 [expr {$x + 0.1}] 11.8
     }
     set xd1 [expr {[lna_x 0.5] - 0.4}]
     set xd2 [expr {[lna_x 45.5] + 0.4}]
-    lna_r metal3 $xd1 10.1 $xd2 12.1
-    lna_r metal4 $xd1 10.1 $xd2 12.1
-    lna_r metal5 $xd1 10.1 $xd2 12.1
+    core_r metal3 $xd1 10.1 $xd2 12.1
+    core_r metal4 $xd1 10.1 $xd2 12.1
+    core_r metal5 $xd1 10.1 $xd2 12.1
     for {set x $xd1} {$x < $xd2 - 1.0} {set x [expr {$x + 3.0}]} {
         set x2 [expr {min($x + 2.6, $xd2 - 0.1)}]
-        lna_r via3 [expr {$x + 0.1}] 10.2 $x2 12.0
-        lna_r via4 [expr {$x + 0.1}] 10.2 $x2 12.0
+        core_r via3 [expr {$x + 0.1}] 10.2 $x2 12.0
+        core_r via4 [expr {$x + 0.1}] 10.2 $x2 12.0
     }
 
     # ---- Cex: 13 x 13 um cap_cmim left of the ring, between the G stack and the
@@ -318,27 +321,27 @@ proc draw_lna_core {} {
     # (TopMetal1) on G.
     set cx1 [expr {$xcex2 - 14.2}]
     set cy1 $ry1
-    box values [lna_g $cx1]um [lna_g $cy1]um [lna_g $cx1]um [lna_g $cy1]um
+    box values [core_g $cx1]um [core_g $cy1]um [core_g $cx1]um [core_g $cy1]um
     magic::gencell sg13g2::cap_cmim cex w 13 l 13 m 1 doports 0
     # S: a Metal5 tab from the bottom plate over the S strap, via4 onto it.
-    lna_r metal5 $xcex2 0.2 -0.5 3.8
-    lna_r via4 -3.5 0.3 -0.6 3.7
+    core_r metal5 $xcex2 0.2 -0.5 3.8
+    core_r via4 -3.5 0.3 -0.6 3.7
     # G: TopMetal1 over the top plate's contact area, and a 1.9 um TopMetal1 strip
     # from it to the G stack.
     set tx1 [expr {$cx1 + 0.8}]
     set tx2 [expr {$xcex2 - 0.8}]
     set ty1 [expr {$cy1 + 0.8}]
     set ty2 [expr {$cy1 + 14.2 - 0.8}]
-    lna_r metal6 $tx1 $ty1 $tx2 $ty2
-    lna_r metal6 [expr {$tx2 - 2.0}] -1.95 [expr {$xg1 + 1.9}] -0.05
+    core_r metal6 $tx1 $ty1 $tx2 $ty2
+    core_r metal6 [expr {$tx2 - 2.0}] -1.95 [expr {$xg1 + 1.9}] -0.05
 
     # ---- Ports, each on metal in this cell.
-    lna_port G metal6 $tx1 3.0 [expr {$tx1 + 2.0}] 6.0
-    lna_port S metal5 [expr {$cx1 + 1.0}] $cy1 [expr {$xcex2 - 1.0}] [expr {$cy1 + 0.5}]
-    lna_port D metal5 $xd1 11.6 $xd2 12.1
-    lna_port BIAS metal2 25.5 -2.0 26.0 -1.6
-    lna_port VDD metal2 25.5 8.68 26.0 9.08
-    lna_port VSS metal1 $rx1 $ry1 $rx2 [expr {$ry1 + 0.6}]
+    core_port G metal6 $tx1 3.0 [expr {$tx1 + 2.0}] 6.0
+    core_port S metal5 [expr {$cx1 + 1.0}] $cy1 [expr {$xcex2 - 1.0}] [expr {$cy1 + 0.5}]
+    core_port D metal5 $xd1 11.6 $xd2 12.1
+    core_port BIAS metal2 25.5 -2.0 26.0 -1.6
+    core_port VDD metal2 25.5 8.68 26.0 9.08
+    core_port VSS metal1 $rx1 $ry1 $rx2 [expr {$ry1 + 0.6}]
     writeall force
 }
 
@@ -811,26 +814,6 @@ proc draw_trim_bank {} {
 
 # ---- helpers ---------------------------------------------------------------------
 
-# Snap to Magic's 5 nm internal grid.
-proc esd_g {v} {
-    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
-}
-
-# Paint one rectangle, corners in um.
-proc esd_r {layer x1 y1 x2 y2} {
-    box values [esd_g $x1]um [esd_g $y1]um [esd_g $x2]um [esd_g $y2]um
-    paint $layer
-}
-
-# A port label on a layer at the centre of a rectangle; ports are made in call order.
-proc esd_port {name layer x1 y1 x2 y2} {
-    box values [esd_g $x1]um [esd_g $y1]um [esd_g $x2]um [esd_g $y2]um
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
 # Start a cell afresh in the run folder: generated devices saved by an earlier
 # run would be read back in place of the ones made now.
 proc esd_start {cell} {
@@ -849,9 +832,9 @@ proc esd_save {cell} {
 
 # A TopMetal1 + TopMetal2 bus joined by TopVia2 over its whole area.
 proc esd_bus {x1 y1 x2 y2} {
-    esd_r metal6 $x1 $y1 $x2 $y2
-    esd_r metal7 $x1 $y1 $x2 $y2
-    esd_r via6 $x1 $y1 $x2 $y2
+    core_r metal6 $x1 $y1 $x2 $y2
+    core_r metal7 $x1 $y1 $x2 $y2
+    core_r via6 $x1 $y1 $x2 $y2
 }
 
 # One clamp of esd_clamps: ncol columns of nrow gate-tied hv MOS of 2 fingers of
@@ -873,7 +856,7 @@ proc esd_diode_array {name dev l pitch sin ncol nrow x0 y0 xtop rtop} {
     # Column 0 from the generator, the others copies of it at the ring pitch: the
     # rings of neighbouring columns coincide, so each column sits in its own well/
     # substrate tie ring, 0.95 um (Dp) or 1.0 um (Dn) from every drain diffusion.
-    box values [esd_g $x0]um [esd_g $y0]um [esd_g $x0]um [esd_g $y0]um
+    box values [core_g $x0]um [core_g $y0]um [core_g $x0]um [core_g $y0]um
     magic::gencell sg13g2::$dev ${name}_c0 w 10 l $l nf 2 m $nrow guard 1 \
         viagate 0 doports 0
     select cell ${name}_c0
@@ -893,8 +876,8 @@ proc esd_diode_array {name dev l pitch sin ncol nrow x0 y0 xtop rtop} {
     # more than one device's 2.2 mA share of 0.67 A (300 devices).
     for {set r 0} {$r <= $ncol} {incr r} {
         set xr [expr {$x0 + $r * $pitch}]
-        esd_r metal1 [expr {$xr - $pw}] [expr {$yb - 0.08}] [expr {$xr + $pw}] [expr {$yt + 0.08}]
-        esd_r metal2 [expr {$xr - $pw}] [expr {$yb - 0.08}] [expr {$xr + $pw}] [expr {$yt + 0.08}]
+        core_r metal1 [expr {$xr - $pw}] [expr {$yb - 0.08}] [expr {$xr + $pw}] [expr {$yt + 0.08}]
+        core_r metal2 [expr {$xr - $pw}] [expr {$yb - 0.08}] [expr {$xr + $pw}] [expr {$yt + 0.08}]
     }
     # Gates to the rail: a Metal1 bar from each poly contact (top and bottom of each
     # finger) out to the plate beside it.
@@ -903,13 +886,13 @@ proc esd_diode_array {name dev l pitch sin ncol nrow x0 y0 xtop rtop} {
         for {set i 0} {$i < $nrow} {incr i} {
             set yc [expr {$y0 + $ring + $i * $dy}]
             foreach yo {5.14 -5.30} {
-                esd_r metal1 [expr {$xc - $sin}] [expr {$yc + $yo}] [expr {$xc - 0.26}] [expr {$yc + $yo + 0.16}]
-                esd_r metal1 [expr {$xc + 0.26}] [expr {$yc + $yo}] [expr {$xc + $sin}] [expr {$yc + $yo + 0.16}]
+                core_r metal1 [expr {$xc - $sin}] [expr {$yc + $yo}] [expr {$xc - 0.26}] [expr {$yc + $yo + 0.16}]
+                core_r metal1 [expr {$xc + 0.26}] [expr {$yc + $yo}] [expr {$xc + $sin}] [expr {$yc + $yo + 0.16}]
             }
         }
         # X line on the drains of the column: 0.7 um of Metal2 (1.4 mA) over the
         # generator's Via1 strip; it carries at most a quarter of a device's 2.2 mA.
-        esd_r metal2 [expr {$xc - 0.35}] $ys1 [expr {$xc + 0.35}] $ys2
+        core_r metal2 [expr {$xc - 0.35}] $ys1 [expr {$xc + 0.35}] $ys2
     }
 
     # Metal3 straps across the array, four a device row (pitch dy/4, 2.2 um wide),
@@ -921,16 +904,16 @@ proc esd_diode_array {name dev l pitch sin ncol nrow x0 y0 xtop rtop} {
             set ys [expr {$yc + ($k - 1.5) * $dy / 4.0}]
             set net [expr {$k % 2 == 0 ? "X" : "R"}]
             lappend straps [list $ys $net]
-            esd_r metal3 $xa1 [expr {$ys - 1.1}] $xa2 [expr {$ys + 1.1}]
+            core_r metal3 $xa1 [expr {$ys - 1.1}] $xa2 [expr {$ys + 1.1}]
             if {$net eq "X"} {
                 for {set j 0} {$j < $ncol} {incr j} {
                     set xc [expr {$x0 + $hp + $j * $pitch}]
-                    esd_r via2 [expr {$xc - 0.29}] [expr {$ys - 1.04}] [expr {$xc + 0.29}] [expr {$ys + 1.04}]
+                    core_r via2 [expr {$xc - 0.29}] [expr {$ys - 1.04}] [expr {$xc + 0.29}] [expr {$ys + 1.04}]
                 }
             } else {
                 for {set r 0} {$r <= $ncol} {incr r} {
                     set xr [expr {$x0 + $r * $pitch}]
-                    esd_r via2 [expr {$xr - $pw + 0.06}] [expr {$ys - 1.04}] [expr {$xr + $pw - 0.06}] [expr {$ys + 1.04}]
+                    core_r via2 [expr {$xr - $pw + 0.06}] [expr {$ys - 1.04}] [expr {$xr + $pw - 0.06}] [expr {$ys + 1.04}]
                 }
             }
         }
@@ -953,18 +936,18 @@ proc esd_diode_array {name dev l pitch sin ncol nrow x0 y0 xtop rtop} {
         set net [expr {$t % 2 == 0 ? "X" : "R"}]
         set yend [expr {$net eq "X" ? $xtop : $rtop}]
         if {$yend > $ys2} {
-            esd_r metal6 $tx1 $ys1 $tx2 $yend
+            core_r metal6 $tx1 $ys1 $tx2 $yend
         } else {
-            esd_r metal6 $tx1 $yend $tx2 $ys2
+            core_r metal6 $tx1 $yend $tx2 $ys2
         }
         foreach s $straps {
             lassign $s ys snet
             if {$snet ne $net} continue
-            esd_r metal4 $tx1 [expr {$ys - 1.1}] $tx2 [expr {$ys + 1.1}]
-            esd_r metal5 $tx1 [expr {$ys - 1.1}] $tx2 [expr {$ys + 1.1}]
-            esd_r via3 [expr {$tx1 + 0.06}] [expr {$ys - 1.04}] [expr {$tx2 - 0.06}] [expr {$ys + 1.04}]
-            esd_r via4 [expr {$tx1 + 0.06}] [expr {$ys - 1.04}] [expr {$tx2 - 0.06}] [expr {$ys + 1.04}]
-            esd_r via5 [expr {$tx1 + 0.32}] [expr {$ys - 1.1}] [expr {$tx2 - 0.32}] [expr {$ys + 1.1}]
+            core_r metal4 $tx1 [expr {$ys - 1.1}] $tx2 [expr {$ys + 1.1}]
+            core_r metal5 $tx1 [expr {$ys - 1.1}] $tx2 [expr {$ys + 1.1}]
+            core_r via3 [expr {$tx1 + 0.06}] [expr {$ys - 1.04}] [expr {$tx2 - 0.06}] [expr {$ys + 1.04}]
+            core_r via4 [expr {$tx1 + 0.06}] [expr {$ys - 1.04}] [expr {$tx2 - 0.06}] [expr {$ys + 1.04}]
+            core_r via5 [expr {$tx1 + 0.32}] [expr {$ys - 1.1}] [expr {$tx2 - 0.32}] [expr {$ys + 1.1}]
         }
     }
     return [list $xa1 $ys1 $xa2 $ys2]
@@ -1009,9 +992,9 @@ proc draw_esd_clamps {} {
     esd_bus $bx1 $y_vss1 $bx2 $y_vss2
     esd_bus $bx1 $y_x1 $bx2 $y_x2
     esd_bus $bx1 $y_vdd1 $bx2 $y_vdd2
-    esd_port X metal7 $bx1 $y_x1 $bx2 $y_x2
-    esd_port VDD metal7 $bx1 $y_vdd1 $bx2 $y_vdd2
-    esd_port VSS metal7 $bx1 $y_vss1 $bx2 $y_vss2
+    core_port X metal7 $bx1 $y_x1 $bx2 $y_x2
+    core_port VDD metal7 $bx1 $y_vdd1 $bx2 $y_vdd2
+    core_port VSS metal7 $bx1 $y_vss1 $bx2 $y_vss2
     esd_save esd_clamps
 }
 
@@ -1032,7 +1015,7 @@ proc esd_lv_array {name dev ncol nrow x0 y0} {
     set hp 1.02
     set dy 5.92       ;# device pitch in a column (generator)
     set ring 3.09     ;# ring row centre beyond the end device's centre
-    box values [esd_g $x0]um [esd_g $y0]um [esd_g $x0]um [esd_g $y0]um
+    box values [core_g $x0]um [core_g $y0]um [core_g $x0]um [core_g $y0]um
     magic::gencell sg13g2::$dev ${name}_c0 w 5 l 0.13 nf 2 m $nrow guard 1 \
         viagate 0 doports 0
     select cell ${name}_c0
@@ -1055,11 +1038,11 @@ proc esd_lv_array {name dev ncol nrow x0 y0} {
     # 0.22 um (M1.e) from the drain strip 0.21 um away.
     for {set r 0} {$r <= $ncol} {incr r} {
         set xr [expr {$x0 + $r * $pitch}]
-        esd_r metal1 [expr {$xr - 0.15}] [expr {$yb - 0.08}] [expr {$xr + 0.15}] [expr {$yt + 0.08}]
-        esd_r metal2 [expr {$xr - 0.45}] [expr {$yb - 0.08}] [expr {$xr + 0.45}] [expr {$yt + 0.08}]
-        esd_r via1 [expr {$xr - 0.1}] [expr {$yb + 0.1}] [expr {$xr + 0.1}] [expr {$yt - 0.1}]
+        core_r metal1 [expr {$xr - 0.15}] [expr {$yb - 0.08}] [expr {$xr + 0.15}] [expr {$yt + 0.08}]
+        core_r metal2 [expr {$xr - 0.45}] [expr {$yb - 0.08}] [expr {$xr + 0.45}] [expr {$yt + 0.08}]
+        core_r via1 [expr {$xr - 0.1}] [expr {$yb + 0.1}] [expr {$xr + 0.1}] [expr {$yt - 0.1}]
         foreach yc $rows {
-            esd_r metal2 [expr {$xr - 0.61}] [expr {$yc - 2.43}] [expr {$xr + 0.61}] [expr {$yc + 2.43}]
+            core_r metal2 [expr {$xr - 0.61}] [expr {$yc - 2.43}] [expr {$xr + 0.61}] [expr {$yc + 2.43}]
         }
     }
     set glines {}
@@ -1076,42 +1059,42 @@ proc esd_lv_array {name dev ncol nrow x0 y0} {
     foreach xc $xcols {
         # Drain line on Metal2 (the generator's strip widened to 0.34 um).
         foreach yc $rows {
-            esd_r metal2 [expr {$xc - 0.17}] [expr {$yc - 2.43}] [expr {$xc + 0.17}] [expr {$yc + 2.43}]
+            core_r metal2 [expr {$xc - 0.17}] [expr {$yc - 2.43}] [expr {$xc + 0.17}] [expr {$yc + 2.43}]
         }
         # Gate joints in the inner gaps: Metal1, Via1, Via2 up to the gate line.
         for {set i 0} {$i < $nrow - 1} {incr i} {
             set yc [lindex $rows $i]
-            esd_r metal1 [expr {$xc - 0.385}] [expr {$yc + 2.64}] [expr {$xc + 0.385}] [expr {$yc + 3.28}]
-            esd_r via1 [expr {$xc - 0.3}] [expr {$yc + 2.70}] [expr {$xc + 0.3}] [expr {$yc + 3.22}]
-            esd_r via2 [expr {$xc - 0.3}] [expr {$yc + 2.70}] [expr {$xc + 0.3}] [expr {$yc + 3.22}]
+            core_r metal1 [expr {$xc - 0.385}] [expr {$yc + 2.64}] [expr {$xc + 0.385}] [expr {$yc + 3.28}]
+            core_r via1 [expr {$xc - 0.3}] [expr {$yc + 2.70}] [expr {$xc + 0.3}] [expr {$yc + 3.22}]
+            core_r via2 [expr {$xc - 0.3}] [expr {$yc + 2.70}] [expr {$xc + 0.3}] [expr {$yc + 3.22}]
         }
         # The outer gate contacts (bottom row, top row) reach the joints through the
         # fingers' poly; a Metal1 bar joins each pair.
         set y1 [lindex $rows 0]
         set y2 [lindex $rows end]
-        esd_r metal1 [expr {$xc - 0.385}] [expr {$y1 - 2.80}] [expr {$xc + 0.385}] [expr {$y1 - 2.64}]
-        esd_r metal1 [expr {$xc - 0.385}] [expr {$y2 + 2.64}] [expr {$xc + 0.385}] [expr {$y2 + 2.80}]
+        core_r metal1 [expr {$xc - 0.385}] [expr {$y1 - 2.80}] [expr {$xc + 0.385}] [expr {$y1 - 2.64}]
+        core_r metal1 [expr {$xc - 0.385}] [expr {$y2 + 2.64}] [expr {$xc + 0.385}] [expr {$y2 + 2.80}]
     }
     # Metal3: straps and gate lines across the array; Via2 to the drain lines and
     # to the rail plates.
     foreach s $dstraps {
         lassign $s s1 s2
-        esd_r metal3 $xa1 $s1 $xa2 $s2
+        core_r metal3 $xa1 $s1 $xa2 $s2
         foreach xc $xcols {
-            esd_r via2 [expr {$xc - 0.12}] [expr {$s1 + 0.06}] [expr {$xc + 0.12}] [expr {$s2 - 0.06}]
+            core_r via2 [expr {$xc - 0.12}] [expr {$s1 + 0.06}] [expr {$xc + 0.12}] [expr {$s2 - 0.06}]
         }
     }
     foreach s $rstraps {
         lassign $s s1 s2
-        esd_r metal3 $xa1 $s1 $xa2 $s2
+        core_r metal3 $xa1 $s1 $xa2 $s2
         for {set r 0} {$r <= $ncol} {incr r} {
             set xr [expr {$x0 + $r * $pitch}]
-            esd_r via2 [expr {$xr - 0.55}] [expr {$s1 + 0.06}] [expr {$xr + 0.55}] [expr {$s2 - 0.06}]
+            core_r via2 [expr {$xr - 0.55}] [expr {$s1 + 0.06}] [expr {$xr + 0.55}] [expr {$s2 - 0.06}]
         }
     }
     foreach g $glines {
         lassign $g g1 g2
-        esd_r metal3 $xa1 $g1 $xa2 $g2
+        core_r metal3 $xa1 $g1 $xa2 $g2
     }
     return [dict create xa1 $xa1 xa2 $xa2 ya1 [lindex $dstraps 0 0] ya2 [lindex $rstraps end 1] \
         dstraps $dstraps rstraps $rstraps glines $glines xcols $xcols yb $yb yt $yt]
@@ -1121,21 +1104,21 @@ proc esd_lv_array {name dev ncol nrow x0 y0} {
 # strap: Metal4 and Metal5 pads, Via3 and Via4 over the crossing, TopVia1 kept
 # 0.42 um inside the TopMetal1 strap's sides (TV1.d).
 proc esd_stack {x1 y1 x2 y2} {
-    esd_r metal4 $x1 $y1 $x2 $y2
-    esd_r metal5 $x1 $y1 $x2 $y2
-    esd_r via3 [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
-    esd_r via4 [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
-    esd_r via5 [expr {$x1 + 0.32}] $y1 [expr {$x2 - 0.32}] $y2
+    core_r metal4 $x1 $y1 $x2 $y2
+    core_r metal5 $x1 $y1 $x2 $y2
+    core_r via3 [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+    core_r via4 [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+    core_r via5 [expr {$x1 + 0.32}] $y1 [expr {$x2 - 0.32}] $y2
 }
 
 # A via pad from Metal2 to Metal4 (Via2, Via3 over a square of side a).
 proc esd_via24 {xc yc a} {
     set h [expr {$a / 2.0}]
-    esd_r metal2 [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
-    esd_r metal3 [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
-    esd_r metal4 [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
-    esd_r via2 [expr {$xc - $h + 0.06}] [expr {$yc - $h + 0.06}] [expr {$xc + $h - 0.06}] [expr {$yc + $h - 0.06}]
-    esd_r via3 [expr {$xc - $h + 0.06}] [expr {$yc - $h + 0.06}] [expr {$xc + $h - 0.06}] [expr {$yc + $h - 0.06}]
+    core_r metal2 [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
+    core_r metal3 [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
+    core_r metal4 [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
+    core_r via2 [expr {$xc - $h + 0.06}] [expr {$yc - $h + 0.06}] [expr {$xc + $h - 0.06}] [expr {$yc + $h - 0.06}]
+    core_r via3 [expr {$xc - $h + 0.06}] [expr {$yc - $h + 0.06}] [expr {$xc + $h - 0.06}] [expr {$yc + $h - 0.06}]
 }
 
 # The kit's rhigh generator in Magic writes the resistor without nSD (7/0) and
@@ -1210,10 +1193,10 @@ proc draw_power_clamp {} {
     # layers of 2.27 um.
     foreach s [concat [dict get $mcl dstraps] [dict get $mcl rstraps]] {
         lassign $s s1 s2
-        esd_r metal4 $xa1 $s1 $xa2 $s2
-        esd_r metal5 $xa1 $s1 $xa2 $s2
-        esd_r via3 [expr {$xa1 + 0.06}] [expr {$s1 + 0.06}] [expr {$xa2 - 0.06}] [expr {$s2 - 0.06}]
-        esd_r via4 [expr {$xa1 + 0.06}] [expr {$s1 + 0.06}] [expr {$xa2 - 0.06}] [expr {$s2 - 0.06}]
+        core_r metal4 $xa1 $s1 $xa2 $s2
+        core_r metal5 $xa1 $s1 $xa2 $s2
+        core_r via3 [expr {$xa1 + 0.06}] [expr {$s1 + 0.06}] [expr {$xa2 - 0.06}] [expr {$s2 - 0.06}]
+        core_r via4 [expr {$xa1 + 0.06}] [expr {$s1 + 0.06}] [expr {$xa2 - 0.06}] [expr {$s2 - 0.06}]
     }
     # TopMetal1 straps 6.5 um at an 8.5 um pitch, VDD and VSS alternating, VDD at
     # both ends; TopMetal2 on each (TopVia2 along it): five VSS straps share 0.67 A,
@@ -1232,18 +1215,18 @@ proc draw_power_clamp {} {
         } else {
             set y1 $y_vss2; set y2 $ya2; set straps [dict get $mcl rstraps]
         }
-        esd_r metal6 $tx1 $y1 $tx2 $y2
-        esd_r metal7 $tx1 $y1 $tx2 $y2
+        core_r metal6 $tx1 $y1 $tx2 $y2
+        core_r metal7 $tx1 $y1 $tx2 $y2
         # TopVia1 at the strap rows of the strap's net, TopVia2 between them (not
         # stacked on TopVia1).
         set yfree $y1
         foreach s $straps {
             lassign $s s1 s2
-            esd_r via5 [expr {$tx1 + 0.32}] $s1 [expr {$tx2 - 0.32}] $s2
-            if {$s1 - 0.3 - $yfree >= 1.9} { esd_r via6 $tx1 $yfree $tx2 [expr {$s1 - 0.3}] }
+            core_r via5 [expr {$tx1 + 0.32}] $s1 [expr {$tx2 - 0.32}] $s2
+            if {$s1 - 0.3 - $yfree >= 1.9} { core_r via6 $tx1 $yfree $tx2 [expr {$s1 - 0.3}] }
             set yfree [expr {$s2 + 0.3}]
         }
-        if {$y2 - $yfree >= 1.9} { esd_r via6 $tx1 $yfree $tx2 $y2 }
+        if {$y2 - $yfree >= 1.9} { core_r via6 $tx1 $yfree $tx2 $y2 }
     }
 
     # ---- GATE collector (Metal4) right of MCL ----
@@ -1256,36 +1239,36 @@ proc draw_power_clamp {} {
     set mpi [esd_lv_array mpi sg13_lv_pmos 10 2 $xi0 [expr {$ypt - 2 * 3.09 - 5.92}]]
     set rx1 [expr {[dict get $mpi xa2] + 2.5}]   ;# RC collector (Metal4) right of it
     set rx2 [expr {$rx1 + 1.2}]
-    esd_r metal4 $gx1 [expr {$yb0 - 0.5}] $gx2 [expr {$ypt + 0.5}]
+    core_r metal4 $gx1 [expr {$yb0 - 0.5}] $gx2 [expr {$ypt + 0.5}]
     # MCL gate lines out to the GATE collector.
     foreach g [dict get $mcl glines] {
         lassign $g g1 g2
-        esd_r metal3 $xa2 $g1 $gx2 $g2
-        esd_r via3 [expr {$gx1 + 0.06}] [expr {$g1 + 0.06}] [expr {$gx2 - 0.06}] [expr {$g2 - 0.06}]
+        core_r metal3 $xa2 $g1 $gx2 $g2
+        core_r via3 [expr {$gx1 + 0.06}] [expr {$g1 + 0.06}] [expr {$gx2 - 0.06}] [expr {$g2 - 0.06}]
     }
     # Inverter drains (GATE) out to it, inverter gate lines (RC) to the RC collector.
     foreach inv [list $mni $mpi] {
         foreach s [dict get $inv dstraps] {
             lassign $s s1 s2
-            esd_r metal3 $gx1 $s1 [dict get $inv xa1] $s2
-            esd_r via3 [expr {$gx1 + 0.06}] [expr {$s1 + 0.06}] [expr {$gx2 - 0.06}] [expr {$s2 - 0.06}]
+            core_r metal3 $gx1 $s1 [dict get $inv xa1] $s2
+            core_r via3 [expr {$gx1 + 0.06}] [expr {$s1 + 0.06}] [expr {$gx2 - 0.06}] [expr {$s2 - 0.06}]
         }
         foreach g [dict get $inv glines] {
             lassign $g g1 g2
-            esd_r metal3 [dict get $inv xa2] $g1 $rx2 $g2
-            esd_r via3 [expr {$rx1 + 0.06}] [expr {$g1 + 0.06}] [expr {$rx2 - 0.06}] [expr {$g2 - 0.06}]
+            core_r metal3 [dict get $inv xa2] $g1 $rx2 $g2
+            core_r via3 [expr {$rx1 + 0.06}] [expr {$g1 + 0.06}] [expr {$rx2 - 0.06}] [expr {$g2 - 0.06}]
         }
     }
     # The inverter's rails: one TopMetal1 strap over each array, stacked down to
     # its rail straps (a few mA while the clamp gate slews).
     set xm [expr {([dict get $mpi xa1] + [dict get $mpi xa2]) / 2.0}]
-    esd_r metal6 [expr {$xm - 3.0}] [dict get $mpi ya1] [expr {$xm + 3.0}] $y_vdd1
+    core_r metal6 [expr {$xm - 3.0}] [dict get $mpi ya1] [expr {$xm + 3.0}] $y_vdd1
     foreach s [dict get $mpi rstraps] {
         lassign $s s1 s2
         esd_stack [expr {$xm - 3.0}] $s1 [expr {$xm + 3.0}] $s2
     }
     set xn [expr {([dict get $mni xa1] + [dict get $mni xa2]) / 2.0}]
-    esd_r metal6 [expr {$xn - 3.0}] $y_vss2 [expr {$xn + 3.0}] [dict get $mni ya2]
+    core_r metal6 [expr {$xn - 3.0}] $y_vss2 [expr {$xn + 3.0}] [dict get $mni ya2]
     foreach s [dict get $mni rstraps] {
         lassign $s s1 s2
         esd_stack [expr {$xn - 3.0}] $s1 [expr {$xn + 3.0}] $s2
@@ -1295,34 +1278,34 @@ proc draw_power_clamp {} {
     # top plate RC (a TopMetal1 tab out to a stack on the RC collector) ----
     set cx0 [expr {$rx2 + 4.0}]
     set cy0 [expr {$yb0 + ($ypt - $yb0 - 37.7) / 2.0}]
-    box values [esd_g $cx0]um [esd_g $cy0]um [esd_g $cx0]um [esd_g $cy0]um
+    box values [core_g $cx0]um [core_g $cy0]um [core_g $cx0]um [core_g $cy0]um
     magic::gencell sg13g2::cap_cmim crc w 36.5 l 36.5 lmax 40 wmax 40 doports 0
     set cx2 [expr {$cx0 + 37.7}]
-    esd_r metal5 [expr {$cx0 + 8.0}] 2.0 [expr {$cx2 - 8.0}] [expr {$cy0 + 0.5}]
-    esd_r via5 [expr {$cx0 + 8.0}] 2.0 [expr {$cx2 - 8.0}] [expr {$y_vss2 - 2.0}]
+    core_r metal5 [expr {$cx0 + 8.0}] 2.0 [expr {$cx2 - 8.0}] [expr {$cy0 + 0.5}]
+    core_r via5 [expr {$cx0 + 8.0}] 2.0 [expr {$cx2 - 8.0}] [expr {$y_vss2 - 2.0}]
     set ty [expr {$cy0 + 37.7 / 2.0}]
-    esd_r metal6 [expr {$rx1 - 1.0}] [expr {$ty - 1.5}] [expr {$cx0 + 3.0}] [expr {$ty + 1.5}]
-    esd_r metal4 $rx1 [expr {$ty - 1.5}] [expr {$rx2 + 0.8}] [expr {$ty + 1.5}]
-    esd_r metal5 [expr {$rx1 - 0.5}] [expr {$ty - 1.5}] [expr {$rx2 + 1.3}] [expr {$ty + 1.5}]
-    esd_r via4 [expr {$rx1 + 0.06}] [expr {$ty - 1.44}] [expr {$rx2 + 0.74}] [expr {$ty + 1.44}]
-    esd_r via5 [expr {$rx1 - 0.5}] [expr {$ty - 1.08}] [expr {$rx2 + 1.3}] [expr {$ty + 1.08}]
+    core_r metal6 [expr {$rx1 - 1.0}] [expr {$ty - 1.5}] [expr {$cx0 + 3.0}] [expr {$ty + 1.5}]
+    core_r metal4 $rx1 [expr {$ty - 1.5}] [expr {$rx2 + 0.8}] [expr {$ty + 1.5}]
+    core_r metal5 [expr {$rx1 - 0.5}] [expr {$ty - 1.5}] [expr {$rx2 + 1.3}] [expr {$ty + 1.5}]
+    core_r via4 [expr {$rx1 + 0.06}] [expr {$ty - 1.44}] [expr {$rx2 + 0.74}] [expr {$ty + 1.44}]
+    core_r via5 [expr {$rx1 - 0.5}] [expr {$ty - 1.08}] [expr {$rx2 + 1.3}] [expr {$ty + 1.08}]
 
     # ---- the RC resistor under the VDD bus: RC end over the RC collector ----
     set rname [esd_rhigh_cell power_clamp esd_rhigh 0.5 85]
     set yr [expr {($y_vdd1 + $y_vdd2) / 2.0}]
     set xr_rc [expr {($rx1 + $rx2) / 2.0}]
-    box values [esd_g [expr {$xr_rc - 85.86 - 2.0}]]um [esd_g $yr]um [esd_g [expr {$xr_rc - 85.86 - 2.0}]]um [esd_g $yr]um
+    box values [core_g [expr {$xr_rc - 85.86 - 2.0}]]um [core_g $yr]um [core_g [expr {$xr_rc - 85.86 - 2.0}]]um [core_g $yr]um
     getcell $rname 90
     set bb [box values]
     set rx_lo [lindex $bb 0]
     set rx_hi [lindex $bb 2]
     set ry [expr {([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
     puts "esd: rhigh placed at $bb"
-    esd_r metal4 $rx1 [expr {$yb0 - 0.5}] $rx2 [expr {$ry + 1.0}]
+    core_r metal4 $rx1 [expr {$yb0 - 0.5}] $rx2 [expr {$ry + 1.0}]
     # Metal2 from each end contact out to a Via2/Via3 pad.
-    esd_r metal2 [expr {$rx_hi - 0.4}] [expr {$ry - 0.18}] [expr {$rx_hi + 1.0}] [expr {$ry + 0.18}]
+    core_r metal2 [expr {$rx_hi - 0.4}] [expr {$ry - 0.18}] [expr {$rx_hi + 1.0}] [expr {$ry + 0.18}]
     esd_via24 [expr {$rx_hi + 1.0}] $ry 1.2
-    esd_r metal2 [expr {$rx_lo - 1.0}] [expr {$ry - 0.18}] [expr {$rx_lo + 0.4}] [expr {$ry + 0.18}]
+    core_r metal2 [expr {$rx_lo - 1.0}] [expr {$ry - 0.18}] [expr {$rx_lo + 0.4}] [expr {$ry + 0.18}]
     esd_via24 [expr {$rx_lo - 1.0}] $ry 1.2
     esd_stack [expr {$rx_lo - 4.0}] [expr {$ry - 1.6}] [expr {$rx_lo - 1.0 + 0.6}] [expr {$ry + 1.6}]
 
@@ -1330,8 +1313,8 @@ proc draw_power_clamp {} {
     set bx2 [expr {$cx2 + 2.0}]
     esd_bus 0 0 $bx2 $y_vss2
     esd_bus 0 $y_vdd1 $bx2 $y_vdd2
-    esd_port VDD metal7 0 $y_vdd1 $bx2 $y_vdd2
-    esd_port VSS metal7 0 0 $bx2 $y_vss2
+    core_port VDD metal7 0 $y_vdd1 $bx2 $y_vdd2
+    core_port VSS metal7 0 0 $bx2 $y_vss2
     esd_save power_clamp
 }
 
