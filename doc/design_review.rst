@@ -2,17 +2,27 @@ Design review of aretank
 ========================
 
 The plan was reviewed before design work, by reading and arithmetic, against the
-specification and the locked limits; later readings added cases. Each finding below is
-a failing case that could be shown. Figures in the last column name their run:
-"signoff run" is ``signoff run signoff/aretank.toml`` of 2026-12-22 (schematic, five
-corners, 20 mismatch samples at tt, run by ``make test`` on a clean clone), the run
-that the README's results table comes from; "mim sweep" is ``make mim-sweep`` of the
-same day (doc/runs/mim_sweep.md, the per-point table); block benches are ``signoff sim signoff/aretank.toml BENCH --corner tt``.
+specification and the locked limits; later readings added cases (F11–F13 from a second
+reading, checked on the first circuit; R1–R6 from a review of the first circuit's
+netlists and runs; F14–F19 from a review of the changed plan). Each finding below is a
+failing case that could be shown. Figures in the last column name their run:
+
+- "signoff run": ``signoff run signoff/aretank.toml`` of 2026-12-22 at commit ba534b5 (the drawn
+  cells' extracted netlists, five corners, 20 mismatch samples at tt), run by ``make test``
+  on a clean clone; the README's first results table comes from it.
+- "own run": ``signoff run signoff/aretank_own.toml`` in the same ``make test`` (five
+  corners, each with the MIM scale swept over 21 points from −10 to +10 %).
+- "cell runs": ``signoff run signoff/CELL.toml`` for the four drawn cells, same
+  ``make test``.
+- "crossings": ``make crossings`` of 2026-12-22 (the same circuit; rows on the
+  extracted netlists, block benches on the schematic), doc/runs/crossings.md.
+- "function runs": the three runs in doc/runs/function_gain.md (schematic, first cut of
+  stage 2, tt).
+- Block benches: ``signoff sim signoff/aretank.toml BENCH --corner tt``.
 
 Status: *covered* means that the named row or run exists and holds now; *open* means
-that a row or run shows the case and it stands in signoff/pending; *stage 2* or
-*stage 3* means that the part that covers it is not built yet and is listed in
-signoff/pending.
+that a row or run shows the case and it stands in signoff/pending; *stage 3* means that
+the part that covers it is not built yet and is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -26,56 +36,58 @@ signoff/pending.
    * - F1
      - The switched bank's loss was left out of the tank's Q: with 4 ps of Ron·Cu and
        30 % of C switched, Rp falls to about 256 ohm at code 7, ff_hot, MIM low:
-       |Z_ESD| under 260 ohm and penalty over 0.8 dB.
+       \|Z_ESD\| under 260 ohm and penalty over 0.8 dB.
      - serious
-     - Rp budgeted as coil and bank in parallel; bank switches sized for a small
-       Ron·Cu; switch off-state C counted in the trim span.
-     - *Covered*: rows zesd (357–422 ohm) and penalty (0.436–0.468 dB) at every
-       corner, signoff run. Block bench protect_codes prints |Z| and Re Y_ESD for the
-       eight codes (tt: |Z| 193–458 ohm, Re Y_ESD 2.03–2.37 mS).
+     - Rp budgeted as coil and bank in parallel; bank switches of 36 um (Ron·Cu about
+       0.75 ps), switch off-state C counted in the trim span.
+     - *Covered*: rows zesd 352–508 ohm and penalty 0.358–0.368 dB at every corner, signoff run;
+       row mim_rp 554–615 ohm (the tank's Rp at the \|Z\| peak code), own run; row bank_q of
+       trim_bank (Q_C at code 7, ff_hot, the drawn cell) 95, cell runs.
    * - F2
      - The highest-S21 code is not the tank's resonance: the search tunes the whole
-       input, and with a few pF at X it walks to the last code, where |Z_ESD| falls
+       input, and with a few pF at X it walks to the last code, where \|Z_ESD\| falls
        to about 240 ohm.
      - serious
      - Cx, a MIM from X to VSS, with the clamps gives X well over 5 pF (protect_codes,
-       tt: 10.7 pF), so the pick stays near resonance; switch gates float at RF
-       through 20 kohm or more.
-     - *Covered* for the exact pick: row zesd at every corner; the rf bench prints the
-       |Z|-peak code, its |Z| and Re Y_ESD beside the pick. The pick still lands one
-       code below the peak (R1): *stage 2*.
+       tt: 14.0 pF with the drawn clamps), so the pick stays near resonance; switch
+       gates float at RF through 20 kohm or more.
+     - *Covered*: row zesd at every corner, over the pickable codes; the rf bench
+       prints the \|Z\|-peak code, its \|Z\|, Re Y_ESD and the pick's detune x*.
    * - F3
      - Two LNA instances with independent mismatch draws, a one-finger mirror device
        and a re-parse between codes make the mismatch penalty row measure the draw,
        not the tank.
      - serious
      - One instance, the protection joined through a bench link set by ``alter``;
-       codes by ``alter`` on the TRIM sources; Mb of three fingers (M1:Mb = 56:3).
+       codes by ``alter`` on the TRIM sources; Mb of three fingers (M1:Mb = 36:3),
+       interdigitated with M1 in the drawn cell.
      - *Covered*: row link_closed_zero (link closed in both states: 0.00 dB in all 5
        samples); the rf bench stops if M1's current differs between cases of one
-       sample; row penalty_mismatch 0.457–0.460 dB over 20 samples, signoff run.
+       sample; row penalty_mismatch 0.365–0.371 dB over 20 samples, signoff run.
    * - F4
      - The clamps' junctions turn linear above the model's IMAX, and a small power
        clamp drops 2 V: the pad goes over 4 V in a 1 kV PS zap.
      - serious
-     - Clamps of 300 copies of 2 fingers (each under IMAX), power clamp 3000 um.
-     - *Covered*: row hbm, 2.52–2.89 V at the input gate, signoff run; the hbm bench
-       prints the coil, diode and clamp drops (tt: 1.46, 1.16, 0.92 V).
+     - Clamps of 300 devices of 2 fingers (each under IMAX; the drawn clamps too),
+       power clamp 3000 um.
+     - *Covered*: row hbm 3.01–3.40 V at the input gate with the clamps' series resistance
+       estimate (R3), signoff run; rows clamp_drop of esd_clamps (1.135 V worst) and
+       clamp_on of power_clamp (1.033 V worst) at 0.67 A on the drawn cells, cell runs.
    * - F5
      - Only the PS mode was simulated; in ND mode the chain stands across M1's gate
        to drain.
      - serious
      - hbm bench runs NS, ND, PD and VDD–VSS too, printing each worst thin-oxide
        voltage.
-     - *Covered*: rows hbm_oxide_ns 2.09, hbm_oxide_nd 2.66, hbm_oxide_pd 1.72,
-       hbm_oxide_vddvss 1.39 V, worst over the corners, signoff run.
+     - *Covered*: rows hbm_oxide_ns 2.35 V, hbm_oxide_nd 2.91 V, hbm_oxide_pd 2.19 V,
+       hbm_oxide_vddvss 1.35 V, worst over the corners, signoff run.
    * - F6
      - An open TRIM pin lets a switch gate drift to mid-rail; a half-on unit loads the
        tank and costs 1.3 dB.
      - moderate
      - Weak pulls to code 4 on the TRIM pins, switch gates through 20 kohm or more.
-     - *Covered*: row penalty_open_pins 0.456–0.555 dB (at most 0.8); |Z_ESD| with the
-       pins open printed, 212–395 ohm, signoff run.
+     - *Covered*: row penalty_open_pins 0.355–0.392 dB (at most 0.8); \|Z_ESD\| with the
+       pins open printed, 300–538 ohm, signoff run.
    * - F7
      - A bonded RFOUT has no ESD path.
      - moderate
@@ -87,15 +99,15 @@ signoff/pending.
        corner.
      - moderate
      - 1 ns steps over the ramp, RF steps over the tone window only.
-     - *Covered*: CI prints each bench's time (tests/cputime.tcl): function 48.3 s
-       for its five runs, signoff run.
+     - *Covered*: CI prints each bench's time (tests/cputime.tcl): function
+       857 s for its five runs, signoff run.
    * - F9
-     - With Co and Cb open at 0.1 GHz there is no loss, and Rollett |Δ| reaches
+     - With Co and Cb open at 0.1 GHz there is no loss, and Rollett \|Δ\| reaches
        0.98–0.999.
      - moderate
      - X bleed resistor about 1 kohm to VSS; Ro 1.5 kohm from RFOUT to VSS.
-     - *Covered*: rows stability_delta 0.971–0.980 (its peak is at 20 GHz, R4) and
-       stability_k at least 2.74, every code and corner, signoff run.
+     - *Covered*: rows stability_delta 0.980–0.988 (its peak is at the sweep's top, R4)
+       and stability_k at least 3.22, every code and corner, signoff run.
    * - F10
      - A model bank of ideal C(code) misses the switch loss, about 0.3 dB of the
        0.5 dB agreement.
@@ -104,57 +116,134 @@ signoff/pending.
      - Row model, *stage 3*.
    * - F11
      - S21 sees the tank only to second order, so a tester whose readings differ by a
-       few hundredths of a dB may pick a code far from the |Z| peak, where |Z_ESD| is
-       under 260 ohm, while every row (read at the exact pick) passes.
+       few hundredths of a dB may pick a code far from the \|Z\| peak, where \|Z_ESD\| is
+       under 260 ohm, while every row read at the exact pick passes (first circuit:
+       152.6 ohm at ff_cold with 0.05 dB).
      - serious
-     - A stated production repeatability, the trimmed rows held over every code a
-       tester may pick, Rp of at least 500 ohm and the pad's susceptance aimed so
-       that the pick lands on the peak: *stage 2*.
-     - *Open*: row zesd_pickable (codes within 0.05 dB of the best) reads 152.6 ohm
-       at ff_cold, 235.8 at tt, signoff run; in signoff/pending.
+     - Production reads S21 code to code in one insertion with eps = 0.01 dB between
+       two averaged readings (README, "The trim pick"); the rf bench takes every code
+       within eps as pickable and its trimmed figures as the worst over them; Lt
+       1.25 nH and larger switches (Rp 554–615 ohm at the \|Z\|-peak code, own row
+       mim_rp); the pad's susceptance aimed.
+     - *Covered*: rows s21, s11, nf, zesd, penalty over the pickable codes at every
+       corner (zesd 352–508 ohm), signoff run, and in 20 mismatch samples (own rows
+       zesd_mismatch 380–426 ohm, s21_mismatch, nf_mismatch, s11_mismatch); the bench
+       prints the pick, the \|Z\|-peak code and the worst \|Z\| at 0.02 and 0.05 dB
+       (zesd_w05_ohm 268 ohm at tt: a 0.05 dB tester would not hold the row).
    * - F12
      - The corners try three MIM values; a part whose resonance falls between codes,
        or whose MIM does not follow its MOS corner, has a detune the corners never
-       show.
+       show (first circuit: 208.7 ohm at ss_cold with the MIM 7.5 % low).
      - serious
-     - Half a code in the detune budget; the bank's span centred; a MIM sweep as a
-       row of the project's own configuration: *stage 2*.
-     - *Open*: row zesd_mim (the rf bench with cap_carea swept at each corner, points
-       in parallel): with the exact pick |Z_ESD| falls to 208.7 ohm (ss_cold MOS, MIM
-       −7.5 %) and 245.1 ohm (ss_hot, −8.75 %) while row zesd holds at the five
-       corners; signoff run, and per point in the mim sweep; in signoff/pending.
+     - Half a code in the detune budget; the bank's span centred on the drawn cell
+       (C0 16.7 um square); a MIM sweep as rows of the project's own configuration.
+     - *Covered*: bench rf_mim, own rows mim_zesd at least 277 ohm, mim_s21 at least 13.81 dB,
+       mim_penalty at most 0.379 dB, each the worst over five corners times 21 MIM points,
+       points in parallel, own run.
    * - F13
-     - No configuration holds the extracted core to the RF rows, and DRC and LVS are
+     - No configuration held the extracted core to the RF rows, and DRC and LVS were
        not gated: a release could carry schematic figures.
      - serious
-     - Each drawn cell's layout key in signoff/aretank.toml, so that every locked row
-       runs extracted, and a configuration of kind analog a cell: *stage 2*.
-     - Not built yet: signoff/pending (layout_*, extracted_rows); every figure now
-       says "on the schematic".
-   * - R1
-     - The pick is one code below the |Z| peak at every corner, and the ss corners
-       pick code 0, the end of the bank.
+     - The four cells drawn in layout/core.tcl, each with its layout key in
+       signoff/parts/design.toml (included by aretank.toml), so every row runs on the
+       extracted netlists; a kind-analog configuration a cell.
+     - *Covered*: every row of the signoff run is on the extracted netlists (the
+       README's netlist column); cell runs: lna_core, trim_bank, esd_clamps and
+       power_clamp each SIGNOFF PASS (zero DRC errors, an LVS match, one row). The
+       layout's planted fault (a missing via column in the clamps) is caught by the
+       LVS of esd_clamps.
+   * - F14
+     - With eps as one reading's error a code 0.015 dB below the best can win; over
+       2 eps the worst \|Z\| is 255–259 ohm at Rp 500–518 ohm.
      - serious
-     - Bank centred, the pad's susceptance aimed: *stage 2*.
-     - *Open*: the rf bench prints code and zpeak_code (tt: 2 and 3); mim sweep.
+     - eps bounds the difference of two averaged code readings at production
+       coverage (each reading's sigma at most 0.0024 dB), so the window is eps.
+     - *Covered*: trim::pickable with known answers (tests/trim.test: window edge,
+       zero window, bad window); the rf bench's window is eps = 0.01 dB on S21
+       differences; stated in the README.
+   * - F15
+     - B_L tracks MIM through Cex and Cb (∓1.2 mS over ±10 %), more than its ±0.5 mS
+       budget; the pick then moves ±0.62 in x over the MIM sweep.
+     - serious
+     - A shunt MIM Csh at the pad (12 um square) whose own susceptance rises with the
+       MIM as the series branch's falls; Lg and Ls re-tuned on the extracted core:
+       B_L −1.33 to −1.09 mS over MIM ±10 % at tt (runs of the LNA alone).
+     - *Covered* for the MIM: own row mim_xstar at tt holds -0.20 to 0.15. *Open* over
+       the corners: B_L drifts with temperature and process (about 1.6 mS), row
+       mim_xstar -0.77 to 1.38 (29 of 105 points outside ±0.5), in signoff/pending with four recorded attempts
+       (doc/failures.md).
+   * - F16
+     - Rp ≥ 500 ohm contradicted Q_C ≥ 60 and Lt 1.0 nH.
+     - serious
+     - Lt 1.25 nH; switches for Q_C ≥ 85 at code 7 where it is used.
+     - *Covered*: own row mim_rp 554–615 ohm at every corner and MIM point; row bank_q
+       95 (ff_hot, drawn cell), printed Q_C at code 7 at the other corners
+       (65 at ss_hot, where code 7 is not used); hbm 3.01–3.40 V with Lt 1.25 nH (at
+       most 3.5 V on the schematic, 3.16 V there, first cut of stage 2).
+   * - F17
+     - "The pickable set one code inside both ends" can't hold: the window spans 4–5
+       codes and the \|Z\| peak travels 4.7 codes.
+     - moderate
+     - The \|Z\|-peak code lies between 1 and 6 at every corner and MIM value; the
+       window may clip at the ends.
+     - *Covered*: own row mim_zpeak_code 1–6 over five corners times 21 MIM points,
+       own run.
+   * - F18
+     - CPU: a serial MIM sweep, faults rerunning rows, and four DRC/LVS
+       configurations were not in the budget.
+     - moderate
+     - rf_mim's points in parallel (a row's ``at``); faults aimed at one row; the
+       clamps' extracted netlists merged (layout/merge.tcl); the rf bench sweeps only
+       the protected state.
+     - *Covered*: CI prints each bench's time and each configuration's wall time
+       (tests/cputime.tcl); the whole ``make test`` took 19 min 38 s on 8 cores.
+   * - F19
+     - The HBM budget row still said 0.9 V for the power clamp at ss_hot; the first
+       circuit gave 0.92–1.38 V.
+     - moderate
+     - The measured chain carried per corner; the clamps' series resistance added.
+     - *Covered*: row hbm 3.01–3.40 V with the hbm bench's printed chain (V(coil),
+       V(Dp) with the series resistance, V(clamp)) at every corner, signoff run.
+   * - R1
+     - The pick was one code below the \|Z\| peak at every corner, and the ss corners
+       picked code 0, the end of the bank.
+     - serious
+     - Bank centred, the pad's susceptance aimed.
+     - *Covered* at tt: the pick lands on the peak (own row mim_xstar at tt -0.20 to 0.15;
+       code and zpeak_code printed). Over the corners see F15.
    * - R2
      - NF penalty 0.55 dB at ff_hot against the 0.5 dB stretch.
      - moderate
-     - Rp is the lever: *stage 2*.
-     - *Open*: stretch row nf_penalty 0.551 dB at ff_hot, signoff run; in
-       signoff/pending (nf_penalty_stretch).
+     - Rp raised (Lt 1.25 nH, larger switches).
+     - *Covered*: stretch row nf_penalty 0.310–0.433 dB, signoff run.
    * - R3
-     - PSP's junction has no series resistance, so the HBM figure carries none for
+     - PSP's junction has no series resistance, so the HBM figure carried none for
        the drawn clamps.
      - moderate
-     - The drawn clamps' well and diffusion resistance added to the hbm bench as a
-       labelled estimate: *stage 2*.
-     - Not built yet: signoff/pending (layout_esd_clamps).
+     - The drawn clamps' well, diffusion and strap resistance estimated from the
+       drawing (doc/layout_esd.md: 0.52–0.57 ohm with the kit's only well figure as an
+       upper bound; 0.13–0.15 ohm with the kit's ESD diode scaling) and added to the
+       hbm bench as a labelled estimate, 0.57 ohm in series with the clamps.
+     - *Covered*: row hbm 3.01–3.40 V and the hbm_oxide rows with the estimate, signoff
+       run.
    * - R4
-     - Rollett |Δ| peaks at 0.97–0.98.
+     - Rollett \|Δ\| peaks at 0.97–0.99.
      - none
-     - Not a fault: the peak is at 20 GHz, the top of the sweep, where both ports
-       reflect and S21 is about −30 dB, and K is far above 1 there.
-     - Row stability_delta, signoff run (at most 0.980). Read from that run's rf data
-       at codes 0 and 7, at tt, ss_cold and ff_hot: |Δ| peaks at 20 GHz (0.971–0.980),
-       where K is 7.7–10.5 and S21 −27.8 to −30.5 dB.
+     - Not a fault: the peak is at 20 GHz, the top of the sweep, at codes 0, 3 and 7 at tt, ss_cold and ff_hot (\|Δ\| 0.973–0.988; read from the signoff run's rf data): both ports reflect there, S21 is −31 to −35 dB, and K is 3.2–11 (the least K of the sweep, at code 0, is at 20 GHz too); \|Δ\| < 1 and K > 1 hold with margin.
+     - Row stability_delta 0.980–0.988, signoff run.
+   * - R5
+     - clamp_ramp at ss_cold printed 0.036 uA, which signoff took for a unit slip.
+     - moderate
+     - as_printed for iclamp_peak_ua on the function bench's entry (its leakage at
+       −40 C is a true figure); the bench now reads the whole clamp cell's current.
+     - *Covered*: row clamp_ramp 1.4–22.4 uA at every corner, signoff run.
+   * - R6
+     - The function bench's tone gain read 0.21 dB under the rf bench's S21 at tt.
+     - moderate
+     - Found: 0.15 dB is the supply feed (0.5 ohm with the 20 pF decap under the
+       cascode's gate), 0.02 dB compression at −30 dBm, 0.02 dB the time step, about
+       0.06 dB not explained. The bench keeps the specification's supply; the
+       datasheet is to state that VDD must be an RF ground (*stage 3*).
+     - Function runs (doc/runs/function_gain.md): −40 dBm 15.458 dB, 128 points a
+       cycle 15.460 dB, 1 mohm supply feed 15.590 dB, against 15.441 dB and a search
+       S21 of 15.651 dB.

@@ -65,41 +65,68 @@ peak's code, the pick's detune x* against the |Z| peak, and the worst |Z| at 0.0
 
 ## Results
 
-<!-- results: begin -->
-From `signoff run signoff/aretank.toml` (signoff 1.6c), run on 2026-12-22, verdict OPEN; the table is written by doc/results.tcl (`make results`). Every figure is from the schematic with estimated wire loads: no cell is drawn yet. "tt" is the typical corner; "worst" is over the five corners, and over the 20 mismatch samples or the MIM points where a row has them.
+The figures below come from `make test` through .ci/run on a clean clone of commit
+ba534b5 (2026-12-22, 19 min 38 s on 8 cores), the circuit and layout of this tree:
+every locked row on the drawn cells' extracted netlists at the five corners and in 20
+mismatch samples, the project's own rows over five corners times 21 MIM points. Each
+drawn cell's own configuration (DRC, LVS, one row) ended SIGNOFF PASS in the same run.
+Only SIGNOFF PASS is signed off; both tables below are OPEN: the model row (stage 3) and
+the trim pick's x* budget stand in signoff/pending.
 
-| row | about | limit | tt | worst | where | status |
-|---|---|---|---|---|---|---|
-| s21 | S21 at 5.5 GHz, trimmed code | at least 11 | 15.809 dB | 15.075 dB | ss_hot | met on the schematic |
-| nf | noise figure at 5.5 GHz from .noise, trimmed code | at most 4 | 1.6756 dB | 2.0306 dB | ss_hot | met on the schematic |
-| s11 | S11 at 5.5 GHz, trimmed code | at most -7 | -25.727 dB | -21.575 dB | ff_hot | met on the schematic |
-| zesd | \|Z\| from the pad into the tank and clamps at 5.5 GHz, trimmed code | at least 260 | 400.55 ohm | 357.27 ohm | ff_cold | met on the schematic |
-| penalty | S21 of the same LNA without protection less S21 trimmed, 5.5 GHz | at most 0.8 | 0.45856 dB | 0.46847 dB | ff_hot | met on the schematic |
-| penalty_mismatch | gain penalty after trim, every mismatch sample at typical | at most 0.8 |  | 0.46018 dB | tt sample 3 | met on the schematic |
-| penalty_mid | gain penalty at the untrimmed mid code 4, printed beside the trimmed one | no limit | 0.47903 dB | 0.45578 to 0.55514 dB |  | measured on the schematic (stretch) |
-| stability_k | least Rollett K, 0.1 to 20 GHz, every trim code | at least 1 | 3.1145 | 2.7358 | ff_hot | met on the schematic |
-| stability_delta | largest Rollett \|delta\|, 0.1 to 20 GHz, every trim code | at most 1 | 0.97639 | 0.98018 | ss_cold | met on the schematic |
-| nf_penalty | NF trimmed less NF of the same LNA without protection, 5.5 GHz | at most 0.5 | 0.45961 dB | 0.5509 dB | ff_hot | missed on the schematic (stretch) |
-| s11_band | worst S11 from 5.3 to 5.7 GHz at the one code that makes it least | at most -10 | -20.584 dB | -18.157 dB | ff_hot | met on the schematic (stretch) |
-| hbm | peak input-gate voltage, 1 kV HBM into the unpowered pad, positive to VSS | at most 4 | 2.7127 V | 2.8866 V | ss_cold | met on the schematic |
-| power | supply power after power-up, from the transient | at most 12 | 10.119 mW | 10.119 mW | tt | met on the schematic |
-| clamp_ramp | peak power-clamp current during the 10 us supply ramp (no false trigger) | at most 100 | 0.93737 uA | 20.394 uA | ff_hot | met on the schematic |
-| function_tt | whole circuit in transient after power-up and trim: 5.5 GHz gain | at least 11 | 15.597 dB | 15.597 dB | tt | met on the schematic |
-| function | whole circuit in transient after power-up and trim: 5.5 GHz gain, every corner | at least 11 | 15.597 dB | 14.903 dB | ss_hot | met on the schematic |
-| model | \|S21 of the Verilog-A model less S21 of the transistors\| at 5.5 GHz, trimmed code | at most 0.5 |  |  |  | not measured |
-| model_notank | printed reference: gain penalty of the same clamps placed on the pad without the tank (model) | no limit |  |  |  | not measured (stretch) |
-| link_closed_zero | penalty with the bench link closed in both states: must read 0.00 dB in every sample | at least -0.005, at most 0.005 |  | 0 dB | tt sample 1 | met on the schematic |
-| hbm_cal_ipeak | HBM source into a short: peak current at 1 kV | at least 0.6, at most 0.74 | 0.63554 A | 0.63554 A | tt | met |
-| hbm_cal_rise | HBM source into a short: 10-90% rise time | at least 2, at most 10 | 6.3493 ns | 6.3493 ns | tt | met |
-| hbm_oxide_ps | worst thin-oxide voltage in the PS zap (every thin gate, the input gate's bar) | at most 4 | 2.7127 V | 2.8866 V | ss_cold | met on the schematic |
-| hbm_oxide_ns | worst thin-oxide voltage, negative zap into RFIN, VSS grounded | at most 4 | 1.9945 V | 2.0879 V | ss_cold | met on the schematic |
-| hbm_oxide_nd | worst thin-oxide voltage, negative zap into RFIN, VDD grounded | at most 4 | 2.5981 V | 2.6606 V | ss_hot | met on the schematic |
-| hbm_oxide_pd | worst thin-oxide voltage, positive zap into RFIN, VDD grounded | at most 4 | 1.6723 V | 1.7225 V | ss_hot | met on the schematic |
-| hbm_oxide_vddvss | worst thin-oxide voltage, positive zap into VDD, VSS grounded | at most 4 | 0.93422 V | 1.3863 V | ff_hot | met on the schematic |
-| zesd_pickable | least \|Z_ESD\| over the codes whose S21 lies within 0.05 dB of the best (a tester's repeatability) | at least 260 | 235.8 ohm | 152.63 ohm | ff_cold | missed on the schematic |
-| zesd_mim | \|Z_ESD\| at the trimmed code with the MIM capacitance anywhere from -10 to +10 % of typical, at each corner | at least 260 |  | 208.67 ohm | ss_cold cap_carea=1.3875e-15 | missed on the schematic |
-| zesd_open_pins | \|Z_ESD\| with the TRIM pins open (weak pulls to code 4), printed | no limit | 395.45 ohm | 212.04 to 395.45 ohm |  | measured on the schematic (stretch) |
-| penalty_open_pins | gain penalty with the TRIM pins open (weak pulls to code 4) | at most 0.8 | 0.47944 dB | 0.55527 dB | ss_cold | met on the schematic |
+<!-- results: begin -->
+The tables are written by doc/results.tcl (`make results`) from the last runs named under each. "tt" is the typical corner; "worst" is over the corners, and over the 20 mismatch samples or the MIM points where a row has them; "netlist" says whether the figure comes from the drawn cells' extracted netlists or from the schematic.
+
+### aretank
+
+From `signoff run signoff/aretank.toml` (signoff 1.6c), run on 2026-12-22, verdict OPEN.
+
+| row | about | limit | tt | worst | where | netlist | status |
+|---|---|---|---|---|---|---|---|
+| s21 | S21 at 5.5 GHz, trimmed code | at least 11 | 15.196 dB | 13.807 dB | ss_hot | extracted | met |
+| nf | noise figure at 5.5 GHz from .noise, trimmed code | at most 4 | 2.0229 dB | 2.5459 dB | ss_hot | extracted | met |
+| s11 | S11 at 5.5 GHz, trimmed code | at most -7 | -22.89 dB | -20.025 dB | ff_hot | extracted | met |
+| zesd | \|Z\| from the pad into the tank and clamps at 5.5 GHz, trimmed code | at least 260 | 424.27 ohm | 352.34 ohm | ff_cold | extracted | met |
+| penalty | S21 of the same LNA without protection less S21 trimmed, 5.5 GHz | at most 0.8 | 0.36791 dB | 0.36791 dB | tt | extracted | met |
+| penalty_mismatch | gain penalty after trim, every mismatch sample at typical | at most 0.8 |  | 0.37062 dB | tt sample 4 | extracted | met |
+| penalty_mid | gain penalty at the untrimmed mid code 4, printed beside the trimmed one | no limit | 0.36336 dB | 0.35464 to 0.39141 dB |  | extracted | measured (stretch) |
+| stability_k | least Rollett K, 0.1 to 20 GHz, every trim code | at least 1 | 3.5451 | 3.2176 | ss_cold | extracted | met |
+| stability_delta | largest Rollett \|delta\|, 0.1 to 20 GHz, every trim code | at most 1 | 0.98478 | 0.98804 | ss_cold | extracted | met |
+| nf_penalty | NF trimmed less NF of the same LNA without protection, 5.5 GHz | at most 0.5 | 0.38494 dB | 0.43252 dB | ff_hot | extracted | met (stretch) |
+| s11_band | worst S11 from 5.3 to 5.7 GHz at the one code that makes it least | at most -10 | -18.034 dB | -15.552 dB | ff_hot | extracted | met (stretch) |
+| hbm | peak input-gate voltage, 1 kV HBM into the unpowered pad, positive to VSS | at most 4 | 3.2125 V | 3.3997 V | ss_cold | extracted | met |
+| power | supply power after power-up, from the transient | at most 12 | 6.9376 mW | 6.9376 mW | tt | extracted | met |
+| clamp_ramp | peak power-clamp current during the 10 us supply ramp (no false trigger) | at most 100 | 1.9793 uA | 22.443 uA | ff_hot | extracted | met |
+| function_tt | whole circuit in transient after power-up and trim: 5.5 GHz gain | at least 11 | 15.032 dB | 15.032 dB | tt | extracted | met |
+| function | whole circuit in transient after power-up and trim: 5.5 GHz gain, every corner | at least 11 | 15.032 dB | 13.692 dB | ss_hot | extracted | met |
+| model | \|S21 of the Verilog-A model less S21 of the transistors\| at 5.5 GHz, trimmed code | at most 0.5 |  |  |  |  | not measured |
+| model_notank | printed reference: gain penalty of the same clamps placed on the pad without the tank (model) | no limit |  |  |  |  | not measured (stretch) |
+| link_closed_zero | penalty with the bench link closed in both states: must read 0.00 dB in every sample | at least -0.005, at most 0.005 |  | 0 dB | tt sample 1 | extracted | met |
+| hbm_cal_ipeak | HBM source into a short: peak current at 1 kV | at least 0.6, at most 0.74 | 0.63554 A | 0.63554 A | tt | extracted | met |
+| hbm_cal_rise | HBM source into a short: 10-90% rise time | at least 2, at most 10 | 6.3493 ns | 6.3493 ns | tt | extracted | met |
+| hbm_oxide_ps | worst thin-oxide voltage in the PS zap (every thin gate, the input gate's bar) | at most 4 | 3.2125 V | 3.3997 V | ss_cold | extracted | met |
+| hbm_oxide_ns | worst thin-oxide voltage, negative zap into RFIN, VSS grounded | at most 4 | 2.2546 V | 2.3543 V | ss_cold | extracted | met |
+| hbm_oxide_nd | worst thin-oxide voltage, negative zap into RFIN, VDD grounded | at most 4 | 2.8434 V | 2.9055 V | ss_hot | extracted | met |
+| hbm_oxide_pd | worst thin-oxide voltage, positive zap into RFIN, VDD grounded | at most 4 | 2.1486 V | 2.1932 V | ss_hot | extracted | met |
+| hbm_oxide_vddvss | worst thin-oxide voltage, positive zap into VDD, VSS grounded | at most 4 | 0.93421 V | 1.3497 V | ff_hot | extracted | met |
+| zesd_open_pins | \|Z_ESD\| with the TRIM pins open (weak pulls to code 4), printed | no limit | 538.11 ohm | 300.24 to 538.11 ohm |  | extracted | measured (stretch) |
+| penalty_open_pins | gain penalty with the TRIM pins open (weak pulls to code 4) | at most 0.8 | 0.36375 dB | 0.39154 dB | ss_cold | extracted | met |
+| zesd_mismatch | \|Z_ESD\| at the pickable codes, 20 mismatch samples | at least 260 |  | 380.44 ohm | tt sample 3 | extracted | met |
+| s21_mismatch | S21 at the pickable codes, 20 mismatch samples | at least 11 |  | 15.081 dB | tt sample 11 | extracted | met |
+| nf_mismatch | NF at the pickable codes, 20 mismatch samples | at most 4 |  | 2.0446 dB | tt sample 11 | extracted | met |
+| s11_mismatch | S11 at the pickable codes, 20 mismatch samples | at most -7 |  | -20.948 dB | tt sample 19 | extracted | met |
+
+### aretank_own
+
+From `signoff run signoff/aretank_own.toml` (signoff 1.6c), run on 2026-12-22, verdict OPEN.
+
+| row | about | limit | tt | worst | where | netlist | status |
+|---|---|---|---|---|---|---|---|
+| mim_zesd | \|Z_ESD\| at the pickable codes, MIM from -10 to +10 % at each corner | at least 260 |  | 277.19 ohm | ss_cold cap_carea=1.3950e-15 | extracted | met |
+| mim_s21 | S21 at the pickable codes, MIM from -10 to +10 % at each corner | at least 11 |  | 13.807 dB | ss_hot cap_carea=1.6500e-15 | extracted | met |
+| mim_penalty | gain penalty at the pickable codes, MIM from -10 to +10 % at each corner | at most 0.8 |  | 0.37926 dB | ff_hot cap_carea=1.6050e-15 | extracted | met |
+| mim_xstar | the S21 search's detune x* less the \|Z\| peak's, MIM from -10 to +10 % at each corner (budget of the trim pick) | at least -0.5, at most 0.5 |  | 1.3752 | ff_hot cap_carea=1.3500e-15 | extracted | missed |
+| mim_zpeak_code | the code of the \|Z\| peak, MIM from -10 to +10 % at each corner: the bank is centred | at least 1, at most 6 |  | 6 | tt cap_carea=1.3500e-15 | extracted | met |
+| mim_rp | the tank's parallel resistance (1/Re Y_ESD at the \|Z\| peak code), MIM from -10 to +10 % at each corner | at least 500 |  | 553.63 ohm | ss_hot cap_carea=1.3500e-15 | extracted | met |
 <!-- results: end -->
 
 ## Commands

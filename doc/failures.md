@@ -69,7 +69,7 @@ name the bench and corner that showed them (schematic, `signoff sim`).
 ## Trim pick and MIM between the corners
 
 - **|Z_ESD| at the exact pick fell to 208.7 ohm when the MIM did not follow
-  the MOS corner** (first circuit, `make mim-sweep`: ss_cold MOS with MIM
+  the MOS corner** (first circuit, a MIM sweep of the rf bench: ss_cold MOS with MIM
   -7.5 %; 245.1 ohm at ss_hot), while row zesd held at the five corners.
   Cause: the pick landed one code below the |Z| peak at every corner (the
   switches' loss and the pull of the LNA input), between codes the detune

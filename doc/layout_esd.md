@@ -1,6 +1,6 @@
 # Layout of the clamps: esd_clamps and power_clamp
 
-Drawn by `layout/draft/esd_clamps.tcl` (procs `draw_esd_clamps`, `draw_power_clamp`),
+Drawn by `layout/core.tcl` (procs `draw_esd_clamps`, `draw_power_clamp`),
 built with `make build/layout/esd_clamps.gds` and `make build/layout/power_clamp.gds`,
 judged by `signoff run signoff/esd_clamps.toml` and `signoff/power_clamp.toml`
 (KLayout DRC of the kit, LVS against the xschem netlists, one row each on the
