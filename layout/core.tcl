@@ -814,6 +814,18 @@ proc draw_trim_bank {} {
 
 # ---- helpers ---------------------------------------------------------------------
 
+# One column of NROW two-finger devices in a guard ring from the kit's
+# generator at (X0, Y0), copied NCOL - 1 times to the east at PITCH: the rings of
+# neighbouring columns coincide.
+proc esd_columns {dev name w l nrow ncol pitch x0 y0} {
+    box values [core_g $x0]um [core_g $y0]um [core_g $x0]um [core_g $y0]um
+    magic::gencell sg13g2::$dev ${name}_c0 w $w l $l nf 2 m $nrow guard 1 \
+        viagate 0 doports 0
+    select cell ${name}_c0
+    for {set j 1} {$j < $ncol} {incr j} { copy e ${pitch}um }
+    select clear
+}
+
 # Start a cell afresh in the run folder: generated devices saved by an earlier
 # run would be read back in place of the ones made now.
 proc esd_start {cell} {
@@ -856,12 +868,7 @@ proc esd_diode_array {name dev l pitch sin ncol nrow x0 y0 xtop rtop} {
     # Column 0 from the generator, the others copies of it at the ring pitch: the
     # rings of neighbouring columns coincide, so each column sits in its own well/
     # substrate tie ring, 0.95 um (Dp) or 1.0 um (Dn) from every drain diffusion.
-    box values [core_g $x0]um [core_g $y0]um [core_g $x0]um [core_g $y0]um
-    magic::gencell sg13g2::$dev ${name}_c0 w 10 l $l nf 2 m $nrow guard 1 \
-        viagate 0 doports 0
-    select cell ${name}_c0
-    for {set j 1} {$j < $ncol} {incr j} { copy e ${pitch}um }
-    select clear
+    esd_columns $dev $name 10 $l $nrow $ncol $pitch $x0 $y0
 
     set yb $y0
     set yt [expr {$y0 + 2 * $ring + ($nrow - 1) * $dy}]
@@ -1015,12 +1022,7 @@ proc esd_lv_array {name dev ncol nrow x0 y0} {
     set hp 1.02
     set dy 5.92       ;# device pitch in a column (generator)
     set ring 3.09     ;# ring row centre beyond the end device's centre
-    box values [core_g $x0]um [core_g $y0]um [core_g $x0]um [core_g $y0]um
-    magic::gencell sg13g2::$dev ${name}_c0 w 5 l 0.13 nf 2 m $nrow guard 1 \
-        viagate 0 doports 0
-    select cell ${name}_c0
-    for {set j 1} {$j < $ncol} {incr j} { copy e ${pitch}um }
-    select clear
+    esd_columns $dev $name 5 0.13 $nrow $ncol $pitch $x0 $y0
 
     set yb $y0
     set yt [expr {$y0 + 2 * $ring + ($nrow - 1) * $dy}]
