@@ -68,7 +68,7 @@ test: netlist layout extract
 
 # Recorded run (not in CI): every locked row and the block benches at the
 # crossing corners of signoff/parts/crossings.toml.
-crossings: netlist
+crossings: netlist layout extract
 	tclsh benches/crossings.tcl doc/runs/crossings.md
 
 # The README's results tables, from the last `signoff run` of aretank.toml and

@@ -7,7 +7,7 @@ reading, checked on the first circuit; R1–R6 from a review of the first circui
 netlists and runs; F14–F19 from a review of the changed plan). Each finding below is a
 failing case that could be shown. Figures in the last column name their run:
 
-- "signoff run": ``signoff run signoff/aretank.toml`` of 2026-12-22 at commit ba534b5 (the drawn
+- "signoff run": ``signoff run signoff/aretank.toml`` of 2026-12-22 at commit 93934cf (the drawn
   cells' extracted netlists, five corners, 20 mismatch samples at tt), run by ``make test``
   on a clean clone; the README's first results table comes from it.
 - "own run": ``signoff run signoff/aretank_own.toml`` in the same ``make test`` (five
@@ -100,7 +100,7 @@ the part that covers it is not built yet and is listed in signoff/pending.
      - moderate
      - 1 ns steps over the ramp, RF steps over the tone window only.
      - *Covered*: CI prints each bench's time (tests/cputime.tcl): function
-       857 s for its five runs, signoff run.
+       749 s for its five runs, signoff run.
    * - F9
      - With Co and Cb open at 0.1 GHz there is no loss, and Rollett \|Δ\| reaches
        0.98–0.999.
@@ -196,7 +196,7 @@ the part that covers it is not built yet and is listed in signoff/pending.
        clamps' extracted netlists merged (layout/merge.tcl); the rf bench sweeps only
        the protected state.
      - *Covered*: CI prints each bench's time and each configuration's wall time
-       (tests/cputime.tcl); the whole ``make test`` took 19 min 38 s on 8 cores.
+       (tests/cputime.tcl); the whole ``make test`` took 15 min 39 s on 8 cores.
    * - F19
      - The HBM budget row still said 0.9 V for the power clamp at ss_hot; the first
        circuit gave 0.92–1.38 V.

@@ -66,7 +66,7 @@ peak's code, the pick's detune x* against the |Z| peak, and the worst |Z| at 0.0
 ## Results
 
 The figures below come from `make test` through .ci/run on a clean clone of commit
-ba534b5 (2026-12-22, 19 min 38 s on 8 cores), the circuit and layout of this tree:
+93934cf (2026-12-22, 15 min 39 s on 8 cores), the circuit and layout of this tree:
 every locked row on the drawn cells' extracted netlists at the five corners and in 20
 mismatch samples, the project's own rows over five corners times 21 MIM points. Each
 drawn cell's own configuration (DRC, LVS, one row) ended SIGNOFF PASS in the same run.
