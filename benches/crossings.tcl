@@ -40,11 +40,11 @@ foreach line $lines {
     lappend val($row,$corner) $value
     set units($row) $unit
 }
-# the bars, from the table signoff wrote ("at least 11", "at most 4")
+# each row's bars (min, max), from the locked limits file, read once
+set fh [open signoff/aretank.limits.toml]; set limits [read $fh]; close $fh
 proc bars {row} {
-    set fh [open signoff/aretank.limits.toml]; set t [read $fh]; close $fh
     set min ""; set max ""
-    if {[regexp "name = \"$row\"\n(\[^\\\[\]*)" $t -> body]} {
+    if {[regexp "name = \"$row\"\n(\[^\\\[\]*)" $::limits -> body]} {
         regexp -line {^min = ([-0-9.e]+)} $body -> min
         regexp -line {^max = ([-0-9.e]+)} $body -> max
     }
