@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core trim_bank esd_clamps power_clamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout extract main test clean crossings results
+.PHONY: all netlist layout extract model main test clean crossings results
 all: main
 
 netlist: $(NETLISTS)
@@ -33,6 +33,13 @@ build/merged/%.spice: build/layout/%.gds signoff/%.toml layout/merge.tcl
 	signoff extract signoff/$*.toml $* > build/merged/$*.extract.log 2>&1 || { cat build/merged/$*.extract.log; exit 1; }
 	tclsh layout/merge.tcl build/extracted/$*.spice $@
 
+# The Verilog-A model, compiled by OpenVAF; the model bench loads it.
+model: build/model/aretank.osdi
+build/model/aretank.osdi: model/aretank.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+	@test -s $@ || { echo "model: OpenVAF wrote no $@"; exit 1; }
+
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd build/xschem && xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o . ../../$< >/dev/null
@@ -40,7 +47,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # Both benches run even if the first misses a row; a missed row makes make fail
 # at the end (the rows not met yet are in signoff/pending).
-main: netlist layout extract
+main: netlist layout extract model
 	@rc=0; \
 	signoff sim signoff/aretank.toml rf --corner tt || rc=1; \
 	signoff sim signoff/aretank.toml function --corner tt || rc=1; \
@@ -54,7 +61,7 @@ clean:
 # procedure, then signoff run on each configuration in signoff/ (the limits
 # files are included by them), then the pending list and each bench's CPU time.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: netlist layout extract
+test: netlist layout extract model
 	@rc=0; set -o pipefail; \
 	tclsh tests/all.tcl | tee build/tests.log || rc=1; \
 	: > build/config_times.txt; \

@@ -79,4 +79,55 @@ test vertex-shared {two points at one abscissa fail} -body {
     trim::vertex {0 0 2} {0 1 2}
 } -returnCodes error -match glob -result {*share*}
 
+# The tester's readings: the plan, and the relative S21 from readings taken in it.
+proc readings {ref rounds s21 {drift 0.0} {offset 40.0}} {
+    # the chain's output in dB: its gain (offset) plus S21 of the code, and a
+    # drift linear in time (dB a reading)
+    set out {}; set t 0
+    foreach code [trim::plan $ref $rounds] {
+        lappend out [list $code [expr {$offset + [dict get $s21 $code] + $drift*$t}]]
+        incr t
+    }
+    return $out
+}
+set s21 {0 15.1811 1 15.1928 2 15.1994 3 15.2031 4 15.2004 5 15.1958 6 15.1873 7 15.1762}
+test plan-order {every code is read between two readings of the reference} -body {
+    trim::plan 4 1
+} -result {4 0 4 1 4 2 4 3 4 4 4 5 4 6 4 7 4}
+test plan-rounds {two rounds, one after the other} -body {
+    llength [trim::plan 4 2]
+} -result 34
+test plan-bad-ref {a reference that is no code fails} -body {
+    trim::plan 8 1
+} -returnCodes error -match glob -result {*not a code*}
+test relative-known {the chain's gain cancels: S21 less S21 of the reference} -body {
+    set t [trim::relative 4 3 [readings 4 3 $s21]]
+    expr {abs([dict get $t 3] - (15.2031 - 15.2004)) < 1e-9 && abs([dict get $t 4]) < 1e-9}
+} -result 1
+test relative-drift {a drift linear in time cancels, and the pick is the highest S21} -body {
+    trim::pick [trim::relative 4 2 [readings 4 2 $s21 0.01]]
+} -result 3
+test relative-drift-unread {the same drift read without the reference would move the pick} -body {
+    # code by code with no reference: a rise of 0.01 dB a reading (two readings
+    # a code in the plan) favours the late codes
+    set t {}
+    foreach code {0 1 2 3 4 5 6 7} { dict set t $code [expr {[dict get $s21 $code] + 0.02*$code}] }
+    trim::pick $t
+} -result 7
+test relative-missing {a missing reading fails} -body {
+    trim::relative 4 1 [lrange [readings 4 1 $s21] 0 end-1]
+} -returnCodes error -match glob -result {*16 readings where the plan has 17*}
+test relative-garbled {a reading that is no number fails} -body {
+    set r [readings 4 1 $s21]
+    trim::relative 4 1 [lreplace $r 5 5 {2 --}]
+} -returnCodes error -match glob -result {*reading 5 (code 2) has no number*}
+test relative-order {a reading of another code than planned fails} -body {
+    set r [readings 4 1 $s21]
+    trim::relative 4 1 [lreplace $r 3 3 [list 2 55.2]]
+} -returnCodes error -match glob -result {*reading 3 is of code '2' where the plan reads code 1*}
+test relative-shape {a reading without its code fails} -body {
+    set r [readings 4 1 $s21]
+    trim::relative 4 1 [lreplace $r 0 0 55.2]
+} -returnCodes error -match glob -result {*not a code and a value*}
+
 cleanupTests

@@ -18,6 +18,22 @@
 #                       way around the best code to find the pick's detune x*.
 # trim::sweep MEASURE   calls {*}MEASURE CODE for the codes 0..7 in order, each
 #                       returning S21 in dB, and returns {code table}.
+#
+# The tester's readings (RFOUT is not bonded: the tester reads the output of
+# the receive chain that RFOUT drives, in dB, in one insertion; the chain's own
+# gain cancels in differences between codes):
+# trim::plan REF ROUNDS the order of the readings: in each round the reference
+#                       code REF, then code 0, REF, code 1, REF, ..., code 7,
+#                       REF: every code read between two readings of REF.
+#                       ROUNDS rounds, one after the other.
+# trim::relative REF ROUNDS READINGS   READINGS is the list of {code dB} pairs
+#                       in the order read. Fails unless it follows the plan
+#                       exactly (every reading there, of the planned code, with
+#                       a number). Each code's reading less the mean of the two
+#                       REF readings around it takes out the chain's gain and
+#                       any drift linear in time; the mean over the rounds
+#                       takes the readings' noise down by sqrt(ROUNDS). Returns
+#                       the table code -> relative S21 (dB) for trim::pick.
 
 namespace eval trim {
     variable codes {0 1 2 3 4 5 6 7}
@@ -92,4 +108,47 @@ proc trim::sweep {measure} {
         dict set table $code [{*}$measure $code]
     }
     return [list [pick $table] $table]
+}
+
+proc trim::plan {ref rounds} {
+    variable codes
+    if {$ref ni $codes} { error "trim: the reference '$ref' is not a code of the bank" }
+    if {![string is integer -strict $rounds] || $rounds < 1} { error "trim: '$rounds' is no count of rounds" }
+    set out {}
+    for {set r 0} {$r < $rounds} {incr r} {
+        lappend out $ref
+        foreach code $codes { lappend out $code $ref }
+    }
+    return $out
+}
+
+proc trim::relative {ref rounds readings} {
+    variable codes
+    set plan [plan $ref $rounds]
+    if {[llength $readings] != [llength $plan]} {
+        error "trim: [llength $readings] readings where the plan has [llength $plan]"
+    }
+    set i 0
+    foreach p $plan r $readings {
+        if {[llength $r] != 2} { error "trim: reading $i is not a code and a value: '$r'" }
+        lassign $r code v
+        if {$code ne $p} { error "trim: reading $i is of code '$code' where the plan reads code $p" }
+        if {![finite $v]} { error "trim: reading $i (code $code) has no number: '$v'" }
+        incr i
+    }
+    foreach code $codes { set sum($code) 0.0 }
+    # per round: REF c0 REF c1 REF ... c7 REF, 17 readings
+    set n [expr {2*[llength $codes] + 1}]
+    for {set r 0} {$r < $rounds} {incr r} {
+        set base [expr {$r*$n}]
+        foreach code $codes k [lsearch -all $codes *] {
+            set before [lindex $readings [expr {$base + 2*$k}] 1]
+            set at [lindex $readings [expr {$base + 2*$k + 1}] 1]
+            set after [lindex $readings [expr {$base + 2*$k + 2}] 1]
+            set sum($code) [expr {$sum($code) + $at - 0.5*($before + $after)}]
+        }
+    }
+    set table [dict create]
+    foreach code $codes { dict set table $code [expr {$sum($code)/$rounds}] }
+    return $table
 }

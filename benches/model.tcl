@@ -1,0 +1,562 @@
+# model.tcl: the model bench of aretank (a signoff command bench).
+#
+# At its corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (so a drawn
+# cell is its extraction), it
+#   1. runs the block runs that give the Verilog-A model's parameters
+#      (model/aretank.va), all at 5.5 GHz:
+#      - every passive element of the SPICE levels (spice/aretank.spice,
+#        protect.spice, lna.spice), alone, with the very instance line of its
+#        level: its one- or two-port admittance (MIMs, rppd, wire loads);
+#        the coils are their own equation (spice/coil.spice), read by value;
+#      - trim_bank alone at each of the eight codes: its two-port admittance
+#        from the pad side A to the tank node B, and its TRIM pins' DC pulls;
+#      - esd_clamps alone, X driven, VDD at the supply: the admittance from X
+#        to VDD and to VSS;
+#      - power_clamp alone: its admittance across the supply;
+#      - lna_core inside the lna level: the operating point of the lna level
+#        (its own mirror, coils, IREF) gives the voltages of G, S, D and the
+#        bias node; the core alone held at those voltages gives its 4 x 4
+#        admittance matrix at G, S, D and BIAS;
+#   2. writes the parameters on a .model card (params.inc in the run folder);
+#   3. runs the model over the eight codes from 4 to 7 GHz in 10 MHz steps,
+#      with the protection (prot = 1), without it (prot = 0) and with the
+#      clamps alone on the pad (prot = 2);
+#   4. runs the transistors (aretank_core with the rf bench's ports and link)
+#      over the eight codes at 4.5, 5.0, 5.5, 6.0 and 6.5 GHz, and protect
+#      alone at each code for |Z_ESD|; picks the code with trim/trim.tcl;
+#   5. prints (name = number):
+#      s21_err_db       |S21 model - S21 transistors| at 5.5 GHz at the
+#                       transistors' trimmed code (the locked row model)
+#      s21_err_band_db  the same, worst over 5.0, 5.5 and 6.0 GHz and over the
+#                       transistors' pickable codes (within 0.01 dB)
+#      s21_err_wide_db  the same over 4.5 to 6.5 GHz (printed)
+#      s11_err_db       |S11 model - S11 transistors| in dB, 5.5 GHz, trimmed code
+#      zesd_err_pct     the worst |Z_ESD| error of the model over the eight
+#                       codes at 5.5 GHz, in per cent of the transistors'
+#      zpeak_code_err   the model's |Z|-peak code less the transistors'
+#      s21_db zesd_ohm  the model's own S21 and |Z_ESD| at its own pick
+#      rp_ohm           the model's Rp, 1/Re Y_ESD at its |Z|-peak code
+#      penalty_notank_db  the model's S21 without protection less its S21 with
+#                       the same clamps alone on the pad (no tank, Cx, bleed),
+#                       the usual protection, at 5.5 GHz
+#      clamps_c_pf      the clamps' capacitance, X to both rails, at 5.5 GHz
+#      penalty_model_db the model's own penalty with the tank at its pick
+#      code code_model  the transistors' and the model's picks
+#      bank_fit_pct     the largest residual of the bank's fit over the codes
+#   The code x frequency table of the model goes to model_sweep.txt in the run
+#   folder, the transistors' to transistor_sweep.txt; nothing is shared with
+#   another bench and nothing is cached.
+#
+# The model is compiled by the build (make: build/model/aretank.osdi); the
+# bench copies it into its run folder and loads it from there (pre_osdi with
+# a relative path), and fails if it is missing or older than the source.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here rfmeas.tcl]
+source [file join $here modelfit.tcl]
+source [file join $here clamp_rs.tcl]
+source [file join $here .. trim trim.tcl]
+set root [file normalize [file join $here ..]]
+
+proc env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} { error "model: $name is not set (run under signoff)" }
+    return $::env($name)
+}
+set dir [env SIGNOFF_DIR]
+set vdd [env SIGNOFF_VDD]
+set temp [env SIGNOFF_TEMP]
+set header [env SIGNOFF_HEADER]
+set netlist [env SIGNOFF_NETLIST]
+
+set f0 $fit::f0
+set w0 $fit::w0
+set eps_db 0.01
+set codes {0 1 2 3 4 5 6 7}
+set iref 0.5e-3
+
+# ---- the SPICE levels, and the model's element for each of their elements ----
+# subckt instance nodes kind parameter. Kinds: shunt (G and C to VSS), mim
+# (R and C in series to VSS), mim2 and res2 (between two signal nodes, with
+# shunts), coil (L by value), rcl (a plain resistor by its level's parameter),
+# cell (a leaf cell: a block run), level (a SPICE level: its own elements).
+set elements {
+    aretank       Xcore  {RFIN RFIN RFOUT VDD VSS IREF TRIM2 TRIM1 TRIM0} level aretank_core
+    aretank_core  XCrfin {RFIN VSS}               shunt pad_rfin
+    aretank_core  XCvdd  {VDD VSS}                shunt pad_vdd
+    aretank_core  XCiref {IREF VSS}               shunt pad_iref
+    aretank_core  XCt2   {TRIM2 VSS}              shunt pad_t2
+    aretank_core  XCt1   {TRIM1 VSS}              shunt pad_t1
+    aretank_core  XCt0   {TRIM0 VSS}              shunt pad_t0
+    aretank_core  Xprot  {PROT VDD VSS TRIM2 TRIM1 TRIM0} level protect
+    aretank_core  Xlna   {RFIN RFOUT VDD VSS IREF} level lna
+    aretank_core  Xpc    {VDD VSS}                cell pclamp
+    protect       Xlt    {PAD X}                  coil lt
+    protect       Xbank  {PAD X TRIM2 TRIM1 TRIM0 VDD VSS} cell bank
+    protect       Xxn    {X VDD VSS}              level protect_xnode
+    protect       Xcw    {PAD VSS}                shunt cwpad
+    protect_xnode Rcl    {X XC}                   rcl rcl
+    protect_xnode Xcl    {XC VDD VSS}             cell clamps
+    protect_xnode Xcx    {X VSS}                  mim cx
+    protect_xnode Xrb    {X VSS VSS}              shunt rb
+    protect_xnode Xcw    {X VSS}                  shunt cwx
+    lna           XCsh   {IN VSS}                 mim csh
+    lna           XCb    {IN A}                   mim2 cb
+    lna           XLg    {A G}                    coil lg
+    lna           XRB    {IREF G VSS}             res2 rbias
+    lna           Xcore  {G S D IREF VDD VSS}     cell core
+    lna           XCwG   {G VSS}                  shunt cwg
+    lna           XCwS   {S VSS}                  shunt cws
+    lna           XCwD   {D VSS}                  shunt cwd
+    lna           XCwB   {IREF VSS}               shunt cwb
+    lna           XLs    {S VSS}                  coil ls
+    lna           XLd    {VDD D}                  coil ld
+    lna           XCo    {D OUT}                  mim2 co
+    lna           XCp    {OUT VSS}                mim cp
+    lna           XRo    {OUT VSS VSS}            shunt ro
+    lna           XCdec  {VDD VSS}                mim cdec
+}
+# the levels whose every element the model holds (coil's own two elements are
+# its equation)
+set levels {aretank aretank_core protect protect_xnode lna}
+set level_files {spice/aretank.spice spice/protect.spice spice/lna.spice}
+
+set lv [fit::read_levels $root $level_files]
+# every element of the levels is in the model's table, with the same nodes, and back
+set used {}
+foreach {sub inst nodes kind par} $elements {
+    if {![dict exists $lv $sub elements $inst]} { error "model: the model has $sub/$inst, which the SPICE levels do not" }
+    set e [dict get $lv $sub elements $inst]
+    if {[dict get $e nodes] ne $nodes} {
+        error "model: $sub/$inst is wired to [dict get $e nodes] in the SPICE levels, to $nodes in the model"
+    }
+    lappend used $sub/$inst
+}
+foreach sub $levels {
+    if {![dict exists $lv $sub]} { error "model: the SPICE levels have no subckt $sub" }
+    foreach inst [dict keys [dict get $lv $sub elements]] {
+        if {"$sub/$inst" ni $used} { error "model: $sub/$inst ([dict get $lv $sub elements $inst line]) has no element in the model" }
+    }
+}
+
+# ---- 1. block runs ----
+# The passives, each alone with the very line of its level, its nodes renamed.
+set passive_ctl {}
+set passive_vecs {}
+set fixtures {}
+set i 0
+foreach {sub inst nodes kind par} $elements {
+    if {$kind ni {shunt mim mim2 res2}} continue
+    set e [dict get $lv $sub elements $inst]
+    set w [regexp -all -inline {\S+} [dict get $e line]]
+    set n1 "e${i}a"; set n2 "e${i}b"
+    set new [list "X$par"]
+    foreach n [lrange $w 1 [llength $nodes]] k [lrange $nodes 0 end] j [lrange {0 1 2 3} 0 [expr {[llength $nodes]-1}]] {
+        if {$k eq "VSS"} { lappend new 0 } elseif {$j == 0} { lappend new $n1 } else { lappend new $n2 }
+    }
+    lappend new {*}[lrange $w [expr {[llength $nodes] + 1}] end]
+    lappend fixtures "* $sub/$inst" [join $new " "] "V${par}_a $n1 0 dc 0 ac 1"
+    lappend passive_vecs "i(v${par}_a)"
+    if {$kind in {mim2 res2}} {
+        lappend fixtures "V${par}_b $n2 0 dc 0 ac 0"
+        lappend passive_vecs "i(v${par}_b)"
+    }
+    incr i
+}
+# the bank's unit MIM: its size and the units of each bit, from trim_bank's
+# schematic netlist (the drawn cell matches it, by its LVS): units XCU<bit><n>
+# from N<bit> to A, all of one size
+set sch $root/build/xschem/trim_bank.spice
+if {![file readable $sch]} { error "model: no schematic netlist $sch (make netlist)" }
+set fh [open $sch]; set text [read $fh]; close $fh
+set unit_size ""
+foreach k {0 1 2} { set nunit($k) 0 }
+foreach line [split $text "\n"] {
+    if {![regexp -nocase {^XCU(\d)\d*\s+N(\d)\s+A\s+cap_cmim\s+(w=\S+\s+l=\S+)} $line -> bit node size]} continue
+    if {$bit != $node || $bit > 2} { error "model: $sch: unit '$line' is not on its bit's node" }
+    if {$unit_size ne "" && $size ne $unit_size} { error "model: $sch: the units are not of one size ($size, $unit_size)" }
+    set unit_size $size
+    incr nunit($bit)
+}
+if {$unit_size eq ""} { error "model: $sch has no unit capacitors XCU" }
+foreach k {0 1 2} {
+    if {$nunit($k) != (1 << $k)} { error "model: $sch: bit $k has $nunit($k) units, not [expr {1 << $k}]" }
+}
+lappend fixtures "* the bank's unit MIM" "Xcuunit e_cu 0 cap_cmim $unit_size m=1" "Vcuunit_a e_cu 0 dc 0 ac 1"
+lappend passive_vecs "i(vcuunit_a)"
+
+set fwd {}; set rev {}
+foreach {sub inst nodes kind par} $elements {
+    if {$kind in {mim2 res2}} {
+        lappend fwd "alter v${par}_a ac = 1" "alter v${par}_b ac = 0"
+        lappend rev "alter v${par}_a ac = 0" "alter v${par}_b ac = 1"
+    }
+}
+lappend fwd "alter vbka ac = 1" "alter vbkb ac = 0"
+lappend rev "alter vbka ac = 0" "alter vbkb ac = 1"
+set block_vecs [concat $passive_vecs {i(vbka) i(vbkb) i(vclx) i(vclv) i(vpcv)}]
+
+set ctl {}
+foreach code $codes {
+    foreach n {2 1 0} { lappend ctl "alter vbkt$n dc = [expr {(($code >> $n) & 1) ? $vdd : 0}]" }
+    lappend ctl "op" "wrdata $dir/blocks_op$code.txt v(xlna.g) v(xlna.s) v(xlna.d) v(liref) i(vbkt2) i(vbkt1) i(vbkt0)"
+    lappend ctl {*}$fwd "ac lin 1 $f0 $f0" "wrdata $dir/blocks_fwd$code.txt [join $block_vecs]"
+    lappend ctl {*}$rev "ac lin 1 $f0 $f0" "wrdata $dir/blocks_rev$code.txt [join $block_vecs]"
+}
+set deck [join [list \
+    "* aretank model bench: block runs at $::env(SIGNOFF_CORNER)" \
+    ".include $header" ".include $netlist" ".include $root/spice/aretank.spice" \
+    "* the passive elements of the SPICE levels, each alone" {*}$fixtures \
+    "* trim_bank alone: A (pad side) and B (tank node X) at 0 V, as in the circuit" \
+    "Xbk bka bkb bkt2 bkt1 bkt0 bkv 0 trim_bank" \
+    "Vbka bka 0 dc 0 ac 1" "Vbkb bkb 0 dc 0 ac 0" "Vbkv bkv 0 dc $vdd" \
+    "Vbkt2 bkt2 0 dc 0" "Vbkt1 bkt1 0 dc 0" "Vbkt0 bkt0 0 dc 0" \
+    "* esd_clamps alone: X at 0 V driven, VDD at the supply" \
+    "Xcl clx clv 0 esd_clamps" "Vclx clx 0 dc 0 ac 1" "Vclv clv 0 dc $vdd" \
+    "* power_clamp alone, across the supply" \
+    "Xpcl pcv 0 power_clamp" "Vpcv pcv 0 dc $vdd ac 1" \
+    "* the lna level at its own bias: 50 ohm at the pad and the output, IREF from the supply" \
+    "Xlna lpad lout lvdd 0 liref lna" "Rlpad lpad 0 50" "Rlout lout 0 50" \
+    "Vlvdd lvdd 0 dc $vdd" "Ilref lvdd liref dc $iref" \
+    ".control" "set wr_singlescale" "set wr_vecnames" {*}$ctl ".endc" ".end"] "\n"]
+set fh [open $dir/blocks.sp w]; puts $fh $deck; close $fh
+rf::ngspice $dir/blocks.sp $dir/blocks.log
+
+# an operating-point wrdata file: the values of VECS by name
+proc op_values {file vecs} {
+    if {![file readable $file]} { error "model: no operating-point file $file" }
+    set fh [open $file]; set lines [split [string trim [read $fh]] "\n"]; close $fh
+    if {[llength $lines] != 2} { error "model: $file is not one operating point" }
+    set names [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 1 end]
+    set vals [lrange [regexp -all -inline {\S+} [lindex $lines 1]] 1 end]
+    set out {}
+    foreach v $vecs {
+        set i [lsearch -exact $names [string tolower $v]]
+        if {$i < 0} { error "model: $file has no $v" }
+        set x [lindex $vals $i]
+        if {![fit::finite $x]} { error "model: $file has no number for $v: '$x'" }
+        lappend out $x
+    }
+    return $out
+}
+
+# admittance from a source's current: the current into the device is -i(v)
+proc yin_of {file vec} { rf::cscale [lindex [fit::y_at $file [list $vec]] 0] -1.0 }
+
+set par [dict create]
+proc setp {name value} {
+    if {![fit::finite $value]} { error "model: parameter $name has no number: '$value'" }
+    dict set ::par $name $value
+}
+
+# passives
+lassign [fit::series_rc [yin_of $dir/blocks_fwd0.txt "i(vcuunit_a)"] "the bank's unit MIM"] r c
+setp cuunit_c $c
+foreach {sub inst nodes kind p} $elements {
+    switch -- $kind {
+        shunt {
+            lassign [fit::parallel_gc [yin_of $dir/blocks_fwd0.txt "i(v${p}_a)"] $sub/$inst] g c
+            setp ${p}_g $g; setp ${p}_c $c
+        }
+        mim {
+            lassign [fit::series_rc [yin_of $dir/blocks_fwd0.txt "i(v${p}_a)"] $sub/$inst] r c
+            setp ${p}_r $r; setp ${p}_c $c
+        }
+        mim2 - res2 {
+            set y11 [yin_of $dir/blocks_fwd0.txt "i(v${p}_a)"]
+            set y21 [yin_of $dir/blocks_fwd0.txt "i(v${p}_b)"]
+            set y22 [yin_of $dir/blocks_rev0.txt "i(v${p}_b)"]
+            lassign [fit::twoport $y11 $y21 $y22 $sub/$inst] ys y1 y2
+            if {$kind eq "mim2"} {
+                lassign [fit::series_rc $ys $sub/$inst] r c
+                setp ${p}_r $r; setp ${p}_c $c
+            } else {
+                lassign [fit::parallel_gc $ys $sub/$inst] g c
+                setp ${p}_g $g; setp ${p}_c $c
+            }
+            foreach y [list $y1 $y2] k {1 2} {
+                lassign $y g b
+                setp ${p}_g$k $g; setp ${p}_c$k [expr {$b/$w0}]
+            }
+        }
+        coil {
+            set l [fit::spice_num [dict get $lv $sub elements $inst params l]]
+            if {$l <= 0} { error "model: $sub/$inst has no inductance" }
+            setp ${p}_l $l
+        }
+        rcl {
+            # the resistor's value names a parameter of its level, passed down from
+            # aretank_core, whose default the circuit takes
+            set v [dict get $lv $sub elements $inst params value]
+            if {![regexp {^\{(\w+)\}$} $v -> pname]} { error "model: $sub/$inst is not given by a parameter: '$v'" }
+            if {![dict exists $lv aretank_core params $pname]} { error "model: aretank_core has no parameter $pname" }
+            setp $p [fit::spice_num [dict get $lv aretank_core params $pname]]
+        }
+    }
+}
+
+# trim_bank: the series admittance at each code, the shunts at A and B, the pulls
+set ys {}; set ya {}; set yb {}
+foreach code $codes {
+    set y11 [yin_of $dir/blocks_fwd$code.txt i(vbka)]
+    set y21 [yin_of $dir/blocks_fwd$code.txt i(vbkb)]
+    set y22 [yin_of $dir/blocks_rev$code.txt i(vbkb)]
+    lassign [fit::twoport $y11 $y21 $y22 "trim_bank at code $code"] s a b
+    lappend ys $s; lappend ya $a; lappend yb $b
+}
+lassign [fit::bank $ys] ybase dys resid
+# the units' MIM: Cu2 = 4 units, Cu1 = 2, Cu0 = 1, each unit's C from its MIM run
+set cu_unit [dict get $par cuunit_c]
+set yoffs {0 0}
+foreach k {0 1 2} dy $dys {
+    set cu [expr {(1 << $k) * $cu_unit}]
+    lassign [fit::unit $dy $cu "trim unit $k"] ron coff yoff
+    setp cu$k $cu; setp ron$k $ron; setp coff$k $coff
+    set yoffs [rf::c+ $yoffs $yoff]
+}
+lassign [rf::c- $ybase $yoffs] g0 b0
+setp bank_g0 $g0; setp bank_c0 [expr {$b0/$w0}]
+# the bank's shunts at each side: all switches open, and each switch's change
+foreach side {a b} list [list $ya $yb] {
+    lassign [fit::bank $list] base dsh r
+    if {$r > $resid} { set resid $r }
+    lassign $base g b
+    setp bank_g$side $g; setp bank_c$side [expr {$b/$w0}]
+    foreach k {0 1 2} d $dsh {
+        lassign $d g b
+        setp dg$side$k $g; setp dc$side$k [expr {$b/$w0}]
+    }
+}
+# the TRIM pins' pulls (Thevenin), from their DC currents at codes 0 and 7
+set i0 [op_values $dir/blocks_op0.txt {i(vbkt2) i(vbkt1) i(vbkt0)}]
+set i7 [op_values $dir/blocks_op7.txt {i(vbkt2) i(vbkt1) i(vbkt0)}]
+foreach k {2 1 0} a $i0 b $i7 {
+    # i(v) is the current into the source's + pin: the pin's current into the cell is -i
+    set di [expr {-$b + $a}]
+    if {$di <= 0} { error "model: TRIM$k draws no more current at the supply than at 0 V" }
+    set r [expr {$vdd/$di}]
+    set voc [expr {$a*$r}]
+    setp rpull$k $r; setp fpull$k [expr {$voc/$vdd}]
+}
+# esd_clamps: X to VDD is what reaches the VDD source; X to VSS the rest
+set ytot [yin_of $dir/blocks_fwd0.txt i(vclx)]
+set yp [lindex [fit::y_at $dir/blocks_fwd0.txt i(vclv)] 0]
+set yn [rf::c- $ytot $yp]
+lassign [fit::parallel_gc $yp "esd_clamps X to VDD"] g c; setp clp_g $g; setp clp_c $c
+lassign [fit::parallel_gc $yn "esd_clamps X to VSS"] g c; setp cln_g $g; setp cln_c $c
+setp rcl_ref $clamp_rs_est
+# power_clamp
+lassign [fit::parallel_gc [yin_of $dir/blocks_fwd0.txt i(vpcv)] "power_clamp"] g c
+setp pclamp_g $g; setp pclamp_c $c
+
+# lna_core at the lna level's bias: its 4 x 4 admittance at G, S, D, BIAS
+lassign [op_values $dir/blocks_op0.txt {v(xlna.g) v(xlna.s) v(xlna.d) v(liref)}] vg vs vd vb
+set ports {g s d b}
+set cctl {}
+foreach j $ports {
+    foreach i $ports { lappend cctl "alter vc$i ac = [expr {$i eq $j ? 1 : 0}]" }
+    lappend cctl "ac lin 1 $f0 $f0" "wrdata $dir/core_$j.txt i(vcg) i(vcs) i(vcd) i(vcb)"
+}
+set deck [join [list \
+    "* aretank model bench: lna_core at the lna level's bias, at $::env(SIGNOFF_CORNER)" \
+    ".include $header" ".include $netlist" \
+    "Xc cg cs cd cb cvd 0 lna_core" \
+    "Vcg cg 0 dc $vg ac 0" "Vcs cs 0 dc $vs ac 0" "Vcd cd 0 dc $vd ac 0" "Vcb cb 0 dc $vb ac 0" \
+    "Vcvd cvd 0 dc $vdd" \
+    ".control" "set wr_singlescale" "set wr_vecnames" "op" \
+    "wrdata $dir/core_op.txt i(vcs) i(vcb)" {*}$cctl ".endc" ".end"] "\n"]
+set fh [open $dir/core.sp w]; puts $fh $deck; close $fh
+rf::ngspice $dir/core.sp $dir/core.log
+# the core held at the lna level's voltages must carry the mirror's current at BIAS
+lassign [op_values $dir/core_op.txt {i(vcs) i(vcb)}] ics icb
+if {abs(-$icb - $iref) > 0.02*$iref} {
+    error "model: lna_core at the lna level's voltages draws [format %.4g [expr {-$icb}]] A at BIAS, not IREF = $iref A"
+}
+foreach j $ports {
+    set cur [fit::y_at $dir/core_$j.txt {i(vcg) i(vcs) i(vcd) i(vcb)}]
+    foreach i $ports y $cur {
+        lassign [rf::cscale $y -1.0] g b
+        setp y$i${j}_g $g; setp y$i${j}_c [expr {$b/$w0}]
+    }
+}
+
+# ---- 2. the .model card ----
+set card [list "* aretank model parameters at $::env(SIGNOFF_CORNER), from the block runs of benches/model.tcl" \
+    ".model aretank_m aretank"]
+foreach k [lsort [dict keys $par]] {
+    if {$k eq "cuunit_c" || $k eq "cuunit_r"} continue
+    lappend card [format "+ %s=%.8g" $k [dict get $par $k]]
+}
+set fh [open $dir/params.inc w]; puts $fh [join $card "\n"]; close $fh
+
+# ---- 3. the model over the codes, 4 to 7 GHz ----
+set osdi $root/build/model/aretank.osdi
+set va $root/model/aretank.va
+if {![file exists $osdi]} { error "model: $osdi is not built (make model)" }
+if {[file mtime $osdi] < [file mtime $va]} { error "model: $osdi is older than $va (make model)" }
+file copy -force $osdi $dir/aretank.osdi
+set mctl {}
+set views {p 1 u 0 n 2}
+foreach code $codes {
+    foreach n {2 1 0} { lappend mctl "alter vmt$n dc = [expr {(($code >> $n) & 1) ? $vdd : 0}]" }
+    set vecs {}
+    foreach {v prot} $views { lappend vecs v(in_$v) v(out_$v) }
+    lappend mctl "ac lin 301 4e9 7e9" "wrdata $dir/model$code.txt [join $vecs]"
+}
+set inst {}
+foreach {v prot} $views {
+    lappend inst "* view prot = $prot" \
+        "Vp1_$v e1_$v 0 dc 0 ac 1" "Rp1_$v e1_$v in_$v 50" "Rp2_$v out_$v 0 50" \
+        "Iref_$v vdd iref_$v dc $iref" \
+        "Nm_$v in_$v out_$v vdd 0 iref_$v t2 t1 t0 aretank_m prot=$prot"
+}
+set deck [join [list \
+    "* aretank model bench: the Verilog-A model at $::env(SIGNOFF_CORNER)" \
+    ".include $dir/params.inc" \
+    {*}$inst \
+    "Vdd vdd 0 dc $vdd" "Vmt2 t2 0 dc 0" "Vmt1 t1 0 dc 0" "Vmt0 t0 0 dc 0" \
+    ".control" "pre_osdi aretank.osdi" "set wr_singlescale" "set wr_vecnames" {*}$mctl ".endc" ".end"] "\n"]
+set fh [open $dir/model.sp w]; puts $fh $deck; close $fh
+set pwd0 [pwd]; cd $dir
+rf::ngspice model.sp $dir/model.log
+cd $pwd0
+
+# ---- 4. the transistors over the codes at five frequencies, and protect alone ----
+set tctl {}
+foreach code $codes {
+    foreach n {2 1 0} {
+        set v [expr {(($code >> $n) & 1) ? $vdd : 0}]
+        lappend tctl "alter vtrim$n dc = $v" "alter vpt$n dc = $v"
+    }
+    lappend tctl "ac lin 5 4.5e9 6.5e9" "wrdata $dir/tr$code.txt v(rfin) v(rfout) v(pz)"
+}
+set deck [join [list \
+    "* aretank model bench: the transistors at $::env(SIGNOFF_CORNER)" \
+    ".include $header" ".include $netlist" ".include $root/spice/aretank.spice" \
+    [rf::ports rfin rfout $temp] \
+    "Rlink rfin prot 1e-3" "Vdd vdd 0 dc $vdd" "Iref vdd iref dc $iref" \
+    "Vtrim2 t2 0 dc 0" "Rtrim2 t2 trim2 1" "Vtrim1 t1 0 dc 0" "Rtrim1 t1 trim1 1" "Vtrim0 t0 0 dc 0" "Rtrim0 t0 trim0 1" \
+    "Xdut rfin prot rfout vdd 0 iref trim2 trim1 trim0 aretank_core" \
+    "* protect alone, from a 50-ohm port: |Z_ESD|" \
+    "Vpz pz_e 0 dc 0 ac 1" "Rpz pz_e pz 50" \
+    "Vpt2 pt2 0 dc 0" "Vpt1 pt1 0 dc 0" "Vpt0 pt0 0 dc 0" \
+    "Xpz pz vdd 0 pt2 pt1 pt0 protect" \
+    ".control" "set wr_singlescale" "set wr_vecnames" {*}$tctl ".endc" ".end"] "\n"]
+set fh [open $dir/transistors.sp w]; puts $fh $deck; close $fh
+rf::ngspice $dir/transistors.sp $dir/transistors.log
+
+# ---- 5. figures ----
+# S11 and S21 from a forward run (a 1 V EMF behind 50 ohm): S11 = 2 V1 - 1, S21 = 2 V2
+proc s_of {v1 v2} { list [rf::c- [rf::cscale $v1 2] {1 0}] [rf::cscale $v2 2] }
+proc row_at {t f} {
+    set i 0
+    foreach x [dict get $t freq] {
+        if {abs($x - $f) <= 1.0} { return $i }
+        incr i
+    }
+    error "model: no point at $f Hz"
+}
+foreach code $codes {
+    set t [rf::read_wrdata $dir/model$code.txt]
+    set mt($code) $t
+    set t [rf::read_wrdata $dir/tr$code.txt]
+    set tt($code) $t
+}
+# model S-parameters at (code, f) in a view
+proc ms {code f view} {
+    set t $::mt($code); set i [row_at $t $f]
+    s_of [lindex [dict get $t v(in_$view)] $i] [lindex [dict get $t v(out_$view)] $i]
+}
+proc ts {code f} {
+    set t $::tt($code); set i [row_at $t $f]
+    s_of [lindex [dict get $t v(rfin)] $i] [lindex [dict get $t v(rfout)] $i]
+}
+proc db {c} { rf::db20 $c }
+# Y_ESD: the model's, the input admittance with protection less without;
+# the transistors', protect alone from its port
+proc ym {code} { rf::c- [rf::yin [lindex [ms $code $::f0 p] 0]] [rf::yin [lindex [ms $code $::f0 u] 0]] }
+proc yt {code} {
+    set t $::tt($code); set i [row_at $t $::f0]
+    rf::yin [rf::c- [rf::cscale [lindex [dict get $t v(pz)] $i] 2] {1 0}]
+}
+
+set tab_t [dict create]; set tab_m [dict create]
+foreach code $codes {
+    dict set tab_t $code [db [lindex [ts $code $f0] 1]]
+    dict set tab_m $code [db [lindex [ms $code $f0 p] 1]]
+    set zt($code) [expr {1.0/[rf::cabs [yt $code]]}]
+    set zm($code) [expr {1.0/[rf::cabs [ym $code]]}]
+}
+set code [trim::pick $tab_t]
+set pickable [trim::pickable $tab_t $eps_db]
+set code_m [trim::pick $tab_m]
+
+set err [expr {abs([dict get $tab_m $code] - [dict get $tab_t $code])}]
+set band 0.0
+foreach c $pickable {
+    foreach f {5.0e9 5.5e9 6.0e9} {
+        set e [expr {abs([db [lindex [ms $c $f p] 1]] - [db [lindex [ts $c $f] 1]])}]
+        if {$e > $band} { set band $e }
+    }
+}
+set wide 0.0
+foreach c $codes {
+    foreach f {4.5e9 5.0e9 5.5e9 6.0e9 6.5e9} {
+        set e [expr {abs([db [lindex [ms $c $f p] 1]] - [db [lindex [ts $c $f] 1]])}]
+        if {$e > $wide} { set wide $e }
+    }
+}
+set s11err [expr {abs([db [lindex [ms $code $f0 p] 0]] - [db [lindex [ts $code $f0] 0]])}]
+set zerr 0.0; set zpt 0; set zpm 0
+foreach c $codes {
+    set e [expr {100.0*abs($zm($c) - $zt($c))/$zt($c)}]
+    if {$e > $zerr} { set zerr $e }
+    if {$zt($c) > $zt($zpt)} { set zpt $c }
+    if {$zm($c) > $zm($zpm)} { set zpm $c }
+}
+set s21u [db [lindex [ms 0 $f0 u] 1]]
+set s21n [db [lindex [ms 0 $f0 n] 1]]
+
+# the tables, for the record and the datasheet's plot
+set fh [open $dir/model_sweep.txt w]
+puts $fh "# aretank Verilog-A model at $::env(SIGNOFF_CORNER): code, f (GHz), S21 (dB), S11 (dB), with protection (prot = 1)"
+foreach c $codes {
+    foreach f [dict get $mt($c) freq] {
+        lassign [ms $c $f p] s11 s21
+        puts $fh [format "%d %.3f %.5f %.5f" $c [expr {$f/1e9}] [db $s21] [db $s11]]
+    }
+}
+close $fh
+set fh [open $dir/transistor_sweep.txt w]
+puts $fh "# aretank transistors at $::env(SIGNOFF_CORNER): code, f (GHz), S21 (dB), S11 (dB); |Z_ESD| (ohm) at 5.5 GHz, transistors and model"
+foreach c $codes {
+    foreach f [dict get $tt($c) freq] {
+        lassign [ts $c $f] s11 s21
+        puts $fh [format "%d %.3f %.5f %.5f" $c [expr {$f/1e9}] [db $s21] [db $s11]]
+    }
+}
+close $fh
+
+puts "code  S21 tr (dB)  S21 model   S11 tr   S11 model  |Z| tr (ohm)  |Z| model  pickable"
+foreach c $codes {
+    puts [format "%4d %11.4f %10.4f %8.2f %10.2f %13.1f %10.1f  %s" $c [dict get $tab_t $c] [dict get $tab_m $c] \
+        [db [lindex [ts $c $f0] 0]] [db [lindex [ms $c $f0 p] 0]] $zt($c) $zm($c) [expr {$c in $pickable ? "yes" : ""}]]
+}
+set figures [list \
+    s21_err_db $err \
+    s21_err_band_db $band \
+    s21_err_wide_db $wide \
+    s11_err_db $s11err \
+    zesd_err_pct $zerr \
+    zpeak_code_err [expr {$zpm - $zpt}] \
+    s21_db [dict get $tab_m $code_m] \
+    zesd_ohm $zm($code_m) \
+    rp_ohm [expr {1.0/[lindex [ym $zpm] 0]}] \
+    penalty_notank_db [expr {$s21u - $s21n}] \
+    clamps_c_pf [expr {1e12*([dict get $par clp_c] + [dict get $par cln_c])}] \
+    penalty_model_db [expr {$s21u - [dict get $tab_m $code_m]}] \
+    code $code \
+    code_model $code_m \
+    bank_fit_pct [expr {100.0*$resid}]]
+foreach {name value} $figures {
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,204 @@
+# modelfit.tcl: the parameter extraction of aretank's Verilog-A model
+# (model/aretank.va), used by the model bench (benches/model.tcl).
+#
+# Every block run gives admittances at one frequency, w0 = 2*pi*5.5 GHz,
+# as complex numbers {re im} (the helpers of rfmeas.tcl):
+#
+#   fit::series_rc Y        a MIM: R and C in series,  1/Y = R + 1/(jwC)
+#                           returns {r c}; fails unless R >= 0 and C > 0
+#   fit::parallel_gc Y      a resistor, a wire load, a cell's port:
+#                           Y = G + jwC; returns {g c}; fails unless G >= 0
+#   fit::twoport Y11 Y21 Y22   an element between two signal nodes: its series
+#                           admittance -Y21 and the shunts Y11 + Y21 and
+#                           Y22 + Y21 to the ground; returns {ys y1 y2}
+#   fit::bank YS            the trim bank: YS is the series admittance of the
+#                           bank (-Y21 from A to B) for the codes 0..7 in
+#                           order. The units are in parallel, so
+#                             Y(code) = Ybase + sum_k b_k(code) dY_k,
+#                           b_k the bits of the code and dY_k = Yon_k - Yoff_k,
+#                           Ybase = jwC0 + G0 + sum_k Yoff_k. The eight codes are
+#                           a full two-level design, so the least-squares fit is
+#                             dY_k  = mean(Y | b_k = 1) - mean(Y | b_k = 0)
+#                             Ybase = mean(Y) - sum_k dY_k / 2.
+#                           Returns {ybase {dy0 dy1 dy2} resid}, resid the
+#                           largest |Y - fit| over the codes relative to |Y|.
+#   fit::unit DY CU         one unit, Cu (from its MIM run) in series with its
+#                           switch: closed Ron, Yon = 1/(Ron + 1/(jwCu)); open
+#                           Coff, Yoff = jw Cu Coff/(Cu + Coff). From
+#                           Re DY = Re Yon: Ron; then Im Yoff = Im Yon - Im DY
+#                           gives Coff. Returns {ron coff yoff}; fails unless
+#                           both are positive (a sign or a port swapped).
+#   fit::spice_num S       a SPICE number with its scale suffix (60f, 1.25n, 1meg)
+#   fit::read_levels ROOT FILES   the elements of the hand-written SPICE levels
+#   fit::y_at FILE VECS     reads a one-point wrdata file (frequency w0) of
+#                           complex vectors and returns their values in the
+#                           order of VECS; fails on a missing file or vector,
+#                           a garbled row or a frequency other than w0.
+
+namespace eval fit {
+    variable f0 5.5e9
+    variable w0 [expr {2.0*acos(-1.0)*5.5e9}]
+}
+
+proc fit::finite {x} {
+    expr {[string is double -strict $x] && ![regexp -nocase {nan|inf} $x]}
+}
+
+proc fit::check {y what} {
+    if {[llength $y] != 2 || ![finite [lindex $y 0]] || ![finite [lindex $y 1]]} {
+        error "modelfit: $what is no complex number: '$y'"
+    }
+}
+
+proc fit::series_rc {y {what "a MIM"}} {
+    variable w0
+    check $y $what
+    set z [rf::c/ {1 0} $y]
+    lassign $z r x
+    if {$x >= 0} { error "modelfit: $what is not capacitive (Im 1/Y = [format %.4g $x] ohm)" }
+    if {$r < 0} { error "modelfit: $what has a negative series resistance ([format %.4g $r] ohm)" }
+    list $r [expr {-1.0/($w0*$x)}]
+}
+
+proc fit::parallel_gc {y {what "an element"}} {
+    variable w0
+    check $y $what
+    lassign $y g b
+    if {$g < 0} { error "modelfit: $what has a negative conductance ([format %.4g $g] S)" }
+    list $g [expr {$b/$w0}]
+}
+
+proc fit::twoport {y11 y21 y22 {what "an element"}} {
+    foreach v [list $y11 $y21 $y22] n {Y11 Y21 Y22} { check $v "$what $n" }
+    set ys [rf::cscale $y21 -1.0]
+    if {[lindex $ys 1] == 0 && [lindex $ys 0] <= 0} { error "modelfit: $what has no series path (Y21 = $y21)" }
+    list $ys [rf::c+ $y11 $y21] [rf::c+ $y22 $y21]
+}
+
+proc fit::bank {ys} {
+    if {[llength $ys] != 8} { error "modelfit: the bank needs its eight codes, got [llength $ys]" }
+    set i 0
+    foreach y $ys { check $y "the bank at code $i"; incr i }
+    set mean {0 0}
+    foreach y $ys { set mean [rf::c+ $mean [rf::cscale $y 0.125]] }
+    set dys {}
+    foreach k {0 1 2} {
+        set on {0 0}; set off {0 0}
+        foreach code {0 1 2 3 4 5 6 7} y $ys {
+            if {($code >> $k) & 1} { set on [rf::c+ $on [rf::cscale $y 0.25]] } else { set off [rf::c+ $off [rf::cscale $y 0.25]] }
+        }
+        lappend dys [rf::c- $on $off]
+    }
+    set ybase $mean
+    foreach dy $dys { set ybase [rf::c- $ybase [rf::cscale $dy 0.5]] }
+    set resid 0.0
+    foreach code {0 1 2 3 4 5 6 7} y $ys {
+        set fitted $ybase
+        foreach k {0 1 2} dy $dys {
+            if {($code >> $k) & 1} { set fitted [rf::c+ $fitted $dy] }
+        }
+        set r [expr {[rf::cabs [rf::c- $y $fitted]]/[rf::cabs $y]}]
+        if {$r > $resid} { set resid $r }
+    }
+    list $ybase $dys $resid
+}
+
+proc fit::unit {dy cu {what "a unit"}} {
+    variable w0
+    check $dy $what
+    if {![finite $cu] || $cu <= 0} { error "modelfit: $what has no unit capacitance: '$cu'" }
+    lassign $dy gd bd
+    # Re Yon = a Ron / (1 + a Ron^2), a = (w Cu)^2: the root with w Cu Ron < 1
+    set a [expr {($w0*$cu)**2}]
+    if {$gd <= 0} { error "modelfit: $what loses nothing when closed (Re dY = [format %.4g $gd] S): a swapped sign or state" }
+    # a Ron^2 gd - a Ron + gd = 0  ->  Ron = (a - sqrt(a^2 - 4 a gd^2)) / (2 a gd)
+    set disc [expr {$a*$a - 4.0*$a*$gd*$gd}]
+    if {$disc < 0} { error "modelfit: $what has more loss than a series R and Cu can give (Re dY = [format %.4g $gd] S)" }
+    set ron [expr {($a - sqrt($disc))/(2.0*$a*$gd)}]
+    set yon [rf::c/ {1 0} [list $ron [expr {-1.0/($w0*$cu)}]]]
+    set boff [expr {[lindex $yon 1] - $bd}]
+    set cs [expr {$boff/$w0}]
+    if {$cs <= 0 || $cs >= $cu} { error "modelfit: $what open gives [format %.4g $cs] F in series, not between 0 and Cu ([format %.4g $cu] F)" }
+    set coff [expr {$cs*$cu/($cu - $cs)}]
+    list $ron $coff [list 0.0 $boff]
+}
+
+proc fit::y_at {file vecs} {
+    variable f0
+    set t [rf::read_wrdata $file]
+    set fs [dict get $t freq]
+    if {[llength $fs] != 1 || abs([lindex $fs 0] - $f0) > 1.0} {
+        error "modelfit: $file is not one point at $f0 Hz: '$fs'"
+    }
+    set out {}
+    foreach v $vecs {
+        set v [string tolower $v]
+        if {![dict exists $t $v]} { error "modelfit: $file has no vector $v" }
+        lappend out [lindex [dict get $t $v] 0]
+    }
+    return $out
+}
+
+# SPICE numbers with the scale suffixes
+proc fit::spice_num {s} {
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*$} $s -> m suf]} {
+        error "modelfit: '$s' is no SPICE number"
+    }
+    set scale [dict create t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15]
+    set suf [string tolower $suf]
+    expr {$suf eq "" ? double($m) : $m * [dict get $scale $suf]}
+}
+
+# Reads the SPICE levels (FILES relative to ROOT): a dict
+#   subckt -> {file F ports P params {k v ..} elements {name {nodes model params line} ..}}
+# Takes subckts of X (subcircuit or kit device) and R lines; fails on any other
+# element (an ideal source in the IP's levels), a continuation line, or a dot
+# line other than .include, .subckt and .ends.
+proc fit::read_levels {root files} {
+    set out [dict create]
+    foreach f $files {
+        set fh [open $root/$f]; set text [read $fh]; close $fh
+        set cur ""
+        foreach line [split $text "\n"] {
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "*" || [regexp -nocase {^\.include} $line]} continue
+            if {[string index $line 0] eq "+"} { error "modelfit: $f has a continuation line, which this reader does not take: '$line'" }
+            set w [regexp -all -inline {\S+} $line]
+            if {[string tolower [lindex $w 0]] eq ".subckt"} {
+                set cur [lindex $w 1]; set ports {}; set params {}
+                foreach t [lrange $w 2 end] {
+                    if {[regexp {^(\w+)=(\S+)$} $t -> k v]} { dict set params $k $v } else { lappend ports [string toupper $t] }
+                }
+                dict set out $cur [dict create file $f ports $ports params $params elements {}]
+                continue
+            }
+            if {[string tolower [lindex $w 0]] eq ".ends"} { set cur ""; continue }
+            if {[string index $line 0] eq "."} { error "modelfit: $f has a line this reader does not take: '$line'" }
+            if {$cur eq ""} { error "modelfit: $f has an element outside a subckt: '$line'" }
+            set name [lindex $w 0]
+            set nodes {}; set model ""; set params {}
+            switch -- [string toupper [string index $name 0]] {
+                X {
+                    set rest [lrange $w 1 end]
+                    set i 0
+                    while {$i < [llength $rest] && ![string match *=* [lindex $rest $i]]} { incr i }
+                    set nodes [lrange $rest 0 [expr {$i - 2}]]
+                    set model [lindex $rest [expr {$i - 1}]]
+                    foreach t [lrange $rest $i end] {
+                        if {![regexp {^(\w+)=(\S+)$} $t -> k v]} { error "modelfit: $f: '$t' is no parameter in '$line'" }
+                        dict set params [string tolower $k] $v
+                    }
+                }
+                R {
+                    if {[llength $w] != 4} { error "modelfit: $f: a resistor line this reader does not take: '$line'" }
+                    set nodes [lrange $w 1 2]; set model R; set params [dict create value [lindex $w 3]]
+                }
+                default { error "modelfit: $f has an element the model does not know: '$line' (an ideal source or other element in the IP's levels)" }
+            }
+            set dl [dict get $out $cur elements]
+            dict set dl $name [dict create nodes [string toupper $nodes] model $model params $params line $line]
+            dict set out $cur elements $dl
+        }
+    }
+    return $out
+}

@@ -1,0 +1,154 @@
+# Known answers for the model's parameter extraction (benches/modelfit.tcl),
+# and the failures it must give on a swapped sign or port, a missing or garbled
+# block-run file, and a SPICE level it can't read.
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches rfmeas.tcl]
+source [file join $here .. benches modelfit.tcl]
+set rf::echo_log 0
+set w0 $fit::w0
+proc near {a b rel} { expr {abs($a - $b) <= $rel*abs($b)} }
+
+# ngspice on the known networks at 5.5 GHz: the admittance into each from its
+# source (the current into the network is -i(v))
+set dir [makeDirectory modelfit]
+set fh [open [file join $here cases oneports.cir]]; set net [read $fh]; close $fh
+set deck [join [list "* modelfit test networks" $net ".control" "set wr_singlescale" "set wr_vecnames" \
+    "ac lin 1 5.5e9 5.5e9" "wrdata $dir/fwd.txt i(va) i(vb) i(vc1) i(vc2)" \
+    "alter vc1 ac = 0" "alter vc2 ac = 1" \
+    "ac lin 1 5.5e9 5.5e9" "wrdata $dir/rev.txt i(vc1) i(vc2)" ".endc" ".end"] "\n"]
+set fh [open $dir/t.sp w]; puts $fh $deck; close $fh
+rf::ngspice $dir/t.sp $dir/t.log
+lassign [fit::y_at $dir/fwd.txt {i(va) i(vb) i(vc1) i(vc2)}] ia ib ic1 ic2
+lassign [fit::y_at $dir/rev.txt {i(vc1) i(vc2)}] rc1 rc2
+set ya [rf::cscale $ia -1]; set yb [rf::cscale $ib -1]
+set y11 [rf::cscale $ic1 -1]; set y21 [rf::cscale $ic2 -1]; set y22 [rf::cscale $rc2 -1]
+
+test series-rc {a 2 ohm, 1 pF series RC reads back within 1 %} -body {
+    lassign [fit::series_rc $ya] r c
+    expr {[near $r 2.0 0.01] && [near $c 1e-12 0.01]}
+} -result 1
+test parallel-gc {a 1 kohm, 100 fF parallel RC reads back within 1 %} -body {
+    lassign [fit::parallel_gc $yb] g c
+    expr {[near $g 1e-3 0.01] && [near $c 100e-15 0.01]}
+} -result 1
+test series-rc-wrong-form {the parallel RC is not taken for a series one: its series R is not 1 kohm} -body {
+    lassign [fit::series_rc $yb] r c
+    expr {[near $r 1000.0 0.1]}
+} -result 0
+test twoport {the pi network: 5 ohm + 2 pF in series, 30 fF at port 1, 70 fF at port 2} -body {
+    lassign [fit::twoport $y11 $y21 $y22] ys y1 y2
+    lassign [fit::series_rc $ys] r c
+    lassign [fit::parallel_gc $y1] g1 c1
+    lassign [fit::parallel_gc $y2] g2 c2
+    expr {[near $r 5.0 0.01] && [near $c 2e-12 0.01] && [near $c1 30e-15 0.01] && [near $c2 70e-15 0.01]}
+} -result 1
+test twoport-swapped {ports swapped, the shunts come back swapped (70 fF at port 1)} -body {
+    lassign [fit::twoport $y22 $y21 $y11] ys y1 y2
+    lassign [fit::parallel_gc $y1] g1 c1
+    near $c1 70e-15 0.01
+} -result 1
+test series-rc-sign {a current read with the wrong sign is caught (not capacitive)} -body {
+    fit::series_rc [rf::cscale $ya -1]
+} -returnCodes error -match glob -result {*not capacitive*}
+test parallel-gc-sign {a negative conductance is caught} -body {
+    fit::parallel_gc [rf::cscale $yb -1]
+} -returnCodes error -match glob -result {*negative conductance*}
+
+# the bank: a known base and three unequal units, in both orders of the bits
+proc yon {ron cu} { rf::c/ {1 0} [list $ron [expr {-1.0/($::w0*$cu)}]] }
+proc yoff {coff cu} { list 0.0 [expr {$::w0*$cu*$coff/($cu + $coff)}] }
+set cu {41e-15 82e-15 164e-15}
+set ron {12.0 6.0 3.0}
+set coff {20e-15 40e-15 80e-15}
+set base [list 2e-6 [expr {$w0*0.45e-12}]]
+set dy {}
+foreach r $ron c $coff u $cu { lappend dy [rf::c- [yon $r $u] [yoff $c $u]] }
+proc bank_of {base dy} {
+    set ys {}
+    foreach code {0 1 2 3 4 5 6 7} {
+        set y $base
+        foreach k {0 1 2} d $dy { if {($code >> $k) & 1} { set y [rf::c+ $y $d] } }
+        lappend ys $y
+    }
+    return $ys
+}
+test bank-fit {the bank's base and each unit's change come back from the eight codes} -body {
+    lassign [fit::bank [bank_of $base $dy]] b d resid
+    set ok [expr {$resid < 1e-12 && [near [lindex $b 1] [lindex $base 1] 1e-9]}]
+    foreach x $d y $dy { set ok [expr {$ok && [near [lindex $x 0] [lindex $y 0] 1e-9] && [near [lindex $x 1] [lindex $y 1] 1e-9]}] }
+    set ok
+} -result 1
+test bank-bit-order {bits reversed (unit 2 where unit 0 was), the fit follows the bits} -body {
+    lassign [fit::bank [bank_of $base [lreverse $dy]]] b d resid
+    near [lindex $d 0 0] [lindex $dy 2 0] 1e-9
+} -result 1
+test bank-codes {a bank of seven codes fails} -body {
+    fit::bank [lrange [bank_of $base $dy] 0 6]
+} -returnCodes error -match glob -result {*eight codes*}
+test unit-fit {each unit's Ron and Coff come back from its change and its Cu} -body {
+    set ok 1
+    foreach d $dy u $cu r $ron c $coff {
+        lassign [fit::unit $d $u] r1 c1
+        set ok [expr {$ok && [near $r1 $r 1e-6] && [near $c1 $c 1e-6]}]
+    }
+    set ok
+} -result 1
+test unit-sign {a unit read with closed and open swapped is caught} -body {
+    fit::unit [rf::cscale [lindex $dy 0] -1] [lindex $cu 0]
+} -returnCodes error -match glob -result {*swapped*}
+test unit-cu {a unit with the wrong Cu (half) is caught: it can't give that change} -body {
+    fit::unit [lindex $dy 2] [expr {[lindex $cu 2]/2}]
+} -returnCodes error -result * -match glob
+
+# block-run files: missing, garbled, another frequency, a missing vector
+test file-missing {a missing block-run file fails} -body {
+    fit::y_at $dir/none.txt {i(va)}
+} -returnCodes error -match glob -result {*no result file*}
+test file-garbled {a garbled row fails} -body {
+    set fh [open $dir/garbled.txt w]
+    puts $fh " frequency       i(va)           i(va)\n 5.50000000e+09 -9.2e-03 x"
+    close $fh
+    fit::y_at $dir/garbled.txt {i(va)}
+} -returnCodes error -match glob -result {*no number*}
+test file-short {a row short of a number fails} -body {
+    set fh [open $dir/short.txt w]
+    puts $fh " frequency       i(va)           i(va)\n 5.50000000e+09 -9.2e-03"
+    close $fh
+    fit::y_at $dir/short.txt {i(va)}
+} -returnCodes error -match glob -result {*row of 2 numbers*}
+test file-frequency {a file at another frequency fails} -body {
+    set fh [open $dir/f.txt w]
+    puts $fh " frequency       i(va)           i(va)\n 5.00000000e+09 -9.2e-03 1e-3"
+    close $fh
+    fit::y_at $dir/f.txt {i(va)}
+} -returnCodes error -match glob -result {*not one point*}
+test file-vector {a file without the vector asked for fails} -body {
+    fit::y_at $dir/fwd.txt {i(vz)}
+} -returnCodes error -match glob -result {*no vector i(vz)*}
+
+# the SPICE level reader
+test spice-num {SPICE numbers with their suffixes} -body {
+    expr {[near [fit::spice_num 60f] 60e-15 1e-12] && [near [fit::spice_num 1.25n] 1.25e-9 1e-12]
+        && [near [fit::spice_num 1meg] 1e6 1e-12] && [near [fit::spice_num 1m] 1e-3 1e-12]
+        && [fit::spice_num 2.5] == 2.5}
+} -result 1
+test spice-num-bad {a word is no number} -body {
+    fit::spice_num {{rcl}}
+} -returnCodes error -match glob -result {*no SPICE number*}
+test levels {a level's ports, parameters, and each element's nodes and values} -body {
+    set lv [fit::read_levels $here cases/levels_good.spice]
+    list [dict get $lv demo ports] [dict get $lv demo params] \
+        [dict get $lv demo elements XC1 nodes] [dict get $lv demo elements XC1 model] \
+        [dict get $lv demo elements XL1 params l] [dict get $lv demo elements Rs params value] \
+        [lsort [dict keys [dict get $lv demo elements]]]
+} -result {{IN OUT VSS} {rx 2.5} {IN MID} cap_cmim 1.25n {{rx}} {Rs XC1 XL1 XW}}
+test levels-source {an ideal source in a level is refused} -body {
+    fit::read_levels $here cases/levels_source.spice
+} -returnCodes error -match glob -result {*does not know*}
+test levels-missing {a missing level file fails} -body {
+    fit::read_levels $here cases/none.spice
+} -returnCodes error -result * -match glob
+
+cleanupTests
