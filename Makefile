@@ -1,5 +1,5 @@
 # aretank: build and check.
-#   make        netlists from xschem, then the main job (rf and function) at typical
+#   make        netlists, layouts and the model, then the main job (rf, function and model) at typical
 #   make test   what CI runs: unit tests, then signoff run on each configuration
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -45,12 +45,13 @@ build/xschem/%.spice: xschem/%.sch
 	cd build/xschem && xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o . ../../$< >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# Both benches run even if the first misses a row; a missed row makes make fail
+# Every bench runs even if one misses a row; a missed row makes make fail
 # at the end (the rows not met yet are in signoff/pending).
 main: netlist layout extract model
 	@rc=0; \
 	signoff sim signoff/aretank.toml rf --corner tt || rc=1; \
 	signoff sim signoff/aretank.toml function --corner tt || rc=1; \
+	signoff sim signoff/aretank.toml model --corner tt || rc=1; \
 	[ $$rc = 0 ] || echo "make: a row was missed at tt (signoff/pending lists those not met yet)"; \
 	exit $$rc
 
@@ -82,4 +83,4 @@ crossings: netlist layout extract
 # aretank_own.toml (RUNS= names another build folder, such as a clean clone's).
 RUNS ?= build/signoff
 results:
-	tclsh doc/results.tcl README.md signoff/aretank.toml $(RUNS)/aretank signoff/aretank_own.toml $(RUNS)/aretank_own
+	for f in README.md doc/datasheet.md; do tclsh doc/results.tcl $$f signoff/aretank.toml $(RUNS)/aretank signoff/aretank_own.toml $(RUNS)/aretank_own || exit 1; done

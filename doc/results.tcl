@@ -1,14 +1,17 @@
-# results.tcl: writes the results tables of README.md from the last sign-off runs.
+# results.tcl: writes the results tables of README.md and of the datasheet
+# (doc/datasheet.md) from the last sign-off runs.
 #
-# usage: tclsh doc/results.tcl README.md CONFIG RUN_DIR [CONFIG RUN_DIR ...]   (make results)
+# usage: tclsh doc/results.tcl FILE CONFIG RUN_DIR [CONFIG RUN_DIR ...]   (make results)
 #
 # For each configuration (its [[spec]] rows, with those of the files it
 # includes, in order) reads the run's spec/table.md and spec/values.csv
 # (written by `signoff run`) and its report.json (verdict and signoff's
 # version), and writes one table; all of them replace what lies between the
-# lines "<!-- results: begin -->" and "<!-- results: end -->" of the README.
-# Column "netlist": "extracted" where every run of the row simulated the drawn
-# cells' extracted netlists, "schematic" where one ran on the schematic.
+# lines "<!-- results: begin -->" and "<!-- results: end -->" of FILE.
+# Column "from": "extracted" where every run of the row simulated the drawn
+# cells' extracted netlists, "schematic" where one ran on the schematic, and
+# "model" for a row of the model bench (the Verilog-A model, its parameters
+# from block runs of the extracted cells, against the extracted transistors).
 # Fails if a run is missing, or a row of a configuration is not in its run.
 
 if {[llength $argv] < 3 || [llength $argv] % 2 != 1} {
@@ -22,7 +25,7 @@ proc slurp {path} {
     return $text
 }
 
-# [[spec]] names and abouts, in order, from a configuration and what it includes
+# [[spec]] names, abouts and figures, in order, from a configuration and what it includes
 proc specs {conf} {
     set text [slurp $conf]
     set out {}
@@ -33,10 +36,11 @@ proc specs {conf} {
     foreach line [concat [split $text "\n"] {{[end]}}] {
         if {[string index $line 0] eq "\["} {
             if {$block ne ""} {
-                if {![regexp -line {^name = "([^"]+)"} $block -> name] || ![regexp -line {^about = "([^"]+)"} $block -> about]} {
-                    puts stderr "results: a \[\[spec\]\] of $conf has no name or about"; exit 1
+                if {![regexp -line {^name = "([^"]+)"} $block -> name] || ![regexp -line {^about = "([^"]+)"} $block -> about]
+                    || ![regexp -line {^figure = "([^"]+)"} $block -> figure]} {
+                    puts stderr "results: a \[\[spec\]\] of $conf has no name, about or figure"; exit 1
                 }
-                lappend out $name $about
+                lappend out $name $about $figure
             }
             set block [expr {$line eq {[[spec]]} ? "\n" : ""}]
         } elseif {$block ne ""} {
@@ -68,9 +72,9 @@ foreach {conf run} [lrange $argv 1 end] {
     lappend md "### [file rootname [file tail $conf]]" "" \
         "From \`signoff run $conf\` (signoff $version), run on\
          [clock format [file mtime $run/report.json] -format %Y-%m-%d -gmt 1], verdict $verdict." "" \
-        "| row | about | limit | tt | worst | where | netlist | status |" \
+        "| row | about | limit | tt | worst | where | from | status |" \
         "|---|---|---|---|---|---|---|---|"
-    foreach {name about} [specs $conf] {
+    foreach {name about figure} [specs $conf] {
         set key [string map {| \\|} $about]
         if {![info exists tab($about)]} { puts stderr "results: row $name is not in $run/spec/table.md"; exit 1 }
         lassign $tab($about) limit worst unit where least greatest status
@@ -82,6 +86,7 @@ foreach {conf run} [lrange $argv 1 end] {
             set w [expr {$worst ne "" ? "$worst $unit" : ""}]
         }
         set n [expr {[info exists net($name)] ? $net($name) : ""}]
+        if {$n ne "" && [string match model.* $figure]} { set n model }
         lappend md "| $name | $key | $limit | [string trim $t] | [string trim $w] | $where | $n | $status |"
     }
     lappend md ""
@@ -93,7 +98,9 @@ if {![regexp -indices {<!-- results: begin -->\n} $text b] || ![regexp -indices 
 }
 set intro "The tables are written by doc/results.tcl (\`make results\`) from the last runs named\
  under each. \"tt\" is the typical corner; \"worst\" is over the corners, and over the 20\
- mismatch samples or the MIM points where a row has them; \"netlist\" says whether the\
- figure comes from the drawn cells' extracted netlists or from the schematic."
+ mismatch samples or the MIM points where a row has them; \"from\" says whether the\
+ figure comes from the drawn cells' extracted netlists, from the schematic, or from the\
+ Verilog-A model (its parameters from block runs of the extracted cells, held against the\
+ extracted transistors)."
 set text "[string range $text 0 [lindex $b 1]]$intro\n\n[join $md \n][string range $text [lindex $e 0] end]"
 set fh [open $readme w]; puts -nonewline $fh $text; close $fh

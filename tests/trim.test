@@ -130,4 +130,18 @@ test relative-shape {a reading without its code fails} -body {
     trim::relative 4 1 [lreplace $r 0 0 55.2]
 } -returnCodes error -match glob -result {*not a code and a value*}
 
+test rounds-known {0.01 dB readings need 27 rounds for a 0.01 dB window, 0.02 dB readings 108} -body {
+    list [trim::rounds 0.01 0.01] [trim::rounds 0.02 0.01] [trim::rounds 0.005 0.01]
+} -result {27 108 7}
+test rounds-window {the window and the repeatability are not swapped: a wider window needs fewer} -body {
+    list [trim::rounds 0.01 0.02] [trim::rounds 0.02 0.01]
+} -result {7 108}
+test rounds-holds {at that count the three-sigma difference is within the window, one round fewer not} -body {
+    set n [trim::rounds 0.02 0.01]
+    list [expr {3*0.02*sqrt(3.0/$n) <= 0.01}] [expr {3*0.02*sqrt(3.0/($n - 1)) <= 0.01}]
+} -result {1 0}
+test rounds-bad {a repeatability that is no number fails} -body {
+    trim::rounds x 0.01
+} -returnCodes error -match glob -result {*no reading repeatability*}
+
 cleanupTests

@@ -34,6 +34,14 @@
 #                       any drift linear in time; the mean over the rounds
 #                       takes the readings' noise down by sqrt(ROUNDS). Returns
 #                       the table code -> relative S21 (dB) for trim::pick.
+# trim::rounds SIGMA1 EPS   the least count of rounds that holds the difference
+#                       of two codes' relative values within EPS (dB) at three
+#                       sigma, when one reading's repeatability is SIGMA1 (dB):
+#                       a code's value (its reading less the mean of two
+#                       reference readings) has variance 1.5 SIGMA1^2 a round;
+#                       two codes that share no reference reading differ with
+#                       3 SIGMA1^2 (two that share one, 2.5 SIGMA1^2), so
+#                       3 SIGMA1 sqrt(3/N) <= EPS:  N >= 27 (SIGMA1/EPS)^2.
 
 namespace eval trim {
     variable codes {0 1 2 3 4 5 6 7}
@@ -151,4 +159,11 @@ proc trim::relative {ref rounds readings} {
     set table [dict create]
     foreach code $codes { dict set table $code [expr {$sum($code)/$rounds}] }
     return $table
+}
+
+proc trim::rounds {sigma1 eps} {
+    if {![finite $sigma1] || $sigma1 <= 0} { error "trim: '$sigma1' is no reading repeatability in dB" }
+    if {![finite $eps] || $eps <= 0} { error "trim: '$eps' is no window in dB" }
+    set n [expr {int(ceil(27.0*($sigma1/$eps)**2 - 1e-9))}]
+    expr {max($n, 1)}
 }

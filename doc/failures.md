@@ -178,3 +178,14 @@ name the bench and corner that showed them (schematic, `signoff sim`).
   Fix: Lg 2.09 nH, Ls 0.48 nH and Csh 12 um square, set on the extracted core
   with the other cells' schematics (runs of the LNA alone), then checked by the
   own rows at every corner and MIM point.
+- **The model's bank fit gave C0 a negative conductance** (model bench, tt,
+  first run): the fit took each unit as a series branch (Cu with Ron or Coff)
+  and the bank's C to VSS at each side as the same at every code, but that C
+  at the pad side ran from 56 fF at code 0 to 8 fF at code 7 (each open
+  switch's drain junction, at VDD through its bias resistor, hangs off the
+  unit's inner node, and a closed switch shorts it to the tank node). Fix: the
+  shunts at both sides are fitted over the eight codes like the series part
+  (a value with every switch open and each switch's change when closed); the
+  model weights each change by that switch's state. The fit's largest residual
+  over the codes is printed (bank_fit_pct, 2.8 % at tt, on the shunt at the
+  pad side where it is smallest).
