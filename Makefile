@@ -12,14 +12,15 @@ all: main
 
 netlist: $(NETLISTS)
 
-# The drawn core: layout/core.tcl draws each leaf cell in Magic, one run a cell.
+# The drawn core: layout/CELL.tcl draws each leaf cell in Magic with the helpers
+# of layout/draw.tcl, one run a cell.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/core.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout/$*
-	CELL=$* OUT=build/layout/$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/$*.log 2>&1 </dev/null
+	OUT=build/layout/$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1 </dev/null
 	@test -s build/layout/$*/$*.gds || { echo "layout: Magic wrote no GDS for $* (build/layout/$*.log)"; exit 1; }
 	cp build/layout/$*/$*.gds $@
 

@@ -23,7 +23,7 @@ with M1's Cgs about 0.45 pF in all, a low-Q input whose
 C is mostly MIM (its spread is cancelled by the pad's
 shunt MIM in lna.spice) rather than M1's (which moves
 with temperature). More Cex costs gain (wT/C).} 160 80 0 0 0.25 0.25 {}
-T {The drawn cell (layout/core.tcl) gives its own wiring C on extraction;
+T {The drawn cell (layout/lna_core.tcl) gives its own wiring C on extraction;
 the wires from the cell to the coils outside it are estimated in lna.spice.} 380 -330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M2
 l=0.13u

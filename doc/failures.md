@@ -119,7 +119,7 @@ name the bench and corner that showed them (schematic, `signoff sim`).
   moves B_L by +0.32 mS, so about +45 % from -40 to 85 C), but IREF is a fixed
   input of the IP and the supply power would rise with it.
 
-## Drawing the core (layout/core.tcl)
+## Drawing the core (layout/CELL.tcl)
 
 - **LVS refused every drawn cell whose schematic held estimated wire loads**
   ("the schematic holds ideal elements, which can't be drawn": the cparasitic
@@ -129,8 +129,8 @@ name the bench and corner that showed them (schematic, `signoff sim`).
   spice/lna.spice.
 - **A rebuild painted over the previous drawing** and shorted S, BIAS and VSS
   in lna_core. Cause: Magic's `load CELL -force` reads a .mag left in the run
-  folder by the previous build. Fix: core.tcl deletes the folder's .mag and
-  .ext files before it draws.
+  folder by the previous build. Fix: the run (layout/draw.tcl) deletes the
+  folder's .mag and .ext files before it draws.
 - **lna_core: the cascode node C came out as 24 nets** until the drain columns
   were joined by one Metal3 line between the M1 and M2 rows; **dummies with
   their gate on VSS were not dropped by LVS**: the dummies' gates, drains and

@@ -1,7 +1,7 @@
 # Layout of the clamps: esd_clamps and power_clamp
 
-Drawn by `layout/core.tcl` (procs `draw_esd_clamps`, `draw_power_clamp`),
-built with `make build/layout/esd_clamps.gds` and `make build/layout/power_clamp.gds`,
+Drawn by `layout/esd_clamps.tcl` and `layout/power_clamp.tcl` (with the helpers of
+`layout/draw.tcl`), built with `make build/layout/esd_clamps.gds` and `make build/layout/power_clamp.gds`,
 judged by `signoff run signoff/esd_clamps.toml` and `signoff/power_clamp.toml`
 (KLayout DRC of the kit, LVS against the xschem netlists, one row each on the
 extracted cell). Pictures: `doc/layout_esd_clamps.png`, `doc/layout_power_clamp.png`
