@@ -18,11 +18,20 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 layout: $(LAYOUTS)
 
+# trim_bank's rhigh resistors: Magic's GDS writer leaves out their nSD and
+# EXTBlock, which layout/rhigh_marks.py adds (klayout.db) in the named marker
+# cell; the other cells' GDS is Magic's as written (power_clamp's one rhigh gets
+# its markers inside the Magic run, layout/power_clamp.tcl).
+PYTHON_EXE ?= python3
+RHIGH_MARKS_trim_bank := bank_rhigh_marks
+build/layout/trim_bank.gds: layout/rhigh_marks.py
+
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout/$*
+	@rm -f $@
 	OUT=build/layout/$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1 </dev/null
 	@test -s build/layout/$*/$*.gds || { echo "layout: Magic wrote no GDS for $* (build/layout/$*.log)"; exit 1; }
-	cp build/layout/$*/$*.gds $@
+	$(if $(RHIGH_MARKS_$*),$(PYTHON_EXE) layout/rhigh_marks.py build/layout/$*/$*.gds $@ $(RHIGH_MARKS_$*),cp build/layout/$*/$*.gds $@)
 
 # The project's own extracted netlists of the cells made of many alike devices:
 # Magic's extraction (signoff extract) with its parallel devices merged.

@@ -18,6 +18,8 @@
 #   y -80.9 .. -80.3 the TRIM pins
 # Dummies: both plates on B (a shorted cap_cmim, which LVS drops; B is the tank
 # node X, an RF ground through 5 pF, so their plate C costs the pad nothing).
+# Magic's GDS leaves out the rhigh resistors' nSD and EXTBlock: the Makefile adds
+# them after this run (layout/rhigh_marks.py, cell bank_rhigh_marks).
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
@@ -46,69 +48,6 @@ proc bank_head {hx c} {
     draw_rect metal1 [expr {$hx-0.23}] [expr {$c-0.13}] [expr {$hx+0.23}] [expr {$c+0.13}]
     draw_rect metal2 [expr {$hx-0.16}] [expr {$c-0.16}] [expr {$hx+0.16}] [expr {$c+0.16}]
     draw_rect via1 [expr {$hx-0.1}] [expr {$c-0.1}] [expr {$hx+0.1}] [expr {$c+0.1}]
-}
-
-# ---- GDS marker layers the Magic writer leaves out ----------------------------
-# Magic writes rhigh without nSD (7/0) and EXTBlock (111/0): its GDS writer gives
-# the resistor pSD but neither of the two (and a second GDS write in the same
-# session loses the pSD as well, so nothing here writes GDS of its own). The
-# kit's DRC and Magic's own GDS reader need both: nSD identical to pSD around the
-# resistor, EXTBlock enclosing it by 0.18 um. The resistors here are straight
-# segments side by side, whose pSD is their bounding box grown by 0.18 um, so
-# both markers are that rectangle. They are written as raw GDS records into one
-# read-only marker cell, which the GDS writer copies as it stands.
-
-proc bank_gds_rec {rtype dtype {data ""}} {
-    return "[binary format Scc [expr {4 + [string length $data]}] $rtype $dtype]$data"
-}
-
-proc bank_gds_str {s} {
-    if {[string length $s] % 2} {append s "\0"}
-    return $s
-}
-
-# Write one structure holding rectangles {layer dtype x1 y1 x2 y2} (nm).
-proc bank_gds_write {path cellname rects} {
-    set d12 [binary format S12 {2026 1 1 0 0 0 2026 1 1 0 0 0}]
-    set out [bank_gds_rec 0 2 [binary format S 600]]
-    append out [bank_gds_rec 1 2 $d12]
-    append out [bank_gds_rec 2 6 [bank_gds_str BANKMARKS]]
-    append out [bank_gds_rec 3 5 [binary format H16H16 3E4189374BC6A7EF 3944B82FA09B5A54]]
-    append out [bank_gds_rec 5 2 $d12]
-    append out [bank_gds_rec 6 6 [bank_gds_str $cellname]]
-    foreach r $rects {
-        lassign $r l dt x1 y1 x2 y2
-        append out [bank_gds_rec 8 0]
-        append out [bank_gds_rec 13 2 [binary format S $l]]
-        append out [bank_gds_rec 14 2 [binary format S $dt]]
-        append out [bank_gds_rec 16 3 [binary format I* [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]]]
-        append out [bank_gds_rec 17 0]
-    }
-    append out [bank_gds_rec 7 0]
-    append out [bank_gds_rec 4 0]
-    set f [open $path wb]; puts -nonewline $f $out; close $f
-}
-
-# Markers for the rhigh instances named in ::bank_res: written to
-# bank_rhigh_marks.gds in the run folder and placed as a read-only cell.
-proc bank_rhigh_marks {} {
-    set rects {}
-    foreach name $::bank_res {
-        select cell $name
-        lassign [box values] x1 y1 x2 y2
-        select clear
-        set x1 [expr {round($x1*1000) - 180}]; set y1 [expr {round($y1*1000) - 180}]
-        set x2 [expr {round($x2*1000) + 180}]; set y2 [expr {round($y2*1000) + 180}]
-        lappend rects [list 7 0 $x1 $y1 $x2 $y2] [list 111 0 $x1 $y1 $x2 $y2]
-    }
-    bank_gds_write bank_rhigh_marks.gds bank_rhigh_marks $rects
-    gds readonly true
-    gds read bank_rhigh_marks.gds
-    gds readonly false
-    load trim_bank
-    box 0 0 0 0
-    getcell bank_rhigh_marks
-    select clear
 }
 
 # ---- the cell --------------------------------------------------------------------
@@ -343,7 +282,6 @@ proc draw_trim_bank {} {
             }
         }
     }
-    set ::bank_res {rg2 rg1 rg0 rw2 rw1 rw0 rn2 rn1 rn0}
 
     # gate tracks (Metal1) between the B strap and the rails: G2 and G0 share the
     # upper one (they do not overlap in x), G1 the lower
@@ -416,9 +354,6 @@ proc draw_trim_bank {} {
     draw_port TRIM0 metal2 [expr {$xrg0+0.1}] $ytr1 [expr {$xrg0+0.4}] $ytr2
     draw_port VDD metal3 -22.4 $vdd1 -21.0 $vdd2
     draw_port VSS metal3 -22.4 $vss1 -21.0 $vss2
-
-    # nSD and EXTBlock for the rhigh resistors (see bank_rhigh_marks)
-    bank_rhigh_marks
 
     draw_save trim_bank
 }

@@ -141,7 +141,8 @@ name the bench and corner that showed them (schematic, `signoff sim`).
 - **trim_bank: the generator's bent rhigh extracted with one end open**
   (negative w). Fix: straight segments joined in series on Metal1. **Magic's
   GDS lacks nSD and EXTBlock on rhigh** (the kit's known trap): both cells with
-  rhigh add them as copies of pSD through KLayout.
+  rhigh add them as copies of pSD through KLayout (trim_bank after Magic's run,
+  layout/rhigh_marks.py; power_clamp inside it, layout/power_clamp.tcl).
 - **The drawn bank's code 0 sat 61 fF above the schematic's** and its step fell
   from 30 to 25.6 fF (trim_bank_q, tt). Cause: 25 fF of A-to-B wiring C and
   about 9 fF a unit from each switch node to B, across the switches' off C.
