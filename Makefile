@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core trim_bank esd_clamps power_clamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout extract main test clean crossings results
+.PHONY: all netlist layout extract main test clean crossings results layout-pictures
 all: main
 
 netlist: $(NETLISTS)
@@ -32,6 +32,11 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	OUT=build/layout/$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1 </dev/null
 	@test -s build/layout/$*/$*.gds || { echo "layout: Magic wrote no GDS for $* (build/layout/$*.log)"; exit 1; }
 	$(if $(RHIGH_MARKS_$*),$(PYTHON_EXE) layout/rhigh_marks.py build/layout/$*/$*.gds $@ $(RHIGH_MARKS_$*),cp build/layout/$*/$*.gds $@)
+
+# The layout pictures doc/layout_CELL.png (not in CI): each drawn cell as
+# KLayout's own layout view shows it with the kit's layer properties.
+layout-pictures: layout
+	@for c in $(CELLS); do $(PYTHON_EXE) layout/plot.py build/layout/$$c.gds doc/layout_$$c.png || exit 1; done
 
 # The project's own extracted netlists of the cells made of many alike devices:
 # Magic's extraction (signoff extract) with its parallel devices merged.

@@ -5,7 +5,8 @@ Drawn by `layout/esd_clamps.tcl` and `layout/power_clamp.tcl` (with the helpers 
 judged by `signoff run signoff/esd_clamps.toml` and `signoff/power_clamp.toml`
 (KLayout DRC of the kit, LVS against the xschem netlists, one row each on the
 extracted cell). Pictures: `doc/layout_esd_clamps.png`, `doc/layout_power_clamp.png`
-(`$PYTHON_EXE layout/plot.py`).
+(`make layout-pictures`: KLayout's layout view with the kit's layer properties; each
+picture names its cell, size, command and date).
 
 | cell | size | area | row (extracted, worst of tt, ss_hot, ff_cold) |
 |---|---|---|---|
