@@ -7,21 +7,36 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core trim_bank esd_clamps power_clamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout extract model main test clean crossings results
+.PHONY: all netlist layout extract model main test clean crossings results layout-pictures
 all: main
 
 netlist: $(NETLISTS)
 
-# The drawn core: layout/core.tcl draws each leaf cell in Magic, one run a cell.
+# The drawn core: layout/CELL.tcl draws each leaf cell in Magic with the helpers
+# of layout/draw.tcl, one run a cell.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/core.tcl
+# trim_bank's rhigh resistors: Magic's GDS writer leaves out their nSD and
+# EXTBlock, which layout/rhigh_marks.py adds (klayout.db) in the named marker
+# cell; the other cells' GDS is Magic's as written (power_clamp's one rhigh gets
+# its markers inside the Magic run, layout/power_clamp.tcl).
+PYTHON_EXE ?= python3
+RHIGH_MARKS_trim_bank := bank_rhigh_marks
+build/layout/trim_bank.gds: layout/rhigh_marks.py
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout/$*
-	CELL=$* OUT=build/layout/$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/$*.log 2>&1 </dev/null
+	@rm -f $@
+	OUT=build/layout/$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1 </dev/null
 	@test -s build/layout/$*/$*.gds || { echo "layout: Magic wrote no GDS for $* (build/layout/$*.log)"; exit 1; }
-	cp build/layout/$*/$*.gds $@
+	$(if $(RHIGH_MARKS_$*),$(PYTHON_EXE) layout/rhigh_marks.py build/layout/$*/$*.gds $@ $(RHIGH_MARKS_$*),cp build/layout/$*/$*.gds $@)
+
+# The layout pictures doc/layout_CELL.png (not in CI): each drawn cell as
+# KLayout's own layout view shows it with the kit's layer properties.
+layout-pictures: layout
+	@for c in $(CELLS); do $(PYTHON_EXE) layout/plot.py build/layout/$$c.gds doc/layout_$$c.png || exit 1; done
 
 # The project's own extracted netlists of the cells made of many alike devices:
 # Magic's extraction (signoff extract) with its parallel devices merged.

@@ -1,11 +1,12 @@
 # Layout of the clamps: esd_clamps and power_clamp
 
-Drawn by `layout/core.tcl` (procs `draw_esd_clamps`, `draw_power_clamp`),
-built with `make build/layout/esd_clamps.gds` and `make build/layout/power_clamp.gds`,
+Drawn by `layout/esd_clamps.tcl` and `layout/power_clamp.tcl` (with the helpers of
+`layout/draw.tcl`), built with `make build/layout/esd_clamps.gds` and `make build/layout/power_clamp.gds`,
 judged by `signoff run signoff/esd_clamps.toml` and `signoff/power_clamp.toml`
 (KLayout DRC of the kit, LVS against the xschem netlists, one row each on the
 extracted cell). Pictures: `doc/layout_esd_clamps.png`, `doc/layout_power_clamp.png`
-(`$PYTHON_EXE layout/plot.py`).
+(`make layout-pictures`: KLayout's layout view with the kit's layer properties; each
+picture names its cell, size, command and date).
 
 | cell | size | area | row (extracted, worst of tt, ss_hot, ff_cold) |
 |---|---|---|---|
