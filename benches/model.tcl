@@ -79,8 +79,10 @@ set iref 0.5e-3
 # (R and C in series to VSS), mim2 and res2 (between two signal nodes, with
 # shunts), coil (L by value), rcl (a plain resistor by its level's parameter),
 # cell (a leaf cell: a block run), level (a SPICE level: its own elements).
+# aretank_core's PROT and VDDPC are RFIN and VDD in the product (aretank ties
+# them), as in the model.
 set elements {
-    aretank       Xcore  {RFIN RFIN RFOUT VDD VSS IREF TRIM2 TRIM1 TRIM0} level aretank_core
+    aretank       Xcore  {RFIN RFIN RFOUT VDD VDD VSS IREF TRIM2 TRIM1 TRIM0} level aretank_core
     aretank_core  XCrfin {RFIN VSS}               shunt pad_rfin
     aretank_core  XCvdd  {VDD VSS}                shunt pad_vdd
     aretank_core  XCiref {IREF VSS}               shunt pad_iref
@@ -89,7 +91,7 @@ set elements {
     aretank_core  XCt0   {TRIM0 VSS}              shunt pad_t0
     aretank_core  Xprot  {PROT VDD VSS TRIM2 TRIM1 TRIM0} level protect
     aretank_core  Xlna   {RFIN RFOUT VDD VSS IREF} level lna
-    aretank_core  Xpc    {VDD VSS}                cell pclamp
+    aretank_core  Xpc    {VDDPC VSS}              cell pclamp
     protect       Xlt    {PAD X}                  coil lt
     protect       Xbank  {PAD X TRIM2 TRIM1 TRIM0 VDD VSS} cell bank
     protect       Xxn    {X VDD VSS}              level protect_xnode
@@ -435,7 +437,7 @@ set deck [join [list \
     [rf::ports rfin rfout $temp] \
     "Rlink rfin prot 1e-3" "Vdd vdd 0 dc $vdd" "Iref vdd iref dc $iref" \
     "Vtrim2 t2 0 dc 0" "Rtrim2 t2 trim2 1" "Vtrim1 t1 0 dc 0" "Rtrim1 t1 trim1 1" "Vtrim0 t0 0 dc 0" "Rtrim0 t0 trim0 1" \
-    "Xdut rfin prot rfout vdd 0 iref trim2 trim1 trim0 aretank_core" \
+    "Xdut rfin prot rfout vdd vdd 0 iref trim2 trim1 trim0 aretank_core" \
     "* protect alone, from a 50-ohm port: |Z_ESD|" \
     "Vpz pz_e 0 dc 0 ac 1" "Rpz pz_e pz 50" \
     "Vpt2 pt2 0 dc 0" "Vpt1 pt1 0 dc 0" "Vpt0 pt0 0 dc 0" \
