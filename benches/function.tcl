@@ -21,7 +21,10 @@
 #   p_mw            supply power (VDD pin voltage times its current, IREF
 #                   included) averaged over the 1 us before the tone
 #   iclamp_peak_ua  peak current of the power clamp cell (its NMOS, inverter
-#                   and RC) from the start of the ramp to the tone
+#                   and RC) from the start of the ramp to the tone, read through
+#                   the bench's 0 V ammeter Vpc between VDD and the clamp's own
+#                   VDD port (VDDPC of aretank_core, which the product cell
+#                   aretank ties to VDD)
 #   code            the code that the search picked
 #
 # Options (for the project's own runs that check the bench, not the product):
@@ -64,8 +67,8 @@ if {![string is double -strict $pin_dbm] || ![string is integer -strict $points_
 # sqrt(8 * 50 ohm * 1 uW) = 20 mV
 set p_avail_w [expr {1e-3 * pow(10.0, $pin_dbm/10.0)}]
 set emf [expr {sqrt(8.0*50.0*$p_avail_w)}]
-# the power clamp cell's current, through the 0 V source in its VDD lead
-set clamp_probe "i(v.xdut.xcore.vpc)"
+# the power clamp cell's current, through the bench's ammeter in its VDD lead
+set clamp_probe "i(vpc)"
 
 # ---- 1. the trim search at full supply ----
 set ctl {}
@@ -124,7 +127,10 @@ set deck [join [list \
     "Vrf rfemf 0 PWL(" {*}$pwl_lines "+ )" \
     "Rrf rfemf rfin 50" \
     "Rload rfout 0 50" \
-    "Xdut rfin rfout vdd 0 iref trim2 trim1 trim0 aretank" \
+    "* the power clamp's VDD port joined to VDD through a 0 V ammeter; the pad" \
+    "* is the protection's terminal too, as in the product cell aretank" \
+    "Vpc vdd vddpc 0" \
+    "Xdut rfin rfin rfout vdd vddpc 0 iref trim2 trim1 trim0 aretank_core" \
     ".save v(vdd) v(sup) v(rfout) v(rfin) $clamp_probe" ".option method=trap" \
     ".control" \
     [format "tran 1n %.9e 0 1n" $t_end] \

@@ -112,7 +112,7 @@ set deck [join [list \
     "Vtrim2 t2 0 dc 0" "Rtrim2 t2 trim2 1" \
     "Vtrim1 t1 0 dc 0" "Rtrim1 t1 trim1 1" \
     "Vtrim0 t0 0 dc 0" "Rtrim0 t0 trim0 1" \
-    "Xdut rfin prot rfout vdd 0 iref trim2 trim1 trim0 aretank_core" \
+    "Xdut rfin prot rfout vdd vdd 0 iref trim2 trim1 trim0 aretank_core" \
     ".control" "set wr_singlescale" "set wr_vecnames" \
     {*}$ctl \
     ".endc" ".end"] "\n"]

@@ -10,8 +10,12 @@
 * that the rf bench can join it to the pad through a link that it switches with
 * `alter`: the same LNA instance, and the same mismatch draw, with and without
 * protection. In the product (aretank below) PROT is the pad itself.
+* It has the power clamp's VDD terminal (VDDPC) as a port of its own too, so that
+* the function bench can read the whole clamp cell's current through an ammeter
+* of its own between VDD and VDDPC (the drawn cell's devices have no fixed names
+* in its extracted netlist). In the product VDDPC is VDD itself.
 * Parameter rcl: the clamps' series resistance, passed down to protect.
-.subckt aretank_core RFIN PROT RFOUT VDD VSS IREF TRIM2 TRIM1 TRIM0 rcl=1e-3
+.subckt aretank_core RFIN PROT RFOUT VDD VDDPC VSS IREF TRIM2 TRIM1 TRIM0 rcl=1e-3
 * Estimated pad and wire loads (the kit's bondpad model is empty): an RF pad of
 * about 60x60 um on top metal with its ESD-free pad ring, 60 fF; the supply and
 * static pads 80 fF each.
@@ -23,13 +27,9 @@ XCt1 TRIM1 VSS cparasitic C=80f
 XCt0 TRIM0 VSS cparasitic C=80f
 Xprot PROT VDD VSS TRIM2 TRIM1 TRIM0 protect rcl={rcl}
 Xlna RFIN RFOUT VDD VSS IREF lna
-* Vpc: a 0 V source in the power clamp's VDD lead, a wire: the function bench reads
-* the whole clamp cell's current through it (the drawn cell's devices have no fixed
-* names in its extracted netlist).
-Vpc VDD VDDPC 0
 Xpc VDDPC VSS power_clamp
 .ends aretank_core
 
 .subckt aretank RFIN RFOUT VDD VSS IREF TRIM2 TRIM1 TRIM0 rcl=1e-3
-Xcore RFIN RFIN RFOUT VDD VSS IREF TRIM2 TRIM1 TRIM0 aretank_core rcl={rcl}
+Xcore RFIN RFIN RFOUT VDD VDD VSS IREF TRIM2 TRIM1 TRIM0 aretank_core rcl={rcl}
 .ends aretank

@@ -164,8 +164,11 @@ name the bench and corner that showed them (schematic, `signoff sim`).
   capacitance), and the rf bench sweeps 0.1-20 GHz only in the protected
   state: 19 s a run.
 - **The function bench lost its power-clamp probe on the extracted netlist**
-  (@n...xmcl...[ids]: devices are renumbered). Fix: a 0 V source in the clamp
-  cell's VDD lead (spice/aretank.spice) carries the reading.
+  (@n...xmcl...[ids]: devices are renumbered). First fix: a 0 V source in the
+  clamp cell's VDD lead inside aretank_core, an ideal source in the IP's
+  netlist. Fix: the clamp cell's VDD terminal is a port of aretank_core (VDDPC,
+  tied to VDD in the product cell aretank), and the function bench joins it to
+  VDD through a 0 V ammeter of its own.
 - **The planted clamp-gate fault errored instead of failing a row** once the
   power clamp was drawn: it patched the schematic, and signoff refused the
   unchanged extraction as no extraction of the patched cell. Fix: the circuit
