@@ -1,0 +1,124 @@
+# hbmdeck.tcl: the lines of the HBM bench's deck (benches/hbm.tcl), made from
+# its tables, and the reading of its measures.
+#
+# Each HBM mode is a copy of aretank of its own, named x<mode>, in one
+# transient. A node is named in the tables either as a pin of aretank
+# (upper case: RFIN, VDD, VSS, ...) or as a path inside the copy (lower case:
+# xcore.xlna.g). In mode m a pin is the node <pin>_m (rfin_ps), or ground
+# (0) if the mode grounds it; a path is x<m>.<path> (xps.xcore.xlna.g).
+
+namespace eval hbm {
+    # the ports of aretank, in order (spice/aretank.spice)
+    variable pins {RFIN RFOUT VDD VSS IREF TRIM2 TRIM1 TRIM0}
+    # what holds a floating pin: 1 Gohm to VSS (VSS itself to ground)
+    variable r_float 1G
+}
+
+# The node of a pin or an inner path in the copy of mode m, whose grounded
+# pin is gnd.
+proc hbm::node {ref m gnd} {
+    variable pins
+    if {![regexp {^[a-z][a-z0-9]*$} $m]} { error "hbm: bad mode name '$m'" }
+    if {$gnd ni $pins} { error "hbm: '$gnd' is not a pin of aretank" }
+    if {$ref in $pins} {
+        return [expr {$ref eq $gnd ? "0" : "[string tolower $ref]_$m"}]
+    }
+    if {![regexp {^x[a-z0-9_]*(\.[a-z0-9_]+)+$} $ref]} {
+        error "hbm: '$ref' is neither a pin of aretank nor a path inside it"
+    }
+    return "x$m.$ref"
+}
+
+# The ngspice expression of the voltage from node a to node b.
+proc hbm::vdiff {a b} {
+    if {$a eq $b} { error "hbm: a voltage from $a to itself" }
+    if {$b eq "0"} { return "v($a)" }
+    if {$a eq "0"} { return "-v($b)" }
+    return "v($a)-v($b)"
+}
+
+# The netlist of mode m: the copy of aretank, the HBM source (benches/
+# hbm_network.spice) at volts v0 into the zapped pin, and 1 Gohm from every
+# other pin but the grounded one to VSS (from VSS to ground when it floats).
+proc hbm::copy {m zap gnd v0 rcl} {
+    variable pins
+    variable r_float
+    if {$zap ni $pins || $zap eq $gnd} { error "hbm: mode $m zaps '$zap', not a pin other than the grounded $gnd" }
+    if {![string is double -strict $v0] || $v0 == 0} { error "hbm: mode $m has no zap voltage ('$v0')" }
+    set nodes {}
+    foreach p $pins { lappend nodes [node $p $m $gnd] }
+    set l [list "X$m [join $nodes] aretank rcl={$rcl}" "Xz$m [node $zap $m $gnd] 0 hbm_src v0=[format %g $v0]"]
+    set vss [node VSS $m $gnd]
+    foreach p $pins {
+        if {$p eq $zap || $p eq $gnd} continue
+        set to [expr {$p eq "VSS" ? "0" : $vss}]
+        lappend l "R${m}_[string tolower $p] [node $p $m $gnd] $to $r_float"
+    }
+    return $l
+}
+
+# Control lines measuring the peak of the voltage from node a to node b
+# (pins or paths) in mode m as the measure name; abs: the peak of |V|.
+proc hbm::peak {name m gnd a b {abs 0}} {
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} { error "hbm: bad measure name '$name'" }
+    set e [vdiff [node $a $m $gnd] [node $b $m $gnd]]
+    if {$abs} { set e "abs($e)" }
+    list "let w_$name = $e" "meas tran $name max w_$name"
+}
+
+# Control lines for the thin-oxide peaks of mode m, from the table of devices
+# (name, gate, {terminal node ...}): one measure ox_<m>_<device>_g<terminal>
+# a pair, the peak of |V| from the gate to that node. Returns {lines names}.
+proc hbm::oxide_peaks {m gnd devices} {
+    set lines {}; set names {}
+    if {[llength $devices] == 0 || [llength $devices] % 3} { error "hbm: the thin-oxide table is not rows of three" }
+    foreach {dev gate faced} $devices {
+        if {[llength $faced] == 0 || [llength $faced] % 2} { error "hbm: device $dev faces no {terminal node} pairs" }
+        foreach {t ref} $faced {
+            set name ox_${m}_${dev}_g$t
+            if {$name in $names} { error "hbm: $name twice in the thin-oxide table" }
+            lappend lines {*}[peak $name $m $gnd $gate $ref 1]
+            lappend names $name
+        }
+    }
+    list $lines $names
+}
+
+# The value of each named peak measure in an ngspice log, as a dict. A
+# measure that ran prints "name = number at= time"; one that is missing,
+# printed twice, failed or is not a number fails. So does a peak at time 0 or
+# after t_end, the end of the run: ngspice prints "0 at= 0" for a window
+# that held no point, and a zap from an all-zero state peaks after time 0.
+proc hbm::read_measures {log names t_end} {
+    set out [dict create]
+    foreach name $names {
+        if {![regexp {^[a-z][a-z0-9_]*$} $name]} { error "hbm: bad measure name '$name'" }
+        set hits [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s+at=\\s*(\\S+)\\s*$" $log]
+        if {[llength $hits] != 3} {
+            error "hbm: the measure $name printed [expr {[llength $hits]/3}] results, not one"
+        }
+        lassign [lrange $hits 1 2] v t
+        foreach x [list $v $t] {
+            if {![string is double -strict $x] || [regexp -nocase {nan|inf} $x]} {
+                error "hbm: the measure $name gave no number ('$x')"
+            }
+        }
+        if {$t <= 0 || $t > $t_end*(1 + 1e-9)} {
+            error "hbm: the measure $name peaked at $t s, not within the run (0 to $t_end s]"
+        }
+        dict set out $name $v
+    }
+    return $out
+}
+
+# The largest of the named values of a dict.
+proc hbm::worst {values names} {
+    if {![llength $names]} { error "hbm: the worst of nothing" }
+    set w ""
+    foreach n $names {
+        if {![dict exists $values $n]} { error "hbm: no value $n" }
+        set v [dict get $values $n]
+        if {$w eq "" || $v > $w} { set w $v }
+    }
+    return $w
+}

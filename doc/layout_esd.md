@@ -106,3 +106,7 @@ percent (the same straps and crossings, a 2.68 um column pitch against 2.58 um).
 
 With the kit ESD diode's scaling (0.08 Ω) in place of the 3 kΩ/sq well figure the
 totals are 0.13 to 0.15 Ω (0.09 to 0.10 V). The metal alone is 0.04 to 0.06 Ω.
+
+The benches take the larger upper bound, 0.57 Ω, in series with both clamps at X
+(spice/protect.spice, parameter rcl), from one file that every Tcl bench can source:
+benches/clamp_rs.tcl (`clamp_rs_est`); the hbm bench (benches/hbm.tcl) reads it there.
