@@ -247,3 +247,99 @@ the part that covers it is not built yet and is listed in signoff/pending.
      - Function runs (doc/runs/function_gain.md): −40 dBm 15.458 dB, 128 points a
        cycle 15.460 dB, 1 mohm supply feed 15.590 dB, against 15.441 dB and a search
        S21 of 15.651 dB.
+   * - F20
+     - The model's fault as first sketched, a trim switch ten times too narrow in
+       xschem/trim_bank.sch, can't move a figure: trim_bank is drawn, so every bench
+       simulates its extraction and the slip fails only LVS; and s21_err_db can't
+       catch a slip that both sides see.
+     - serious
+     - The fault is a slip in an undrawn SPICE level that a model block run reads:
+       Cb entered 6 um square instead of 60 um in spice/lna.spice
+       (tests/faults/lna_cb_size_slip.patch), caught by the own row model_s21 (the
+       model's own S21 at its own pick, at least 11 dB) on the model bench.
+     - *Covered*: ``signoff run signoff/aretank.toml --only faults`` (2026-12-22):
+       "caught by spec:model_s21: −2.09 dB at ss_hot; 5 values from −2.09 to −0.46,
+       5 outside"; the same entry in the signoff run.
+   * - F21
+     - A no-tank reference made by joining X to the pad puts Cx with the clamps
+       (X holds 14 pF, of which Cx 5.8 pF) and overstates the technique by about
+       4.6 dB.
+     - serious
+     - The model keeps the clamps, Cx, the bleed and the wire as separate elements;
+       its view prot = 2 puts the clamps alone on the pad through their
+       series-resistance estimate (0.57 ohm, benches/clamp_rs.tcl), with no tank,
+       Cx or bleed.
+     - *Covered*: stretch rows model_notank (16.8–17.5 dB over the corners) and
+       model_clamps_c (8.13–8.42 pF), model bench, ``signoff sim`` at the five
+       corners; signoff run.
+   * - F22
+     - Every element read at 5.5 GHz and S21 seeing the tank to second order: an
+       agreement row on S21 at 5.5 GHz alone can't see a bank wrong by 2× in
+       \|Z\| or a cascode pole read as G + jωC.
+     - serious
+     - Own rows model_zesd_err (the model's \|Z_ESD\| against protect alone at all
+       eight codes, at most 10 %) and model_band (S21 at 5.0, 5.5 and 6.0 GHz over
+       the pickable codes, at most 0.5 dB); the \|Z\|-peak codes compared
+       (model_zpeak_code_err); the bank's shunts fitted per switch (doc/failures.md).
+     - *Covered*: model_zesd_err at most 0.71 %, model_band at most 0.091 dB,
+       zpeak_code_err 0, s21_err_wide_db (4.5 to 6.5 GHz, printed) at most 0.197 dB,
+       at the five corners, model bench, ``signoff sim``; signoff run.
+   * - F23
+     - A core read with its source at 0 V and a common-source Y misses Ls's drop,
+       g_mb, C_sb and the drain wire: beyond the 0.2 dB aim.
+     - moderate
+     - The core's full 4 × 4 admittance at G, S, D and its bias node, read with the
+       core held at the lna level's own operating point (its mirror, coils and
+       IREF; the bench checks that the core then draws IREF at its bias node); every
+       element of the SPICE levels in the model, checked against the levels'
+       netlists by the bench.
+     - *Covered*: row model (s21_err_db) at most 0.00024 dB, s11_err_db at most
+       0.094 dB, at the five corners, model bench, ``signoff sim``; signoff run.
+   * - F24
+     - OpenVAF traps: an unmarked instance parameter stops ngspice, a node between
+       two capacitors is singular, a wide tanh leaves an open unit partly on, the top
+       cell's IREF had no port, ``make test`` did not build the model, an absolute
+       pre_osdi path breaks in a fault's copy.
+     - minor
+     - Parameters on a ``.model`` card written for each run, prot marked
+       ``(* type="instance" *)``; a DC path at every inner node; V_s = 0.05 V; an
+       IREF port; ``make model`` in ``make`` and ``make test``, OpenVAF checked by
+       .ci/run; the bench copies the built model into its run folder and loads it by
+       a relative path, and fails if it is missing or older than its source.
+     - *Covered*: the model bench at the five corners and in the fault's copy
+       (F20).
+   * - R7
+     - spice/aretank.spice held a 0 V source (Vpc) between VDD and the power clamp,
+       an ideal source between the IP's blocks.
+     - moderate
+     - The power clamp's VDD terminal is a port of aretank_core (VDDPC), which the
+       product cell aretank ties to VDD; the function bench reads the clamp cell's
+       current through an ammeter of its own; the model bench refuses any ideal
+       source in the SPICE levels.
+     - *Covered*: function at tt and ff_hot unchanged (gain 15.0323 and 15.127 dB,
+       p 6.93763 and 7.92415 mW, iclamp 1.97932 and 22.443 uA, codes 3 and 7,
+       ``signoff sim``); rows power, clamp_ramp, function, signoff run.
+   * - R8
+     - benches/hbm.sp was 519 lines, most of them one max-of-list written out for
+       each of five modes.
+     - minor
+     - benches/hbm.tcl makes the five modes from one table of modes and one table
+       of thin-oxide devices (benches/hbmdeck.tcl: a device is one line); every peak
+       comes from a measure that ran.
+     - *Covered*: all 31 figures equal the old deck's to 7 digits on the same
+       netlist at tt and ss_cold (within 1.3e-5 with R7's netlist); tests/hbmdeck.test;
+       the fault tank_coil_unit_slip still caught (15.6 V at ss_hot, ``--only
+       faults``); rows hbm and hbm_oxide_*, signoff run.
+   * - R9
+     - The drawn core was one 1348-line script; trim_bank's rhigh markers were GDS
+       records written by hand; the layout pictures came from the project's own
+       rasteriser and pixel font.
+     - minor
+     - One file a cell (layout/CELL.tcl) with the shared helpers in layout/draw.tcl;
+       the markers added by layout/rhigh_marks.py (klayout.db) after Magic's run;
+       the pictures drawn by klayout.lay.LayoutView with the kit's sg13g2.lyp
+       (``make layout-pictures``).
+     - *Covered*: the four GDS files identical to the earlier drawing under
+       KLayout's LayoutDiff (cells, instances, every layer); the four cell
+       configurations SIGNOFF PASS; the layout fault still caught by LVS;
+       tests/rhigh_marks.test.
