@@ -20,6 +20,8 @@
 #   penalty_mid_db   the penalty at the mid code 4
 #   s11_band_db      worst S11 from 5.3 to 5.7 GHz at the code that makes it least
 #   k_min delta_max  Rollett K and |Delta|, 0.1-20 GHz, every code (protected)
+#   mu_min           the least Edwards-Sinsky mu, 0.1-20 GHz, every code
+#                    (protected); unconditionally stable when above 1
 #   code             the exact pick (highest S21; a tie goes to the lower code)
 #   pickable_n       how many codes are pickable
 #   pickable_lo pickable_hi   the lowest and highest pickable code
@@ -189,11 +191,12 @@ proc around {c} {
     list $lo [expr {$lo + 1}] [expr {$lo + 2}]
 }
 
-set kmin ""; set dmax ""; set band ""; set zpeak ""
+set kmin ""; set dmax ""; set mumin ""; set band ""; set zpeak ""
 foreach c {0 1 2 3 4 5 6 7} {
-    lassign [rf::stability $rec(p$c) 0.1e9 20e9] k d
+    lassign [rf::stability $rec(p$c) 0.1e9 20e9] k d mu
     if {$kmin eq "" || $k < $kmin} { set kmin $k }
     if {$dmax eq "" || $d > $dmax} { set dmax $d }
+    if {$mumin eq "" || $mu < $mumin} { set mumin $mu }
     set b [rf::s11_worst_db $rec(p$c) 5.3e9 5.7e9]
     if {$band eq "" || $b < $band} { set band $b }
     if {$zpeak eq "" || $zc($c) > $zpeak} { set zpeak $zc($c); set zpeak_code $c }
@@ -216,6 +219,7 @@ set figures [list \
     s11_band_db $band \
     k_min $kmin \
     delta_max $dmax \
+    mu_min $mumin \
     code $code \
     pickable_n [llength $pickable] \
     pickable_lo [lindex $pickable 0] \

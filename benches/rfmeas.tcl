@@ -14,13 +14,20 @@
 #
 # Rollett:  Delta = S11*S22 - S12*S21
 #           K = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12*S21|)
+# Edwards-Sinsky (one number):
+#           mu = (1 - |S11|^2) / (|S22 - Delta*conj(S11)| + |S12*S21|)
+#           the distance from the centre of the Smith chart of the load
+#           reflection to the nearest load that makes |Gamma_in| = 1;
+#           unconditionally stable when mu > 1. Its twin mu' (source plane)
+#           swaps ports 1 and 2; mu > 1 and mu' > 1 hold together.
 # Input admittance: Y = (1 - S11) / (1 + S11) / Z0.
 
 namespace eval rf {
     variable k_boltzmann 1.380649e-23
     variable t0 290.0
     variable z0 50.0
-    variable k_unilateral 1e9   ;# K of a two-port with S12*S21 = 0
+    variable k_unilateral 1e9   ;# K of a two-port with S12*S21 = 0, and mu
+                                ;# when its denominator is 0 too
     variable echo_log 1         ;# print ngspice's log on stdout (the command bench needs it)
 }
 
@@ -126,19 +133,34 @@ proc rf::rollett_k {r} {
     expr {(1.0 - $s11*$s11 - $s22*$s22 + $d*$d)/$den}
 }
 
-# Least K and largest |Delta| over the records from fmin to fmax.
+proc rf::cconj {a} { list [lindex $a 0] [expr {-[lindex $a 1]}] }
+
+# Edwards-Sinsky mu at one record (see the header; not mu', ports swapped).
+proc rf::mu {r} {
+    variable k_unilateral
+    set s11 [dict get $r S11]
+    set a [cabs [c- [dict get $r S22] [c* [delta $r] [cconj $s11]]]]
+    set den [expr {$a + [cabs [c* [dict get $r S12] [dict get $r S21]]]}]
+    if {$den == 0} { return $k_unilateral }
+    set m [cabs $s11]
+    expr {(1.0 - $m*$m)/$den}
+}
+
+# Least K, largest |Delta| and least mu over the records from fmin to fmax,
+# as the list {kmin dmax mumin}.
 proc rf::stability {records fmin fmax} {
-    set kmin ""; set dmax ""; set n 0
+    set kmin ""; set dmax ""; set mumin ""; set n 0
     foreach r $records {
         set f [dict get $r f]
         if {$f < $fmin - 1.0 || $f > $fmax + 1.0} continue
-        set k [rollett_k $r]; set d [cabs [delta $r]]
+        set k [rollett_k $r]; set d [cabs [delta $r]]; set m [mu $r]
         if {$kmin eq "" || $k < $kmin} { set kmin $k }
         if {$dmax eq "" || $d > $dmax} { set dmax $d }
+        if {$mumin eq "" || $m < $mumin} { set mumin $m }
         incr n
     }
     if {$n == 0} { error "rfmeas: no point from $fmin to $fmax Hz" }
-    list $kmin $dmax
+    list $kmin $dmax $mumin
 }
 
 # Worst (largest) |S11| in dB from fmin to fmax.

@@ -44,6 +44,11 @@ test att-k-value {its K is (1 + |Delta|^2) / (2 |S21|^2) = (1 + 1/4) / 1 = 1.25}
     expr {[near $k 1.25 0.001] && [near $d 0.5 0.001]}
 } -result 1
 
+test att-mu {its mu is (1 - 0) / (|0 - Delta*0| + |S12*S21|) = 1 / (1/2) = 2} -body {
+    lassign [rf::stability $att 5e9 6e9] k d mu
+    list [near $mu 2.0 0.002] [near [rf::mu $r] 2.0 0.002]
+} -result {1 1}
+
 lassign [measure attenuator.cir 85] hot hot_nf
 test att-nf-hot {at 85 C the source still counts at 290 K: F = 1 + 358.15/290 (3.49 dB)} -body {
     near $hot_nf [expr {10*log10(1 + 358.15/290.0)}] 0.01
@@ -62,6 +67,10 @@ test amp-k {with S12 = 0 the bench reports K as 1e9 and Delta as 0} -body {
     lassign [rf::stability $amp 5e9 6e9] k d
     expr {$k == 1e9 && $d < 1e-6}
 } -result 1
+test amp-mu {with S12 = 0 and S11 = S22 = 0 the denominator of mu is 0: printed as 1e9} -body {
+    lassign [rf::stability $amp 5e9 6e9] k d mu
+    expr {$mu == 1e9}
+} -result 1
 test amp-nf {its NF at 290 K: Ra doubles the input noise, Rb adds 1/25 of the source's share at the output: F = 2.04 (3.096 dB)} -body {
     near $amp_nf [expr {10*log10(2.04)}] 0.01
 } -result 1
@@ -75,6 +84,39 @@ test yin-100 {S11 = 1/3: Y = (1-1/3)/(1+1/3)/50 = 10 mS (100 ohm)} -body {
 test db-known {20 log10 |3+4j| = 13.979 dB} -body {
     near [rf::db20 {3 4}] 13.9794 1e-4
 } -result 1
+
+# Hand-computed two-ports with unequal ports (the values are the records).
+# A: S11 = 0.6j, S22 = 0.5, S21 = 2, S12 = 0.05j.
+#    Delta = 0.6j*0.5 - 0.05j*2 = 0.2j;  Delta*conj(S11) = 0.2j*(-0.6j) = 0.12
+#    mu  = (1 - 0.36) / (|0.5 - 0.12| + 0.1) = 0.64 / 0.48 = 4/3
+#    mu' = (1 - 0.25) / (|0.6j - 0.2j*0.5| + 0.1) = 0.75 / 0.6 = 1.25 (ports swapped)
+#    with Delta's sign flipped (0.4j): 0.64 / (0.26 + 0.1) = 1.778;
+#    without the conjugate (Delta*S11 = -0.12): 0.64 / (0.62 + 0.1) = 0.889
+# B: S11 = 0.6j, S22 = 0.5, S21 = 6, S12 = 0.05j: Delta = 0.3j - 0.3j = 0
+#    mu = 0.64 / (0.5 + 0.3) = 0.8 (not unconditionally stable; mu' = 0.75/0.9)
+#    K = (1 - 0.36 - 0.25 + 0) / (2*0.3) = 0.65
+set twoA [dict create f 5.5e9 S11 {0 0.6} S22 {0.5 0} S21 {2 0} S12 {0 0.05}]
+set twoB [dict create f 5.5e9 S11 {0 0.6} S22 {0.5 0} S21 {6 0} S12 {0 0.05}]
+test mu-hand {two-port A: mu = 4/3 (not mu' = 1.25, nor 1.778 or 0.889 with a sign or conjugate slip)} -body {
+    near [rf::mu $twoA] [expr {4.0/3.0}] 1e-9
+} -result 1
+test mu-hand-swapped {A with its ports swapped gives mu' = 1.25} -body {
+    set sw [dict create f 5.5e9 S11 {0.5 0} S22 {0 0.6} S21 {0 0.05} S12 {2 0}]
+    near [rf::mu $sw] 1.25 1e-9
+} -result 1
+test mu-hand-unstable {two-port B: mu = 0.8, K = 0.65; stability gives the least over records} -body {
+    lassign [rf::stability [list $twoA $twoB] 5e9 6e9] k d mu
+    list [near $mu 0.8 1e-9] [near $k 0.65 1e-9] [near $d 0.2 1e-9]
+} -result {1 1 1}
+test mu-no-point {stability over a range that holds no record fails} -body {
+    rf::stability [list $twoA] 1e9 2e9
+} -returnCodes error -match glob -result {*no point from*}
+test mu-garbled {a record whose S11 is not a number fails} -body {
+    rf::mu [dict create f 5.5e9 S11 {x 0} S22 {0.5 0} S21 {2 0} S12 {0 0.05}]
+} -returnCodes error -match glob -result {*non-numeric*}
+test mu-missing {a record without S22 fails} -body {
+    rf::mu [dict create f 5.5e9 S11 {0 0.6} S21 {2 0} S12 {0 0.05}]
+} -returnCodes error -match glob -result {*S22*}
 
 set dir [makeDirectory rfmeas_bad]
 proc write {name text} { set fh [open $::dir/$name w]; puts -nonewline $fh $text; close $fh; return $::dir/$name }
