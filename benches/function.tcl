@@ -29,19 +29,11 @@
 #   --points N       PWL points a cycle of the tone (default 64)
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here rfmeas.tcl]
-source [file join $here .. trim trim.tcl]
-set root [file normalize [file join $here ..]]
+source [file join $here deck.tcl]
 
-proc env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} { error "function: $name is not set (run under signoff)" }
-    return $::env($name)
-}
-set dir [env SIGNOFF_DIR]
-set vdd [env SIGNOFF_VDD]
-set temp [env SIGNOFF_TEMP]
-set header [env SIGNOFF_HEADER]
-set netlist [env SIGNOFF_NETLIST]
+set dir [deck::env SIGNOFF_DIR]
+set vdd [deck::env SIGNOFF_VDD]
+set temp [deck::env SIGNOFF_TEMP]
 
 set f0 5.5e9
 set t_ramp 10e-6
@@ -68,29 +60,7 @@ set emf [expr {sqrt(8.0*50.0*$p_avail_w)}]
 set clamp_probe "i(v.xdut.xcore.vpc)"
 
 # ---- 1. the trim search at full supply ----
-set ctl {}
-foreach code {0 1 2 3 4 5 6 7} {
-    foreach n {2 1 0} {
-        lappend ctl "alter vtrim$n dc = [expr {(($code >> $n) & 1) ? $vdd : 0}]"
-    }
-    lappend ctl [rf::control_case $dir/search$code vport1 vport2 rfin rfout "lin 1 $f0 $f0" $f0 0]
-}
-set deck [join [list \
-    "* aretank trim search at $::env(SIGNOFF_CORNER)" \
-    ".include $header" ".include $netlist" ".include $root/spice/aretank.spice" \
-    [rf::ports rfin rfout $temp] \
-    "Vdd vdd 0 dc $vdd" "Iref vdd iref dc 0.5m" \
-    "Vtrim2 trim2 0 dc 0" "Vtrim1 trim1 0 dc 0" "Vtrim0 trim0 0 dc 0" \
-    "Xdut rfin rfout vdd 0 iref trim2 trim1 trim0 aretank" \
-    ".control" "set wr_singlescale" "set wr_vecnames" {*}$ctl ".endc" ".end"] "\n"]
-set fh [open $dir/search.sp w]; puts $fh $deck; close $fh
-rf::ngspice $dir/search.sp $dir/search.ngspice.log
-
-proc measure_s21 {code} {
-    set r [rf::at [rf::sparams $::dir/search${code}_fwd.txt $::dir/search${code}_rev.txt v(rfin) v(rfout)] $::f0]
-    rf::db20 [dict get $r S21]
-}
-lassign [trim::sweep measure_s21] code table
+lassign [deck::trim_search $dir $vdd $temp] code table
 
 # ---- 2. the transient ----
 set period [expr {1.0/$f0}]
@@ -106,20 +76,13 @@ set pwl_lines {}
 for {set i 0} {$i < [llength $pwl]} {incr i 8} {
     lappend pwl_lines "+ [lrange $pwl $i [expr {$i+7}]]"
 }
+# every source ramps from 0 to its level in 10 us
 proc ramp {level} { format "PWL(0 0 %g %g)" $::t_ramp $level }
 
-set trims {}
-foreach n {2 1 0} {
-    lappend trims "Vtrim$n trim$n 0 [ramp [expr {(($code >> $n) & 1) ? $vdd : 0}]]"
-}
-set deck [join [list \
+set log [deck::run $dir function [list \
     "* aretank power-up, trim and tone at $::env(SIGNOFF_CORNER), code $code" \
-    ".include $header" ".include $netlist" ".include $root/spice/aretank.spice" \
-    "* supply: 0 to vdd in 10 us through 0.5 ohm" \
-    "Vsup sup 0 [ramp $vdd]" "Rsup sup vdd 0.5" \
-    "* IREF follows the ramp, drawn from the supply" \
-    "Iref vdd iref [ramp 0.5e-3]" \
-    {*}$trims \
+    {*}[deck::includes] \
+    {*}[deck::powered $vdd $code ramp] \
     "* the tone: -30 dBm available from 50 ohm" \
     "Vrf rfemf 0 PWL(" {*}$pwl_lines "+ )" \
     "Rrf rfemf rfin 50" \
@@ -141,9 +104,7 @@ set deck [join [list \
     "echo \"RESULT iclamp_peak \$&iclamp_peak\"" \
     "echo \"RESULT xs \$&xs\"" \
     "echo \"RESULT xc \$&xc\"" \
-    ".endc" ".end"] "\n"]
-set fh [open $dir/function.sp w]; puts $fh $deck; close $fh
-set log [rf::ngspice $dir/function.sp $dir/function.ngspice.log]
+    ".endc" ".end"]]
 
 foreach name {p_w iclamp_peak xs xc} {
     if {![regexp -line "^RESULT $name (\\S+)\\s*$" $log -> v($name)] || ![string is double -strict $v($name)] || [regexp -nocase {nan|inf} $v($name)]} {

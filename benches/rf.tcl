@@ -50,10 +50,8 @@
 #                    penalty must read 0.00 dB in every sample.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here rfmeas.tcl]
-source [file join $here .. trim trim.tcl]
+source [file join $here deck.tcl]
 
-set root [file normalize [file join $here ..]]
 set f0 5.5e9
 # protected: 0.1 to 20 GHz in 100 MHz steps (5.5 GHz is a point; K, |Delta| and
 # the S11 band need the sweep); the other states need 5.5 GHz alone
@@ -64,17 +62,10 @@ set eps_db 0.01
 # M1's drain current: the DC current of the source coil Ls.
 set m1_probe "l.xdut.xlna.xls.l1#branch"
 
-proc env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} { error "rf: $name is not set (run under signoff)" }
-    return $::env($name)
-}
-
 set both_closed [expr {"--both-closed" in $argv}]
-set dir [env SIGNOFF_DIR]
-set vdd [env SIGNOFF_VDD]
-set temp [env SIGNOFF_TEMP]
-set header [env SIGNOFF_HEADER]
-set netlist [env SIGNOFF_NETLIST]
+set dir [deck::env SIGNOFF_DIR]
+set vdd [deck::env SIGNOFF_VDD]
+set temp [deck::env SIGNOFF_TEMP]
 
 # states: p = protected (link closed), u = unprotected (link open),
 #         o = protected with the TRIM pins open
@@ -90,37 +81,17 @@ lappend cases [list o 4 $link_closed 1e12]
 set ctl {}
 foreach c $cases {
     lassign $c state code rlink rtrim
-    set bits [list [expr {($code >> 2) & 1}] [expr {($code >> 1) & 1}] [expr {$code & 1}]]
-    lappend ctl "* state $state code $code" "alter rlink = $rlink"
-    foreach b $bits n {2 1 0} {
-        lappend ctl "alter vtrim$n dc = [expr {$b ? $vdd : 0}]" "alter rtrim$n = $rtrim"
-    }
-    lappend ctl "op" "wrdata $dir/${state}${code}_op.txt $m1_probe"
-    lappend ctl [rf::control_case $dir/${state}${code} vport1 vport2 rfin rfout \
-        [expr {$state eq "p" ? $sweep : $sweep_f0}] $f0]
+    lappend ctl {*}[deck::rf_case $dir $state $code $rlink $rtrim $vdd \
+        [expr {$state eq "p" ? $sweep : $sweep_f0}] $f0 1 $m1_probe]
 }
 
-set deck [join [list \
+deck::run $dir rf [list \
     "* aretank rf bench at $::env(SIGNOFF_CORNER) [expr {$both_closed ? {(link closed in both states)} : {}}]" \
-    ".include $header" \
-    ".include $netlist" \
-    ".include $root/spice/aretank.spice" \
-    [rf::ports rfin rfout $temp] \
-    "* the bench link from the pad to the protection" \
-    "Rlink rfin prot $link_closed" \
-    "Vdd vdd 0 dc $vdd" \
-    "* IREF: 0.5 mA sunk into the pin, drawn from the supply" \
-    "Iref vdd iref dc 0.5m" \
-    "Vtrim2 t2 0 dc 0" "Rtrim2 t2 trim2 1" \
-    "Vtrim1 t1 0 dc 0" "Rtrim1 t1 trim1 1" \
-    "Vtrim0 t0 0 dc 0" "Rtrim0 t0 trim0 1" \
-    "Xdut rfin prot rfout vdd 0 iref trim2 trim1 trim0 aretank_core" \
+    {*}[deck::includes] \
+    {*}[deck::rf_dut $vdd $temp $link_closed] \
     ".control" "set wr_singlescale" "set wr_vecnames" \
     {*}$ctl \
-    ".endc" ".end"] "\n"]
-
-set fh [open $dir/rf.sp w]; puts $fh $deck; close $fh
-rf::ngspice $dir/rf.sp $dir/rf.ngspice.log
+    ".endc" ".end"]
 
 # ---- read every case ----
 proc op_current {file} {

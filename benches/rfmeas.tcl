@@ -205,16 +205,44 @@ proc rf::read_inoise {file} {
     return $v
 }
 
+# The noise figure in dB at each frequency of a wrdata file of
+# inoise_spectrum (a noise sweep): a list of {f nf_db}, in the file's order.
+proc rf::read_nf_table {file {rs 50.0}} {
+    if {![file readable $file]} { error "rfmeas: no noise file $file" }
+    set fh [open $file r]; set lines [split [string trim [read $fh]] "\n"]; close $fh
+    if {[lindex $lines 0 0] ne "frequency" || [lindex $lines 0 1] ne "inoise_spectrum"} {
+        error "rfmeas: $file is not a noise spectrum: '[lindex $lines 0]'"
+    }
+    set out {}
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2} { error "rfmeas: $file has a row of [llength $words] numbers: '$line'" }
+        lassign $words f v
+        if {![string is double -strict $f] || [regexp -nocase {nan|inf} $f]} { error "rfmeas: $file has no frequency in '$line'" }
+        lappend out [list $f [nf_db $v $rs]]
+    }
+    if {![llength $out]} { error "rfmeas: $file has no rows" }
+    return $out
+}
+
 # ngspice control lines for one two-port case: forward and reverse AC runs and
 # the noise run, each written to PREFIX_fwd.txt, PREFIX_rev.txt, PREFIX_noise.txt.
-# v1, v2: the port sources; p1, p2: the port nodes; sweep: "lin N f1 f2".
+# v1, v2: the port sources; p1, p2: the port nodes; sweep: "lin N f1 f2";
+# fnoise: one frequency, or a sweep "lin N f1 f2" for the noise run.
 proc rf::control_case {prefix v1 v2 p1 p2 sweep fnoise {noise 1}} {
     set l {}
     lappend l "alter $v1 ac = 1" "alter $v2 ac = 0" "ac $sweep" "wrdata ${prefix}_fwd.txt v($p1) v($p2)"
     lappend l "alter $v1 ac = 0" "alter $v2 ac = 1" "ac $sweep" "wrdata ${prefix}_rev.txt v($p1) v($p2)"
     lappend l "alter $v1 ac = 1" "alter $v2 ac = 0"
     if {$noise} {
-        lappend l "noise v($p2) $v1 lin 1 $fnoise $fnoise" "wrdata ${prefix}_noise.txt inoise_spectrum"
+        if {[llength $fnoise] == 1} {
+            lappend l "noise v($p2) $v1 lin 1 $fnoise $fnoise"
+        } else {
+            # a sweep leaves the integrated noise's plot current: step back
+            # to the spectrum's
+            lappend l "noise v($p2) $v1 $fnoise" "setplot previous"
+        }
+        lappend l "wrdata ${prefix}_noise.txt inoise_spectrum"
     }
     join $l "\n"
 }

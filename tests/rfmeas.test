@@ -8,15 +8,18 @@ set rf::echo_log 0
 
 # Runs the bench's own ports and control lines around a test network at
 # temperature temp (Celsius); returns {records nf_db} at 5.5 GHz.
-proc measure {case temp} {
-    set dir [makeDirectory rfmeas_[file rootname $case]_$temp]
+# With fnoise a sweep ("lin N f1 f2"), the second item is rf::read_nf_table's
+# list of {f nf_db}.
+proc measure {case temp {fnoise 5.5e9}} {
+    set dir [makeDirectory rfmeas_[file rootname $case]_$temp[llength $fnoise]]
     set fh [open [file join $::here cases $case]]; set net [read $fh]; close $fh
     set deck [join [list "* rfmeas test: $case at $temp C" [rf::ports p1 p2 $temp] $net \
         ".temp $temp" ".control" "set wr_singlescale" "set wr_vecnames" \
-        [rf::control_case $dir/t vport1 vport2 p1 p2 "lin 3 5e9 6e9" 5.5e9] ".endc" ".end"] "\n"]
+        [rf::control_case $dir/t vport1 vport2 p1 p2 "lin 3 5e9 6e9" $fnoise] ".endc" ".end"] "\n"]
     set fh [open $dir/t.sp w]; puts $fh $deck; close $fh
     rf::ngspice $dir/t.sp $dir/t.log
-    list [rf::sparams $dir/t_fwd.txt $dir/t_rev.txt v(p1) v(p2)] [rf::nf_db [rf::read_inoise $dir/t_noise.txt]]
+    list [rf::sparams $dir/t_fwd.txt $dir/t_rev.txt v(p1) v(p2)] \
+        [expr {[llength $fnoise] == 1 ? [rf::nf_db [rf::read_inoise $dir/t_noise.txt]] : [rf::read_nf_table $dir/t_noise.txt]}]
 }
 proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 
@@ -48,6 +51,13 @@ test att-mu {its mu is (1 - 0) / (|0 - Delta*0| + |S12*S21|) = 1 / (1/2) = 2} -b
     lassign [rf::stability $att 5e9 6e9] k d mu
     list [near $mu 2.0 0.002] [near [rf::mu $r] 2.0 0.002]
 } -result {1 1}
+
+lassign [measure attenuator.cir 16.85 "lin 5 4.5e9 6.5e9"] - att_nfs
+test att-nf-sweep {a noise sweep: five points from 4.5 to 6.5 GHz, each 3.01 dB} -body {
+    set ok [expr {[llength $att_nfs] == 5 && [near [lindex $att_nfs 0 0] 4.5e9 1] && [near [lindex $att_nfs end 0] 6.5e9 1]}]
+    foreach p $att_nfs { if {![near [lindex $p 1] 3.0103 0.01]} { set ok 0 } }
+    set ok
+} -result 1
 
 lassign [measure attenuator.cir 85] hot hot_nf
 test att-nf-hot {at 85 C the source still counts at 290 K: F = 1 + 358.15/290 (3.49 dB)} -body {
@@ -135,6 +145,15 @@ test empty-table {a header with no rows fails} -body {
 test nan-noise {a noise file holding nan fails} -body {
     rf::read_inoise [write g4.txt " frequency inoise_spectrum\n 5.5e9 nan\n"]
 } -returnCodes error -match glob -result {*no noise density*}
+test nf-table-garbled {a noise sweep with a word for a density fails} -body {
+    rf::read_nf_table [write g5.txt " frequency inoise_spectrum\n 5e9 1e-9\n 6e9 none\n"]
+} -returnCodes error -match glob -result {*no input noise density*}
+test nf-table-header {a file of other vectors is no noise sweep} -body {
+    rf::read_nf_table [write g6.txt " frequency v(p1) v(p1)\n 5e9 0.5 0\n"]
+} -returnCodes error -match glob -result {*not a noise spectrum*}
+test nf-table-empty {a noise sweep with no rows fails} -body {
+    rf::read_nf_table [write g7.txt " frequency inoise_spectrum\n"]
+} -returnCodes error -match glob -result {*no rows*}
 test no-point {asking for a frequency that the sweep lacks fails} -body {
     rf::at $att 5.4e9
 } -returnCodes error -match glob -result {*no point at*}

@@ -1,0 +1,121 @@
+# deck.tcl: the pieces of aretank's command benches' decks, shared by rf.tcl,
+# curves.tcl (small-signal), function.tcl and linearity.tcl (transient).
+# Needs rfmeas.tcl and trim/trim.tcl, which it sources.
+#
+# deck::env NAME        a variable that signoff sets ($SIGNOFF_DIR, ...); fails
+#                       when it is unset (the bench runs under signoff only)
+# deck::includes        the kit's header, the cells' netlists (extracted where
+#                       a cell has its layout) and spice/aretank.spice
+# deck::rf_dut VDD TEMP LINK
+#                       the small-signal circuit: the two 50-ohm ports of
+#                       rfmeas.tcl at RFIN and RFOUT, the bench link Rlink
+#                       (LINK ohm) from the pad to the protection's terminal, an
+#                       ideal supply, IREF (0.5 mA drawn from it), each TRIM pin
+#                       driven through Rtrim (1 ohm; 1 Tohm leaves it to its weak
+#                       pull), and aretank_core
+# deck::rf_case DIR STATE CODE RLINK RTRIM VDD SWEEP FNOISE ?NOISE? ?PROBE?
+#                       control lines of one case of rf_dut: the link and the
+#                       code set by alter, an op (PROBE written to
+#                       DIR/STATECODE_op.txt when given), then rfmeas.tcl's
+#                       forward, reverse and noise runs into DIR/STATECODE_*.txt
+# deck::trim_search DIR VDD TEMP
+#                       the production trim at full DC supply: S21 at 5.5 GHz
+#                       of each code from a 50-ohm port into a 50-ohm load, one
+#                       ngspice run (DIR/search.sp), and trim/trim.tcl's pick;
+#                       returns {code table} (table: code -> S21 in dB)
+# deck::powered VDD CODE SOURCE
+#                       the sources of the powered circuit for a transient:
+#                       the supply through 0.5 ohm (node sup to vdd), IREF
+#                       drawn from it, the TRIM pins at CODE; SOURCE is a
+#                       command prefix that gives a source's value for a level
+#                       (a DC value, or the function bench's ramp). The bench
+#                       adds "Xdut rfin rfout vdd 0 iref trim2 trim1 trim0
+#                       aretank" and its RF source and load.
+# deck::run DIR NAME LINES
+#                       writes the lines to DIR/NAME.sp, runs ngspice on it
+#                       (rfmeas.tcl's rf::ngspice, log DIR/NAME.ngspice.log)
+#                       and returns the log
+
+namespace eval deck {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file normalize [file join $here ..]]
+    variable f0 5.5e9
+}
+source [file join $deck::here rfmeas.tcl]
+source [file join $deck::root trim trim.tcl]
+
+proc deck::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "[file rootname [file tail $::argv0]]: $name is not set (run under signoff)"
+    }
+    return $::env($name)
+}
+
+proc deck::includes {} {
+    variable root
+    list ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]" ".include $root/spice/aretank.spice"
+}
+
+proc deck::rf_dut {vdd temp link} {
+    list [rf::ports rfin rfout $temp] \
+        "* the bench link from the pad to the protection" \
+        "Rlink rfin prot $link" \
+        "Vdd vdd 0 dc $vdd" \
+        "* IREF: 0.5 mA sunk into the pin, drawn from the supply" \
+        "Iref vdd iref dc 0.5m" \
+        "Vtrim2 t2 0 dc 0" "Rtrim2 t2 trim2 1" \
+        "Vtrim1 t1 0 dc 0" "Rtrim1 t1 trim1 1" \
+        "Vtrim0 t0 0 dc 0" "Rtrim0 t0 trim0 1" \
+        "Xdut rfin prot rfout vdd 0 iref trim2 trim1 trim0 aretank_core"
+}
+
+proc deck::rf_case {dir state code rlink rtrim vdd sweep fnoise {noise 1} {probe ""}} {
+    set l [list "* state $state code $code" "alter rlink = $rlink"]
+    foreach n {2 1 0} {
+        lappend l "alter vtrim$n dc = [expr {(($code >> $n) & 1) ? $vdd : 0}]" "alter rtrim$n = $rtrim"
+    }
+    lappend l "op"
+    if {$probe ne ""} { lappend l "wrdata $dir/${state}${code}_op.txt $probe" }
+    lappend l [rf::control_case $dir/${state}${code} vport1 vport2 rfin rfout $sweep $fnoise $noise]
+    return $l
+}
+
+proc deck::trim_search {dir vdd temp} {
+    variable f0
+    set ctl {}
+    foreach code {0 1 2 3 4 5 6 7} {
+        foreach n {2 1 0} {
+            lappend ctl "alter vtrim$n dc = [expr {(($code >> $n) & 1) ? $vdd : 0}]"
+        }
+        lappend ctl [rf::control_case $dir/search$code vport1 vport2 rfin rfout "lin 1 $f0 $f0" $f0 0]
+    }
+    run $dir search [list \
+        "* aretank trim search at [env SIGNOFF_CORNER]" \
+        {*}[includes] \
+        [rf::ports rfin rfout $temp] \
+        "Vdd vdd 0 dc $vdd" "Iref vdd iref dc 0.5m" \
+        "Vtrim2 trim2 0 dc 0" "Vtrim1 trim1 0 dc 0" "Vtrim0 trim0 0 dc 0" \
+        "Xdut rfin rfout vdd 0 iref trim2 trim1 trim0 aretank" \
+        ".control" "set wr_singlescale" "set wr_vecnames" {*}$ctl ".endc" ".end"]
+    trim::sweep [list deck::search_s21 $dir]
+}
+
+proc deck::search_s21 {dir code} {
+    variable f0
+    set r [rf::at [rf::sparams $dir/search${code}_fwd.txt $dir/search${code}_rev.txt v(rfin) v(rfout)] $f0]
+    rf::db20 [dict get $r S21]
+}
+
+proc deck::powered {vdd code source} {
+    set l [list "* supply through 0.5 ohm" "Vsup sup 0 [{*}$source $vdd]" "Rsup sup vdd 0.5" \
+        "* IREF drawn from the supply" "Iref vdd iref [{*}$source 0.5e-3]"]
+    foreach n {2 1 0} {
+        lappend l "Vtrim$n trim$n 0 [{*}$source [expr {(($code >> $n) & 1) ? $vdd : 0}]]"
+    }
+    return $l
+}
+
+proc deck::run {dir name lines} {
+    set fh [open $dir/$name.sp w]; puts $fh [join $lines "\n"]; close $fh
+    rf::ngspice $dir/$name.sp $dir/$name.ngspice.log
+}
