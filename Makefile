@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core trim_bank esd_clamps power_clamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout extract main test clean crossings results
+.PHONY: all netlist layout extract main test clean crossings results plots linearity
 all: main
 
 netlist: $(NETLISTS)
@@ -76,3 +76,22 @@ crossings: netlist layout extract
 RUNS ?= build/signoff
 results:
 	tclsh doc/results.tcl README.md signoff/aretank.toml $(RUNS)/aretank signoff/aretank_own.toml $(RUNS)/aretank_own
+
+# The datasheet's curves (not in CI): the curves bench at the five corners and
+# the hbm bench at tt, each on the extracted core into its own folder under
+# build/plots, then doc/plots.py draws doc/*.png (doc/plots.md) with
+# matplotlib from a venv under build/ that this target makes itself (the
+# Debian python3, since python3 on PATH may be a shim that needs HOME).
+# HBM_WAVE names another PS waveform (time, pad, X, gate) in place of the
+# hbm bench's own.
+PLOT_PYTHON ?= /usr/bin/python3
+PLOTENV := build/plotenv
+PLOTRUNS := build/plots
+HBM_WAVE ?= $(PLOTRUNS)/hbm/spec/hbm/tt/hbm_ps_wave.txt
+$(PLOTENV)/bin/python:
+	$(PLOT_PYTHON) -m venv $(PLOTENV)
+	$(PLOTENV)/bin/pip install --no-cache-dir --disable-pip-version-check matplotlib
+plots: netlist layout extract $(PLOTENV)/bin/python
+	signoff sim signoff/aretank.toml curves --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --samples 0 -j 1 --out $(PLOTRUNS)/curves
+	signoff sim signoff/aretank.toml hbm --corner tt --samples 0 -j 1 --out $(PLOTRUNS)/hbm
+	MPLCONFIGDIR=$(PLOTENV)/mpl $(PLOTENV)/bin/python doc/plots.py --curves $(PLOTRUNS)/curves/spec/curves --hbm-wave $(HBM_WAVE) --out doc

@@ -15,9 +15,10 @@
 #                       pull), and aretank_core
 # deck::rf_case DIR STATE CODE RLINK RTRIM VDD SWEEP FNOISE ?NOISE? ?PROBE?
 #                       control lines of one case of rf_dut: the link and the
-#                       code set by alter, an op (PROBE written to
-#                       DIR/STATECODE_op.txt when given), then rfmeas.tcl's
-#                       forward, reverse and noise runs into DIR/STATECODE_*.txt
+#                       code set by alter, an op whose PROBE is written to
+#                       DIR/STATECODE_op.txt (when PROBE is given), then
+#                       rfmeas.tcl's forward, reverse and noise runs into
+#                       DIR/STATECODE_*.txt (FNOISE a frequency or a sweep)
 # deck::trim_search DIR VDD TEMP
 #                       the production trim at full DC supply: S21 at 5.5 GHz
 #                       of each code from a 50-ohm port into a 50-ohm load, one
@@ -31,6 +32,10 @@
 #                       (a DC value, or the function bench's ramp). The bench
 #                       adds "Xdut rfin rfout vdd 0 iref trim2 trim1 trim0
 #                       aretank" and its RF source and load.
+# deck::netlist_kind   "extracted" when every leaf cell in $SIGNOFF_NETLIST
+#                       comes from its layout (signoff heads each cell there
+#                       with "* CELL, extracted by ..."), else "schematic", for
+#                       the labels of tables and plots
 # deck::run DIR NAME LINES
 #                       writes the lines to DIR/NAME.sp, runs ngspice on it
 #                       (rfmeas.tcl's rf::ngspice, log DIR/NAME.ngspice.log)
@@ -74,8 +79,7 @@ proc deck::rf_case {dir state code rlink rtrim vdd sweep fnoise {noise 1} {probe
     foreach n {2 1 0} {
         lappend l "alter vtrim$n dc = [expr {(($code >> $n) & 1) ? $vdd : 0}]" "alter rtrim$n = $rtrim"
     }
-    lappend l "op"
-    if {$probe ne ""} { lappend l "wrdata $dir/${state}${code}_op.txt $probe" }
+    if {$probe ne ""} { lappend l "op" "wrdata $dir/${state}${code}_op.txt $probe" }
     lappend l [rf::control_case $dir/${state}${code} vport1 vport2 rfin rfout $sweep $fnoise $noise]
     return $l
 }
@@ -113,6 +117,16 @@ proc deck::powered {vdd code source} {
         lappend l "Vtrim$n trim$n 0 [{*}$source [expr {(($code >> $n) & 1) ? $vdd : 0}]]"
     }
     return $l
+}
+
+proc deck::netlist_kind {} {
+    set file [env SIGNOFF_NETLIST]
+    if {![file readable $file]} { error "deck: no netlist $file" }
+    set fh [open $file]; set text [read $fh]; close $fh
+    foreach cell {lna_core trim_bank esd_clamps power_clamp} {
+        if {![regexp -line "^\\* $cell, extracted by " $text]} { return schematic }
+    }
+    return extracted
 }
 
 proc deck::run {dir name lines} {

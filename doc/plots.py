@@ -1,0 +1,239 @@
+# plots.py: the datasheet's curves of aretank, as small PNGs (doc/plots.md),
+# from the tables that the bench runs write into their run folders.
+#
+#   python doc/plots.py --curves RUNS/curves/spec/curves --hbm-wave FILE --out doc
+#
+# --curves   the curves bench's run folders, one a corner (CORNER/curves_*.txt,
+#            written by benches/curves.tcl under signoff sim)
+# --hbm-wave time, then the pad, X and M1's gate voltages to VSS of the 1 kV
+#            PS zap (ngspice wrdata with wr_singlescale and wr_vecnames), from
+#            the hbm bench's run folder; a cells.spice beside it tells whether
+#            the netlist was extracted
+# --out      where the PNGs go
+#
+# Draws:
+#   s_params.png  S21 and S11 against frequency at the trimmed code, tt, ss_hot
+#                 and ff_cold
+#   nf.png        NF against frequency at the trimmed code, the same corners
+#   zesd_codes.png  |Z_ESD| at 5.5 GHz against the code, the five corners, the
+#                 trimmed code of each marked
+#   hbm_ps.png    the 1 kV PS zap at tt: pad, X and M1's gate against time
+# Each picture's title names the run that made it (bench, corners, netlist,
+# date). The bars drawn are the locked rows' (signoff/aretank.limits.toml).
+# `make plots` runs the benches and this script with matplotlib from a venv
+# under build/. A missing or garbled table, corner or column stops it.
+import argparse
+import os
+import re
+import sys
+import tomllib
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+CORNERS_3 = ["tt", "ss_hot", "ff_cold"]
+CORNERS_5 = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red",
+           "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
+FIGSIZE = (6.4, 3.4)
+DPI = 100
+MAX_BYTES = 100_000
+
+
+def fail(msg):
+    sys.exit(f"plots: {msg}")
+
+
+def read_table(path, columns):
+    """A curves table: its header comments and its rows of floats. The last
+    comment line must name exactly the expected columns."""
+    if not os.path.isfile(path):
+        fail(f"no table {path}")
+    head, rows = [], []
+    with open(path) as fh:
+        for line in fh:
+            line = line.strip()
+            if not line:
+                continue
+            if line.startswith("#"):
+                head.append(line[1:].strip())
+                continue
+            words = line.split()
+            if len(words) != len(columns):
+                fail(f"{path}: a row of {len(words)} numbers, not {len(columns)}: '{line}'")
+            try:
+                row = [float(w) for w in words]
+            except ValueError:
+                fail(f"{path}: no number in '{line}'")
+            if any(v != v or v in (float("inf"), float("-inf")) for v in row):
+                fail(f"{path}: nan or inf in '{line}'")
+            rows.append(row)
+    if not head or head[-1].split() != columns:
+        fail(f"{path}: columns are not '{' '.join(columns)}'")
+    if not rows:
+        fail(f"{path}: no rows")
+    return head, list(zip(*rows))
+
+
+def run_label(head, path):
+    """(corner text, netlist, date, trimmed code) from a table's header."""
+    m = re.match(r"bench curves, corner (\S+) \(.*\), netlist (\w+)$", head[0])
+    d = re.search(r"written (\d{4}-\d\d-\d\d)", head[1]) if len(head) > 1 else None
+    c = re.match(r"trimmed code (\d)", head[2]) if len(head) > 2 else None
+    if not (m and d and c):
+        fail(f"{path}: no bench, corner, netlist, date or code in its header")
+    return m.group(1), m.group(2), d.group(1), int(c.group(1))
+
+
+def limits():
+    with open(os.path.join(ROOT, "signoff", "aretank.limits.toml"), "rb") as fh:
+        rows = {r["name"]: r for r in tomllib.load(fh).get("spec", [])}
+    for name, key in (("s21", "min"), ("s11", "max"), ("nf", "max"), ("zesd", "min"), ("hbm", "max")):
+        if name not in rows or key not in rows[name]:
+            fail(f"the limits file has no {key} for row {name}")
+    return rows
+
+
+def corner_tables(folder, corners, name, columns):
+    out = {}
+    for c in corners:
+        head, cols = read_table(os.path.join(folder, c, name), columns)
+        corner, netlist, date, code = run_label(head, os.path.join(folder, c, name))
+        if corner != c:
+            fail(f"{folder}/{c}/{name} is of corner {corner}")
+        out[c] = dict(cols=cols, netlist=netlist, date=date, code=code)
+    return out
+
+
+def provenance(tables, bench="curves"):
+    nets = sorted({t["netlist"] for t in tables.values()})
+    dates = sorted({t["date"] for t in tables.values()})
+    return f"{bench} bench, {', '.join(nets)} netlist, run {', '.join(dates)}"
+
+
+def save(fig, path):
+    fig.tight_layout()
+    fig.savefig(path, dpi=DPI)
+    plt.close(fig)
+    size = os.path.getsize(path)
+    if size > MAX_BYTES:
+        fail(f"{path} is {size} bytes, over {MAX_BYTES}")
+    print(f"plots: wrote {path} ({size} bytes)")
+
+
+def plot_sparams(folder, out, bars):
+    t = corner_tables(folder, CORNERS_3, "curves_sparams.txt", ["f_ghz", "s21_db", "s11_db"])
+    fig, (a21, a11) = plt.subplots(1, 2, figsize=FIGSIZE)
+    for c in CORNERS_3:
+        f, s21, s11 = t[c]["cols"]
+        lab = f"{c} (code {t[c]['code']})"
+        a21.plot(f, s21, color=COLOURS[c], label=lab)
+        a11.plot(f, s11, color=COLOURS[c], label=lab)
+    a21.axhline(bars["s21"]["min"], ls=":", color="grey")
+    a21.text(5.6, bars["s21"]["min"] - 1.2, f"row s21: >= {bars['s21']['min']} dB at 5.5 GHz", fontsize=7, color="grey")
+    a11.axhline(bars["s11"]["max"], ls=":", color="grey")
+    a11.text(3.1, bars["s11"]["max"] + 0.8, f"row s11: <= {bars['s11']['max']} dB at 5.5 GHz", fontsize=7, color="grey")
+    for ax, name in ((a21, "S21 (dB)"), (a11, "S11 (dB)")):
+        ax.axvline(5.5, ls=":", color="lightgrey")
+        ax.set_xlabel("frequency (GHz)")
+        ax.set_ylabel(name)
+        ax.grid(alpha=0.3)
+        ax.legend(fontsize=7)
+    fig.suptitle(f"S21 and S11 at the trimmed code; {provenance(t)}", fontsize=8)
+    save(fig, os.path.join(out, "s_params.png"))
+
+
+def plot_nf(folder, out, bars):
+    t = corner_tables(folder, CORNERS_3, "curves_nf.txt", ["f_ghz", "nf_db"])
+    fig, ax = plt.subplots(figsize=FIGSIZE)
+    for c in CORNERS_3:
+        f, nf = t[c]["cols"]
+        ax.plot(f, nf, color=COLOURS[c], label=f"{c} (code {t[c]['code']})")
+    ax.axhline(bars["nf"]["max"], ls=":", color="grey")
+    ax.text(4.55, bars["nf"]["max"] - 0.15, f"row nf: <= {bars['nf']['max']} dB at 5.5 GHz", fontsize=7, color="grey")
+    ax.axvline(5.5, ls=":", color="lightgrey")
+    ax.set_ylim(0, bars["nf"]["max"] + 0.5)
+    ax.set_xlabel("frequency (GHz)")
+    ax.set_ylabel("noise figure (dB)")
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7)
+    ax.set_title(f"NF at the trimmed code (.noise); {provenance(t)}", fontsize=8)
+    save(fig, os.path.join(out, "nf.png"))
+
+
+def plot_zesd(folder, out, bars):
+    t = corner_tables(folder, CORNERS_5, "curves_zesd.txt", ["code", "zesd_ohm", "s21_db"])
+    fig, ax = plt.subplots(figsize=FIGSIZE)
+    for c in CORNERS_5:
+        code, z, _ = t[c]["cols"]
+        if [int(k) for k in code] != list(range(8)):
+            fail(f"{folder}/{c}/curves_zesd.txt does not hold the codes 0 to 7 in order")
+        ax.plot(code, z, marker=".", color=COLOURS[c], label=c)
+        k = t[c]["code"]
+        ax.plot([k], [z[k]], marker="o", mfc="none", ms=9, color=COLOURS[c])
+    ax.axhline(bars["zesd"]["min"], ls=":", color="grey")
+    ax.text(0, bars["zesd"]["min"] + 8, f"row zesd: >= {bars['zesd']['min']} ohm at the pickable codes", fontsize=7, color="grey")
+    ax.set_xlabel("trim code (4 TRIM2 + 2 TRIM1 + TRIM0)")
+    ax.set_ylabel("|Z_ESD| at 5.5 GHz (ohm)")
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7, ncol=5)
+    ax.set_title(f"|Z_ESD| against the code, circles: the exact pick; {provenance(t)}", fontsize=8)
+    save(fig, os.path.join(out, "zesd_codes.png"))
+
+
+def plot_hbm(wave, out, bars):
+    if not os.path.isfile(wave):
+        fail(f"no HBM waveform {wave} (the hbm bench writes hbm_ps_wave.txt into its run folder)")
+    with open(wave) as fh:
+        lines = [ln.split() for ln in fh if ln.strip()]
+    if not lines or lines[0][0] != "time" or len(lines[0]) != 4:
+        fail(f"{wave}: the header is not time and three voltages: {lines[0] if lines else 'empty'}")
+    try:
+        rows = [[float(w) for w in ln] for ln in lines[1:]]
+    except ValueError:
+        fail(f"{wave}: a row holds no number")
+    if len(rows) < 10 or any(len(r) != 4 for r in rows):
+        fail(f"{wave}: too few rows, or a row that is not four numbers")
+    t, pad, x, gate = zip(*rows)
+    cells = os.path.join(os.path.dirname(wave), "cells.spice")
+    netlist = "netlist unknown"
+    if os.path.isfile(cells):
+        with open(cells) as fh:
+            text = fh.read()
+        ok = all(re.search(rf"^\* {c}, extracted by ", text, re.M) for c in ("lna_core", "trim_bank", "esd_clamps", "power_clamp"))
+        netlist = "extracted netlist" if ok else "schematic"
+    fig, ax = plt.subplots(figsize=FIGSIZE)
+    ns = [v * 1e9 for v in t]
+    ax.plot(ns, pad, label=f"pad RFIN (peak {max(pad):.2f} V)", color="tab:red")
+    ax.plot(ns, x, label=f"X, tank node (peak {max(x):.2f} V)", color="tab:blue")
+    ax.plot(ns, gate, label=f"M1 gate (peak {max(gate):.2f} V)", color="black")
+    ax.axhline(bars["hbm"]["max"], ls=":", color="grey")
+    ax.text(60, bars["hbm"]["max"] + 0.1, f"row hbm: gate <= {bars['hbm']['max']} V", fontsize=7, color="grey")
+    ax.set_xlim(0, min(ns[-1], 200))
+    ax.set_ylim(top=bars["hbm"]["max"] + 1.0)
+    ax.set_xlabel("time (ns)")
+    ax.set_ylabel("voltage to VSS (V)")
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7, loc="upper right")
+    ax.set_title(f"1 kV HBM into RFIN, positive to VSS (PS), tt, {netlist}\nfrom {os.path.relpath(wave, ROOT)}", fontsize=8)
+    save(fig, os.path.join(out, "hbm_ps.png"))
+
+
+def main():
+    p = argparse.ArgumentParser(description="the datasheet's curves of aretank")
+    p.add_argument("--curves", required=True)
+    p.add_argument("--hbm-wave", required=True)
+    p.add_argument("--out", required=True)
+    a = p.parse_args()
+    bars = limits()
+    plot_sparams(a.curves, a.out, bars)
+    plot_nf(a.curves, a.out, bars)
+    plot_zesd(a.curves, a.out, bars)
+    plot_hbm(a.hbm_wave, a.out, bars)
+
+
+if __name__ == "__main__":
+    main()
