@@ -95,3 +95,13 @@ plots: netlist layout extract $(PLOTENV)/bin/python
 	signoff sim signoff/aretank.toml curves --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --samples 0 -j 1 --out $(PLOTRUNS)/curves
 	signoff sim signoff/aretank.toml hbm --corner tt --samples 0 -j 1 --out $(PLOTRUNS)/hbm
 	MPLCONFIGDIR=$(PLOTENV)/mpl $(PLOTENV)/bin/python doc/plots.py --curves $(PLOTRUNS)/curves/spec/curves --hbm-wave $(HBM_WAVE) --out doc
+
+# Recorded run (not in CI): input 1 dB compression and IIP3 at 5.5 GHz at the
+# trimmed code, at tt and ss_hot on the extracted core (benches/linearity.tcl,
+# doc/runs/linearity.md), about 7 minutes a corner; then each corner's table
+# and figures from its run folder.
+linearity: netlist layout extract
+	@mkdir -p build/runs
+	set -o pipefail; signoff sim signoff/aretank.toml linearity --corner tt,ss_hot --samples 0 -j 1 --out build/runs/linearity 2>&1 | tee build/runs/linearity.log
+	@for c in tt ss_hot; do echo "---- linearity at $$c"; \
+	  grep -E '^(two|one) |^[a-z0-9_]+ = ' build/runs/linearity/spec/linearity/$$c/command.log || exit 1; done

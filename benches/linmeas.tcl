@@ -30,6 +30,8 @@
 #                         slope_fund slope_im3}; fails unless the slopes are
 #                         1 +- 0.1 and 3 +- 0.3 (both in their small-signal
 #                         region) or if fewer than two powers are given.
+# lin::iip3_point PIN PFUND PIM3   the intercept from one power, the slopes
+#                         taken as 1 and 3: PIN + (PFUND - PIM3) / 2
 
 namespace eval lin {
     variable r0 50.0
@@ -150,4 +152,11 @@ proc lin::iip3 {pins pfund pim3} {
         error "linmeas: the slopes are [format %.3f $bf] (fundamental) and [format %.3f $b3] (IM3), not 1 and 3: the powers [join $pins {, }] dBm are not in the small-signal region"
     }
     list [expr {($af - $a3)/($b3 - $bf)}] $bf $b3
+}
+
+proc lin::iip3_point {pin pfund pim3} {
+    foreach v [list $pin $pfund $pim3] {
+        if {![finite $v]} { error "linmeas: iip3_point: no number in '$v'" }
+    }
+    expr {$pin + ($pfund - $pim3)/2.0}
 }

@@ -89,6 +89,12 @@ test amp-iip3 {its IIP3 is 1.249 dBm, the slopes 1 and 3} -body {
     lassign [lin::iip3 $ps $pf $p3] iip3 bf b3
     list [near $iip3 [expr {10*log10(4.0/30.0/0.1)}] 0.01] [near $bf 1.0 0.01] [near $b3 3.0 0.01]
 } -result {1 1 1}
+test amp-iip3-point {from -60 dBm alone, Pin + (Pfund - Pim3)/2 = 1.249 dBm too} -body {
+    near [lin::iip3_point -60 [lindex $pf 0] [lindex $p3 0]] [expr {10*log10(4.0/30.0/0.1)}] 0.01
+} -result 1
+test iip3-point-known {-50 dBm in, fundamental -35, IM3 -124: -50 + 89/2 = -5.5 dBm} -body {
+    lin::iip3_point -50 -35 -124
+} -result -5.5
 test amp-iip3-compressed {powers around its P1dB are not small-signal: the slopes fail} -body {
     set pf {}; set p3 {}
     foreach p {-12 -9 -6 -3} {
