@@ -65,6 +65,17 @@ name the bench and corner that showed them (schematic, `signoff sim`).
   points a cycle; a 0.3 ps step limit converged to 12.78 dB against 13.01 dB
   of the AC S21 on the same circuit, so about 0.2 dB between the transient and
   the AC figure remains, not explained yet.
+- **The first IIP3 fit read an IM3 slope of 4.05** (linearity, tt, two tones
+  at -35, -30 and -25 dBm a tone; the bench stopped on its slope check).
+  Cause: the single tone compresses 1 dB at -19 dBm (the drain's swing nears
+  the supply), and the two tones' envelope peaks 6 dB above each tone, so
+  IM3 grows faster than cubic from -35 dBm (slope 3.15 from -40 to -35).
+  Fix: the fit runs from -50 to -40 dBm a tone (slope 3.03 at tt, 2.99 at
+  ss_hot); the slope check stays.
+- **A noise sweep wrote no spectrum** ("no such vector inoise_spectrum"):
+  after a .noise over more than one frequency ngspice leaves the integrated
+  noise's plot current. Fix: `setplot previous` before wrdata
+  (rf::control_case; tests/rfmeas.test sweeps a 3 dB attenuator).
 
 ## Trim pick and MIM between the corners
 
