@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core trim_bank esd_clamps power_clamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout extract model main test clean crossings results layout-pictures
+.PHONY: all netlist layout extract model main test clean crossings results layout-pictures plots linearity model-record
 all: main
 
 netlist: $(NETLISTS)
@@ -99,3 +99,39 @@ crossings: netlist layout extract
 RUNS ?= build/signoff
 results:
 	for f in README.md doc/datasheet.md; do tclsh doc/results.tcl $$f signoff/aretank.toml $(RUNS)/aretank signoff/aretank_own.toml $(RUNS)/aretank_own || exit 1; done
+
+# The datasheet's curves (not in CI): the curves bench at the five corners and
+# the hbm bench at tt, each on the extracted core into its own folder under
+# build/plots, then doc/plots.py draws doc/*.png (doc/plots.md) with
+# matplotlib from a venv under build/ that this target makes itself (the
+# Debian python3, since python3 on PATH may be a shim that needs HOME).
+# HBM_WAVE names another PS waveform (time, pad, X, gate) in place of the
+# hbm bench's own.
+PLOT_PYTHON ?= /usr/bin/python3
+PLOTENV := build/plotenv
+PLOTRUNS := build/plots
+HBM_WAVE ?= $(PLOTRUNS)/hbm/spec/hbm/tt/hbm_ps_wave.txt
+$(PLOTENV)/bin/python:
+	$(PLOT_PYTHON) -m venv $(PLOTENV)
+	$(PLOTENV)/bin/pip install --no-cache-dir --disable-pip-version-check matplotlib
+plots: netlist layout extract $(PLOTENV)/bin/python
+	signoff sim signoff/aretank.toml curves --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --samples 0 -j 1 --out $(PLOTRUNS)/curves
+	signoff sim signoff/aretank.toml hbm --corner tt --samples 0 -j 1 --out $(PLOTRUNS)/hbm
+	MPLCONFIGDIR=$(PLOTENV)/mpl $(PLOTENV)/bin/python doc/plots.py --curves $(PLOTRUNS)/curves/spec/curves --hbm-wave $(HBM_WAVE) --out doc
+
+# Recorded run (not in CI): input 1 dB compression and IIP3 at 5.5 GHz at the
+# trimmed code, at tt and ss_hot on the extracted core (benches/linearity.tcl,
+# doc/runs/linearity.md), about 7 minutes a corner; then each corner's table
+# and figures from its run folder.
+linearity: netlist layout extract
+	@mkdir -p build/runs
+	set -o pipefail; signoff sim signoff/aretank.toml linearity --corner tt,ss_hot --samples 0 -j 1 --out build/runs/linearity 2>&1 | tee build/runs/linearity.log
+	@for c in tt ss_hot; do echo "---- linearity at $$c"; \
+	  grep -E '^(two|one) |^[a-z0-9_]+ = ' build/runs/linearity/spec/linearity/$$c/command.log || exit 1; done
+
+# The datasheet's plot of the model (not in CI): the model bench at tt into
+# build/runs/model, and doc/model_plot.py draws doc/model_sweep.png from its
+# code x frequency tables (matplotlib from the venv of `make plots`).
+model-record: netlist layout extract model $(PLOTENV)/bin/python
+	signoff sim signoff/aretank.toml model --corner tt --samples 0 -j 1 --out build/runs/model
+	MPLCONFIGDIR=$(PLOTENV)/mpl $(PLOTENV)/bin/python doc/model_plot.py build/runs/model/spec/model/tt doc/model_sweep.png tt

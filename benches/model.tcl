@@ -52,21 +52,15 @@
 # a relative path), and fails if it is missing or older than the source.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here rfmeas.tcl]
+source [file join $here deck.tcl]
 source [file join $here modelfit.tcl]
 source [file join $here clamp_rs.tcl]
-source [file join $here .. trim trim.tcl]
-set root [file normalize [file join $here ..]]
+set root $deck::root
 
-proc env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} { error "model: $name is not set (run under signoff)" }
-    return $::env($name)
-}
-set dir [env SIGNOFF_DIR]
-set vdd [env SIGNOFF_VDD]
-set temp [env SIGNOFF_TEMP]
-set header [env SIGNOFF_HEADER]
-set netlist [env SIGNOFF_NETLIST]
+set dir [deck::env SIGNOFF_DIR]
+set vdd [deck::env SIGNOFF_VDD]
+set temp [deck::env SIGNOFF_TEMP]
+set corner [deck::env SIGNOFF_CORNER]
 
 set f0 $fit::f0
 set w0 $fit::w0
@@ -204,9 +198,9 @@ foreach code $codes {
     lappend ctl {*}$fwd "ac lin 1 $f0 $f0" "wrdata $dir/blocks_fwd$code.txt [join $block_vecs]"
     lappend ctl {*}$rev "ac lin 1 $f0 $f0" "wrdata $dir/blocks_rev$code.txt [join $block_vecs]"
 }
-set deck [join [list \
-    "* aretank model bench: block runs at $::env(SIGNOFF_CORNER)" \
-    ".include $header" ".include $netlist" ".include $root/spice/aretank.spice" \
+deck::run $dir blocks [list \
+    "* aretank model bench: block runs at $corner" \
+    {*}[deck::includes] \
     "* the passive elements of the SPICE levels, each alone" {*}$fixtures \
     "* trim_bank alone: A (pad side) and B (tank node X) at 0 V, as in the circuit" \
     "Xbk bka bkb bkt2 bkt1 bkt0 bkv 0 trim_bank" \
@@ -219,9 +213,7 @@ set deck [join [list \
     "* the lna level at its own bias: 50 ohm at the pad and the output, IREF from the supply" \
     "Xlna lpad lout lvdd 0 liref lna" "Rlpad lpad 0 50" "Rlout lout 0 50" \
     "Vlvdd lvdd 0 dc $vdd" "Ilref lvdd liref dc $iref" \
-    ".control" "set wr_singlescale" "set wr_vecnames" {*}$ctl ".endc" ".end"] "\n"]
-set fh [open $dir/blocks.sp w]; puts $fh $deck; close $fh
-rf::ngspice $dir/blocks.sp $dir/blocks.log
+    ".control" "set wr_singlescale" "set wr_vecnames" {*}$ctl ".endc" ".end"]
 
 # an operating-point wrdata file: the values of VECS by name
 proc op_values {file vecs} {
@@ -358,16 +350,14 @@ foreach j $ports {
     foreach i $ports { lappend cctl "alter vc$i ac = [expr {$i eq $j ? 1 : 0}]" }
     lappend cctl "ac lin 1 $f0 $f0" "wrdata $dir/core_$j.txt i(vcg) i(vcs) i(vcd) i(vcb)"
 }
-set deck [join [list \
-    "* aretank model bench: lna_core at the lna level's bias, at $::env(SIGNOFF_CORNER)" \
-    ".include $header" ".include $netlist" \
+deck::run $dir core [list \
+    "* aretank model bench: lna_core at the lna level's bias, at $corner" \
+    {*}[deck::includes] \
     "Xc cg cs cd cb cvd 0 lna_core" \
     "Vcg cg 0 dc $vg ac 0" "Vcs cs 0 dc $vs ac 0" "Vcd cd 0 dc $vd ac 0" "Vcb cb 0 dc $vb ac 0" \
     "Vcvd cvd 0 dc $vdd" \
     ".control" "set wr_singlescale" "set wr_vecnames" "op" \
-    "wrdata $dir/core_op.txt i(vcs) i(vcb)" {*}$cctl ".endc" ".end"] "\n"]
-set fh [open $dir/core.sp w]; puts $fh $deck; close $fh
-rf::ngspice $dir/core.sp $dir/core.log
+    "wrdata $dir/core_op.txt i(vcs) i(vcb)" {*}$cctl ".endc" ".end"]
 # the core held at the lna level's voltages must carry the mirror's current at BIAS
 lassign [op_values $dir/core_op.txt {i(vcs) i(vcb)}] ics icb
 if {abs(-$icb - $iref) > 0.02*$iref} {
@@ -382,7 +372,7 @@ foreach j $ports {
 }
 
 # ---- 2. the .model card ----
-set card [list "* aretank model parameters at $::env(SIGNOFF_CORNER), from the block runs of benches/model.tcl" \
+set card [list "* aretank model parameters at $corner, from the block runs of benches/model.tcl" \
     ".model aretank_m aretank"]
 foreach k [lsort [dict keys $par]] {
     if {$k eq "cuunit_c" || $k eq "cuunit_r"} continue
@@ -411,15 +401,13 @@ foreach {v prot} $views {
         "Iref_$v vdd iref_$v dc $iref" \
         "Nm_$v in_$v out_$v vdd 0 iref_$v t2 t1 t0 aretank_m prot=$prot"
 }
-set deck [join [list \
-    "* aretank model bench: the Verilog-A model at $::env(SIGNOFF_CORNER)" \
+set pwd0 [pwd]; cd $dir
+deck::run $dir model [list \
+    "* aretank model bench: the Verilog-A model at $corner" \
     ".include $dir/params.inc" \
     {*}$inst \
     "Vdd vdd 0 dc $vdd" "Vmt2 t2 0 dc 0" "Vmt1 t1 0 dc 0" "Vmt0 t0 0 dc 0" \
-    ".control" "pre_osdi aretank.osdi" "set wr_singlescale" "set wr_vecnames" {*}$mctl ".endc" ".end"] "\n"]
-set fh [open $dir/model.sp w]; puts $fh $deck; close $fh
-set pwd0 [pwd]; cd $dir
-rf::ngspice model.sp $dir/model.log
+    ".control" "pre_osdi aretank.osdi" "set wr_singlescale" "set wr_vecnames" {*}$mctl ".endc" ".end"]
 cd $pwd0
 
 # ---- 4. the transistors over the codes at five frequencies, and protect alone ----
@@ -431,20 +419,15 @@ foreach code $codes {
     }
     lappend tctl "ac lin 5 4.5e9 6.5e9" "wrdata $dir/tr$code.txt v(rfin) v(rfout) v(pz)"
 }
-set deck [join [list \
-    "* aretank model bench: the transistors at $::env(SIGNOFF_CORNER)" \
-    ".include $header" ".include $netlist" ".include $root/spice/aretank.spice" \
-    [rf::ports rfin rfout $temp] \
-    "Rlink rfin prot 1e-3" "Vdd vdd 0 dc $vdd" "Iref vdd iref dc $iref" \
-    "Vtrim2 t2 0 dc 0" "Rtrim2 t2 trim2 1" "Vtrim1 t1 0 dc 0" "Rtrim1 t1 trim1 1" "Vtrim0 t0 0 dc 0" "Rtrim0 t0 trim0 1" \
-    "Xdut rfin prot rfout vdd vdd 0 iref trim2 trim1 trim0 aretank_core" \
+deck::run $dir transistors [list \
+    "* aretank model bench: the transistors at $corner" \
+    {*}[deck::includes] \
+    {*}[deck::rf_dut $vdd $temp 1e-3] \
     "* protect alone, from a 50-ohm port: |Z_ESD|" \
     "Vpz pz_e 0 dc 0 ac 1" "Rpz pz_e pz 50" \
     "Vpt2 pt2 0 dc 0" "Vpt1 pt1 0 dc 0" "Vpt0 pt0 0 dc 0" \
     "Xpz pz vdd 0 pt2 pt1 pt0 protect" \
-    ".control" "set wr_singlescale" "set wr_vecnames" {*}$tctl ".endc" ".end"] "\n"]
-set fh [open $dir/transistors.sp w]; puts $fh $deck; close $fh
-rf::ngspice $dir/transistors.sp $dir/transistors.log
+    ".control" "set wr_singlescale" "set wr_vecnames" {*}$tctl ".endc" ".end"]
 
 # ---- 5. figures ----
 # S11 and S21 from a forward run (a 1 V EMF behind 50 ohm): S11 = 2 V1 - 1, S21 = 2 V2
@@ -520,7 +503,7 @@ set s21n [db [lindex [ms 0 $f0 n] 1]]
 
 # the tables, for the record and the datasheet's plot
 set fh [open $dir/model_sweep.txt w]
-puts $fh "# aretank Verilog-A model at $::env(SIGNOFF_CORNER): code, f (GHz), S21 (dB), S11 (dB), with protection (prot = 1)"
+puts $fh "# aretank Verilog-A model at $corner: code, f (GHz), S21 (dB), S11 (dB), with protection (prot = 1)"
 foreach c $codes {
     foreach f [dict get $mt($c) freq] {
         lassign [ms $c $f p] s11 s21
@@ -529,7 +512,7 @@ foreach c $codes {
 }
 close $fh
 set fh [open $dir/transistor_sweep.txt w]
-puts $fh "# aretank transistors at $::env(SIGNOFF_CORNER): code, f (GHz), S21 (dB), S11 (dB); |Z_ESD| (ohm) at 5.5 GHz, transistors and model"
+puts $fh "# aretank transistors at $corner: code, f (GHz), S21 (dB), S11 (dB); |Z_ESD| (ohm) at 5.5 GHz, transistors and model"
 foreach c $codes {
     foreach f [dict get $tt($c) freq] {
         lassign [ts $c $f] s11 s21

@@ -14,13 +14,20 @@
 #
 # Rollett:  Delta = S11*S22 - S12*S21
 #           K = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12*S21|)
+# Edwards-Sinsky (one number):
+#           mu = (1 - |S11|^2) / (|S22 - Delta*conj(S11)| + |S12*S21|)
+#           the distance from the centre of the Smith chart of the load
+#           reflection to the nearest load that makes |Gamma_in| = 1;
+#           unconditionally stable when mu > 1. Its twin mu' (source plane)
+#           swaps ports 1 and 2; mu > 1 and mu' > 1 hold together.
 # Input admittance: Y = (1 - S11) / (1 + S11) / Z0.
 
 namespace eval rf {
     variable k_boltzmann 1.380649e-23
     variable t0 290.0
     variable z0 50.0
-    variable k_unilateral 1e9   ;# K of a two-port with S12*S21 = 0
+    variable k_unilateral 1e9   ;# K of a two-port with S12*S21 = 0, and mu
+                                ;# when its denominator is 0 too
     variable echo_log 1         ;# print ngspice's log on stdout (the command bench needs it)
 }
 
@@ -126,19 +133,34 @@ proc rf::rollett_k {r} {
     expr {(1.0 - $s11*$s11 - $s22*$s22 + $d*$d)/$den}
 }
 
-# Least K and largest |Delta| over the records from fmin to fmax.
+proc rf::cconj {a} { list [lindex $a 0] [expr {-[lindex $a 1]}] }
+
+# Edwards-Sinsky mu at one record (see the header; not mu', ports swapped).
+proc rf::mu {r} {
+    variable k_unilateral
+    set s11 [dict get $r S11]
+    set a [cabs [c- [dict get $r S22] [c* [delta $r] [cconj $s11]]]]
+    set den [expr {$a + [cabs [c* [dict get $r S12] [dict get $r S21]]]}]
+    if {$den == 0} { return $k_unilateral }
+    set m [cabs $s11]
+    expr {(1.0 - $m*$m)/$den}
+}
+
+# Least K, largest |Delta| and least mu over the records from fmin to fmax,
+# as the list {kmin dmax mumin}.
 proc rf::stability {records fmin fmax} {
-    set kmin ""; set dmax ""; set n 0
+    set kmin ""; set dmax ""; set mumin ""; set n 0
     foreach r $records {
         set f [dict get $r f]
         if {$f < $fmin - 1.0 || $f > $fmax + 1.0} continue
-        set k [rollett_k $r]; set d [cabs [delta $r]]
+        set k [rollett_k $r]; set d [cabs [delta $r]]; set m [mu $r]
         if {$kmin eq "" || $k < $kmin} { set kmin $k }
         if {$dmax eq "" || $d > $dmax} { set dmax $d }
+        if {$mumin eq "" || $m < $mumin} { set mumin $m }
         incr n
     }
     if {$n == 0} { error "rfmeas: no point from $fmin to $fmax Hz" }
-    list $kmin $dmax
+    list $kmin $dmax $mumin
 }
 
 # Worst (largest) |S11| in dB from fmin to fmax.
@@ -183,16 +205,44 @@ proc rf::read_inoise {file} {
     return $v
 }
 
+# The noise figure in dB at each frequency of a wrdata file of
+# inoise_spectrum (a noise sweep): a list of {f nf_db}, in the file's order.
+proc rf::read_nf_table {file {rs 50.0}} {
+    if {![file readable $file]} { error "rfmeas: no noise file $file" }
+    set fh [open $file r]; set lines [split [string trim [read $fh]] "\n"]; close $fh
+    if {[lindex $lines 0 0] ne "frequency" || [lindex $lines 0 1] ne "inoise_spectrum"} {
+        error "rfmeas: $file is not a noise spectrum: '[lindex $lines 0]'"
+    }
+    set out {}
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2} { error "rfmeas: $file has a row of [llength $words] numbers: '$line'" }
+        lassign $words f v
+        if {![string is double -strict $f] || [regexp -nocase {nan|inf} $f]} { error "rfmeas: $file has no frequency in '$line'" }
+        lappend out [list $f [nf_db $v $rs]]
+    }
+    if {![llength $out]} { error "rfmeas: $file has no rows" }
+    return $out
+}
+
 # ngspice control lines for one two-port case: forward and reverse AC runs and
 # the noise run, each written to PREFIX_fwd.txt, PREFIX_rev.txt, PREFIX_noise.txt.
-# v1, v2: the port sources; p1, p2: the port nodes; sweep: "lin N f1 f2".
+# v1, v2: the port sources; p1, p2: the port nodes; sweep: "lin N f1 f2";
+# fnoise: one frequency, or a sweep "lin N f1 f2" for the noise run.
 proc rf::control_case {prefix v1 v2 p1 p2 sweep fnoise {noise 1}} {
     set l {}
     lappend l "alter $v1 ac = 1" "alter $v2 ac = 0" "ac $sweep" "wrdata ${prefix}_fwd.txt v($p1) v($p2)"
     lappend l "alter $v1 ac = 0" "alter $v2 ac = 1" "ac $sweep" "wrdata ${prefix}_rev.txt v($p1) v($p2)"
     lappend l "alter $v1 ac = 1" "alter $v2 ac = 0"
     if {$noise} {
-        lappend l "noise v($p2) $v1 lin 1 $fnoise $fnoise" "wrdata ${prefix}_noise.txt inoise_spectrum"
+        if {[llength $fnoise] == 1} {
+            lappend l "noise v($p2) $v1 lin 1 $fnoise $fnoise"
+        } else {
+            # a sweep leaves the integrated noise's plot current: step back
+            # to the spectrum's
+            lappend l "noise v($p2) $v1 $fnoise" "setplot previous"
+        }
+        lappend l "wrdata ${prefix}_noise.txt inoise_spectrum"
     }
     join $l "\n"
 }
