@@ -7,12 +7,13 @@ pins, in series between the RF pad and the clamps. At RF the pad sees the clamps
 the tank's few hundred ohms, so large, robust clamps cost little gain (the specification
 allows 0.8 dB); during a discharge the tank's coil carries the current to the clamps.
 
-Stage 2 of three: the whole circuit at every corner and in mismatch, with the trim pick
-held over a tester's window and the MIM capacitance swept between its corners, and the
-four leaf cells drawn (layout/core.tcl), each clean in DRC and LVS, so that every row
-runs on their extracted netlists. The Verilog-A model, the trim write-up and the
-datasheet are stage 3. What is not built or not met is in signoff/pending, which CI
-prints.
+The IP is complete: the whole circuit at every corner and in mismatch, with the trim
+pick held over a tester's window and the MIM capacitance swept between its corners; the
+four leaf cells drawn (layout/CELL.tcl), each clean in DRC and LVS, so that every row
+runs on their extracted netlists; the Verilog-A model (model/aretank.va) with its
+parameters from block runs at each corner, held against the transistors; the production
+trim procedure; and the datasheet, **[doc/datasheet.md](doc/datasheet.md)**. What is not
+met stands in signoff/pending, which CI prints.
 
 ## Block diagram
 
@@ -34,14 +35,15 @@ prints.
 
 | cell | file | what it is | drawn |
 |---|---|---|---|
-| lna_core | xschem/lna_core.sch | M1 input (36 fingers of 4 um), M2 cascode (the same), Mb mirror reference interdigitated with M1 (M1:Mb = 36:3), Cex | layout/core.tcl, 44 x 15 um |
-| trim_bank | xschem/trim_bank.sch | C0 and units Cu, 2Cu, 4Cu (cap_cmim, units of one size with dummies around), each unit in series with an lv NMOS switch beside it, whose gate is fed through 20 kohm or more; weak pulls to code 4 | layout/core.tcl, 93 x 91 um |
-| esd_clamps | xschem/esd_clamps.sch | gate-tied sg13_hv_pmos (up-diode to VDD) and sg13_hv_nmos (down-diode to VSS), 600 fingers each in guard rings, 24 um buses for 0.7 A | layout/core.tcl, 135 x 220 um |
-| power_clamp | xschem/power_clamp.sch | rhigh-cap_cmim RC trigger, inverter, 3000 um lv NMOS clamp | layout/core.tcl, 178 x 94 um |
+| lna_core | xschem/lna_core.sch | M1 input (36 fingers of 4 um), M2 cascode (the same), Mb mirror reference interdigitated with M1 (M1:Mb = 36:3), Cex | layout/lna_core.tcl, 44 x 15 um |
+| trim_bank | xschem/trim_bank.sch | C0 and units Cu, 2Cu, 4Cu (cap_cmim, units of one size with dummies around), each unit in series with an lv NMOS switch beside it, whose gate is fed through 20 kohm or more; weak pulls to code 4 | layout/trim_bank.tcl, 93 x 91 um |
+| esd_clamps | xschem/esd_clamps.sch | gate-tied sg13_hv_pmos (up-diode to VDD) and sg13_hv_nmos (down-diode to VSS), 600 fingers each in guard rings, 24 um buses for 0.7 A | layout/esd_clamps.tcl, 135 x 220 um |
+| power_clamp | xschem/power_clamp.sch | rhigh-cap_cmim RC trigger, inverter, 3000 um lv NMOS clamp | layout/power_clamp.tcl, 178 x 94 um |
 | coil | spice/coil.spice | lumped coil: L with R = 2π·5.5 GHz·L/15 (Q = 15 at 5.5 GHz), the same at DC | no (coils lie outside the core) |
 | lna | spice/lna.spice | Csh and Cb, Lg, lna_core, Ls, Ld, output tap Co/Cp, Ro, RB, supply decap | no |
 | protect | spice/protect.spice | Lt (1.25 nH) ∥ trim_bank from the pad to X; esd_clamps, Cx and the bleed Rb at X | no |
-| aretank | spice/aretank.spice | pads (estimated capacitance), protect, lna, power_clamp | no |
+| aretank | spice/aretank.spice | pads (estimated capacitance), protect, lna, power_clamp (its VDD a port of aretank_core, tied to VDD in aretank) | no |
+| model | model/aretank.va | the Verilog-A model: every element of the SPICE levels, each leaf cell as the admittance of its block run | no |
 
 Ports of `aretank`: RFIN (the pad, 50-ohm source), RFOUT (an on-chip port into the
 next stage's 50 ohm, AC-coupled; it is not bonded and has no clamps of its own), VDD,
@@ -56,7 +58,8 @@ insertion, through the receive chain that RFOUT drives: a 5.5 GHz tone into RFIN
 the chain's output read at each code, whose own gain cancels in the differences. The
 repeatability taken is eps = 0.01 dB on the difference of two averaged code readings
 (each reading's sigma at most 0.0024 dB), with a reference code read between the codes
-to take out drift; the write-up of the averaging and the order of codes is stage 3. S21
+to take out drift (trim::plan and trim::relative; the count of rounds from a reading's
+repeatability, trim::rounds; the write-up is section 9 of the datasheet). S21
 sees the tank only to second order, so every code within eps of the highest is one that
 production may pick: the rf bench takes them all as pickable, and S21, S11, NF, |Z_ESD|
 and the penalty are each the worst over them. It prints also the exact pick, the |Z|
@@ -134,14 +137,19 @@ From `signoff run signoff/aretank_own.toml` (signoff 1.6c), run on 2026-12-22, v
 Two commands do all the set-up and work on a fresh machine with the tools below:
 
     make          # netlists from xschem, the drawn cells (Magic) and their merged
-                  # extractions, then the rf and function benches at typical
+                  # extractions, the model (OpenVAF), then the rf, function and
+                  # model benches at typical
     make test     # what CI (.ci/run) calls: unit tests, signoff run on each configuration,
                   # the pending list, and the time of each bench
 
-Others: `make results` rewrites the tables above from the last `signoff run`s;
-`make crossings` records every locked row and the block benches at the crossing corners
-(doc/runs/crossings.md; not in CI); `make layout` draws the cells into build/layout.
-One bench at one corner while designing: `signoff sim signoff/aretank.toml rf --corner tt`.
+Others: `make results` rewrites the tables above and the datasheet's from the last
+`signoff run`s; `make crossings` records every locked row and the block benches at the
+crossing corners (doc/runs/crossings.md); `make plots` draws the datasheet's curves
+(doc/plots.md); `make model-record` draws the model's code sweep (doc/model_sweep.png);
+`make linearity` records P1dB and IIP3 at tt and ss_hot (doc/runs/linearity.md);
+`make layout-pictures` draws doc/layout_CELL.png; none of these is in CI. `make layout`
+draws the cells into build/layout. One bench at one corner while designing:
+`signoff sim signoff/aretank.toml rf --corner tt`.
 
 ## Tools the project needs
 
@@ -152,32 +160,45 @@ One bench at one corner while designing: `signoff sim signoff/aretank.toml rf --
   esd_clamps.toml and power_clamp.toml judge each drawn cell (DRC, LVS, one row). Its
   last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
   everything that failed stands in signoff/pending.
-- ngspice, xschem, Magic, KLayout (through $PYTHON_EXE, which has the klayout module),
-  the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), tclsh 8.6 with tcltest, make.
-  .ci/run installs the Debian packages (make, tcl, tcllib, time) and fails if a tool or
-  the kit is missing.
+- ngspice, xschem, Magic, OpenVAF, KLayout (through $PYTHON_EXE, which has the klayout
+  module), the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), tclsh 8.6 with
+  tcltest, make. .ci/run installs the Debian packages (make, tcl, tcllib, time) and
+  fails if a tool or the kit is missing. `make plots` and `make model-record` make a
+  Python venv with matplotlib under build/ (they need Debian's python3-venv).
 
 ## Layout of the project
 
-- xschem/: the leaf cells; spice/: the levels above them; layout/core.tcl: the four
-  leaf cells drawn in Magic with the kit's device generators; layout/merge.tcl: the
-  clamps' extracted netlists with their alike parallel devices merged; layout/plot.py:
-  the layout pictures in doc/.
-- benches/: rf.tcl and rfmeas.tcl (small-signal bench, the trim pick over its window,
-  S-parameters, NF, Rollett K and |Δ|), function.tcl (power-up ramp, trim, tone),
-  hbm.sp (1 kV HBM in five modes, with the clamps' series resistance estimated from the
-  drawing), hbm_cal.sp (the HBM source into a short), the drawn cells' own benches
-  (lna_core_mirror.sp, trim_bank_q.sp, esd_clamps_drop.sp, power_clamp_on.sp),
-  crossings.tcl, and block benches used while designing: lna_alone.sp,
-  protect_codes.sp, pclamp_ramp.sp.
-- trim/trim.tcl: the production trim procedure (highest S21, ties to the lower code;
+- xschem/: the leaf cells; spice/: the levels above them; model/aretank.va: the
+  Verilog-A model.
+- layout/: CELL.tcl, the four leaf cells drawn in Magic with the kit's device
+  generators, one file a cell, with their shared helpers in draw.tcl; rhigh_marks.py:
+  trim_bank's rhigh markers (klayout.db); merge.tcl: the clamps' extracted netlists with
+  their alike parallel devices merged; plot.py: the layout pictures (KLayout's layout
+  view with the kit's layer properties).
+- benches/: rf.tcl (small-signal bench, the trim pick over its window, S-parameters,
+  NF, Rollett K, |Δ| and μ) with rfmeas.tcl (the two-port measurements) and deck.tcl
+  (deck pieces shared by the command benches); function.tcl (power-up ramp, trim,
+  tone); hbm.tcl with hbmdeck.tcl (1 kV HBM in five modes from one table of modes and
+  one of thin-oxide devices; the clamps' series resistance estimated from the drawing,
+  clamp_rs.tcl); hbm_cal.sp (the HBM source into a short); model.tcl with modelfit.tcl
+  (the model's block runs, parameters and comparison with the transistors); the drawn
+  cells' own benches (lna_core_mirror.sp, trim_bank_q.sp, esd_clamps_drop.sp,
+  power_clamp_on.sp); curves.tcl and linearity.tcl with linmeas.tcl (the datasheet's
+  curves and linearity, no row); crossings.tcl; and block benches used while
+  designing: lna_alone.sp, protect_codes.sp, pclamp_ramp.sp.
+- trim/trim.tcl: the production trim procedure (the reading plan with a reference
+  code, the relative S21, the count of rounds, highest S21 with ties to the lower code,
   the pickable codes within eps).
 - signoff/: aretank.limits.toml (a copy of the locked limits), aretank.toml (the locked
-  rows, a few own rows, a planted fault), aretank_own.toml (the project's own rows),
-  one configuration a drawn cell, parts/design.toml (cells, layouts, benches, included by
-  both aretank configurations), parts/crossings.toml (the crossing corners), pending.
+  rows, the project's own rows on the benches and the model, two planted faults),
+  aretank_own.toml (the project's own rows), one configuration a drawn cell,
+  parts/design.toml (cells, layouts, benches, included by both aretank configurations),
+  parts/crossings.toml (the crossing corners), pending.
 - tests/: tcltest files with known answers (tests/cases/), planted faults
-  (tests/faults/), tests/cputime.tcl (time of each bench from the run's logs).
-- doc/: design_review.rst (the review table), failures.md (design failures, cause and
-  fix), layout_*.png and layout_esd.md (the drawn cells, the clamps' series
-  resistance), runs/ (recorded runs outside CI), results.tcl (the tables above).
+  (tests/faults/: the tank coil's unit slip and the Cb size slip in circuits, a missing
+  via column in the layout), tests/cputime.tcl (time of each bench from the run's logs).
+- doc/: datasheet.md; design_review.rst (the review table); failures.md (design
+  failures, cause and fix); plots.py, plots.md and model_plot.py with the curves they
+  draw; layout_*.png and layout_esd.md (the drawn cells, the clamps' series
+  resistance); runs/ (recorded runs outside CI: crossings, linearity, the trim drift,
+  the function bench's gain); results.tcl (the results tables).
