@@ -94,11 +94,16 @@ test: netlist layout extract model
 crossings: netlist layout extract
 	tclsh benches/crossings.tcl doc/runs/crossings.md
 
-# The README's results tables, from the last `signoff run` of aretank.toml and
+# The README's and the datasheet's results tables (and the datasheet's table of
+# the model at each corner), from the last `signoff run` of aretank.toml and
 # aretank_own.toml (RUNS= names another build folder, such as a clean clone's).
 RUNS ?= build/signoff
 results:
 	for f in README.md doc/datasheet.md; do tclsh doc/results.tcl $$f signoff/aretank.toml $(RUNS)/aretank signoff/aretank_own.toml $(RUNS)/aretank_own || exit 1; done
+	tclsh doc/corners.tcl doc/datasheet.md model $(RUNS)/aretank model model_band model_zesd_err model_s11_err model_zpeak_code_err model_s21 model_rp model_notank model_clamps_c
+	tclsh doc/corners.tcl doc/datasheet.md stability $(RUNS)/aretank stability_k stability_delta stability_mu
+	tclsh doc/corners.tcl doc/datasheet.md hbm $(RUNS)/aretank hbm hbm_oxide_ps hbm_oxide_ns hbm_oxide_nd hbm_oxide_pd hbm_oxide_vddvss hbm_cal_ipeak hbm_cal_rise
+	tclsh doc/corners.tcl doc/datasheet.md power $(RUNS)/aretank power clamp_ramp function_tt function
 
 # The datasheet's curves (not in CI): the curves bench at the five corners and
 # the hbm bench at tt, each on the extracted core into its own folder under

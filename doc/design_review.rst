@@ -4,7 +4,8 @@ Design review of aretank
 The plan was reviewed before design work, by reading and arithmetic, against the
 specification and the locked limits; later readings added cases (F11–F13 from a second
 reading, checked on the first circuit; R1–R6 from a review of the first circuit's
-netlists and runs; F14–F19 from a review of the changed plan). Each finding below is a
+netlists and runs; F14–F19 from a review of the changed plan; F20–F24 from a review of
+the stage-3 plan; R7–R9 from a review of stage 2). Each finding below is a
 failing case that could be shown. Figures in the last column name their run:
 
 - "signoff run": ``signoff run signoff/aretank.toml`` of 2026-12-22 at commit 93934cf (the drawn
@@ -19,10 +20,12 @@ failing case that could be shown. Figures in the last column name their run:
 - "function runs": the three runs in doc/runs/function_gain.md (schematic, first cut of
   stage 2, tt).
 - Block benches: ``signoff sim signoff/aretank.toml BENCH --corner tt``.
+- "``signoff sim``" with a corner list: the named bench alone at those corners on the
+  extracted netlists, 2026-12-22, on the circuit of this tree.
+- "``--only faults``": ``signoff run signoff/aretank.toml --only faults`` of 2026-12-22.
 
 Status: *covered* means that the named row or run exists and holds now; *open* means
-that a row or run shows the case and it stands in signoff/pending; *stage 3* means that
-the part that covers it is not built yet and is listed in signoff/pending.
+that a row or run shows the case and it stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -92,8 +95,8 @@ the part that covers it is not built yet and is listed in signoff/pending.
      - A bonded RFOUT has no ESD path.
      - moderate
      - RFOUT is an on-chip port into the next stage, not bonded.
-     - Stated in the README's ports; the datasheet states it as a condition of use
-       (*stage 3*).
+     - *Covered*: stated in the README's ports and as a condition of use in the
+       datasheet (doc/datasheet.md, sections 2 and 12).
    * - F8
      - The function bench at RF time steps over the whole 10 us ramp takes minutes a
        corner.
@@ -112,8 +115,10 @@ the part that covers it is not built yet and is listed in signoff/pending.
      - A model bank of ideal C(code) misses the switch loss, about 0.3 dB of the
        0.5 dB agreement.
      - moderate
-     - Model units carry Ron (on) or off-state C (off), fitted from a trim_bank run.
-     - Row model, *stage 3*.
+     - Model units carry Ron (on) or off-state C (off), fitted from a trim_bank run
+       over the eight codes, and the bank's C to VSS at each side with each switch's
+       change (model/aretank.va, benches/modelfit.tcl).
+     - *Covered*: rows model and model_zesd_err at every corner (F22), signoff run.
    * - F11
      - S21 sees the tank only to second order, so a tester whose readings differ by a
        few hundredths of a dB may pick a code far from the \|Z\| peak, where \|Z_ESD\| is
@@ -243,7 +248,8 @@ the part that covers it is not built yet and is listed in signoff/pending.
      - Found: 0.15 dB is the supply feed (0.5 ohm with the 20 pF decap under the
        cascode's gate), 0.02 dB compression at −30 dBm, 0.02 dB the time step, about
        0.06 dB not explained. The bench keeps the specification's supply; the
-       datasheet is to state that VDD must be an RF ground (*stage 3*).
+       datasheet states that VDD must be an RF ground at 5.5 GHz at the IP's pins
+       (doc/datasheet.md, section 12).
      - Function runs (doc/runs/function_gain.md): −40 dBm 15.458 dB, 128 points a
        cycle 15.460 dB, 1 mohm supply feed 15.590 dB, against 15.441 dB and a search
        S21 of 15.651 dB.

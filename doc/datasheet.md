@@ -91,11 +91,90 @@ The tables are written by doc/results.tcl from the runs named under each.
 
 ## 5. Stability
 
+The rf bench computes Rollett's K and |Δ| and the single-number stability
+factor μ (Edwards–Sinsky, μ = (1 − |S11|²)/(|S22 − Δ·S11*| + |S12·S21|)) from
+0.1 to 20 GHz in 100 MHz steps at every code, protected, and each row takes the
+least (K, μ) or the largest (|Δ|) over codes and frequencies. The amplifier is
+unconditionally stable where K > 1 and |Δ| < 1, or equally where μ > 1:
+
+Limits: K at least 1, |Δ| at most 1 (locked rows), μ at least 1 (the project's row).
+
+<!-- stability: begin -->
+<!-- stability: end -->
+
+The least μ and the largest |Δ| fall at 20 GHz, the top of the sweep, where
+both ports reflect (|S22| about 0.99, S21 about −31 to −35 dB): μ is about
+1/|S22| there, a small margin that the input's bleed resistor at X and Ro at
+the output set; it is not a resonance. Below 1 GHz, where Co and Cb are open,
+the bleed resistor Rb and Ro load both ports so that |Δ| stays under 1.
+
 ## 6. ESD: human-body model
+
+The hbm bench zaps each pin combination of an unpowered aretank with the JS-001
+network (100 pF at 1 kV, 1.5 kohm, 7.5 µH; a calibration run into a short gives
+the rows hbm_cal_ipeak and hbm_cal_rise), every other pin floating on 1 Gohm.
+In the PS zap (positive into RFIN, VSS grounded) the current runs pad → Lt →
+up-diode → VDD → power clamp → VSS, and M1's gate follows the pad through Cb
+and Lg. Each mode prints the worst thin-oxide voltage over every thin gate
+(M1, M2, Mb, the trim switches, the power clamp and its inverter), each held to
+the input gate's 4.0 V bar. The clamps' series resistance (well, diffusion and
+straps), which the kit's junction model lacks and a capacitance-only
+extraction does not give, is a labelled estimate from the drawing, 0.57 ohm
+(doc/layout_esd.md, benches/clamp_rs.tcl).
+
+Rows: hbm (locked, M1's gate in the PS zap) and hbm_oxide_MODE (every thin gate,
+in PS, NS: negative into RFIN with VSS grounded, ND: negative with VDD grounded,
+PD: positive with VDD grounded, and vddvss: positive into VDD with VSS grounded),
+each at most 4.0 V; the source's calibration at tt, 0.60 to 0.74 A and 2 to 10 ns.
+
+<!-- hbm: begin -->
+<!-- hbm: end -->
+
+![1 kV PS zap at tt](hbm_ps.png)
+
+The pad peaks at 4.22 V and M1's gate at 3.21 V at tt (hbm bench, extracted;
+`make plots`): the coil carries the discharge to the clamps, so the tank that
+isolates the clamps at 5.5 GHz stands in the discharge path with its 2.9 ohm of
+series resistance. RFOUT is not bonded and has no clamps; it is not zapped.
 
 ## 7. Power-up and the power clamp
 
+The function bench ramps VDD from 0 to the corner's supply in 10 µs through
+0.5 ohm, IREF following; the production trim search picks the code at full
+supply; a −30 dBm 5.5 GHz tone from 50 ohm then runs for 100 cycles after
+settling, and the gain is read from its Fourier component at RFOUT. The power
+clamp's RC trigger (τ about 0.5 µs) must not fire on the ramp: its current over
+the ramp is the row clamp_ramp.
+
+Limits: power at most 12 mW at tt; clamp_ramp at most 100 µA; function_tt and
+function at least 11 dB.
+
+<!-- power: begin -->
+<!-- power: end -->
+
+The tone's gain reads about 0.2 dB under the small-signal S21 of the same code:
+most of it is the 0.5-ohm supply feed (section 12, doc/runs/function_gain.md).
+
 ## 8. Linearity
+
+A recorded run outside CI (`make linearity`, 2026-12-22, doc/runs/linearity.md):
+the linearity bench on the extracted core at the trimmed code, powered through
+0.5 ohm as in the function bench; two tones 10 MHz apart at −50 to −40 dBm a
+tone for IIP3, one tone stepped from −40 to −12 dBm for the 1 dB compression
+point, each from its own transient's Fourier components.
+
+| figure | tt (code 3) | ss_hot (code 1) |
+|---|---|---|
+| small-signal gain in the transient | 15.0 dB | 13.6 dB |
+| input 1 dB compression point | −18.9 dBm | −16.8 dBm |
+| output 1 dB compression point | −4.9 dBm | −4.2 dBm |
+| IIP3 (lines fitted from −50 to −40 dBm a tone) | −6.2 dBm | −3.3 dBm |
+| OIP3 | 8.8 dBm | 10.3 dBm |
+| slope of IM3 over the fit | 3.03 | 2.99 |
+
+The compression is the output's: near P1dB the drain swings about 1 V peak on
+the 1.2 V supply. A run at half the time step (tt) moves the figures by at most
+0.13 dB.
 
 ## 9. Production trim
 
@@ -125,7 +204,8 @@ and so does any drift that is linear over the three readings.
 ### 9.3 How many rounds
 
 S21 sees the tank only to second order: near the |Z_ESD| peak, neighbouring codes
-differ by a few thousandths of a dB (table 9.1), so the pick needs the difference
+differ by a few thousandths of a dB (at tt, 0.0037 dB from code 3 to code 2
+and 0.0027 dB to code 4, doc/runs/trim_drift.md), so the pick needs the difference
 of two codes' values to be known within ε = 0.01 dB. A code's value carries
 1.5 σ1² of variance a round, σ1 being one reading's repeatability; two codes that
 share no reference reading differ with 3 σ1² a round. At three sigma the count
@@ -142,7 +222,16 @@ a few readings, read on a golden part); take it from the tester, not from this
 table. After N rounds each code's value has a sigma of at most 0.0024 dB, the
 bound that the rf bench's pickable window assumes.
 
-Drift with temperature. TRIM_DRIFT_TEXT
+Drift with temperature. S21 at the pick moves by −0.0083 dB/K (rf bench at
+tt at 17, 27 and 37 °C, extracted; doc/runs/trim_drift.md), two to three times
+the step between neighbouring codes there, while the differences between codes
+move by about 0.00005 dB/K. The reference readings take out any drift that is
+linear over a code's three readings; what is left is the curvature of the
+die's temperature in time, (1/2)·|dS21/dT|·ΔT·(Δt/τ)² at most for a settling
+of ΔT with time constant τ and readings Δt apart: with 1 ms readings it stays
+under 0.0001 dB for τ ≥ 10 ms and ΔT ≤ 1 K. So the tester starts the readings
+once the part has settled for five τ after power-up, and keeps the readings
+evenly spaced.
 
 ### 9.4 The pick
 
@@ -201,7 +290,8 @@ codes from 4 to 7 GHz in 10 MHz steps, runs the extracted transistors over the
 eight codes at 4.5 to 6.5 GHz with protect alone for |Z_ESD|, and holds the two
 against each other. Its agreement at each corner:
 
-MODEL_TABLE
+<!-- model: begin -->
+<!-- model: end -->
 
 The model is exact at 5.5 GHz to the block runs' precision, since every element
 is read there; away from 5.5 GHz the G + jωC form of each admittance departs
@@ -216,6 +306,28 @@ The plot is the model's (lines) with the extracted transistors' points over it
 (circles), from `make model-record` (the model bench at tt).
 
 ## 11. Layout
+
+The four leaf cells are drawn in Magic with the kit's device generators
+(layout/CELL.tcl), each clean in the kit's DRC and matching its schematic in
+LVS (signoff run of signoff/CELL.toml, in CI); every row of section 4 runs on
+their extracted netlists (capacitance only). The coils and the pads lie outside
+the drawn core.
+
+| cell | size | area | drawn |
+|---|---|---|---|
+| lna_core | 44.10 × 14.93 µm | 658 µm² | M1 with Mb interdigitated (dummies at both ends), M2 above, Cex |
+| trim_bank | 92.50 × 91.08 µm | 8 425 µm² | C0, seven unit MIMs with dummies, the switches beside them, the rhigh gate feeds, bias resistors and weak pulls |
+| esd_clamps | 135.28 × 219.56 µm | 29 702 µm² | Dn and Dp, 50 columns of 6 devices each in guard rings, TopMetal buses for 0.7 A |
+| power_clamp | 177.98 × 94.00 µm | 16 730 µm² | the 3000 µm clamp NMOS, its inverter, the rhigh–MIM trigger |
+
+![lna_core](layout_lna_core.png)
+![trim_bank](layout_trim_bank.png)
+![esd_clamps](layout_esd_clamps.png)
+![power_clamp](layout_power_clamp.png)
+
+The pictures are KLayout's own view with the kit's layer properties
+(`make layout-pictures`, layout/plot.py). The clamps' current rule and series
+resistance are in doc/layout_esd.md.
 
 ## 12. Application notes
 
@@ -238,4 +350,33 @@ The plot is the model's (lines) with the extracted transistors' points over it
 
 ## 13. Curves
 
+Generated by `make plots` from the curves bench on the extracted core
+(doc/plots.md); the trimmed code is the exact pick of each corner.
+
+![S21 and S11 at the trimmed code, tt, ss_hot, ff_cold](s_params.png)
+
+![Noise figure at the trimmed code](nf.png)
+
+![|Z_ESD| at 5.5 GHz against the code, five corners](zesd_codes.png)
+
+At ss corners the |Z_ESD| peak sits at code 1, at ff corners at codes 5 and 6,
+and the pick follows it (circles); the MIM sweep of the project's own rows
+(aretank_own in section 4) holds |Z_ESD| at every pickable code over the MIM's
+±10 % at each corner.
+
 ## 14. Sources of the figures
+
+- Section 4, 5, 6, 7 and 10 tables: `make test` through .ci/run on a clean clone
+  (RUN_NAME): `signoff run signoff/aretank.toml` (every locked row and the
+  project's rows on the benches and the model, five corners, 20 mismatch samples
+  at tt) and `signoff run signoff/aretank_own.toml` (five corners × 21 MIM
+  points), on the drawn cells' extracted netlists; the model rows from the model
+  bench (the Verilog-A model against the extracted transistors). Written by
+  doc/results.tcl and doc/corners.tcl (`make results`).
+- Section 8: `make linearity`, doc/runs/linearity.md (extracted, tt and ss_hot).
+- Section 9: tests/trim.test (the procedure's known answers and failures);
+  doc/runs/trim_drift.md (the rf bench at tt at 17, 27 and 37 °C, extracted).
+- Section 12: doc/runs/function_gain.md (schematic, tt, stage 2).
+- Section 10 plot: `make model-record` (model bench, tt, extracted); section 6
+  and 13 plots: `make plots` (curves and hbm benches, extracted; doc/plots.md);
+  section 11 pictures: `make layout-pictures`.
