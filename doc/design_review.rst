@@ -8,9 +8,10 @@ netlists and runs; F14–F19 from a review of the changed plan; F20–F24 from a
 the stage-3 plan; R7–R9 from a review of stage 2). Each finding below is a
 failing case that could be shown. Figures in the last column name their run:
 
-- "signoff run": ``signoff run signoff/aretank.toml`` of 2026-12-22 at commit 93934cf (the drawn
-  cells' extracted netlists, five corners, 20 mismatch samples at tt), run by ``make test``
-  on a clean clone; the README's first results table comes from it.
+- "signoff run": ``signoff run signoff/aretank.toml`` of 2026-12-22 at commit bfed28a (the drawn
+  cells' extracted netlists, five corners, 20 mismatch samples at tt; the model bench at
+  the five corners), run by ``make test`` on a clean clone; the README's first results
+  table comes from it.
 - "own run": ``signoff run signoff/aretank_own.toml`` in the same ``make test`` (five
   corners, each with the MIM scale swept over 21 points from −10 to +10 %).
 - "cell runs": ``signoff run signoff/CELL.toml`` for the four drawn cells, same
@@ -103,7 +104,7 @@ that a row or run shows the case and it stands in signoff/pending.
      - moderate
      - 1 ns steps over the ramp, RF steps over the tone window only.
      - *Covered*: CI prints each bench's time (tests/cputime.tcl): function
-       749 s for its five runs, signoff run.
+       699 s for its five runs, signoff run.
    * - F9
      - With Co and Cb open at 0.1 GHz there is no loss, and Rollett \|Δ\| reaches
        0.98–0.999.
@@ -149,7 +150,7 @@ that a row or run shows the case and it stands in signoff/pending.
      - No configuration held the extracted core to the RF rows, and DRC and LVS were
        not gated: a release could carry schematic figures.
      - serious
-     - The four cells drawn in layout/core.tcl, each with its layout key in
+     - The four cells drawn in layout/CELL.tcl (helpers in layout/draw.tcl), each with its layout key in
        signoff/parts/design.toml (included by aretank.toml), so every row runs on the
        extracted netlists; a kind-analog configuration a cell.
      - *Covered*: every row of the signoff run is on the extracted netlists (the
@@ -201,7 +202,8 @@ that a row or run shows the case and it stands in signoff/pending.
        clamps' extracted netlists merged (layout/merge.tcl); the rf bench sweeps only
        the protected state.
      - *Covered*: CI prints each bench's time and each configuration's wall time
-       (tests/cputime.tcl); the whole ``make test`` took 15 min 39 s on 8 cores.
+       (tests/cputime.tcl); the whole ``make test`` took 17 min 17 s on 8 cores, the
+       model bench 56 s of CPU for its five runs and its fault 45 s.
    * - F19
      - The HBM budget row still said 0.9 V for the power clamp at ss_hot; the first
        circuit gave 0.92–1.38 V.

@@ -69,21 +69,24 @@ peak's code, the pick's detune x* against the |Z| peak, and the worst |Z| at 0.0
 ## Results
 
 The figures below come from `make test` through .ci/run on a clean clone of commit
-93934cf (2026-12-22, 15 min 39 s on 8 cores), the circuit and layout of this tree:
-every locked row on the drawn cells' extracted netlists at the five corners and in 20
-mismatch samples, the project's own rows over five corners times 21 MIM points. Each
-drawn cell's own configuration (DRC, LVS, one row) ended SIGNOFF PASS in the same run.
-Only SIGNOFF PASS is signed off; both tables below are OPEN: the model row (stage 3) and
-the trim pick's x* budget stand in signoff/pending.
+bfed28a (2026-12-22, 17 min 17 s on 8 cores), the circuit, layout and model of this
+tree: every locked row on the drawn cells' extracted netlists at the five corners and in
+20 mismatch samples, the model rows from the model bench (the Verilog-A model with its
+parameters from block runs of the extracted cells, against the extracted transistors),
+the project's own rows over five corners times 21 MIM points. Each drawn cell's own
+configuration (DRC, LVS, one row) ended SIGNOFF PASS in the same run. Only SIGNOFF PASS
+is signed off: aretank ended **SIGNOFF PASS**, every locked row met; aretank_own ended
+SIGNOFF OPEN, with the trim pick's x* budget (mim_xstar) in signoff/pending after four
+recorded attempts (doc/failures.md), its |Z_ESD| row over the same points met.
 
 <!-- results: begin -->
-The tables are written by doc/results.tcl (`make results`) from the last runs named under each. "tt" is the typical corner; "worst" is over the corners, and over the 20 mismatch samples or the MIM points where a row has them; "netlist" says whether the figure comes from the drawn cells' extracted netlists or from the schematic.
+The tables are written by doc/results.tcl (`make results`) from the last runs named under each. "tt" is the typical corner; "worst" is over the corners, and over the 20 mismatch samples or the MIM points where a row has them; "from" says whether the figure comes from the drawn cells' extracted netlists, from the schematic, or from the Verilog-A model (its parameters from block runs of the extracted cells, held against the extracted transistors).
 
 ### aretank
 
-From `signoff run signoff/aretank.toml` (signoff 1.6c), run on 2026-12-22, verdict OPEN.
+From `signoff run signoff/aretank.toml` (signoff 1.6c), run on 2026-12-22, verdict PASS.
 
-| row | about | limit | tt | worst | where | netlist | status |
+| row | about | limit | tt | worst | where | from | status |
 |---|---|---|---|---|---|---|---|
 | s21 | S21 at 5.5 GHz, trimmed code | at least 11 | 15.196 dB | 13.807 dB | ss_hot | extracted | met |
 | nf | noise figure at 5.5 GHz from .noise, trimmed code | at most 4 | 2.0229 dB | 2.5459 dB | ss_hot | extracted | met |
@@ -101,8 +104,8 @@ From `signoff run signoff/aretank.toml` (signoff 1.6c), run on 2026-12-22, verdi
 | clamp_ramp | peak power-clamp current during the 10 us supply ramp (no false trigger) | at most 100 | 1.9793 uA | 22.443 uA | ff_hot | extracted | met |
 | function_tt | whole circuit in transient after power-up and trim: 5.5 GHz gain | at least 11 | 15.032 dB | 15.032 dB | tt | extracted | met |
 | function | whole circuit in transient after power-up and trim: 5.5 GHz gain, every corner | at least 11 | 15.032 dB | 13.692 dB | ss_hot | extracted | met |
-| model | \|S21 of the Verilog-A model less S21 of the transistors\| at 5.5 GHz, trimmed code | at most 0.5 |  |  |  |  | not measured |
-| model_notank | printed reference: gain penalty of the same clamps placed on the pad without the tank (model) | no limit |  |  |  |  | not measured (stretch) |
+| model | \|S21 of the Verilog-A model less S21 of the transistors\| at 5.5 GHz, trimmed code | at most 0.5 | 5.7127e-05 dB | 0.00024276 dB | ss_cold | model | met |
+| model_notank | printed reference: gain penalty of the same clamps placed on the pad without the tank (model) | no limit | 17.184 dB | 16.764 to 17.503 dB |  | model | measured (stretch) |
 | link_closed_zero | penalty with the bench link closed in both states: must read 0.00 dB in every sample | at least -0.005, at most 0.005 |  | 0 dB | tt sample 1 | extracted | met |
 | hbm_cal_ipeak | HBM source into a short: peak current at 1 kV | at least 0.6, at most 0.74 | 0.63554 A | 0.63554 A | tt | extracted | met |
 | hbm_cal_rise | HBM source into a short: 10-90% rise time | at least 2, at most 10 | 6.3493 ns | 6.3493 ns | tt | extracted | met |
@@ -117,12 +120,21 @@ From `signoff run signoff/aretank.toml` (signoff 1.6c), run on 2026-12-22, verdi
 | s21_mismatch | S21 at the pickable codes, 20 mismatch samples | at least 11 |  | 15.081 dB | tt sample 11 | extracted | met |
 | nf_mismatch | NF at the pickable codes, 20 mismatch samples | at most 4 |  | 2.0446 dB | tt sample 11 | extracted | met |
 | s11_mismatch | S11 at the pickable codes, 20 mismatch samples | at most -7 |  | -20.948 dB | tt sample 19 | extracted | met |
+| stability_mu | least Edwards-Sinsky mu, 0.1 to 20 GHz, every trim code | at least 1 | 1.0082 | 1.0058 | ss_cold | extracted | met |
+| model_band | \|S21 model less S21 transistors\| at 5.0, 5.5 and 6.0 GHz, worst over the pickable codes | at most 0.5 | 0.074806 dB | 0.091158 dB | ss_hot | model | met |
+| model_zesd_err | \|Z_ESD\| of the model against the transistors' protect alone, 5.5 GHz, worst over the eight codes | at most 10 | 0.70892 % | 0.70892 % | tt | model | met |
+| model_s21 | the model's own S21 at 5.5 GHz at its own pick | at least 11 | 15.203 dB | 13.815 dB | ss_hot | model | met |
+| model_zesd | the model's own \|Z_ESD\| at 5.5 GHz at its own pick | at least 260 | 585.14 ohm | 493.88 ohm | ss_cold | model | met |
+| model_rp | the model's tank Rp, 1/Re Y_ESD at its \|Z\|-peak code | at least 500 | 591.99 ohm | 565.88 ohm | ff_hot | model | met |
+| model_s11_err | \|S11 model less S11 transistors\| at 5.5 GHz, trimmed code (the model's aim) | at most 1 | 0.0077474 dB | 0.093765 dB | ss_cold | model | met (stretch) |
+| model_zpeak_code_err | the model's \|Z\|-peak code less the transistors', printed | no limit | 0 | 0 to 0 |  | model | measured (stretch) |
+| model_clamps_c | the clamps' capacitance at 5.5 GHz, printed beside model_notank | no limit | 8.2616 pF | 8.1323 to 8.418 pF |  | model | measured (stretch) |
 
 ### aretank_own
 
 From `signoff run signoff/aretank_own.toml` (signoff 1.6c), run on 2026-12-22, verdict OPEN.
 
-| row | about | limit | tt | worst | where | netlist | status |
+| row | about | limit | tt | worst | where | from | status |
 |---|---|---|---|---|---|---|---|
 | mim_zesd | \|Z_ESD\| at the pickable codes, MIM from -10 to +10 % at each corner | at least 260 |  | 277.19 ohm | ss_cold cap_carea=1.3950e-15 | extracted | met |
 | mim_s21 | S21 at the pickable codes, MIM from -10 to +10 % at each corner | at least 11 |  | 13.807 dB | ss_hot cap_carea=1.6500e-15 | extracted | met |

@@ -87,6 +87,68 @@ pick (every code whose S21 lies within ε = 0.01 dB of the highest; section 9).
 The tables are written by doc/results.tcl from the runs named under each.
 
 <!-- results: begin -->
+The tables are written by doc/results.tcl (`make results`) from the last runs named under each. "tt" is the typical corner; "worst" is over the corners, and over the 20 mismatch samples or the MIM points where a row has them; "from" says whether the figure comes from the drawn cells' extracted netlists, from the schematic, or from the Verilog-A model (its parameters from block runs of the extracted cells, held against the extracted transistors).
+
+### aretank
+
+From `signoff run signoff/aretank.toml` (signoff 1.6c), run on 2026-12-22, verdict PASS.
+
+| row | about | limit | tt | worst | where | from | status |
+|---|---|---|---|---|---|---|---|
+| s21 | S21 at 5.5 GHz, trimmed code | at least 11 | 15.196 dB | 13.807 dB | ss_hot | extracted | met |
+| nf | noise figure at 5.5 GHz from .noise, trimmed code | at most 4 | 2.0229 dB | 2.5459 dB | ss_hot | extracted | met |
+| s11 | S11 at 5.5 GHz, trimmed code | at most -7 | -22.89 dB | -20.025 dB | ff_hot | extracted | met |
+| zesd | \|Z\| from the pad into the tank and clamps at 5.5 GHz, trimmed code | at least 260 | 424.27 ohm | 352.34 ohm | ff_cold | extracted | met |
+| penalty | S21 of the same LNA without protection less S21 trimmed, 5.5 GHz | at most 0.8 | 0.36791 dB | 0.36791 dB | tt | extracted | met |
+| penalty_mismatch | gain penalty after trim, every mismatch sample at typical | at most 0.8 |  | 0.37062 dB | tt sample 4 | extracted | met |
+| penalty_mid | gain penalty at the untrimmed mid code 4, printed beside the trimmed one | no limit | 0.36336 dB | 0.35464 to 0.39141 dB |  | extracted | measured (stretch) |
+| stability_k | least Rollett K, 0.1 to 20 GHz, every trim code | at least 1 | 3.5451 | 3.2176 | ss_cold | extracted | met |
+| stability_delta | largest Rollett \|delta\|, 0.1 to 20 GHz, every trim code | at most 1 | 0.98478 | 0.98804 | ss_cold | extracted | met |
+| nf_penalty | NF trimmed less NF of the same LNA without protection, 5.5 GHz | at most 0.5 | 0.38494 dB | 0.43252 dB | ff_hot | extracted | met (stretch) |
+| s11_band | worst S11 from 5.3 to 5.7 GHz at the one code that makes it least | at most -10 | -18.034 dB | -15.552 dB | ff_hot | extracted | met (stretch) |
+| hbm | peak input-gate voltage, 1 kV HBM into the unpowered pad, positive to VSS | at most 4 | 3.2125 V | 3.3997 V | ss_cold | extracted | met |
+| power | supply power after power-up, from the transient | at most 12 | 6.9376 mW | 6.9376 mW | tt | extracted | met |
+| clamp_ramp | peak power-clamp current during the 10 us supply ramp (no false trigger) | at most 100 | 1.9793 uA | 22.443 uA | ff_hot | extracted | met |
+| function_tt | whole circuit in transient after power-up and trim: 5.5 GHz gain | at least 11 | 15.032 dB | 15.032 dB | tt | extracted | met |
+| function | whole circuit in transient after power-up and trim: 5.5 GHz gain, every corner | at least 11 | 15.032 dB | 13.692 dB | ss_hot | extracted | met |
+| model | \|S21 of the Verilog-A model less S21 of the transistors\| at 5.5 GHz, trimmed code | at most 0.5 | 5.7127e-05 dB | 0.00024276 dB | ss_cold | model | met |
+| model_notank | printed reference: gain penalty of the same clamps placed on the pad without the tank (model) | no limit | 17.184 dB | 16.764 to 17.503 dB |  | model | measured (stretch) |
+| link_closed_zero | penalty with the bench link closed in both states: must read 0.00 dB in every sample | at least -0.005, at most 0.005 |  | 0 dB | tt sample 1 | extracted | met |
+| hbm_cal_ipeak | HBM source into a short: peak current at 1 kV | at least 0.6, at most 0.74 | 0.63554 A | 0.63554 A | tt | extracted | met |
+| hbm_cal_rise | HBM source into a short: 10-90% rise time | at least 2, at most 10 | 6.3493 ns | 6.3493 ns | tt | extracted | met |
+| hbm_oxide_ps | worst thin-oxide voltage in the PS zap (every thin gate, the input gate's bar) | at most 4 | 3.2125 V | 3.3997 V | ss_cold | extracted | met |
+| hbm_oxide_ns | worst thin-oxide voltage, negative zap into RFIN, VSS grounded | at most 4 | 2.2546 V | 2.3543 V | ss_cold | extracted | met |
+| hbm_oxide_nd | worst thin-oxide voltage, negative zap into RFIN, VDD grounded | at most 4 | 2.8434 V | 2.9055 V | ss_hot | extracted | met |
+| hbm_oxide_pd | worst thin-oxide voltage, positive zap into RFIN, VDD grounded | at most 4 | 2.1486 V | 2.1932 V | ss_hot | extracted | met |
+| hbm_oxide_vddvss | worst thin-oxide voltage, positive zap into VDD, VSS grounded | at most 4 | 0.93421 V | 1.3497 V | ff_hot | extracted | met |
+| zesd_open_pins | \|Z_ESD\| with the TRIM pins open (weak pulls to code 4), printed | no limit | 538.11 ohm | 300.24 to 538.11 ohm |  | extracted | measured (stretch) |
+| penalty_open_pins | gain penalty with the TRIM pins open (weak pulls to code 4) | at most 0.8 | 0.36375 dB | 0.39154 dB | ss_cold | extracted | met |
+| zesd_mismatch | \|Z_ESD\| at the pickable codes, 20 mismatch samples | at least 260 |  | 380.44 ohm | tt sample 3 | extracted | met |
+| s21_mismatch | S21 at the pickable codes, 20 mismatch samples | at least 11 |  | 15.081 dB | tt sample 11 | extracted | met |
+| nf_mismatch | NF at the pickable codes, 20 mismatch samples | at most 4 |  | 2.0446 dB | tt sample 11 | extracted | met |
+| s11_mismatch | S11 at the pickable codes, 20 mismatch samples | at most -7 |  | -20.948 dB | tt sample 19 | extracted | met |
+| stability_mu | least Edwards-Sinsky mu, 0.1 to 20 GHz, every trim code | at least 1 | 1.0082 | 1.0058 | ss_cold | extracted | met |
+| model_band | \|S21 model less S21 transistors\| at 5.0, 5.5 and 6.0 GHz, worst over the pickable codes | at most 0.5 | 0.074806 dB | 0.091158 dB | ss_hot | model | met |
+| model_zesd_err | \|Z_ESD\| of the model against the transistors' protect alone, 5.5 GHz, worst over the eight codes | at most 10 | 0.70892 % | 0.70892 % | tt | model | met |
+| model_s21 | the model's own S21 at 5.5 GHz at its own pick | at least 11 | 15.203 dB | 13.815 dB | ss_hot | model | met |
+| model_zesd | the model's own \|Z_ESD\| at 5.5 GHz at its own pick | at least 260 | 585.14 ohm | 493.88 ohm | ss_cold | model | met |
+| model_rp | the model's tank Rp, 1/Re Y_ESD at its \|Z\|-peak code | at least 500 | 591.99 ohm | 565.88 ohm | ff_hot | model | met |
+| model_s11_err | \|S11 model less S11 transistors\| at 5.5 GHz, trimmed code (the model's aim) | at most 1 | 0.0077474 dB | 0.093765 dB | ss_cold | model | met (stretch) |
+| model_zpeak_code_err | the model's \|Z\|-peak code less the transistors', printed | no limit | 0 | 0 to 0 |  | model | measured (stretch) |
+| model_clamps_c | the clamps' capacitance at 5.5 GHz, printed beside model_notank | no limit | 8.2616 pF | 8.1323 to 8.418 pF |  | model | measured (stretch) |
+
+### aretank_own
+
+From `signoff run signoff/aretank_own.toml` (signoff 1.6c), run on 2026-12-22, verdict OPEN.
+
+| row | about | limit | tt | worst | where | from | status |
+|---|---|---|---|---|---|---|---|
+| mim_zesd | \|Z_ESD\| at the pickable codes, MIM from -10 to +10 % at each corner | at least 260 |  | 277.19 ohm | ss_cold cap_carea=1.3950e-15 | extracted | met |
+| mim_s21 | S21 at the pickable codes, MIM from -10 to +10 % at each corner | at least 11 |  | 13.807 dB | ss_hot cap_carea=1.6500e-15 | extracted | met |
+| mim_penalty | gain penalty at the pickable codes, MIM from -10 to +10 % at each corner | at most 0.8 |  | 0.37926 dB | ff_hot cap_carea=1.6050e-15 | extracted | met |
+| mim_xstar | the S21 search's detune x* less the \|Z\| peak's, MIM from -10 to +10 % at each corner (budget of the trim pick) | at least -0.5, at most 0.5 |  | 1.3752 | ff_hot cap_carea=1.3500e-15 | extracted | missed |
+| mim_zpeak_code | the code of the \|Z\| peak, MIM from -10 to +10 % at each corner: the bank is centred | at least 1, at most 6 |  | 6 | tt cap_carea=1.3500e-15 | extracted | met |
+| mim_rp | the tank's parallel resistance (1/Re Y_ESD at the \|Z\| peak code), MIM from -10 to +10 % at each corner | at least 500 |  | 553.63 ohm | ss_hot cap_carea=1.3500e-15 | extracted | met |
 <!-- results: end -->
 
 ## 5. Stability
@@ -100,6 +162,15 @@ unconditionally stable where K > 1 and |Δ| < 1, or equally where μ > 1:
 Limits: K at least 1, |Δ| at most 1 (locked rows), μ at least 1 (the project's row).
 
 <!-- stability: begin -->
+From `signoff run` of aretank (signoff 1.6c), run on 2026-12-22; written by doc/corners.tcl (`make results`).
+
+| corner | stability_k | stability_delta | stability_mu |
+|---|---|---|---|
+| tt | 3.545 | 0.9848 | 1.008 |
+| ss_cold | 3.218 | 0.988 | 1.006 |
+| ss_hot | 3.238 | 0.988 | 1.006 |
+| ff_cold | 3.554 | 0.9808 | 1.011 |
+| ff_hot | 3.241 | 0.9804 | 1.011 |
 <!-- stability: end -->
 
 The least μ and the largest |Δ| fall at 20 GHz, the top of the sweep, where
@@ -128,6 +199,15 @@ PD: positive with VDD grounded, and vddvss: positive into VDD with VSS grounded)
 each at most 4.0 V; the source's calibration at tt, 0.60 to 0.74 A and 2 to 10 ns.
 
 <!-- hbm: begin -->
+From `signoff run` of aretank (signoff 1.6c), run on 2026-12-22; written by doc/corners.tcl (`make results`).
+
+| corner | hbm | hbm_oxide_ps | hbm_oxide_ns | hbm_oxide_nd | hbm_oxide_pd | hbm_oxide_vddvss | hbm_cal_ipeak | hbm_cal_rise |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.213 V | 3.213 V | 2.255 V | 2.843 V | 2.149 V | 0.9342 V | 0.6355 A | 6.349 ns |
+| ss_cold | 3.4 V | 3.4 V | 2.354 V | 2.9 V | 2.149 V | 1.01 V | – | – |
+| ss_hot | 3.357 V | 3.357 V | 2.253 V | 2.906 V | 2.193 V | 1.012 V | – | – |
+| ff_cold | 3.058 V | 3.058 V | 2.243 V | 2.776 V | 2.068 V | 1.031 V | – | – |
+| ff_hot | 3.008 V | 3.008 V | 2.138 V | 2.761 V | 2.141 V | 1.35 V | – | – |
 <!-- hbm: end -->
 
 ![1 kV PS zap at tt](hbm_ps.png)
@@ -150,6 +230,15 @@ Limits: power at most 12 mW at tt; clamp_ramp at most 100 µA; function_tt and
 function at least 11 dB.
 
 <!-- power: begin -->
+From `signoff run` of aretank (signoff 1.6c), run on 2026-12-22; written by doc/corners.tcl (`make results`).
+
+| corner | power | clamp_ramp | function_tt | function |
+|---|---|---|---|---|
+| tt | 6.938 mW | 1.979 uA | 15.03 dB | 15.03 dB |
+| ss_cold | – | 1.633 uA | – | 14.71 dB |
+| ss_hot | – | 2.306 uA | – | 13.69 dB |
+| ff_cold | – | 1.4 uA | – | 16.03 dB |
+| ff_hot | – | 22.44 uA | – | 15.13 dB |
 <!-- power: end -->
 
 The tone's gain reads about 0.2 dB under the small-signal S21 of the same code:
@@ -291,14 +380,25 @@ eight codes at 4.5 to 6.5 GHz with protect alone for |Z_ESD|, and holds the two
 against each other. Its agreement at each corner:
 
 <!-- model: begin -->
+From `signoff run` of aretank (signoff 1.6c), run on 2026-12-22; written by doc/corners.tcl (`make results`).
+
+| corner | model | model_band | model_zesd_err | model_s11_err | model_zpeak_code_err | model_s21 | model_rp | model_notank | model_clamps_c |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 5.713e-05 dB | 0.07481 dB | 0.7089 % | 0.007747 dB | 0 | 15.2 dB | 592 ohm | 17.18 dB | 8.262 pF |
+| ss_cold | 0.0002428 dB | 0.07933 dB | 0.6934 % | 0.09376 dB | 0 | 14.85 dB | 613.3 ohm | 17.42 dB | 8.316 pF |
+| ss_hot | 4.898e-05 dB | 0.09116 dB | 0.6876 % | 0.01128 dB | 0 | 13.81 dB | 607.9 ohm | 17.5 dB | 8.418 pF |
+| ff_cold | 0.0001212 dB | 0.059 dB | 0.5428 % | 0.01552 dB | 0 | 16.26 dB | 580.3 ohm | 16.76 dB | 8.132 pF |
+| ff_hot | 6.362e-05 dB | 0.06929 dB | 0.5331 % | 0.02109 dB | 0 | 15.34 dB | 565.9 ohm | 16.82 dB | 8.208 pF |
 <!-- model: end -->
 
 The model is exact at 5.5 GHz to the block runs' precision, since every element
 is read there; away from 5.5 GHz the G + jωC form of each admittance departs
 from the transistors by the band figures above. The clamps alone on the pad,
 without the tank (prot = 2, with the clamps' series-resistance estimate of
-0.57 ohm), would cost PENALTY_NOTANK of gain, against PENALTY_TANK with the
-tank: the technique's point.
+0.57 ohm), would cost 17.2 dB of gain at tt (16.8 to 17.5 dB over the corners,
+stretch row model_notank, the clamps' 8.1 to 8.4 pF), against 0.37 dB with the
+tank (row penalty, transistors, at most 0.368 dB over the corners): the
+technique's point.
 
 ![The model's code sweep at tt](model_sweep.png)
 
@@ -367,7 +467,8 @@ and the pick follows it (circles); the MIM sweep of the project's own rows
 ## 14. Sources of the figures
 
 - Section 4, 5, 6, 7 and 10 tables: `make test` through .ci/run on a clean clone
-  (RUN_NAME): `signoff run signoff/aretank.toml` (every locked row and the
+  of commit bfed28a (2026-12-22, 17 min 17 s on 8 cores, the circuit, layout and
+  model of this tree): `signoff run signoff/aretank.toml` (every locked row and the
   project's rows on the benches and the model, five corners, 20 mismatch samples
   at tt) and `signoff run signoff/aretank_own.toml` (five corners × 21 MIM
   points), on the drawn cells' extracted netlists; the model rows from the model

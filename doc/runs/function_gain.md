@@ -26,5 +26,5 @@ decap leaves about 0.37 ohm of supply impedance, on which the cascode's gate
 (tied to VDD) and the drain coil sit, while the rf bench's supply is ideal.
 About 0.06 dB is left unexplained (the 5 settling cycles before the
 measurement window are a candidate; not run). The bench is not changed: its
-supply is the specification's. The datasheet (stage 3, not written yet) is to state that VDD must be an RF
+supply is the specification's. The datasheet (doc/datasheet.md, section 12) states that VDD must be an RF
 ground at 5.5 GHz at the IP's pins.
