@@ -84,7 +84,7 @@ counts the source at 290 K whatever the corner (IEEE).
 
 The trimmed figures are each the worst over the codes that production may
 pick (every code whose S21 lies within ε = 0.01 dB of the highest; section 9).
-The tables are written by doc/results.tcl from the runs named under each.
+The runs are those of `make test` on a clean clone of commit bfed28a (section 14).
 
 <!-- results: begin -->
 The tables are written by doc/results.tcl (`make results`) from the last runs named under each. "tt" is the typical corner; "worst" is over the corners, and over the 20 mismatch samples or the MIM points where a row has them; "from" says whether the figure comes from the drawn cells' extracted netlists, from the schematic, or from the Verilog-A model (its parameters from block runs of the extracted cells, held against the extracted transistors).
@@ -157,7 +157,7 @@ The rf bench computes Rollett's K and |Δ| and the single-number stability
 factor μ (Edwards–Sinsky, μ = (1 − |S11|²)/(|S22 − Δ·S11*| + |S12·S21|)) from
 0.1 to 20 GHz in 100 MHz steps at every code, protected, and each row takes the
 least (K, μ) or the largest (|Δ|) over codes and frequencies. The amplifier is
-unconditionally stable where K > 1 and |Δ| < 1, or equally where μ > 1:
+unconditionally stable where K > 1 and |Δ| < 1, or equally where μ > 1.
 
 Limits: K at least 1, |Δ| at most 1 (locked rows), μ at least 1 (the project's row).
 
