@@ -1,5 +1,6 @@
 # deck.tcl: the pieces of aretank's command benches' decks, shared by rf.tcl,
-# curves.tcl (small-signal), function.tcl and linearity.tcl (transient).
+# curves.tcl (small-signal), function.tcl and linearity.tcl (transient),
+# hbm.tcl and model.tcl.
 # Needs rfmeas.tcl and trim/trim.tcl, which it sources.
 #
 # deck::env NAME        a variable that signoff sets ($SIGNOFF_DIR, ...); fails

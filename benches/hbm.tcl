@@ -35,18 +35,10 @@
 # (m1_gate_to_vss), each to VSS, in volts.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here rfmeas.tcl]
+source [file join $here deck.tcl]
 source [file join $here hbmdeck.tcl]
 source [file join $here clamp_rs.tcl]
-set root [file normalize [file join $here ..]]
-
-proc env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} { error "hbm: $name is not set (run under signoff)" }
-    return $::env($name)
-}
-set dir [env SIGNOFF_DIR]
-set header [env SIGNOFF_HEADER]
-set netlist [env SIGNOFF_NETLIST]
+set dir [deck::env SIGNOFF_DIR]
 
 set v_hbm 1000
 # the transient: 0.1 ns steps to 500 ns, over three time constants of the
@@ -121,16 +113,14 @@ foreach {- n} [regexp -all -inline {v\(([^)]+)\)} [join $ctl "\n"]] {
     if {"v($n)" ni $saves} { lappend saves "v($n)" }
 }
 
-set deck [join [list \
-    "* hbm: 1 kV HBM zaps into the unpowered aretank, five modes, at $::env(SIGNOFF_CORNER)" \
-    ".include $header" ".include $netlist" \
+set log [deck::run $dir hbm [list \
+    "* hbm: 1 kV HBM zaps into the unpowered aretank, five modes, at [deck::env SIGNOFF_CORNER]" \
+    {*}[deck::includes] \
     ".param rcl_est = $clamp_rs_est" \
-    ".include $root/spice/aretank.spice" ".include $here/hbm_network.spice" \
+    ".include $here/hbm_network.spice" \
     {*}$net "" ".save [join $saves]" \
     ".control" "set wr_singlescale" "set wr_vecnames" \
-    $tran {*}$ctl ".endc" ".end"] "\n"]
-set fh [open $dir/hbm.sp w]; puts $fh $deck; close $fh
-set log [rf::ngspice $dir/hbm.sp $dir/hbm.ngspice.log]
+    $tran {*}$ctl ".endc" ".end"]]
 
 # ---- the figures ----
 set chain_names {}

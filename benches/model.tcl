@@ -136,7 +136,6 @@ foreach sub $levels {
 
 # ---- 1. block runs ----
 # The passives, each alone with the very line of its level, its nodes renamed.
-set passive_ctl {}
 set passive_vecs {}
 set fixtures {}
 set i 0
@@ -145,10 +144,15 @@ foreach {sub inst nodes kind par} $elements {
     set e [dict get $lv $sub elements $inst]
     set w [regexp -all -inline {\S+} [dict get $e line]]
     set n1 "e${i}a"; set n2 "e${i}b"
+    # the first node is port a, the other signal node (if any) port b, VSS the ground
     set new [list "X$par"]
-    foreach n [lrange $w 1 [llength $nodes]] k [lrange $nodes 0 end] j [lrange {0 1 2 3} 0 [expr {[llength $nodes]-1}]] {
-        if {$k eq "VSS"} { lappend new 0 } elseif {$j == 0} { lappend new $n1 } else { lappend new $n2 }
+    set signal 0
+    foreach k $nodes {
+        if {$k eq "VSS"} { lappend new 0; continue }
+        lappend new [expr {$signal == 0 ? $n1 : $n2}]
+        incr signal
     }
+    if {$signal > 2} { error "model: $sub/$inst has more than two signal nodes ($nodes)" }
     lappend new {*}[lrange $w [expr {[llength $nodes] + 1}] end]
     lappend fixtures "* $sub/$inst" [join $new " "] "V${par}_a $n1 0 dc 0 ac 1"
     lappend passive_vecs "i(v${par}_a)"
