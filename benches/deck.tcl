@@ -33,6 +33,9 @@
 #                       (a DC value, or the function bench's ramp). The bench
 #                       adds "Xdut rfin rfout vdd 0 iref trim2 trim1 trim0
 #                       aretank" and its RF source and load.
+# deck::pin_level VDD CODE N
+#                       the voltage of pin TRIM<N> for CODE (code = 4 TRIM2 +
+#                       2 TRIM1 + TRIM0): VDD where that bit is 1, else 0
 # deck::netlist_kind   "extracted" when every leaf cell in $SIGNOFF_NETLIST
 #                       comes from its layout (signoff heads each cell there
 #                       with "* CELL, extracted by ..."), else "schematic", for
@@ -78,7 +81,7 @@ proc deck::rf_dut {vdd temp link} {
 proc deck::rf_case {dir state code rlink rtrim vdd sweep fnoise {noise 1} {probe ""}} {
     set l [list "* state $state code $code" "alter rlink = $rlink"]
     foreach n {2 1 0} {
-        lappend l "alter vtrim$n dc = [expr {(($code >> $n) & 1) ? $vdd : 0}]" "alter rtrim$n = $rtrim"
+        lappend l "alter vtrim$n dc = [pin_level $vdd $code $n]" "alter rtrim$n = $rtrim"
     }
     if {$probe ne ""} { lappend l "op" "wrdata $dir/${state}${code}_op.txt $probe" }
     lappend l [rf::control_case $dir/${state}${code} vport1 vport2 rfin rfout $sweep $fnoise $noise]
@@ -90,7 +93,7 @@ proc deck::trim_search {dir vdd temp} {
     set ctl {}
     foreach code {0 1 2 3 4 5 6 7} {
         foreach n {2 1 0} {
-            lappend ctl "alter vtrim$n dc = [expr {(($code >> $n) & 1) ? $vdd : 0}]"
+            lappend ctl "alter vtrim$n dc = [pin_level $vdd $code $n]"
         }
         lappend ctl [rf::control_case $dir/search$code vport1 vport2 rfin rfout "lin 1 $f0 $f0" $f0 0]
     }
@@ -115,9 +118,13 @@ proc deck::powered {vdd code source} {
     set l [list "* supply through 0.5 ohm" "Vsup sup 0 [{*}$source $vdd]" "Rsup sup vdd 0.5" \
         "* IREF drawn from the supply" "Iref vdd iref [{*}$source 0.5e-3]"]
     foreach n {2 1 0} {
-        lappend l "Vtrim$n trim$n 0 [{*}$source [expr {(($code >> $n) & 1) ? $vdd : 0}]]"
+        lappend l "Vtrim$n trim$n 0 [{*}$source [pin_level $vdd $code $n]]"
     }
     return $l
+}
+
+proc deck::pin_level {vdd code n} {
+    expr {(($code >> $n) & 1) ? $vdd : 0}
 }
 
 proc deck::netlist_kind {} {

@@ -197,7 +197,7 @@ set block_vecs [concat $passive_vecs {i(vbka) i(vbkb) i(vclx) i(vclv) i(vpcv)}]
 
 set ctl {}
 foreach code $codes {
-    foreach n {2 1 0} { lappend ctl "alter vbkt$n dc = [expr {(($code >> $n) & 1) ? $vdd : 0}]" }
+    foreach n {2 1 0} { lappend ctl "alter vbkt$n dc = [deck::pin_level $vdd $code $n]" }
     lappend ctl "op" "wrdata $dir/blocks_op$code.txt v(xlna.g) v(xlna.s) v(xlna.d) v(liref) i(vbkt2) i(vbkt1) i(vbkt0)"
     lappend ctl {*}$fwd "ac lin 1 $f0 $f0" "wrdata $dir/blocks_fwd$code.txt [join $block_vecs]"
     lappend ctl {*}$rev "ac lin 1 $f0 $f0" "wrdata $dir/blocks_rev$code.txt [join $block_vecs]"
@@ -247,8 +247,7 @@ proc setp {name value} {
 }
 
 # passives
-lassign [fit::series_rc [yin_of $dir/blocks_fwd0.txt "i(vcuunit_a)"] "the bank's unit MIM"] r c
-setp cuunit_c $c
+lassign [fit::series_rc [yin_of $dir/blocks_fwd0.txt "i(vcuunit_a)"] "the bank's unit MIM"] r cu_unit
 foreach {sub inst nodes kind p} $elements {
     switch -- $kind {
         shunt {
@@ -303,7 +302,6 @@ foreach code $codes {
 }
 lassign [fit::bank $ys] ybase dys resid
 # the units' MIM: Cu2 = 4 units, Cu1 = 2, Cu0 = 1, each unit's C from its MIM run
-set cu_unit [dict get $par cuunit_c]
 set yoffs {0 0}
 foreach k {0 1 2} dy $dys {
     set cu [expr {(1 << $k) * $cu_unit}]
@@ -361,9 +359,9 @@ deck::run $dir core [list \
     "Vcg cg 0 dc $vg ac 0" "Vcs cs 0 dc $vs ac 0" "Vcd cd 0 dc $vd ac 0" "Vcb cb 0 dc $vb ac 0" \
     "Vcvd cvd 0 dc $vdd" \
     ".control" "set wr_singlescale" "set wr_vecnames" "op" \
-    "wrdata $dir/core_op.txt i(vcs) i(vcb)" {*}$cctl ".endc" ".end"]
+    "wrdata $dir/core_op.txt i(vcb)" {*}$cctl ".endc" ".end"]
 # the core held at the lna level's voltages must carry the mirror's current at BIAS
-lassign [op_values $dir/core_op.txt {i(vcs) i(vcb)}] ics icb
+lassign [op_values $dir/core_op.txt {i(vcb)}] icb
 if {abs(-$icb - $iref) > 0.02*$iref} {
     error "model: lna_core at the lna level's voltages draws [format %.4g [expr {-$icb}]] A at BIAS, not IREF = $iref A"
 }
@@ -379,7 +377,6 @@ foreach j $ports {
 set card [list "* aretank model parameters at $corner, from the block runs of benches/model.tcl" \
     ".model aretank_m aretank"]
 foreach k [lsort [dict keys $par]] {
-    if {$k eq "cuunit_c" || $k eq "cuunit_r"} continue
     lappend card [format "+ %s=%.8g" $k [dict get $par $k]]
 }
 set fh [open $dir/params.inc w]; puts $fh [join $card "\n"]; close $fh
@@ -393,7 +390,7 @@ file copy -force $osdi $dir/aretank.osdi
 set mctl {}
 set views {p 1 u 0 n 2}
 foreach code $codes {
-    foreach n {2 1 0} { lappend mctl "alter vmt$n dc = [expr {(($code >> $n) & 1) ? $vdd : 0}]" }
+    foreach n {2 1 0} { lappend mctl "alter vmt$n dc = [deck::pin_level $vdd $code $n]" }
     set vecs {}
     foreach {v prot} $views { lappend vecs v(in_$v) v(out_$v) }
     lappend mctl "ac lin 301 4e9 7e9" "wrdata $dir/model$code.txt [join $vecs]"
@@ -418,7 +415,7 @@ cd $pwd0
 set tctl {}
 foreach code $codes {
     foreach n {2 1 0} {
-        set v [expr {(($code >> $n) & 1) ? $vdd : 0}]
+        set v [deck::pin_level $vdd $code $n]
         lappend tctl "alter vtrim$n dc = $v" "alter vpt$n dc = $v"
     }
     lappend tctl "ac lin 5 4.5e9 6.5e9" "wrdata $dir/tr$code.txt v(rfin) v(rfout) v(pz)"
@@ -516,7 +513,7 @@ foreach c $codes {
 }
 close $fh
 set fh [open $dir/transistor_sweep.txt w]
-puts $fh "# aretank transistors at $corner: code, f (GHz), S21 (dB), S11 (dB); |Z_ESD| (ohm) at 5.5 GHz, transistors and model"
+puts $fh "# aretank transistors at $corner: code, f (GHz), S21 (dB), S11 (dB), with protection"
 foreach c $codes {
     foreach f [dict get $tt($c) freq] {
         lassign [ts $c $f] s11 s21
