@@ -8,7 +8,7 @@ netlists and runs; F14–F19 from a review of the changed plan; F20–F24 from a
 the stage-3 plan; R7–R9 from a review of stage 2). Each finding below is a
 failing case that could be shown. Figures in the last column name their run:
 
-- "signoff run": ``signoff run signoff/aretank.toml`` of 2026-12-22 at commit bcb9277 (the drawn
+- "signoff run": ``signoff run signoff/aretank.toml`` of 2026-12-22 at commit 9a75b95 (the drawn
   cells' extracted netlists, five corners, 20 mismatch samples at tt; the model bench at
   the five corners), run by ``make test`` on a clean clone; the README's first results
   table comes from it.
@@ -104,7 +104,7 @@ that a row or run shows the case and it stands in signoff/pending.
      - moderate
      - 1 ns steps over the ramp, RF steps over the tone window only.
      - *Covered*: CI prints each bench's time (tests/cputime.tcl): function
-       699 s for its five runs, signoff run.
+       688 s for its five runs, signoff run.
    * - F9
      - With Co and Cb open at 0.1 GHz there is no loss, and Rollett \|Δ\| reaches
        0.98–0.999.
@@ -202,8 +202,8 @@ that a row or run shows the case and it stands in signoff/pending.
        clamps' extracted netlists merged (layout/merge.tcl); the rf bench sweeps only
        the protected state.
      - *Covered*: CI prints each bench's time and each configuration's wall time
-       (tests/cputime.tcl); the whole ``make test`` took 16 min 15 s on 8 cores, the
-       model bench 57 s of CPU for its five runs and its fault 44 s.
+       (tests/cputime.tcl); the whole ``make test`` took 15 min 48 s on 8 cores, the
+       model bench 48 s of CPU for its five runs and its fault 44 s.
    * - F19
      - The HBM budget row still said 0.9 V for the power clamp at ss_hot; the first
        circuit gave 0.92–1.38 V.

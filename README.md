@@ -69,7 +69,7 @@ peak's code, the pick's detune x* against the |Z| peak, and the worst |Z| at 0.0
 ## Results
 
 The figures below come from `make test` through .ci/run on a clean clone of commit
-bcb9277 (2026-12-22, 16 min 15 s on 8 cores), the circuit, layout and model of this
+9a75b95 (2026-12-22, 15 min 48 s on 8 cores), the circuit, layout and model of this
 tree: every locked row on the drawn cells' extracted netlists at the five corners and in
 20 mismatch samples, the model rows from the model bench (the Verilog-A model with its
 parameters from block runs of the extracted cells, against the extracted transistors),
