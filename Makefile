@@ -4,8 +4,10 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := lna_core trim_bank esd_clamps power_clamp
+CELLS := lna_core trim_bank esd_clamps power_clamp pad_diodes gate_clamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+# the cells drawn so far (layout/CELL.tcl)
+DRAWN := lna_core trim_bank esd_clamps power_clamp
 
 .PHONY: all netlist layout extract model main test clean crossings results layout-pictures plots linearity model-record
 all: main
@@ -15,7 +17,7 @@ netlist: $(NETLISTS)
 # The drawn core: layout/CELL.tcl draws each leaf cell in Magic with the helpers
 # of layout/draw.tcl, one run a cell.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(CELLS:%=build/layout/%.gds)
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 layout: $(LAYOUTS)
 
 # trim_bank's rhigh resistors: Magic's GDS writer leaves out their nSD and
@@ -36,7 +38,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 # The layout pictures doc/layout_CELL.png (not in CI): each drawn cell as
 # KLayout's own layout view shows it with the kit's layer properties.
 layout-pictures: layout
-	@for c in $(CELLS); do $(PYTHON_EXE) layout/plot.py build/layout/$$c.gds doc/layout_$$c.png || exit 1; done
+	@for c in $(DRAWN); do $(PYTHON_EXE) layout/plot.py build/layout/$$c.gds doc/layout_$$c.png || exit 1; done
 
 # The project's own extracted netlists of the cells made of many alike devices:
 # Magic's extraction (signoff extract) with its parallel devices merged.

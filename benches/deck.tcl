@@ -131,7 +131,7 @@ proc deck::netlist_kind {} {
     set file [env SIGNOFF_NETLIST]
     if {![file readable $file]} { error "deck: no netlist $file" }
     set fh [open $file]; set text [read $fh]; close $fh
-    foreach cell {lna_core trim_bank esd_clamps power_clamp} {
+    foreach cell {lna_core trim_bank esd_clamps power_clamp pad_diodes gate_clamp} {
         if {![regexp -line "^\\* $cell, extracted by " $text]} { return schematic }
     }
     return extracted

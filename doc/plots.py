@@ -203,7 +203,7 @@ def plot_hbm(wave, out, bars):
     if os.path.isfile(cells):
         with open(cells) as fh:
             text = fh.read()
-        ok = all(re.search(rf"^\* {c}, extracted by ", text, re.M) for c in ("lna_core", "trim_bank", "esd_clamps", "power_clamp"))
+        ok = all(re.search(rf"^\* {c}, extracted by ", text, re.M) for c in ("lna_core", "trim_bank", "esd_clamps", "power_clamp", "pad_diodes", "gate_clamp"))
         netlist = "extracted netlist" if ok else "schematic"
     fig, ax = plt.subplots(figsize=FIGSIZE)
     ns = [v * 1e9 for v in t]

@@ -36,6 +36,10 @@ XLg A G coil l=2.09n
 XRB IREF G VSS rppd w=0.5u l=9.6u b=0 m=1
 * the core: M1, M2, Mb, Cex; BIAS is the mirror node, fed with IREF.
 Xcore G S D IREF VDD VSS lna_core
+* gate_clamp: the secondary clamps: M1's gate held within a diode drop below and
+* two above VSS whatever VDD does at CDM speed (Lg and Cb limit their current),
+* and the drain held within a diode drop of VDD when Ld's current flies it up.
+Xgc G D VDD VSS gate_clamp
 * Estimated loads of the wires from the core to the coils and the IREF pin, which
 * no drawn cell holds (the core's own wiring comes with its extraction, or is
 * missing on the schematic): gate and source 5 fF, drain 10 fF, bias 5 fF.
