@@ -16,25 +16,19 @@ lassign $argv file mark run
 set rows [lrange $argv 3 end]
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
 
-proc slurp {path} {
-    if {![file exists $path]} { puts stderr "corners: $path is missing"; exit 1 }
-    set fh [open $path]; set text [read $fh]; close $fh
-    return $text
-}
-foreach line [lrange [split [string trim [slurp $run/spec/values.csv]] "\n"] 1 end] {
-    lassign [split $line ,] row where value unit
+source [file join [file dirname [info script]] runread.tcl]
+foreach line [runread::values $run] {
+    lassign $line row where value unit
     if {$row in $rows && $where in $corners} { set v($row,$where) [list $value $unit] }
 }
-set report [slurp $run/report.json]
-regexp {"version":\s*"([^"]+)"} $report -> version
+set report [runread::report $run]
 foreach r $rows {
     set any 0
     foreach c $corners { if {[info exists v($r,$c)]} { set any 1 } }
     if {!$any} { puts stderr "corners: row $r has no figure in $run"; exit 1 }
 }
-set md [list "From \`signoff run\` of [file tail $run] (signoff $version), run on\
- [clock format [file mtime $run/report.json] -format %Y-%m-%d -gmt 1]; written by doc/corners.tcl\
- (\`make results\`)." "" \
+set md [list "From \`signoff run\` of [file tail $run] (signoff [dict get $report version]), run on\
+ [dict get $report date]; written by doc/corners.tcl (\`make results\`)." "" \
     "| corner | [join $rows { | }] |" "|---[string repeat {|---} [llength $rows]]|"]
 foreach c $corners {
     set cells {}
@@ -45,9 +39,4 @@ foreach c $corners {
     }
     lappend md "| $c | [join $cells { | }] |"
 }
-set text [slurp $file]
-if {![regexp -indices "<!-- $mark: begin -->\n" $text b] || ![regexp -indices "<!-- $mark: end -->" $text e]} {
-    puts stderr "corners: $file has no $mark markers"; exit 1
-}
-set text "[string range $text 0 [lindex $b 1]][join $md \n]\n[string range $text [lindex $e 0] end]"
-set fh [open $file w]; puts -nonewline $fh $text; close $fh
+runread::replace $file $mark "[join $md \n]\n"

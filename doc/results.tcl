@@ -19,15 +19,11 @@ if {[llength $argv] < 3 || [llength $argv] % 2 != 1} {
 }
 set readme [lindex $argv 0]
 
-proc slurp {path} {
-    if {![file exists $path]} { puts stderr "results: $path is missing"; exit 1 }
-    set fh [open $path]; set text [read $fh]; close $fh
-    return $text
-}
+source [file join [file dirname [info script]] runread.tcl]
 
 # [[spec]] names, abouts and figures, in order, from a configuration and what it includes
 proc specs {conf} {
-    set text [slurp $conf]
+    set text [runread::slurp $conf]
     set out {}
     if {[regexp -line {^include = (.*)$} $text -> inc]} {
         foreach f [regexp -all -inline {"[^"]+"} $inc] { lappend out {*}[specs [string trim $f \"]] }
@@ -54,24 +50,22 @@ set md {}
 foreach {conf run} [lrange $argv 1 end] {
     array unset tab; array unset tt; array unset net
     # table.md: | Row (about) | Limit | Worst | Unit | Where | Least | Greatest | Status |
-    foreach line [split [slurp $run/spec/table.md] "\n"] {
+    foreach line [split [runread::slurp $run/spec/table.md] "\n"] {
         set cells {}
         foreach c [split [string map {{\|} \x03} $line] |] { lappend cells [string trim [string map {\x03 |} $c]] }
         if {[llength $cells] == 10} { set tab([lindex $cells 1]) [lrange $cells 2 8] }
     }
     # values.csv: row,where,value,unit,netlist
-    foreach line [lrange [split [string trim [slurp $run/spec/values.csv]] "\n"] 1 end] {
-        lassign [split $line ,] row where value unit netlist
+    foreach line [runread::values $run] {
+        lassign $line row where value unit netlist
         if {$where eq "tt"} { set tt($row) $value }
         set n [expr {$netlist eq "schematic" ? "schematic" : "extracted"}]
         if {![info exists net($row)] || $n eq "schematic"} { set net($row) $n }
     }
-    set report [slurp $run/report.json]
-    regexp {"verdict":\s*"([A-Z]+)"} $report -> verdict
-    regexp {"version":\s*"([^"]+)"} $report -> version
+    set report [runread::report $run]
+    set verdict [dict get $report verdict]; set version [dict get $report version]
     lappend md "### [file rootname [file tail $conf]]" "" \
-        "From \`signoff run $conf\` (signoff $version), run on\
-         [clock format [file mtime $run/report.json] -format %Y-%m-%d -gmt 1], verdict $verdict." "" \
+        "From \`signoff run $conf\` (signoff $version), run on [dict get $report date], verdict $verdict." "" \
         "| row | about | limit | tt | worst | where | from | status |" \
         "|---|---|---|---|---|---|---|---|"
     foreach {name about figure} [specs $conf] {
@@ -92,15 +86,10 @@ foreach {conf run} [lrange $argv 1 end] {
     lappend md ""
 }
 
-set text [slurp $readme]
-if {![regexp -indices {<!-- results: begin -->\n} $text b] || ![regexp -indices {<!-- results: end -->} $text e]} {
-    puts stderr "results: $readme has no results markers"; exit 1
-}
 set intro "The tables are written by doc/results.tcl (\`make results\`) from the last runs named\
  under each. \"tt\" is the typical corner; \"worst\" is over the corners, and over the 20\
  mismatch samples or the MIM points where a row has them; \"from\" says whether the\
  figure comes from the drawn cells' extracted netlists, from the schematic, or from the\
  Verilog-A model (its parameters from block runs of the extracted cells, held against the\
  extracted transistors)."
-set text "[string range $text 0 [lindex $b 1]]$intro\n\n[join $md \n][string range $text [lindex $e 0] end]"
-set fh [open $readme w]; puts -nonewline $fh $text; close $fh
+runread::replace $readme results "$intro\n\n[join $md \n]"
