@@ -204,3 +204,29 @@ name the bench and corner that showed them (schematic, `signoff sim`).
   model weights each change by that switch's state. The fit's largest residual
   over the codes is printed (bank_fit_pct, 2.8 % at tt, on the shunt at the
   pad side where it is smallest).
+
+## CDM protection (pad_diodes, gate_clamp)
+
+First cuts checked with a hand-written lumped CDM deck (the cdm bench's source:
+6.8 pF body, 40 ohm, 5 nH; all pins but RFIN unpowered) on the extracted
+stage-3 core with the new cells as schematics, at tt; the deck was a design aid
+and is not kept, the cdm bench (benches/cdm.tcl) replaced it.
+- **Gate-tied hv MOS junctions as the pad's diodes carried too little current.**
+  A 2-finger 20 um sg13_hv_nmos (the esd_clamps' unit) gave 17 mA at 3 V
+  forward in the PSP model (its junction is linearised above IMAX, about 2 mA
+  an instance), against 334 mA for one diodevss_2kv of 30 fF: a CDM peak of
+  several amperes would have needed thousands of units and picofarads at the
+  pad. Fix: the kit's ESD diodes (diodevss_2kv, diodevdd_2kv), whose model
+  carries a series resistance (8.3 ohm a unit) and scales with the unit count.
+- **A gate clamp from G to M1's source** (to stand in for Cex, which is G-S)
+  held Vgs but not the gate against the substrate: 6.5 V gate to VSS at
+  -250 V, since S rides on Ls at CDM speed. Fix: the gate clamp returns to VSS
+  (a down-diode and a two-diode string), as the plan has it.
+- **The drain flew up when M1 turned off**: at -250 V the gate's swing turns
+  M1 on, Ld's current builds from the rising VDD, and when the gate swings
+  back Ld drives D to 7.0 V, 5.6 V across M2's gate oxide (VDD to D). Fix: one
+  diodevdd_2kv from D to VDD in gate_clamp (DD): D 2.8 V, M2's oxide off the
+  worst list.
+- **A gate string of 4 units an element let M1's gate reach 3.7 V** at -250 V
+  (3.9 V from gate to source). Fix: 8 units an element (about 1 ohm): 3.0 V.
+  It costs about 0.25 pF at the gate, which Cex gives back.
