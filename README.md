@@ -22,14 +22,17 @@ met stands in signoff/pending, which CI prints.
                 │                    Ld (coil)         │              │
           Dp: hv PMOS,               ├──Co──┬── RFOUT  M2 gate=VDD   power_clamp
           g=s=b=VDD                  │      Cp, Ro     │             R─C → inverter
-                │                    M2 ───────────────┘              → big NMOS
+                │                    D ─▶|─ VDD (gate_clamp: DD)      → big NMOS
+                │                    M2 ───────────────┘              │
  RFIN ─┬──[Lt ∥ trim_bank]── X       │                                │
  (pad) │    C0 + Cu,2Cu,4Cu  │       M1 ── Ls ── VSS                  │
-       │    TRIM2..0         Dn: hv NMOS,  ▲ gate                     │
+       │    TRIM2..0         Dn: hv NMOS,  ▲ gate G                   │
        │                     g=s=b=VSS     │                          │
        │                     Cx, Rb to VSS │                          │
+       ├── pad_diodes: DN from VSS,        ├── gate_clamp: DN from    │
+       │   a 3-diode string to VSS         │   VSS, 2 diodes to VSS   │
        ├── Csh to VSS                      │                          │
-       └── Cb ── Lg ───────────────────────┤── RB ── Mb (1:N) ◄── IREF │
+       └── Cb ── Lg ───────────────────────┴── RB ── Mb (1:N) ◄── IREF │
  VSS ───────────────────────────────────────────────────────────────────┘
 ```
 
