@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core trim_bank esd_clamps power_clamp pad_diodes gate_clamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # the cells drawn so far (layout/CELL.tcl)
-DRAWN := lna_core trim_bank esd_clamps power_clamp
+DRAWN := lna_core trim_bank esd_clamps power_clamp pad_diodes gate_clamp
 
 .PHONY: all netlist layout extract model main test clean crossings results layout-pictures plots linearity model-record
 all: main
@@ -43,7 +43,17 @@ layout-pictures: layout
 # The project's own extracted netlists of the cells made of many alike devices:
 # Magic's extraction (signoff extract) with its parallel devices merged.
 MERGED := esd_clamps power_clamp
-extract: $(MERGED:%=build/merged/%.spice)
+# The cells of the kit's ESD diodes, from which Magic extracts no device: their
+# netlists are the schematic's devices with Magic's wiring capacitance
+# (layout/esd_netlist.tcl, which says why).
+ESDCELLS := pad_diodes gate_clamp
+extract: $(MERGED:%=build/merged/%.spice) $(ESDCELLS:%=build/esd/%.spice)
+
+build/esd/%.spice: build/layout/%.gds build/xschem/%.spice layout/esd_netlist.tcl
+	@mkdir -p build/esd
+	@rm -f $@
+	CELL=$* OUT=build/esd magic -dnull -noconsole -rcfile $(MAGICRC) layout/esd_netlist.tcl > build/esd/$*.log 2>&1 </dev/null
+	@test -s $@ || { cat build/esd/$*.log; echo "extract: no netlist for $* (build/esd/$*.log)"; exit 1; }
 
 build/merged/%.spice: build/layout/%.gds signoff/%.toml layout/merge.tcl
 	@mkdir -p build/merged

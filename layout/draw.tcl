@@ -35,6 +35,13 @@ proc draw_port {name layer x1 y1 x2 y2} {
     select clear
 }
 
+# A name on an inner net (a label that is no port), so that extractions name the
+# net as the schematic does.
+proc draw_name {name layer x1 y1 x2 y2} {
+    box values [draw_snap $x1]um [draw_snap $y1]um [draw_snap $x2]um [draw_snap $y2]um
+    label $name c $layer
+}
+
 # Start a cell afresh: generated devices saved by an earlier run in the run folder
 # would be read back in place of the ones made now.
 proc draw_start {cell} {
@@ -115,7 +122,7 @@ set ::draw_esd_ring {9.72 37.05}
 
 # Read the kit's cells (once a run).
 proc draw_esd_read {cell} {
-    if {[cellname list exists diodevss_2kv] && [cellname list exists diodevdd_2kv]} return
+    if {[cellname list exists diodevss_2kv] ne 0 && [cellname list exists diodevdd_2kv] ne 0} return
     set gds [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_pr gds sg13g2_pr.gds]
     if {![file readable $gds]} { error "no $gds" }
     gds readonly true
@@ -156,11 +163,11 @@ proc draw_esd_unit {dev x0 y0 mirror} {
 # A column that joins the Metal2 pins of the units on either side of a gap (and
 # of the same gap in every row) and takes them up: PAIRS is a list, a row each,
 # of the pin boxes that meet in the gap (one or two). In each row Metal2 fills the
-# gap between the pins over the span they share; from YB to YT the column is
-# Metal3, Metal4 (and Metal5 if TOP is metal5) over the pins' whole x extent, with
-# Via2 over every pin and the gap's Metal2, and Via3 (Via4) over the whole
-# column. Returns {x1 x2}, the column's x extent.
-proc draw_esd_column {pairs yb yt top} {
+# gap between the pins over the span they share; over each span {YB YT} of SPANS
+# the column is Metal3, Metal4 (and Metal5 if TOP is metal5) over the pins' whole
+# x extent, with Via2 over every pin and the gap's Metal2, and Via3 (Via4) over
+# the whole span. Returns {x1 x2}, the column's x extent.
+proc draw_esd_column {pairs spans top} {
     set x1 1e9
     set x2 -1e9
     foreach pr $pairs {
@@ -187,7 +194,10 @@ proc draw_esd_column {pairs yb yt top} {
     set layers {metal3 metal4}
     set vias {via3}
     if {$top eq "metal5"} { lappend layers metal5; lappend vias via4 }
-    foreach l $layers { draw_rect $l $x1 $yb $x2 $yt }
-    foreach v $vias { draw_rect $v [expr {$x1 + 0.06}] [expr {$yb + 0.06}] [expr {$x2 - 0.06}] [expr {$yt - 0.06}] }
+    foreach sp $spans {
+        lassign $sp yb yt
+        foreach l $layers { draw_rect $l $x1 $yb $x2 $yt }
+        foreach v $vias { draw_rect $v [expr {$x1 + 0.06}] [expr {$yb + 0.06}] [expr {$x2 - 0.06}] [expr {$yt - 0.06}] }
+    }
     return [list $x1 $x2]
 }

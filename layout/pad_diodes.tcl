@@ -31,8 +31,8 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 #       on the right; its n-well ring on VDD.
 #   S1, S2, S3: diodevdd_2kv x 2 each: anode (centre finger) on the left, its
 #       n-well (cathode) on the right; p+ rings on VSS.
-# From the bottom: the VSS bus, row 0, row 1, the PAD bus. The VSS columns (the
-# cell's two edges) go down into the VSS bus, the PAD column up into the PAD bus;
+# From the bottom: the VSS bus, row 0, row 1, the PAD landing. The VSS columns (the
+# cell's two edges) go down into the VSS bus, the PAD column up into its landing;
 # N1 and N2 stay on Metal2..Metal5 between the rows. VDD (the DN rings) is a
 # Metal1/Metal2 line at the left edge.
 proc draw_pad_diodes {} {
@@ -70,11 +70,18 @@ proc draw_pad_diodes {} {
     }
     set ylo [expr {$yr0 + 3.6}]          ;# the pins' extent over both rows
     set yhi [expr {$yr1 + 33.45}]
-    lassign [draw_esd_column $pv $yr0 $yhi metal5] c0a c0b
-    lassign [draw_esd_column $pp $ylo $ytop metal5] c1a c1b
-    draw_esd_column $p1 $ylo $yhi metal5
-    draw_esd_column $p2 $ylo $yhi metal5
-    lassign [draw_esd_column $pw $yr0 $ytop metal5] c4a c4b
+    set rowpins [list [list $ylo [expr {$yr0 + 33.45}]] [list [expr {$yr1 + 3.6}] $yhi]]
+    # Metal3..Metal5 of the PAD and left VSS columns only over each row's pins (the
+    # rows are joined on TopMetal, below), which keeps the pad's wiring capacitance
+    # down; N1, N2 and the right VSS column (which takes the rings' ties) run
+    # through.
+    lassign [draw_esd_column $pv $rowpins metal5] c0a c0b
+    lassign [draw_esd_column $pp $rowpins metal5] c1a c1b
+    lassign [draw_esd_column $p1 [list [list $ylo $yhi]] metal5] c2a c2b
+    lassign [draw_esd_column $p2 [list [list $ylo $yhi]] metal5] c3a c3b
+    draw_name N1 metal3 $c2a $ylo $c2b [expr {$ylo + 2.0}]
+    draw_name N2 metal3 $c3a $ylo $c3b [expr {$ylo + 2.0}]
+    lassign [draw_esd_column $pw [list [list $yr0 $ytop]] metal5] c4a c4b
 
     # VDD: a Metal1 + Metal2 line 3 um wide left of DN (0.69 A: it carries only the
     # DN well ring's substrate diode, on when VDD falls below VSS), its Metal1 merged
@@ -118,8 +125,6 @@ proc draw_pad_diodes {} {
     # bus; a column's TopMetal2 meets the bus's directly.
     set xb1 $xv1
     set xb2 [expr {$c4b + 3.6}]
-    set rowpins [list [list [expr {$yr0 + 3.6}] [expr {$yr0 + 33.45}]] \
-                     [list [expr {$yr1 + 3.6}] [expr {$yr1 + 33.45}]]]
     set tops [list \
         [list $c0a $c0b $xv1 $c0b $yr0 $yhi] \
         [list $c1a $c1b $c1a $c1b $ylo $ytop] \
@@ -137,11 +142,13 @@ proc draw_pad_diodes {} {
         }
         if {$b2 - 0.3 - $yfree >= 1.9} { draw_rect via6 $a1 $yfree $a2 [expr {$b2 - 0.3}] }
     }
-    # The VSS bus under row 0 and the PAD bus over row 1, the cell's width.
+    # The VSS bus under row 0, the cell's width; over row 1 the PAD column goes on
+    # as the pad's landing, 7.2 um wide (9 A): a bus of the cell's width there gave
+    # the pad 11 fF more to VSS in Magic's extraction.
     draw_bus $xb1 0 $xb2 $yr0
-    draw_bus $xb1 $ytop $xb2 [expr {$ytop + $bus}]
+    draw_bus $c1a $ytop $c1b [expr {$ytop + $bus}]
 
-    draw_port PAD metal7 $xb1 $ytop $xb2 [expr {$ytop + $bus}]
+    draw_port PAD metal7 $c1a $ytop $c1b [expr {$ytop + $bus}]
     draw_port VDD metal2 $xv1 $yr0 $xv2 $ytop
     draw_port VSS metal7 $xb1 0 $xb2 $yr0
     draw_save pad_diodes
