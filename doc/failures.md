@@ -204,3 +204,32 @@ name the bench and corner that showed them (schematic, `signoff sim`).
   model weights each change by that switch's state. The fit's largest residual
   over the codes is printed (bank_fit_pct, 2.8 % at tt, on the shunt at the
   pad side where it is smallest).
+- **pad_diodes, gate_clamp: Magic's generator for the kit's ESD diodes could not
+  serve.** `magic::gencell sg13g2::diodevss_2kv` stopped with a Tcl error (the
+  kit's diodevss_2kv.tcl ends in `set units {*}$curunits`), and the cells it
+  draws lack the Recog.esd marker (99/30) by which the kit's LVS deck finds the
+  diode, and differ from the kit's cell in pSD (a layer count against the kit's
+  sg13g2_pr.gds). Fix: both cells place the kit's own GDS cells, read with
+  `gds readonly true` (draw_esd_unit in layout/draw.tcl); LVS then matches.
+- **No netlist to simulate the ESD cells on**: signoff's extraction stops with
+  "Magic can't extract the diodevdd_2kv, diodevss_2kv" (Magic's rules have no
+  such device). Fix: layout/esd_netlist.tcl (`make extract`) writes the
+  project's own: the schematic's diodes with Magic's wiring capacitance. Its
+  first extraction script gave capacitances 128 times too large (305 pF from X
+  to VDD on esd_clamps against 2.39 pF from signoff's): `extract no all`
+  before `extract do capacitance` and `do coupling` was the cause; Magic's
+  default steps with `extract no resistance` give signoff's figures.
+- **pad_diodes DRC: TopVia2 stacked on TopVia1** (TV2.a/b, 102 cuts in the PAD
+  column), as esd_clamps met. Fix: TopVia2 only between the rows and at the
+  columns' ends, 0.3 um from TopVia1.
+- **pad_diodes: a PAD bus across the cell gave the pad 11 fF more to VSS**
+  (Magic, 57 fF PAD to VSS). Fix: the PAD column ends in a landing of its own
+  width (7.2 x 8 um): 46 fF, of which the kit cells' own Metal1/Metal2 combs
+  give 30 fF (10.7 fF PAD to VSS in each diodevss_2kv, 4.5 fF anode to
+  substrate in each diodevdd_2kv, Magic on a unit alone).
+- **gate_clamp DRC: 5526 Via3 cuts in two grids** (V3.a/b, M4.c1) where the
+  rings' Via1/Via2 pads sat inside the VSS column's Via3 area; and **M1.f**:
+  the Metal1 sheet tying DN's n-well rings to VDD, over 5 um wide, came 0.58 um
+  from DN's inner ring (0.6). Fixes: Via3 in that column only over each row's
+  pins; the rings tied by Metal1 bands along their ring rows (1.35 and 3.7 um
+  high) in place of the sheet.
