@@ -1,7 +1,8 @@
-# draw.tcl: the drawing helpers that the four drawn cells of aretank share, and the
+# draw.tcl: the drawing helpers that the drawn cells of aretank share, and the
 # run that draws one cell in Magic and writes its GDS. Each cell has its own file
-# (layout/lna_core.tcl, trim_bank.tcl, esd_clamps.tcl, power_clamp.tcl), which
-# sources this one, defines draw_CELL and ends with `draw_run CELL`.
+# (layout/lna_core.tcl, trim_bank.tcl, esd_clamps.tcl, power_clamp.tcl,
+# pad_diodes.tcl, gate_clamp.tcl), which sources this one, defines draw_CELL and
+# ends with `draw_run CELL`.
 #
 # Run (the Makefile's `make layout` does this, one Magic per cell):
 #   OUT=build/layout/esd_clamps magic -dnull -noconsole \
@@ -9,7 +10,7 @@
 # It writes OUT/CELL.gds (GDS and extraction output are built, never committed).
 #
 # Devices come from the IHP SG13G2 kit's generators (sg13g2::* through
-# magic::gencell); no router and no generator of the project's own: every wire,
+# magic::gencell), and the kit's fixed ESD diodes from its own GDS (below); no router and no generator of the project's own: every wire,
 # via, strap and bus is painted by hand in the cell files. Magic's names:
 # metal6 = TopMetal1, metal7 = TopMetal2, via5 = TopVia1, via6 = TopVia2. A painted
 # via area gets its cuts from Magic's GDS rules (Via1..4: 0.005 um border; TopVia1:

@@ -57,9 +57,9 @@ proc draw_pad_diodes {} {
     # ---- columns ----
     # c0 VSS: DN's VSS pins (the left edge); c1 PAD: DN's PAD pins and S1's anodes;
     # c2 N1: S1's wells and S2's anodes; c3 N2: S2's wells and S3's anodes; c4 VSS:
-    # S3's wells (the right edge). In a row a unit's pin takes 3 A: at least 190
-    # cuts of Via2, Via3, Via4 under it (18 mA each; a pin of 3.6 x 21.6 um holds
-    # about 300 at Magic's 0.48 um via pitch).
+    # S3's wells (the right edge). In a row a unit's pin takes 3 A: at least 170
+    # cuts of Via2, Via3, Via4 under it (18 mA each); a pin of 3.6 x 21.6 um holds
+    # 308 to 315 at Magic's 0.48 um via pitch (counted in the GDS).
     set pv {}; set pp {}; set p1 {}; set p2 {}; set pw {}
     foreach r {0 1} {
         lappend pv [list [dict get $u($r,0) other]]
@@ -119,10 +119,13 @@ proc draw_pad_diodes {} {
     # 7.2 um of TopMetal1 + TopMetal2 carries 9 A, and a column's 6 A (both rows)
     # reaches the bus through it. TopVia1 over each row's pins (the Metal5 there),
     # kept 0.42 um inside TopMetal1 and Metal5 (TV1.c, TV1.d): at least 90 cuts a
-    # row (63 mA each: 5.7 A for a row's 3 A). TopVia2 where there is no TopVia1
+    # row wanted (63 mA each: 5.7 A for a row's 3 A). TopVia2 where there is no TopVia1
     # (cuts stacked on TopVia1 come out of Magic's GDS rules overlapping): between
     # the rows and at the column's ends, at least 0.3 um from TopVia1 and from the
-    # bus; a column's TopMetal2 meets the bus's directly.
+    # bus; a column's TopMetal1 and TopMetal2 both meet the bus's. Counted in the
+    # GDS: 105 TopVia1 cuts a row in each VSS column and 280 in the PAD column;
+    # TopVia2 12 cuts in each VSS column (400 mA each: 4.8 A, more than the 2.4 A
+    # that TopMetal1 alone can't take of 6 A) and 36 in the PAD column.
     set xb1 $xv1
     set xb2 [expr {$c4b + 3.6}]
     set tops [list \

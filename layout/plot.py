@@ -8,8 +8,9 @@
 #
 #   $PYTHON_EXE layout/plot.py build/layout/CELL.gds doc/layout_CELL.png [width_px]
 #
-# `make layout-pictures` runs it for the four drawn cells. If the file comes out
-# over 200 kB the width is lowered step by step. It fails, leaving no picture, if
+# `make layout-pictures` runs it for every drawn cell (DRAWN in the Makefile). If
+# the file comes out over 200 kB the width is lowered step by step. It fails,
+# leaving no picture, if
 # the GDS, its top cell or the kit's layer properties are missing.
 import datetime
 import glob
