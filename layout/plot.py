@@ -10,8 +10,8 @@
 #
 # `make layout-pictures` runs it for every drawn cell (DRAWN in the Makefile). If
 # the file comes out over 200 kB the width is lowered step by step. It fails,
-# leaving no picture, if
-# the GDS, its top cell or the kit's layer properties are missing.
+# leaving no picture, if the GDS, its top cell or the kit's layer properties are
+# missing.
 import datetime
 import glob
 import os
