@@ -5,7 +5,8 @@ The plan was reviewed before design work, by reading and arithmetic, against the
 specification and the locked limits; later readings added cases (F11–F13 from a second
 reading, checked on the first circuit; R1–R6 from a review of the first circuit's
 netlists and runs; F14–F19 from a review of the changed plan; F20–F24 from a review of
-the stage-3 plan; R7–R9 from a review of stage 2). Each finding below is a
+the stage-3 plan; R7–R9 from a review of stage 2; R10–R12 from a review of stage 3;
+F25–F27 from a review of the stage-4 and stage-5 plan). Each finding below is a
 failing case that could be shown. Figures in the last column name their run:
 
 - "signoff run": ``signoff run signoff/aretank.toml`` of 2026-12-22 at commit 9a75b95 (the drawn
@@ -351,3 +352,56 @@ that a row or run shows the case and it stands in signoff/pending.
        KLayout's LayoutDiff (cells, instances, every layer); the four cell
        configurations SIGNOFF PASS; the layout fault still caught by LVS;
        tests/rhigh_marks.test.
+   * - R10
+     - The tank hides the clamps from a charged-device discharge as it hides them
+       at 5.5 GHz: Lt blocks a 100–250 ps edge and nothing on the pad side
+       conducted. A lumped CDM at ±250 V drove the pad to about ±45 V and M1's gate
+       to tens of volts; at 2 kV HBM the gate reached 5.19 V (PS) and 4.42 V (ND).
+     - serious
+     - Two drawn cells of the kit's ESD diodes: pad_diodes at the pad (a
+       down-diode and a three-diode string to VSS) and gate_clamp at M1's gate (a
+       down-diode and a two-diode string to VSS) with a diode from the drain to
+       VDD; the pad's shunt Dsh is junction C of the same diodes. The cdm bench
+       (a field-induced source of 6.8 pF, 40 ohm, 5 nH) and hbm_2k.
+     - @R10@
+   * - F25
+     - Negative CDM with a gate clamp whose upper leg goes to VDD: VDD is held only
+       by the decap at CDM speed and rises 2.5–3.4 V, and the gate follows it.
+     - serious
+     - Every fast path returns to VSS: gate_clamp's string and pad_diodes' string
+       go to VSS and wait for no power clamp; the drain's diode to VDD only limits
+       Ld's flyback (doc/failures.md).
+     - @F25@
+   * - F26
+     - Pad capacitance costs Rp beyond its own loss (X's series resistance is
+       magnified while the inner tank runs detuned): with 0.18–0.37 pF at the pad
+       Rp fell under mim_rp's 500 ohm at the worst MIM point.
+     - serious
+     - pad_diodes kept to two units a leg (drawn: @PADC@ at the pad), C0 smaller by
+       the pad's C; the LNA's own shunt at the pad (Dsh) lies on the LNA's side of
+       the rf bench's link and does not enter Y_ESD.
+     - @F26@
+   * - F27
+     - spice/coil.spice writes 5.5 GHz into R, so a 5.8 GHz variant's coils would
+       read Q 15.8 and hide about 5 % of Rp.
+     - moderate
+     - None yet: it binds only the 5.8 GHz variant (stage 5), which takes the
+       frequency of the coils' Q as a parameter; at 5.5 GHz the coil is right.
+     - *Open until the variant*: no 5.8 GHz coil exists in this tree, so nothing
+       runs wrong today.
+   * - R11
+     - The model's parameter card existed only inside a model-bench run folder, so
+       a receive-chain designer could not use the model without running the bench.
+     - moderate
+     - ``make model-card`` (not in CI) runs the model bench at each corner and
+       copies each corner's card into build/model/; the datasheet's model section
+       says how to load the model and a card in a plain ngspice deck.
+     - @R11@
+   * - R12
+     - doc/corners.tcl repeated results.tcl's file reader and version regexp.
+     - minor
+     - doc/runread.tcl reads a run folder (values.csv, report.json) and writes
+       between a file's markers, for both.
+     - *Covered*: both scripts wrote the same tables as before on a test run
+       folder; ``make results`` on the clean-clone run (section 14 of the
+       datasheet).
