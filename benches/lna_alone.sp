@@ -22,7 +22,8 @@
 *              50-ohm ports gives 3.01 dB, a shunt 100 ohm 1.76 dB.
 *   k_min      least Rollett K = (1 - |S11|^2 - |S22|^2 + |D|^2) / (2 |S12 S21|), 0.1-20 GHz
 *   delta_max  largest |D| = |S11 S22 - S12 S21|, 0.1-20 GHz
-*   vds_m1_v, vdsat_m1_v   M1's drain-source voltage and saturation voltage (headroom)
+*   vds_m1_v   M1's drain-source voltage (headroom); M1's vdsat is not read, since a
+*              drawn core's devices have no fixed names in its extracted netlist
 * A figure that cannot be computed is not printed, and the bench then stops with an error.
 .include ../spice/coil.spice
 .include ../spice/lna.spice
@@ -56,10 +57,9 @@ let itot = -i(vdd)
 let i_core_ma = (itot - 0.5e-3) * 1e3
 let p_mw = {vdd} * itot * 1e3
 let vds_m1_v = v(xs.xcore.c) - v(xs.s)
-let vdsat_m1_v = @n.xs.xcore.xm1.nsg13_lv_nmos[vdss]
-print i_core_ma p_mw vds_m1_v vdsat_m1_v
+print i_core_ma p_mw vds_m1_v
 * every figure must exist: a missing one stops the bench with an error
-foreach fig i_core_ma p_mw vds_m1_v vdsat_m1_v
+foreach fig i_core_ma p_mw vds_m1_v
   if length($fig) = 1
   else
     echo "ERROR: figure $fig was not computed"

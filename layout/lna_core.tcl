@@ -1,14 +1,13 @@
 # lna_core.tcl: the drawing of lna_core (input device M1, cascode M2, mirror reference
-# Mb, gate-source MIM Cex) in Magic. Ports G S D BIAS VDD VSS. Devices come from the
-# kit's generators (sg13g2::sg13_lv_nmos and sg13g2::cap_cmim through magic::gencell);
+# Mb) in Magic. Ports G S D BIAS VDD VSS. Devices come from the
+# kit's generator (sg13g2::sg13_lv_nmos through magic::gencell);
 # every wire, via and strap below is painted by hand with the helpers of draw.tcl.
 #   OUT=build/layout/lna_core magic -dnull -noconsole -rcfile $MAGICRC layout/lna_core.tcl
 # (`make build/layout/lna_core.gds`) writes OUT/lna_core.gds.
 #
 # Floor plan (x to the right, y up; the M1 row's diffusion spans y = 0 to 4 um):
-#   left        Cex (13 x 13 um MIM), its top plate on G (port G at the cell's left
-#               side), its bottom plate on S (port S at the cell's bottom edge)
-#   then        the G via stack (Metal2 up to TopMetal1), then the p+ substrate ring
+#   left        the G via stack (Metal2 up to TopMetal1, port G on its TopMetal1
+#               pad) and the S tab (Metal5, port S), then the p+ substrate ring
 #   row 1       dummy | M1 x8 | Mb | M1 x10 | Mb | M1 x10 | Mb | M1 x8 | dummy, one
 #               gate pitch (0.51 um) throughout; S strapped on Metal3 + Metal4 over it
 #   below it    G bar (Metal2 to Metal4), then the BIAS bus (Metal2), then the ring
@@ -160,7 +159,7 @@ proc draw_lna_core {} {
     }
     set xsL [expr {[lna_x $sL] - 0.3}]
     set xsR [expr {[lna_x $sR] + 0.3}]
-    set xcex2 -3.9         ;# Cex's bottom plate right edge
+    set xcex2 -3.9         ;# the S tab's left edge
     draw_rect metal3 -3.6 0.2 $xsR 3.8
     draw_rect metal4 -3.6 0.2 $xsR 3.8
     for {set x $xsL} {$x < $xsR - 1.0} {set x [expr {$x + 3.0}]} {
@@ -170,8 +169,8 @@ proc draw_lna_core {} {
 
     # ---- G: M1's gate contacts (Metal1 pads 0.08 um apart, joined by a bar each
     # segment), their Metal2 pads on a bar of Metal2, Metal3 and Metal4 (1 um of
-    # each) under the whole row, which runs left to the via stack up to Cex's top
-    # plate: the gate's one feed, below the row, away from C and D.
+    # each) under the whole row, which runs left to the via stack up to the G
+    # port's TopMetal1 pad: the gate's one feed, below the row, away from C and D.
     foreach sg $segs {
         lassign $sg s0 nf
         set s1 [expr {$s0 + $nf - 1}]
@@ -270,28 +269,17 @@ proc draw_lna_core {} {
         draw_rect via4 [expr {$x + 0.1}] 10.2 $x2 12.0
     }
 
-    # ---- Cex: 13 x 13 um cap_cmim left of the ring, between the G stack and the
-    # cell's left edge; bottom plate (Metal5, 14.2 um square) on S, top plate
-    # (TopMetal1) on G.
-    set cx1 [expr {$xcex2 - 14.2}]
-    set cy1 $ry1
-    box values [draw_snap $cx1]um [draw_snap $cy1]um [draw_snap $cx1]um [draw_snap $cy1]um
-    magic::gencell sg13g2::cap_cmim cex w 13 l 13 m 1 doports 0
-    # S: a Metal5 tab from the bottom plate over the S strap, via4 onto it.
+    # ---- G and S ports. G: a TopMetal1 pad over the G stack's TopVia1, 0.45 um
+    # around it (Lg lands on it). S: a Metal5 tab over the S strap's left end,
+    # via4 onto it (Ls lands on it). The cell has no gate-source MIM: the gate
+    # clamp's C at G (gate_clamp, about 0.25 pF) took Cex's place.
+    draw_rect metal6 $xg1 -1.95 [expr {$xg1 + 1.9}] -0.05
     draw_rect metal5 $xcex2 0.2 -0.5 3.8
     draw_rect via4 -3.5 0.3 -0.6 3.7
-    # G: TopMetal1 over the top plate's contact area, and a 1.9 um TopMetal1 strip
-    # from it to the G stack.
-    set tx1 [expr {$cx1 + 0.8}]
-    set tx2 [expr {$xcex2 - 0.8}]
-    set ty1 [expr {$cy1 + 0.8}]
-    set ty2 [expr {$cy1 + 14.2 - 0.8}]
-    draw_rect metal6 $tx1 $ty1 $tx2 $ty2
-    draw_rect metal6 [expr {$tx2 - 2.0}] -1.95 [expr {$xg1 + 1.9}] -0.05
 
     # ---- Ports, each on metal in this cell.
-    draw_port G metal6 $tx1 3.0 [expr {$tx1 + 2.0}] 6.0
-    draw_port S metal5 [expr {$cx1 + 1.0}] $cy1 [expr {$xcex2 - 1.0}] [expr {$cy1 + 0.5}]
+    draw_port G metal6 $xg1 -1.95 [expr {$xg1 + 1.9}] -0.05
+    draw_port S metal5 $xcex2 0.2 -0.5 3.8
     draw_port D metal5 $xd1 11.6 $xd2 12.1
     draw_port BIAS metal2 25.5 -2.0 26.0 -1.6
     draw_port VDD metal2 25.5 8.68 26.0 9.08

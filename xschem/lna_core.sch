@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lna_core: input device M1, cascode M2, mirror reference Mb, gate-source MIM Cex} -500 -420 0 0 0.4 0.4 {}
+T {lna_core: input device M1, cascode M2, mirror reference Mb} -500 -420 0 0 0.4 0.4 {}
 T {M2: cascode, gate at VDD, same 36 x 4 um as M1:
 a low-impedance cascode node, and M1's Cgd sees
 the same gm ratio at every temperature (a wider M2
@@ -18,11 +18,10 @@ T {Mb: mirror reference, diode-connected; same L and
 4 um fingers as M1, 3 fingers (12 um, 1.56 um2 for
 matching): N = 36/3, so 0.5 mA in gives 5.3 mA in M1
 (M1 sits at lower Vds than Mb, and Ls drops 9 mV).} -560 80 0 0 0.25 0.25 {}
-T {Cex: 13 x 13 um MIM (254 fF) from gate to source:
-with M1's Cgs about 0.45 pF in all, a low-Q input whose
-C is mostly MIM (its spread is cancelled by the pad's
-shunt MIM in lna.spice) rather than M1's (which moves
-with temperature). More Cex costs gain (wT/C).} 160 80 0 0 0.25 0.25 {}
+T {No gate-source MIM (Cex, 13 x 13 um until stage 4): the gate clamp at G
+(gate_clamp, about 0.25 pF to VSS, in lna.spice) took its place in the input's C;
+with both, the gain fell 2.5 dB and the input match needed a 0.6 pF pad MIM
+whose spread moved the pad's susceptance by +-3 mS (lna_alone, tt).} 160 80 0 0 0.25 0.25 {}
 T {The drawn cell (layout/lna_core.tcl) gives its own wiring C on extraction;
 the wires from the cell to the coils outside it are estimated in lna.spice.} 380 -330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M2
@@ -61,15 +60,6 @@ C {lab_pin.sym} -280 -30 0 0 {name=p9 lab=BIAS}
 C {lab_pin.sym} -320 0 0 0 {name=p10 lab=BIAS}
 C {lab_pin.sym} -280 30 0 0 {name=p11 lab=VSS}
 C {lab_pin.sym} -280 0 0 0 {name=p12 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=Cex
-model=cap_cmim
-w=13u
-l=13u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 200 -30 0 0 {name=p13 lab=G}
-C {lab_pin.sym} 200 30 0 0 {name=p14 lab=S}
 C {iopin.sym} -600 -200 0 0 {name=p23 lab=G}
 C {iopin.sym} -600 -180 0 0 {name=p24 lab=S}
 C {iopin.sym} -600 -160 0 0 {name=p25 lab=D}

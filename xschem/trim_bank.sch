@@ -16,16 +16,20 @@ C = C0 + units 4Cu (TRIM2), 2Cu (TRIM1), Cu (TRIM0), each unit a cap_cmim in ser
 with an lv NMOS switch on the B side; 1 closes a switch.} -600 -560 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} -400 -200 0 0 {name=C0
 model=cap_cmim
-w=16.7u
-l=16.7u
+w=14.9u
+l=14.9u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} -400 -230 0 0 {name=p8 lab=A}
 C {lab_pin.sym} -400 -170 0 0 {name=p9 lab=B}
-T {C0 16.7u x 16.7u (about 0.42 pF): sets the centre so that Lt = 1.25 nH resonates
-at 5.5 GHz near the middle code at tt on the drawn cell, whose wiring adds about
-60 fF at code 0 (protect_codes bench, f0 per code; 17.7u on the schematic alone).
+T {C0 14.9u x 14.9u (about 0.34 pF): sets the centre so that Lt = 1.25 nH resonates
+at 5.5 GHz near the middle code on the drawn cell, whose wiring adds about 60 fF
+at code 0, with pad_diodes' 0.1 pF at the pad in place: the |Z| peak at code 1
+(ss_hot) to 5 (ff_cold), 3 at tt (protect_codes bench, f0 per code). Not less:
+a smaller C0 leaves the switches' loss a larger share, and Q_C at code 7 (ff_hot,
+trim_bank_q) is 85.1 at 14.9u against 84.3 at 14.6u (bar 85).
+16.7u before pad_diodes; 17.7u on the schematic alone.
 Bottom plate (c1) on B: its plate-to-substrate C adds to the 5 pF at X.} -380 -260 0 0 0.25 0.25 {}
 T {Unit bottom plates on A, the pad side: kept off the switch nodes so that
 their plate-to-substrate C does not add to the off-state C (the drawn cell
