@@ -4,37 +4,43 @@
 *   D -> Co -> OUT, Cp and Ro from OUT to VSS.
 * Ports: IN (the pad node), OUT (RFOUT, 50 ohm), VDD, VSS,
 *        IREF (0.5 mA sunk from VDD into the mirror; sits near 0.66 V at tt).
-* Needs coil.spice (the top level includes it) and the leaf cell lna_core.
-* Input match: Re Zin = wT*Ls, with wT = gm / (Cgs + Cex) of M1, and a shunt MIM Csh
-* at the pad: an L match (Csh, then Lg) from 50 ohm down to wT*Ls of about 40 ohm.
+* Needs coil.spice (the top level includes it) and the leaf cells lna_core and
+* gate_clamp.
+* Input match: the gate sees M1's Cgs in series with wT*Ls, and beside it the gate
+* clamp's C to VSS (about 0.25 pF), which takes the input's real part down to about
+* 15 ohm at G; an L match (a shunt C at the pad, Csh, then Cb and Lg in series) takes
+* it up to 50 ohm. That match has a Q near 1.2, so Csh's spread moves the pad's
+* susceptance: Csh is junction C (the kit's ESD diode, no MIM, no process corner),
+* not MIM. A 0.6 pF MIM Csh moved B_L by +-3 mS over MIM +-10 % (lna_alone, tt).
 * The pad's susceptance without the protection, B_L, is aimed, not nulled: about
-* -1.3 mS at tt, so that the highest-S21 code lands on the tank's |Z| peak (the
+* -1.2 mS at tt, so that the highest-S21 code lands on the tank's |Z| peak (the
 * X node pulls the pick low by 2*X_X*Y0, about +0.3 in x, and the pick moves by
-* -B_L*Rp). B_L drifts with temperature (about -11 uS/K: M1's Cgd through the
-* cascode's Miller ratio, and M1's gm) and process, about 1.6 mS from ss_cold to
-* ss_hot; the aim is the middle of that spread, set from the rf bench's x* over the
-* corners and the MIM sweep (signoff/aretank_own.toml).
-* Csh makes B_L stay put when the MIM spreads: Cex and Cb are MIM, and a larger
-* MIM makes the series branch more inductive; Csh's own susceptance rises with it.
+* -B_L*Rp). B_L moves with process (ss about 0.6 mS lower than ff), with temperature
+* (M1's Cgd through the cascode's Miller ratio and M1's gm pull it down when hot,
+* Csh's junction C pushes it up) and with the output network's MIM, which the drain
+* tank feeds back through M1's Cgd: Ld is set near the drain resonance, where that
+* feedback stands still (lna_alone over the corners and MIM +-10 %: B_L within -2.8
+* to -0.2 mS); the rf bench's x* over the corners and the MIM sweep is the measure
+* (signoff/aretank_own.toml).
 .subckt lna IN OUT VDD VSS IREF
-* Csh: 12 x 12 um MIM, 216 fF from the pad to VSS (bottom plate on VSS): cancels the
-* series branch's MIM tracking; B_L stays within -1.33 to -1.09 mS from MIM -10 to
-* +10 % at tt with the extracted core (without Csh, on the first circuit, it ran
-* +0.93 to -0.31 mS), from runs of the LNA alone; the rf bench's x* is the measure.
-XCsh IN VSS cap_cmim w=12u l=12u m=1
+* Csh: 16 of the kit's diodevss_2kv (VSS to the pad), about 0.53 pF of junction C at
+* 0 V, 5.7 ohm a unit in series (Q about 150, 0.12 mS in all): the L match's shunt arm.
+* Junction C does not follow the MIM corner, so B_L holds over MIM +-10 % (within
+* 0.7 mS at tt, against 6 mS with a MIM Csh of the same C); its C grows about 15 %
+* from -40 to 85 C, against the LNA's own drift. Its well terminal (the kit cell's
+* VDD pin) on VDD. Its size sets B_L at the pad with Lg (lna_alone, tt).
+XDsh VDD IN VSS diodevss_2kv m=16
 * Cb: DC block from the pad, 60 x 60 um MIM, 5.4 pF: 5.4 ohm at 5.5 GHz, absorbed by
-* Lg; large so that its +-10 % spread moves Im Y_in at the pad by only 0.2 mS.
+* Lg; large so that its +-10 % spread moves Im Y_in at the pad by only 0.1 mS.
 XCb IN A cap_cmim w=60u l=60u m=1
-* Lg: gate coil, 2.09 nH (R = 4.8 ohm at Q = 15, about 0.4 dB of the NF): resonates
-* the gate-source C (about 0.45 pF with Cex) and Cb, and with Csh and the pad C
-* matches the 40 ohm of wT*Ls to 50 ohm at B_L = -1.3 mS (both coils set on the
-* extracted core, whose wiring and junctions add about 1.6 mS of inductive B_L
-* against the schematic).
-XLg A G coil l=2.09n
+* Lg: gate coil, 2.53 nH (R = 5.8 ohm at Q = 15): with Cb, resonates the gate's C
+* (M1's Cgs and the gate clamp's C) and with Csh matches the gate to 50 ohm at
+* B_L = -1.2 mS at tt (lna_alone on the extracted core, with gate_clamp's schematic).
+XLg A G coil l=2.53n
 * RB: bias feed from the mirror node to the gate, 5.0 kohm of rppd (0.5 x 9.6 um);
 * it shunts the gate by 0.2 mS, about 0.1 dB of NF.
 XRB IREF G VSS rppd w=0.5u l=9.6u b=0 m=1
-* the core: M1, M2, Mb, Cex; BIAS is the mirror node, fed with IREF.
+* the core: M1, M2, Mb; BIAS is the mirror node, fed with IREF.
 Xcore G S D IREF VDD VSS lna_core
 * gate_clamp: the secondary clamps: M1's gate held within a diode drop below and
 * two above VSS whatever VDD does at CDM speed (Lg and Cb limit their current),
@@ -47,12 +53,18 @@ XCwG G VSS cparasitic C=5f
 XCwS S VSS cparasitic C=5f
 XCwD D VSS cparasitic C=10f
 XCwB IREF VSS cparasitic C=5f
-* Ls: source degeneration, 0.48 nH: wT*Ls = 40 ohm less the coil losses, which the
-* Csh-Lg match lifts to 50 ohm at the pad.
-XLs S VSS coil l=0.48n
-* Ld: drain coil, 2.9 nH: its parallel R (Q*wL = 1.5 kohm) sets the gain; it resonates
-* the drain C (about 0.1 pF with the 144 um cascode) and the series Co-Cp at 5.5 GHz.
-XLd VDD D coil l=2.9n
+* Ls: source degeneration, 0.5 nH: sets M1's real part (wT*Ls), which the gate
+* clamp's C and the Csh-Lg match take to 50 ohm; more Ls costs gain (0.75 dB at 0.6 nH
+* against 0.48 nH) and lowers the match's Q only a little (lna_alone, tt).
+XLs S VSS coil l=0.5n
+* Ld: drain coil, 2.75 nH: its parallel R (Q*wL = 1.4 kohm) sets the gain; it
+* resonates the drain C (about 0.1 pF with the 144 um cascode, and the gate clamp's
+* diode DD to VDD) and the series Co-Cp near 5.5 GHz. 2.6 nH matches the output
+* best (S22 -15 dB at tt) but puts the drain off its resonance, where the MIM of Co
+* and Cp moves B_L through M1's Cgd (1 mS over MIM +-10 %); 2.75 nH keeps that
+* to 0.3 mS at tt for S22 of -9 dB at tt and -6 dB at ss_hot, 0.2 dB of S21
+* (lna_alone at the five corners; RFOUT drives an on-chip stage).
+XLd VDD D coil l=2.75n
 * Co (11.5 um square, 0.20 pF) and Cp (14.5 um square, 0.32 pF): capacitive tap of the
 * drain tank down to 50 ohm at OUT.
 XCo D OUT cap_cmim w=11.5u l=11.5u m=1
