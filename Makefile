@@ -2,6 +2,7 @@
 #   make        netlists, layouts and the model, then the main job (rf, function and model) at typical
 #   make test   what CI runs: unit tests, then signoff run on each configuration
 SHELL := /bin/bash
+comma := ,
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core trim_bank esd_clamps power_clamp pad_diodes gate_clamp
@@ -9,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # the cells drawn so far (layout/CELL.tcl)
 DRAWN := lna_core trim_bank esd_clamps power_clamp
 
-.PHONY: all netlist layout extract model main test clean crossings results layout-pictures plots linearity model-record
+.PHONY: all netlist layout extract model main test clean crossings results layout-pictures plots linearity model-record model-card
 all: main
 
 netlist: $(NETLISTS)
@@ -142,3 +143,16 @@ linearity: netlist layout extract
 model-record: netlist layout extract model $(PLOTENV)/bin/python
 	signoff sim signoff/aretank.toml model --corner tt --samples 0 -j 1 --out build/runs/model
 	MPLCONFIGDIR=$(PLOTENV)/mpl $(PLOTENV)/bin/python doc/model_plot.py build/runs/model/spec/model/tt doc/model_sweep.png tt
+
+# The model's parameter cards (not in CI, not in make test): the model bench at
+# each corner (its block runs of the extracted cells, its rows held against the
+# transistors) into build/runs/model-card, then each corner's .model card
+# copied to build/model/aretank_CORNER.card beside build/model/aretank.osdi, for
+# a receive chain's own ngspice deck. A corner whose model run fails gives no card.
+CARD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+CARD_RUNS := build/runs/model-card
+model-card: netlist layout extract model
+	signoff sim signoff/aretank.toml model --corner $(CARD_CORNERS) --samples 0 -j 2 --out $(CARD_RUNS)
+	@for c in $(subst $(comma), ,$(CARD_CORNERS)); do f=$(CARD_RUNS)/spec/model/$$c/params.inc; \
+	  test -s $$f || { echo "model-card: the model bench wrote no card at $$c ($$f)"; exit 1; }; \
+	  cp $$f build/model/aretank_$$c.card && echo "model-card: build/model/aretank_$$c.card"; done

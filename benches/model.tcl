@@ -13,6 +13,13 @@
 #      - esd_clamps alone, X driven, VDD at the supply: the admittance from X
 #        to VDD and to VSS;
 #      - power_clamp alone: its admittance across the supply;
+#      - pad_diodes alone, the pad at 0 V driven, VDD at the supply (an AC
+#        ground): its admittance at the pad;
+#      - gate_clamp alone at the lna level's bias: its admittance at G (to
+#        VSS) and at D (to VDD), each port driven with the others held;
+#      - the kit's junction devices of the levels (Csh, the ESD diodes at the
+#        pad), each alone with its very instance line at the pad's 0 V, its
+#        well at the supply: its admittance at the pad;
 #      - lna_core inside the lna level: the operating point of the lna level
 #        (its own mirror, coils, IREF) gives the voltages of G, S, D and the
 #        bias node; the core alone held at those voltages gives its 4 x 4
@@ -72,7 +79,9 @@ set iref 0.5e-3
 # subckt instance nodes kind parameter. Kinds: shunt (G and C to VSS), mim
 # (R and C in series to VSS), mim2 and res2 (between two signal nodes, with
 # shunts), coil (L by value), rcl (a plain resistor by its level's parameter),
-# cell (a leaf cell: a block run), level (a SPICE level: its own elements).
+# cell (a leaf cell: a block run), level (a SPICE level: its own elements),
+# junction (a kit diode cell from the pad to VSS, its first node the well on
+# VDD: G and C at the pad).
 # aretank_core's PROT and VDDPC are RFIN and VDD in the product (aretank ties
 # them), as in the model.
 set elements {
@@ -89,17 +98,19 @@ set elements {
     protect       Xlt    {PAD X}                  coil lt
     protect       Xbank  {PAD X TRIM2 TRIM1 TRIM0 VDD VSS} cell bank
     protect       Xxn    {X VDD VSS}              level protect_xnode
+    protect       Xpd    {PAD VDD VSS}            cell paddiodes
     protect       Xcw    {PAD VSS}                shunt cwpad
     protect_xnode Rcl    {X XC}                   rcl rcl
     protect_xnode Xcl    {XC VDD VSS}             cell clamps
     protect_xnode Xcx    {X VSS}                  mim cx
     protect_xnode Xrb    {X VSS VSS}              shunt rb
     protect_xnode Xcw    {X VSS}                  shunt cwx
-    lna           XCsh   {IN VSS}                 mim csh
+    lna           XDsh   {VDD IN VSS}             junction dsh
     lna           XCb    {IN A}                   mim2 cb
     lna           XLg    {A G}                    coil lg
     lna           XRB    {IREF G VSS}             res2 rbias
     lna           Xcore  {G S D IREF VDD VSS}     cell core
+    lna           Xgc    {G D VDD VSS}            cell gclamp
     lna           XCwG   {G VSS}                  shunt cwg
     lna           XCwS   {S VSS}                  shunt cws
     lna           XCwD   {D VSS}                  shunt cwd
@@ -140,8 +151,21 @@ set passive_vecs {}
 set fixtures {}
 set i 0
 foreach {sub inst nodes kind par} $elements {
-    if {$kind ni {shunt mim mim2 res2}} continue
+    if {$kind ni {shunt mim mim2 res2 junction}} continue
     set e [dict get $lv $sub elements $inst]
+    if {$kind eq "junction"} {
+        # the well (first node) at the supply, the pad node at 0 V driven, VSS the ground
+        if {[lrange $nodes 1 end] ne {IN VSS} || [lindex $nodes 0] ne "VDD"} {
+            error "model: $sub/$inst is not a junction from the pad to VSS with its well on VDD ($nodes)"
+        }
+        set w [regexp -all -inline {\S+} [dict get $e line]]
+        set n1 "e${i}a"
+        lappend fixtures "* $sub/$inst" [join [list "X$par" "e${i}w" $n1 0 {*}[lrange $w 4 end]] " "] \
+            "V${par}_a $n1 0 dc 0 ac 1" "V${par}_w e${i}w 0 dc $vdd"
+        lappend passive_vecs "i(v${par}_a)"
+        incr i
+        continue
+    }
     set w [regexp -all -inline {\S+} [dict get $e line]]
     set n1 "e${i}a"; set n2 "e${i}b"
     # the first node is port a, the other signal node (if any) port b, VSS the ground
@@ -193,7 +217,7 @@ foreach {sub inst nodes kind par} $elements {
 }
 lappend fwd "alter vbka ac = 1" "alter vbkb ac = 0"
 lappend rev "alter vbka ac = 0" "alter vbkb ac = 1"
-set block_vecs [concat $passive_vecs {i(vbka) i(vbkb) i(vclx) i(vclv) i(vpcv)}]
+set block_vecs [concat $passive_vecs {i(vbka) i(vbkb) i(vclx) i(vclv) i(vpcv) i(vpdp)}]
 
 set ctl {}
 foreach code $codes {
@@ -214,6 +238,8 @@ deck::run $dir blocks [list \
     "Xcl clx clv 0 esd_clamps" "Vclx clx 0 dc 0 ac 1" "Vclv clv 0 dc $vdd" \
     "* power_clamp alone, across the supply" \
     "Xpcl pcv 0 power_clamp" "Vpcv pcv 0 dc $vdd ac 1" \
+    "* pad_diodes alone: the pad at 0 V driven, VDD at the supply" \
+    "Xpdd pdp pdv 0 pad_diodes" "Vpdp pdp 0 dc 0 ac 1" "Vpdv pdv 0 dc $vdd" \
     "* the lna level at its own bias: 50 ohm at the pad and the output, IREF from the supply" \
     "Xlna lpad lout lvdd 0 liref lna" "Rlpad lpad 0 50" "Rlout lout 0 50" \
     "Vlvdd lvdd 0 dc $vdd" "Ilref lvdd liref dc $iref" \
@@ -251,6 +277,10 @@ lassign [fit::series_rc [yin_of $dir/blocks_fwd0.txt "i(vcuunit_a)"] "the bank's
 foreach {sub inst nodes kind p} $elements {
     switch -- $kind {
         shunt {
+            lassign [fit::parallel_gc [yin_of $dir/blocks_fwd0.txt "i(v${p}_a)"] $sub/$inst] g c
+            setp ${p}_g $g; setp ${p}_c $c
+        }
+        junction {
             lassign [fit::parallel_gc [yin_of $dir/blocks_fwd0.txt "i(v${p}_a)"] $sub/$inst] g c
             setp ${p}_g $g; setp ${p}_c $c
         }
@@ -343,8 +373,12 @@ setp rcl_ref $clamp_rs_est
 # power_clamp
 lassign [fit::parallel_gc [yin_of $dir/blocks_fwd0.txt i(vpcv)] "power_clamp"] g c
 setp pclamp_g $g; setp pclamp_c $c
+# pad_diodes, at the pad (VDD an AC ground)
+lassign [fit::parallel_gc [yin_of $dir/blocks_fwd0.txt i(vpdp)] "pad_diodes at the pad"] g c
+setp pd_g $g; setp pd_c $c
 
-# lna_core at the lna level's bias: its 4 x 4 admittance at G, S, D, BIAS
+# lna_core at the lna level's bias: its 4 x 4 admittance at G, S, D, BIAS;
+# gate_clamp at the same bias: its G port (to VSS) and its D port (to VDD)
 lassign [op_values $dir/blocks_op0.txt {v(xlna.g) v(xlna.s) v(xlna.d) v(liref)}] vg vs vd vb
 set ports {g s d b}
 set cctl {}
@@ -352,12 +386,18 @@ foreach j $ports {
     foreach i $ports { lappend cctl "alter vc$i ac = [expr {$i eq $j ? 1 : 0}]" }
     lappend cctl "ac lin 1 $f0 $f0" "wrdata $dir/core_$j.txt i(vcg) i(vcs) i(vcd) i(vcb)"
 }
+foreach i $ports { lappend cctl "alter vc$i ac = 0" }
+foreach j {g d} {
+    foreach i {g d} { lappend cctl "alter vgc$i ac = [expr {$i eq $j ? 1 : 0}]" }
+    lappend cctl "ac lin 1 $f0 $f0" "wrdata $dir/gclamp_$j.txt i(vgcg) i(vgcd)"
+}
 deck::run $dir core [list \
     "* aretank model bench: lna_core at the lna level's bias, at $corner" \
     {*}[deck::includes] \
     "Xc cg cs cd cb cvd 0 lna_core" \
     "Vcg cg 0 dc $vg ac 0" "Vcs cs 0 dc $vs ac 0" "Vcd cd 0 dc $vd ac 0" "Vcb cb 0 dc $vb ac 0" \
     "Vcvd cvd 0 dc $vdd" \
+    "Xgcl gcg gcd cvd 0 gate_clamp" "Vgcg gcg 0 dc $vg ac 0" "Vgcd gcd 0 dc $vd ac 0" \
     ".control" "set wr_singlescale" "set wr_vecnames" "op" \
     "wrdata $dir/core_op.txt i(vcb)" {*}$cctl ".endc" ".end"]
 # the core held at the lna level's voltages must carry the mirror's current at BIAS
@@ -372,6 +412,10 @@ foreach j $ports {
         setp y$i${j}_g $g; setp y$i${j}_c [expr {$b/$w0}]
     }
 }
+lassign [fit::parallel_gc [yin_of $dir/gclamp_g.txt i(vgcg)] "gate_clamp at G"] g c
+setp gcg_g $g; setp gcg_c $c
+lassign [fit::parallel_gc [yin_of $dir/gclamp_d.txt i(vgcd)] "gate_clamp at D"] g c
+setp gcd_g $g; setp gcd_c $c
 
 # ---- 2. the .model card ----
 set card [list "* aretank model parameters at $corner, from the block runs of benches/model.tcl" \

@@ -3,7 +3,7 @@
 //
 // A linear, continuous-time model for the receive chain's designers: gain and
 // input match against frequency and trim code. It reads like the circuit
-// (spice/aretank.spice, protect.spice, lna.spice and the four leaf cells):
+// (spice/aretank.spice, protect.spice, lna.spice and the six leaf cells):
 // every element of the SPICE levels is an element here, and each leaf cell is
 // the admittance that a block run of that cell gives at 5.5 GHz, at the
 // corner, on the drawn cell's extraction. benches/model.tcl runs those block
@@ -17,6 +17,8 @@
 //   each end                                                (NAME_g1 NAME_c1, NAME_g2 NAME_c2)
 //   a coil (spice/coil.spice) L with R = 2*pi*5.5 GHz*L/15 (Q = 15), the same
 //                             at DC: V = L dI/dt + R I        (NAME_l)
+//   a leaf cell's port, a kit junction (ESD diode) used as a capacitor
+//                             G in parallel with C, read at the port's bias
 //
 // The model has no bias solution of its own (the LNA core is its admittance
 // matrix at the bias of the lna level); its DC paths only hold the nodes.
@@ -42,7 +44,7 @@ module aretank(RFIN, RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0);
     // lna: A between Cb and Lg, G the gate, S the source, D the cascode's drain
     electrical A, G, S, D;
     // inner nodes of the MIMs' series R and C
-    electrical ish, ib, ix, io, ip, idc;
+    electrical ib, ix, io, ip, idc;
     branch (P, X) b_lt;
     branch (A, G) b_lg;
     branch (S, VSS) b_ls;
@@ -65,6 +67,7 @@ module aretank(RFIN, RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0);
     // ---- protect: the tank ----
     parameter real lt_l = 1e-9 from (0:inf);              // Lt
     parameter real cwpad_g = 0, cwpad_c = 0;              // wire load of the tank's pad side
+    parameter real pd_g = 0, pd_c = 0;                    // pad_diodes at the pad (VDD an AC ground)
     // trim_bank: C0 with its loss, the units (Cu in series with the switch: Ron
     // closed, Coff open), the bank's own C and G to VSS at each side, the TRIM
     // pins' weak pulls (Thevenin: rpull to fpull*VDD)
@@ -89,7 +92,7 @@ module aretank(RFIN, RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0);
     parameter real rb_g = 0, rb_c = 0;                    // the bleed Rb
     parameter real cwx_g = 0, cwx_c = 0;                  // wire load of X
     // ---- lna ----
-    parameter real csh_r = 1e-3 from (0:inf), csh_c = 0;  // Csh, pad to VSS
+    parameter real dsh_g = 0, dsh_c = 0;                  // Csh, the kit's ESD diodes, pad to VSS
     parameter real cb_r = 1e-3 from (0:inf), cb_c = 1e-12;// Cb, pad to A
     parameter real cb_g1 = 0, cb_c1 = 0, cb_g2 = 0, cb_c2 = 0;
     parameter real lg_l = 1e-9 from (0:inf);              // Lg
@@ -99,6 +102,8 @@ module aretank(RFIN, RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0);
     parameter real cwd_g = 0, cwd_c = 0, cwb_g = 0, cwb_c = 0;
     parameter real ls_l = 1e-9 from (0:inf);              // Ls
     parameter real ld_l = 1e-9 from (0:inf);              // Ld
+    parameter real gcg_g = 0, gcg_c = 0;                  // gate_clamp at G, to VSS
+    parameter real gcd_g = 0, gcd_c = 0;                  // gate_clamp at D, to VDD
     parameter real co_r = 1e-3 from (0:inf), co_c = 1e-13;// Co, D to OUT
     parameter real co_g1 = 0, co_c1 = 0, co_g2 = 0, co_c2 = 0;
     parameter real cp_r = 1e-3 from (0:inf), cp_c = 0;    // Cp, OUT to VSS
@@ -131,6 +136,8 @@ module aretank(RFIN, RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0);
         // ---- protect, joined to the pad (prot = 1) or not (prot = 0) ----
         I(RFIN, P) <+ (prot == 1 ? glink : gopen)*V(RFIN, P);
         I(P, VSS) <+ cwpad_g*V(P, VSS) + ddt(cwpad_c*V(P, VSS));
+        // pad_diodes: the down-diode and the three-diode string, pad to VSS
+        I(P, VSS) <+ pd_g*V(P, VSS) + ddt(pd_c*V(P, VSS));
         // the tank: Lt, a coil of Q = 15 at 5.5 GHz ...
         V(b_lt) <+ lt_l*ddt(I(b_lt)) + `W0*lt_l/`QCOIL*I(b_lt);
         // ... in parallel with trim_bank: C0, and the units Cu2 (4 Cu), Cu1 (2 Cu), Cu0 (Cu)
@@ -167,9 +174,8 @@ module aretank(RFIN, RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0);
         I(XR, VSS) <+ cln_g*V(XR, VSS) + ddt(cln_c*V(XR, VSS));
 
         // ---- lna ----
-        // Csh, pad to VSS
-        I(RFIN, ish) <+ V(RFIN, ish)/csh_r;
-        I(ish, VSS) <+ ddt(csh_c*V(ish, VSS));
+        // Csh, pad to VSS: junction C (the kit's ESD diodes) with its loss
+        I(RFIN, VSS) <+ dsh_g*V(RFIN, VSS) + ddt(dsh_c*V(RFIN, VSS));
         // Cb, pad to A
         I(RFIN, ib) <+ V(RFIN, ib)/cb_r;
         I(ib, A) <+ ddt(cb_c*V(ib, A));
@@ -186,7 +192,11 @@ module aretank(RFIN, RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0);
         I(S, VSS) <+ cws_g*V(S, VSS) + ddt(cws_c*V(S, VSS));
         I(D, VSS) <+ cwd_g*V(D, VSS) + ddt(cwd_c*V(D, VSS));
         I(IREF, VSS) <+ cwb_g*V(IREF, VSS) + ddt(cwb_c*V(IREF, VSS));
-        // lna_core: M1, the cascode M2, the mirror Mb, Cex, as their admittance matrix
+        // gate_clamp: at G, the down-diode and the two-diode string to VSS; at D,
+        // the diode DD to VDD
+        I(G, VSS) <+ gcg_g*V(G, VSS) + ddt(gcg_c*V(G, VSS));
+        I(D, VDD) <+ gcd_g*V(D, VDD) + ddt(gcd_c*V(D, VDD));
+        // lna_core: M1, the cascode M2 and the mirror Mb, as their admittance matrix
         vg = V(G, VSS); vsrc = V(S, VSS); vd = V(D, VSS); vb = V(IREF, VSS);
         I(G, VSS) <+ ygg_g*vg + ygs_g*vsrc + ygd_g*vd + ygb_g*vb
                    + ddt(ygg_c*vg + ygs_c*vsrc + ygd_c*vd + ygb_c*vb);

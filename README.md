@@ -35,12 +35,12 @@ met stands in signoff/pending, which CI prints.
 
 | cell | file | what it is | drawn |
 |---|---|---|---|
-| lna_core | xschem/lna_core.sch | M1 input (36 fingers of 4 um), M2 cascode (the same), Mb mirror reference interdigitated with M1 (M1:Mb = 36:3), Cex | layout/lna_core.tcl, 44 x 15 um |
+| lna_core | xschem/lna_core.sch | M1 input (36 fingers of 4 um), M2 cascode (the same), Mb mirror reference interdigitated with M1 (M1:Mb = 36:3) | layout/lna_core.tcl, 30 x 15 um |
 | trim_bank | xschem/trim_bank.sch | C0 and units Cu, 2Cu, 4Cu (cap_cmim, units of one size with dummies around), each unit in series with an lv NMOS switch beside it, whose gate is fed through 20 kohm or more; weak pulls to code 4 | layout/trim_bank.tcl, 93 x 91 um |
 | esd_clamps | xschem/esd_clamps.sch | gate-tied sg13_hv_pmos (up-diode to VDD) and sg13_hv_nmos (down-diode to VSS), 600 fingers each in guard rings, 24 um buses for 0.7 A | layout/esd_clamps.tcl, 135 x 220 um |
 | power_clamp | xschem/power_clamp.sch | rhigh-cap_cmim RC trigger, inverter, 3000 um lv NMOS clamp | layout/power_clamp.tcl, 178 x 94 um |
 | coil | spice/coil.spice | lumped coil: L with R = 2π·5.5 GHz·L/15 (Q = 15 at 5.5 GHz), the same at DC | no (coils lie outside the core) |
-| lna | spice/lna.spice | Csh and Cb, Lg, lna_core, Ls, Ld, output tap Co/Cp, Ro, RB, supply decap | no |
+| lna | spice/lna.spice | Csh (the kit's ESD diodes as junction C) and Cb, Lg, lna_core, gate_clamp, Ls, Ld, output tap Co/Cp, Ro, RB, supply decap | no |
 | protect | spice/protect.spice | Lt (1.25 nH) ∥ trim_bank from the pad to X; esd_clamps, Cx and the bleed Rb at X | no |
 | aretank | spice/aretank.spice | pads (estimated capacitance), protect, lna, power_clamp (its VDD a port of aretank_core, tied to VDD in aretank) | no |
 | model | model/aretank.va | the Verilog-A model: every element of the SPICE levels, each leaf cell as the admittance of its block run | no |

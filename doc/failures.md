@@ -204,3 +204,45 @@ name the bench and corner that showed them (schematic, `signoff sim`).
   model weights each change by that switch's state. The fit's largest residual
   over the codes is printed (bank_fit_pct, 2.8 % at tt, on the shunt at the
   pad side where it is smallest).
+
+## The pad and gate diodes in place (pad_diodes, gate_clamp)
+
+- **The rf bench stopped with "trim: the three points do not open down (no
+  maximum)"** once pad_diodes stood at the pad (rf, tt). Cause: their 0.1 pF
+  joins the tank's C outside the bank, and the |Z| peak left the bank below
+  code 0 (protect_codes, tt: f0 5.45 GHz at code 0, 4.85 GHz at code 7).
+  Fix: C0 smaller by about the diodes' C (below).
+- **C0 cut by the diodes' C alone (14.6 um square) failed bank_q** (trim_bank,
+  ff_hot: Q_C 83.6 at code 7 against 85). Cause: the switches' loss is the
+  same and the bank's C smaller, so Q_C = Im Y / Re Y fell with C. Fix: C0
+  14.9 um square: Q_C 85.1; the |Z| peak at code 1 (ss_hot) to 5 (ff_cold),
+  3 at tt, with margin at both ends of the window 1..6.
+- **The gate clamp's C at M1's gate took 2.5 dB of gain and moved the pad's
+  susceptance to -11.7 mS** (lna_alone, tt: S21 13.0 dB, S11 -9.7 dB, S22
+  -6.0 dB; 15.6, -29.5 and -11.9 dB without it). Cause: 0.25 pF from G to VSS
+  beside Cgs + Cex, and the gate clamp's diode DD (about 30 fF) at the drain.
+  First fix tried: Lg, Csh and Ld re-tuned with Cex kept: the match needed a
+  0.6 pF MIM Csh (20 um square), and B_L moved by -4.7 to +1.6 mS over the
+  kit's corners and by +-3 mS over MIM +-10 % (lna_alone). Cause: behind the
+  clamp's C the gate's real part is about 15 ohm, so the match (Csh, then Lg)
+  has a Q near 1.2, and at that Q every MIM of the input (Csh, Cb, Cex) and
+  of the output (Co, through M1's Cgd) moves B_L the same way; no MIM cancels
+  another. Fix: Cex removed (the clamp's C takes its place; the gain came
+  back, 16.1 dB at tt), Csh made of junction C, 16 of the kit's diodevss_2kv,
+  which do not follow the MIM and grow with temperature against the LNA's
+  own drift, Lg 2.53 nH, Ls 0.5 nH, and Ld 2.75 nH, near the drain's
+  resonance, where the output MIM's feedback on B_L stands still (2.6 nH
+  matches the output best, S22 -15 dB, but moved B_L by 1 mS over MIM +-10 %).
+  B_L at tt -1.2 mS, within -2.8 to -0.2 mS over the corners and MIM +-10 %
+  (lna_alone); the rf_mim rows hold (below).
+- **NF rose about 0.3 dB with the gate clamp** (rf, ss_hot: 2.82 dB against
+  2.55 dB before it; tt 2.31 against 2.02). Cause: behind the clamp's C the
+  input match transforms the source down to about 27 ohm where Lg's loss
+  (5.8 ohm at Q 15) sits, about twice the share it had; an ideal 255 fF in
+  place of the clamp gives within 0.05 dB of the same NF (lna_alone), so the
+  clamp's own loss is not the cause. A match at a higher conductance gains
+  about 0.1 dB of NF for twice the MIM tracking of B_L. Kept: within the
+  4.0 dB limit; the stage-3 aim of 2.6 dB is missed at ss_hot and ff_hot.
+- **lna_alone stopped on the extracted core** ("no such device or model name
+  n.xs.xcore.xm1..."): it read M1's vdsat by device name, which the drawn
+  cell's extraction does not keep. Fix: the bench reads M1's Vds only.
