@@ -234,7 +234,8 @@ name the bench and corner that showed them (schematic, `signoff sim`).
   resonance, where the output MIM's feedback on B_L stands still (2.6 nH
   matches the output best, S22 -15 dB, but moved B_L by 1 mS over MIM +-10 %).
   B_L at tt -1.2 mS, within -2.8 to -0.2 mS over the corners and MIM +-10 %
-  (lna_alone); the rf_mim rows hold (below).
+  (lna_alone). rf_mim at the five corners times 21 MIM points: |Z_ESD| at
+  every pickable code >= 306 ohm, Rp >= 557 ohm, the |Z| peak at codes 1 to 5.
 - **NF rose about 0.3 dB with the gate clamp** (rf, ss_hot: 2.82 dB against
   2.55 dB before it; tt 2.31 against 2.02). Cause: behind the clamp's C the
   input match transforms the source down to about 27 ohm where Lg's loss
