@@ -241,9 +241,15 @@ name the bench and corner that showed them (schematic, `signoff sim`).
   input match transforms the source down to about 27 ohm where Lg's loss
   (5.8 ohm at Q 15) sits, about twice the share it had; an ideal 255 fF in
   place of the clamp gives within 0.05 dB of the same NF (lna_alone), so the
-  clamp's own loss is not the cause. A match at a higher conductance gains
-  about 0.1 dB of NF for twice the MIM tracking of B_L. Kept: within the
-  4.0 dB limit; the stage-3 aim of 2.6 dB is missed at ss_hot and ff_hot.
+  clamp's own loss is not the cause. Tried: RB 20 kohm (from 5; the gate is
+  now a high-impedance node, where RB's noise counts more) with Lg 2.58 nH
+  re-centring B_L took back 0.06 to 0.11 dB (rf: ss_hot 2.76 dB, ff_hot
+  2.65 dB, tt 2.24 dB), still over 2.6 dB, but spread B_L further: rf_mim
+  gave |Z_ESD| >= 290 ohm (against 306), the penalty 0.449 dB at ss_hot with
+  the MIM 10 % low (against 0.435) and x* to +1.13; not taken. A match at a
+  higher conductance gains about 0.1 dB for twice the MIM tracking of B_L,
+  not taken either. Kept: within the 4.0 dB limit; the stage-3 aim of 2.6 dB
+  is missed at ss_hot (2.82 dB) and ff_hot (2.76 dB).
 - **lna_alone stopped on the extracted core** ("no such device or model name
   n.xs.xcore.xm1..."): it read M1's vdsat by device name, which the drawn
   cell's extraction does not keep. Fix: the bench reads M1's Vds only.
