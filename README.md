@@ -31,7 +31,7 @@ met stands in signoff/pending, which CI prints.
        │                     Cx, Rb to VSS │                          │
        ├── pad_diodes: DN from VSS,        ├── gate_clamp: DN from    │
        │   a 3-diode string to VSS         │   VSS, 2 diodes to VSS   │
-       ├── Csh to VSS                      │                          │
+       ├── Dsh (junction C) to VSS         │                          │
        └── Cb ── Lg ───────────────────────┴── RB ── Mb (1:N) ◄── IREF │
  VSS ───────────────────────────────────────────────────────────────────┘
 ```
@@ -42,9 +42,11 @@ met stands in signoff/pending, which CI prints.
 | trim_bank | xschem/trim_bank.sch | C0 and units Cu, 2Cu, 4Cu (cap_cmim, units of one size with dummies around), each unit in series with an lv NMOS switch beside it, whose gate is fed through 20 kohm or more; weak pulls to code 4 | layout/trim_bank.tcl, 93 x 91 um |
 | esd_clamps | xschem/esd_clamps.sch | gate-tied sg13_hv_pmos (up-diode to VDD) and sg13_hv_nmos (down-diode to VSS), 600 fingers each in guard rings, 24 um buses for 0.7 A | layout/esd_clamps.tcl, 135 x 220 um |
 | power_clamp | xschem/power_clamp.sch | rhigh-cap_cmim RC trigger, inverter, 3000 um lv NMOS clamp | layout/power_clamp.tcl, 178 x 94 um |
+| pad_diodes | xschem/pad_diodes.sch | the CDM primary at the pad, ahead of the tank: the kit's ESD diodes, 2 diodevss_2kv from VSS to the pad and a string of three elements of 2 diodevdd_2kv to VSS | layout/pad_diodes.tcl, 61 x 91 um |
+| gate_clamp | xschem/gate_clamp.sch | the secondary clamps: 2 diodevss_2kv from VSS to M1's gate, a string of two elements of 6 diodevdd_2kv from the gate to VSS, one diodevdd_2kv from the cascode's drain to VDD | layout/gate_clamp.tcl, 76 x 122 um |
 | coil | spice/coil.spice | lumped coil: L with R = 2π·5.5 GHz·L/15 (Q = 15 at 5.5 GHz), the same at DC | no (coils lie outside the core) |
-| lna | spice/lna.spice | Csh (the kit's ESD diodes as junction C) and Cb, Lg, lna_core, gate_clamp, Ls, Ld, output tap Co/Cp, Ro, RB, supply decap | no |
-| protect | spice/protect.spice | Lt (1.25 nH) ∥ trim_bank from the pad to X; esd_clamps, Cx and the bleed Rb at X | no |
+| lna | spice/lna.spice | Dsh (the pad's shunt: the kit's ESD diodes as junction C) and Cb, Lg, lna_core, gate_clamp, Ls, Ld, output tap Co/Cp, Ro, RB, supply decap | no |
+| protect | spice/protect.spice | pad_diodes at the pad; Lt (1.25 nH) ∥ trim_bank from the pad to X; esd_clamps, Cx and the bleed Rb at X | no |
 | aretank | spice/aretank.spice | pads (estimated capacitance), protect, lna, power_clamp (its VDD a port of aretank_core, tied to VDD in aretank) | no |
 | model | model/aretank.va | the Verilog-A model: every element of the SPICE levels, each leaf cell as the admittance of its block run | no |
 

@@ -23,13 +23,18 @@ carries the current to the clamps and an RC-triggered power clamp.
 
 The IP holds:
 - lna_core: input device M1 and cascode M2 (36 fingers of 4 µm each), mirror
-  reference Mb interdigitated with M1 (M1:Mb = 36:3), the gate-source MIM Cex;
+  reference Mb interdigitated with M1 (M1:Mb = 36:3);
 - trim_bank: the tank's MIM bank, C0 and three binary-weighted units, each in
   series with an lv NMOS switch whose gate is fed through at least 20 kohm;
   weak pulls that hold open TRIM pins at code 4;
 - esd_clamps: gate-tied sg13_hv PMOS (up-diode to VDD) and NMOS (down-diode to
   VSS), 600 fingers each in guard rings;
 - power_clamp: rhigh–MIM RC trigger, inverter and a 3000 µm lv NMOS clamp;
+- pad_diodes: the charged-device primary at the pad, ahead of the tank: the
+  kit's ESD diodes, a down-diode from VSS and a three-diode string to VSS;
+- gate_clamp: the secondary clamps: at M1's gate a down-diode from VSS and a
+  two-diode string to VSS (whose C takes the place of a gate-source MIM), and a
+  diode from the cascode's drain to VDD;
 - the coils Lt (tank, 1.25 nH), Lg (2.09 nH), Ls (0.48 nH), Ld (2.9 nH), outside
   the drawn core, each a lumped model with Q = 15 at 5.5 GHz.
 
@@ -49,7 +54,7 @@ The IP holds:
        │                     Cx, Rb to VSS │                          │
        ├── pad_diodes: DN from VSS,        ├── gate_clamp: DN from    │
        │   a 3-diode string to VSS         │   VSS, 2 diodes to VSS   │
-       ├── Csh to VSS                      │                          │
+       ├── Dsh (junction C) to VSS         │                          │
        └── Cb ── Lg ───────────────────────┴── RB ── Mb (1:N) ◄── IREF │
  VSS ───────────────────────────────────────────────────────────────────┘
 ```
@@ -357,9 +362,11 @@ model/aretank.va is the IP's behavioural view for the receive chain's
 designers: a linear, continuous-time module with the top cell's ports (RFIN,
 RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0) that gives gain and input match
 against frequency and trim code. It reads like the circuit: every element of
-the SPICE levels (pads, Csh, Cb, Lg, RB, the wire loads, Ls, Ld, Co, Cp, Ro, the
-decap, Lt, Cx, the bleed Rb, the clamps' series resistance) is an element of the
-model, each leaf cell is the admittance its block run gives, and each coil is
+the SPICE levels (pads, the pad's junction shunt Dsh, Cb, Lg, RB, the wire loads,
+Ls, Ld, Co, Cp, Ro, the decap, Lt, Cx, the bleed Rb, the clamps' series
+resistance) is an element of the model, each leaf cell (pad_diodes and
+gate_clamp among them, each a one-port at its node: the pad, M1's gate, the
+drain) is the admittance its block run gives, and each coil is
 its own equation (V = L dI/dt + R I, R = 2π·5.5 GHz·L/15). A unit of the bank is
 Cu in series with its switch, Ron closed and Coff open, the state
 s = ½(1 + tanh((V(TRIMk) − V(VDD)/2)/0.05 V)) smooth in the pin voltage; the
@@ -367,14 +374,22 @@ core is its 4 × 4 admittance matrix at G, S, D and the bias node, read at the
 lna level's own bias (Ls's drop, g_mb and C_sb are in it). The model has no
 bias solution of its own; its DC paths only hold the nodes.
 
-Use: compile with OpenVAF (`make model` writes build/model/aretank.osdi), load
-with `pre_osdi aretank.osdi` in the deck's .control block, and instance it as
-`Nx RFIN RFOUT VDD VSS IREF TRIM2 TRIM1 TRIM0 aretank_m` with a `.model
-aretank_m aretank ...` card of the corner's parameters; the model bench writes
-that card for each run (params.inc in its run folder). The instance parameter
-prot selects the view: 1 the product, 0 the same LNA without the protection,
-2 the same clamps alone on the pad (no tank, Cx or bleed), the usual
-protection, for reference.
+Use: `make model-card` (not in CI) runs the model bench at the five corners and
+leaves, beside the compiled model build/model/aretank.osdi (`make model`), one
+parameter card per corner, build/model/aretank_CORNER.card (tt, ss_cold, ss_hot,
+ff_cold, ff_hot): one `.model aretank_m aretank` line with every fitted value of
+that corner. In a plain ngspice deck, copy the .osdi and the card of the corner
+simulated next to the deck, `.include aretank_tt.card`, load the model with
+`pre_osdi aretank.osdi` as the first line of a `.control` block (a path relative
+to the run folder), and place the IP as an N instance with the top cell's ports
+in order: `N1 rfin rfout vdd 0 iref t2 t1 t0 aretank_m`. Supply VDD, draw 0.5 mA
+into IREF from it, and drive each TRIM pin to 0 or VDD (code = 4·TRIM2 + 2·TRIM1
++ TRIM0). The instance parameter prot selects the view: 1 the product (the
+default), 0 the same LNA without the protection, 2 the same clamps alone on the
+pad (no tank, Cx or bleed), the usual protection, for reference. The model is
+linear and small-signal: it has no bias point of its own, no noise and no
+compression; each value is its corner's, so the card must match the corner
+simulated.
 
 The model bench (benches/model.tcl) makes the parameters at each corner from
 block runs on the drawn cells' extracted netlists, runs the model over the eight
@@ -410,27 +425,40 @@ The plot is the model's (lines) with the extracted transistors' points over it
 
 ## 11. Layout
 
-The four leaf cells are drawn in Magic with the kit's device generators
-(layout/CELL.tcl), each clean in the kit's DRC and matching its schematic in
-LVS (signoff run of signoff/CELL.toml, in CI); every row of section 4 runs on
-their extracted netlists (capacitance only). The coils and the pads lie outside
-the drawn core.
+The six leaf cells are drawn in Magic (layout/CELL.tcl): the transistors,
+resistors and MIMs from the kit's device generators, the ESD diodes as the kit's
+own GDS cells (read-only, with the marker by which the kit's LVS deck finds
+them). Each is clean in the kit's DRC and matches its schematic in LVS (signoff
+run of signoff/CELL.toml, in CI); every row of section 4 runs on their extracted
+netlists (capacitance only; for pad_diodes and gate_clamp, the kit's diode
+models with Magic's wiring capacitance, layout/esd_netlist.tcl, since Magic
+extracts no ESD diode). The coils, the pads, Cb, Cx, the pad's shunt Dsh and the
+other parts of the SPICE levels lie outside the drawn core.
 
 | cell | size | area | drawn |
 |---|---|---|---|
-| lna_core | 44.10 × 14.93 µm | 658 µm² | M1 with Mb interdigitated (dummies at both ends), M2 above, Cex |
+| lna_core | 29.90 × 14.93 µm | 446 µm² | M1 with Mb interdigitated (dummies at both ends), M2 above |
 | trim_bank | 92.50 × 91.08 µm | 8 425 µm² | C0, seven unit MIMs with dummies, the switches beside them, the rhigh gate feeds, bias resistors and weak pulls |
 | esd_clamps | 135.28 × 219.56 µm | 29 702 µm² | Dn and Dp, 50 columns of 6 devices each in guard rings, TopMetal buses for 0.7 A |
 | power_clamp | 177.98 × 94.00 µm | 16 730 µm² | the 3000 µm clamp NMOS, its inverter, the rhigh–MIM trigger |
+| pad_diodes | 61.16 × 91.10 µm | 5 572 µm² | two rows of four kit diode cells (DN, the string's three elements), shared columns up to TopMetal1 and TopMetal2 buses, a pad landing of its own width |
+| gate_clamp | 76.24 × 121.75 µm | 9 282 µm² | three rows of five kit diode cells (the string's two elements, DN, DD), columns on Metal2 to Metal4 |
 
 ![lna_core](layout_lna_core.png)
 ![trim_bank](layout_trim_bank.png)
 ![esd_clamps](layout_esd_clamps.png)
 ![power_clamp](layout_power_clamp.png)
+![pad_diodes](layout_pad_diodes.png)
+![gate_clamp](layout_gate_clamp.png)
 
 The pictures are KLayout's own view with the kit's layer properties
 (`make layout-pictures`, layout/plot.py). The clamps' current rule and series
-resistance are in doc/layout_esd.md.
+resistance are in doc/layout_esd.md; the ESD cells' pulse current rule (the
+density at which the kit's own 2 kV cell carries its rated HBM peak) is written
+in layout/pad_diodes.tcl. The drawn ESD cells add wiring capacitance that the
+kit's diode model lacks: 171.5 fF at the pad in all for pad_diodes (101 fF of
+it the diodes' junctions) and 323 fF at M1's gate for gate_clamp (AC at
+5.5 GHz, tt, each cell's extracted netlist alone).
 
 ## 12. Application notes
 
