@@ -187,7 +187,7 @@ both ports reflect (|S22| about 0.99, S21 about −31 to −35 dB): μ is about
 the output set; it is not a resonance. Below 1 GHz, where Co and Cb are open,
 the bleed resistor Rb and Ro load both ports so that |Δ| stays under 1.
 
-## 6. ESD: human-body model
+## 6. ESD: human-body model and charged-device model
 
 The hbm bench zaps each pin combination of an unpowered aretank with the JS-001
 network (100 pF at 1 kV, 1.5 kohm, 7.5 µH; a calibration run into a short gives
@@ -224,6 +224,63 @@ The pad peaks at 4.22 V and M1's gate at 3.21 V at tt (hbm bench, extracted;
 `make plots`): the coil carries the discharge to the clamps, so the tank that
 isolates the clamps at 5.5 GHz stands in the discharge path with its 2.9 ohm of
 series resistance. RFOUT is not bonded and has no clamps; it is not zapped.
+
+### 6.1 HBM at 2 kV
+
+The same bench at 2 kV (bench hbm_2k: the JS-001 network charged to 2 kV, the
+same five modes): each mode's worst thin-oxide voltage is a row of the project's
+own (hbm2k_oxide_MODE, at most 4.0 V, every corner); M1's gate and the pad in
+the PS zap, and the largest voltage across a pad-side MIM (Cb, the bank's C0
+and units), are printed. pad_diodes' string takes the PS zap at the pad before
+the tank's coil, so the gate no longer follows the coil's drop.
+
+<!-- hbm2k: begin -->
+<!-- hbm2k: end -->
+
+![2 kV PS zap at tt](hbm_ps_2k.png)
+
+### 6.2 Charged-device model
+
+The cdm bench (benches/cdm.tcl) is a lumped field-induced charged-device
+discharge into RFIN of the unpowered IP: the IP's VSS is the chip's body, 6.8 pF
+(C_body) to the field plate, charged to the level; the pogo pin, 40 ohm and
+5 nH, closes from the plate onto RFIN at t = 0. VDD is held only by the IP's
+decap and power clamp; RFOUT, IREF and the TRIM pins float on 1 Gohm. The
+source's calibration into a 1-ohm target at 500 V is a pair of rows (cdm_cal:
+at least 6 A peak and at most 250 ps of 10–90 % rise). A positive level pulls
+the pad below VSS (pad_diodes' DN and the pad shunt's diodes conduct), a
+negative one pushes it above (pad_diodes' string to VSS, which does not wait for
+the power clamp: at CDM speed VDD is held by the decap alone). Rows at +250,
+−250, +500 and −500 V at every corner: the worst thin-oxide voltage over every
+thin gate (the hbm bench's table), at most 4.0 V; the pad's, VDD's and M1's gate
+peaks, the power clamp cell's peak current and the largest voltage across Cb
+and across the bank's MIMs are printed.
+
+<!-- cdm: begin -->
+<!-- cdm: end -->
+
+Peaks at ±250 V:
+
+<!-- cdm250: begin -->
+<!-- cdm250: end -->
+
+Peaks at ±500 V:
+
+<!-- cdm500: begin -->
+<!-- cdm500: end -->
+
+![−500 V CDM at tt: pad, VDD and M1's gate](cdm_m500.png)
+
+### 6.3 The MIMs under discharge
+
+The kit's process specification (SG13G2 process specification, section 2.12,
+MIM capacitor) gives the MIM's breakdown voltage BVMIM as 15 V minimum and
+23 V typical, a DC figure (1 pA/µm² into the top plate); it gives no rating for
+a pulse of a nanosecond. The rows cdm_mim_cb_LEVEL and cdm_mim_bank_LEVEL
+(stretch: printed, gating nothing) hold the largest voltage across Cb and across
+the bank's MIMs to that 15 V; the tables above say where a CDM level exceeds it.
+That is a stress beyond the DC breakdown figure for well under a nanosecond,
+which the kit does not rate; it stands as a finding, not a pass.
 
 ## 7. Power-up and the power clamp
 
