@@ -1,14 +1,18 @@
-# hbm.tcl: 1 kV human-body-model zaps into the unpowered aretank, five pin
-# combinations (a signoff command bench).
+# hbm.tcl: human-body-model zaps into the unpowered aretank, five pin
+# combinations (a signoff command bench), at 1 kV or at the level given:
 #
-# The JS-001 source (benches/hbm_network.spice: 100 pF at 1 kV, 1.5 kohm,
+#   tclsh benches/hbm.tcl [--volts V]     (bench hbm: 1000; hbm_2k: 2000)
+#
+# The JS-001 source (benches/hbm_network.spice: 100 pF at the level, 1.5 kohm,
 # 7.5 uH) zaps one pin of an unpowered aretank, all from an all-zero state
 # (tran 0.1 ns to 500 ns with uic). Every pin but the zapped one and the
 # grounded one is left floating, held only by 1 Gohm to VSS (VSS itself by
 # 1 Gohm to ground when it floats). Five separate copies of aretank, one for
 # each mode, run in the same transient; they share nothing but the ground
-# node. The deck is made from the two tables below (benches/hbmdeck.tcl):
-# adding a mode or a thin-oxide device is one line.
+# node. The deck is made from the table of modes below and the tables of
+# thin-oxide devices and pad-side MIMs in benches/hbmdeck.tcl (hbm::oxides,
+# hbm::mims, which the cdm bench reads too): adding a mode, a thin-oxide
+# device or a MIM is one line.
 #
 # The clamps' series resistance, which the kit's junction model lacks and the
 # C-only extraction does not give, is the estimate from the drawn clamps
@@ -26,6 +30,11 @@
 #                    (the PS ones for the datasheet)
 #   vox_ns_v vox_nd_v vox_pd_v vox_vddvss_v   the worst thin-oxide voltage
 #                    of each other mode
+#   mim_CAP_v        the peak |V| across each pad-side MIM (csh, cb, c0, cu4,
+#                    cu2, cu1; hbm::mims), the largest over the five modes
+#   mim_bank_v       the largest of those across the bank's MIMs (c0, cu4,
+#                    cu2, cu1: hbm::bank_mims)
+#   mim_max_v        the largest of them all
 # Every peak comes from an ngspice measure; the bench fails if one is missing
 # or failed, or if ngspice reports an error.
 #
@@ -40,7 +49,9 @@ source [file join $here hbmdeck.tcl]
 source [file join $here clamp_rs.tcl]
 set dir [deck::env SIGNOFF_DIR]
 
-set v_hbm 1000
+# the level: "--volts V" (the JS-001 charge, positive; the modes set the
+# polarity), 1 kV by default (the locked rows; bench hbm_2k gives 2000)
+set v_hbm [hbm::level $argv 1000]
 # the transient: 0.1 ns steps to 500 ns, over three time constants of the
 # source (100 pF times 1.5 kohm, 150 ns); t_end is its end in seconds
 set tran "tran 0.1n 500n uic"
@@ -56,20 +67,10 @@ set modes {
     vv  VDD   VSS  +  vox_vddvss_v     "VDD-VSS: positive into VDD, VSS grounded, RFIN floating"
 }
 
-# ---- the thin-oxide devices: name, gate, {terminal node ...} it faces ----
-# Terminals: d drain, s source, c M1's drain (the cascode node), b bulk (the
-# substrate, VSS); the inverter's p and n are its PMOS's source and n-well
-# (VDD) and its NMOS's source and bulk (VSS), d their joined drains.
-set oxides {
-    m1   xcore.xlna.g          {s xcore.xlna.s  c xcore.xlna.xcore.c  b VSS}
-    m2   VDD                   {d xcore.xlna.d  s xcore.xlna.xcore.c  b VSS}
-    mb   IREF                  {s VSS}
-    sw2  xcore.xprot.xbank.g2  {d xcore.xprot.xbank.n2  s xcore.xprot.x  b VSS}
-    sw1  xcore.xprot.xbank.g1  {d xcore.xprot.xbank.n1  s xcore.xprot.x  b VSS}
-    sw0  xcore.xprot.xbank.g0  {d xcore.xprot.xbank.n0  s xcore.xprot.x  b VSS}
-    mcl  xcore.xpc.gate        {d VDD  s VSS}
-    inv  xcore.xpc.rc          {d xcore.xpc.gate  p VDD  n VSS}
-}
+# ---- the thin-oxide devices and the pad-side MIMs: the tables hbm::oxides
+# and hbm::mims of benches/hbmdeck.tcl, which the cdm bench reads too ----
+set oxides $hbm::oxides
+set mims $hbm::mims
 
 # ---- PS's chain from the pad to the gate: figure, from node, to node ----
 set chain {
@@ -90,6 +91,7 @@ set wave {
 set net {}
 set ctl {}
 set measures {}
+set mim_measures {}
 if {[llength $modes] % 6} { error "hbm: the table of modes is not rows of six" }
 foreach {m zap gnd pol fig about} $modes {
     if {$pol ni {+ -}} { error "hbm: mode $m has polarity '$pol', not + or -" }
@@ -97,6 +99,9 @@ foreach {m zap gnd pol fig about} $modes {
     lassign [hbm::oxide_peaks $m $gnd $oxides] lines names
     lappend ctl "* $about" {*}$lines
     dict set measures $m $names
+    lassign [hbm::mim_peaks $m $gnd $mims] lines names
+    lappend ctl {*}$lines
+    dict set mim_measures $m $names
 }
 foreach {name a b} $chain {
     lappend ctl {*}[hbm::peak $name ps VSS $a $b]
@@ -114,7 +119,7 @@ foreach {- n} [regexp -all -inline {v\(([^)]+)\)} [join $ctl "\n"]] {
 }
 
 set log [deck::run $dir hbm [list \
-    "* hbm: 1 kV HBM zaps into the unpowered aretank, five modes, at [deck::env SIGNOFF_CORNER]" \
+    "* hbm: [format %g $v_hbm] V HBM zaps into the unpowered aretank, five modes, at [deck::env SIGNOFF_CORNER]" \
     {*}[deck::includes] \
     ".param rcl_est = $clamp_rs_est" \
     ".include $here/hbm_network.spice" \
@@ -127,6 +132,7 @@ set chain_names {}
 foreach {name a b} $chain { lappend chain_names $name }
 set all $chain_names
 dict for {m names} $measures { lappend all {*}$names }
+dict for {m names} $mim_measures { lappend all {*}$names }
 set values [hbm::read_measures $log $all $t_end]
 
 # the waveform file: its header and at least one row of numbers
@@ -138,3 +144,15 @@ if {[regexp -all -inline {\S+} [lindex $lines 0]] ne [list time {*}$vecs] || [ll
 foreach {m zap gnd pol fig about} $modes {
     puts [format "%s = %.7g" $fig [hbm::worst $values [dict get $measures $m]]]
 }
+# each pad-side MIM's largest |V| over the five modes, and the largest of all
+set all_mims {}
+set bank {}
+foreach {cap a b} $mims {
+    set names {}
+    foreach {m zap gnd pol fig about} $modes { lappend names mim_${m}_$cap }
+    lappend all_mims {*}$names
+    if {$cap in $hbm::bank_mims} { lappend bank {*}$names }
+    puts [format "mim_%s_v = %.7g" $cap [hbm::worst $values $names]]
+}
+puts [format "mim_bank_v = %.7g" [hbm::worst $values $bank]]
+puts [format "mim_max_v = %.7g" [hbm::worst $values $all_mims]]

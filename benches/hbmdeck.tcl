@@ -12,6 +12,42 @@ namespace eval hbm {
     variable pins {RFIN RFOUT VDD VSS IREF TRIM2 TRIM1 TRIM0}
     # what holds a floating pin: 1 Gohm to VSS (VSS itself to ground)
     variable r_float 1G
+
+    # ---- the thin-oxide devices: name, gate, {terminal node ...} it faces;
+    # every thin gate of aretank, read by the hbm and cdm benches ----
+    # Terminals: d drain, s source, c M1's drain (the cascode node), b bulk (the
+    # substrate, VSS); the inverter's p and n are its PMOS's source and n-well
+    # (VDD) and its NMOS's source and bulk (VSS), d their joined drains. The
+    # clamps (esd_clamps) are thick-oxide hv MOS; pad_diodes and gate_clamp are
+    # junction diodes: none of them is here.
+    variable oxides {
+        m1   xcore.xlna.g          {s xcore.xlna.s  c xcore.xlna.xcore.c  b VSS}
+        m2   VDD                   {d xcore.xlna.d  s xcore.xlna.xcore.c  b VSS}
+        mb   IREF                  {s VSS}
+        sw2  xcore.xprot.xbank.g2  {d xcore.xprot.xbank.n2  s xcore.xprot.x  b VSS}
+        sw1  xcore.xprot.xbank.g1  {d xcore.xprot.xbank.n1  s xcore.xprot.x  b VSS}
+        sw0  xcore.xprot.xbank.g0  {d xcore.xprot.xbank.n0  s xcore.xprot.x  b VSS}
+        mcl  xcore.xpc.gate        {d VDD  s VSS}
+        inv  xcore.xpc.rc          {d xcore.xpc.gate  p VDD  n VSS}
+    }
+
+    # ---- the MIMs on the pad's side of the tank, which see the pad's edge:
+    # name, one plate, the other plate ----
+    # csh: Csh, pad to VSS (spice/lna.spice); cb: Cb, pad to Lg's end A; c0:
+    # the bank's C0, pad to the tank node X; cu4, cu2, cu1: the bank's units
+    # (4, 2 and 1 of them in parallel), pad to their switch's drain n2, n1, n0
+    # (trim_bank: its port A is the pad, B is X).
+    variable mims {
+        csh  RFIN  VSS
+        cb   RFIN  xcore.xlna.a
+        c0   RFIN  xcore.xprot.x
+        cu4  RFIN  xcore.xprot.xbank.n2
+        cu2  RFIN  xcore.xprot.xbank.n1
+        cu1  RFIN  xcore.xprot.xbank.n0
+    }
+    # the bank's MIMs among them (the benches print their largest |V| as
+    # mim_bank_v)
+    variable bank_mims {c0 cu4 cu2 cu1}
 }
 
 # The node of a pin or an inner path in the copy of mode m, whose grounded
@@ -84,6 +120,20 @@ proc hbm::oxide_peaks {m gnd devices} {
     list $lines $names
 }
 
+# Control lines for the peak |V| across each MIM of the table (name, plate,
+# plate) in mode m: one measure mim_<m>_<name> a MIM. Returns {lines names}.
+proc hbm::mim_peaks {m gnd mims} {
+    set lines {}; set names {}
+    if {[llength $mims] == 0 || [llength $mims] % 3} { error "hbm: the MIM table is not rows of three" }
+    foreach {cap a b} $mims {
+        set name mim_${m}_$cap
+        if {$name in $names} { error "hbm: $name twice in the MIM table" }
+        lappend lines {*}[peak $name $m $gnd $a $b 1]
+        lappend names $name
+    }
+    list $lines $names
+}
+
 # The value of each named peak measure in an ngspice log, as a dict. A
 # measure that ran prints "name = number at= time"; one that is missing,
 # printed twice, failed or is not a number fails. So does a peak at time 0 or
@@ -109,6 +159,27 @@ proc hbm::read_measures {log names t_end} {
         dict set out $name $v
     }
     return $out
+}
+
+# The level of a zap from a bench's arguments: "--volts V" (a number, not
+# zero; a sign where the bench takes one) or nothing, which gives the default.
+# Anything else fails.
+proc hbm::level {argv default {signed 0}} {
+    set v $default
+    set rest $argv
+    set seen 0
+    while {[llength $rest]} {
+        set rest [lassign $rest opt]
+        if {$opt ne "--volts"} { error "hbm: unknown argument '$opt' (--volts V)" }
+        if {[incr seen] > 1} { error "hbm: --volts given twice" }
+        if {![llength $rest]} { error "hbm: --volts needs a value" }
+        set rest [lassign $rest v]
+    }
+    if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v] || $v == 0} {
+        error "hbm: the level '$v' is not a voltage"
+    }
+    if {!$signed && $v < 0} { error "hbm: the level $v is negative (the bench sets the polarity itself)" }
+    return $v
 }
 
 # The largest of the named values of a dict.

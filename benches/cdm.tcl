@@ -1,0 +1,146 @@
+# cdm.tcl: a lumped field-induced charged-device-model discharge into RFIN of
+# the unpowered aretank (a signoff command bench), or its calibration.
+#
+#   tclsh benches/cdm.tcl --volts V     the chip charged to V (signed) against
+#                                       the field plate, discharged through RFIN
+#   tclsh benches/cdm.tcl --cal         the same source at 500 V into 1 ohm
+#
+# The source (benches/cdm_network.spice): C_body 6.8 pF from the chip's body
+# (the IP's VSS, the sim's ground) to the field plate, charged to V, and the
+# pogo pin, 40 ohm and 5 nH, from the plate onto RFIN, closed at t = 0; a
+# JS-002-class pulse for a small device, checked by the calibration (at least
+# 6 A and at most 250 ps of 10-90 % rise at 500 V into a 1-ohm target). The
+# transient runs from an all-zero chip (uic) to 2 ns at steps of at most
+# 1 ps, with the [spice] options' method=gear. The chip is unpowered: VDD is
+# held only by the IP's decap and power clamp (and 1 Gohm to VSS, as every
+# other pin but RFIN: RFOUT, IREF, TRIM2..0). The clamps' series resistance
+# at X is the hbm bench's estimate (benches/clamp_rs.tcl). A positive V pulls
+# the pad below VSS; a negative V pushes it above.
+#
+# Printed figures of a discharge (name = number, volts and amperes; every
+# voltage a peak of |V| over the 2 ns):
+#   toxide_max_v     the worst thin-oxide voltage, over every thin gate of the
+#                    table hbm::oxides (benches/hbmdeck.tcl) and each of its
+#                    faced terminals
+#   ox_cdm_DEV_gT    each gate's peak to its terminal T
+#   vpad_peak_v      RFIN to VSS
+#   vx_peak_v        the tank node X to VSS
+#   vdd_peak_v       VDD to VSS
+#   vgate_peak_v     M1's gate to VSS
+#   ipc_peak_a       the power clamp cell's current (aretank_core's VDDPC
+#                    port, through the bench's 0 V ammeter Vpc from VDD)
+#   ipin_peak_a      the pogo's current into RFIN
+#   mim_CAP_v        across each pad-side MIM of hbm::mims (csh, cb, c0, cu4,
+#                    cu2, cu1), mim_bank_v, the largest across the bank's
+#                    (c0 and the units: hbm::bank_mims), and mim_max_v, the
+#                    largest of them all
+# Of the calibration: ipeak_a, the peak current into the 1-ohm target, and
+# trise_ps, its 10-90 % rise (cdm::pulse, linear between time points).
+#
+# Every peak comes from an ngspice measure read by hbm::read_measures, the
+# calibration's from its written waveform; the bench fails, and prints no
+# figure, where ngspice reports an error, stops with 'timestep too small' or
+# aborts (rf::ngspice), where a measure is missing or failed, or where the
+# written waveform ends before 2 ns.
+#
+# Written into the run folder: cdm.sp or cdm_cal.sp (the deck), its
+# .ngspice.log, and cdm_wave.txt (time, then pad_to_vss, vdd_to_vss and
+# m1_gate_to_vss, volts) or cdm_cal_wave.txt (time, itarget in amperes).
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here deck.tcl]
+source [file join $here hbmdeck.tcl]
+source [file join $here cdmdeck.tcl]
+source [file join $here clamp_rs.tcl]
+set dir [deck::env SIGNOFF_DIR]
+set corner [deck::env SIGNOFF_CORNER]
+
+lassign [cdm::args $argv] what volts
+# 2 ns at steps of at most 1 ps: the pulse and its ringing die within about
+# 1 ns (C_body times the pogo's R is 0.27 ns)
+set tran "tran 1p 2n 0 1p uic"
+set t_end 2e-9
+
+if {$what eq "cal"} {
+    set log [deck::run $dir cdm_cal [list \
+        "* cdm_cal: the CDM source at [format %g $volts] V into a 1-ohm target" \
+        ".include $here/cdm_network.spice" \
+        "Xsrc pin 0 cdm_src v0=[format %g $volts]" \
+        "* the target: 1 ohm from the pogo's tip to the body, and its ammeter" \
+        "Rtarget pin tgt 1" "Vamm tgt 0 0" \
+        ".control" "set wr_singlescale" "set wr_vecnames" \
+        $tran "let itarget = -i(vamm)" "wrdata $dir/cdm_cal_wave.txt itarget" ".endc" ".end"]]
+    set w [cdm::read_wave $dir/cdm_cal_wave.txt itarget]
+    cdm::check_end [dict get $w time] $t_end
+    lassign [cdm::pulse [dict get $w time] [dict get $w itarget]] ipk t10 t90 rise
+    puts [format "t10_ps = %.5g" [expr {$t10*1e12}]]
+    puts [format "t90_ps = %.5g" [expr {$t90*1e12}]]
+    puts [format "ipeak_a = %.5g" $ipk]
+    puts [format "trise_ps = %.5g" [expr {$rise*1e12}]]
+    exit 0
+}
+
+set m cdm
+set net [cdm::dut $m rcl_est]
+lappend net "* the pogo's current into RFIN, through the bench's ammeter" \
+    "Vpin pin [hbm::node RFIN $m VSS] 0" \
+    "Xsrc pin 0 cdm_src v0=[format %g $volts]"
+
+set ctl {}
+lassign [hbm::oxide_peaks $m VSS $hbm::oxides] lines ox_names
+lappend ctl {*}$lines
+lassign [hbm::mim_peaks $m VSS $hbm::mims] lines mim_names
+lappend ctl {*}$lines
+set chain {
+    vpad_peak_v   RFIN           VSS
+    vx_peak_v     xcore.xprot.x  VSS
+    vdd_peak_v    VDD            VSS
+    vgate_peak_v  xcore.xlna.g   VSS
+}
+set chain_names {}
+foreach {name a b} $chain {
+    lappend ctl {*}[hbm::peak $name $m VSS $a $b 1]
+    lappend chain_names $name
+}
+lappend ctl "let w_ipc_peak_a = abs(i(vpc))" "meas tran ipc_peak_a max w_ipc_peak_a" \
+    "let w_ipin_peak_a = abs(i(vpin))" "meas tran ipin_peak_a max w_ipin_peak_a"
+set wave {
+    pad_to_vss      RFIN
+    vdd_to_vss      VDD
+    m1_gate_to_vss  xcore.xlna.g
+}
+set vecs {}
+foreach {name ref} $wave {
+    lappend ctl "let $name = [hbm::vdiff [hbm::node $ref $m VSS] 0]"
+    lappend vecs $name
+}
+lappend ctl "wrdata $dir/cdm_wave.txt [join $vecs]"
+set saves {}
+foreach {- n} [regexp -all -inline {v\(([^)]+)\)} [join $ctl "\n"]] {
+    if {"v($n)" ni $saves} { lappend saves "v($n)" }
+}
+lappend saves i(vpc) i(vpin)
+
+set log [deck::run $dir cdm [list \
+    "* cdm: a lumped field-induced CDM discharge at [format %g $volts] V into RFIN of the unpowered aretank, at $corner" \
+    {*}[deck::includes] \
+    ".param rcl_est = $clamp_rs_est" \
+    ".include $here/cdm_network.spice" \
+    {*}$net "" ".save [join $saves]" \
+    ".control" "set wr_singlescale" "set wr_vecnames" \
+    $tran {*}$ctl ".endc" ".end"]]
+
+set w [cdm::read_wave $dir/cdm_wave.txt $vecs]
+cdm::check_end [dict get $w time] $t_end
+set values [hbm::read_measures $log [concat $ox_names $mim_names $chain_names ipc_peak_a ipin_peak_a] $t_end]
+
+puts [format "toxide_max_v = %.7g" [hbm::worst $values $ox_names]]
+foreach n $ox_names { puts [format "%s = %.7g" $n [dict get $values $n]] }
+foreach n [concat $chain_names ipc_peak_a ipin_peak_a] { puts [format "%s = %.7g" $n [dict get $values $n]] }
+set bank {}
+foreach {cap a b} $hbm::mims {
+    puts [format "mim_%s_v = %.7g" $cap [dict get $values mim_${m}_$cap]]
+    if {$cap in $hbm::bank_mims} { lappend bank mim_${m}_$cap }
+}
+puts [format "mim_bank_v = %.7g" [hbm::worst $values $bank]]
+puts [format "mim_max_v = %.7g" [hbm::worst $values $mim_names]]
