@@ -108,8 +108,9 @@ results:
 	tclsh doc/corners.tcl doc/datasheet.md power $(RUNS)/aretank power clamp_ramp function_tt function
 
 # The datasheet's curves (not in CI): the curves bench at the five corners and
-# the hbm bench at tt, each on the extracted core into its own folder under
-# build/plots, then doc/plots.py draws doc/*.png (doc/plots.md) with
+# the hbm, hbm_2k and cdm_m500 benches at tt, each on the extracted core into
+# its own folder under build/plots, then doc/plots.py draws doc/*.png
+# (doc/plots.md; the 2 kV PS zap and the -500 V CDM discharge among them) with
 # matplotlib from a venv under build/ that this target makes itself (the
 # Debian python3, since python3 on PATH may be a shim that needs HOME).
 # HBM_WAVE names another PS waveform (time, pad, X, gate) in place of the
@@ -124,7 +125,10 @@ $(PLOTENV)/bin/python:
 plots: netlist layout extract $(PLOTENV)/bin/python
 	signoff sim signoff/aretank.toml curves --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --samples 0 -j 1 --out $(PLOTRUNS)/curves
 	signoff sim signoff/aretank.toml hbm --corner tt --samples 0 -j 1 --out $(PLOTRUNS)/hbm
-	MPLCONFIGDIR=$(PLOTENV)/mpl $(PLOTENV)/bin/python doc/plots.py --curves $(PLOTRUNS)/curves/spec/curves --hbm-wave $(HBM_WAVE) --out doc
+	signoff sim signoff/aretank_own.toml hbm_2k --corner tt --samples 0 -j 1 --out $(PLOTRUNS)/hbm_2k
+	signoff sim signoff/aretank_own.toml cdm_m500 --corner tt --samples 0 -j 1 --out $(PLOTRUNS)/cdm_m500
+	MPLCONFIGDIR=$(PLOTENV)/mpl $(PLOTENV)/bin/python doc/plots.py --curves $(PLOTRUNS)/curves/spec/curves --hbm-wave $(HBM_WAVE) \
+	  --hbm2k-wave $(PLOTRUNS)/hbm_2k/spec/hbm_2k/tt/hbm_ps_wave.txt --cdm-wave $(PLOTRUNS)/cdm_m500/spec/cdm_m500/tt/cdm_wave.txt --out doc
 
 # Recorded run (not in CI): input 1 dB compression and IIP3 at 5.5 GHz at the
 # trimmed code, at tt and ss_hot on the extracted core (benches/linearity.tcl,

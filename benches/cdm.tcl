@@ -62,14 +62,7 @@ set tran "tran 1p 2n 0 1p uic"
 set t_end 2e-9
 
 if {$what eq "cal"} {
-    set log [deck::run $dir cdm_cal [list \
-        "* cdm_cal: the CDM source at [format %g $volts] V into a 1-ohm target" \
-        ".include $here/cdm_network.spice" \
-        "Xsrc pin 0 cdm_src v0=[format %g $volts]" \
-        "* the target: 1 ohm from the pogo's tip to the body, and its ammeter" \
-        "Rtarget pin tgt 1" "Vamm tgt 0 0" \
-        ".control" "set wr_singlescale" "set wr_vecnames" \
-        $tran "let itarget = -i(vamm)" "wrdata $dir/cdm_cal_wave.txt itarget" ".endc" ".end"]]
+    deck::run $dir cdm_cal [cdm::cal_lines $here/cdm_network.spice $volts $tran $dir/cdm_cal_wave.txt]
     set w [cdm::read_wave $dir/cdm_cal_wave.txt itarget]
     cdm::check_end [dict get $w time] $t_end
     lassign [cdm::pulse [dict get $w time] [dict get $w itarget]] ipk t10 t90 rise

@@ -44,6 +44,20 @@ proc cdm::dut {m rcl} {
     return $l
 }
 
+# The deck of the calibration: the CDM source (benches/cdm_network.spice)
+# at volts into a 1-ohm target from the pogo's tip to the body, the current
+# into the target (itarget, positive for the pulse of a positive charge)
+# written with time to wave, under the analysis tran (a "tran ... uic" line).
+proc cdm::cal_lines {network volts tran wave} {
+    list "* cdm_cal: the CDM source at [format %g $volts] V into a 1-ohm target" \
+        ".include $network" \
+        "Xsrc pin 0 cdm_src v0=[format %g $volts]" \
+        "* the target: 1 ohm from the pogo's tip to the body, and its ammeter" \
+        "Rtarget pin tgt 1" "Vamm tgt 0 0" \
+        ".control" "set wr_singlescale" "set wr_vecnames" \
+        $tran "let itarget = -i(vamm)" "wrdata $wave itarget" ".endc" ".end"
+}
+
 # A table written by ngspice's wrdata (wr_singlescale, wr_vecnames): its
 # header must be "time" then the named columns, every row as many numbers,
 # the time rising. Returns a dict: column name -> list of values.

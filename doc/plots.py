@@ -8,7 +8,11 @@
 # --hbm-wave time, then the pad, X and M1's gate voltages to VSS of the 1 kV
 #            PS zap (ngspice wrdata with wr_singlescale and wr_vecnames), from
 #            the hbm bench's run folder; a cells.spice beside it tells whether
-#            the netlist was extracted
+#            the netlist was extracted, the deck hbm.sp the zap's level
+# --hbm2k-wave  the same from the hbm_2k bench's run folder (2 kV)
+# --cdm-wave time, then the pad, VDD and M1's gate voltages to VSS of a CDM
+#            discharge (cdm_wave.txt) from a cdm bench's run folder (make plots:
+#            cdm_m500), its level from the deck cdm.sp beside it
 # --out      where the PNGs go
 #
 # Draws:
@@ -18,8 +22,13 @@
 #   zesd_codes.png  |Z_ESD| at 5.5 GHz against the code, the five corners, the
 #                 trimmed code of each marked
 #   hbm_ps.png    the 1 kV PS zap at tt: pad, X and M1's gate against time
+#   hbm_ps_2k.png the 2 kV PS zap at tt, the same
+#   cdm_m500.png  the -500 V CDM discharge at tt: pad, VDD and M1's gate
+#                 against time (cdm_LEVEL.png for another level's run)
 # Each picture's title names the run that made it (bench, corners, netlist,
-# date). The bars drawn are the locked rows' (signoff/aretank.limits.toml).
+# date). The bars drawn are the locked rows' (signoff/aretank.limits.toml),
+# and on the CDM and 2 kV plots the project's own rows' (signoff/
+# aretank_own.toml).
 # `make plots` runs the benches and this script with matplotlib from a venv
 # under build/. A missing or garbled table, corner or column stops it.
 import argparse
@@ -184,55 +193,133 @@ def plot_zesd(folder, out, bars):
     save(fig, os.path.join(out, "zesd_codes.png"))
 
 
-def plot_hbm(wave, out, bars):
+def read_wave(wave, columns, what):
+    """A waveform table written by ngspice's wrdata (wr_singlescale,
+    wr_vecnames) into a bench's run folder: its header must be time and the
+    named columns, every row numbers."""
     if not os.path.isfile(wave):
-        fail(f"no HBM waveform {wave} (the hbm bench writes hbm_ps_wave.txt into its run folder)")
+        fail(f"no {what} waveform {wave}")
     with open(wave) as fh:
         lines = [ln.split() for ln in fh if ln.strip()]
-    if not lines or lines[0][0] != "time" or len(lines[0]) != 4:
-        fail(f"{wave}: the header is not time and three voltages: {lines[0] if lines else 'empty'}")
+    if not lines or lines[0] != ["time"] + columns:
+        fail(f"{wave}: the header is not time, {', '.join(columns)}: {lines[0] if lines else 'empty'}")
     try:
         rows = [[float(w) for w in ln] for ln in lines[1:]]
     except ValueError:
         fail(f"{wave}: a row holds no number")
-    if len(rows) < 10 or any(len(r) != 4 for r in rows):
-        fail(f"{wave}: too few rows, or a row that is not four numbers")
-    t, pad, x, gate = zip(*rows)
+    if len(rows) < 10 or any(len(r) != len(columns) + 1 for r in rows):
+        fail(f"{wave}: too few rows, or a row that is not {len(columns) + 1} numbers")
+    if any(v != v or v in (float("inf"), float("-inf")) for r in rows for v in r):
+        fail(f"{wave}: nan or inf in a row")
+    return list(zip(*rows))
+
+
+def run_netlist(wave):
+    """Whether the run beside a waveform was on the drawn cells' extracted
+    netlists: the cells.spice that signoff writes into the run folder."""
     cells = os.path.join(os.path.dirname(wave), "cells.spice")
-    netlist = "netlist unknown"
-    if os.path.isfile(cells):
-        with open(cells) as fh:
-            text = fh.read()
-        ok = all(re.search(rf"^\* {c}, extracted by ", text, re.M) for c in ("lna_core", "trim_bank", "esd_clamps", "power_clamp", "pad_diodes", "gate_clamp"))
-        netlist = "extracted netlist" if ok else "schematic"
+    if not os.path.isfile(cells):
+        return "netlist unknown"
+    with open(cells) as fh:
+        text = fh.read()
+    ok = all(re.search(rf"^\* {c}, extracted by ", text, re.M) for c in ("lna_core", "trim_bank", "esd_clamps", "power_clamp", "pad_diodes", "gate_clamp"))
+    return "extracted netlist" if ok else "schematic (some cells)"
+
+
+def run_level(wave, deck, pattern, what):
+    """The level of a zap, from the title line of the deck that the bench
+    wrote beside its waveform."""
+    path = os.path.join(os.path.dirname(wave), deck)
+    if not os.path.isfile(path):
+        fail(f"no deck {path} beside the {what} waveform")
+    with open(path) as fh:
+        m = re.match(pattern, fh.readline())
+    if not m:
+        fail(f"{path}: its title names no {what} level")
+    return float(m.group(1))
+
+
+def own_rows():
+    with open(os.path.join(ROOT, "signoff", "aretank_own.toml"), "rb") as fh:
+        rows = {r["name"]: r for r in tomllib.load(fh).get("spec", [])}
+    for name in ("hbm2k_oxide_ps", "cdm_oxide_m500", "cdm_mim_bank_m500"):
+        if name not in rows or "max" not in rows[name]:
+            fail(f"signoff/aretank_own.toml has no max for row {name}")
+    return rows
+
+
+def plot_hbm(wave, out, bars, name, row):
+    """An HBM zap into RFIN, positive to VSS (PS), from the hbm bench's run
+    folder: its level from the deck beside it; row is (row name, bar) of the
+    bar drawn."""
+    t, pad, x, gate = read_wave(wave, ["pad_rfin_to_vss", "tank_x_to_vss", "m1_gate_to_vss"], "HBM")
+    volts = run_level(wave, "hbm.sp", r"^\* hbm: (\S+) V HBM zaps", "HBM")
+    level = f"{volts / 1000:g} kV"
+    netlist = run_netlist(wave)
     fig, ax = plt.subplots(figsize=FIGSIZE)
     ns = [v * 1e9 for v in t]
     ax.plot(ns, pad, label=f"pad RFIN (peak {max(pad):.2f} V)", color="tab:red")
     ax.plot(ns, x, label=f"X, tank node (peak {max(x):.2f} V)", color="tab:blue")
     ax.plot(ns, gate, label=f"M1 gate (peak {max(gate):.2f} V)", color="black")
-    ax.axhline(bars["hbm"]["max"], ls=":", color="grey")
-    ax.text(60, bars["hbm"]["max"] + 0.1, f"row hbm: gate <= {bars['hbm']['max']} V", fontsize=7, color="grey")
+    rname, bar, words = row
+    ax.axhline(bar, ls=":", color="grey")
+    ax.text(60, bar + 0.1, f"row {rname}: {words} <= {bar} V", fontsize=7, color="grey")
     ax.set_xlim(0, min(ns[-1], 200))
-    ax.set_ylim(top=bars["hbm"]["max"] + 1.0)
+    ax.set_ylim(top=max(bar + 1.0, 1.1 * max(pad)))
     ax.set_xlabel("time (ns)")
     ax.set_ylabel("voltage to VSS (V)")
     ax.grid(alpha=0.3)
-    ax.legend(fontsize=7, loc="upper right")
-    ax.set_title(f"1 kV HBM into RFIN, positive to VSS (PS), tt, {netlist}\nfrom {os.path.relpath(wave, ROOT)}", fontsize=8)
-    save(fig, os.path.join(out, "hbm_ps.png"))
+    ax.legend(fontsize=7, loc="center right")
+    ax.set_title(f"{level} HBM into RFIN, positive to VSS (PS), tt, {netlist}\nfrom {os.path.relpath(wave, ROOT)}", fontsize=8)
+    save(fig, os.path.join(out, name))
+
+
+def plot_cdm(wave, out, own):
+    """A CDM discharge into RFIN, from the cdm bench's run folder: the pad,
+    VDD and M1's gate to VSS; its level from the deck beside it."""
+    t, pad, vdd, gate = read_wave(wave, ["pad_to_vss", "vdd_to_vss", "m1_gate_to_vss"], "CDM")
+    volts = run_level(wave, "cdm.sp", r"^\* cdm: a lumped field-induced CDM discharge at (\S+) V into RFIN", "CDM")
+    netlist = run_netlist(wave)
+    tag = f"{'p' if volts > 0 else 'm'}{abs(volts):g}"
+    ox = own.get(f"cdm_oxide_{tag}", own["cdm_oxide_m500"])["max"]
+    mim = own.get(f"cdm_mim_bank_{tag}", own["cdm_mim_bank_m500"])["max"]
+    fig, ax = plt.subplots(figsize=FIGSIZE)
+    ps = [v * 1e12 for v in t]
+    def peak(w):
+        return max(w, key=abs)
+    ax.plot(ps, pad, label=f"pad RFIN (peak {peak(pad):.2f} V)", color="tab:red")
+    ax.plot(ps, vdd, label=f"VDD (peak {peak(vdd):.2f} V)", color="tab:blue")
+    ax.plot(ps, gate, label=f"M1 gate (peak {peak(gate):.2f} V)", color="black")
+    ax.axhline(ox, ls=":", color="grey")
+    ax.text(740, ox + 0.3, f"row cdm_oxide_{tag}: every thin oxide <= {ox} V", fontsize=7, color="grey")
+    ax.axhline(mim, ls="--", color="lightgrey")
+    ax.text(740, mim + 0.3, f"MIM breakdown, kit minimum: {mim} V", fontsize=7, color="grey")
+    ax.set_xlim(0, min(ps[-1], 1500))
+    ax.set_xlabel("time (ps)")
+    ax.set_ylabel("voltage to VSS (V)")
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7, loc="center right")
+    ax.set_title(f"{volts:+g} V field-induced CDM into RFIN (lumped: 6.8 pF, 40 ohm, 5 nH), tt, {netlist}\nfrom {os.path.relpath(wave, ROOT)}", fontsize=8)
+    save(fig, os.path.join(out, f"cdm_{tag}.png"))
 
 
 def main():
     p = argparse.ArgumentParser(description="the datasheet's curves of aretank")
     p.add_argument("--curves", required=True)
     p.add_argument("--hbm-wave", required=True)
+    p.add_argument("--hbm2k-wave", required=True)
+    p.add_argument("--cdm-wave", required=True)
     p.add_argument("--out", required=True)
     a = p.parse_args()
     bars = limits()
+    own = own_rows()
     plot_sparams(a.curves, a.out, bars)
     plot_nf(a.curves, a.out, bars)
     plot_zesd(a.curves, a.out, bars)
-    plot_hbm(a.hbm_wave, a.out, bars)
+    plot_hbm(a.hbm_wave, a.out, bars, "hbm_ps.png", ("hbm", bars["hbm"]["max"], "gate"))
+    plot_hbm(a.hbm2k_wave, a.out, bars, "hbm_ps_2k.png",
+             ("hbm2k_oxide_ps", own["hbm2k_oxide_ps"]["max"], "every thin oxide"))
+    plot_cdm(a.cdm_wave, a.out, own)
 
 
 if __name__ == "__main__":

@@ -66,9 +66,10 @@ set ctl [concat \
     [hbm::peak pk_abs t VSS xin.g VSS 1] \
     [hbm::peak pk_pos t VSS xin.g VSS] \
     [hbm::peak pk_neg t VSS VSS xin.g] \
-    [lindex [hbm::oxide_peaks t VSS {dv xin.g {d VDD}}] 0]]
+    [lindex [hbm::oxide_peaks t VSS {dv xin.g {d VDD}}] 0] \
+    [lindex [hbm::mim_peaks t VSS {cx VDD xin.g cz xin.g VSS}] 0]]
 set log [run peaks $ctl]
-set m [hbm::read_measures $log {pk_abs pk_pos pk_neg ox_t_dv_gd} 3e-9]
+set m [hbm::read_measures $log {pk_abs pk_pos pk_neg ox_t_dv_gd mim_t_cx mim_t_cz} 3e-9]
 
 test peak-abs {the peak of |V| is 3 V} -body {
     near [dict get $m pk_abs] 3.0 1e-6
@@ -82,6 +83,25 @@ test peak-oxide {a gate against another pin: |V(g) - V(VDD)| peaks at 3.5 V (at 
 test worst {the worst of the peaks is the largest} -body {
     hbm::worst $m {pk_pos pk_abs ox_t_dv_gd}
 } -result [dict get $m ox_t_dv_gd]
+test mim-names {one measure a MIM, named mim_MODE_CAP} -body {
+    lindex [hbm::mim_peaks ps VSS {csh RFIN VSS cb RFIN xcore.xlna.a}] 1
+} -result {mim_ps_csh mim_ps_cb}
+test mim-peaks {the peak |V| across a MIM either way round: 3.5 V from VDD to the node, 3 V from the node to VSS} -body {
+    expr {[near [dict get $m mim_t_cx] 3.5 1e-6] && [near [dict get $m mim_t_cz] 3.0 1e-6]}
+} -result 1
+test mim-garbled {a MIM row without its second plate fails} -body {
+    hbm::mim_peaks ps VSS {csh RFIN VSS cb RFIN}
+} -returnCodes error -match glob -result {*rows of three*}
+test mim-twice {a MIM named twice fails} -body {
+    hbm::mim_peaks ps VSS {csh RFIN VSS csh RFIN xcore.xlna.a}
+} -returnCodes error -match glob -result {*twice*}
+test worst-orders {the worst of unequal values, in both orders} -body {
+    set d {a 1.5 b 3.25}
+    list [hbm::worst $d {a b}] [hbm::worst $d {b a}]
+} -result {3.25 3.25}
+test worst-missing {the worst over a name without a value fails} -body {
+    hbm::worst {a 1} {a b}
+} -returnCodes error -match glob -result {*no value b*}
 test worst-none {the worst of nothing fails} -body {
     hbm::worst $m {}
 } -returnCodes error -match glob -result {*of nothing*}
