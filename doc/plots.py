@@ -263,7 +263,9 @@ def plot_hbm(wave, out, bars, name, row):
     ax.plot(ns, gate, label=f"M1 gate (peak {max(gate):.2f} V)", color="black")
     rname, bar, words = row
     ax.axhline(bar, ls=":", color="grey")
-    ax.text(60, bar + 0.1, f"row {rname}: {words} <= {bar} V", fontsize=7, color="grey")
+    # the bar's words above the line, or below it where the pad's curve runs above
+    above = max(pad) < bar + 0.5
+    ax.text(60 if above else 8, bar + 0.1 if above else bar - 0.3, f"row {rname}: {words} <= {bar} V", fontsize=7, color="grey")
     ax.set_xlim(0, min(ns[-1], 200))
     ax.set_ylim(top=max(bar + 1.0, 1.1 * max(pad)))
     ax.set_xlabel("time (ns)")

@@ -77,6 +77,49 @@ name the bench and corner that showed them (schematic, `signoff sim`).
   noise's plot current. Fix: `setplot previous` before wrdata
   (rf::control_case; tests/rfmeas.test sweeps a 3 dB attenuator).
 
+## CDM and 2 kV HBM (pad_diodes, gate_clamp; cdm and hbm_2k benches)
+
+Figures from `signoff sim` of the cdm benches (benches/cdm.tcl) at the five
+corners, on the extracted stage-3 cells with pad_diodes and gate_clamp as
+schematics (not drawn yet).
+
+- **The worst thin oxide at -500 V CDM is 4.17-4.47 V** (row cdm_oxide_m500,
+  bar 4.0 V; 4.27 V at tt, 4.47 V at ss_cold). It is a trim switch's gate to
+  bulk (sw2, at ff_hot sw0's gate to source), not M1. Cause: the pad rises to
+  20.9 V; the pogo's 7.9 A is taken by the pad's down-diode DN in the kit
+  model's reverse breakdown (bv 11.3 V: 3.1 A at tt), the three-element
+  string (2.2 A) and Cb-Lg into gate_clamp (0.7 A); Lt's current then builds
+  to 3.0 A (at 450 ps) and drives X to 5.6 V through the clamps' up-diode,
+  VDD (1.8 V) and the power clamp (3.0 A). A switch's source (X) and drain
+  (its unit's inner node) sit at 5-6 V over its bulk (VSS), and its gate,
+  fed through at least 20 kohm from a floating TRIM pin, follows them by
+  coupling. Three attempts, each in a scratch copy (pad_diodes' netlist
+  changed, cdm_m500 at tt and ss_cold), none kept: (1) string elements of 3
+  units in place of 2: 4.11 and 4.32 V, pad 19.6 V; (2) 4 units: 3.99 and
+  4.20 V, pad 18.6 V; (3) a string of two elements of 2 units: 4.30 and
+  4.51 V, pad 20.9 V (the pad is held by DN's breakdown, not by the string).
+  The cells' unit counts are kept (the ±250 V rows hold: 3.61 V at worst,
+  ss_cold, -250 V; doubling the string would add pad C against Rp for
+  0.27 V). Open: signoff/pending.
+- **The pad's down-diode conducts in reverse breakdown at -250 and -500 V**
+  (kit model diodevss_mod, bv 11.28 V): 1.1 A at -250 V (pad 15.1 V) and
+  3.1 A at -500 V (pad 20.9 V), tt, from a copy of the cdm deck with the
+  diode's current saved. The ±250 V figures depend on that model of
+  breakdown, which the kit gives without a rating for reverse current. Not
+  fixed.
+- **Cb sees more than the pad** at negative CDM: 19.1-20.3 V at -250 V and
+  27.6-29.0 V at -500 V over the corners, against the MIM's breakdown of
+  15 V minimum, 23 V typical (DC; the kit's process specification, section
+  2.12), while the pad peaks at 15.1 and 20.9 V. Cause: the pad's edge passes
+  through the 5.4 pF of Cb to Lg's end A, and Cb-Lg then rings against
+  gate_clamp, which holds G near VSS: A swings to -8.3 V (-250 V) and
+  -11.1 V (-500 V) while the pad is still high. The bank's MIMs see
+  12.8-13.1 V at -250 V (under 15 V) and 17.2-17.4 V at -500 V; at +500 V Cb
+  21.6-22.7 V and the bank 15.3-15.5 V; at 2 kV HBM at most 6.04 V. Printed
+  as stretch rows (cdm_mim_cb_*, cdm_mim_bank_*, hbm2k_mim_*) against 15 V;
+  not fixed (a clamp at A as well as at G, or a smaller Cb, would bound it;
+  not tried).
+
 ## Trim pick and MIM between the corners
 
 - **|Z_ESD| at the exact pick fell to 208.7 ohm when the MIM did not follow
