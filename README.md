@@ -190,9 +190,12 @@ draws the cells into build/layout. One bench at one corner while designing:
 - benches/: rf.tcl (small-signal bench, the trim pick over its window, S-parameters,
   NF, Rollett K, |Δ| and μ) with rfmeas.tcl (the two-port measurements) and deck.tcl
   (deck pieces shared by the command benches); function.tcl (power-up ramp, trim,
-  tone); hbm.tcl with hbmdeck.tcl (1 kV HBM in five modes from one table of modes and
-  one of thin-oxide devices; the clamps' series resistance estimated from the drawing,
-  clamp_rs.tcl); hbm_cal.sp (the HBM source into a short); model.tcl with modelfit.tcl
+  tone); hbm.tcl with hbmdeck.tcl (HBM in five modes at 1 kV, or 2 kV for hbm_2k, from
+  one table of modes and the tables of thin-oxide devices and pad-side MIMs; the clamps'
+  series resistance estimated from the drawing, clamp_rs.tcl); hbm_cal.sp (the HBM
+  source into a short); cdm.tcl with cdmdeck.tcl and cdm_network.spice (a lumped
+  field-induced CDM into RFIN at ±250 and ±500 V, on hbmdeck.tcl's tables, and its
+  calibration into 1 ohm); model.tcl with modelfit.tcl
   (the model's block runs, parameters and comparison with the transistors); the drawn
   cells' own benches (lna_core_mirror.sp, trim_bank_q.sp, esd_clamps_drop.sp,
   power_clamp_on.sp); curves.tcl and linearity.tcl with linmeas.tcl (the datasheet's
@@ -207,8 +210,8 @@ draws the cells into build/layout. One bench at one corner while designing:
   parts/design.toml (cells, layouts, benches, included by both aretank configurations),
   parts/crossings.toml (the crossing corners), pending.
 - tests/: tcltest files with known answers (tests/cases/), planted faults
-  (tests/faults/: the tank coil's unit slip and the Cb size slip in circuits, a missing
-  via column in the layout), tests/cputime.tcl (time of each bench from the run's logs).
+  (tests/faults/: the tank coil's unit slip, the Cb size slip and gate_clamp's gate on
+  Lg's far end in circuits, a missing via column in the layout), tests/cputime.tcl (time of each bench from the run's logs).
 - doc/: datasheet.md; design_review.rst (the review table); failures.md (design
   failures, cause and fix); plots.py, plots.md and model_plot.py with the curves they
   draw; layout_*.png and layout_esd.md (the drawn cells, the clamps' series

@@ -217,6 +217,48 @@ The pad peaks at 4.22 V and M1's gate at 3.21 V at tt (hbm bench, extracted;
 isolates the clamps at 5.5 GHz stands in the discharge path with its 2.9 ohm of
 series resistance. RFOUT is not bonded and has no clamps; it is not zapped.
 
+### 6.1 Charged-device model and 2 kV HBM
+
+The cdm benches (benches/cdm.tcl) discharge the unpowered aretank through RFIN
+with a lumped field-induced source (benches/cdm_network.spice): the IP's VSS is
+the chip's body, charged to ±V through C_body = 6.8 pF against the field
+plate, and the pogo pin's 40 ohm and 5 nH close onto RFIN at t = 0 (2 ns of
+transient at steps of at most 1 ps, gear). VDD is held only by the IP's decap
+and power clamp; every other pin floats on 1 Gohm. Into a 1-ohm target at
+500 V the source gives 8.09 A with a 10-90 % rise of 118 ps (rows
+cdm_cal_ipeak, at least 6 A, and cdm_cal_rise, at most 250 ps). A positive
+charge pulls the pad below VSS, a negative one pushes it above. Each level
+prints the worst thin-oxide voltage over the thin gates of the hbm bench's
+table (rows cdm_oxide_p250, _m250, _p500, _m500, at most 4.0 V), the pad's,
+VDD's and M1's gate peaks, the power clamp cell's current, and the largest
+voltage across Cb and across the bank's MIMs, printed against the MIM's
+breakdown, 15 V minimum and 23 V typical (DC) in the kit's process
+specification (section 2.12). The hbm_2k bench is the hbm bench at 2 kV, five
+modes, each held to 4.0 V.
+
+Figures from `signoff sim` of each bench at the five corners on 2026-12-23,
+on the stage-3 cells extracted and pad_diodes and gate_clamp as schematics
+(not drawn yet); worst over the corners:
+
+| level | worst thin oxide | pad | VDD | M1 gate | power clamp | Cb | bank MIMs |
+|---|---|---|---|---|---|---|---|
+| +250 V | 3.24 V (ss_cold) | 9.40 V | 0.84 V | 2.54 V | 0.08 A | 12.1 V | 8.6 V |
+| −250 V | 3.61 V (ss_cold) | 15.2 V | 1.77 V | 3.12 V | 2.11 A | 20.3 V | 13.1 V |
+| +500 V | 3.90 V (ss_cold) | 16.3 V | 1.23 V | 3.22 V | 0.38 A | 22.7 V | 15.5 V |
+| −500 V | 4.47 V (ss_cold), over 4.0 V | 21.0 V | 2.10 V | 3.59 V | 3.06 A | 29.0 V | 17.4 V |
+| 2 kV HBM (five modes) | 2.46 V (PS, ss_hot) | 6.04 V (PS) | – | 1.94 V (PS) | – | 4.9 V | 4.4 V |
+
+At −500 V the worst gate is a trim switch's (gate to bulk): Lt's current
+drives the tank node X, the switches' source, to 5.3-5.9 V (signoff/pending,
+doc/failures.md). At −250 and −500 V the pad is held partly by the pad
+down-diode's reverse breakdown in the kit's model (11.3 V), and Cb sees more
+than the pad: Cb and Lg ring against gate_clamp. Cb exceeds the MIM's minimum
+breakdown at −250 V and its typical one at −500 V.
+
+![−500 V CDM into RFIN at tt](cdm_m500.png)
+
+![2 kV PS zap at tt](hbm_ps_2k.png)
+
 ## 7. Power-up and the power clamp
 
 The function bench ramps VDD from 0 to the corner's supply in 10 µs through
