@@ -40,7 +40,8 @@
 # Every peak comes from an ngspice measure read by hbm::read_measures, the
 # calibration's from its written waveform; the bench fails, and prints no
 # figure, where ngspice reports an error, stops with 'timestep too small' or
-# aborts (rf::ngspice), where a measure is missing or failed, or where the
+# aborts (rf::ngspice), where its log holds an error line or a failed
+# measure (cdm::check_log), where a measure is missing, or where the
 # written waveform ends before 2 ns.
 #
 # Written into the run folder: cdm.sp or cdm_cal.sp (the deck), its
@@ -62,7 +63,7 @@ set tran "tran 1p 2n 0 1p uic"
 set t_end 2e-9
 
 if {$what eq "cal"} {
-    deck::run $dir cdm_cal [cdm::cal_lines $here/cdm_network.spice $volts $tran $dir/cdm_cal_wave.txt]
+    cdm::check_log [deck::run $dir cdm_cal [cdm::cal_lines $here/cdm_network.spice $volts $tran $dir/cdm_cal_wave.txt]]
     set w [cdm::read_wave $dir/cdm_cal_wave.txt itarget]
     cdm::check_end [dict get $w time] $t_end
     lassign [cdm::pulse [dict get $w time] [dict get $w itarget]] ipk t10 t90 rise
@@ -114,14 +115,14 @@ foreach {- n} [regexp -all -inline {v\(([^)]+)\)} [join $ctl "\n"]] {
 }
 lappend saves i(vpc) i(vpin)
 
-set log [deck::run $dir cdm [list \
+set log [cdm::check_log [deck::run $dir cdm [list \
     "* cdm: a lumped field-induced CDM discharge at [format %g $volts] V into RFIN of the unpowered aretank, at $corner" \
     {*}[deck::includes] \
     ".param rcl_est = $clamp_rs_est" \
     ".include $here/cdm_network.spice" \
     {*}$net "" ".save [join $saves]" \
     ".control" "set wr_singlescale" "set wr_vecnames" \
-    $tran {*}$ctl ".endc" ".end"]]
+    $tran {*}$ctl ".endc" ".end"]]]
 
 set w [cdm::read_wave $dir/cdm_wave.txt $vecs]
 cdm::check_end [dict get $w time] $t_end

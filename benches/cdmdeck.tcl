@@ -85,6 +85,20 @@ proc cdm::read_wave {path columns} {
     return $out
 }
 
+# A second reading of an ngspice log, beside rf::ngspice's: a line that
+# starts with "Error" or "Fatal" (such as "Error: measure x when(WHEN) : out
+# of interval") or ends in "failed!" (a measure that failed) fails the bench.
+# (rf::ngspice's pattern writes the word boundary as \b, which Tcl reads as a
+# backspace, so it misses those lines.) Returns the log.
+proc cdm::check_log {log} {
+    foreach line [split $log "\n"] {
+        if {[regexp -nocase {^\s*(error|fatal)\y|failed!\s*$} $line]} {
+            error "cdm: ngspice reported '[string trim $line]'"
+        }
+    }
+    return $log
+}
+
 # The end of a run's waveform must be its planned end t_end: a run that
 # ngspice stopped early leaves a shorter table, and no peak is read from it.
 proc cdm::check_end {times t_end} {

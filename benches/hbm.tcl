@@ -36,7 +36,8 @@
 #                    cu2, cu1: hbm::bank_mims)
 #   mim_max_v        the largest of them all
 # Every peak comes from an ngspice measure; the bench fails if one is missing
-# or failed, or if ngspice reports an error.
+# or failed, or if ngspice reports an error (rf::ngspice, and cdm::check_log
+# of benches/cdmdeck.tcl for the lines that rf::ngspice's pattern misses).
 #
 # Written into the run folder: hbm.sp (the deck), hbm.ngspice.log, and
 # hbm_ps_wave.txt, the PS waveforms for the datasheet: time, then the pad
@@ -46,6 +47,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here deck.tcl]
 source [file join $here hbmdeck.tcl]
+source [file join $here cdmdeck.tcl]
 source [file join $here clamp_rs.tcl]
 set dir [deck::env SIGNOFF_DIR]
 
@@ -118,14 +120,14 @@ foreach {- n} [regexp -all -inline {v\(([^)]+)\)} [join $ctl "\n"]] {
     if {"v($n)" ni $saves} { lappend saves "v($n)" }
 }
 
-set log [deck::run $dir hbm [list \
+set log [cdm::check_log [deck::run $dir hbm [list \
     "* hbm: [format %g $v_hbm] V HBM zaps into the unpowered aretank, five modes, at [deck::env SIGNOFF_CORNER]" \
     {*}[deck::includes] \
     ".param rcl_est = $clamp_rs_est" \
     ".include $here/hbm_network.spice" \
     {*}$net "" ".save [join $saves]" \
     ".control" "set wr_singlescale" "set wr_vecnames" \
-    $tran {*}$ctl ".endc" ".end"]]
+    $tran {*}$ctl ".endc" ".end"]]]
 
 # ---- the figures ----
 set chain_names {}

@@ -142,4 +142,29 @@ test cal-end {the calibration run reaches 2 ns} -body {
     cdm::check_end [dict get $w time] 2e-9
 } -result {}
 
+# ---- a stopped run fails (the bench runs ngspice through deck::run, that is
+# rf::ngspice, and prints nothing after an error) ----
+proc stopped {name lines} {
+    set fh [open $::dir/$name.sp w]
+    puts $fh [join [list "* $name" "V1 a 0 PWL(0 0 1n 1)" "R1 a 0 1k" ".control" "tran 10p 1n" {*}$lines ".endc" ".end"] "\n"]
+    close $fh
+    rf::ngspice $::dir/$name.sp $::dir/$name.log
+}
+test stop-timestep {a run whose log holds ngspice's 'Timestep too small' fails (the line as ngspice prints it, echoed)} -body {
+    stopped timestep [list "meas tran pk max v(a)" "echo \"doAnalyses: TRAN:  Timestep too small; time = 1e-10, timestep = 1e-20\""]
+} -returnCodes error -match glob -result {*Timestep too small*}
+test stop-measure {a run with a failed measure fails} -body {
+    cdm::check_log [stopped measure [list "meas tran x when v(a)=100" "meas tran pk max v(a)"]]
+} -returnCodes error -match glob -result {*Error: measure*}
+test log-clean {a log with no error line passes, and is returned} -body {
+    cdm::check_log "pk = 1 at= 1e-9\nNote: Simulation executed from .control section"
+} -result "pk = 1 at= 1e-9\nNote: Simulation executed from .control section"
+test log-failed {a line that ends in failed! fails} -body {
+    cdm::check_log " meas tran x when v(a)=100 failed!\n"
+} -returnCodes error -match glob -result {*failed!*}
+test log-word {a line that starts with the word Error or fatal fails; the word inside another does not} -body {
+    list [catch {cdm::check_log "Error: x"}] [catch {cdm::check_log "  fatal error"}] \
+        [catch {cdm::check_log "errorless line"}] [catch {cdm::check_log "no terror here"}]
+} -result {1 1 0 0}
+
 cleanupTests
