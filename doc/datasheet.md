@@ -271,6 +271,15 @@ Peaks at ±500 V:
 
 ![−500 V CDM at tt: pad, VDD and M1's gate](cdm_m500.png)
 
+At −500 V the worst gate is a trim switch's (gate to bulk): Lt's current lifts
+the tank node X, the switches' source, by several volts while their gates are
+held by their weak pulls. In a negative discharge the pad is held partly by
+pad_diodes' down-diode in reverse breakdown (11.3 V in the kit's model, which
+gives no rating for that current), so the negative levels' figures lean on how
+well the kit models that breakdown. Cb sees more than the pad: Cb and Lg ring
+against gate_clamp, and Cb's far end swings several volts below VSS while the
+pad is still high.
+
 ### 6.3 The MIMs under discharge
 
 The kit's process specification (SG13G2 process specification, section 2.12,
