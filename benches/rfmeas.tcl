@@ -269,7 +269,7 @@ proc rf::ngspice {deck log} {
     if {$echo_log} { puts $text }
     if {$rc} { error "rfmeas: ngspice failed on $deck: $msg" }
     foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|is not a valid .* line} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|no such vector|is not a valid .* line} $line]} {
             error "rfmeas: ngspice reported '$line' on $deck"
         }
     }

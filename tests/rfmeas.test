@@ -158,4 +158,9 @@ test no-point {asking for a frequency that the sweep lacks fails} -body {
     rf::at $att 5.4e9
 } -returnCodes error -match glob -result {*no point at*}
 
+test ngspice-error-line {an "Error:" line in ngspice's log fails the run, though ngspice exits 0} -body {
+    set dir [makeDirectory rfmeas_errline]
+    rf::ngspice [file join $here cases ngspice_error.cir] $dir/e.log
+} -returnCodes error -match glob -result {*reported 'Error: measure*out of interval*}
+
 cleanupTests

@@ -351,3 +351,13 @@ and is not kept, the cdm bench (benches/cdm.tcl) replaced it.
 - **lna_alone stopped on the extracted core** ("no such device or model name
   n.xs.xcore.xm1..."): it read M1's vdsat by device name, which the drawn
   cell's extraction does not keep. Fix: the bench reads M1's Vds only.
+
+## Benches and measurements (stage 4)
+
+- **rf::ngspice let ngspice's "Error:" lines through** (benches/rfmeas.tcl, used
+  by every command bench's deck::run): its pattern's `\b`, which a Tcl regular
+  expression reads as a backspace, not a word boundary, never matched, so a line
+  such as "Error: measure x find(AT) : out of interval" left the run standing.
+  No run of the benches printed such a line (their ngspice logs in the run
+  folders of stage 4 hold none). Fix: `\y`; tests/rfmeas.test runs a deck with
+  a measure outside its run and must fail.
