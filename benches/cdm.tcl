@@ -30,7 +30,7 @@
 #   ipc_peak_a       the power clamp cell's current (aretank_core's VDDPC
 #                    port, through the bench's 0 V ammeter Vpc from VDD)
 #   ipin_peak_a      the pogo's current into RFIN
-#   mim_CAP_v        across each pad-side MIM of hbm::mims (csh, cb, c0, cu4,
+#   mim_CAP_v        across each pad-side MIM of hbm::mims (cb, c0, cu4,
 #                    cu2, cu1), mim_bank_v, the largest across the bank's
 #                    (c0 and the units: hbm::bank_mims), and mim_max_v, the
 #                    largest of them all

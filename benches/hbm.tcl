@@ -30,7 +30,7 @@
 #                    (the PS ones for the datasheet)
 #   vox_ns_v vox_nd_v vox_pd_v vox_vddvss_v   the worst thin-oxide voltage
 #                    of each other mode
-#   mim_CAP_v        the peak |V| across each pad-side MIM (csh, cb, c0, cu4,
+#   mim_CAP_v        the peak |V| across each pad-side MIM (cb, c0, cu4,
 #                    cu2, cu1; hbm::mims), the largest over the five modes
 #   mim_bank_v       the largest of those across the bank's MIMs (c0, cu4,
 #                    cu2, cu1: hbm::bank_mims)
