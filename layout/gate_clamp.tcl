@@ -14,21 +14,22 @@
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # ---- gate_clamp ------------------------------------------------------------------
-# Ports G D VDD VSS. Four rows of five units (20: DN 3, S1 8, S2 8, DD 1). In each
+# Ports G D VDD VSS. Three rows of five units (15: DN 2, S1 6, S2 6, DD 1). In each
 # row, slots 0-3 are S1 |S2 |S2 |S1 (diodevdd_2kv; the last two mirrored), so that
 # the nets between them meet in columns that run through all rows:
 #   G |S1| N1 |S2| VSS |S2| N1 |S1| G
-# Slot 4 is DN (diodevss_2kv, its centre finger on G) in rows 1-3: G |DN| VSS; in
+# Slot 4 is DN (diodevss_2kv, its centre finger on G) in rows 1-2: G |DN| VSS; in
 # row 0 it is DD (diodevdd_2kv, anode D, n-well VDD), moved 4.5 um right so that
 # its D pin keeps clear of the G column. p+ rings of S1, S2, DD on VSS; DN's n-well
 # rings on VDD.
-# From the bottom: the G bus (and D's port right of it), rows 0-3, the VSS bus.
+# From the bottom: the G bus (and D's port right of it), rows 0-2, the VSS bus.
 # Columns on Metal2 (between the pins), Metal3 and Metal4 (0.24 A/um: 0.86 A on the
 # narrowest, 3.6 um); the two N1 columns joined by a Metal5 strap over the S2s;
 # VDD a Metal1 + Metal2 line at the right edge.
 proc draw_gate_clamp {} {
     draw_start gate_clamp
     draw_esd_read gate_clamp
+    set nrow 3         ;# rows of units: S1 and S2 two a row each, DN (rows 1 up) or DD (row 0)
     set g 4.2          ;# ring to ring in a row (as pad_diodes: Metal2 under 10 um wide)
     set pitch [expr {9.72 + $g}]
     set gr 1.0         ;# row to row
@@ -36,11 +37,11 @@ proc draw_gate_clamp {} {
     set dd_shift 4.5   ;# DD's D pin 0.86 um clear of the G column (Mn.e 0.24)
     set yr0 [expr {$bus + 0.6}]
     set yr {}
-    for {set r 0} {$r < 4} {incr r} { lappend yr [expr {$yr0 + $r * (37.05 + $gr)}] }
-    set ytop [expr {[lindex $yr 3] + 37.05}]
+    for {set r 0} {$r < $nrow} {incr r} { lappend yr [expr {$yr0 + $r * (37.05 + $gr)}] }
+    set ytop [expr {[lindex $yr end] + 37.05}]
     set x4 [expr {4 * $pitch}]
 
-    for {set r 0} {$r < 4} {incr r} {
+    for {set r 0} {$r < $nrow} {incr r} {
         set y [lindex $yr $r]
         set u($r,0) [draw_esd_unit diodevdd_2kv 0 $y 0]
         set u($r,1) [draw_esd_unit diodevdd_2kv $pitch $y 0]
@@ -55,7 +56,7 @@ proc draw_gate_clamp {} {
 
     # ---- columns ----
     set cg0 {}; set cn1 {}; set cvs {}; set cn3 {}; set cg4 {}; set cv5 {}
-    for {set r 0} {$r < 4} {incr r} {
+    for {set r 0} {$r < $nrow} {incr r} {
         lappend cg0 [list [dict get $u($r,0) pad]]
         lappend cn1 [list [dict get $u($r,0) other] [dict get $u($r,1) pad]]
         lappend cvs [list [dict get $u($r,1) other] [dict get $u($r,2) other]]
@@ -68,7 +69,7 @@ proc draw_gate_clamp {} {
         }
     }
     set ylo [expr {$yr0 + 3.6}]                    ;# the pins' extent over the rows
-    set yhi [expr {[lindex $yr 3] + 33.45}]
+    set yhi [expr {[lindex $yr end] + 33.45}]
     lassign [draw_esd_column $cg0 [list [list 0 $yhi]] metal4] c0a c0b
     lassign [draw_esd_column $cn1 [list [list $ylo $yhi]] metal4] c1a c1b
     # c2 (VSS) runs from row 0's lowest ring row up into the VSS bus on Metal3 and
@@ -101,7 +102,7 @@ proc draw_gate_clamp {} {
     set sx1 [lindex [dict get $u(0,0) ring] 0]
     set sx2 [lindex [dict get $u(0,3) ring] 2]
     set bands [list [list $yr0 [expr {$yr0 + 1.35}]]]
-    for {set r 0} {$r < 3} {incr r} {
+    for {set r 0} {$r < $nrow - 1} {incr r} {
         lappend bands [list [expr {[lindex $yr $r] + 35.7}] [expr {[lindex $yr [expr {$r + 1}]] + 1.35}]]
     }
     lappend bands [list [expr {$ytop - 1.35}] $ytop]
@@ -132,11 +133,14 @@ proc draw_gate_clamp {} {
     draw_rect metal1 $xv1 $yr0 $xv2 $ytop
     draw_rect metal2 $xv1 $yr0 $xv2 $ytop
     draw_rect via1 [expr {$xv1 + 0.06}] [expr {$yr0 + 0.06}] [expr {$xv2 - 0.06}] [expr {$ytop - 0.06}]
+    # bands at DN's ring rows: the bottom of row 1, between the DN rows, the top
     set y1 [lindex $yr 1]
-    set y2 [lindex $yr 2]
-    set y3 [lindex $yr 3]
-    foreach {b1 b2} [list $y1 [expr {$y1 + 1.35}] [expr {$y1 + 35.7}] [expr {$y2 + 1.35}] \
-                         [expr {$y2 + 35.7}] [expr {$y3 + 1.35}] [expr {$y3 + 35.7}] $ytop] {
+    set bl [list $y1 [expr {$y1 + 1.35}]]
+    for {set r 1} {$r < $nrow - 1} {incr r} {
+        lappend bl [expr {[lindex $yr $r] + 35.7}] [expr {[lindex $yr [expr {$r + 1}]] + 1.35}]
+    }
+    lappend bl [expr {[lindex $yr end] + 35.7}] $ytop
+    foreach {b1 b2} $bl {
         draw_rect metal1 $x4 $b1 $xv2 $b2
     }
 
