@@ -7,7 +7,7 @@
 # Floor plan (x to the right, y up; um; origin at the centre of the MIM array's
 # first dummy column; the cell spans x -22.7 .. 69.8, y -80.9 .. 10.2):
 #   y   3.8 .. 10.2  top dummy row, the A strap on TopMetal2 over it
-#   y  -3.2 ..  3.2  C0 (left, 16.1 um square, beside all three rows) | dummy |
+#   y  -3.2 ..  3.2  C0 (left, 14.1 um square, beside all three rows) | dummy |
 #                    7 unit caps | dummy; an A riser in each wide end gap
 #   y -10.2 .. -3.8  bottom dummy row
 #   y -15.1 .. -11.1 switch-node landings (TopMetal2 bridge down to Metal2)
@@ -88,9 +88,10 @@ proc draw_trim_bank {} {
     bank_place cd$d cap_cmim $ucap [expr {$xd8-3.2}] [expr {$yu-3.2}]; incr d
 
     # C0 beside the array, its bottom plate (B) merged with the dummy ring's
-    # (14.9 um square, the schematic's C0; right edge on the dummy ring at -3.8,
-    # bottom edge on the B tab below it at -8.95)
-    bank_place c0 cap_cmim {w 14.9 l 14.9} -19.9 -8.95
+    # (c0w um square, the schematic's C0; its plate 1.2 um wider; right edge on
+    # the dummy ring at -3.8, bottom edge on the B tab below it at -8.95)
+    set c0w 12.9
+    bank_place c0 cap_cmim [list w $c0w l $c0w] [expr {-5.0-$c0w}] -8.95
 
     # Dummy ring: Metal5 (bottom plates) and TopMetal1 (top plates) each one piece,
     # tied together by TopVia1 in the four wide gaps, all on B.
@@ -125,7 +126,8 @@ proc draw_trim_bank {} {
         draw_rect metal7 $x1 -2.96 $x2 9.9
     }
     draw_rect metal7 -21.9 3.9 62.5 9.9
-    draw_rect via6 -19.1 -8.15 -4.6 6.35
+    # C0's top plate up to the A strap: TopVia2 over the MIM, 0.2 um inside it
+    draw_rect via6 [expr {-4.2-$c0w}] -8.15 -4.6 [expr {-8.55+$c0w}]
 
     # Switch nodes: each code's top plates joined on TopMetal1 across their gaps
     set groups {}
