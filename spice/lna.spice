@@ -29,14 +29,14 @@
 * 0.7 mS at tt, against 6 mS with a MIM Csh of the same C); its C grows about 15 %
 * from -40 to 85 C, against the LNA's own drift. Its well terminal (the kit cell's
 * VDD pin) on VDD. Its size sets B_L at the pad with Lg (lna_alone, tt).
-XDsh VDD IN VSS diodevss_2kv m=16
+XDsh VDD IN VSS diodevss_2kv m=20
 * Cb: DC block from the pad, 60 x 60 um MIM, 5.4 pF: 5.4 ohm at 5.5 GHz, absorbed by
 * Lg; large so that its +-10 % spread moves Im Y_in at the pad by only 0.1 mS.
 XCb IN A cap_cmim w=60u l=60u m=1
 * Lg: gate coil, 2.53 nH (R = 5.8 ohm at Q = 15): with Cb, resonates the gate's C
 * (M1's Cgs and the gate clamp's C) and with Csh matches the gate to 50 ohm at
 * B_L = -1.2 mS at tt (lna_alone on the extracted core, with gate_clamp's schematic).
-XLg A G coil l=2.53n
+XLg A G coil l=2.09n
 * RB: bias feed from the mirror node to the gate, 5.0 kohm of rppd (0.5 x 9.6 um);
 * it shunts the gate by 0.2 mS, about 0.1 dB of NF.
 XRB IREF G VSS rppd w=0.5u l=9.6u b=0 m=1
@@ -56,7 +56,7 @@ XCwB IREF VSS cparasitic C=5f
 * Ls: source degeneration, 0.5 nH: sets M1's real part (wT*Ls), which the gate
 * clamp's C and the Csh-Lg match take to 50 ohm; more Ls costs gain (0.75 dB at 0.6 nH
 * against 0.48 nH) and lowers the match's Q only a little (lna_alone, tt).
-XLs S VSS coil l=0.5n
+XLs S VSS coil l=0.28n
 * Ld: drain coil, 2.75 nH: its parallel R (Q*wL = 1.4 kohm) sets the gain; it
 * resonates the drain C (about 0.1 pF with the 144 um cascode, and the gate clamp's
 * diode DD to VDD) and the series Co-Cp near 5.5 GHz. 2.6 nH matches the output
@@ -64,7 +64,7 @@ XLs S VSS coil l=0.5n
 * and Cp moves B_L through M1's Cgd (1 mS over MIM +-10 %); 2.75 nH keeps that
 * to 0.3 mS at tt for S22 of -9 dB at tt and -6 dB at ss_hot, 0.2 dB of S21
 * (lna_alone at the five corners; RFOUT drives an on-chip stage).
-XLd VDD D coil l=2.75n
+XLd VDD D coil l=2.6n
 * Co (11.5 um square, 0.20 pF) and Cp (14.5 um square, 0.32 pF): capacitive tap of the
 * drain tank down to 50 ohm at OUT.
 XCo D OUT cap_cmim w=11.5u l=11.5u m=1
