@@ -7,7 +7,7 @@
 * Needs coil.spice (the top level includes it) and the leaf cells lna_core and
 * gate_clamp.
 * Input match: the gate sees M1's Cgs in series with wT*Ls, and beside it the gate
-* clamp's C to VSS (about 0.25 pF), which takes the input's real part down to about
+* clamp's C to VSS (323 fF drawn), which takes the input's real part down to about
 * 15 ohm at G; an L match (a shunt C at the pad, Csh, then Cb and Lg in series) takes
 * it up to 50 ohm. That match has a Q near 1.2, so Csh's spread moves the pad's
 * susceptance: Csh is junction C (the kit's ESD diode, no MIM, no process corner),
@@ -19,23 +19,30 @@
 * (M1's Cgd through the cascode's Miller ratio and M1's gm pull it down when hot,
 * Csh's junction C pushes it up) and with the output network's MIM, which the drain
 * tank feeds back through M1's Cgd: Ld is set near the drain resonance, where that
-* feedback stands still (lna_alone over the corners and MIM +-10 %: B_L within -2.8
-* to -0.2 mS); the rf bench's x* over the corners and the MIM sweep is the measure
-* (signoff/aretank_own.toml).
+* feedback stands still. On the drawn cells B_L runs from -2.92 mS (ff_cold) to
+* -0.16 mS (ff_hot), -1.23 mS at tt (lna_alone, five corners), cold the lowest;
+* the rf bench's x* over the corners and the MIM sweep is the measure
+* (signoff/aretank_own.toml: xstar_off -0.96 to +1.81 over the five corners and
+* MIM +-10 %, |Z_ESD| >= 266 ohm at every pickable code).
 .subckt lna IN OUT VDD VSS IREF
-* Csh: 16 of the kit's diodevss_2kv (VSS to the pad), about 0.53 pF of junction C at
-* 0 V, 5.7 ohm a unit in series (Q about 150, 0.12 mS in all): the L match's shunt arm.
+* Csh: 20 of the kit's diodevss_2kv (VSS to the pad), about 0.66 pF of junction C at
+* 0 V, 5.7 ohm a unit in series (Q about 150, 0.15 mS in all): the L match's shunt arm.
 * Junction C does not follow the MIM corner, so B_L holds over MIM +-10 % (within
 * 0.7 mS at tt, against 6 mS with a MIM Csh of the same C); its C grows about 15 %
 * from -40 to 85 C, against the LNA's own drift. Its well terminal (the kit cell's
-* VDD pin) on VDD. Its size sets B_L at the pad with Lg (lna_alone, tt).
+* VDD pin) on VDD. Its size sets the match's real part and, with Lg, B_L: 20 units
+* give S11 -28.5 dB at tt (lna_alone, extracted) and a penalty <= 0.42 dB at the
+* five corners (rf); 18 units (with Ls 0.38 nH) gave 0.48 dB at ff_hot (rf). Each
+* unit costs NF through its series R: the hot corners miss the 2.6 dB aim (rf:
+* 2.89 dB at ss_hot, 2.80 dB at ff_hot), within the 4 dB limit.
 XDsh VDD IN VSS diodevss_2kv m=20
 * Cb: DC block from the pad, 60 x 60 um MIM, 5.4 pF: 5.4 ohm at 5.5 GHz, absorbed by
 * Lg; large so that its +-10 % spread moves Im Y_in at the pad by only 0.1 mS.
 XCb IN A cap_cmim w=60u l=60u m=1
-* Lg: gate coil, 2.53 nH (R = 5.8 ohm at Q = 15): with Cb, resonates the gate's C
-* (M1's Cgs and the gate clamp's C) and with Csh matches the gate to 50 ohm at
-* B_L = -1.2 mS at tt (lna_alone on the extracted core, with gate_clamp's schematic).
+* Lg: gate coil, 2.09 nH (R = 4.8 ohm at Q = 15): with Cb, resonates the gate's C
+* (M1's Cgs and the drawn gate clamp's 323 fF) and with Csh matches the gate to
+* 50 ohm at B_L = -1.23 mS at tt (lna_alone, extracted cells), where the pick
+* lands on the tank's |Z| peak (rf, tt: xstar_off -0.07, code 3 on the peak).
 XLg A G coil l=2.09n
 * RB: bias feed from the mirror node to the gate, 5.0 kohm of rppd (0.5 x 9.6 um);
 * it shunts the gate by 0.2 mS, about 0.1 dB of NF.
@@ -53,17 +60,19 @@ XCwG G VSS cparasitic C=5f
 XCwS S VSS cparasitic C=5f
 XCwD D VSS cparasitic C=10f
 XCwB IREF VSS cparasitic C=5f
-* Ls: source degeneration, 0.5 nH: sets M1's real part (wT*Ls), which the gate
-* clamp's C and the Csh-Lg match take to 50 ohm; more Ls costs gain (0.75 dB at 0.6 nH
-* against 0.48 nH) and lowers the match's Q only a little (lna_alone, tt).
+* Ls: source degeneration, 0.28 nH: sets M1's real part (wT*Ls), which the gate
+* clamp's C and the Csh-Lg match take to 50 ohm; more Ls costs gain, and 0.28 nH
+* gives back what Ld near the drain resonance costs: worst S21 13.97 dB (rf,
+* ss_hot), 15.36 dB at tt; K >= 1.5 at the five corners (lna_alone, extracted).
 XLs S VSS coil l=0.28n
-* Ld: drain coil, 2.75 nH: its parallel R (Q*wL = 1.4 kohm) sets the gain; it
-* resonates the drain C (about 0.1 pF with the 144 um cascode, and the gate clamp's
-* diode DD to VDD) and the series Co-Cp near 5.5 GHz. 2.6 nH matches the output
-* best (S22 -15 dB at tt) but puts the drain off its resonance, where the MIM of Co
-* and Cp moves B_L through M1's Cgd (1 mS over MIM +-10 %); 2.75 nH keeps that
-* to 0.3 mS at tt for S22 of -9 dB at tt and -6 dB at ss_hot, 0.2 dB of S21
-* (lna_alone at the five corners; RFOUT drives an on-chip stage).
+* Ld: drain coil, 2.6 nH: its parallel R (Q*wL = 1.35 kohm) sets the gain; it
+* resonates the drain C (about 0.1 pF with the 144 um cascode, the drawn gate
+* clamp's diode DD and its wiring, 11 fF to VDD and 6.8 fF to VSS) and the series
+* Co-Cp near 5.5 GHz. A lower Ld matches the output better but puts the drain
+* below its resonance, where the MIM of Co and Cp and the corners move B_L through
+* M1's Cgd: 2.45 nH (with Ls 0.38 nH) sent the pick from x* -0.89 (ss_hot) to
+* +2.49 (ff_cold, code 7) at the corners, against -0.72 to +1.81 at 2.6 nH (rf).
+* S22 -6.8 dB at tt, -5.1 dB at ss_hot (lna_alone; RFOUT drives an on-chip stage).
 XLd VDD D coil l=2.6n
 * Co (11.5 um square, 0.20 pF) and Cp (14.5 um square, 0.32 pF): capacitive tap of the
 * drain tank down to 50 ohm at OUT.

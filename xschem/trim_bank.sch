@@ -23,12 +23,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} -400 -230 0 0 {name=p8 lab=A}
 C {lab_pin.sym} -400 -170 0 0 {name=p9 lab=B}
-T {C0 14.9u x 14.9u (about 0.34 pF): sets the centre so that Lt = 1.25 nH resonates
+T {C0 12.9u x 12.9u (about 0.25 pF): sets the centre so that Lt = 1.25 nH resonates
 at 5.5 GHz near the middle code on the drawn cell, whose wiring adds about 60 fF
-at code 0, with pad_diodes' 0.1 pF at the pad in place: the |Z| peak at code 1
-(ss_hot) to 5 (ff_cold), 3 at tt (protect_codes bench, f0 per code). Not less:
-a smaller C0 leaves the switches' loss a larger share, and Q_C at code 7 (ff_hot,
-trim_bank_q) is 85.1 at 14.9u against 84.3 at 14.6u (bar 85).
+at code 0, with the drawn pad_diodes' 171.5 fF at the pad in place: the |Z| peak
+at code 3 at tt and at codes 2 to 5 over the five corners and MIM +-10 % (rf and
+rf_mim, extracted). 14.9u (set for the schematic pad_diodes' 0.1 pF) put the peak
+at code 0 at tt. The cost: the switches' loss is a larger share of a smaller
+bank, and Q_C at code 7 (ff_hot, trim_bank_q) is 75.3 at 12.9u against 85.1 at
+14.9u (bar 85); code 7 is no longer the |Z| peak at any corner or MIM point, and
+the tank's Rp at the peak code stays >= 543 ohm (rf_mim, row mim_rp).
 16.7u before pad_diodes; 17.7u on the schematic alone.
 Bottom plate (c1) on B: its plate-to-substrate C adds to the 5 pF at X.} -380 -260 0 0 0.25 0.25 {}
 T {Unit bottom plates on A, the pad side: kept off the switch nodes so that

@@ -301,3 +301,52 @@ and is not kept, the cdm bench (benches/cdm.tcl) replaced it.
 - **lna_alone stopped on the extracted core** ("no such device or model name
   n.xs.xcore.xm1..."): it read M1's vdsat by device name, which the drawn
   cell's extraction does not keep. Fix: the bench reads M1's Vds only.
+
+## The drawn pad and gate diodes (the RF rows re-closed)
+
+- **The |Z| peak left the bank at code 0 on the drawn ESD cells** (rf, tt:
+  zpeak_code 0, pick 0, S21 13.01 dB; protect_codes, tt: f0 5.525 GHz at
+  code 0). Cause: the drawn pad_diodes put 171.5 fF at the pad, 70 fF more
+  than the schematic cell that C0 14.9 um was set for. Fix: C0 12.9 um square
+  (xschem/trim_bank.sch, layout/trim_bank.tcl): the |Z| peak at code 3 at tt
+  and at codes 2 to 5 at the five corners over MIM +-10 % (rf_mim).
+- **C0 12.9 um fails bank_q** (trim_bank, ff_hot: Q_C 75.3 at code 7 against
+  the bar 85). Cause: Q_C is the bank's own C over its switches' loss at
+  code 7; the switches are the same and the 83 fF taken out of C0 was
+  lossless, while the pad's 171.5 fF that the tank now holds sits outside the
+  bank and is not counted. Not fixed: no C0 centres the tank and keeps 85
+  (14.9 um gives 85.1 with the peak at code 0). The tank's own loss holds:
+  Rp at the |Z| peak code >= 543.7 ohm at the five corners over MIM +-10 %
+  (rf_mim, row mim_rp), and code 7 is the peak at none of them.
+- **The match set for the schematic gate clamp missed the drawn one** (rf, tt,
+  once the bank was centred: S21 12.99 dB, xstar_off -1.15; lna_alone, tt:
+  B_L +0.83 mS, S22 -6.2 dB). Cause: the drawn gate clamp has 323 fF at G
+  against 255 fF, and its wiring adds 11 fF from D to VDD and 6.8 fF from D
+  to VSS, so both the gate and the drain resonances moved. Fix: re-matched
+  (below).
+- **The first re-match, Ls 0.38 nH, Dsh 18 units, Ld 2.45 nH, Lg 2.27 nH, gave
+  a penalty of 0.48 dB at ff_hot and sent the pick to code 7 at ff_cold** (rf,
+  five corners: xstar_off +2.49 at ff_cold, -0.89 at ss_hot; S21 13.97 dB at
+  ss_hot). Cause: Ld 2.45 nH matches the output better but puts the drain
+  below its resonance, where the drain feeds back most onto the pad's
+  susceptance through M1's Cgd, so B_L, and with it the pick, moved most over
+  the corners; and the lighter L-match shunt left the pad's conductance
+  lower, where the tank's loss costs more gain. Fix: Dsh 20
+  units, Lg 2.09 nH, Ls 0.28 nH (it gives back the gain that Ld costs), Ld
+  2.6 nH, nearer the drain resonance: penalty <= 0.42 dB, S21 >= 13.97 dB at
+  the five corners (rf) and over MIM +-10 % (rf_mim), xstar_off -0.72 to
+  +1.81 at the corners (rf).
+- **NF misses the 2.6 dB aim at the hot corners** (rf: 2.89 dB at ss_hot,
+  2.80 dB at ff_hot; 2.40 dB at tt). Cause: the LNA alone gives 2.51 dB at
+  ss_hot and 2.41 dB at ff_hot behind the gate clamp's C (lna_alone: the
+  source is transformed down to where Lg's loss sits), and the tank adds
+  0.39 dB (rf, nf_penalty_db). Of the match's elements only Dsh moves NF
+  much (each unit's series R), and fewer units leave the match's real part
+  low, S11 and the penalty worse. Kept: within the 4.0 dB limit.
+- **The pick's detune drifts over temperature more than the window allows**
+  (rf_mim, five corners over MIM +-10 %: xstar_off from -0.96 at ff_hot to
+  +1.81 at ff_cold; mim_xstar missed, as before). Cause: B_L is 2.4 mS
+  lower at ss_cold than at ff_hot (lna_alone: -2.55 and -0.16 mS; -2.92 mS at
+  ff_cold): Dsh's junction C shrinks when cold and M1's gm rises. Kept:
+  |Z_ESD| at every pickable code holds (mim_zesd >= 266.2 ohm, at ss_cold
+  with the MIM 1 % high; 274.7 ohm at ff_hot, where the pick falls low).
