@@ -350,3 +350,11 @@ and is not kept, the cdm bench (benches/cdm.tcl) replaced it.
   ff_cold): Dsh's junction C shrinks when cold and M1's gm rises. Kept:
   |Z_ESD| at every pickable code holds (mim_zesd >= 266.2 ohm, at ss_cold
   with the MIM 1 % high; 274.7 ohm at ff_hot, where the pick falls low).
+- **The model misses rows model and model_band on the drawn ESD cells** (model,
+  tt: s21_err_db 1.10 dB before the re-match, 1.35 dB after it, against 0.5;
+  s11_err_db 12.6 dB after it, where the transistors' S11 is -24 dB). Cause,
+  likely: the model holds gate_clamp as two one-port admittances, G to VSS and
+  D to VDD (parameters gcg_*, gcd_*), while the drawn cell's wiring also puts
+  4.4 fF from G to D, beside M1's Cgd, whose Miller feedback the model then
+  lacks. Not fixed yet: the model needs gate_clamp's G-D transadmittance
+  from its block run.
