@@ -30,7 +30,7 @@ The IP holds:
 - esd_clamps: gate-tied sg13_hv PMOS (up-diode to VDD) and NMOS (down-diode to
   VSS), 600 fingers each in guard rings;
 - power_clamp: rhigh–MIM RC trigger, inverter and a 3000 µm lv NMOS clamp;
-- the coils Lt (tank, 1.25 nH), Lg (2.09 nH), Ls (0.48 nH), Ld (2.9 nH), outside
+- the coils Lt (tank, 1.25 nH), Lg (2.09 nH), Ls (0.28 nH), Ld (2.6 nH), outside
   the drawn core, each a lumped model with Q = 15 at 5.5 GHz.
 
 ### 1.1 Block diagram
