@@ -103,26 +103,14 @@ set wave {
     vdd_to_vss      VDD
     m1_gate_to_vss  xcore.xlna.g
 }
-set vecs {}
-foreach {name ref} $wave {
-    lappend ctl "let $name = [hbm::vdiff [hbm::node $ref $m VSS] 0]"
-    lappend vecs $name
-}
-lappend ctl "wrdata $dir/cdm_wave.txt [join $vecs]"
-set saves {}
-foreach {- n} [regexp -all -inline {v\(([^)]+)\)} [join $ctl "\n"]] {
-    if {"v($n)" ni $saves} { lappend saves "v($n)" }
-}
+lassign [hbm::wave $wave $m $dir/cdm_wave.txt] lines vecs
+lappend ctl {*}$lines
+set saves [hbm::saves $ctl]
 lappend saves i(vpc) i(vpin)
 
-set log [cdm::check_log [deck::run $dir cdm [list \
-    "* cdm: a lumped field-induced CDM discharge at [format %g $volts] V into RFIN of the unpowered aretank, at $corner" \
-    {*}[deck::includes] \
-    ".param rcl_est = $clamp_rs_est" \
-    ".include $here/cdm_network.spice" \
-    {*}$net "" ".save [join $saves]" \
-    ".control" "set wr_singlescale" "set wr_vecnames" \
-    $tran {*}$ctl ".endc" ".end"]]]
+set log [hbm::run $dir cdm \
+    "cdm: a lumped field-induced CDM discharge at [format %g $volts] V into RFIN of the unpowered aretank, at $corner" \
+    $here/cdm_network.spice $net $saves $tran $ctl $clamp_rs_est]
 
 set w [cdm::read_wave $dir/cdm_wave.txt $vecs]
 cdm::check_end [dict get $w time] $t_end

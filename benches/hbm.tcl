@@ -108,26 +108,12 @@ foreach {m zap gnd pol fig about} $modes {
 foreach {name a b} $chain {
     lappend ctl {*}[hbm::peak $name ps VSS $a $b]
 }
-set vecs {}
-foreach {name ref} $wave {
-    lappend ctl "let $name = [hbm::vdiff [hbm::node $ref ps VSS] [hbm::node VSS ps VSS]]"
-    lappend vecs $name
-}
-lappend ctl "wrdata $dir/hbm_ps_wave.txt [join $vecs]"
-# save only the node voltages that the control lines read
-set saves {}
-foreach {- n} [regexp -all -inline {v\(([^)]+)\)} [join $ctl "\n"]] {
-    if {"v($n)" ni $saves} { lappend saves "v($n)" }
-}
+lassign [hbm::wave $wave ps $dir/hbm_ps_wave.txt] lines vecs
+lappend ctl {*}$lines
 
-set log [cdm::check_log [deck::run $dir hbm [list \
-    "* hbm: [format %g $v_hbm] V HBM zaps into the unpowered aretank, five modes, at [deck::env SIGNOFF_CORNER]" \
-    {*}[deck::includes] \
-    ".param rcl_est = $clamp_rs_est" \
-    ".include $here/hbm_network.spice" \
-    {*}$net "" ".save [join $saves]" \
-    ".control" "set wr_singlescale" "set wr_vecnames" \
-    $tran {*}$ctl ".endc" ".end"]]]
+set log [hbm::run $dir hbm \
+    "hbm: [format %g $v_hbm] V HBM zaps into the unpowered aretank, five modes, at [deck::env SIGNOFF_CORNER]" \
+    $here/hbm_network.spice $net [hbm::saves $ctl] $tran $ctl $clamp_rs_est]
 
 # ---- the figures ----
 set chain_names {}

@@ -193,3 +193,37 @@ proc hbm::worst {values names} {
     }
     return $w
 }
+
+# Control lines that write the waveforms of mode m (VSS grounded) into file:
+# wave is {vector node ...}, each node's voltage to VSS. Returns {lines vectors}.
+proc hbm::wave {wave m file} {
+    set lines {}; set vecs {}
+    foreach {name ref} $wave {
+        lappend lines "let $name = [vdiff [node $ref $m VSS] [node VSS $m VSS]]"
+        lappend vecs $name
+    }
+    lappend lines "wrdata $file [join $vecs]"
+    list $lines $vecs
+}
+
+# The .save list of the node voltages that control lines read (each once).
+proc hbm::saves {ctl} {
+    set saves {}
+    foreach {- n} [regexp -all -inline {v\(([^)]+)\)} [join $ctl "\n"]] {
+        if {"v($n)" ni $saves} { lappend saves "v($n)" }
+    }
+    return $saves
+}
+
+# Runs the deck DIR/NAME.sp of an ESD bench (title; the source's network file;
+# the netlist lines; the .save list; the transient and control lines) with the
+# clamps' series-resistance estimate rcl_est, and returns ngspice's log, which
+# cdm::check_log has passed.
+proc hbm::run {dir name title network net saves tran ctl rcl_est} {
+    cdm::check_log [deck::run $dir $name [list "* $title" {*}[deck::includes] \
+        ".param rcl_est = $rcl_est" ".include $network" \
+        {*}$net "" ".save [join $saves]" \
+        ".control" "set wr_singlescale" "set wr_vecnames" \
+        $tran {*}$ctl ".endc" ".end"]]
+}
+

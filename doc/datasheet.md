@@ -35,7 +35,7 @@ The IP holds:
 - gate_clamp: the secondary clamps: at M1's gate a down-diode from VSS and a
   two-diode string to VSS (whose C takes the place of a gate-source MIM), and a
   diode from the cascode's drain to VDD;
-- the coils Lt (tank, 1.25 nH), Lg (2.09 nH), Ls (0.48 nH), Ld (2.9 nH), outside
+- the coils Lt (tank, 1.25 nH), Lg (2.09 nH), Ls (0.28 nH), Ld (2.6 nH), outside
   the drawn core, each a lumped model with Q = 15 at 5.5 GHz.
 
 ### 1.1 Block diagram
