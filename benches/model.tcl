@@ -106,6 +106,7 @@ set elements {
     protect_xnode Xrb    {X VSS VSS}              shunt rb
     protect_xnode Xcw    {X VSS}                  shunt cwx
     lna           XDsh   {VDD IN VSS}             junction dsh
+    lna           XCwsh  {IN VSS}                 shunt cwsh
     lna           XCb    {IN A}                   mim2 cb
     lna           XLg    {A G}                    coil lg
     lna           XRB    {IREF G VSS}             res2 rbias
@@ -412,10 +413,17 @@ foreach j $ports {
         setp y$i${j}_g $g; setp y$i${j}_c [expr {$b/$w0}]
     }
 }
-lassign [fit::parallel_gc [yin_of $dir/gclamp_g.txt i(vgcg)] "gate_clamp at G"] g c
+# gate_clamp is a two-port (G, D; VDD and VSS AC grounds): a shunt at each port
+# and the drawn cell's G-D wiring C between them (a few fF, but across M1's
+# Miller path: left out, it put the model's S21 1.35 dB off at tt)
+lassign [fit::twoport [yin_of $dir/gclamp_g.txt i(vgcg)] [yin_of $dir/gclamp_g.txt i(vgcd)] \
+    [yin_of $dir/gclamp_d.txt i(vgcd)] "gate_clamp"] ygd yg yd
+lassign [fit::parallel_gc $yg "gate_clamp at G"] g c
 setp gcg_g $g; setp gcg_c $c
-lassign [fit::parallel_gc [yin_of $dir/gclamp_d.txt i(vgcd)] "gate_clamp at D"] g c
+lassign [fit::parallel_gc $yd "gate_clamp at D"] g c
 setp gcd_g $g; setp gcd_c $c
+lassign [rf::cscale $ygd 1.0] g b
+setp gcx_g $g; setp gcx_c [expr {$b/$w0}]
 
 # ---- 2. the .model card ----
 set card [list "* aretank model parameters at $corner, from the block runs of benches/model.tcl" \

@@ -92,7 +92,8 @@ module aretank(RFIN, RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0);
     parameter real rb_g = 0, rb_c = 0;                    // the bleed Rb
     parameter real cwx_g = 0, cwx_c = 0;                  // wire load of X
     // ---- lna ----
-    parameter real dsh_g = 0, dsh_c = 0;                  // Csh, the kit's ESD diodes, pad to VSS
+    parameter real dsh_g = 0, dsh_c = 0;                  // Dsh, the kit's ESD diodes, pad to VSS
+    parameter real cwsh_g = 0, cwsh_c = 0;                // Dsh's estimated wiring (the kit cells' combs)
     parameter real cb_r = 1e-3 from (0:inf), cb_c = 1e-12;// Cb, pad to A
     parameter real cb_g1 = 0, cb_c1 = 0, cb_g2 = 0, cb_c2 = 0;
     parameter real lg_l = 1e-9 from (0:inf);              // Lg
@@ -104,6 +105,7 @@ module aretank(RFIN, RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0);
     parameter real ld_l = 1e-9 from (0:inf);              // Ld
     parameter real gcg_g = 0, gcg_c = 0;                  // gate_clamp at G, to VSS
     parameter real gcd_g = 0, gcd_c = 0;                  // gate_clamp at D, to VDD
+    parameter real gcx_g = 0, gcx_c = 0;                  // gate_clamp from G to D (its wiring)
     parameter real co_r = 1e-3 from (0:inf), co_c = 1e-13;// Co, D to OUT
     parameter real co_g1 = 0, co_c1 = 0, co_g2 = 0, co_c2 = 0;
     parameter real cp_r = 1e-3 from (0:inf), cp_c = 0;    // Cp, OUT to VSS
@@ -176,6 +178,7 @@ module aretank(RFIN, RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0);
         // ---- lna ----
         // Csh, pad to VSS: junction C (the kit's ESD diodes) with its loss
         I(RFIN, VSS) <+ dsh_g*V(RFIN, VSS) + ddt(dsh_c*V(RFIN, VSS));
+        I(RFIN, VSS) <+ cwsh_g*V(RFIN, VSS) + ddt(cwsh_c*V(RFIN, VSS));
         // Cb, pad to A
         I(RFIN, ib) <+ V(RFIN, ib)/cb_r;
         I(ib, A) <+ ddt(cb_c*V(ib, A));
@@ -193,9 +196,10 @@ module aretank(RFIN, RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0);
         I(D, VSS) <+ cwd_g*V(D, VSS) + ddt(cwd_c*V(D, VSS));
         I(IREF, VSS) <+ cwb_g*V(IREF, VSS) + ddt(cwb_c*V(IREF, VSS));
         // gate_clamp: at G, the down-diode and the two-diode string to VSS; at D,
-        // the diode DD to VDD
+        // the diode DD to VDD; between G and D, the drawn cell's wiring C
         I(G, VSS) <+ gcg_g*V(G, VSS) + ddt(gcg_c*V(G, VSS));
         I(D, VDD) <+ gcd_g*V(D, VDD) + ddt(gcd_c*V(D, VDD));
+        I(G, D)   <+ gcx_g*V(G, D) + ddt(gcx_c*V(G, D));
         // lna_core: M1, the cascode M2 and the mirror Mb, as their admittance matrix
         vg = V(G, VSS); vsrc = V(S, VSS); vd = V(D, VSS); vb = V(IREF, VSS);
         I(G, VSS) <+ ygg_g*vg + ygs_g*vsrc + ygd_g*vd + ygb_g*vb
