@@ -9,11 +9,15 @@ allows 0.8 dB); during a discharge the tank's coil carries the current to the cl
 
 The IP is complete: the whole circuit at every corner and in mismatch, with the trim
 pick held over a tester's window and the MIM capacitance swept between its corners; the
-four leaf cells drawn (layout/CELL.tcl), each clean in DRC and LVS, so that every row
+six leaf cells drawn (layout/CELL.tcl), each clean in DRC and LVS, so that every row
 runs on their extracted netlists; the Verilog-A model (model/aretank.va) with its
 parameters from block runs at each corner, held against the transistors; the production
-trim procedure; and the datasheet, **[doc/datasheet.md](doc/datasheet.md)**. What is not
-met stands in signoff/pending, which CI prints.
+trim procedure; and the datasheet, **[doc/datasheet.md](doc/datasheet.md)**. Beyond the
+specification, the RF pin is protected against charged-device discharges (±250 and
+±500 V, a lumped field-induced source) and 2 kV HBM: the kit's ESD diodes at the pad,
+ahead of the tank (pad_diodes, which the tank's coil cannot hide from a 100 ps edge),
+and at M1's gate (gate_clamp), every fast path returning to VSS. What is not met
+stands in signoff/pending, which CI prints.
 
 ## Block diagram
 
@@ -173,8 +177,9 @@ draws the cells into build/layout. One bench at one corner while designing:
 - `signoff`, the sign-off command installed on this machine: `signoff run
   signoff/aretank.toml` runs every bench at the five corners and in mismatch and holds
   each figure to the locked limits; signoff/aretank_own.toml holds the project's own
-  rows (the MIM sweep, the trim pick's budget); signoff/lna_core.toml, trim_bank.toml,
-  esd_clamps.toml and power_clamp.toml judge each drawn cell (DRC, LVS, one row). Its
+  rows (the MIM sweep, the trim pick's budget, CDM and 2 kV HBM); signoff/lna_core.toml,
+  trim_bank.toml, esd_clamps.toml, power_clamp.toml, pad_diodes.toml and gate_clamp.toml
+  judge each drawn cell (DRC, LVS, one row). Its
   last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
   everything that failed stands in signoff/pending.
 - ngspice, xschem, Magic, OpenVAF, KLayout (through $PYTHON_EXE, which has the klayout
@@ -187,10 +192,12 @@ draws the cells into build/layout. One bench at one corner while designing:
 
 - xschem/: the leaf cells; spice/: the levels above them; model/aretank.va: the
   Verilog-A model.
-- layout/: CELL.tcl, the four leaf cells drawn in Magic with the kit's device
-  generators, one file a cell, with their shared helpers in draw.tcl; rhigh_marks.py:
-  trim_bank's rhigh markers (klayout.db); merge.tcl: the clamps' extracted netlists with
-  their alike parallel devices merged; plot.py: the layout pictures (KLayout's layout
+- layout/: CELL.tcl, the six leaf cells drawn in Magic with the kit's device
+  generators (the ESD diodes as the kit's own cells), one file a cell, with their shared
+  helpers in draw.tcl; rhigh_marks.py: trim_bank's rhigh markers (klayout.db);
+  merge.tcl: the clamps' extracted netlists with their alike parallel devices merged;
+  esd_netlist.tcl: the ESD cells' extracted netlists (the kit's diodes with Magic's
+  wiring capacitance, since Magic extracts no ESD device); plot.py: the layout pictures (KLayout's layout
   view with the kit's layer properties).
 - benches/: rf.tcl (small-signal bench, the trim pick over its window, S-parameters,
   NF, Rollett K, |Δ| and μ) with rfmeas.tcl (the two-port measurements) and deck.tcl
@@ -203,7 +210,7 @@ draws the cells into build/layout. One bench at one corner while designing:
   calibration into 1 ohm); model.tcl with modelfit.tcl
   (the model's block runs, parameters and comparison with the transistors); the drawn
   cells' own benches (lna_core_mirror.sp, trim_bank_q.sp, esd_clamps_drop.sp,
-  power_clamp_on.sp); curves.tcl and linearity.tcl with linmeas.tcl (the datasheet's
+  power_clamp_on.sp, pad_diodes_drop.sp, gate_clamp_drop.sp); curves.tcl and linearity.tcl with linmeas.tcl (the datasheet's
   curves and linearity, no row); crossings.tcl; and block benches used while
   designing: lna_alone.sp, protect_codes.sp, pclamp_ramp.sp.
 - trim/trim.tcl: the production trim procedure (the reading plan with a reference
@@ -216,9 +223,12 @@ draws the cells into build/layout. One bench at one corner while designing:
   parts/crossings.toml (the crossing corners), pending.
 - tests/: tcltest files with known answers (tests/cases/), planted faults
   (tests/faults/: the tank coil's unit slip, the Cb size slip and gate_clamp's gate on
-  Lg's far end in circuits, a missing via column in the layout), tests/cputime.tcl (time of each bench from the run's logs).
+  Lg's far end in circuits; a missing via column in esd_clamps and a unit's missing
+  Via2 in pad_diodes and gate_clamp in the layouts), tests/cputime.tcl (time of each
+  bench from the run's logs).
 - doc/: datasheet.md; design_review.rst (the review table); failures.md (design
   failures, cause and fix); plots.py, plots.md and model_plot.py with the curves they
   draw; layout_*.png and layout_esd.md (the drawn cells, the clamps' series
   resistance); runs/ (recorded runs outside CI: crossings, linearity, the trim drift,
-  the function bench's gain); results.tcl (the results tables).
+  the function bench's gain); results.tcl and corners.tcl (the results tables, with
+  runread.tcl, their reader of a run folder).
