@@ -168,7 +168,9 @@ Others: `make results` rewrites the tables above and the datasheet's from the la
 crossing corners (doc/runs/crossings.md); `make plots` draws the datasheet's curves
 (doc/plots.md); `make model-record` draws the model's code sweep (doc/model_sweep.png);
 `make linearity` records P1dB and IIP3 at tt and ss_hot (doc/runs/linearity.md);
-`make layout-pictures` draws doc/layout_CELL.png; none of these is in CI. `make layout`
+`make layout-pictures` draws doc/layout_CELL.png; `make model-card` writes the
+model's parameter card of each corner into build/model/ (datasheet, section 10); none
+of these is in CI. `make layout`
 draws the cells into build/layout. One bench at one corner while designing:
 `signoff sim signoff/aretank.toml rf --corner tt`.
 
