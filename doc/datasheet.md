@@ -537,7 +537,11 @@ it the diodes' junctions) and 323 fF at M1's gate for gate_clamp (AC at
   has no ESD path of its own and must not be bonded; a bonded output would need
   its own clamps.
 - RFIN tolerates a DC short to ground (Cb blocks it) and sits at 0 V DC through
-  Lt and the bleed resistor at X.
+  Lt and the bleed resistor at X. The pad carries the kit's ESD diodes on both
+  sides of the tank's link: pad_diodes (a down-diode and a three-diode string to
+  VSS) and the match's shunt Dsh (down-diodes used as junction C). They conduct
+  below about −0.6 V and above about 2 V at the pad: RFIN must not be driven to a
+  DC level outside that range, and an external bias on RFIN needs its own DC block.
 - IREF is 0.5 mA sunk into the pin, drawn from VDD; without it the LNA is off
   (no start-up circuit is needed: the mirror is fed from outside).
 - TRIM pins are static; see section 9.6. An open pin set reads code 4.
