@@ -540,7 +540,7 @@ it the diodes' junctions) and 323 fF at M1's gate for gate_clamp (AC at
   Lt and the bleed resistor at X. The pad carries the kit's ESD diodes on both
   sides of the tank's link: pad_diodes (a down-diode and a three-diode string to
   VSS) and the match's shunt Dsh (down-diodes used as junction C). They conduct
-  below about −0.6 V and above about 2 V at the pad: RFIN must not be driven to a
+  below about −0.6 V and above about 1.5 to 2 V (hot to cold) at the pad: RFIN must not be driven to a
   DC level outside that range, and an external bias on RFIN needs its own DC block.
 - IREF is 0.5 mA sunk into the pin, drawn from VDD; without it the LNA is off
   (no start-up circuit is needed: the mirror is fed from outside).
