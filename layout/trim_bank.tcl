@@ -151,6 +151,10 @@ proc draw_trim_bank {} {
     set yl -12.6
     set yb2 [expr {$y0-0.52}]
     set yb1 [expr {$yb2-4.2}]
+    # switch finger width (18 fingers of fw um; the schematic's w = 18 fw):
+    # everything right of the device's drain side moves right by dw
+    set fw 2.3
+    set dw [expr {$fw-2.0}]
     set k 0
     foreach x $xs c $code {
         # Each unit's top plate goes down through a TopMetal2 bridge over the bottom
@@ -176,25 +180,25 @@ proc draw_trim_bank {} {
         # the gate bar) down into the B strap, 2.5 um apart, and neither crosses
         # the other's strips.
         set x0 [expr {$x+0.325}]
-        bank_place ms$k sg13_lv_nmos {w 2 l 0.13 nf 18 topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0} \
+        bank_place ms$k sg13_lv_nmos [list w $fw l 0.13 nf 18 topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0] \
             $x0 $y0 90
         draw_rect metal2 [expr {$x-0.375}] $y0 [expr {$x+0.375}] $yl
-        draw_rect metal2 [expr {$x0+2.55}] [expr {$yb1+0.24}] [expr {$x0+3.3}] [expr {$y0+9.0}]
+        draw_rect metal2 [expr {$x0+2.55+$dw}] [expr {$yb1+0.24}] [expr {$x0+3.3+$dw}] [expr {$y0+9.0}]
         for {set j 0} {$j <= 18} {incr j} {
             set c [expr {$y0+0.15+0.51*$j}]
             if {$j % 2 == 0} {
                 draw_rect metal2 [expr {$x-0.375}] [expr {$c-0.15}] [expr {$x0+0.98}] [expr {$c+0.15}]
                 draw_rect via1 [expr {$x0+0.3}] [expr {$c-0.1}] [expr {$x0+0.92}] [expr {$c+0.1}]
             } else {
-                draw_rect metal2 [expr {$x0+1.38}] [expr {$c-0.15}] [expr {$x0+3.3}] [expr {$c+0.15}]
-                draw_rect via1 [expr {$x0+1.44}] [expr {$c-0.1}] [expr {$x0+2.06}] [expr {$c+0.1}]
+                draw_rect metal2 [expr {$x0+1.38+$dw}] [expr {$c-0.15}] [expr {$x0+3.3+$dw}] [expr {$c+0.15}]
+                draw_rect via1 [expr {$x0+1.44+$dw}] [expr {$c-0.1}] [expr {$x0+2.06+$dw}] [expr {$c+0.1}]
             }
         }
         # the source strap's foot in the B strap: a Via2 array
-        draw_rect metal2 [expr {$x0+2.55}] [expr {$yb1+0.24}] [expr {$x+4.2}] [expr {$yb2-0.24}]
-        draw_rect via2 [expr {$x0+2.61}] [expr {$yb1+0.3}] [expr {$x+4.14}] [expr {$yb2-0.3}]
+        draw_rect metal2 [expr {$x0+2.55+$dw}] [expr {$yb1+0.24}] [expr {$x+4.2}] [expr {$yb2-0.24}]
+        draw_rect via2 [expr {$x0+2.61+$dw}] [expr {$yb1+0.3}] [expr {$x+4.14}] [expr {$yb2-0.3}]
         # gate: the contact bar down and right to a via to the Metal2 drop
-        set xgb [expr {$x0+2.32}]
+        set xgb [expr {$x0+2.32+$dw}]
         draw_rect metal1 $xgb [expr {$y0-0.62}] [expr {$xgb+0.16}] [expr {$y0+0.3}]
         draw_rect metal1 $xgb [expr {$y0-0.62}] [expr {$x+4.98}] [expr {$y0-0.22}]
         draw_rect metal2 [expr {$x+4.6}] [expr {$y0-0.68}] [expr {$x+4.92}] [expr {$y0-0.22}]

@@ -48,7 +48,7 @@ C {lab_pin.sym} 0 -230 0 0 {name=p14 lab=N2}
 C {lab_pin.sym} 0 -170 0 0 {name=p15 lab=A}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -60 0 0 {name=MS20
 l=0.13u
-w=36u
+w=41.4u
 ng=18
 m=1
 model=sg13_lv_nmos
@@ -69,7 +69,7 @@ C {lab_pin.sym} 160 -230 0 0 {name=p20 lab=N2}
 C {lab_pin.sym} 160 -170 0 0 {name=p21 lab=A}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 -60 0 0 {name=MS21
 l=0.13u
-w=36u
+w=41.4u
 ng=18
 m=1
 model=sg13_lv_nmos
@@ -90,7 +90,7 @@ C {lab_pin.sym} 320 -230 0 0 {name=p26 lab=N2}
 C {lab_pin.sym} 320 -170 0 0 {name=p27 lab=A}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -60 0 0 {name=MS22
 l=0.13u
-w=36u
+w=41.4u
 ng=18
 m=1
 model=sg13_lv_nmos
@@ -111,7 +111,7 @@ C {lab_pin.sym} 480 -230 0 0 {name=p32 lab=N2}
 C {lab_pin.sym} 480 -170 0 0 {name=p33 lab=A}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -60 0 0 {name=MS23
 l=0.13u
-w=36u
+w=41.4u
 ng=18
 m=1
 model=sg13_lv_nmos
@@ -132,7 +132,7 @@ C {lab_pin.sym} 640 -230 0 0 {name=p38 lab=N1}
 C {lab_pin.sym} 640 -170 0 0 {name=p39 lab=A}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 -60 0 0 {name=MS10
 l=0.13u
-w=36u
+w=41.4u
 ng=18
 m=1
 model=sg13_lv_nmos
@@ -153,7 +153,7 @@ C {lab_pin.sym} 800 -230 0 0 {name=p44 lab=N1}
 C {lab_pin.sym} 800 -170 0 0 {name=p45 lab=A}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 -60 0 0 {name=MS11
 l=0.13u
-w=36u
+w=41.4u
 ng=18
 m=1
 model=sg13_lv_nmos
@@ -174,7 +174,7 @@ C {lab_pin.sym} 960 -230 0 0 {name=p50 lab=N0}
 C {lab_pin.sym} 960 -170 0 0 {name=p51 lab=A}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 -60 0 0 {name=MS00
 l=0.13u
-w=36u
+w=41.4u
 ng=18
 m=1
 model=sg13_lv_nmos
