@@ -117,7 +117,7 @@ proc draw_trim_bank {} {
     # goes to B, inside the tank, rather than to VSS at the pad).
     # Each riser: TopVia1 4 x 6, TopVia2 2 x 3 (about 0.1 and 0.2 ohm), since the
     # risers carry the current of all seven units, whose switches add to only
-    # about 2.6 ohm at code 7.
+    # about 2.3 ohm at code 7.
     draw_rect metal5 3.8 -3.2 62.8 3.2
     foreach {x1 x2} {4.1 8.2 58.4 62.5} {
         draw_rect metal6 $x1 -2.96 $x2 2.96
@@ -151,8 +151,11 @@ proc draw_trim_bank {} {
     set yl -12.6
     set yb2 [expr {$y0-0.52}]
     set yb1 [expr {$yb2-4.2}]
-    # switch finger width (18 fingers of fw um; the schematic's w = 18 fw):
-    # everything right of the device's drain side moves right by dw
+    # Switch finger width fw: 18 fingers, the schematic's w = 18 fw = 41.4 um.
+    # 2.3 um (from 2.0) for Ron about 16 ohm: with C0 at 12.9 um, Q_C at code 7
+    # is 87.0 at ff_hot against 75.3 with 2.0 um (trim_bank_q; bar 85). The
+    # device grows along x only: its source side, source strap and gate bar
+    # move right by dw, inside the unit pitch.
     set fw 2.3
     set dw [expr {$fw-2.0}]
     set k 0
@@ -160,7 +163,7 @@ proc draw_trim_bank {} {
         # Each unit's top plate goes down through a TopMetal2 bridge over the bottom
         # dummy row to a stacked landing right above its switch: TopVia2 2 x 2 at
         # both ends, TopVia1 3 x 3, Via4 to Via2 5 x 5 each, about 2 ohm in all by
-        # the via figures of the kit's Magic tech, against about 18 ohm of switch.
+        # the via figures of the kit's Magic tech, against about 16 ohm of switch.
         draw_rect metal7 [expr {$x-2.0}] -15.1 [expr {$x+2.0}] 1.6
         draw_rect via6 [expr {$x-1.95}] -2.35 [expr {$x+1.95}] 1.55
         draw_rect metal6 [expr {$x-2.0}] -15.1 [expr {$x+2.0}] -11.1
@@ -172,12 +175,12 @@ proc draw_trim_bank {} {
             draw_rect $v [expr {$x-1.15}] [expr {$yl-1.15}] [expr {$x+1.15}] [expr {$yl+1.15}]
         }
 
-        # The switch, fingers stacked along y (2.55 x 9.48 um), gate contacts on
+        # The switch, fingers stacked along y (2.85 x 9.48 um), gate contacts on
         # the right. Its strips are Metal1 only (the kit's Metal2 over every strip
         # doubles the drain-to-source wire C, which adds to the OFF C). Two Metal2
         # straps beside the device take them through Via1 alone: the drain strap
         # (left, under the landing) goes up into it, the source strap (right, over
-        # the gate bar) down into the B strap, 2.5 um apart, and neither crosses
+        # the gate bar) down into the B strap, 2.8 um apart, and neither crosses
         # the other's strips.
         set x0 [expr {$x+0.325}]
         bank_place ms$k sg13_lv_nmos [list w $fw l 0.13 nf 18 topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0] \

@@ -27,11 +27,14 @@ T {C0 12.9u x 12.9u (about 0.25 pF): sets the centre so that Lt = 1.25 nH resona
 at 5.5 GHz near the middle code on the drawn cell, whose wiring adds about 60 fF
 at code 0, with the drawn pad_diodes' 171.5 fF at the pad in place: the |Z| peak
 at code 3 at tt and at codes 2 to 5 over the five corners and MIM +-10 % (rf and
-rf_mim, extracted). 14.9u (set for the schematic pad_diodes' 0.1 pF) put the peak
-at code 0 at tt. The cost: the switches' loss is a larger share of a smaller
-bank, and Q_C at code 7 (ff_hot, trim_bank_q) is 75.3 at 12.9u against 85.1 at
-14.9u (bar 85); code 7 is no longer the |Z| peak at any corner or MIM point, and
-the tank's Rp at the peak code stays >= 543 ohm (rf_mim, row mim_rp).
+rf_mim, extracted, with the 36u switches). 14.9u (set for the schematic
+pad_diodes' 0.1 pF) put the peak at code 0 at tt. The cost: the switches' loss is a larger share of a smaller
+bank: Q_C at code 7 (ff_hot, trim_bank_q) fell to 75.3 (bar 85) with the 36u
+switches, so they were widened to 41.4u (below): Q_C 87.0. Kept at 12.9u with
+them: their larger off C raises code 0 by 7 fF and lowers the step, and the |Z|
+peak sits at codes 3, 2, 1, 5, 5 (tt, ss_cold, ss_hot, ff_cold, ff_hot; rf) and at
+codes 1 to 5 over MIM +-10 % (rf_mim); 12.8u puts ff_cold at code 6 (codes 1 to 6)
+and 13.0u keeps codes 1 to 5; Rp at the peak code >= 553 ohm (rf_mim, mim_rp).
 16.7u before pad_diodes; 17.7u on the schematic alone.
 Bottom plate (c1) on B: its plate-to-substrate C adds to the 5 pF at X.} -380 -260 0 0 0.25 0.25 {}
 T {Unit bottom plates on A, the pad side: kept off the switch nodes so that
@@ -186,14 +189,15 @@ C {lab_pin.sym} 960 -30 0 0 {name=p54 lab=B}
 C {lab_pin.sym} 960 -60 0 0 {name=p55 lab=VSS}
 T {Units: one cap_cmim size, 5.2u x 5.2u (Cu about 41 fF); 2Cu and 4Cu are two and four
 copies. Top plate (c0) on the switch node N, bottom on A.
-Switches: sg13_lv_nmos w=36u l=0.13u ng=18: Ron about 18 ohm at tt (660 ohm um),
-Ron*Cu about 0.75 ps (bank Q_C >= 85 at code 7, ff_hot, MIM -10 %, where code 7
-is used, needs <= 1.1 ps; the drawn cell gives Q_C 90 at tt and 65 at ss_hot,
-where the tank's peak sits at the low codes: trim_bank_q bench);
-off-state C about 0.4 fF/um with N at VDD (14 fF), in series with Cu: each unit
-steps the tank C by about 30 fF on the schematic and 26 fF drawn (the switch
-node's wiring C to B adds to the off C): f0 moves about 1.9 % a code on the drawn
-cell (codes 0-7 span about +-12.5 % of C), so that the |Z| peak stays between
+Switches: sg13_lv_nmos w=41.4u l=0.13u ng=18 (18 fingers of 2.3 um): Ron about
+16 ohm at tt (660 ohm um), Ron*Cu about 0.65 ps. Set by bank_q (Q_C >= 85 at
+code 7, ff_hot, MIM -10 %, where code 7 is used): with C0 at 12.9u the drawn cell
+gives Q_C 87.0 at ff_hot, 108.7 at ff_cold, 82.7 at tt and 59.5 at ss_hot, where
+the tank's peak sits at the low codes (trim_bank_q); w=36u (18 of 2 um) gave 75.3
+at ff_hot. Off-state C about 0.4 fF/um with N at VDD (17 fF), in series with Cu:
+each unit steps the tank C by about 29.5 fF on the schematic and 24.5 fF drawn at
+tt (30 and 25.6 fF with 36u; the switch node's wiring C to B adds to the off C):
+f0 moves about 1.8 % a code on the drawn cell, so that the |Z| peak stays between
 codes 1 and 6 at the corners and over MIM -10 to +10 % (own row mim_zpeak_code).
 Source on B: X is an RF ground through 5 pF, so the off C goes to ground.} 0 -400 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 0 150 0 0 {name=RG2

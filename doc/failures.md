@@ -377,10 +377,30 @@ and is not kept, the cdm bench (benches/cdm.tcl) replaced it.
   the bar 85). Cause: Q_C is the bank's own C over its switches' loss at
   code 7; the switches are the same and the 83 fF taken out of C0 was
   lossless, while the pad's 171.5 fF that the tank now holds sits outside the
-  bank and is not counted. Not fixed: no C0 centres the tank and keeps 85
-  (14.9 um gives 85.1 with the peak at code 0). The tank's own loss holds:
-  Rp at the |Z| peak code >= 543.7 ohm at the five corners over MIM +-10 %
-  (rf_mim, row mim_rp), and code 7 is the peak at none of them.
+  bank and is not counted; no C0 centres the tank and keeps 85 (14.9 um
+  gives 85.1 with the peak at code 0). Fix: the switches widened from 18
+  fingers of 2 um (w 36 um) to 18 of 2.3 um (41.4 um; the device grows along
+  x inside the unit pitch, the floor plan unchanged), Ron about 16 ohm
+  against 18: Q_C at code 7 87.0 at ff_hot (108.7 ff_cold, 82.7 tt, 59.5
+  ss_hot; trim_bank, DRC 0, LVS match). The cost, about 2.5 fF more off C a unit:
+  code 0 up 7 fF and the step 24.5 fF against 25.6 (tt). C0 kept at 12.9 um:
+  the |Z| peak at codes 3, 2, 1, 5, 5 (tt, ss_cold, ss_hot, ff_cold, ff_hot;
+  rf; 3, 2, 2, 5, 5 before) and 1 to 5 over MIM +-10 % (rf_mim); Rp at the
+  peak code 562 to 591 ohm (rf; 554 to 579 before), >= 553 ohm over the
+  sweep (mim_rp); 12.8 um sends ff_cold's peak to code 6.
+- **mim_zesd at 256.2 ohm once the switches were widened** (rf_mim, ss_cold
+  with the MIM 2 % high; 266.2 ohm at 1 % high before; limit 260). Cause: at
+  ss_cold five codes are pickable and |Z_ESD| at the highest of them falls
+  about 12 ohm for each 1 % of MIM until that code leaves the pickable set;
+  with code 0 higher and the step lower (code 7's C is unchanged) it stays
+  pickable about 1 % of MIM longer, so one sweep point more lands on the
+  falling edge. At the same MIM point |Z_ESD| is the same
+  (267.5 ohm against 266.2 at 1.515e-15 F/um2); C0 12.8 and 13.0 um give
+  253.4 and 259.2 ohm, the edge's value at other points of the 1 % grid.
+  The row's locked twin at the corners holds (zesd: 282.2 ohm at ss_cold, rf).
+  Not fixed: the edge's depth comes from the pick's 0.01 dB window at
+  ss_cold, not from the bank; with the 36 um switches it lay between the
+  1.515e-15 and 1.53e-15 points, below the 266.2 ohm that the grid read.
 - **The match set for the schematic gate clamp missed the drawn one** (rf, tt,
   once the bank was centred: S21 12.99 dB, xstar_off -1.15; lna_alone, tt:
   B_L +0.83 mS, S22 -6.2 dB). Cause: the drawn gate clamp has 323 fF at G
