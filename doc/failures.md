@@ -401,6 +401,9 @@ and is not kept, the cdm bench (benches/cdm.tcl) replaced it.
   Not fixed: the edge's depth comes from the pick's 0.01 dB window at
   ss_cold, not from the bank; with the 36 um switches it lay between the
   1.515e-15 and 1.53e-15 points, below the 266.2 ohm that the grid read.
+  C0 13.1 and 13.2 um (rf_mim at the five corners) gave 251.2 and 254.1 ohm
+  at ss_cold, the same edge at other points: five values of C0 in all, none
+  above 260. The row stands in signoff/pending with its best figure.
 - **The match set for the schematic gate clamp missed the drawn one** (rf, tt,
   once the bank was centred: S21 12.99 dB, xstar_off -1.15; lna_alone, tt:
   B_L +0.83 mS, S22 -6.2 dB). Cause: the drawn gate clamp has 323 fF at G
