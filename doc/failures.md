@@ -101,8 +101,8 @@ schematics (not drawn yet).
   The cells' unit counts are kept (the ±250 V rows hold: 3.61 V at worst,
   ss_cold, -250 V; doubling the string would add pad C against Rp for
   0.27 V). Fixed by the re-match on the drawn cells: the pad's shunt became
-  Dsh, 15 units of diodevss_2kv (0.66 pF with their combs), which takes the
-  pogo's current at the pad beside DN: cdm_m500 at the five corners on the
+  Dsh, 15 units of diodevss_2kv (0.66 pF with their combs), which conducts
+  in the kit model's reverse breakdown beside DN and holds the pad lower: cdm_m500 at the five corners on the
   drawn cells gives 3.32-3.45 V (ss_cold the worst), pad 13.6-13.9 V.
 - **The pad's down-diode conducts in reverse breakdown at -250 and -500 V**
   (kit model diodevss_mod, bv 11.28 V): 1.1 A at -250 V (pad 15.1 V) and
