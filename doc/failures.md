@@ -447,3 +447,9 @@ and is not kept, the cdm bench (benches/cdm.tcl) replaced it.
   4.4 fF from G to D, beside M1's Cgd, whose Miller feedback the model then
   lacks. Not fixed yet: the model needs gate_clamp's G-D transadmittance
   from its block run.
+- **The planted coil slip (Lt 12.5 nH) was no longer caught by row hbm** once
+  pad_diodes stood at the pad (`signoff run` of aretank.toml, faults: "no item
+  of spec:hbm went from pass to fail"): the string takes the PS zap ahead of the
+  coil, so the coil's tenfold resistance no longer lifts M1's gate. The slip
+  still wrecks the tank: |Z_ESD| 51.8 ohm at ss_hot (rf on a patched copy).
+  Fix: the fault is held by row zesd, and its comment says why.
