@@ -320,24 +320,26 @@ most of it is the 0.5-ohm supply feed (section 12, doc/runs/function_gain.md).
 
 ## 8. Linearity
 
-A recorded run outside CI (`make linearity`, 2026-12-22, doc/runs/linearity.md):
-the linearity bench on the extracted core at the trimmed code, powered through
-0.5 ohm as in the function bench; two tones 10 MHz apart at −50 to −40 dBm a
-tone for IIP3, one tone stepped from −40 to −12 dBm for the 1 dB compression
-point, each from its own transient's Fourier components.
+A recorded run outside CI (`make linearity`, 2026-12-23, doc/runs/linearity.md):
+the linearity bench on the extracted core (all six cells drawn) at the trimmed
+code, powered through 0.5 ohm as in the function bench; two tones 10 MHz apart
+at −50 to −40 dBm a tone for IIP3, one tone stepped from −40 to −12 dBm for the
+1 dB compression point, each from its own transient's Fourier components.
 
 | figure | tt (code 3) | ss_hot (code 1) |
 |---|---|---|
-| small-signal gain in the transient | 15.0 dB | 13.6 dB |
-| input 1 dB compression point | −18.9 dBm | −16.8 dBm |
-| output 1 dB compression point | −4.9 dBm | −4.2 dBm |
-| IIP3 (lines fitted from −50 to −40 dBm a tone) | −6.2 dBm | −3.3 dBm |
-| OIP3 | 8.8 dBm | 10.3 dBm |
-| slope of IM3 over the fit | 3.03 | 2.99 |
+| small-signal gain in the transient | 15.2 dB | 13.8 dB |
+| input 1 dB compression point | −19.5 dBm | −17.5 dBm |
+| output 1 dB compression point | −5.3 dBm | −4.7 dBm |
+| IIP3 (lines fitted from −50 to −40 dBm a tone) | −7.2 dBm | −6.4 dBm |
+| OIP3 | 7.9 dBm | 7.3 dBm |
+| slope of IM3 over the fit | 3.00 | 3.03 |
 
-The compression is the output's: near P1dB the drain swings about 1 V peak on
-the 1.2 V supply. A run at half the time step (tt) moves the figures by at most
-0.13 dB.
+Against the circuit without the ESD diodes (P1dB −18.9 and −16.8 dBm, IIP3
+−6.2 and −3.3 dBm) the input figures fell: the input match now runs at a higher
+Q (the gate clamp's C to VSS, the junction shunt at the pad), and the gate
+swings more for the same input power. A run at half the time step (tt, on the
+earlier circuit) moved the figures by at most 0.13 dB.
 
 ## 9. Production trim
 

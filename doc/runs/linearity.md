@@ -1,14 +1,18 @@
 # Linearity: input 1 dB compression and IIP3 at 5.5 GHz
 
-A recorded run outside CI (`make linearity`), on 2026-12-22, of the
+A recorded run outside CI (`make linearity`), on 2026-12-23, of the
 linearity bench (benches/linearity.tcl) on the drawn cells' extracted
-netlists (the run's cells.spice heads each of the four leaf cells "extracted
-by"), at the trimmed code, at tt (tt, 1.2 V, 27 C) and ss_hot (ss, 1.14 V,
-85 C, wcs passives). The command, one corner after the other on one core:
+netlists (the run's cells.spice heads each of the six leaf cells "extracted
+by", pad_diodes and gate_clamp among them), at the trimmed code, at tt (tt,
+1.2 V, 27 C) and ss_hot (ss, 1.14 V, 85 C, wcs passives). The command, one
+corner after the other on one core:
 
     signoff sim signoff/aretank.toml linearity --corner tt,ss_hot --samples 0 -j 1 --out build/runs/linearity
 
-It took 13 min 38 s for both corners (6.5 to 7 minutes each).
+The circuit is that of commit 321bd03 (the ESD cells in place; later commits
+change comments, faults and docs only). The stage-3 circuit, without the ESD
+cells, gave P1dB -18.88 and -16.83 dBm and IIP3 -6.16 and -3.28 dBm at tt and
+ss_hot.
 
 ## Method
 
@@ -39,63 +43,57 @@ same from -50 dBm alone with the slopes taken as 1 and 3. The fit stops at
 | figure | tt | ss_hot |
 |---|---|---|
 | code (trim search) | 3 | 1 |
-| search_s21_db (AC, ideal supply) | 15.203 | 13.815 |
-| gain_ss_db (transient, -40 dBm) | 14.997 | 13.611 |
-| **p1db_in_dbm** | **-18.88** | **-16.83** |
-| p1db_out_dbm | -4.88 | -4.22 |
-| **iip3_dbm** (fit, -50 to -40 dBm a tone) | **-6.16** | **-3.28** |
-| iip3_point_dbm (-50 dBm) | -5.50 | -3.59 |
-| oip3_dbm | 8.78 | 10.26 |
-| slope_fund | 0.9994 | 0.9996 |
-| slope_im3 | 3.030 | 2.987 |
-| settle_drift_db | 0.0095 | -0.0189 |
+| search_s21_db (AC, ideal supply) | 15.384 | 13.985 |
+| gain_ss_db (transient, -40 dBm) | 15.176 | 13.794 |
+| **p1db_in_dbm** | **-19.48** | **-17.48** |
+| p1db_out_dbm | -5.30 | -4.68 |
+| **iip3_dbm** (fit, -50 to -40 dBm a tone) | **-7.17** | **-6.35** |
+| iip3_point_dbm (-50 dBm) | -7.14 | -5.77 |
+| oip3_dbm | 7.91 | 7.35 |
+| slope_fund | 0.9990 | 0.9992 |
+| slope_im3 | 3.003 | 3.028 |
+| settle_drift_db | -0.0058 | 0.0016 |
 
 The two-tone steps (output powers into 50 ohm, dBm):
 
 | corner | Pin a tone | f1 | f2 | 2f1-f2 | 2f2-f1 |
 |---|---|---|---|---|---|
-| tt | -50 | -35.001 | -35.036 | -124.039 | -124.169 |
-| tt | -45 | -30.003 | -30.038 | -108.970 | -109.005 |
-| tt | -40 | -25.008 | -25.043 | -93.737 | -93.786 |
-| ss_hot | -50 | -36.388 | -36.440 | -129.524 | -129.262 |
-| ss_hot | -45 | -31.389 | -31.441 | -114.492 | -114.590 |
-| ss_hot | -40 | -26.392 | -26.444 | -99.388 | -99.516 |
+| tt | -50 | -34.822 | -34.880 | -120.595 | -120.893 |
+| tt | -45 | -29.824 | -29.882 | -105.993 | -105.880 |
+| tt | -40 | -24.831 | -24.889 | -90.595 | -90.566 |
+| ss_hot | -50 | -36.204 | -36.266 | -124.726 | -125.217 |
+| ss_hot | -45 | -31.205 | -31.267 | -109.890 | -109.866 |
+| ss_hot | -40 | -26.211 | -26.273 | -94.444 | -94.692 |
 
 The single tone's gain (dB) at each step:
 
 | Pin (dBm) | -40 | -30 | -26 | -24 | -22 | -21 | -20 | -19 | -18 | -17 | -16 | -14 | -12 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 14.997 | 14.975 | 14.928 | 14.864 | 14.711 | 14.548 | 14.331 | 14.039 | 13.688 | 13.322 | 12.889 | 12.010 | 11.068 |
-| ss_hot | 13.611 | 13.596 | 13.568 | 13.536 | 13.472 | 13.412 | 13.317 | 13.167 | 12.947 | 12.669 | 12.328 | 11.530 | 10.642 |
+| tt | 15.176 | 15.142 | 15.073 | 14.985 | 14.784 | 14.599 | 14.343 | 14.021 | 13.648 | 13.229 | 12.749 | 11.498 | 10.095 |
+| ss_hot | 13.794 | 13.769 | 13.722 | 13.671 | 13.575 | 13.496 | 13.378 | 13.204 | 12.959 | 12.643 | 12.247 | 11.178 | 9.813 |
 
 ## Reading
 
-- The compression is the output's: at P1dB the output is -4.9 dBm (tt) and
-  -4.2 dBm (ss_hot) into 50 ohm, 0.18 V peak at RFOUT. If the Co/Cp tap
-  matches the drain's 1.5 kohm to 50 ohm, the drain swings about 5.5 times
-  that, about 1 V peak on a 1.2 V supply (an estimate: the drain was not
-  saved). ss_hot compresses 2 dB later at the input because its gain is
-  1.4 dB lower; its output P1dB is within 0.7 dB of tt's.
-- The transient's small-signal gain reads 0.21 dB (tt) and 0.20 dB (ss_hot)
-  under the AC S21 of the same code, as the function bench's tone does
-  (doc/runs/function_gain.md: mostly the 0.5-ohm supply feed). P1dB is taken
-  against the transient's own small-signal gain, so this offset does not
-  enter it.
-- IIP3 from the fitted slopes (3.03 at tt) lies 0.66 dB under the
-  single-point figure: the slope is a little over 3 already from -50 dBm, and
-  the lines are extrapolated 44 dB. Both are printed; the fit is the one
-  quoted.
-- The single tone's two half-windows agree to 0.0030 dB or better at every
-  step but one at each corner (-20 dBm at tt, 0.0095 dB; -17 dBm at ss_hot,
-  0.019 dB). A bias still settling would show at every step of the
-  compressed range, with one sign; these are single steps, of opposite
-  signs. The ss_hot one lies in the bracket that P1dB is read from and moves
-  it by about 0.06 dB; tt's does not.
+- The compression is the output's: at P1dB the output is -5.3 dBm (tt) and
+  -4.7 dBm (ss_hot) into 50 ohm. ss_hot compresses 2 dB later at the input
+  because its gain is 1.4 dB lower.
+- Against the stage-3 circuit P1dB moved by -0.6 dB (tt) and -0.65 dB
+  (ss_hot) and IIP3 by -1.0 and -3.1 dB: the gain rose by 0.18 dB at tt, and
+  the input match now runs at a higher Q (the gate clamp's C to VSS in place
+  of a gate-source MIM, the junction shunt Dsh at the pad), so the gate swings
+  more for the same input power. The diodes at the pad and the gate sit far
+  below their turn-on at these levels (the pad at 0 V DC, the gate at M1's
+  bias): IM3's slope stays 3.00 (tt) and 3.03 (ss_hot).
+- The transient's small-signal gain reads about 0.2 dB under the AC S21 of the
+  same code (the 0.5-ohm supply feed, doc/runs/function_gain.md); P1dB is
+  taken against the transient's own small-signal gain.
+- The single tone's two half-windows agree to 0.0016 dB or better at every
+  step but one (-16 dBm at tt, 0.0058 dB).
 - No specification row bounds linearity; these are the datasheet's figures.
 
 ## Time step
 
-The same bench at 1/64 of a cycle, at tt only, the same day (bench
+The same bench at 1/64 of a cycle, at tt only, on the stage-3 circuit (2026-12-22; not re-run on this one) (bench
 linearity_64 in signoff/parts/design.toml, 12 min 47 s):
 
     signoff sim signoff/aretank.toml linearity_64 --corner tt --samples 0 -j 1 --out build/runs/linearity_64
