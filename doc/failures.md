@@ -452,4 +452,9 @@ and is not kept, the cdm bench (benches/cdm.tcl) replaced it.
   of spec:hbm went from pass to fail"): the string takes the PS zap ahead of the
   coil, so the coil's tenfold resistance no longer lifts M1's gate. The slip
   still wrecks the tank: |Z_ESD| 51.8 ohm at ss_hot (rf on a patched copy).
-  Fix: the fault is held by row zesd, and its comment says why.
+  Held first by row zesd: at three corners the rf bench stopped instead
+  ("trim: the three points do not open down", the detuned tank's S21 has no
+  maximum over the codes), and signoff counts no catch from a stopped run.
+  Fix: the fault is held by the model's own row model_zesd (the model reads
+  Lt from the level): 51.7 to 60.3 ohm at the five corners on the patched
+  copy, every corner run.
