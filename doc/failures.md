@@ -406,7 +406,10 @@ and is not kept, the cdm bench (benches/cdm.tcl) replaced it.
   1.515e-15 and 1.53e-15 points, below the 266.2 ohm that the grid read.
   C0 13.1 and 13.2 um (rf_mim at the five corners) gave 251.2 and 254.1 ohm
   at ss_cold, the same edge at other points: five values of C0 in all, none
-  above 260. The row stands in signoff/pending with its best figure.
+  above 260. Fixed with Dsh as 15 junction units and their combs' 160 fF (in
+  place of 20 units of junction alone, the same 0.66 pF at 0 V but less of it
+  drifting with temperature): the sweep at the five corners gives mim_zesd
+  >= 273.7 ohm (signoff run of aretank_own.toml, C0 12.9 um).
 - **The match set for the schematic gate clamp missed the drawn one** (rf, tt,
   once the bank was centred: S21 12.99 dB, xstar_off -1.15; lna_alone, tt:
   B_L +0.83 mS, S22 -6.2 dB). Cause: the drawn gate clamp has 323 fF at G
