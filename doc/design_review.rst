@@ -363,7 +363,14 @@ that a row or run shows the case and it stands in signoff/pending.
        down-diode and a two-diode string to VSS) with a diode from the drain to
        VDD; the pad's shunt Dsh is junction C of the same diodes. The cdm bench
        (a field-induced source of 6.8 pF, 40 ohm, 5 nH) and hbm_2k.
-     - @R10@
+     - *Covered*: own run: cdm_oxide at most 2.20 V (+250 V), 3.29 V (−250 V),
+       2.39 V (+500 V) and 3.45 V (−500 V) over the five corners, M1's gate at
+       most 3.32 V, the source's calibration 8.09 A and 118 ps; hbm2k_oxide at
+       most 2.41 V (PS, ss_hot) in every mode; the 1 kV rows hbm and hbm_oxide_*,
+       signoff run. Not covered: Cb's voltage at the negative levels, 15.5–18.4 V
+       against the MIM's DC breakdown of 15 V minimum (stretch rows
+       cdm_mim_cb_m250 and _m500; datasheet section 6.3), which the kit does not
+       rate for a nanosecond pulse.
    * - F25
      - Negative CDM with a gate clamp whose upper leg goes to VDD: VDD is held only
        by the decap at CDM speed and rises 2.5–3.4 V, and the gate follows it.
@@ -371,16 +378,22 @@ that a row or run shows the case and it stands in signoff/pending.
      - Every fast path returns to VSS: gate_clamp's string and pad_diodes' string
        go to VSS and wait for no power clamp; the drain's diode to VDD only limits
        Ld's flyback (doc/failures.md).
-     - @F25@
+     - *Covered*: own run: cdm_oxide_m250 and _m500 at most 3.29 and 3.45 V with
+       VDD rising to 1.70 and 1.75 V (cdm_vdd_m250, _m500, five corners); a gate
+       clamp to M1's source (6.5 V gate to VSS) and the drain's flyback without DD
+       (5.6 V across M2's oxide) are in doc/failures.md.
    * - F26
      - Pad capacitance costs Rp beyond its own loss (X's series resistance is
        magnified while the inner tank runs detuned): with 0.18–0.37 pF at the pad
        Rp fell under mim_rp's 500 ohm at the worst MIM point.
      - serious
-     - pad_diodes kept to two units a leg (drawn: @PADC@ at the pad), C0 smaller by
+     - pad_diodes kept to two units a leg (drawn: 171.5 fF at the pad), C0 smaller by
        the pad's C; the LNA's own shunt at the pad (Dsh) lies on the LNA's side of
        the rf bench's link and does not enter Y_ESD.
-     - @F26@
+     - *Covered*: own run: mim_rp at least 553.2 ohm and mim_zesd at least
+       273.7 ohm over five corners × 21 MIM points with every cell drawn; model_rp,
+       signoff run. bank_q of trim_bank (Q_C at code 7, ff_hot) 87.0 with switches
+       of 41.4 µm after C0 fell to 12.9 µm, cell runs.
    * - F27
      - spice/coil.spice writes 5.5 GHz into R, so a 5.8 GHz variant's coils would
        read Q 15.8 and hide about 5 % of Rp.
@@ -396,7 +409,8 @@ that a row or run shows the case and it stands in signoff/pending.
      - ``make model-card`` (not in CI) runs the model bench at each corner and
        copies each corner's card into build/model/; the datasheet's model section
        says how to load the model and a card in a plain ngspice deck.
-     - @R11@
+     - *Covered*: ``make model-card`` run once (five cards; a plain deck with the tt
+       card gave the bench's S21 at code 3); datasheet section 10.
    * - R12
      - doc/corners.tcl repeated results.tcl's file reader and version regexp.
      - minor
