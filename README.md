@@ -78,79 +78,120 @@ peak's code, the pick's detune x* against the |Z| peak, and the worst |Z| at 0.0
 ## Results
 
 The figures below come from `make test` through .ci/run on a clean clone of commit
-9a75b95 (2026-12-22, 15 min 48 s on 8 cores), the circuit, layout and model of this
-tree: every locked row on the drawn cells' extracted netlists at the five corners and in
-20 mismatch samples, the model rows from the model bench (the Verilog-A model with its
-parameters from block runs of the extracted cells, against the extracted transistors),
-the project's own rows over five corners times 21 MIM points. Each drawn cell's own
-configuration (DRC, LVS, one row) ended SIGNOFF PASS in the same run. Only SIGNOFF PASS
-is signed off: aretank ended **SIGNOFF PASS**, every locked row met; aretank_own ended
-SIGNOFF OPEN, with the trim pick's x* budget (mim_xstar) in signoff/pending after four
-recorded attempts (doc/failures.md), its |Z_ESD| row over the same points met.
+1d0e671 (2026-12-23, 16 min 13 s on 8 cores), the circuit, layout and model of this
+tree: every locked row on the six drawn cells' extracted netlists at the five corners
+and in 20 mismatch samples, the model rows from the model bench (the Verilog-A model with
+its parameters from block runs of the extracted cells, against the extracted
+transistors), the project's own rows over five corners times 21 MIM points and the CDM
+and 2 kV HBM rows at the five corners. Each drawn cell's own configuration (DRC, LVS, one
+row) ended SIGNOFF PASS in the same run. Only SIGNOFF PASS is signed off: aretank ended
+**SIGNOFF PASS**, every locked row met and all three planted circuit faults caught;
+aretank_own ended SIGNOFF OPEN, with the trim pick's x* budget (mim_xstar) in
+signoff/pending after four recorded attempts (doc/failures.md), its |Z_ESD| row over the
+same points met. Later commits change docs only.
 
 <!-- results: begin -->
 The tables are written by doc/results.tcl (`make results`) from the last runs named under each. "tt" is the typical corner; "worst" is over the corners, and over the 20 mismatch samples or the MIM points where a row has them; "from" says whether the figure comes from the drawn cells' extracted netlists, from the schematic, or from the Verilog-A model (its parameters from block runs of the extracted cells, held against the extracted transistors).
 
 ### aretank
 
-From `signoff run signoff/aretank.toml` (signoff 1.6c), run on 2026-12-22, verdict PASS.
+From `signoff run signoff/aretank.toml` (signoff 1.6c), run on 2026-12-23, verdict PASS.
 
 | row | about | limit | tt | worst | where | from | status |
 |---|---|---|---|---|---|---|---|
-| s21 | S21 at 5.5 GHz, trimmed code | at least 11 | 15.196 dB | 13.807 dB | ss_hot | extracted | met |
-| nf | noise figure at 5.5 GHz from .noise, trimmed code | at most 4 | 2.0229 dB | 2.5459 dB | ss_hot | extracted | met |
-| s11 | S11 at 5.5 GHz, trimmed code | at most -7 | -22.89 dB | -20.025 dB | ff_hot | extracted | met |
-| zesd | \|Z\| from the pad into the tank and clamps at 5.5 GHz, trimmed code | at least 260 | 424.27 ohm | 352.34 ohm | ff_cold | extracted | met |
-| penalty | S21 of the same LNA without protection less S21 trimmed, 5.5 GHz | at most 0.8 | 0.36791 dB | 0.36791 dB | tt | extracted | met |
-| penalty_mismatch | gain penalty after trim, every mismatch sample at typical | at most 0.8 |  | 0.37062 dB | tt sample 4 | extracted | met |
-| penalty_mid | gain penalty at the untrimmed mid code 4, printed beside the trimmed one | no limit | 0.36336 dB | 0.35464 to 0.39141 dB |  | extracted | measured (stretch) |
-| stability_k | least Rollett K, 0.1 to 20 GHz, every trim code | at least 1 | 3.5451 | 3.2176 | ss_cold | extracted | met |
-| stability_delta | largest Rollett \|delta\|, 0.1 to 20 GHz, every trim code | at most 1 | 0.98478 | 0.98804 | ss_cold | extracted | met |
-| nf_penalty | NF trimmed less NF of the same LNA without protection, 5.5 GHz | at most 0.5 | 0.38494 dB | 0.43252 dB | ff_hot | extracted | met (stretch) |
-| s11_band | worst S11 from 5.3 to 5.7 GHz at the one code that makes it least | at most -10 | -18.034 dB | -15.552 dB | ff_hot | extracted | met (stretch) |
-| hbm | peak input-gate voltage, 1 kV HBM into the unpowered pad, positive to VSS | at most 4 | 3.2125 V | 3.3997 V | ss_cold | extracted | met |
-| power | supply power after power-up, from the transient | at most 12 | 6.9376 mW | 6.9376 mW | tt | extracted | met |
+| s21 | S21 at 5.5 GHz, trimmed code | at least 11 | 15.379 dB | 13.98 dB | ss_hot | extracted | met |
+| nf | noise figure at 5.5 GHz from .noise, trimmed code | at most 4 | 2.3873 dB | 2.8851 dB | ss_hot | extracted | met |
+| s11 | S11 at 5.5 GHz, trimmed code | at most -7 | -24.075 dB | -20.089 dB | ss_cold | extracted | met |
+| zesd | \|Z\| from the pad into the tank and clamps at 5.5 GHz, trimmed code | at least 260 | 412.1 ohm | 367.56 ohm | ss_cold | extracted | met |
+| penalty | S21 of the same LNA without protection less S21 trimmed, 5.5 GHz | at most 0.8 | 0.382 dB | 0.41619 dB | ff_hot | extracted | met |
+| penalty_mismatch | gain penalty after trim, every mismatch sample at typical | at most 0.8 |  | 0.38463 dB | tt sample 9 | extracted | met |
+| penalty_mid | gain penalty at the untrimmed mid code 4, printed beside the trimmed one | no limit | 0.37817 dB | 0.3561 to 0.41253 dB |  | extracted | measured (stretch) |
+| stability_k | least Rollett K, 0.1 to 20 GHz, every trim code | at least 1 | 1.6061 | 1.5751 | ff_cold | extracted | met |
+| stability_delta | largest Rollett \|delta\|, 0.1 to 20 GHz, every trim code | at most 1 | 0.98793 | 0.99062 | ss_cold | extracted | met |
+| nf_penalty | NF trimmed less NF of the same LNA without protection, 5.5 GHz | at most 0.5 | 0.38924 dB | 0.43504 dB | ff_hot | extracted | met (stretch) |
+| s11_band | worst S11 from 5.3 to 5.7 GHz at the one code that makes it least | at most -10 | -16.758 dB | -11.858 dB | ff_cold | extracted | met (stretch) |
+| hbm | peak input-gate voltage, 1 kV HBM into the unpowered pad, positive to VSS | at most 4 | 1.7561 V | 1.9154 V | ss_cold | extracted | met |
+| power | supply power after power-up, from the transient | at most 12 | 7.0797 mW | 7.0797 mW | tt | extracted | met |
 | clamp_ramp | peak power-clamp current during the 10 us supply ramp (no false trigger) | at most 100 | 1.9793 uA | 22.443 uA | ff_hot | extracted | met |
-| function_tt | whole circuit in transient after power-up and trim: 5.5 GHz gain | at least 11 | 15.032 dB | 15.032 dB | tt | extracted | met |
-| function | whole circuit in transient after power-up and trim: 5.5 GHz gain, every corner | at least 11 | 15.032 dB | 13.692 dB | ss_hot | extracted | met |
-| model | \|S21 of the Verilog-A model less S21 of the transistors\| at 5.5 GHz, trimmed code | at most 0.5 | 5.7127e-05 dB | 0.00024276 dB | ss_cold | model | met |
-| model_notank | printed reference: gain penalty of the same clamps placed on the pad without the tank (model) | no limit | 17.184 dB | 16.764 to 17.503 dB |  | model | measured (stretch) |
+| function_tt | whole circuit in transient after power-up and trim: 5.5 GHz gain | at least 11 | 15.228 dB | 15.228 dB | tt | extracted | met |
+| function | whole circuit in transient after power-up and trim: 5.5 GHz gain, every corner | at least 11 | 15.228 dB | 13.886 dB | ss_hot | extracted | met |
+| model | \|S21 of the Verilog-A model less S21 of the transistors\| at 5.5 GHz, trimmed code | at most 0.5 | 7.1452e-05 dB | 0.00019478 dB | ss_cold | model | met |
+| model_notank | printed reference: gain penalty of the same clamps placed on the pad without the tank (model) | no limit | 17.371 dB | 16.897 to 17.858 dB |  | model | measured (stretch) |
 | link_closed_zero | penalty with the bench link closed in both states: must read 0.00 dB in every sample | at least -0.005, at most 0.005 |  | 0 dB | tt sample 1 | extracted | met |
 | hbm_cal_ipeak | HBM source into a short: peak current at 1 kV | at least 0.6, at most 0.74 | 0.63554 A | 0.63554 A | tt | extracted | met |
 | hbm_cal_rise | HBM source into a short: 10-90% rise time | at least 2, at most 10 | 6.3493 ns | 6.3493 ns | tt | extracted | met |
-| hbm_oxide_ps | worst thin-oxide voltage in the PS zap (every thin gate, the input gate's bar) | at most 4 | 3.2125 V | 3.3997 V | ss_cold | extracted | met |
-| hbm_oxide_ns | worst thin-oxide voltage, negative zap into RFIN, VSS grounded | at most 4 | 2.2546 V | 2.3543 V | ss_cold | extracted | met |
-| hbm_oxide_nd | worst thin-oxide voltage, negative zap into RFIN, VDD grounded | at most 4 | 2.8434 V | 2.9055 V | ss_hot | extracted | met |
-| hbm_oxide_pd | worst thin-oxide voltage, positive zap into RFIN, VDD grounded | at most 4 | 2.1486 V | 2.1932 V | ss_hot | extracted | met |
-| hbm_oxide_vddvss | worst thin-oxide voltage, positive zap into VDD, VSS grounded | at most 4 | 0.93421 V | 1.3497 V | ff_hot | extracted | met |
-| zesd_open_pins | \|Z_ESD\| with the TRIM pins open (weak pulls to code 4), printed | no limit | 538.11 ohm | 300.24 to 538.11 ohm |  | extracted | measured (stretch) |
-| penalty_open_pins | gain penalty with the TRIM pins open (weak pulls to code 4) | at most 0.8 | 0.36375 dB | 0.39154 dB | ss_cold | extracted | met |
-| zesd_mismatch | \|Z_ESD\| at the pickable codes, 20 mismatch samples | at least 260 |  | 380.44 ohm | tt sample 3 | extracted | met |
-| s21_mismatch | S21 at the pickable codes, 20 mismatch samples | at least 11 |  | 15.081 dB | tt sample 11 | extracted | met |
-| nf_mismatch | NF at the pickable codes, 20 mismatch samples | at most 4 |  | 2.0446 dB | tt sample 11 | extracted | met |
-| s11_mismatch | S11 at the pickable codes, 20 mismatch samples | at most -7 |  | -20.948 dB | tt sample 19 | extracted | met |
-| stability_mu | least Edwards-Sinsky mu, 0.1 to 20 GHz, every trim code | at least 1 | 1.0082 | 1.0058 | ss_cold | extracted | met |
-| model_band | \|S21 model less S21 transistors\| at 5.0, 5.5 and 6.0 GHz, worst over the pickable codes | at most 0.5 | 0.074806 dB | 0.091158 dB | ss_hot | model | met |
-| model_zesd_err | \|Z_ESD\| of the model against the transistors' protect alone, 5.5 GHz, worst over the eight codes | at most 10 | 0.70892 % | 0.70892 % | tt | model | met |
-| model_s21 | the model's own S21 at 5.5 GHz at its own pick | at least 11 | 15.203 dB | 13.815 dB | ss_hot | model | met |
-| model_zesd | the model's own \|Z_ESD\| at 5.5 GHz at its own pick | at least 260 | 585.14 ohm | 493.88 ohm | ss_cold | model | met |
-| model_rp | the model's tank Rp, 1/Re Y_ESD at its \|Z\|-peak code | at least 500 | 591.99 ohm | 565.88 ohm | ff_hot | model | met |
-| model_s11_err | \|S11 model less S11 transistors\| at 5.5 GHz, trimmed code (the model's aim) | at most 1 | 0.0077474 dB | 0.093765 dB | ss_cold | model | met (stretch) |
+| hbm_oxide_ps | worst thin-oxide voltage in the PS zap (every thin gate, the input gate's bar) | at most 4 | 1.8215 V | 1.9305 V | ss_cold | extracted | met |
+| hbm_oxide_ns | worst thin-oxide voltage, negative zap into RFIN, VSS grounded | at most 4 | 0.80791 V | 0.92115 V | ss_cold | extracted | met |
+| hbm_oxide_nd | worst thin-oxide voltage, negative zap into RFIN, VDD grounded | at most 4 | 1.3626 V | 1.4225 V | ss_cold | extracted | met |
+| hbm_oxide_pd | worst thin-oxide voltage, positive zap into RFIN, VDD grounded | at most 4 | 1.6121 V | 1.7822 V | ss_cold | extracted | met |
+| hbm_oxide_vddvss | worst thin-oxide voltage, positive zap into VDD, VSS grounded | at most 4 | 0.93422 V | 1.3497 V | ff_hot | extracted | met |
+| zesd_open_pins | \|Z_ESD\| with the TRIM pins open (weak pulls to code 4), printed | no limit | 520.49 ohm | 314.26 to 536.72 ohm |  | extracted | measured (stretch) |
+| penalty_open_pins | gain penalty with the TRIM pins open (weak pulls to code 4) | at most 0.8 | 0.37857 dB | 0.41362 dB | ff_hot | extracted | met |
+| zesd_mismatch | \|Z_ESD\| at the pickable codes, 20 mismatch samples | at least 260 |  | 325.27 ohm | tt sample 12 | extracted | met |
+| s21_mismatch | S21 at the pickable codes, 20 mismatch samples | at least 11 |  | 15.144 dB | tt sample 12 | extracted | met |
+| nf_mismatch | NF at the pickable codes, 20 mismatch samples | at most 4 |  | 2.4516 dB | tt sample 12 | extracted | met |
+| s11_mismatch | S11 at the pickable codes, 20 mismatch samples | at most -7 |  | -23.024 dB | tt sample 12 | extracted | met |
+| stability_mu | least Edwards-Sinsky mu, 0.1 to 20 GHz, every trim code | at least 1 | 1.0086 | 1.0063 | ss_cold | extracted | met |
+| model_band | \|S21 model less S21 transistors\| at 5.0, 5.5 and 6.0 GHz, worst over the pickable codes | at most 0.5 | 0.10668 dB | 0.12812 dB | ss_hot | model | met |
+| model_zesd_err | \|Z_ESD\| of the model against the transistors' protect alone, 5.5 GHz, worst over the eight codes | at most 10 | 0.65063 % | 0.6916 % | ss_cold | model | met |
+| model_s21 | the model's own S21 at 5.5 GHz at its own pick | at least 11 | 15.385 dB | 13.985 dB | ss_hot | model | met |
+| model_zesd | the model's own \|Z_ESD\| at 5.5 GHz at its own pick | at least 260 | 575.96 ohm | 474.63 ohm | ff_cold | model | met |
+| model_rp | the model's tank Rp, 1/Re Y_ESD at its \|Z\|-peak code | at least 500 | 578.44 ohm | 562.23 ohm | ff_hot | model | met |
+| model_s11_err | \|S11 model less S11 transistors\| at 5.5 GHz, trimmed code (the model's aim) | at most 1 | 0.0050066 dB | 0.10483 dB | ff_cold | model | met (stretch) |
 | model_zpeak_code_err | the model's \|Z\|-peak code less the transistors', printed | no limit | 0 | 0 to 0 |  | model | measured (stretch) |
 | model_clamps_c | the clamps' capacitance at 5.5 GHz, printed beside model_notank | no limit | 8.2616 pF | 8.1323 to 8.418 pF |  | model | measured (stretch) |
 
 ### aretank_own
 
-From `signoff run signoff/aretank_own.toml` (signoff 1.6c), run on 2026-12-22, verdict OPEN.
+From `signoff run signoff/aretank_own.toml` (signoff 1.6c), run on 2026-12-23, verdict OPEN.
 
 | row | about | limit | tt | worst | where | from | status |
 |---|---|---|---|---|---|---|---|
-| mim_zesd | \|Z_ESD\| at the pickable codes, MIM from -10 to +10 % at each corner | at least 260 |  | 277.19 ohm | ss_cold cap_carea=1.3950e-15 | extracted | met |
-| mim_s21 | S21 at the pickable codes, MIM from -10 to +10 % at each corner | at least 11 |  | 13.807 dB | ss_hot cap_carea=1.6500e-15 | extracted | met |
-| mim_penalty | gain penalty at the pickable codes, MIM from -10 to +10 % at each corner | at most 0.8 |  | 0.37926 dB | ff_hot cap_carea=1.6050e-15 | extracted | met |
-| mim_xstar | the S21 search's detune x* less the \|Z\| peak's, MIM from -10 to +10 % at each corner (budget of the trim pick) | at least -0.5, at most 0.5 |  | 1.3752 | ff_hot cap_carea=1.3500e-15 | extracted | missed |
-| mim_zpeak_code | the code of the \|Z\| peak, MIM from -10 to +10 % at each corner: the bank is centred | at least 1, at most 6 |  | 6 | tt cap_carea=1.3500e-15 | extracted | met |
-| mim_rp | the tank's parallel resistance (1/Re Y_ESD at the \|Z\| peak code), MIM from -10 to +10 % at each corner | at least 500 |  | 553.63 ohm | ss_hot cap_carea=1.3500e-15 | extracted | met |
+| mim_zesd | \|Z_ESD\| at the pickable codes, MIM from -10 to +10 % at each corner | at least 260 |  | 273.66 ohm | ff_cold cap_carea=1.5150e-15 | extracted | met |
+| mim_s21 | S21 at the pickable codes, MIM from -10 to +10 % at each corner | at least 11 |  | 13.98 dB | ss_hot cap_carea=1.6500e-15 | extracted | met |
+| mim_penalty | gain penalty at the pickable codes, MIM from -10 to +10 % at each corner | at most 0.8 |  | 0.41623 dB | ss_hot cap_carea=1.3500e-15 | extracted | met |
+| mim_xstar | the S21 search's detune x* less the \|Z\| peak's, MIM from -10 to +10 % at each corner (budget of the trim pick) | at least -0.5, at most 0.5 |  | 2.3039 | ff_cold cap_carea=1.3500e-15 | extracted | missed |
+| mim_zpeak_code | the code of the \|Z\| peak, MIM from -10 to +10 % at each corner: the bank is centred | at least 1, at most 6 |  | 1 | ss_hot cap_carea=1.6350e-15 | extracted | met |
+| mim_rp | the tank's parallel resistance (1/Re Y_ESD at the \|Z\| peak code), MIM from -10 to +10 % at each corner | at least 500 |  | 553.21 ohm | ss_hot cap_carea=1.3500e-15 | extracted | met |
+| cdm_cal_ipeak | CDM source at 500 V into a 1-ohm target: peak current | at least 6 | 8.0872 A | 8.0872 A | tt | extracted | met |
+| cdm_cal_rise | CDM source at 500 V into a 1-ohm target: 10-90 % rise time | at most 250 | 118.05 ps | 118.05 ps | tt | extracted | met |
+| cdm_oxide_p250 | CDM +250 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.0326 V | 2.2002 V | ff_cold | extracted | met |
+| cdm_pad_p250 | CDM +250 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 2.3559 V | 2.32 to 2.3931 V |  | extracted | measured (stretch) |
+| cdm_vdd_p250 | CDM +250 V: peak \|V\| of VDD to VSS, printed | no limit | 0.59985 V | 0.5212 to 0.66007 V |  | extracted | measured (stretch) |
+| cdm_gate_p250 | CDM +250 V: peak \|V\| of M1's gate to VSS, printed | no limit | 1.973 V | 1.8616 to 2.1055 V |  | extracted | measured (stretch) |
+| cdm_clamp_p250 | CDM +250 V: peak current of the power clamp cell, printed | no limit | 0.0067247 A | 0.00557 to 0.026195 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_p250 | CDM +250 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 1.9831 V | 2.0521 V | ff_hot | extracted | met (stretch) |
+| cdm_mim_bank_p250 | CDM +250 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 2.5949 V | 2.8158 V | ff_cold | extracted | met (stretch) |
+| cdm_oxide_m250 | CDM -250 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 3.1644 V | 3.2947 V | ff_cold | extracted | met |
+| cdm_pad_m250 | CDM -250 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 12.455 V | 12.325 to 12.569 V |  | extracted | measured (stretch) |
+| cdm_vdd_m250 | CDM -250 V: peak \|V\| of VDD to VSS, printed | no limit | 1.5366 V | 1.4062 to 1.6974 V |  | extracted | measured (stretch) |
+| cdm_gate_m250 | CDM -250 V: peak \|V\| of M1's gate to VSS, printed | no limit | 3.0718 V | 2.9502 to 3.1891 V |  | extracted | measured (stretch) |
+| cdm_clamp_m250 | CDM -250 V: peak current of the power clamp cell, printed | no limit | 1.8767 A | 1.8406 to 1.906 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_m250 | CDM -250 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 16.018 V | 16.555 V | ff_hot | extracted | missed (stretch) |
+| cdm_mim_bank_m250 | CDM -250 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 11.497 V | 11.613 V | ss_hot | extracted | met (stretch) |
+| cdm_oxide_p500 | CDM +500 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.2513 V | 2.3906 V | ss_cold | extracted | met |
+| cdm_pad_p500 | CDM +500 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 3.71 V | 3.68 to 3.7402 V |  | extracted | measured (stretch) |
+| cdm_vdd_p500 | CDM +500 V: peak \|V\| of VDD to VSS, printed | no limit | 0.96597 V | 0.89283 to 1.0165 V |  | extracted | measured (stretch) |
+| cdm_gate_p500 | CDM +500 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.2437 V | 2.1074 to 2.3726 V |  | extracted | measured (stretch) |
+| cdm_clamp_p500 | CDM +500 V: peak current of the power clamp cell, printed | no limit | 0.17747 A | 0.14188 to 0.2082 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_p500 | CDM +500 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 3.8344 V | 3.9406 V | ff_hot | extracted | met (stretch) |
+| cdm_mim_bank_p500 | CDM +500 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 4.1608 V | 4.2881 V | ff_cold | extracted | met (stretch) |
+| cdm_oxide_m500 | CDM -500 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 3.3206 V | 3.4483 V | ss_cold | extracted | met |
+| cdm_pad_m500 | CDM -500 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 13.761 V | 13.62 to 13.884 V |  | extracted | measured (stretch) |
+| cdm_vdd_m500 | CDM -500 V: peak \|V\| of VDD to VSS, printed | no limit | 1.5651 V | 1.4359 to 1.746 V |  | extracted | measured (stretch) |
+| cdm_gate_m500 | CDM -500 V: peak \|V\| of M1's gate to VSS, printed | no limit | 3.1978 V | 3.0717 to 3.3178 V |  | extracted | measured (stretch) |
+| cdm_clamp_m500 | CDM -500 V: peak current of the power clamp cell, printed | no limit | 2.2296 A | 2.1843 to 2.2684 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_m500 | CDM -500 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 17.863 V | 18.433 V | ff_hot | extracted | missed (stretch) |
+| cdm_mim_bank_m500 | CDM -500 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 11.943 V | 12.08 V | ss_hot | extracted | met (stretch) |
+| hbm2k_oxide_ps | 2 kV HBM, positive into RFIN, VSS grounded: worst thin-oxide voltage | at most 4 | 2.3358 V | 2.41 V | ss_hot | extracted | met |
+| hbm2k_oxide_ns | 2 kV HBM, negative into RFIN, VSS grounded: worst thin-oxide voltage | at most 4 | 0.81226 V | 0.90613 V | ss_cold | extracted | met |
+| hbm2k_oxide_nd | 2 kV HBM, negative into RFIN, VDD grounded: worst thin-oxide voltage | at most 4 | 1.5802 V | 1.6443 V | ss_cold | extracted | met |
+| hbm2k_oxide_pd | 2 kV HBM, positive into RFIN, VDD grounded: worst thin-oxide voltage | at most 4 | 1.694 V | 1.86 V | ss_cold | extracted | met |
+| hbm2k_oxide_vddvss | 2 kV HBM, positive into VDD, VSS grounded: worst thin-oxide voltage | at most 4 | 1.1683 V | 1.6375 V | ff_hot | extracted | met |
+| hbm2k_gate_ps | 2 kV HBM, PS: peak of M1's gate to VSS, printed | no limit | 1.8117 V | 1.6602 to 1.9728 V |  | extracted | measured (stretch) |
+| hbm2k_pad_ps | 2 kV HBM, PS: peak of the pad to VSS, printed | no limit | 5.9209 V | 5.8091 to 6.0362 V |  | extracted | measured (stretch) |
+| hbm2k_mim_cb | 2 kV HBM, worst of five modes: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 4.7962 V | 4.8826 V | ss_hot | extracted | met (stretch) |
+| hbm2k_mim_max | 2 kV HBM, worst of five modes: peak \|V\| across any pad-side MIM (Csh, Cb, C0, units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 4.7962 V | 4.8826 V | ss_hot | extracted | met (stretch) |
 <!-- results: end -->
 
 ## Commands
