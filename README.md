@@ -85,8 +85,8 @@ its parameters from block runs of the extracted cells, against the extracted
 transistors), the project's own rows over five corners times 21 MIM points and the CDM
 and 2 kV HBM rows at the five corners. Each drawn cell's own configuration (DRC, LVS, one
 row) ended SIGNOFF PASS in the same run. Only SIGNOFF PASS is signed off: aretank ended
-**SIGNOFF PASS**, every locked row met and all three planted circuit faults caught;
-aretank_own ended SIGNOFF OPEN, with the trim pick's x* budget (mim_xstar) in
+**SIGNOFF PASS**, every locked row met and both of its planted circuit faults caught;
+aretank_own ended SIGNOFF OPEN (its planted fault gate_clamp_on_a caught), with the trim pick's x* budget (mim_xstar) in
 signoff/pending after four recorded attempts (doc/failures.md), its |Z_ESD| row over the
 same points met. Later commits change docs only.
 
