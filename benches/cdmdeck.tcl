@@ -87,9 +87,9 @@ proc cdm::read_wave {path columns} {
 
 # A second reading of an ngspice log, beside rf::ngspice's: a line that
 # starts with "Error" or "Fatal" (such as "Error: measure x when(WHEN) : out
-# of interval") or ends in "failed!" (a measure that failed) fails the bench.
-# (rf::ngspice's pattern writes the word boundary as \b, which Tcl reads as a
-# backspace, so it misses those lines.) Returns the log.
+# of interval"), which rf::ngspice fails on as well, or ends in "failed!" (a
+# measure that failed), which it does not read, fails the bench. Returns the
+# log.
 proc cdm::check_log {log} {
     foreach line [split $log "\n"] {
         if {[regexp -nocase {^\s*(error|fatal)\y|failed!\s*$} $line]} {

@@ -37,7 +37,7 @@
 #   mim_max_v        the largest of them all
 # Every peak comes from an ngspice measure; the bench fails if one is missing
 # or failed, or if ngspice reports an error (rf::ngspice, and cdm::check_log
-# of benches/cdmdeck.tcl for the lines that rf::ngspice's pattern misses).
+# of benches/cdmdeck.tcl, which also fails a measure's "failed!" line).
 #
 # Written into the run folder: hbm.sp (the deck), hbm.ngspice.log, and
 # hbm_ps_wave.txt, the PS waveforms for the datasheet: time, then the pad
