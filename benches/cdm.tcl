@@ -5,7 +5,7 @@
 #                                       the field plate, discharged through RFIN
 #   tclsh benches/cdm.tcl --cal         the same source at 500 V into 1 ohm
 #
-# The source (benches/cdm_network.spice): C_body 6.8 pF from the chip's body
+# The source (benches/lib/cdm_network.spice): C_body 6.8 pF from the chip's body
 # (the IP's VSS, the sim's ground) to the field plate, charged to V, and the
 # pogo pin, 40 ohm and 5 nH, from the plate onto RFIN, closed at t = 0; a
 # JS-002-class pulse for a small device, checked by the calibration (at least
@@ -14,13 +14,13 @@
 # 1 ps, with the [spice] options' method=gear. The chip is unpowered: VDD is
 # held only by the IP's decap and power clamp (and 1 Gohm to VSS, as every
 # other pin but RFIN: RFOUT, IREF, TRIM2..0). The clamps' series resistance
-# at X is the hbm bench's estimate (benches/clamp_rs.tcl). A positive V pulls
+# at X is the hbm bench's estimate (benches/lib/clamp_rs.tcl). A positive V pulls
 # the pad below VSS; a negative V pushes it above.
 #
 # Printed figures of a discharge (name = number, volts and amperes; every
 # voltage a peak of |V| over the 2 ns):
 #   toxide_max_v     the worst thin-oxide voltage, over every thin gate of the
-#                    table hbm::oxides (benches/hbmdeck.tcl) and each of its
+#                    table hbm::oxides (benches/lib/hbmdeck.tcl) and each of its
 #                    faced terminals
 #   ox_cdm_DEV_gT    each gate's peak to its terminal T
 #   vpad_peak_v      RFIN to VSS
@@ -49,10 +49,10 @@
 # m1_gate_to_vss, volts) or cdm_cal_wave.txt (time, itarget in amperes).
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here deck.tcl]
-source [file join $here hbmdeck.tcl]
-source [file join $here cdmdeck.tcl]
-source [file join $here clamp_rs.tcl]
+source [file join $here lib deck.tcl]
+source [file join $here lib hbmdeck.tcl]
+source [file join $here lib cdmdeck.tcl]
+source [file join $here lib clamp_rs.tcl]
 set dir [deck::env SIGNOFF_DIR]
 set corner [deck::env SIGNOFF_CORNER]
 
@@ -63,7 +63,7 @@ set tran "tran 1p 2n 0 1p uic"
 set t_end 2e-9
 
 if {$what eq "cal"} {
-    cdm::check_log [deck::run $dir cdm_cal [cdm::cal_lines $here/cdm_network.spice $volts $tran $dir/cdm_cal_wave.txt]]
+    cdm::check_log [deck::run $dir cdm_cal [cdm::cal_lines $here/lib/cdm_network.spice $volts $tran $dir/cdm_cal_wave.txt]]
     set w [cdm::read_wave $dir/cdm_cal_wave.txt itarget]
     cdm::check_end [dict get $w time] $t_end
     lassign [cdm::pulse [dict get $w time] [dict get $w itarget]] ipk t10 t90 rise
@@ -110,7 +110,7 @@ lappend saves i(vpc) i(vpin)
 
 set log [hbm::run $dir cdm \
     "cdm: a lumped field-induced CDM discharge at [format %g $volts] V into RFIN of the unpowered aretank, at $corner" \
-    $here/cdm_network.spice $net $saves $tran $ctl $clamp_rs_est]
+    $here/lib/cdm_network.spice $net $saves $tran $ctl $clamp_rs_est]
 
 set w [cdm::read_wave $dir/cdm_wave.txt $vecs]
 cdm::check_end [dict get $w time] $t_end

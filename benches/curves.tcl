@@ -2,7 +2,7 @@
 # command bench; no row uses it: `make plots` runs it and doc/plots.py draws
 # what it writes).
 #
-# The rf bench's circuit and cases (benches/deck.tcl, rfmeas.tcl), in one
+# The rf bench's circuit and cases (benches/lib/deck.tcl, rfmeas.tcl), in one
 # ngspice run, so one parse: for each code, protected (bench link closed),
 # AC forward and reverse from 3 to 8 GHz in 100 MHz steps and .noise from 4.5
 # to 6.5 GHz in 100 MHz steps; unprotected (link open), 5.5 GHz alone, for
@@ -21,7 +21,7 @@
 #   code s21_db s11_db nf_db zesd_ohm
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here deck.tcl]
+source [file join $here lib deck.tcl]
 
 set dir [deck::env SIGNOFF_DIR]
 set vdd [deck::env SIGNOFF_VDD]

@@ -32,7 +32,7 @@
 #   --points N       PWL points a cycle of the tone (default 64)
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here deck.tcl]
+source [file join $here lib deck.tcl]
 
 set dir [deck::env SIGNOFF_DIR]
 set vdd [deck::env SIGNOFF_VDD]

@@ -3,20 +3,20 @@
 #
 #   tclsh benches/hbm.tcl [--volts V]     (bench hbm: 1000; hbm_2k: 2000)
 #
-# The JS-001 source (benches/hbm_network.spice: 100 pF at the level, 1.5 kohm,
+# The JS-001 source (benches/lib/hbm_network.spice: 100 pF at the level, 1.5 kohm,
 # 7.5 uH) zaps one pin of an unpowered aretank, all from an all-zero state
 # (tran 0.1 ns to 500 ns with uic). Every pin but the zapped one and the
 # grounded one is left floating, held only by 1 Gohm to VSS (VSS itself by
 # 1 Gohm to ground when it floats). Five separate copies of aretank, one for
 # each mode, run in the same transient; they share nothing but the ground
 # node. The deck is made from the table of modes below and the tables of
-# thin-oxide devices and pad-side MIMs in benches/hbmdeck.tcl (hbm::oxides,
+# thin-oxide devices and pad-side MIMs in benches/lib/hbmdeck.tcl (hbm::oxides,
 # hbm::mims, which the cdm bench reads too): adding a mode, a thin-oxide
 # device or a MIM is one line.
 #
 # The clamps' series resistance, which the kit's junction model lacks and the
 # C-only extraction does not give, is the estimate from the drawn clamps
-# (benches/clamp_rs.tcl, doc/layout_esd.md), in series with both clamps at X
+# (benches/lib/clamp_rs.tcl, doc/layout_esd.md), in series with both clamps at X
 # (spice/protect.spice, parameter rcl). It is a labelled estimate, not an
 # extraction.
 #
@@ -37,7 +37,7 @@
 #   mim_max_v        the largest of them all
 # Every peak comes from an ngspice measure; the bench fails if one is missing
 # or failed, or if ngspice reports an error (rf::ngspice, and cdm::check_log
-# of benches/cdmdeck.tcl, which also fails a measure's "failed!" line).
+# of benches/lib/cdmdeck.tcl, which also fails a measure's "failed!" line).
 #
 # Written into the run folder: hbm.sp (the deck), hbm.ngspice.log, and
 # hbm_ps_wave.txt, the PS waveforms for the datasheet: time, then the pad
@@ -45,10 +45,10 @@
 # (m1_gate_to_vss), each to VSS, in volts.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here deck.tcl]
-source [file join $here hbmdeck.tcl]
-source [file join $here cdmdeck.tcl]
-source [file join $here clamp_rs.tcl]
+source [file join $here lib deck.tcl]
+source [file join $here lib hbmdeck.tcl]
+source [file join $here lib cdmdeck.tcl]
+source [file join $here lib clamp_rs.tcl]
 set dir [deck::env SIGNOFF_DIR]
 
 # the level: "--volts V" (the JS-001 charge, positive; the modes set the
@@ -70,7 +70,7 @@ set modes {
 }
 
 # ---- the thin-oxide devices and the pad-side MIMs: the tables hbm::oxides
-# and hbm::mims of benches/hbmdeck.tcl, which the cdm bench reads too ----
+# and hbm::mims of benches/lib/hbmdeck.tcl, which the cdm bench reads too ----
 set oxides $hbm::oxides
 set mims $hbm::mims
 
@@ -113,7 +113,7 @@ lappend ctl {*}$lines
 
 set log [hbm::run $dir hbm \
     "hbm: [format %g $v_hbm] V HBM zaps into the unpowered aretank, five modes, at [deck::env SIGNOFF_CORNER]" \
-    $here/hbm_network.spice $net [hbm::saves $ctl] $tran $ctl $clamp_rs_est]
+    $here/lib/hbm_network.spice $net [hbm::saves $ctl] $tran $ctl $clamp_rs_est]
 
 # ---- the figures ----
 set chain_names {}

@@ -1,7 +1,7 @@
 hbm_cal: the 1 kV HBM source into a short
 * JS-001 calibration into a short: peak current 0.60 to 0.74 A, 10-90% rise 2 to 10 ns.
 * A 0 V source is the short and the ammeter.
-.include hbm_network.spice
+.include lib/hbm_network.spice
 Xsrc zap 0 hbm_src v0=1000
 Vshort zap 0 0
 .control

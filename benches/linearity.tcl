@@ -2,7 +2,7 @@
 # aretank at 5.5 GHz, trimmed (a signoff command bench; no row uses it: `make
 # linearity` runs it at tt and ss_hot, recorded in doc/runs/linearity.md).
 #
-# 1. The trim search of the function bench (benches/deck.tcl: S21 at 5.5 GHz
+# 1. The trim search of the function bench (benches/lib/deck.tcl: S21 at 5.5 GHz
 #    of each code at full DC supply, trim/trim.tcl keeps the highest).
 # 2. One transient of the whole circuit powered as in the function bench
 #    (supply through 0.5 ohm, IREF drawn from it, the TRIM pins at the picked
@@ -27,7 +27,7 @@
 #    near -19 dBm (runs of 2026-12-22, doc/runs/linearity.md).
 #    The two-tone steps come first, so that the loud single tones cannot
 #    leave the bias moving under them.
-# 3. Each tone's amplitude at RFOUT over its window (benches/linmeas.tcl: a
+# 3. Each tone's amplitude at RFOUT over its window (benches/lib/linmeas.tcl: a
 #    discrete Fourier sum over whole cycles), as power into the 50-ohm load.
 #
 # Printed figures (name = number):
@@ -52,8 +52,8 @@
 #   code search_s21_db   the picked code and its S21 in the search
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here deck.tcl]
-source [file join $here linmeas.tcl]
+source [file join $here lib deck.tcl]
+source [file join $here lib linmeas.tcl]
 
 set dir [deck::env SIGNOFF_DIR]
 set vdd [deck::env SIGNOFF_VDD]

@@ -59,9 +59,9 @@
 # a relative path), and fails if it is missing or older than the source.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here deck.tcl]
-source [file join $here modelfit.tcl]
-source [file join $here clamp_rs.tcl]
+source [file join $here lib deck.tcl]
+source [file join $here lib modelfit.tcl]
+source [file join $here lib clamp_rs.tcl]
 set root $deck::root
 
 set dir [deck::env SIGNOFF_DIR]

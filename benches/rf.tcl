@@ -50,7 +50,7 @@
 #                    penalty must read 0.00 dB in every sample.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here deck.tcl]
+source [file join $here lib deck.tcl]
 
 set f0 5.5e9
 # protected: 0.1 to 20 GHz in 100 MHz steps (5.5 GHz is a point; K, |Delta| and

@@ -119,7 +119,7 @@ that a row or run shows the case and it stands in signoff/pending.
      - moderate
      - Model units carry Ron (on) or off-state C (off), fitted from a trim_bank run
        over the eight codes, and the bank's C to VSS at each side with each switch's
-       change (model/aretank.va, benches/modelfit.tcl).
+       change (model/aretank.va, benches/lib/modelfit.tcl).
      - *Covered*: rows model and model_zesd_err at every corner (F22), signoff run.
    * - F11
      - S21 sees the tank only to second order, so a tester whose readings differ by a
@@ -276,7 +276,7 @@ that a row or run shows the case and it stands in signoff/pending.
      - serious
      - The model keeps the clamps, Cx, the bleed and the wire as separate elements;
        its view prot = 2 puts the clamps alone on the pad through their
-       series-resistance estimate (0.57 ohm, benches/clamp_rs.tcl), with no tank,
+       series-resistance estimate (0.57 ohm, benches/lib/clamp_rs.tcl), with no tank,
        Cx or bleed.
      - *Covered*: stretch rows model_notank (16.8–17.5 dB over the corners) and
        model_clamps_c (8.13–8.42 pF), model bench, ``signoff sim`` at the five
@@ -333,7 +333,7 @@ that a row or run shows the case and it stands in signoff/pending.
        each of five modes.
      - minor
      - benches/hbm.tcl makes the five modes from one table of modes and one table
-       of thin-oxide devices (benches/hbmdeck.tcl: a device is one line); every peak
+       of thin-oxide devices (benches/lib/hbmdeck.tcl: a device is one line); every peak
        comes from a measure that ran.
      - *Covered*: all 31 figures equal the old deck's to 7 digits on the same
        netlist at tt and ss_cold (within 1.3e-5 with R7's netlist); tests/hbmdeck.test;

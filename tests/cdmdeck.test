@@ -1,4 +1,4 @@
-# Known answers for the CDM bench's own pieces (benches/cdmdeck.tcl): its
+# Known answers for the CDM bench's own pieces (benches/lib/cdmdeck.tcl): its
 # arguments, the device under test's lines, the reading of a written
 # waveform, the calibration pulse's peak and 10-90 % rise (against a
 # triangle, and against the closed form of the source's series RLC run in
@@ -6,9 +6,9 @@
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. benches rfmeas.tcl]
-source [file join $here .. benches hbmdeck.tcl]
-source [file join $here .. benches cdmdeck.tcl]
+source [file join $here .. benches lib rfmeas.tcl]
+source [file join $here .. benches lib hbmdeck.tcl]
+source [file join $here .. benches lib cdmdeck.tcl]
 set rf::echo_log 0
 set cases [file join $here cases]
 proc near {a b tol} { expr {abs($a - $b) <= $tol} }
@@ -122,7 +122,7 @@ for {set k 0} {$k <= 20000} {incr k} {
 }
 set exact [cdm::pulse $ts $is]
 set dir [makeDirectory cdmdeck]
-set deck [cdm::cal_lines [file join $here .. benches cdm_network.spice] 500 "tran 1p 2n 0 1p uic" $dir/cal_wave.txt]
+set deck [cdm::cal_lines [file join $here .. benches lib cdm_network.spice] 500 "tran 1p 2n 0 1p uic" $dir/cal_wave.txt]
 set fh [open $dir/cal.sp w]; puts $fh [join $deck "\n"]; close $fh
 rf::ngspice $dir/cal.sp $dir/cal.log
 set w [cdm::read_wave $dir/cal_wave.txt itarget]

@@ -1,11 +1,11 @@
 # Known answers for the HBM bench's deck lines and measure reading
-# (benches/hbmdeck.tcl), and the failures it must give on a wrong table or a
+# (benches/lib/hbmdeck.tcl), and the failures it must give on a wrong table or a
 # missing, failed or garbled measure.
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. benches rfmeas.tcl]
-source [file join $here .. benches hbmdeck.tcl]
+source [file join $here .. benches lib rfmeas.tcl]
+source [file join $here .. benches lib hbmdeck.tcl]
 set rf::echo_log 0
 proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 

@@ -1,9 +1,9 @@
-# Known answers for the large-signal measurements of benches/linmeas.tcl, and
+# Known answers for the large-signal measurements of benches/lib/linmeas.tcl, and
 # the failures it must give on missing or garbled input.
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. benches linmeas.tcl]
+source [file join $here .. benches lib linmeas.tcl]
 proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 set pi [expr {acos(-1.0)}]
 

@@ -1,11 +1,11 @@
-# Known answers for the model's parameter extraction (benches/modelfit.tcl),
+# Known answers for the model's parameter extraction (benches/lib/modelfit.tcl),
 # and the failures it must give on a swapped sign or port, a missing or garbled
 # block-run file, and a SPICE level it can't read.
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. benches rfmeas.tcl]
-source [file join $here .. benches modelfit.tcl]
+source [file join $here .. benches lib rfmeas.tcl]
+source [file join $here .. benches lib modelfit.tcl]
 set rf::echo_log 0
 set w0 $fit::w0
 proc near {a b rel} { expr {abs($a - $b) <= $rel*abs($b)} }

@@ -1,9 +1,9 @@
-# Known answers for the two-port measurements of benches/rfmeas.tcl, and the
+# Known answers for the two-port measurements of benches/lib/rfmeas.tcl, and the
 # failures it must give on missing or garbled results.
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. benches rfmeas.tcl]
+source [file join $here .. benches lib rfmeas.tcl]
 set rf::echo_log 0
 
 # Runs the bench's own ports and control lines around a test network at

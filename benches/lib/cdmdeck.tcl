@@ -1,5 +1,5 @@
 # cdmdeck.tcl: the pieces of the CDM bench (benches/cdm.tcl) that are not
-# the hbm bench's (benches/hbmdeck.tcl gives the node names, the peak
+# the hbm bench's (benches/lib/hbmdeck.tcl gives the node names, the peak
 # measures, the tables of thin oxides and pad-side MIMs, and their reading):
 # the bench's arguments, the device under test with its power-clamp ammeter,
 # and the reading of a written waveform and of the calibration pulse.
@@ -44,7 +44,7 @@ proc cdm::dut {m rcl} {
     return $l
 }
 
-# The deck of the calibration: the CDM source (benches/cdm_network.spice)
+# The deck of the calibration: the CDM source (benches/lib/cdm_network.spice)
 # at volts into a 1-ohm target from the pogo's tip to the body, the current
 # into the target (itarget, positive for the pulse of a positive charge)
 # written with time to wave, under the analysis tran (a "tran ... uic" line).

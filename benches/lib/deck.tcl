@@ -47,7 +47,7 @@
 
 namespace eval deck {
     variable here [file dirname [file normalize [info script]]]
-    variable root [file normalize [file join $here ..]]
+    variable root [file normalize [file join $here .. ..]]
     variable f0 5.5e9
 }
 source [file join $deck::here rfmeas.tcl]

@@ -242,20 +242,24 @@ draws the cells into build/layout. One bench at one corner while designing:
   esd_netlist.tcl: the ESD cells' extracted netlists (the kit's diodes with Magic's
   wiring capacitance, since Magic extracts no ESD device); plot.py: the layout pictures (KLayout's layout
   view with the kit's layer properties).
-- benches/: rf.tcl (small-signal bench, the trim pick over its window, S-parameters,
-  NF, Rollett K, |Δ| and μ) with rfmeas.tcl (the two-port measurements) and deck.tcl
-  (deck pieces shared by the command benches); function.tcl (power-up ramp, trim,
-  tone); hbm.tcl with hbmdeck.tcl (HBM in five modes at 1 kV, or 2 kV for hbm_2k, from
-  one table of modes and the tables of thin-oxide devices and pad-side MIMs; the clamps'
-  series resistance estimated from the drawing, clamp_rs.tcl); hbm_cal.sp (the HBM
-  source into a short); cdm.tcl with cdmdeck.tcl and cdm_network.spice (a lumped
-  field-induced CDM into RFIN at ±250 and ±500 V, on hbmdeck.tcl's tables, and its
-  calibration into 1 ohm); model.tcl with modelfit.tcl
-  (the model's block runs, parameters and comparison with the transistors); the drawn
-  cells' own benches (lna_core_mirror.sp, trim_bank_q.sp, esd_clamps_drop.sp,
-  power_clamp_on.sp, pad_diodes_drop.sp, gate_clamp_drop.sp); curves.tcl and linearity.tcl with linmeas.tcl (the datasheet's
-  curves and linearity, no row); crossings.tcl; and block benches used while
+- benches/: the benches, each an entry point that signoff runs (a command bench,
+  BENCH.tcl, or a plain deck, BENCH.sp): rf.tcl (small-signal bench, the trim pick over
+  its window, S-parameters, NF, Rollett K, |Δ| and μ); function.tcl (power-up ramp,
+  trim, tone); hbm.tcl (HBM in five modes at 1 kV, or 2 kV for hbm_2k); hbm_cal.sp (the
+  HBM source into a short); cdm.tcl (a lumped field-induced CDM into RFIN at ±250 and
+  ±500 V, and its calibration into 1 ohm); model.tcl (the model's block runs,
+  parameters and comparison with the transistors); the drawn cells' own benches
+  (lna_core_mirror.sp, trim_bank_q.sp, esd_clamps_drop.sp, power_clamp_on.sp,
+  pad_diodes_drop.sp, gate_clamp_drop.sp); curves.tcl and linearity.tcl (the
+  datasheet's curves and linearity, no row); crossings.tcl; and block benches used while
   designing: lna_alone.sp, protect_codes.sp, pclamp_ramp.sp.
+- benches/lib/: the benches' helper libraries, which no signoff bench names: deck.tcl
+  (deck pieces shared by the command benches), rfmeas.tcl (the two-port measurements),
+  hbmdeck.tcl (the HBM modes, the tables of thin-oxide devices and pad-side MIMs),
+  cdmdeck.tcl (the CDM bench's arguments, device and readings), clamp_rs.tcl (the
+  clamps' series resistance estimated from the drawing), linmeas.tcl (the linearity
+  measurements), modelfit.tcl (the model's parameter extraction), and the testers'
+  source networks hbm_network.spice and cdm_network.spice.
 - trim/trim.tcl: the production trim procedure (the reading plan with a reference
   code, the relative S21, the count of rounds, highest S21 with ties to the lower code,
   the pickable codes within eps).

@@ -238,7 +238,7 @@ and Lg. Each mode prints the worst thin-oxide voltage over every thin gate
 the input gate's 4.0 V bar. The clamps' series resistance (well, diffusion and
 straps), which the kit's junction model lacks and a capacitance-only
 extraction does not give, is a labelled estimate from the drawing, 0.57 ohm
-(doc/layout_esd.md, benches/clamp_rs.tcl).
+(doc/layout_esd.md, benches/lib/clamp_rs.tcl).
 
 Rows: hbm (locked, M1's gate in the PS zap) and hbm_oxide_MODE (every thin gate,
 in PS, NS: negative into RFIN with VSS grounded, ND: negative with VDD grounded,

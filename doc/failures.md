@@ -361,7 +361,7 @@ and is not kept, the cdm bench (benches/cdm.tcl) replaced it.
 
 ## Benches and measurements (stage 4)
 
-- **rf::ngspice let ngspice's "Error:" lines through** (benches/rfmeas.tcl, used
+- **rf::ngspice let ngspice's "Error:" lines through** (benches/lib/rfmeas.tcl, used
   by every command bench's deck::run): its pattern's `\b`, which a Tcl regular
   expression reads as a backspace, not a word boundary, never matched, so a line
   such as "Error: measure x find(AT) : out of interval" left the run standing.

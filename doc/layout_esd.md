@@ -110,4 +110,4 @@ totals are 0.13 to 0.15 Ω (0.09 to 0.10 V). The metal alone is 0.04 to 0.06 Ω.
 
 The benches take the larger upper bound, 0.57 Ω, in series with both clamps at X
 (spice/protect.spice, parameter rcl), from one file that every Tcl bench can source:
-benches/clamp_rs.tcl (`clamp_rs_est`); the hbm bench (benches/hbm.tcl) reads it there.
+benches/lib/clamp_rs.tcl (`clamp_rs_est`); the hbm bench (benches/hbm.tcl) reads it there.

@@ -47,7 +47,7 @@ The pictures committed here come from the runs of 2026-12-22 of `make plots`
   command above and doc/plots.py's plot_hbm (the curves and the 1 kV plot
   were not redrawn in that run).
 - `cdm_m500.png`: the -500 V field-induced CDM discharge into RFIN at tt (the
-  lumped source of benches/cdm_network.spice: 6.8 pF, 40 ohm, 5 nH): the pad,
+  lumped source of benches/lib/cdm_network.spice: 6.8 pF, 40 ohm, 5 nH): the pad,
   VDD and M1's gate to VSS against time, with the 4.0 V bar of every thin
   oxide and the MIM's 15 V minimum breakdown (cdm_m500 bench; the waveform
   file of its run folder). Drawn on 2026-12-23 on the same netlists as

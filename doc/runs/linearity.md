@@ -29,7 +29,7 @@ steps its available power in one transient:
   each measured over 22 cycles (4 ns) after 32 cycles of ramp and settling.
 
 Time step 1/32 of a cycle (trapezoidal rule), V(RFOUT) resampled on that grid
-and each tone taken by a Fourier sum over its window (benches/linmeas.tcl,
+and each tone taken by a Fourier sum over its window (benches/lib/linmeas.tcl,
 tests/linmeas.test). P1dB is where the single tone's transducer gain has
 fallen 1 dB below its gain at -40 dBm. IIP3 is where straight lines fitted to
 the fundamental (the lower of the two tones at RFOUT) and to IM3 (the higher
