@@ -25,21 +25,17 @@
 * (signoff/aretank_own.toml: xstar_off -0.96 to +1.81 over the five corners and
 * MIM +-10 %, |Z_ESD| >= 266 ohm at every pickable code).
 .subckt lna IN OUT VDD VSS IREF
-* Dsh: the pad's shunt, 15 of the kit's diodevss_2kv (VSS to the pad), about 0.50 pF
-* of junction C at 0 V, 5.7 ohm a unit in series, and the kit cells' own Metal1/Metal2
-* combs, 10.7 fF a unit from the pad to VSS (Magic on one diodevss_2kv cell alone),
-* which this undrawn level carries as an estimated wire load (XCwsh, 160 fF): 0.66 pF
-* in all, the L match's shunt arm. Junction C does not follow the MIM corner, so B_L
-* holds over MIM +-10 % (within 0.7 mS at tt, against 6 mS with a MIM Csh of the same
-* C); its C grows about 15 % from -40 to 85 C, against the LNA's own drift. Its well
-* terminal (the kit cell's VDD pin) on VDD. Its size sets the match's real part and,
-* with Lg, B_L: 20 units of junction alone (0.66 pF) gave S11 -28.5 dB at tt
-* (lna_alone, extracted) and a penalty <= 0.42 dB at the five corners (rf); 18 units
-* (with Ls 0.38 nH) gave 0.48 dB at ff_hot (rf). Its series R costs NF: the hot
-* corners miss the 2.6 dB aim, within the 4 dB limit (rf figures in doc/datasheet.md).
-* As junction C it is also a down-diode at the pad: it conducts in a positive CDM.
-XDsh VDD IN VSS diodevss_2kv m=15
-XCwsh IN VSS cparasitic C=160f
+* pad_diodes: the pad's shunt arm, drawn: 7 diodevss_2kv (VSS to the pad) and 10
+* diodevdd_2kv (the pad to VSS, wells on VSS), anti-parallel. Its junction C (about
+* 0.54 pF at 0 V) with the drawn cell's wiring is the L match's shunt C, and it is the
+* CDM primary in both polarities: whichever way the pad is driven, one half conducts
+* forward and holds it within about 7 V at +-500 V (cdm bench). Junction C does not
+* follow the MIM corner, so B_L holds over MIM +-10 % (a 0.6 pF MIM shunt moved it by
+* +-3 mS); its C grows with temperature, against the LNA's own drift. It is the
+* match's C, which an LNA without protection would have as a MIM, so it sits on the
+* LNA's side of the rf bench's link: the penalty does not count its loss, and the
+* model bench prints that loss's share.
+Xpd IN VDD VSS pad_diodes
 * Cb: DC block from the pad, 60 x 60 um MIM, 5.4 pF: 5.4 ohm at 5.5 GHz, absorbed by
 * Lg; large so that its +-10 % spread moves Im Y_in at the pad by only 0.1 mS.
 XCb IN A cap_cmim w=60u l=60u m=1

@@ -37,12 +37,6 @@ Xlt PAD X coil l=1.25n
 * The tank capacitor, 0.67 pF at resonance in all, trimmed by the 3-bit code.
 Xbank PAD X TRIM2 TRIM1 TRIM0 VDD VSS trim_bank
 Xxn X VDD VSS protect_xnode rcl={rcl}
-* pad_diodes: the CDM primary at the pad itself, ahead of the tank (Lt blocks a
-* CDM edge, so the clamps at X can't take it): a down-diode from VSS and a string
-* of three diodes to VSS. Part of the protection: the rf bench's link unlinks it
-* with the tank and the clamps, so the penalty counts its loss, and |Z_ESD| is
-* from the pad into all of it.
-Xpd PAD VDD VSS pad_diodes
 * Estimated wire load of the tank's pad-side net (coil end, bank plates): 10 fF.
 Xcw PAD VSS cparasitic C=10f
 .ends protect
