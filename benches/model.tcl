@@ -14,20 +14,26 @@
 #        to VDD and to VSS;
 #      - power_clamp alone: its admittance across the supply;
 #      - pad_diodes alone, the pad at 0 V driven, VDD at the supply (an AC
-#        ground): its admittance at the pad;
+#        ground): its admittance at the pad. It is the lna level's shunt arm
+#        (the match's shunt C), on the LNA's side of the rf bench's link, so
+#        the model keeps it on the pad in every view (prot = 0, 1 and 2);
 #      - gate_clamp alone at the lna level's bias: its admittance at G (to
 #        VSS) and at D (to VDD), each port driven with the others held;
-#      - the kit's junction devices of the levels (Csh, the ESD diodes at the
-#        pad), each alone with its very instance line at the pad's 0 V, its
-#        well at the supply: its admittance at the pad;
 #      - lna_core inside the lna level: the operating point of the lna level
 #        (its own mirror, coils, IREF) gives the voltages of G, S, D and the
 #        bias node; the core alone held at those voltages gives its 4 x 4
 #        admittance matrix at G, S, D and BIAS;
-#   2. writes the parameters on a .model card (params.inc in the run folder);
+#   2. writes the parameters on a .model card (params.inc in the run folder),
+#      checks that the card's parameters are the module's (model/aretank.va
+#      declares each, and each that it declares is given, but its own
+#      settings prot, vs, rdc, glink and gopen), and writes three more cards
+#      (lossless.inc), the same with the conductances of pad_diodes (pd_g), of
+#      gate_clamp (gcg_g, gcd_g, gcx_g) or of both at zero, their
+#      capacitances kept;
 #   3. runs the model over the eight codes from 4 to 7 GHz in 10 MHz steps,
 #      with the protection (prot = 1), without it (prot = 0) and with the
-#      clamps alone on the pad (prot = 2);
+#      clamps alone on the pad (prot = 2), and on the three lossless cards at
+#      prot = 1;
 #   4. runs the transistors (aretank_core with the rf bench's ports and link)
 #      over the eight codes at 4.5, 5.0, 5.5, 6.0 and 6.5 GHz, and protect
 #      alone at each code for |Z_ESD|; picks the code with trim/trim.tcl;
@@ -47,6 +53,16 @@
 #                       the same clamps alone on the pad (no tank, Cx, bleed),
 #                       the usual protection, at 5.5 GHz
 #      clamps_c_pf      the clamps' capacitance, X to both rails, at 5.5 GHz
+#      esd_loss_share_db  the ESD cells' loss that the penalty does not count:
+#                       pad_diodes (the pad's arm) and gate_clamp are each the
+#                       match's C, which an LNA without protection would have
+#                       as a MIM, so the rf bench's reference LNA keeps them,
+#                       and their loss with them. The model's S21 with
+#                       both cells' conductances at zero (their C kept) less
+#                       its S21 with them, at 5.5 GHz at the transistors'
+#                       trimmed code, prot = 1
+#      esd_loss_arm_db, esd_loss_gclamp_db  the same with pad_diodes' alone, or
+#                       gate_clamp's alone, at zero
 #      penalty_model_db the model's own penalty with the tank at its pick
 #      code code_model  the transistors' and the model's picks
 #      bank_fit_pct     the largest residual of the bank's fit over the codes
@@ -79,9 +95,7 @@ set iref 0.5e-3
 # subckt instance nodes kind parameter. Kinds: shunt (G and C to VSS), mim
 # (R and C in series to VSS), mim2 and res2 (between two signal nodes, with
 # shunts), coil (L by value), rcl (a plain resistor by its level's parameter),
-# cell (a leaf cell: a block run), level (a SPICE level: its own elements),
-# junction (a kit diode cell from the pad to VSS, its first node the well on
-# VDD: G and C at the pad).
+# cell (a leaf cell: a block run), level (a SPICE level: its own elements).
 # aretank_core's PROT and VDDPC are RFIN and VDD in the product (aretank ties
 # them), as in the model.
 set elements {
@@ -98,15 +112,13 @@ set elements {
     protect       Xlt    {PAD X}                  coil lt
     protect       Xbank  {PAD X TRIM2 TRIM1 TRIM0 VDD VSS} cell bank
     protect       Xxn    {X VDD VSS}              level protect_xnode
-    protect       Xpd    {PAD VDD VSS}            cell paddiodes
     protect       Xcw    {PAD VSS}                shunt cwpad
     protect_xnode Rcl    {X XC}                   rcl rcl
     protect_xnode Xcl    {XC VDD VSS}             cell clamps
     protect_xnode Xcx    {X VSS}                  mim cx
     protect_xnode Xrb    {X VSS VSS}              shunt rb
     protect_xnode Xcw    {X VSS}                  shunt cwx
-    lna           XDsh   {VDD IN VSS}             junction dsh
-    lna           XCwsh  {IN VSS}                 shunt cwsh
+    lna           Xpd    {IN VDD VSS}             cell paddiodes
     lna           XCb    {IN A}                   mim2 cb
     lna           XLg    {A G}                    coil lg
     lna           XRB    {IREF G VSS}             res2 rbias
@@ -128,14 +140,24 @@ set elements {
 set levels {aretank aretank_core protect protect_xnode lna}
 set level_files {spice/aretank.spice spice/protect.spice spice/lna.spice}
 
+# the leaf cell that each cell element's block run holds
+set cells {bank trim_bank clamps esd_clamps pclamp power_clamp paddiodes pad_diodes core lna_core gclamp gate_clamp}
+
 set lv [fit::read_levels $root $level_files]
-# every element of the levels is in the model's table, with the same nodes, and back
+# every element of the levels is in the model's table, with the same nodes and
+# (a leaf cell or a level) the same subckt, and back
 set used {}
 foreach {sub inst nodes kind par} $elements {
     if {![dict exists $lv $sub elements $inst]} { error "model: the model has $sub/$inst, which the SPICE levels do not" }
     set e [dict get $lv $sub elements $inst]
     if {[dict get $e nodes] ne $nodes} {
         error "model: $sub/$inst is wired to [dict get $e nodes] in the SPICE levels, to $nodes in the model"
+    }
+    if {$kind in {cell level}} {
+        set want [expr {$kind eq "cell" ? [dict get $cells $par] : $par}]
+        if {[dict get $e model] ne $want} {
+            error "model: $sub/$inst is [dict get $e model] in the SPICE levels, $want in the model"
+        }
     }
     lappend used $sub/$inst
 }
@@ -152,21 +174,8 @@ set passive_vecs {}
 set fixtures {}
 set i 0
 foreach {sub inst nodes kind par} $elements {
-    if {$kind ni {shunt mim mim2 res2 junction}} continue
+    if {$kind ni {shunt mim mim2 res2}} continue
     set e [dict get $lv $sub elements $inst]
-    if {$kind eq "junction"} {
-        # the well (first node) at the supply, the pad node at 0 V driven, VSS the ground
-        if {[lrange $nodes 1 end] ne {IN VSS} || [lindex $nodes 0] ne "VDD"} {
-            error "model: $sub/$inst is not a junction from the pad to VSS with its well on VDD ($nodes)"
-        }
-        set w [regexp -all -inline {\S+} [dict get $e line]]
-        set n1 "e${i}a"
-        lappend fixtures "* $sub/$inst" [join [list "X$par" "e${i}w" $n1 0 {*}[lrange $w 4 end]] " "] \
-            "V${par}_a $n1 0 dc 0 ac 1" "V${par}_w e${i}w 0 dc $vdd"
-        lappend passive_vecs "i(v${par}_a)"
-        incr i
-        continue
-    }
     set w [regexp -all -inline {\S+} [dict get $e line]]
     set n1 "e${i}a"; set n2 "e${i}b"
     # the first node is port a, the other signal node (if any) port b, VSS the ground
@@ -281,10 +290,6 @@ foreach {sub inst nodes kind p} $elements {
             lassign [fit::parallel_gc [yin_of $dir/blocks_fwd0.txt "i(v${p}_a)"] $sub/$inst] g c
             setp ${p}_g $g; setp ${p}_c $c
         }
-        junction {
-            lassign [fit::parallel_gc [yin_of $dir/blocks_fwd0.txt "i(v${p}_a)"] $sub/$inst] g c
-            setp ${p}_g $g; setp ${p}_c $c
-        }
         mim {
             lassign [fit::series_rc [yin_of $dir/blocks_fwd0.txt "i(v${p}_a)"] $sub/$inst] r c
             setp ${p}_r $r; setp ${p}_c $c
@@ -344,11 +349,11 @@ lassign [rf::c- $ybase $yoffs] g0 b0
 setp bank_g0 $g0; setp bank_c0 [expr {$b0/$w0}]
 # the bank's shunts at each side: all switches open, and each switch's change
 foreach side {a b} list [list $ya $yb] {
-    lassign [fit::bank $list] base dsh r
+    lassign [fit::bank $list] base dshunt r
     if {$r > $resid} { set resid $r }
     lassign $base g b
     setp bank_g$side $g; setp bank_c$side [expr {$b/$w0}]
-    foreach k {0 1 2} d $dsh {
+    foreach k {0 1 2} d $dshunt {
         lassign $d g b
         setp dg$side$k $g; setp dc$side$k [expr {$b/$w0}]
     }
@@ -415,8 +420,9 @@ foreach j $ports {
 }
 # gate_clamp is a two-port (G, D; VDD and VSS AC grounds): a shunt at each port
 # and the drawn cell's G-D wiring C between them (a few fF, but across M1's
-# Miller path: left out, it put the model's S21 1.35 dB off at tt)
-lassign [fit::twoport [yin_of $dir/gclamp_g.txt i(vgcg)] [yin_of $dir/gclamp_g.txt i(vgcd)] \
+# Miller path: left out, it put the model's S21 1.35 dB off at tt); its
+# schematic has no such wiring, and the coupling is then zero
+lassign [fit::coupled [yin_of $dir/gclamp_g.txt i(vgcg)] [yin_of $dir/gclamp_g.txt i(vgcd)] \
     [yin_of $dir/gclamp_d.txt i(vgcd)] "gate_clamp"] ygd yg yd
 lassign [fit::parallel_gc $yg "gate_clamp at G"] g c
 setp gcg_g $g; setp gcg_c $c
@@ -425,39 +431,70 @@ setp gcd_g $g; setp gcd_c $c
 lassign [rf::cscale $ygd 1.0] g b
 setp gcx_g $g; setp gcx_c [expr {$b/$w0}]
 
-# ---- 2. the .model card ----
-set card [list "* aretank model parameters at $corner, from the block runs of benches/model.tcl" \
-    ".model aretank_m aretank"]
-foreach k [lsort [dict keys $par]] {
-    lappend card [format "+ %s=%.8g" $k [dict get $par $k]]
+# ---- 2. the .model cards ----
+set va $root/model/aretank.va
+# the card's parameters are the module's, both ways: an element that the levels
+# no longer have is a parameter that no block run gives
+set declared [fit::va_params $va]
+set own {prot vs rdc glink gopen}
+foreach k [dict keys $par] {
+    if {$k ni $declared} { error "model: the block runs give $k, which $va does not declare" }
 }
-set fh [open $dir/params.inc w]; puts $fh [join $card "\n"]; close $fh
+foreach k $declared {
+    if {$k ni $own && ![dict exists $par $k]} {
+        error "model: $va declares $k, which no block run gives (an element the SPICE levels do not have)"
+    }
+}
+# aretank_m, the model (params.inc, the card that make model-card hands out);
+# _a, _g and _e the same with the conductances of pad_diodes, of gate_clamp and
+# of both at zero, their capacitances kept (lossless.inc, this bench's own)
+proc card_of {name zero} {
+    set card [list ".model $name aretank"]
+    foreach k $zero {
+        if {![dict exists $::par $k]} { error "model: card $name zeroes $k, which the model has not" }
+    }
+    foreach k [lsort [dict keys $::par]] {
+        lappend card [format "+ %s=%.8g" $k [expr {$k in $zero ? 0.0 : [dict get $::par $k]}]]
+    }
+    return $card
+}
+set head "* aretank model parameters at $corner, from the block runs of benches/model.tcl"
+set fh [open $dir/params.inc w]; puts $fh [join [list $head {*}[card_of aretank_m {}]] "\n"]; close $fh
+set card [list "$head, with the ESD cells' conductances at zero"]
+foreach {name zero} {
+    aretank_m_a {pd_g}
+    aretank_m_g {gcg_g gcd_g gcx_g}
+    aretank_m_e {pd_g gcg_g gcd_g gcx_g}
+} { lappend card {*}[card_of $name $zero] }
+set fh [open $dir/lossless.inc w]; puts $fh [join $card "\n"]; close $fh
 
 # ---- 3. the model over the codes, 4 to 7 GHz ----
 set osdi $root/build/model/aretank.osdi
-set va $root/model/aretank.va
 if {![file exists $osdi]} { error "model: $osdi is not built (make model)" }
 if {[file mtime $osdi] < [file mtime $va]} { error "model: $osdi is older than $va (make model)" }
 file copy -force $osdi $dir/aretank.osdi
 set mctl {}
-set views {p 1 u 0 n 2}
+# view, prot, card: the product (p), without protection (u), the usual
+# protection (n); the product without the arm's (a), gate_clamp's (g) or both
+# cells' (e) conductances
+set views {p 1 aretank_m u 0 aretank_m n 2 aretank_m a 1 aretank_m_a g 1 aretank_m_g e 1 aretank_m_e}
 foreach code $codes {
     foreach n {2 1 0} { lappend mctl "alter vmt$n dc = [deck::pin_level $vdd $code $n]" }
     set vecs {}
-    foreach {v prot} $views { lappend vecs v(in_$v) v(out_$v) }
+    foreach {v prot card} $views { lappend vecs v(in_$v) v(out_$v) }
     lappend mctl "ac lin 301 4e9 7e9" "wrdata $dir/model$code.txt [join $vecs]"
 }
 set inst {}
-foreach {v prot} $views {
-    lappend inst "* view prot = $prot" \
+foreach {v prot card} $views {
+    lappend inst "* view prot = $prot, $card" \
         "Vp1_$v e1_$v 0 dc 0 ac 1" "Rp1_$v e1_$v in_$v 50" "Rp2_$v out_$v 0 50" \
         "Iref_$v vdd iref_$v dc $iref" \
-        "Nm_$v in_$v out_$v vdd 0 iref_$v t2 t1 t0 aretank_m prot=$prot"
+        "Nm_$v in_$v out_$v vdd 0 iref_$v t2 t1 t0 $card prot=$prot"
 }
 set pwd0 [pwd]; cd $dir
 deck::run $dir model [list \
     "* aretank model bench: the Verilog-A model at $corner" \
-    ".include $dir/params.inc" \
+    ".include $dir/params.inc" ".include $dir/lossless.inc" \
     {*}$inst \
     "Vdd vdd 0 dc $vdd" "Vmt2 t2 0 dc 0" "Vmt1 t1 0 dc 0" "Vmt0 t0 0 dc 0" \
     ".control" "pre_osdi aretank.osdi" "set wr_singlescale" "set wr_vecnames" {*}$mctl ".endc" ".end"]
@@ -553,6 +590,9 @@ foreach c $codes {
 }
 set s21u [db [lindex [ms 0 $f0 u] 1]]
 set s21n [db [lindex [ms 0 $f0 n] 1]]
+# the loss of pad_diodes and gate_clamp, which the reference LNA keeps
+set s21p [dict get $tab_m $code]
+foreach v {e a g} { set loss($v) [expr {[db [lindex [ms $code $f0 $v] 1]] - $s21p}] }
 
 # the tables, for the record and the datasheet's plot
 set fh [open $dir/model_sweep.txt w]
@@ -591,6 +631,9 @@ set figures [list \
     rp_ohm [expr {1.0/[lindex [ym $zpm] 0]}] \
     penalty_notank_db [expr {$s21u - $s21n}] \
     clamps_c_pf [expr {1e12*([dict get $par clp_c] + [dict get $par cln_c])}] \
+    esd_loss_share_db $loss(e) \
+    esd_loss_arm_db $loss(a) \
+    esd_loss_gclamp_db $loss(g) \
     penalty_model_db [expr {$s21u - [dict get $tab_m $code_m]}] \
     code $code \
     code_model $code_m \

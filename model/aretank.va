@@ -17,8 +17,7 @@
 //   each end                                                (NAME_g1 NAME_c1, NAME_g2 NAME_c2)
 //   a coil (spice/coil.spice) L with R = 2*pi*5.5 GHz*L/15 (Q = 15), the same
 //                             at DC: V = L dI/dt + R I        (NAME_l)
-//   a leaf cell's port, a kit junction (ESD diode) used as a capacitor
-//                             G in parallel with C, read at the port's bias
+//   a leaf cell's port        G in parallel with C, read at the port's bias
 //
 // The model has no bias solution of its own (the LNA core is its admittance
 // matrix at the bias of the lna level); its DC paths only hold the nodes.
@@ -28,6 +27,8 @@
 //   0  the same LNA without protection (the protection unlinked from the pad)
 //   2  the usual protection, for reference: the same clamps on the pad through
 //      their series resistance rcl_ref, with no tank, no Cx, no bleed
+// pad_diodes, the pad's shunt arm, is the lna level's (the input match's shunt
+// C), so it stays on the pad in all three views.
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -67,7 +68,6 @@ module aretank(RFIN, RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0);
     // ---- protect: the tank ----
     parameter real lt_l = 1e-9 from (0:inf);              // Lt
     parameter real cwpad_g = 0, cwpad_c = 0;              // wire load of the tank's pad side
-    parameter real pd_g = 0, pd_c = 0;                    // pad_diodes at the pad (VDD an AC ground)
     // trim_bank: C0 with its loss, the units (Cu in series with the switch: Ron
     // closed, Coff open), the bank's own C and G to VSS at each side, the TRIM
     // pins' weak pulls (Thevenin: rpull to fpull*VDD)
@@ -92,8 +92,7 @@ module aretank(RFIN, RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0);
     parameter real rb_g = 0, rb_c = 0;                    // the bleed Rb
     parameter real cwx_g = 0, cwx_c = 0;                  // wire load of X
     // ---- lna ----
-    parameter real dsh_g = 0, dsh_c = 0;                  // Dsh, the kit's ESD diodes, pad to VSS
-    parameter real cwsh_g = 0, cwsh_c = 0;                // Dsh's estimated wiring (the kit cells' combs)
+    parameter real pd_g = 0, pd_c = 0;                    // pad_diodes at the pad (VDD an AC ground)
     parameter real cb_r = 1e-3 from (0:inf), cb_c = 1e-12;// Cb, pad to A
     parameter real cb_g1 = 0, cb_c1 = 0, cb_g2 = 0, cb_c2 = 0;
     parameter real lg_l = 1e-9 from (0:inf);              // Lg
@@ -138,8 +137,6 @@ module aretank(RFIN, RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0);
         // ---- protect, joined to the pad (prot = 1) or not (prot = 0) ----
         I(RFIN, P) <+ (prot == 1 ? glink : gopen)*V(RFIN, P);
         I(P, VSS) <+ cwpad_g*V(P, VSS) + ddt(cwpad_c*V(P, VSS));
-        // pad_diodes: the down-diode and the three-diode string, pad to VSS
-        I(P, VSS) <+ pd_g*V(P, VSS) + ddt(pd_c*V(P, VSS));
         // the tank: Lt, a coil of Q = 15 at 5.5 GHz ...
         V(b_lt) <+ lt_l*ddt(I(b_lt)) + `W0*lt_l/`QCOIL*I(b_lt);
         // ... in parallel with trim_bank: C0, and the units Cu2 (4 Cu), Cu1 (2 Cu), Cu0 (Cu)
@@ -176,9 +173,9 @@ module aretank(RFIN, RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0);
         I(XR, VSS) <+ cln_g*V(XR, VSS) + ddt(cln_c*V(XR, VSS));
 
         // ---- lna ----
-        // Csh, pad to VSS: junction C (the kit's ESD diodes) with its loss
-        I(RFIN, VSS) <+ dsh_g*V(RFIN, VSS) + ddt(dsh_c*V(RFIN, VSS));
-        I(RFIN, VSS) <+ cwsh_g*V(RFIN, VSS) + ddt(cwsh_c*V(RFIN, VSS));
+        // pad_diodes, the pad's shunt arm (the match's shunt C): the down-diodes
+        // and the up-diodes to VSS, junction C with its loss and the cell's wiring
+        I(RFIN, VSS) <+ pd_g*V(RFIN, VSS) + ddt(pd_c*V(RFIN, VSS));
         // Cb, pad to A
         I(RFIN, ib) <+ V(RFIN, ib)/cb_r;
         I(ib, A) <+ ddt(cb_c*V(ib, A));

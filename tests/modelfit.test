@@ -49,6 +49,17 @@ test twoport-swapped {ports swapped, the shunts come back swapped (70 fF at port
     lassign [fit::parallel_gc $y1] g1 c1
     near $c1 70e-15 0.01
 } -result 1
+test coupled {a cell of two shunts with no coupling: the shunts come back, the coupling is zero} -body {
+    set y1 [list 1e-4 [expr {$w0*30e-15}]]; set y2 [list 2e-4 [expr {$w0*70e-15}]]
+    lassign [fit::coupled $y1 {-0.0 -0.0} $y2] ys a b
+    list [expr {[rf::cabs $ys] == 0}] [near [lindex $a 1] [lindex $y1 1] 1e-12] [near [lindex $b 0] 2e-4 1e-12]
+} -result {1 1 1}
+test coupled-pi {on the pi network it splits as twoport does} -body {
+    expr {[fit::coupled $y11 $y21 $y22] eq [fit::twoport $y11 $y21 $y22]}
+} -result 1
+test twoport-open {an element with no series path fails} -body {
+    fit::twoport $y11 {-0.0 -0.0} $y22
+} -returnCodes error -match glob -result {*no series path*}
 test series-rc-sign {a current read with the wrong sign is caught (not capacitive)} -body {
     fit::series_rc [rf::cscale $ya -1]
 } -returnCodes error -match glob -result {*not capacitive*}
@@ -150,5 +161,16 @@ test levels-source {an ideal source in a level is refused} -body {
 test levels-missing {a missing level file fails} -body {
     fit::read_levels $here cases/none.spice
 } -returnCodes error -result * -match glob
+
+# the parameters a Verilog-A module declares
+test va-params {every parameter, over lines and past comments and an attribute, in order} -body {
+    fit::va_params [file join $here cases va_params.va]
+} -result {view ga ca lb rb}
+test va-params-none {a file that declares no parameter fails} -body {
+    fit::va_params [file join $here cases levels_good.spice]
+} -returnCodes error -match glob -result {*declares no parameter*}
+test va-params-missing {a missing Verilog-A file fails} -body {
+    fit::va_params [file join $here cases none.va]
+} -returnCodes error -match glob -result {*no Verilog-A file*}
 
 cleanupTests

@@ -11,6 +11,10 @@
 #   fit::twoport Y11 Y21 Y22   an element between two signal nodes: its series
 #                           admittance -Y21 and the shunts Y11 + Y21 and
 #                           Y22 + Y21 to the ground; returns {ys y1 y2}
+#   fit::coupled Y11 Y21 Y22   a cell of two ports, each a shunt to its rail,
+#                           coupled by its wiring: the same split, but the
+#                           coupling -Y21 may be zero (a schematic has no
+#                           wiring between the ports)
 #   fit::bank YS            the trim bank: YS is the series admittance of the
 #                           bank (-Y21 from A to B) for the codes 0..7 in
 #                           order. The units are in parallel, so
@@ -30,6 +34,9 @@
 #                           both are positive (a sign or a port swapped).
 #   fit::spice_num S       a SPICE number with its scale suffix (60f, 1.25n, 1meg)
 #   fit::read_levels ROOT FILES   the elements of the hand-written SPICE levels
+#   fit::va_params FILE     the names of the parameters that a Verilog-A file
+#                           declares (parameter real|integer a = .., b = ..;),
+#                           in order; fails on a missing file or none declared
 #   fit::y_at FILE VECS     reads a one-point wrdata file (frequency w0) of
 #                           complex vectors and returns their values in the
 #                           order of VECS; fails on a missing file or vector,
@@ -69,10 +76,14 @@ proc fit::parallel_gc {y {what "an element"}} {
 }
 
 proc fit::twoport {y11 y21 y22 {what "an element"}} {
-    foreach v [list $y11 $y21 $y22] n {Y11 Y21 Y22} { check $v "$what $n" }
-    set ys [rf::cscale $y21 -1.0]
+    lassign [coupled $y11 $y21 $y22 $what] ys y1 y2
     if {[lindex $ys 1] == 0 && [lindex $ys 0] <= 0} { error "modelfit: $what has no series path (Y21 = $y21)" }
-    list $ys [rf::c+ $y11 $y21] [rf::c+ $y22 $y21]
+    list $ys $y1 $y2
+}
+
+proc fit::coupled {y11 y21 y22 {what "a cell"}} {
+    foreach v [list $y11 $y21 $y22] n {Y11 Y21 Y22} { check $v "$what $n" }
+    list [rf::cscale $y21 -1.0] [rf::c+ $y11 $y21] [rf::c+ $y22 $y21]
 }
 
 proc fit::bank {ys} {
@@ -201,4 +212,23 @@ proc fit::read_levels {root files} {
         }
     }
     return $out
+}
+
+# The parameters a Verilog-A file declares: every name of each
+# "parameter real|integer NAME = VALUE [from RANGE], NAME = ...;" statement,
+# comments (// and /* */) stripped, a statement over several lines joined.
+proc fit::va_params {file} {
+    if {![file readable $file]} { error "modelfit: no Verilog-A file $file" }
+    set fh [open $file]; set text [read $fh]; close $fh
+    regsub -all {/\*.*?\*/} $text " " text
+    regsub -all {//[^\n]*} $text "" text
+    set names {}
+    foreach {all body} [regexp -all -inline {\mparameter\s+(?:real|integer)\s+([^;]*);} $text] {
+        foreach {m name} [regexp -all -inline {(?:^|,)\s*([A-Za-z_]\w*)\s*=} $body] {
+            if {$name in $names} { error "modelfit: $file declares parameter $name twice" }
+            lappend names $name
+        }
+    }
+    if {$names eq {}} { error "modelfit: $file declares no parameter" }
+    return $names
 }

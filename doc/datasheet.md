@@ -507,12 +507,17 @@ model/aretank.va is the IP's behavioural view for the receive chain's
 designers: a linear, continuous-time module with the top cell's ports (RFIN,
 RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0) that gives gain and input match
 against frequency and trim code. It reads like the circuit: every element of
-the SPICE levels (pads, the pad's junction shunt Dsh, Cb, Lg, RB, the wire loads,
+the SPICE levels (pads, Cb, Lg, RB, the wire loads,
 Ls, Ld, Co, Cp, Ro, the decap, Lt, Cx, the bleed Rb, the clamps' series
 resistance) is an element of the model, each leaf cell (pad_diodes and
 gate_clamp among them, each a one-port at its node: the pad, M1's gate, the
 drain) is the admittance its block run gives, and each coil is
-its own equation (V = L dI/dt + R I, R = 2π·5.5 GHz·L/15). A unit of the bank is
+its own equation (V = L dI/dt + R I, R = 2π·5.5 GHz·L/15). pad_diodes, the
+pad's shunt arm and the input match's shunt C, is the lna level's, so it stays
+on the pad in every view of the model, as in the rf bench's LNA without
+protection, and the model bench prints the share of the gain that its loss and
+gate_clamp's take and the penalty leaves out (esd_loss_share_db, row
+model_esd_loss_share). A unit of the bank is
 Cu in series with its switch, Ron closed and Coff open, the state
 s = ½(1 + tanh((V(TRIMk) − V(VDD)/2)/0.05 V)) smooth in the pin voltage; the
 core is its 4 × 4 admittance matrix at G, S, D and the bias node, read at the
