@@ -35,8 +35,10 @@
 #      clamps alone on the pad (prot = 2), and on the three lossless cards at
 #      prot = 1;
 #   4. runs the transistors (aretank_core with the rf bench's ports and link)
-#      over the eight codes at 4.5, 5.0, 5.5, 6.0 and 6.5 GHz, and protect
-#      alone at each code for |Z_ESD|; picks the code with trim/trim.tcl;
+#      over the eight codes at 4.5, 5.0, 5.5, 6.0 and 6.5 GHz, and with the
+#      link open (the same LNA without protection, pad_diodes kept) at 5.5 GHz,
+#      and protect alone at each code for |Z_ESD|; picks the code with
+#      trim/trim.tcl;
 #   5. prints (name = number):
 #      s21_err_db       |S21 model - S21 transistors| at 5.5 GHz at the
 #                       transistors' trimmed code (the locked row model)
@@ -44,6 +46,8 @@
 #                       transistors' pickable codes (within 0.01 dB)
 #      s21_err_wide_db  the same over 4.5 to 6.5 GHz (printed)
 #      s11_err_db       |S11 model - S11 transistors| in dB, 5.5 GHz, trimmed code
+#      s21_err_unprot_db  |S21 model - S21 transistors| without protection
+#                       (prot = 0, the link open), 5.5 GHz (printed)
 #      zesd_err_pct     the worst |Z_ESD| error of the model over the eight
 #                       codes at 5.5 GHz, in per cent of the transistors'
 #      zpeak_code_err   the model's |Z|-peak code less the transistors'
@@ -509,6 +513,7 @@ foreach code $codes {
     }
     lappend tctl "ac lin 5 4.5e9 6.5e9" "wrdata $dir/tr$code.txt v(rfin) v(rfout) v(pz)"
 }
+lappend tctl "alter rlink = 1e12" "ac lin 1 $f0 $f0" "wrdata $dir/tr_unprot.txt v(rfin) v(rfout)"
 deck::run $dir transistors [list \
     "* aretank model bench: the transistors at $corner" \
     {*}[deck::includes] \
@@ -590,6 +595,9 @@ foreach c $codes {
 }
 set s21u [db [lindex [ms 0 $f0 u] 1]]
 set s21n [db [lindex [ms 0 $f0 n] 1]]
+# without protection: the model (prot = 0) against the transistors, link open
+set t [rf::read_wrdata $dir/tr_unprot.txt]
+set s21tu [db [lindex [s_of [lindex [dict get $t v(rfin)] [row_at $t $f0]] [lindex [dict get $t v(rfout)] [row_at $t $f0]]] 1]]
 # the loss of pad_diodes and gate_clamp, which the reference LNA keeps
 set s21p [dict get $tab_m $code]
 foreach v {e a g} { set loss($v) [expr {[db [lindex [ms $code $f0 $v] 1]] - $s21p}] }
@@ -624,6 +632,7 @@ set figures [list \
     s21_err_band_db $band \
     s21_err_wide_db $wide \
     s11_err_db $s11err \
+    s21_err_unprot_db [expr {abs($s21u - $s21tu)}] \
     zesd_err_pct $zerr \
     zpeak_code_err [expr {$zpm - $zpt}] \
     s21_db [dict get $tab_m $code_m] \
