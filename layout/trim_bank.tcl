@@ -90,7 +90,7 @@ proc draw_trim_bank {} {
     # C0 beside the array, its bottom plate (B) merged with the dummy ring's
     # (c0w um square, the schematic's C0; its plate 1.2 um wider; right edge on
     # the dummy ring at -3.8, bottom edge on the B tab below it at -8.95)
-    set c0w 12.9
+    set c0w 16.7
     bank_place c0 cap_cmim [list w $c0w l $c0w] [expr {-5.0-$c0w}] -8.95
 
     # Dummy ring: Metal5 (bottom plates) and TopMetal1 (top plates) each one piece,

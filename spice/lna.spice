@@ -43,7 +43,7 @@ XCb IN A cap_cmim w=60u l=60u m=1
 * (M1's Cgs and the drawn gate clamp's 323 fF) and with Csh matches the gate to
 * 50 ohm at B_L = -1.23 mS at tt (lna_alone, extracted cells), where the pick
 * lands on the tank's |Z| peak (rf, tt: xstar_off -0.07, code 3 on the peak).
-XLg A G coil l=2.09n
+XLg A G coil l=2.0n
 * RB: bias feed from the mirror node to the gate, 5.0 kohm of rppd (0.5 x 9.6 um);
 * it shunts the gate by 0.2 mS, about 0.1 dB of NF.
 XRB IREF G VSS rppd w=0.5u l=9.6u b=0 m=1
@@ -64,7 +64,7 @@ XCwB IREF VSS cparasitic C=5f
 * clamp's C and the Csh-Lg match take to 50 ohm; more Ls costs gain, and 0.28 nH
 * gives back what Ld near the drain resonance costs: worst S21 13.97 dB (rf,
 * ss_hot), 15.36 dB at tt; K >= 1.5 at the five corners (lna_alone, extracted).
-XLs S VSS coil l=0.28n
+XLs S VSS coil l=0.22n
 * Ld: drain coil, 2.6 nH: its parallel R (Q*wL = 1.35 kohm) sets the gain; it
 * resonates the drain C (about 0.1 pF with the 144 um cascode, the drawn gate
 * clamp's diode DD and its wiring, 11 fF to VDD and 6.8 fF to VSS) and the series

@@ -16,8 +16,8 @@ C = C0 + units 4Cu (TRIM2), 2Cu (TRIM1), Cu (TRIM0), each unit a cap_cmim in ser
 with an lv NMOS switch on the B side; 1 closes a switch.} -600 -560 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} -400 -200 0 0 {name=C0
 model=cap_cmim
-w=12.9u
-l=12.9u
+w=16.7u
+l=16.7u
 m=1
 spiceprefix=X
 }
