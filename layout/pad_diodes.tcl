@@ -1,5 +1,5 @@
-# pad_diodes.tcl: the drawing of pad_diodes, the CDM primary at the RF pad, in Magic.
-# Ports PAD VDD VSS. The diodes are the kit's fixed ESD cells (draw_esd_unit in
+# pad_diodes.tcl: the drawing of pad_diodes, the pad's shunt arm and CDM primary, in
+# Magic. Ports PAD VDD VSS. The diodes are the kit's fixed ESD cells (draw_esd_unit in
 # draw.tcl); every wire, via, column and bus below is painted by hand.
 #   OUT=build/layout/pad_diodes magic -dnull -noconsole -rcfile $MAGICRC layout/pad_diodes.tcl
 # (`make build/layout/pad_diodes.gds`) writes OUT/pad_diodes.gds.
@@ -15,144 +15,191 @@
 # 63 mA and TopVia2 400 mA a cut (Via1's figure times the smaller of the kit's DC
 # ratio to Via1, 3.5 and 25, and the cut's area ratio, 4.9 and 22). No credit is
 # taken for a CDM pulse being about 100 times shorter than the HBM pulse the kit's
-# cell is rated for. Design current: 6 A through DN and through the string, the
-# peak of the cdm bench's calibration into 1 ohm at 500 V (architecture.md); a
-# unit takes half of its element's current, 3 A, more than its HBM rating: the
-# unit's own metal is the kit's, sized for 150 ns.
+# cell is rated for.
+# Design current: 8 A through each half, DN (VSS to PAD) and DU (PAD to VSS): the
+# cdm bench's calibration peak into 1 ohm at 500 V is 8.09 A, and the pin's peak in
+# the circuit about 7.4 A. Shared by a half's units: a DN unit 8/7 = 1.15 A, a DU
+# unit 8/10 = 0.80 A; a unit's own metal is the kit's, sized for its HBM rating.
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # ---- pad_diodes ------------------------------------------------------------------
-# Ports PAD VDD VSS. Two rows of four units, one unit of each element a row, in the
-# order VSS |DN| PAD |S1| N1 |S2| N2 |S3| VSS, so that each net between two units
-# meets in one column (the gap between them), and each column runs through both
-# rows:
-#   DN: diodevss_2kv x 2 (schematic m=2), mirrored: its VSS pin on the left, PAD
-#       on the right; its n-well ring on VDD.
-#   S1, S2, S3: diodevdd_2kv x 2 each: anode (centre finger) on the left, its
-#       n-well (cathode) on the right; p+ rings on VSS.
-# From the bottom: the VSS bus, row 0, row 1, the PAD landing. The VSS columns (the
-# cell's two edges) go down into the VSS bus, the PAD column up into its landing;
-# N1 and N2 stay on Metal2..Metal5 between the rows. VDD (the DN rings) is a
-# Metal1/Metal2 line at the left edge.
+# Ports PAD VDD VSS. Three rows of six slots, 17 units:
+#   row 2 (top):    DN DN DN DN DN DN
+#   row 1:          DN DU DU DU DU DU
+#   row 0 (bottom): DU DU DU DU DU --
+# DN: diodevss_2kv (schematic m=7), its n-well ring on VDD. DU: diodevdd_2kv
+# (m=10), its n-well pin and its p+ ring both on VSS. Both kit cells have the centre
+# finger (PAD) on one side and the other terminal (VSS in both halves here) on the
+# other, so the slots alternate, even ones mirrored, and every gap between two
+# units is one net, the same through all rows:
+#   VSS |s0| PAD |s1| VSS |s2| PAD |s3| VSS |s4| PAD |s5| VSS
+# Three PAD columns (each two units a row) join a PAD bus above row 2; four VSS
+# columns go down into the VSS bus under row 0. The DN units are grouped in row 2
+# and at s0 of row 1, so that their VDD rings join on Metal1, and so that no PAD
+# column carries more than three DN units (3.43 A) or four DU units (3.2 A).
 proc draw_pad_diodes {} {
     draw_start pad_diodes
     draw_esd_read pad_diodes
-    set g 4.2          ;# ring to ring in a row: the columns' Metal2 stays under 10 um wide (Mn.f)
+    set g 0.8          ;# ring to ring in a row (NW.b 0.62 between DN wells; the pins of a gap overlap)
     set pitch [expr {9.72 + $g}]
-    set gr 1.0         ;# row to row (rings 1 um apart; the columns run through)
-    set bus 8.0        ;# bus height: TopMetal1 + TopMetal2, 1.25 A/um: 10 A for 6 A
-    set yr0 $bus
-    set yr1 [expr {$yr0 + 37.05 + $gr}]
-    set ytop [expr {$yr1 + 37.05}]
+    set gr 1.0         ;# row to row (DN's n-well to DU's inner n-well 2.56 um, NW.b1 1.8)
+    set rh 37.05       ;# a unit's ring height
+    set vbus 7.0       ;# VSS bus height: TopMetal1 + TopMetal2, 1.25 A/um: 8.75 A for 8 A
+    set pbus 7.0       ;# PAD bus height, the same
+    set yr0 $vbus
+    set yr {}
+    for {set r 0} {$r < 3} {incr r} { lappend yr [expr {$yr0 + $r * ($rh + $gr)}] }
+    set ytop [expr {[lindex $yr 2] + $rh}]
+    set plan {
+        {DU DU DU DU DU -}
+        {DN DU DU DU DU DU}
+        {DN DN DN DN DN DN}
+    }
+    set kit {DN diodevss_2kv DU diodevdd_2kv}
 
     # The units: u(row,slot) = pins and ring.
-    foreach r {0 1} yr [list $yr0 $yr1] {
-        set u($r,0) [draw_esd_unit diodevss_2kv 0 $yr 1]
-        for {set k 1} {$k <= 3} {incr k} {
-            set u($r,$k) [draw_esd_unit diodevdd_2kv [expr {$k * $pitch}] $yr 0]
+    for {set r 0} {$r < 3} {incr r} {
+        for {set s 0} {$s < 6} {incr s} {
+            set t [lindex $plan $r $s]
+            if {$t eq "-"} continue
+            set u($r,$s) [draw_esd_unit [dict get $kit $t] [expr {$s * $pitch}] [lindex $yr $r] [expr {$s % 2 == 0}]]
         }
     }
 
     # ---- columns ----
-    # c0 VSS: DN's VSS pins (the left edge); c1 PAD: DN's PAD pins and S1's anodes;
-    # c2 N1: S1's wells and S2's anodes; c3 N2: S2's wells and S3's anodes; c4 VSS:
-    # S3's wells (the right edge). In a row a unit's pin takes 3 A: at least 170
-    # cuts of Via2, Via3, Via4 under it (18 mA each); a pin of 3.6 x 21.6 um holds
-    # 308 to 315 at Magic's 0.48 um via pitch (counted in the GDS).
-    set pv {}; set pp {}; set p1 {}; set p2 {}; set pw {}
-    foreach r {0 1} {
-        lappend pv [list [dict get $u($r,0) other]]
-        lappend pp [list [dict get $u($r,0) pad] [dict get $u($r,1) pad]]
-        lappend p1 [list [dict get $u($r,1) other] [dict get $u($r,2) pad]]
-        lappend p2 [list [dict get $u($r,2) other] [dict get $u($r,3) pad]]
-        lappend pw [list [dict get $u($r,3) other]]
+    # A PAD column k takes the pad pins of slots 2k and 2k+1; a VSS column k the
+    # other pins of slots 2k-1 and 2k (column 0 the left edge, 3 the right edge).
+    for {set k 0} {$k < 3} {incr k} { set pc($k) {} }
+    for {set k 0} {$k < 4} {incr k} { set vc($k) {} }
+    for {set r 0} {$r < 3} {incr r} {
+        for {set k 0} {$k < 3} {incr k} {
+            set pr {}
+            foreach s [list [expr {2 * $k}] [expr {2 * $k + 1}]] {
+                if {[info exists u($r,$s)]} { lappend pr [dict get $u($r,$s) pad] }
+            }
+            lappend pc($k) $pr
+        }
+        for {set k 0} {$k < 4} {incr k} {
+            set pr {}
+            foreach s [list [expr {2 * $k - 1}] [expr {2 * $k}]] {
+                if {[info exists u($r,$s)]} { lappend pr [dict get $u($r,$s) other] }
+            }
+            if {[llength $pr]} { lappend vc($k) $pr }
+        }
     }
-    set ylo [expr {$yr0 + 3.6}]          ;# the pins' extent over both rows
-    set yhi [expr {$yr1 + 33.45}]
-    set rowpins [list [list $ylo [expr {$yr0 + 33.45}]] [list [expr {$yr1 + 3.6}] $yhi]]
-    # Metal3..Metal5 of the PAD and left VSS columns only over each row's pins (the
-    # rows are joined on TopMetal, below), which keeps the pad's wiring capacitance
-    # down; N1, N2 and the right VSS column (which takes the rings' ties) run
-    # through.
-    lassign [draw_esd_column $pv $rowpins metal5] c0a c0b
-    lassign [draw_esd_column $pp $rowpins metal5] c1a c1b
-    lassign [draw_esd_column $p1 [list [list $ylo $yhi]] metal5] c2a c2b
-    lassign [draw_esd_column $p2 [list [list $ylo $yhi]] metal5] c3a c3b
-    draw_name N1 metal3 $c2a $ylo $c2b [expr {$ylo + 2.0}]
-    draw_name N2 metal3 $c3a $ylo $c3b [expr {$ylo + 2.0}]
-    lassign [draw_esd_column $pw [list [list $yr0 $ytop]] metal5] c4a c4b
+    # Spans of each row's pins: the pad pins (7.745 to 29.315 um in the ring), the
+    # other pins (3.725 to 33.335 um).
+    set ppins {}
+    set opins {}
+    foreach y $yr {
+        lappend ppins [list [expr {$y + 7.745}] [expr {$y + 29.315}]]
+        lappend opins [list [expr {$y + 3.6}] [expr {$y + 33.45}]]
+    }
+    # PAD columns: Metal3..Metal5 over each row's pad pins only (the rows are joined
+    # on TopMetal), which keeps the pad's wiring capacitance down.
+    for {set k 0} {$k < 3} {incr k} {
+        set pcx($k) [draw_esd_column $pc($k) $ppins metal5]
+    }
+    # VSS columns: Metal3..Metal5 from the VSS bus up through all rows (the rings'
+    # Via1/Via2 ties, below, sit under them between the rows), Via3 and Via4 only
+    # over each row's pins (Via3 over the ties' Via2 would be cut in two grids).
+    set yvt [expr {[lindex $yr 2] + 33.45}]
+    for {set k 0} {$k < 4} {incr k} {
+        set vcx($k) [draw_esd_column $vc($k) {} metal5]
+        lassign $vcx($k) a b
+        foreach l {metal3 metal4 metal5} { draw_rect $l $a $yr0 $b $yvt }
+        draw_esd_column $vc($k) $opins metal5
+    }
 
-    # VDD: a Metal1 + Metal2 line 3 um wide left of DN (0.69 A: it carries only the
-    # DN well ring's substrate diode, on when VDD falls below VSS), its Metal1 merged
-    # with the left side of each DN ring over the rows' whole height (under DN's VSS
-    # pins: VDD to VSS capacitance, a decap).
-    set xv2 [expr {$c0a - 0.6}]
+    # ---- rings ----
+    # DU's p+ rings (VSS): Metal1 across the gaps at their ring rows (row 0 slots
+    # 0-4, row 1 slots 1-5) and over the gap between rows 0 and 1 (slots 1-4), tied
+    # to VSS columns 1 and 2 by Via1/Via2 pads at each ring row.
+    set y0 [lindex $yr 0]; set y1 [lindex $yr 1]; set y2 [lindex $yr 2]
+    set x0 0.0
+    set xs1 $pitch
+    set xe4 [expr {4 * $pitch + 9.72}]
+    set xe5 [expr {5 * $pitch + 9.72}]
+    draw_rect metal1 $x0 $y0 $xe4 [expr {$y0 + 1.35}]
+    draw_rect metal1 $x0 [expr {$y0 + 35.7}] $xe4 [expr {$y0 + $rh}]
+    draw_rect metal1 $xs1 [expr {$y0 + 35.7}] $xe4 [expr {$y1 + 1.35}]
+    draw_rect metal1 $xs1 $y1 $xe5 [expr {$y1 + 1.35}]
+    draw_rect metal1 $xs1 [expr {$y1 + 35.7}] $xe5 [expr {$y1 + $rh}]
+    foreach k {1 2} {
+        lassign $vcx($k) a b
+        foreach {ya yb} [list [expr {$y0 + 0.1}] [expr {$y0 + 1.25}] \
+                             [expr {$y0 + 35.8}] [expr {$y1 + 1.25}] \
+                             [expr {$y1 + 35.8}] [expr {$y1 + 36.95}]] {
+            draw_rect metal2 $a $ya $b $yb
+            draw_rect via1 [expr {$a + 0.06}] [expr {$ya + 0.06}] [expr {$b - 0.06}] [expr {$yb - 0.06}]
+            draw_rect via2 [expr {$a + 0.06}] [expr {$ya + 0.06}] [expr {$b - 0.06}] [expr {$yb - 0.06}]
+        }
+    }
+    # DN's n-well rings (VDD): Metal1 across the gaps at row 2's ring rows, and over
+    # the gap between rows 1 and 2 at slot 0.
+    draw_rect metal1 $x0 $y2 $xe5 [expr {$y2 + 1.35}]
+    draw_rect metal1 $x0 [expr {$y2 + 35.7}] $xe5 $ytop
+    draw_rect metal1 $x0 [expr {$y1 + 35.7}] 9.72 [expr {$y2 + 1.35}]
+    # VDD: a Metal1 + Metal2 line 3 um wide left of VSS column 0, from row 1 up,
+    # tied to the DN rings of slot 0 by Metal1 bands along their ring rows (a Metal1
+    # sheet over 5 um wide would need 0.6 um from DN's inner ring, M1.f).
+    set xv2 [expr {[lindex $vcx(0) 0] - 0.6}]
     set xv1 [expr {$xv2 - 3.0}]
-    draw_rect metal1 $xv1 $yr0 0.6 $ytop
-    draw_rect metal2 $xv1 $yr0 $xv2 $ytop
-    draw_rect via1 [expr {$xv1 + 0.06}] [expr {$yr0 + 0.06}] [expr {$xv2 - 0.06}] [expr {$ytop - 0.06}]
-
-    # The p+ rings of S1..S3 (VSS): Metal1 across the gaps at the ring rows and over
-    # the gap between the rows, tied to c4 (the right VSS column) by Via1/Via2 pads
-    # on the rings under it.
-    set sx1 [lindex [dict get $u(0,1) ring] 0]
-    set sx2 [lindex [dict get $u(0,3) ring] 2]
-    draw_rect metal1 $sx1 $yr0 $sx2 [expr {$yr0 + 1.35}]
-    draw_rect metal1 $sx1 [expr {$yr0 + 37.05 - 1.35}] $sx2 [expr {$yr1 + 1.35}]
-    draw_rect metal1 $sx1 [expr {$ytop - 1.35}] $sx2 $ytop
-    # DN's n-well rings (VDD): Metal1 over the gap between the rows.
-    draw_rect metal1 0 [expr {$yr0 + 37.05 - 1.35}] 9.72 [expr {$yr1 + 1.35}]
-    set rx1 [expr {$sx2 - 1.25}]
-    set rx2 [expr {$sx2 - 0.1}]
-    foreach {ya yb} [list [expr {$yr0 + 0.1}] [expr {$yr0 + 1.25}] \
-                         [expr {$yr0 + 35.8}] [expr {$yr1 + 1.25}] \
-                         [expr {$ytop - 1.25}] [expr {$ytop - 0.1}]] {
-        draw_rect metal2 $rx1 $ya $rx2 $yb
-        draw_rect via1 [expr {$rx1 + 0.06}] [expr {$ya + 0.06}] [expr {$rx2 - 0.06}] [expr {$yb - 0.06}]
-        draw_rect via2 [expr {$rx1 + 0.06}] [expr {$ya + 0.06}] [expr {$rx2 - 0.06}] [expr {$yb - 0.06}]
+    draw_rect metal1 $xv1 $y1 $xv2 $ytop
+    draw_rect metal2 $xv1 $y1 $xv2 $ytop
+    draw_rect via1 [expr {$xv1 + 0.06}] [expr {$y1 + 0.06}] [expr {$xv2 - 0.06}] [expr {$ytop - 0.06}]
+    foreach {b1 b2} [list $y1 [expr {$y1 + 1.35}] [expr {$y1 + 35.7}] [expr {$y2 + 1.35}] [expr {$ytop - 1.35}] $ytop] {
+        draw_rect metal1 $xv1 $b1 1.35 $b2
     }
 
     # ---- up to the buses ----
-    # The VSS columns (c0 widened over the VDD line, c4 to the right) and the PAD
-    # column get TopVia1 and TopMetal1 over their length, and TopMetal2 on that:
-    # 7.2 um of TopMetal1 + TopMetal2 carries 9 A, and a column's 6 A (both rows)
-    # reaches the bus through it. TopVia1 over each row's pins (the Metal5 there),
-    # kept 0.42 um inside TopMetal1 and Metal5 (TV1.c, TV1.d): at least 90 cuts a
-    # row wanted (63 mA each: 5.7 A for a row's 3 A). TopVia2 where there is no TopVia1
-    # (cuts stacked on TopVia1 come out of Magic's GDS rules overlapping): between
-    # the rows and at the column's ends, at least 0.3 um from TopVia1 and from the
-    # bus; a column's TopMetal1 and TopMetal2 both meet the bus's. Counted in the
-    # GDS: 105 TopVia1 cuts a row in each VSS column and 280 in the PAD column;
-    # TopVia2 12 cuts in each VSS column (400 mA each: 4.8 A, more than the 2.4 A
-    # that TopMetal1 alone can't take of 6 A) and 36 in the PAD column.
-    set xb1 $xv1
-    set xb2 [expr {$c4b + 3.6}]
-    set tops [list \
-        [list $c0a $c0b $xv1 $c0b $yr0 $yhi] \
-        [list $c1a $c1b $c1a $c1b $ylo $ytop] \
-        [list $c4a $c4b $c4a $xb2 $yr0 $yhi]]
+    # Every column gets TopMetal1 + TopMetal2 over its length, TopVia1 over each
+    # row's pins (the Metal5 there), kept 0.42 um inside TopMetal1 and Metal5 (TV1.c,
+    # TV1.d), and TopVia2 where there is no TopVia1 (cuts stacked on TopVia1 come out
+    # of Magic's GDS rules overlapping): between the rows and at the columns' ends,
+    # 0.3 um from TopVia1 and from the buses. PAD columns run from row 0's pad pins
+    # up into the PAD bus; VSS columns from the VSS bus up to row 2's pins.
+    # A VSS column's TopMetal covers its Metal3..Metal5; a PAD column's is 3.0 um
+    # wide on the column's centre, 3.75 A for the 3.43 A of PAD column 0 over row 2
+    # (the most any PAD column carries): over the column's full 3.8 um it gave the
+    # pad 4 fF more to VSS in Magic's extraction (285.5 against 281.1 fF).
+    set wtp 3.0
+    set tops {}
+    for {set k 0} {$k < 3} {incr k} {
+        lassign $pcx($k) a b
+        set c [expr {($a + $b) / 2.0}]
+        set tp($k) [list [expr {$c - $wtp / 2.0}] [expr {$c + $wtp / 2.0}]]
+        lappend tops [list {*}$tp($k) [expr {[lindex $yr 0] + 7.745}] $ytop $ppins]
+    }
+    for {set k 0} {$k < 4} {incr k} {
+        lassign $vcx($k) a b
+        lappend tops [list $a $b $yr0 $yvt $opins]
+    }
     foreach t $tops {
-        lassign $t m1 m2 a1 a2 b1 b2
-        draw_rect metal6 $a1 $b1 $a2 $b2
-        draw_rect metal7 $a1 $b1 $a2 $b2
+        lassign $t a b b1 b2 spans
+        draw_rect metal6 $a $b1 $b $b2
+        draw_rect metal7 $a $b1 $b $b2
         set yfree [expr {$b1 + 0.3}]
-        foreach rp $rowpins {
+        foreach rp $spans {
             lassign $rp s1 s2
-            draw_rect via5 [expr {$m1 + 0.32}] [expr {$s1 + 0.32}] [expr {$m2 - 0.32}] [expr {$s2 - 0.32}]
-            if {$s1 - 0.3 - $yfree >= 1.9} { draw_rect via6 $a1 $yfree $a2 [expr {$s1 - 0.3}] }
+            draw_rect via5 [expr {$a + 0.32}] [expr {$s1 + 0.32}] [expr {$b - 0.32}] [expr {$s2 - 0.32}]
+            if {$s1 - 0.3 - $yfree >= 1.9} { draw_rect via6 $a $yfree $b [expr {$s1 - 0.3}] }
             set yfree [expr {$s2 + 0.3}]
         }
-        if {$b2 - 0.3 - $yfree >= 1.9} { draw_rect via6 $a1 $yfree $a2 [expr {$b2 - 0.3}] }
+        if {$b2 - 0.3 - $yfree >= 1.9} { draw_rect via6 $a $yfree $b [expr {$b2 - 0.3}] }
     }
-    # The VSS bus under row 0, the cell's width; over row 1 the PAD column goes on
-    # as the pad's landing, 7.2 um wide (9 A): a bus of the cell's width there gave
-    # the pad 11 fF more to VSS in Magic's extraction.
+    # The VSS bus under row 0, the cell's width; the PAD bus over row 2, from PAD
+    # column 0 to PAD column 2 only.
+    set xb1 $xv1
+    set xb2 [lindex $vcx(3) 1]
     draw_bus $xb1 0 $xb2 $yr0
-    draw_bus $c1a $ytop $c1b [expr {$ytop + $bus}]
+    set xp1 [lindex $tp(0) 0]
+    set xp2 [lindex $tp(2) 1]
+    draw_bus $xp1 $ytop $xp2 [expr {$ytop + $pbus}]
 
-    draw_port PAD metal7 $c1a $ytop $c1b [expr {$ytop + $bus}]
-    draw_port VDD metal2 $xv1 $yr0 $xv2 $ytop
+    draw_port PAD metal7 $xp1 $ytop $xp2 [expr {$ytop + $pbus}]
+    draw_port VDD metal2 $xv1 $y1 $xv2 $ytop
     draw_port VSS metal7 $xb1 0 $xb2 $yr0
     draw_save pad_diodes
 }
