@@ -17,9 +17,41 @@
 # taken for a CDM pulse being about 100 times shorter than the HBM pulse the kit's
 # cell is rated for.
 # Design current: 8 A through each half, DN (VSS to PAD) and DU (PAD to VSS): the
-# cdm bench's calibration peak into 1 ohm at 500 V is 8.09 A, and the pin's peak in
-# the circuit about 7.4 A. Shared by a half's units: a DN unit 8/7 = 1.15 A, a DU
-# unit 8/10 = 0.80 A; a unit's own metal is the kit's, sized for its HBM rating.
+# cdm bench's source at 500 V into 1 ohm peaks at 8.09 A (row cdm_cal_ipeak of
+# signoff/aretank_own.toml, 8.087 A at tt). A half's units share it: a DN unit
+# 8/7 = 1.14 A (under the 1.33 A its cell is rated for), a DU unit 8/10 = 0.80 A;
+# a unit's own metal is the kit's.
+#
+# Each path at 8 A against that rule. Widths are the drawing's (below); cuts were
+# counted in the GDS (build/layout/pad_diodes.gds) with klayout.db, a cut counted in
+# a column where its centre lies inside the column's Metal5 (Via2..TopVia1, one row
+# of pins a field) or TopMetal1 (TopVia2). A column's current is the most it
+# carries in either half; TopVia2 must carry what TopMetal1 alone can't (TopVia1
+# lands on TopMetal1).
+#   part                         drawn                 carries          needs
+#   VSS bus                      7.0 um TM1+TM2 8.75 A 8 A              6.4 um
+#     its TopVia2                102 cuts       40.8 A 8 - 3.5 = 4.5 A  12 cuts
+#   VSS columns 1, 2 (inner)     5.56 um        6.95 A 3.2 A (DU, 4)    2.6 um
+#     TopVia2                    14 cuts a column      3.2 - 2.78 A     2 cuts
+#     a row field: TopVia1       210 cuts       13.2 A 2.29 A (DN, 2)   37 cuts
+#     a row field: Via2, 3, 4    682 cuts each  12.3 A 2.29 A           128 cuts
+#   VSS column 0 (left edge)     3.64 um        4.55 A 2.29 A (DN, 2)   1.9 um
+#     TopVia2                    7 cuts         2.8 A  2.29 - 1.82 A    2 cuts
+#     a row field: TopVia1       105 cuts       6.6 A  1.14 A (one)     19 cuts
+#     a row field: Via2, 3, 4    434 cuts each  7.8 A  1.14 A           64 cuts
+#   VSS column 3 (right edge)    as column 0           1.14 A (DN, 1)
+#   PAD columns (TM1+TM2)        3.0 um         3.75 A 3.43 A (col 0:   2.8 um
+#                                                      3 DN; col 1 3.2 A DU)
+#     TopVia2                    19 cuts a column      3.43 - 1.5 A     5 cuts
+#     a row field: TopVia1       75 cuts        4.7 A  2.29 A (DN, 2)   37 cuts
+#     a row field: Via2, 3, 4    360 cuts each  6.5 A  2.29 A           128 cuts
+#                                (Via2 315 in column 2's row 0, one DU pin: 0.8 A)
+#   PAD bus                      7.0 um TM1+TM2 8.75 A 8 A              6.4 um
+#     its TopVia2                69 cuts        27.6 A 4.5 A            12 cuts
+# Every part meets the rule at 8 A; the tightest are the buses (9 % over) and the
+# PAD columns' TopMetal (9 % over). Against the kit's DC limits (doc/layout_esd.md:
+# TopMetal1 + TopMetal2 31 mA/um) the same 8 A would ask 260 um of bus: the drawing
+# holds to the pulse rule only.
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
@@ -37,7 +69,8 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # Three PAD columns (each two units a row) join a PAD bus above row 2; four VSS
 # columns go down into the VSS bus under row 0. The DN units are grouped in row 2
 # and at s0 of row 1, so that their VDD rings join on Metal1, and so that no PAD
-# column carries more than three DN units (3.43 A) or four DU units (3.2 A).
+# column carries more than three DN units (3.43 A) or four DU units (3.2 A), no
+# VSS column more than two DN units (2.29 A) or four DU units (3.2 A).
 proc draw_pad_diodes {} {
     draw_start pad_diodes
     draw_esd_read pad_diodes
