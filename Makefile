@@ -56,7 +56,7 @@ build/esd/%.spice: build/layout/%.gds build/xschem/%.spice layout/esd_netlist.tc
 	CELL=$* OUT=build/esd magic -dnull -noconsole -rcfile $(MAGICRC) layout/esd_netlist.tcl > build/esd/$*.log 2>&1 </dev/null
 	@test -s $@ || { cat build/esd/$*.log; echo "extract: no netlist for $* (build/esd/$*.log)"; exit 1; }
 
-build/merged/%.spice: build/layout/%.gds signoff/%.toml layout/merge.tcl
+build/merged/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml layout/merge.tcl
 	@mkdir -p build/merged
 	signoff extract signoff/$*.toml $* > build/merged/$*.extract.log 2>&1 || { cat build/merged/$*.extract.log; exit 1; }
 	tclsh layout/merge.tcl build/extracted/$*.spice $@

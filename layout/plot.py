@@ -4,7 +4,8 @@
 # under $PDK_ROOT/ihp-sg13g2/libs.tech/klayout): every layer in the kit's colours
 # and patterns, all levels of the hierarchy, fit to the cell, with the top cell's
 # port labels. Two rulers give the cell's width and height in um; a line under
-# the cell gives its name, its size, the command and the date of the picture.
+# the cell (two where one would be cut off) gives its name, its size, the command
+# and the date of the picture.
 #
 #   $PYTHON_EXE layout/plot.py build/layout/CELL.gds doc/layout_CELL.png [width_px]
 #
@@ -82,11 +83,17 @@ def render(gds, png, width):
     ruler(view, db.DPoint(cell.left - 22 * um, cell.bottom), db.DPoint(cell.left - 22 * um, cell.top),
           lay.Annotation.AlignRight, lay.Annotation.AlignCenter)
 
-    # The title: a text on a layer of the picture's own (in memory, never written).
-    title = (f"{top.name}: {w_um:.2f} x {h_um:.2f} um; {COMMAND} "
-             f"(layout/plot.py), {datetime.date.today().isoformat()}")
+    # The title: a text on a layer of the picture's own (in memory, never written),
+    # on two lines where one would be cut off (about 8 px a character).
+    head = f"{top.name}: {w_um:.2f} x {h_um:.2f} um;"
+    tail = f"{COMMAND} (layout/plot.py), {datetime.date.today().isoformat()}"
+    lines = [f"{head} {tail}"]
+    if 8 * len(lines[0]) > width - 20:
+        lines = [head, tail]
+        bottom += 16
     li = layout.layer(db.LayerInfo("plot_title"))
-    top.shapes(li).insert(db.DText(title, db.DTrans(cell.left - (left - 10) * um, cell.bottom - 62 * um)))
+    for i, line in enumerate(lines):
+        top.shapes(li).insert(db.DText(line, db.DTrans(cell.left - (left - 10) * um, cell.bottom - (62 + 16 * i) * um)))
     node = lay.LayerPropertiesNode()
     node.source = "plot_title"
     node.frame_color = 0x000000
