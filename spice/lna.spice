@@ -8,28 +8,25 @@
 * gate_clamp.
 * Input match: the gate sees M1's Cgs in series with wT*Ls, and beside it the gate
 * clamp's C to VSS (323 fF drawn), which takes the input's real part down to about
-* 15 ohm at G; an L match (a shunt C at the pad, Csh, then Cb and Lg in series) takes
-* it up to 50 ohm. That match has a Q near 1.2, so Csh's spread moves the pad's
-* susceptance: Csh is junction C (the kit's ESD diode, no MIM, no process corner),
-* not MIM. A 0.6 pF MIM Csh moved B_L by +-3 mS over MIM +-10 % (lna_alone, tt).
+* 15 ohm at G; an L match (a shunt C at the pad, then Cb and Lg in series) takes it
+* up to 50 ohm. The shunt C is pad_diodes, the pad's arm of ESD junctions (about
+* 0.72 pF with its wiring): junction C, no MIM, so the MIM corner does not move the
+* pad's susceptance through it (a 0.6 pF MIM shunt moved B_L by +-3 mS over MIM
+* +-10 %, lna_alone, tt).
 * The pad's susceptance without the protection, B_L, is aimed, not nulled: about
-* -1.2 mS at tt, so that the highest-S21 code lands on the tank's |Z| peak (the
-* X node pulls the pick low by 2*X_X*Y0, about +0.3 in x, and the pick moves by
-* -B_L*Rp). B_L moves with process (ss about 0.6 mS lower than ff), with temperature
-* (M1's Cgd through the cascode's Miller ratio and M1's gm pull it down when hot,
-* Csh's junction C pushes it up) and with the output network's MIM, which the drain
-* tank feeds back through M1's Cgd: Ld is set near the drain resonance, where that
-* feedback stands still. On the drawn cells B_L runs from -2.92 mS (ff_cold) to
-* -0.16 mS (ff_hot), -1.23 mS at tt (lna_alone, five corners), cold the lowest;
-* the rf bench's x* over the corners and the MIM sweep is the measure
-* (signoff/aretank_own.toml: xstar_off -0.96 to +1.81 over the five corners and
-* MIM +-10 %, |Z_ESD| >= 266 ohm at every pickable code).
+* -1 mS at tt, so that the highest-S21 code lands near the tank's |Z| peak (the pick
+* moves by about -B_L*Rp in x). B_L moves with process, with temperature (M1's Cgd
+* through the cascode's Miller ratio and M1's gm pull it down when hot, the arm's
+* junction C pushes it up) and with the output network's MIM, which the drain tank
+* feeds back through M1's Cgd: Ld is set near the drain resonance, where that
+* feedback stands still. The rf bench's x* over the corners and the MIM sweep is the
+* measure (signoff/aretank_own.toml, rows mim_xstar and mim_zesd).
 .subckt lna IN OUT VDD VSS IREF
-* pad_diodes: the pad's shunt arm, drawn: 7 diodevss_2kv (VSS to the pad) and 10
+* pad_diodes: the pad's shunt arm, drawn: 6 diodevss_2kv (VSS to the pad) and 9
 * diodevdd_2kv (the pad to VSS, wells on VSS), anti-parallel. Its junction C (about
-* 0.54 pF at 0 V) with the drawn cell's wiring is the L match's shunt C, and it is the
+* 0.47 pF at 0 V) with the drawn cell's wiring is the L match's shunt C, and it is the
 * CDM primary in both polarities: whichever way the pad is driven, one half conducts
-* forward and holds it within about 7 V at +-500 V (cdm bench). Junction C does not
+* forward and holds it within about 8 V at +-500 V (cdm bench). Junction C does not
 * follow the MIM corner, so B_L holds over MIM +-10 % (a 0.6 pF MIM shunt moved it by
 * +-3 mS); its C grows with temperature, against the LNA's own drift. It is the
 * match's C, which an LNA without protection would have as a MIM, so it sits on the
@@ -39,14 +36,16 @@ Xpd IN VDD VSS pad_diodes
 * Cb: DC block from the pad, 60 x 60 um MIM, 5.4 pF: 5.4 ohm at 5.5 GHz, absorbed by
 * Lg; large so that its +-10 % spread moves Im Y_in at the pad by only 0.1 mS.
 XCb IN A cap_cmim w=60u l=60u m=1
-* Lg: gate coil, 2.09 nH (R = 4.8 ohm at Q = 15): with Cb, resonates the gate's C
-* (M1's Cgs and the drawn gate clamp's 323 fF) and with Csh matches the gate to
-* 50 ohm at B_L = -1.23 mS at tt (lna_alone, extracted cells), where the pick
-* lands on the tank's |Z| peak (rf, tt: xstar_off -0.07, code 3 on the peak).
+* Lg: gate coil, 2.0 nH (R = 4.6 ohm at Q = 15): with Cb, resonates the gate's C
+* (M1's Cgs and the drawn gate clamp's 323 fF) and with the arm's C matches the
+* gate to 50 ohm at B_L about -1 mS at tt (lna_alone), where the pick lands near
+* the tank's |Z| peak (rf, tt: code 3 on the peak).
 XLg A G coil l=2.0n
-* RB: bias feed from the mirror node to the gate, 5.0 kohm of rppd (0.5 x 9.6 um);
-* it shunts the gate by 0.2 mS, about 0.1 dB of NF.
-XRB IREF G VSS rppd w=0.5u l=9.6u b=0 m=1
+* RB: bias feed from the mirror node to the gate, 10 kohm of rppd (0.5 x 19.2 um);
+* it shunts the gate by 0.1 mS: 0.05 dB less NF than 5 kohm at ss_hot (lna_alone:
+* 2.55 against 2.60 dB), K 1.46 against 1.48. No DC flows in it but the gate clamp's
+* leakage, nA at 85 C: under 0.1 mV.
+XRB IREF G VSS rppd w=0.5u l=19.2u b=0 m=1
 * the core: M1, M2, Mb; BIAS is the mirror node, fed with IREF.
 Xcore G S D IREF VDD VSS lna_core
 * gate_clamp: the secondary clamps: M1's gate held within a diode drop below and
@@ -60,10 +59,10 @@ XCwG G VSS cparasitic C=5f
 XCwS S VSS cparasitic C=5f
 XCwD D VSS cparasitic C=10f
 XCwB IREF VSS cparasitic C=5f
-* Ls: source degeneration, 0.28 nH: sets M1's real part (wT*Ls), which the gate
-* clamp's C and the Csh-Lg match take to 50 ohm; more Ls costs gain, and 0.28 nH
-* gives back what Ld near the drain resonance costs: worst S21 13.97 dB (rf,
-* ss_hot), 15.36 dB at tt; K >= 1.5 at the five corners (lna_alone, extracted).
+* Ls: source degeneration, 0.22 nH: sets M1's real part (wT*Ls), which the gate
+* clamp's C and the arm-Lg match take to 50 ohm; it also sets B_L: 0.06 nH more
+* moves it by about +1.4 mS (lna_alone, tt), so Lg and Ls together place G_L near
+* 21 mS and B_L near -1 mS. Less Ls gives gain and costs K: 0.22 nH keeps K near 1.4.
 XLs S VSS coil l=0.22n
 * Ld: drain coil, 2.6 nH: its parallel R (Q*wL = 1.35 kohm) sets the gain; it
 * resonates the drain C (about 0.1 pF with the 144 um cascode, the drawn gate
