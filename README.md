@@ -15,8 +15,11 @@ parameters from block runs at each corner, held against the transistors; the pro
 trim procedure; and the datasheet, **[doc/datasheet.md](doc/datasheet.md)**. Beyond the
 specification, the RF pin is protected against charged-device discharges (±250 and
 ±500 V, a lumped field-induced source) and 2 kV HBM: the kit's ESD diodes at the pad,
-ahead of the tank (pad_diodes, which the tank's coil cannot hide from a 100 ps edge),
-and at M1's gate (gate_clamp), every fast path returning to VSS. What is not met
+ahead of the tank (pad_diodes, which the tank's coil cannot hide from a 100 ps edge):
+the input match's shunt arm drawn as down-diodes and up-diodes to VSS, anti-parallel,
+so that a discharge of either sign meets a forward path and no junction is driven into
+its breakdown, which the kit does not rate; and at M1's gate (gate_clamp), every fast
+path returning to VSS. What is not met
 stands in signoff/pending, which CI prints.
 
 ## Block diagram
@@ -33,9 +36,9 @@ stands in signoff/pending, which CI prints.
        │    TRIM2..0         Dn: hv NMOS,  ▲ gate G                   │
        │                     g=s=b=VSS     │                          │
        │                     Cx, Rb to VSS │                          │
-       ├── pad_diodes: DN from VSS,        ├── gate_clamp: DN from    │
-       │   a 3-diode string to VSS         │   VSS, 2 diodes to VSS   │
-       ├── Dsh (junction C) to VSS         │                          │
+       ├── pad_diodes, the match's shunt   ├── gate_clamp: DN from    │
+       │   arm: DN x6 from VSS, DU x9 to   │   VSS, 2 diodes to VSS   │
+       │   VSS (wells on VSS), anti-par.   │                          │
        └── Cb ── Lg ───────────────────────┴── RB ── Mb (1:N) ◄── IREF │
  VSS ───────────────────────────────────────────────────────────────────┘
 ```
@@ -49,8 +52,8 @@ stands in signoff/pending, which CI prints.
 | pad_diodes | xschem/pad_diodes.sch | the pad's shunt arm (the input match's shunt C) and CDM primary, ahead of the tank: the kit's ESD diodes, 7 diodevss_2kv from VSS to the pad and 10 diodevdd_2kv (wells on VSS) from the pad to VSS, anti-parallel | layout/pad_diodes.tcl, 68 x 127 um (8 702 um²; pad_dn_drop 7.704 V, pad_du_drop 7.719 V at 8 A) |
 | gate_clamp | xschem/gate_clamp.sch | the secondary clamps: 2 diodevss_2kv from VSS to M1's gate, a string of two elements of 6 diodevdd_2kv from the gate to VSS, one diodevdd_2kv from the cascode's drain to VDD | layout/gate_clamp.tcl, 76 x 122 um |
 | coil | spice/coil.spice | lumped coil: L with R = 2π·5.5 GHz·L/15 (Q = 15 at 5.5 GHz), the same at DC | no (coils lie outside the core) |
-| lna | spice/lna.spice | Dsh (the pad's shunt: the kit's ESD diodes as junction C) and Cb, Lg, lna_core, gate_clamp, Ls, Ld, output tap Co/Cp, Ro, RB, supply decap | no |
-| protect | spice/protect.spice | pad_diodes at the pad; Lt (1.25 nH) ∥ trim_bank from the pad to X; esd_clamps, Cx and the bleed Rb at X | no |
+| lna | spice/lna.spice | pad_diodes (the pad's shunt arm: the match's shunt C) and Cb, Lg, lna_core, gate_clamp, Ls, Ld, output tap Co/Cp, Ro, RB, supply decap | no |
+| protect | spice/protect.spice | Lt (1.25 nH) ∥ trim_bank from the pad to X; esd_clamps, Cx and the bleed Rb at X | no |
 | aretank | spice/aretank.spice | pads (estimated capacitance), protect, lna, power_clamp (its VDD a port of aretank_core, tied to VDD in aretank) | no |
 | model | model/aretank.va | the Verilog-A model: every element of the SPICE levels, each leaf cell as the admittance of its block run | no |
 

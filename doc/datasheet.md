@@ -52,9 +52,9 @@ The IP holds:
        │    TRIM2..0         Dn: hv NMOS,  ▲ gate G                   │
        │                     g=s=b=VSS     │                          │
        │                     Cx, Rb to VSS │                          │
-       ├── pad_diodes: DN from VSS,        ├── gate_clamp: DN from    │
-       │   a 3-diode string to VSS         │   VSS, 2 diodes to VSS   │
-       ├── Dsh (junction C) to VSS         │                          │
+       ├── pad_diodes, the match's shunt   ├── gate_clamp: DN from    │
+       │   arm: DN x6 from VSS, DU x9 to   │   VSS, 2 diodes to VSS   │
+       │   VSS (wells on VSS), anti-par.   │                          │
        └── Cb ── Lg ───────────────────────┴── RB ── Mb (1:N) ◄── IREF │
  VSS ───────────────────────────────────────────────────────────────────┘
 ```

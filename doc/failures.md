@@ -495,3 +495,50 @@ and is not kept, the cdm bench (benches/cdm.tcl) replaced it.
   pad_dn_drop and pad_du_drop carry it as a 1.5 V margin on the schematic's
   worst; the netlist that the benches simulate holds capacitance only, so the
   cdm benches on the extracted core see the schematic's drop.
+
+## The match and the tank around the arm (stage 5)
+
+Runs named "stand-in" used the schematic's devices of pad_diodes with its wiring
+scaled from the drawn 7 + 10 cell, before the 6 + 9 cell was drawn.
+
+- **The |Z| peak moved up the bank once pad_diodes left the protection side.**
+  Cause: the old pad_diodes (171.5 fF, drawn) sat on the tank's side of the
+  rf bench's link, and C0 12.9 um had been cut by its C; the arm now sits on the
+  LNA's side. Fix: C0 16.7 um square (xschem/trim_bank.sch,
+  layout/trim_bank.tcl): the |Z| peak at code 3 at tt, 1 at ss_hot (MIM high)
+  and 6 at ff_cold (MIM low) (rf and rf_mim, stand-in); trim_bank's DRC 0, LVS
+  match and bank_q met (signoff run of signoff/trim_bank.toml).
+- **With the arm in Dsh's place the pick fell to code 0** (rf, tt, stand-in with
+  0.73 pF: code 0, xstar_off -1.64, Lg 2.09 nH, Ls 0.28 nH; lna_alone, tt: B_L
+  +1.76 mS). Cause: the arm's C, junction and wiring, about 0.07 pF over the
+  0.66 pF of Dsh that the match was set for, and its wiring C (from the kit
+  cells' combs) larger than the estimate. Fix: Lg 2.0 nH and Ls 0.22 nH (B_L
+  -0.85 mS, G_L 21.1 mS, lna_alone, tt): xstar_off -0.15 at tt, -0.41 at
+  ss_hot, +1.85 at ff_cold (rf, stand-in).
+- **The drawn 7 + 10 arm put 0.82 pF at the pad** (Magic: 281 fF of wiring
+  beside about 0.54 pF of junction): with it the match needed Lg 1.85 to
+  1.9 nH and Ls 0.16 to 0.18 nH for B_L near -1 mS (lna_alone, tt: K 1.20 to
+  1.27, S11 -16 to -19.5 dB, NF 2.28 to 2.31 dB against 2.11 dB), and a
+  match left at Lg 1.9 nH, Ls 0.2 nH sent ff_hot's pick to |Z_ESD| 249.8 ohm,
+  under the 260 ohm limit (rf, ff_hot, xstar_off -1.21). Fix: 6 + 9 units
+  (about 0.72 pF), which keeps Lg 2.0 nH and Ls 0.22 nH (lna_alone, tt, 6 + 9
+  stand-in: B_L -1.01 mS, G_L 21.1 mS, S11 -29 dB, NF 2.11 dB, K 1.39); at
+  -500 V the pad rose from 7.15 to 7.76 V and Cb from 7.3 to 8.2 V (cdm_m500,
+  tt, stand-in).
+- **A smaller gate_clamp did not lower NF.** With the pad held near 8 V the
+  gate side needs less clamp: DN of one unit and a string of two elements of 2
+  units (wiring estimated: G to VSS 50 fF) held the rows (worst oxide 3.38 V
+  at -500 V, ss_cold, cdm; 1.61 V at 2 kV HBM). But the match it needs (Lg 2.3
+  to 2.6 nH, Ls 0.08 to 0.22 nH) gave NF 2.75 to 2.84 dB at ss_hot, against
+  2.61 dB with the drawn six-unit clamp (lna_alone, three matches tried). Cause:
+  the gate's C is part of the match that transforms the source to the gate;
+  with less of it Lg grows and Ls shrinks, and Lg's loss and the noise match
+  cost more than the clamp's C did. Kept: the drawn gate_clamp.
+- **NF misses the 2.6 dB aim at the hot corners** (rf, stand-in: 2.97 dB at
+  ss_hot, 2.90 dB at ff_hot). Cause: the LNA alone gives 2.60 dB at ss_hot
+  (lna_alone) and the tank adds 0.37 dB (nf_penalty_db), the price of Rp
+  near 600 ohm beside the 50-ohm source. Tried: the stage-4 match (Lg 2.09 nH,
+  Ls 0.28 nH) with the arm: 2.90 dB at ss_hot, but S21 14.00 dB and the pick
+  at the bank's end (one pickable code); the smaller gate clamp (above); RB
+  10 kohm in place of 5 kohm: 0.05 dB less (kept). Not fixed: within the
+  4.0 dB limit; the core's current and M1's size set the rest.
