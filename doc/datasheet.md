@@ -30,12 +30,14 @@ The IP holds:
 - esd_clamps: gate-tied sg13_hv PMOS (up-diode to VDD) and NMOS (down-diode to
   VSS), 600 fingers each in guard rings;
 - power_clamp: rhigh–MIM RC trigger, inverter and a 3000 µm lv NMOS clamp;
-- pad_diodes: the charged-device primary at the pad, ahead of the tank: the
-  kit's ESD diodes, a down-diode from VSS and a three-diode string to VSS;
+- pad_diodes: the pad's shunt arm, ahead of the tank: the input match's shunt
+  C and the charged-device primary in both polarities, the kit's ESD diodes as
+  6 down-diodes from VSS and 9 single up-diodes to VSS (their wells on VSS),
+  anti-parallel;
 - gate_clamp: the secondary clamps: at M1's gate a down-diode from VSS and a
   two-diode string to VSS (whose C takes the place of a gate-source MIM), and a
   diode from the cascode's drain to VDD;
-- the coils Lt (tank, 1.25 nH), Lg (2.09 nH), Ls (0.28 nH), Ld (2.6 nH), outside
+- the coils Lt (tank, 1.25 nH), Lg (2.0 nH), Ls (0.22 nH), Ld (2.6 nH), outside
   the drawn core, each a lumped model with Q = 15 at 5.5 GHz.
 
 ### 1.1 Block diagram
@@ -63,7 +65,7 @@ The IP holds:
 
 | port | kind | level | note |
 |---|---|---|---|
-| RFIN | RF input, the pad | 0 V DC through Lt and the bleed Rb | from a 50-ohm source; a DC short to ground is harmless (Cb blocks it) |
+| RFIN | RF input, the pad | 0 V DC through Lt and the bleed Rb; DC range ±0.3 V | from a 50-ohm source; a DC short to ground is harmless (Cb blocks it). The pad's arm puts a single diode each way to VSS (section 6): it turns on near ±0.65 V at 27 °C and ±0.45 V at 85 °C, so a DC level on RFIN stays within ±0.3 V and DC plus RF peak within ±0.45 V (a 0 dBm tone peaks at 0.32 V) |
 | RFOUT | RF output, on-chip | AC-coupled by Co | into the next on-chip stage's 50 ohm; not bonded, and has no clamps of its own |
 | VDD, VSS | supply | 1.2 V nominal | one domain, the power clamp across it |
 | IREF | bias current in | 0.5 mA sunk, about 0.66 V | drawn from VDD (it counts in the supply power) |
