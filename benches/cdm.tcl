@@ -34,19 +34,49 @@
 #                    cu2, cu1), mim_bank_v, the largest across the bank's
 #                    (c0 and the units: hbm::bank_mims), and mim_max_v, the
 #                    largest of them all
+# The kit's ESD junctions: the main diode and the dsub junction of every
+# instance of the kit's diodevdd_*/diodevss_* cells under aretank_core
+# (pad_diodes', gate_clamp's and any other cell's), found by walking the
+# netlists that the deck includes (cdm::junctions); ngspice's id of each
+# holds its charging current capcur, which is taken out (cdm::reverse):
+#   esd_junctions    how many junctions the walk found (two a cell instance)
+#   irev_peak_a      the peak over the run of the summed conduction of the
+#                    junctions while reverse-biased: -(id - capcur) where vd < 0
+#                    and that current flows cathode to anode, else nothing
+#                    (breakdown or leakage; a junction's forward current and
+#                    its charging current are not counted)
+#   irev_peak_ps     its time
+#   irev_pct         100 x irev_peak_a / ipin_peak_a: that conduction as a
+#                    share of the pin's peak current
+#   ichg_peak_a      the peak over the run of the summed |capcur| of the
+#                    junctions (printed beside it, not counted in it)
+#   vrev_max_v       the largest reverse junction voltage (-vd) of any of them
+#   irev_GROUP_a     the peak of each group's summed reverse conduction; a
+#                    group is a cell that holds kit ESD cells (its name, or
+#                    its name and path where it is instantiated more than
+#                    once) and a kind: down (the diodevss_* diodes, VSS to
+#                    PAD), up (the diodevdd_* diodes, PAD to the well) or dsub
+#                    (the wells' junctions to the substrate), e.g.
+#                    irev_pad_diodes_down_a, irev_gate_clamp_dsub_a
 # Of the calibration: ipeak_a, the peak current into the 1-ohm target, and
 # trise_ps, its 10-90 % rise (cdm::pulse, linear between time points).
 #
 # Every peak comes from an ngspice measure read by hbm::read_measures, the
-# calibration's from its written waveform; the bench fails, and prints no
-# figure, where ngspice reports an error, stops with 'timestep too small' or
-# aborts (rf::ngspice), where its log holds an error line or a failed
-# measure (cdm::check_log), where a measure is missing, or where the
-# written waveform ends before 2 ns.
+# junctions' from their written waveform, the calibration's from its
+# written waveform; the bench fails, and prints no figure, where ngspice
+# reports an error, stops with 'timestep too small' or aborts
+# (rf::ngspice), where its log holds an error line or a failed measure
+# (cdm::check_log), where a measure is missing, where a written waveform
+# ends before 2 ns or holds a line that is not a row of numbers, where a
+# netlist of the walk can't be read or holds a line that the walk does not
+# read, where the walk finds no kit ESD diode or a kit ESD diode outside
+# the kit's cells, or where a junction's vector was not saved for every
+# time point (cdm::check_saved).
 #
 # Written into the run folder: cdm.sp or cdm_cal.sp (the deck), its
 # .ngspice.log, and cdm_wave.txt (time, then pad_to_vss, vdd_to_vss and
-# m1_gate_to_vss, volts) or cdm_cal_wave.txt (time, itarget in amperes).
+# m1_gate_to_vss, volts) and cdm_junctions.txt (time, then each junction's
+# id, capcur and vd) or cdm_cal_wave.txt (time, itarget in amperes).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib deck.tcl]
@@ -107,6 +137,18 @@ lassign [hbm::wave $wave $m $dir/cdm_wave.txt] lines vecs
 lappend ctl {*}$lines
 set saves [hbm::saves $ctl]
 lappend saves i(vpc) i(vpin)
+# the kit's ESD junctions, found by walking the netlists that the deck
+# includes (the cells' and spice/*.spice, not the kit's header), from
+# aretank_core down: each one's id, capcur and vd written with time
+set walked {}
+foreach line [lrange [deck::includes] 1 end] {
+    if {![regexp {^\.include (\S+)$} $line -> f]} { error "cdm: not an include: '$line'" }
+    lappend walked $f
+}
+set junctions [cdm::junctions $walked aretank_core x$m.xcore]
+lassign [cdm::junction_lines $junctions $dir/cdm_junctions.txt] jsaves jlines jcols
+lappend ctl {*}$jlines
+lappend saves {*}$jsaves
 
 set log [hbm::run $dir cdm \
     "cdm: a lumped field-induced CDM discharge at [format %g $volts] V into RFIN of the unpowered aretank, at $corner" \
@@ -115,6 +157,12 @@ set log [hbm::run $dir cdm \
 set w [cdm::read_wave $dir/cdm_wave.txt $vecs]
 cdm::check_end [dict get $w time] $t_end
 set values [hbm::read_measures $log [concat $ox_names $mim_names $chain_names ipc_peak_a ipin_peak_a] $t_end]
+cdm::check_saved $log $jcols
+set jw [cdm::read_wave $dir/cdm_junctions.txt $jcols]
+cdm::check_end [dict get $jw time] $t_end
+set rev [cdm::reverse $jw $junctions]
+set ipin [dict get $values ipin_peak_a]
+if {!($ipin > 0)} { error "cdm: the pin's peak current is $ipin A" }
 
 puts [format "toxide_max_v = %.7g" [hbm::worst $values $ox_names]]
 foreach n $ox_names { puts [format "%s = %.7g" $n [dict get $values $n]] }
@@ -126,3 +174,10 @@ foreach {cap a b} $hbm::mims {
 }
 puts [format "mim_bank_v = %.7g" [hbm::worst $values $bank]]
 puts [format "mim_max_v = %.7g" [hbm::worst $values $mim_names]]
+puts [format "esd_junctions = %d" [llength $junctions]]
+puts [format "irev_peak_a = %.7g" [dict get $rev irev_peak_a]]
+puts [format "irev_peak_ps = %.5g" [expr {1e12*[dict get $rev irev_peak_s]}]]
+puts [format "irev_pct = %.7g" [expr {100.0*[dict get $rev irev_peak_a]/$ipin}]]
+puts [format "ichg_peak_a = %.7g" [dict get $rev ichg_peak_a]]
+puts [format "vrev_max_v = %.7g" [dict get $rev vrev_max_v]]
+dict for {g v} [dict get $rev groups] { puts [format "irev_%s_a = %.7g" $g $v] }

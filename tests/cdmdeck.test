@@ -2,7 +2,10 @@
 # arguments, the device under test's lines, the reading of a written
 # waveform, the calibration pulse's peak and 10-90 % rise (against a
 # triangle, and against the closed form of the source's series RLC run in
-# ngspice), and the failures it must give on a missing or garbled input.
+# ngspice), the walk of the netlists that finds the kit's ESD junctions, their
+# conduction while reverse-biased (against hand sums, and against ammeters in
+# an ngspice run of the kit's diodes: tests/cases/cdm_irev_known.spice), and
+# the failures it must give on a missing or garbled input.
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
@@ -166,5 +169,162 @@ test log-word {a line that starts with the word Error or fatal fails; the word i
     list [catch {cdm::check_log "Error: x"}] [catch {cdm::check_log "  fatal error"}] \
         [catch {cdm::check_log "errorless line"}] [catch {cdm::check_log "no terror here"}]
 } -result {1 1 0 0}
+
+# ---- the walk of the netlists: the kit's ESD cells under a top cell ----
+test walk-cells {a file's subcircuits, in lower case, with their pins and instances (M = 6 read as m=6)} -body {
+    set s [cdm::read_netlists $cases/cdm_walk_cells.spice]
+    list [dict keys $s] [dict get $s leaf pins] [lindex [dict get $s leaf instances] 0]
+} -result {{branch leaf} {in out vss} {xd1 {out in vss} diodevdd_2kv {m 6}}}
+test walk-top {every kit ESD cell under top, through an include, a continuation line and two instances of one cell, with its m and its owner} -body {
+    cdm::esd_instances [cdm::read_netlists $cases/cdm_walk_top.spice] top xdut
+} -result {{xdut.xpad diodevss_4kv 4 top} {xdut.xb1.xl.xd1 diodevdd_2kv 6 leaf_xb1_xl} {xdut.xb2.xl.xd1 diodevdd_2kv 6 leaf_xb2_xl}}
+test walk-junctions {two junctions a cell, main first, grouped by owner and kind (down, up, dsub), named as ngspice names them} -body {
+    cdm::junctions $cases/cdm_walk_top.spice top xdut
+} -result {{top_down d.xdut.xpad.diodevss_4kv 4} {top_dsub d.xdut.xpad.dsub_4kv 4} {leaf_xb1_xl_up d.xdut.xb1.xl.xd1.diodevdd_2kv 6} {leaf_xb1_xl_dsub d.xdut.xb1.xl.xd1.dsub_2kv 6} {leaf_xb2_xl_up d.xdut.xb2.xl.xd1.diodevdd_2kv 6} {leaf_xb2_xl_dsub d.xdut.xb2.xl.xd1.dsub_2kv 6}}
+test walk-bare {a kit ESD diode model on a D line outside the kit's cells fails} -body {
+    cdm::junctions $cases/cdm_walk_bare.spice top xdut
+} -returnCodes error -match glob -result {*diodevss_mod) outside the kit's cells*}
+test walk-pins {a kit ESD cell with two nodes fails} -body {
+    cdm::junctions $cases/cdm_walk_pins.spice top xdut
+} -returnCodes error -match glob -result {*xdut.xd1: diodevss_2kv with 2 nodes, not 3*}
+test walk-none {a top cell with no kit ESD diode under it fails (no zero)} -body {
+    cdm::junctions $cases/cdm_walk_none.spice top xdut
+} -returnCodes error -match glob -result {*no kit ESD diode under top*}
+test walk-open {a subcircuit left open fails} -body {
+    cdm::junctions $cases/cdm_walk_open.spice top xdut
+} -returnCodes error -match glob -result {*subcircuit top is not closed*}
+test walk-garbled {a line that is no netlist line fails} -body {
+    cdm::junctions $cases/cdm_walk_garbled.spice top xdut
+} -returnCodes error -match glob -result {*cdm_walk_garbled.spice:4: not a netlist line*}
+test walk-missing {a netlist that can't be read fails} -body {
+    cdm::junctions $cases/no_such_netlist.spice top xdut
+} -returnCodes error -match glob -result {*no netlist*no_such_netlist.spice*}
+test walk-no-top {a top cell that no netlist defines fails} -body {
+    cdm::junctions $cases/cdm_walk_cells.spice top xdut
+} -returnCodes error -match glob -result {*no subcircuit top*}
+
+# ---- the reverse conduction, against hand sums ----
+# j1 (group g1): reverse-biased, conducting 20 mA then 10 mA in reverse (its
+# id less its capcur); j2 (g2): forward 50 mA at t = 1, then reverse-biased
+# and only charging (id = capcur) at t = 2; j3 (g2): a reverse current while
+# forward-biased, which no junction conducts, is not counted either.
+proc wave3 {j1 j2 j3} {
+    set w [dict create time {0 1 2}]
+    foreach v {d.j1 d.j2 d.j3} cols [list $j1 $j2 $j3] {
+        foreach p {id capcur vd} c $cols { dict set w "@$v\[$p\]" $c }
+    }
+    return $w
+}
+set js {{g1 d.j1 1} {g2 d.j2 1} {g2 d.j3 1}}
+set w3 [wave3 {{0 -0.03 -0.01} {0 -0.01 0} {0 -12 -11}} {{0 0.05 -0.02} {0 0 -0.02} {0 0.9 -3}} {{0 -0.001 0} {0 0 0} {0 0.5 0.5}}]
+test rev-sums {peak 20 mA at t = 1 (j1 alone), charging 20 mA at t = 2, 12 V, g1 20 mA, g2 nothing} -body {
+    set r [cdm::reverse $w3 $js]
+    list [expr {abs([dict get $r irev_peak_a] - 0.02) < 1e-12}] [dict get $r irev_peak_s] \
+        [expr {abs([dict get $r ichg_peak_a] - 0.02) < 1e-12}] [dict get $r vrev_max_v] \
+        [expr {abs([dict get $r groups g1] - 0.02) < 1e-12}] [dict get $r groups g2]
+} -result {1 1 1 12 1 0.0}
+test rev-no-vector {a junction with no column in the waveform fails} -body {
+    cdm::reverse [dict remove $w3 {@d.j2[capcur]}] $js
+} -returnCodes error -match glob -result {*no vector @d.j2\[capcur\]*}
+test rev-short {a column shorter than the times fails} -body {
+    cdm::reverse [dict replace $w3 {@d.j3[vd]} {0 0.5}] $js
+} -returnCodes error -match glob -result {*has 2 values for 3 times*}
+test rev-none {no junction fails} -body {
+    cdm::reverse $w3 {}
+} -returnCodes error -match glob -result {*no junction*}
+test saved-short {a junction's vector of one point (not saved) fails} -body {
+    cdm::check_saved "cdm_len_time = 2.033e+03\ncdm_len_0 = 2.033e+03\ncdm_len_1 = 1.0e+00" {a b}
+} -returnCodes error -match glob -result {*b holds 1 points, not the run's 2033*}
+test saved-missing {a length not printed fails} -body {
+    cdm::check_saved "cdm_len_time = 2.033e+03\ncdm_len_0 = 2.033e+03" {a b}
+} -returnCodes error -match glob -result {*printed 0 lengths of cdm_len_1*}
+test saved-full {every vector as long as time passes} -body {
+    cdm::check_saved "cdm_len_time = 2.033e+03\ncdm_len_0 = 2.033e+03\ncdm_len_1 = 2033" {a b}
+} -result {}
+
+# ---- the reverse conduction of the kit's diodes, run in ngspice ----
+# tests/cases/cdm_irev_known.spice as instance xk, its junctions found by the
+# walk, saved and written by cdm::junction_lines with the ammeters Vb and Vc,
+# under the bench's options (reltol=1e-4, method=gear) and transient. A run
+# that fails (no kit, an ngspice error) fails every test of this part.
+proc known_deck {name junctions saves} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { error "PDK_ROOT is not set" }
+    set lib [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_esd.lib]
+    if {![file readable $lib]} { error "no $lib" }
+    lassign [cdm::junction_lines $junctions $::dir/${name}_junctions.txt] - jlines jcols
+    set fh [open $::dir/$name.sp w]
+    puts $fh [join [list "* $name: the known answer of the reverse conduction" \
+        ".include $lib" ".include $::cases/cdm_irev_known.spice" \
+        ".option reltol=1e-4 method=gear" "Xk 0 known" \
+        ".save i(v.xk.xbrk.vb) i(v.xk.vc) [join $saves]" \
+        ".control" "set wr_singlescale" "set wr_vecnames" "tran 1p 2n 0 1p uic" {*}$jlines \
+        "let ib = i(v.xk.xbrk.vb)" "let ic = i(v.xk.vc)" "wrdata $::dir/${name}_amm.txt ib ic" \
+        ".endc" ".end"] "\n"]
+    close $fh
+    list [rf::ngspice $::dir/$name.sp $::dir/$name.log] $jcols
+}
+proc slice {wave t0 t1} {
+    set out [dict create]
+    set keep {}
+    foreach t [dict get $wave time] { lappend keep [expr {$t >= $t0 && $t <= $t1}] }
+    dict for {c vals} $wave {
+        set v {}
+        foreach x $vals k $keep { if {$k} { lappend v $x } }
+        dict set out $c $v
+    }
+    return $out
+}
+proc peak {vals} {
+    set p 0.0
+    foreach x $vals { if {abs($x) > $p} { set p [expr {abs($x)}] } }
+    return $p
+}
+set known_err ""
+if {[catch {
+    set kj [cdm::junctions $cases/cdm_irev_known.spice known xk]
+    lassign [known_deck known $kj [lindex [cdm::junction_lines $kj $dir/x.txt] 0]] klog kcols
+    cdm::check_saved $klog $kcols
+    set kw [cdm::read_wave $dir/known_junctions.txt $kcols]
+    cdm::check_end [dict get $kw time] 2e-9
+    set ka [cdm::read_wave $dir/known_amm.txt {ib ic}]
+    set kr [cdm::reverse $kw $kj]
+} msg]} { set known_err $msg }
+proc known {} { if {$::known_err ne ""} { error "the known run failed: $::known_err" } }
+
+test known-walk {the walk finds brk's down-diode and known's up- and down-diode, each with its dsub} -body {
+    known
+    lmap j $kj { lindex $j 0 }
+} -result {brk_down brk_dsub known_up known_dsub known_down known_dsub}
+test known-breakdown {the 20 mA of breakdown is counted: the peak within 0.5 %, all of it brk's down-diodes, after the junction charged (past 1.1 ns)} -body {
+    known
+    list [near [dict get $kr irev_peak_a] 0.020 1e-4] [near [dict get $kr groups brk_down] 0.020 1e-4] \
+        [expr {[dict get $kr irev_peak_s] > 1.1e-9}]
+} -result {1 1 1}
+test known-m {id is that of all m units: brk's reverse conduction equals its ammeter's peak, within 0.1 %} -body {
+    known
+    expr {abs([dict get $kr groups brk_down]/[peak [dict get $ka ib]] - 1) < 1e-3}
+} -result 1
+test known-charging {XC's charging current (about 40 mA, the ammeter Vc's peak within 2 %) is not counted: under 1 nA of reverse conduction before brk's ramp} -body {
+    known
+    set r [cdm::reverse [slice $kw 0 0.9e-9] $kj]
+    set ic [peak [dict get [slice $ka 0 0.9e-9] ic]]
+    list [expr {$ic > 0.035 && $ic < 0.045}] [expr {abs([dict get $r ichg_peak_a]/$ic - 1) < 0.02}] \
+        [expr {[dict get $r irev_peak_a] < 1e-9}] [expr {[dict get $kr groups known_up] < 1e-9}]
+} -result {1 1 1 1}
+test known-forward {XF's 50 mA forward current is not counted: its id reaches 50 mA, its group stays under 1 nA} -body {
+    known
+    list [near [peak [dict get $kw {@d.xk.xf.diodevss_2kv[id]}]] 0.05 1e-4] [expr {[dict get $kr groups known_down] < 1e-9}]
+} -result {1 1}
+test known-unsaved {a junction's vectors left out of .save fail the run's check} -body {
+    known
+    lassign [known_deck unsaved $kj [lrange [lindex [cdm::junction_lines $kj $dir/x.txt] 0] 0 end-3]] log cols
+    cdm::check_saved $log $cols
+} -returnCodes error -match glob -result {*@d.xk.xf.dsub_2kv\[id\] holds 1 points, not the run's*}
+test known-nodevice {a junction of a device that the circuit does not hold fails the run} -body {
+    known
+    set j [linsert $kj end {known_up d.xk.xnone.diodevdd_2kv 1}]
+    lassign [known_deck nodevice $j [lindex [cdm::junction_lines $j $dir/x.txt] 0]] log cols
+    cdm::check_saved $log $cols
+} -returnCodes error -match glob -result {*xnone*}
 
 cleanupTests
