@@ -119,8 +119,10 @@ results:
 	tclsh doc/corners.tcl doc/datasheet.md power $(RUNS)/aretank power clamp_ramp function_tt function
 	tclsh doc/corners.tcl doc/datasheet.md hbm2k $(RUNS)/aretank_own hbm2k_oxide_ps hbm2k_oxide_ns hbm2k_oxide_nd hbm2k_oxide_pd hbm2k_oxide_vddvss hbm2k_gate_ps hbm2k_pad_ps hbm2k_mim_cb hbm2k_mim_max
 	tclsh doc/corners.tcl doc/datasheet.md cdm $(RUNS)/aretank_own cdm_oxide_p250 cdm_oxide_m250 cdm_oxide_p500 cdm_oxide_m500 cdm_cal_ipeak cdm_cal_rise
-	tclsh doc/corners.tcl doc/datasheet.md cdm250 $(RUNS)/aretank_own cdm_pad_p250 cdm_pad_m250 cdm_vdd_m250 cdm_gate_p250 cdm_gate_m250 cdm_clamp_m250 cdm_mim_cb_p250 cdm_mim_cb_m250 cdm_mim_bank_m250
-	tclsh doc/corners.tcl doc/datasheet.md cdm500 $(RUNS)/aretank_own cdm_pad_p500 cdm_pad_m500 cdm_vdd_m500 cdm_gate_p500 cdm_gate_m500 cdm_clamp_m500 cdm_mim_cb_p500 cdm_mim_cb_m500 cdm_mim_bank_m500
+	tclsh doc/corners.tcl doc/datasheet.md cdmmim $(RUNS)/aretank_own cdm_mim_cb_p250 cdm_mim_cb_m250 cdm_mim_cb_p500 cdm_mim_cb_m500 cdm_mim_bank_p250 cdm_mim_bank_m250 cdm_mim_bank_p500 cdm_mim_bank_m500
+	tclsh doc/corners.tcl doc/datasheet.md cdmrev $(RUNS)/aretank_own cdm_irev_p250 cdm_irev_m250 cdm_irev_p500 cdm_irev_m500
+	tclsh doc/corners.tcl doc/datasheet.md cdm250 $(RUNS)/aretank_own cdm_pad_p250 cdm_pad_m250 cdm_vdd_p250 cdm_vdd_m250 cdm_gate_p250 cdm_gate_m250 cdm_clamp_p250 cdm_clamp_m250
+	tclsh doc/corners.tcl doc/datasheet.md cdm500 $(RUNS)/aretank_own cdm_pad_p500 cdm_pad_m500 cdm_vdd_p500 cdm_vdd_m500 cdm_gate_p500 cdm_gate_m500 cdm_clamp_p500 cdm_clamp_m500
 
 # The datasheet's curves (not in CI): the curves bench at the five corners and
 # the hbm, hbm_2k and cdm_m500 benches at tt, each on the extracted core into
