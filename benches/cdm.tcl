@@ -76,7 +76,9 @@
 # Written into the run folder: cdm.sp or cdm_cal.sp (the deck), its
 # .ngspice.log, and cdm_wave.txt (time, then pad_to_vss, vdd_to_vss and
 # m1_gate_to_vss, volts) and cdm_junctions.txt (time, then each junction's
-# id, capcur and vd) or cdm_cal_wave.txt (time, itarget in amperes).
+# id, capcur and vd; cdm_junctions_groups.txt names each junction's group and
+# vector, one a line, in the columns' order) or cdm_cal_wave.txt (time,
+# itarget in amperes).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib deck.tcl]
@@ -147,6 +149,10 @@ foreach line [lrange [deck::includes] 1 end] {
 }
 set junctions [cdm::junctions $walked aretank_core x$m.xcore]
 lassign [cdm::junction_lines $junctions $dir/cdm_junctions.txt] jsaves jlines jcols
+# the columns' groups beside the waveform, for the datasheet's plot (doc/plots.py)
+set fh [open $dir/cdm_junctions_groups.txt w]
+foreach j $junctions { puts $fh [lrange $j 0 1] }
+close $fh
 lappend ctl {*}$jlines
 lappend saves {*}$jsaves
 

@@ -24,7 +24,7 @@
 #   hbm_ps.png    the 1 kV PS zap at tt: pad, X and M1's gate against time
 #   hbm_ps_2k.png the 2 kV PS zap at tt, the same
 #   cdm_m500.png  the -500 V CDM discharge at tt: pad, VDD and M1's gate
-#                 against time (cdm_LEVEL.png for another level's run)
+#                 and the pad arm's up- and down-diode currents against time (cdm_LEVEL.png for another level's run)
 # Each picture's title names the run that made it (bench, corners, netlist,
 # date). The bars drawn are the locked rows' (signoff/aretank.limits.toml),
 # and on the CDM and 2 kV plots the project's own rows' (signoff/
@@ -214,6 +214,29 @@ def read_wave(wave, columns, what):
     return list(zip(*rows))
 
 
+def read_junctions(path):
+    """The cdm bench's junction table (time, then each kit ESD junction's id,
+    capcur and vd, as ngspice's wrdata wrote them) with the groups file beside
+    it: each group's summed id against time."""
+    gpath = path.replace(".txt", "_groups.txt")
+    if not os.path.isfile(path) or not os.path.isfile(gpath):
+        fail(f"no junction table {path} or its groups {gpath}")
+    with open(gpath) as fh:
+        names = [ln.split() for ln in fh if ln.strip()]
+    if not names or any(len(n) != 2 for n in names):
+        fail(f"{gpath}: a line is not a group and a vector")
+    cols = []
+    for g, v in names:
+        cols += [f"@{v}[id]", f"@{v}[capcur]", f"@{v}[vd]"]
+    data = read_wave(path, cols, "junction")
+    t = data[0]
+    groups = {}
+    for k, (g, v) in enumerate(names):
+        i = data[1 + 3 * k]
+        groups[g] = [a + b for a, b in zip(groups[g], i)] if g in groups else list(i)
+    return t, groups
+
+
 def run_netlist(wave):
     """Whether the run beside a waveform was on the drawn cells' extracted
     netlists: the cells.spice that signoff writes into the run folder."""
@@ -300,7 +323,20 @@ def plot_cdm(wave, out, own):
     ax.set_xlabel("time (ps)")
     ax.set_ylabel("voltage to VSS (V)")
     ax.grid(alpha=0.3)
-    ax.legend(fontsize=7, loc="center right")
+    # the pad arm's currents: each half's diodes summed (their id, anode to
+    # cathode: the up-diodes PAD to VSS, the down-diodes VSS to PAD)
+    jt, groups = read_junctions(os.path.join(os.path.dirname(wave), "cdm_junctions.txt"))
+    ax2 = ax.twinx()
+    for g, label, colour in (("pad_diodes_up", "up-diodes DU, PAD to VSS", "tab:green"),
+                             ("pad_diodes_down", "down-diodes DN, VSS to PAD", "tab:purple")):
+        if g not in groups:
+            fail(f"no junction of group {g} in the CDM run beside {wave}")
+        i = groups[g]
+        ax2.plot([v * 1e12 for v in jt], i, ls="--", color=colour, label=f"{label} (peak {peak(i):.2f} A)")
+    ax2.set_ylabel("current (A)")
+    h1, l1 = ax.get_legend_handles_labels()
+    h2, l2 = ax2.get_legend_handles_labels()
+    ax.legend(h1 + h2, l1 + l2, fontsize=7, loc="center right")
     ax.set_title(f"{volts:+g} V field-induced CDM into RFIN (lumped: 6.8 pF, 40 ohm, 5 nH), tt, {netlist}\nfrom {os.path.relpath(wave, ROOT)}", fontsize=8)
     save(fig, os.path.join(out, f"cdm_{tag}.png"))
 
