@@ -464,34 +464,58 @@ and is not kept, the cdm bench (benches/cdm.tcl) replaced it.
 
 ## The shunt arm drawn (pad_diodes, three rows of six slots)
 
+The first drawing held 7 diodevss_2kv and 10 diodevdd_2kv (three rows of six
+slots, one slot left empty); the second holds 6 + 9 (the bottom row half filled).
+
 - **The pad's wiring C came out at 281.1 fF to VSS, against an aim well under
-  150 fF** (Magic, `make extract`: PAD to VSS 281.1 fF, PAD to VDD 21.9 fF, VDD
-  to VSS 115.4 fF). Cause: the kit cells' own Metal1/Metal2 combs, which Magic
-  counts as wiring: 10.7 fF from the centre finger to VSS in each diodevss_2kv
-  and, with the well pin on VSS, 9.9 + 4.5 = 14.4 fF in each diodevdd_2kv (Magic
-  on one cell of each alone): 219 fF for the 17 units before any wire is drawn.
-  The columns and buses add 62 fF, nearly all of it the PAD columns'
-  TopMetal1 + TopMetal2 (Magic with PAD's TopMetal cut from the stack below:
-  35.5 fF to the VSS columns' TopMetal, 24.1 fF to the VSS metal under it).
-  Tried: PAD's TopMetal 3.0 um wide in place of the column's 3.8 um (2.8 um is
-  what the current rule asks for 3.43 A): 281.1 against 285.5 fF, kept; gaps
+  150 fF** (7 + 10; Magic, `make extract`: PAD to VSS 281.1 fF, PAD to VDD
+  21.9 fF, VDD to VSS 115.4 fF). Cause: the kit cells' own Metal1/Metal2 combs,
+  which Magic counts as wiring: 10.7 fF from the centre finger to VSS in each
+  diodevss_2kv and, with the well pin on VSS, 9.9 + 4.5 = 14.4 fF in each
+  diodevdd_2kv (Magic on one cell of each alone): 219 fF for the 17 units before
+  any wire is drawn. The columns and buses add 62 fF, nearly all of it the PAD
+  columns' TopMetal1 + TopMetal2 (Magic with PAD's TopMetal cut from the stack
+  below: 35.5 fF to the VSS columns' TopMetal, 24.1 fF to the VSS metal under
+  it). Tried: PAD's TopMetal 3.0 um wide in place of the column's 3.8 um (2.8 um
+  is what the current rule asks for 3.43 A): 281.1 against 285.5 fF, kept; gaps
   of 1.3 to 4.4 um between the units in place of 0.8 um: 284.0 to 292.6 fF
   (each column's Metal2..Metal5 widens with the gap), not kept; the TopMetal of
   both nets narrowed to 3.0 and 2.8 um with 8.1 um between PAD's and VSS's:
   276.8 fF, not kept, since the drop is Magic's side halo (sidehalo 8 in the
   kit's extraction rules), which leaves out the 26 fF that its own side-wall
   figures give at 8.1 um, while the VSS Metal5 left bare took 51.5 fF from
-  PAD's TopMetal against 24.1 (with 1.3 um gaps). Not fixed: under 150 fF
-  would need fewer units or a kit cell with less comb; the lna level takes the
-  cell as extracted.
+  PAD's TopMetal against 24.1 (with 1.3 um gaps). Not fixed in the drawing:
+  under 150 fF would need fewer units or a kit cell with less comb.
+- **The 7 + 10 drawing put 0.82 pF on the pad, more than the input match's
+  shunt C allows** (about 0.66 pF with wiring): 536 fF of junction at 0 V and
+  the drawn 281.1 fF of PAD to VSS wiring; the match then needed Ls 0.16 to
+  0.18 nH (K 1.2) or S11 near -15 dB (lna_alone, tt, as xschem/pad_diodes.sch
+  notes). Cause: the count was set before the drawing gave its wiring C, 281 fF
+  (the combs' 219 fF and the columns' and buses' 62 fF, above), on top of the 17
+  units' junction C. Fix: 6 + 9 (xschem/pad_diodes.sch), redrawn with the
+  fewest PAD row fields that 15 units allow (8: three rows of six slots, the
+  bottom row with three DU units) and PAD columns 1 and 2's TopMetal 2.4 um wide
+  (as the current rule asks for 2.67 A): Magic, `make extract`: PAD to VSS
+  248.4 fF, PAD to VDD 18.8 fF, VDD to VSS 87.9 fF; with the 6 + 9 units'
+  473 fF of junction at 0 V (198 + 275 fF, xschem/pad_diodes.sch), 0.72 pF from
+  PAD to VSS. Of the 248.4 fF, 171 fF are the 15 units' combs as placed
+  (Magic on the units with no wire drawn). Tried, each drawn in a
+  scratch copy and extracted the same way: three rows of five slots (9 PAD
+  fields) 263.6 fF; four rows of four 249.9 fF, its PAD column 0 at five DU
+  units; all PAD TopMetal 3.0 um wide 250.0 fF. The lna level takes the cell
+  as extracted.
 - **The drawn wiring adds about 1 V at 8 A, which the extracted netlist lacks**
-  (an estimate from the drawing, signoff/pad_diodes.toml: 0.96 V in series
-  with DN and 1.01 V with DU at the typical sheet and via figures, 1.49 and
-  1.48 V at the high-end ones, the buses fed at their far end; about 0.12 ohm a
-  half beside the diodes' own 0.81 and 0.83 ohm). Cause: a row field's
-  Via2..Via4 are as many as the kit cells' pins hold (360 cuts a PAD field,
-  3.84 x 21.6 um, 9 ohm a cut), the PAD columns' TopMetal is kept narrow for
-  the C above, and the buses run the cell's width. Not fixed: the rows
-  pad_dn_drop and pad_du_drop carry it as a 1.5 V margin on the schematic's
-  worst; the netlist that the benches simulate holds capacitance only, so the
+  (an estimate from the drawing, signoff/pad_diodes.toml). 7 + 10: 0.96 V in
+  series with DN and 1.01 V with DU at the typical sheet and via figures, 1.49
+  and 1.48 V at the high-end ones, the buses fed at their far end; about
+  0.12 ohm a half beside the diodes' own 0.81 and 0.83 ohm. 6 + 9 (the same
+  ladder, redone, the worst of the four choices of bus ends): 1.10 and 1.20 V
+  typical, 1.76 V high-end for each half; each DN unit carries 1.33 A in place
+  of 1.14 A, and PAD columns 1 and 2's TopMetal is narrower. Cause: a row
+  field's Via2..Via4 are as many as the kit cells' pins hold (360 cuts a PAD
+  field, 3.84 x 21.6 um, 9 ohm a cut), the PAD columns' TopMetal is kept narrow
+  for the C above, and the buses run the cell's width. Not fixed: the rows
+  pad_dn_drop and pad_du_drop carry it as a margin on the schematic's worst
+  (1.5 V for 7 + 10; 1.8 V for 6 + 9: bars 10.6 and 10.3 V over 8.799 and
+  8.458 V); the netlist that the benches simulate holds capacitance only, so the
   cdm benches on the extracted core see the schematic's drop.

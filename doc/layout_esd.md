@@ -12,7 +12,7 @@ picture names its cell, size, command and date).
 |---|---|---|---|
 | esd_clamps | 135.28 x 219.56 um | 29 702 um² | clamp_drop: 1.135 V at 0.67 A (limit 1.29 V) |
 | power_clamp | 177.98 x 94.00 um | 16 730 um² | clamp_on: 1.033 V at 0.67 A (limit 1.13 V) |
-| pad_diodes | 68.44 x 127.15 um | 8 702 um² | pad_dn_drop, pad_du_drop: 7.704 and 7.719 V at 8 A (limits 9.3 V) |
+| pad_diodes | 68.44 x 127.15 um | 8 702 um² | pad_dn_drop, pad_du_drop: 8.799 and 8.458 V at 8 A (limits 10.6 and 10.3 V) |
 
 esd_clamps, from the bottom: the VSS bus, Dn (50 columns of 6 sg13_hv_nmos, 2 fingers
 of 10 um each), the X bus, Dp (50 columns of 6 sg13_hv_pmos), the VDD bus. Each
@@ -40,22 +40,32 @@ Drawn by `layout/pad_diodes.tcl`, judged by `signoff run signoff/pad_diodes.toml
 (DRC 0, LVS match, rows pad_dn_drop and pad_du_drop on the extracted cell at tt,
 ss_hot and ff_cold, both worst at ff_cold; the planted fault pad_arm_unvia caught by
 LVS; SIGNOFF PASS). Picture: `doc/layout_pad_diodes.png`. Three rows of six slots
-hold the 17 kit cells (7 diodevss_2kv, 10 diodevdd_2kv), three PAD columns run up
-into a PAD bus over the rows, four VSS columns down into the VSS bus under them.
-Magic's wiring capacitance (`make extract`, build/esd/pad_diodes.spice): PAD to VSS
-281.1 fF, PAD to VDD 21.9 fF, VDD to VSS 115.4 fF. Of PAD to VSS, 219 fF are the kit
-cells' own Metal1/Metal2 combs (10.7 fF a diodevss_2kv, 14.4 fF a diodevdd_2kv with
-its well pin on VSS; Magic on one cell of each alone) and 62 fF the columns and
-buses.
+hold the 15 kit cells (6 diodevss_2kv in the top row, 9 diodevdd_2kv in the two
+below, the bottom row half filled), three PAD columns run up into a PAD bus over the
+rows, four VSS columns down into the VSS bus under them. Magic's wiring capacitance
+(`make extract`, build/esd/pad_diodes.spice): PAD to VSS 248.4 fF, PAD to VDD
+18.8 fF, VDD to VSS 87.9 fF. Of PAD to VSS, 171 fF are the kit cells' own
+Metal1/Metal2 combs as placed (Magic on the 15 units with no wire drawn; 194 fF
+from the figures of one cell alone, 10.7 fF a diodevss_2kv and 14.4 fF a
+diodevdd_2kv with its well pin on VSS) and 77 fF the columns and buses: about 4 fF
+for each of the PAD columns' 8 row fields, the rest their TopMetal and the PAD bus.
+The plan is the one of three drawn with the least PAD to VSS: three rows of five
+slots gave 263.6 fF (9 PAD row fields), four rows of four 249.9 fF (each drawn in
+a scratch copy and extracted the same way; the header of layout/pad_diodes.tcl).
+The 17-unit drawing before it (7 + 10, three rows of six slots, one empty) gave
+281.1, 21.9 and 115.4 fF (doc/failures.md).
 
 Current rule: the pulse rule in the header of layout/pad_diodes.tcl (the density at
 which the kit's 2 kV diode cell carries its rated HBM peak: Metal2..Metal5
 120 mA/um, TopMetal1 500 mA/um, TopMetal2 750 mA/um; Via2..Via4 18 mA, TopVia1
 63 mA, TopVia2 400 mA a cut), not the DC limits above, which at 8 A would ask
-260 um of bus. At 8 A through each half every metal width and via count meets it;
-the table of each path, with the cuts counted in the GDS, is in that header. The
-wiring adds about 0.12 ohm a half in series (an estimate from the drawing, in
-signoff/pad_diodes.toml), which the extracted netlist, capacitance only, lacks.
+260 um of bus. At 8 A through each half (a DN unit 1.33 A, a DU unit 0.89 A) every
+metal width and via count meets it, the tightest PAD column 0's TopMetal (3.75 A
+for 3.56 A); the table of each path, with the cuts counted in the GDS, is in that
+header. The wiring adds about 0.14 ohm a half in series (an estimate from the
+drawing, in signoff/pad_diodes.toml: 1.10 and 1.20 V at 8 A at the typical sheet
+figures, 1.76 V at the high-end ones), which the extracted netlist, capacitance
+only, lacks; the drop rows carry it as a 1.8 V margin on the schematic's worst.
 
 ## Series resistance of the clamps (an estimate from the drawing)
 
