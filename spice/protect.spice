@@ -29,10 +29,10 @@ Xcw X VSS cparasitic C=30f
 
 .subckt protect PAD VDD VSS TRIM2 TRIM1 TRIM0 rcl=1e-3
 * Lt: 1.25 nH, R = 2.88 ohm (Q 15): Rp = 648 ohm of the coil alone, and about
-* 580 ohm with the bank's switch loss and pad_diodes (rf bench, rp_ohm at tt), so
-* that the pick's window (every code within 0.01 dB of the best S21) keeps |Z_ESD|
-* >= 260 ohm; at HBM it carries the discharge from the pad to the clamps, beside
-* pad_diodes' string at the pad.
+* 600 ohm with the bank's switch loss (rf bench, rp_ohm 598 at tt), so that the
+* pick's window (every code within 0.01 dB of the best S21) keeps |Z_ESD| >= 260
+* ohm; at HBM it carries the discharge from the pad to the clamps, beside the
+* pad's arm (pad_diodes, in the lna level) at the pad.
 Xlt PAD X coil l=1.25n
 * The tank capacitor, 0.67 pF at resonance in all, trimmed by the 3-bit code.
 Xbank PAD X TRIM2 TRIM1 TRIM0 VDD VSS trim_bank
