@@ -584,8 +584,8 @@ them). Each is clean in the kit's DRC and matches its schematic in LVS (signoff
 run of signoff/CELL.toml, in CI); every row of section 4 runs on their extracted
 netlists (capacitance only; for pad_diodes and gate_clamp, the kit's diode
 models with Magic's wiring capacitance, layout/esd_netlist.tcl, since Magic
-extracts no ESD diode). The coils, the pads, Cb, Cx, the pad's shunt Dsh and the
-other parts of the SPICE levels lie outside the drawn core.
+extracts no ESD diode). The coils, the pads, Cb, Cx and the other parts of the
+SPICE levels lie outside the drawn core.
 
 | cell | size | area | drawn |
 |---|---|---|---|
@@ -593,7 +593,7 @@ other parts of the SPICE levels lie outside the drawn core.
 | trim_bank | 92.50 × 91.08 µm | 8 425 µm² | C0, seven unit MIMs with dummies, the switches beside them, the rhigh gate feeds, bias resistors and weak pulls |
 | esd_clamps | 135.28 × 219.56 µm | 29 702 µm² | Dn and Dp, 50 columns of 6 devices each in guard rings, TopMetal buses for 0.7 A |
 | power_clamp | 177.98 × 94.00 µm | 16 730 µm² | the 3000 µm clamp NMOS, its inverter, the rhigh–MIM trigger |
-| pad_diodes | 61.16 × 91.10 µm | 5 572 µm² | two rows of four kit diode cells (DN, the string's three elements), shared columns up to TopMetal1 and TopMetal2 buses, a pad landing of its own width |
+| pad_diodes | 68.44 × 127.15 µm | 8 702 µm² | the pad's arm: three rows of kit diode cells (6 DN on top, 9 DU below, the bottom row half filled), shared PAD and VSS columns up to TopMetal1 and TopMetal2 buses, 8 A a half |
 | gate_clamp | 76.24 × 121.75 µm | 9 282 µm² | three rows of five kit diode cells (the string's two elements, DN, DD), columns on Metal2 to Metal4 |
 
 ![lna_core](layout_lna_core.png)
@@ -608,9 +608,15 @@ The pictures are KLayout's own view with the kit's layer properties
 resistance are in doc/layout_esd.md; the ESD cells' pulse current rule (the
 density at which the kit's own 2 kV cell carries its rated HBM peak) is written
 in layout/pad_diodes.tcl. The drawn ESD cells add wiring capacitance that the
-kit's diode model lacks: 171.5 fF at the pad in all for pad_diodes (101 fF of
-it the diodes' junctions) and 323 fF at M1's gate for gate_clamp (AC at
-5.5 GHz, tt, each cell's extracted netlist alone).
+kit's diode model lacks: in pad_diodes 248.4 fF from the pad to VSS and 18.8 fF
+to VDD (Magic, `make extract`), about 171 fF of it the kit cells' own combs,
+beside 473 fF of the diodes' junctions at 0 V: about 0.72 pF, the input match's
+shunt C; and 323 fF at M1's gate for gate_clamp (AC at 5.5 GHz, tt, the cell's
+extracted netlist alone). pad_diodes is drawn for the CDM peak: 8 A through each
+half, the buses and columns sized by the pulse rule (widths and via counts in
+the header of layout/pad_diodes.tcl and in doc/layout_esd.md); its wiring adds
+an estimated 1.1 to 1.8 V at 8 A in series with each half, which the
+capacitance-only netlist leaves out (doc/failures.md).
 
 ## 12. Application notes
 
@@ -623,11 +629,15 @@ it the diodes' junctions) and 323 fF at M1's gate for gate_clamp (AC at
   has no ESD path of its own and must not be bonded; a bonded output would need
   its own clamps.
 - RFIN tolerates a DC short to ground (Cb blocks it) and sits at 0 V DC through
-  Lt and the bleed resistor at X. The pad carries the kit's ESD diodes on both
-  sides of the tank's link: pad_diodes (a down-diode and a three-diode string to
-  VSS) and the match's shunt Dsh (down-diodes used as junction C). They conduct
-  below about −0.6 V and above about 1.5 to 2 V (hot to cold) at the pad: RFIN must not be driven to a
-  DC level outside that range, and an external bias on RFIN needs its own DC block.
+  Lt and the bleed resistor at X. The pad carries the kit's ESD diodes of the
+  match's shunt arm, pad_diodes: down-diodes from VSS and single up-diodes to
+  VSS, anti-parallel. Each half turns on near 0.65 V at 27 °C and 0.45 V at
+  85 °C, so RFIN's DC range is ±0.3 V, and DC plus the RF peak must stay within
+  ±0.45 V (a 0 dBm tone from 50 ohm peaks at 0.32 V; the input P1dB, section 8,
+  lies well below that). An external bias on RFIN needs its own DC block. A
+  single up-diode was chosen over two in series: two would widen the range to
+  about ±0.3 V up and 1.0 V hot, but at about 25 % more C for the same R,
+  which the match and the tank's Rp cannot spare (section 6.2).
 - IREF is 0.5 mA sunk into the pin, drawn from VDD; without it the LNA is off
   (no start-up circuit is needed: the mirror is fed from outside).
 - TRIM pins are static; see section 9.6. An open pin set reads code 4.
