@@ -635,9 +635,10 @@ capacitance-only netlist leaves out (doc/failures.md).
   85 °C, so RFIN's DC range is ±0.3 V, and DC plus the RF peak must stay within
   ±0.45 V (a 0 dBm tone from 50 ohm peaks at 0.32 V; the input P1dB, section 8,
   lies well below that). An external bias on RFIN needs its own DC block. A
-  single up-diode was chosen over two in series: two would widen the range to
-  about ±0.3 V up and 1.0 V hot, but at about 25 % more C for the same R,
-  which the match and the tank's Rp cannot spare (section 6.2).
+  single up-diode was chosen over two in series: two turn on near 0.9 V at
+  85 °C and would widen the positive side to about +0.7 V (the negative side
+  stays at one down-diode), but at about 25 % more C for the same R, which the
+  match and the tank's Rp cannot spare (section 6.2).
 - IREF is 0.5 mA sunk into the pin, drawn from VDD; without it the LNA is off
   (no start-up circuit is needed: the mirror is fed from outside).
 - TRIM pins are static; see section 9.6. An open pin set reads code 4.
