@@ -399,26 +399,33 @@ most of it is the 0.5-ohm supply feed (section 12, doc/runs/function_gain.md).
 
 ## 8. Linearity
 
-A recorded run outside CI (`make linearity`, 2026-12-23, doc/runs/linearity.md):
-the linearity bench on the extracted core (all six cells drawn) at the trimmed
-code, powered through 0.5 ohm as in the function bench; two tones 10 MHz apart
-at −50 to −40 dBm a tone for IIP3, one tone stepped from −40 to −12 dBm for the
-1 dB compression point, each from its own transient's Fourier components.
+A recorded run outside CI (2026-12-23, doc/runs/linearity.md): the linearity
+bench on the extracted core (all six cells drawn) at the trimmed code, powered
+through 0.5 ohm as in the function bench; two tones 10 MHz apart at −50 to
+−40 dBm a tone for IIP3, one tone stepped from −40 to −12 dBm for the 1 dB
+compression point, each from its own transient's Fourier components. tt was
+run on this circuit (the pad's anti-parallel arm); ss_hot is the stage-4
+circuit's (the down-diode shunt Dsh at the pad), not re-run.
 
-| figure | tt (code 3) | ss_hot (code 1) |
-|---|---|---|
-| small-signal gain in the transient | 15.2 dB | 13.8 dB |
-| input 1 dB compression point | −19.5 dBm | −17.5 dBm |
-| output 1 dB compression point | −5.3 dBm | −4.7 dBm |
-| IIP3 (lines fitted from −50 to −40 dBm a tone) | −7.2 dBm | −6.4 dBm |
-| OIP3 | 7.9 dBm | 7.3 dBm |
-| slope of IM3 over the fit | 3.00 | 3.03 |
+| figure | tt (code 3) | tt, stage 4 | ss_hot, stage 4 (code 1) |
+|---|---|---|---|
+| small-signal gain in the transient | 15.7 dB | 15.2 dB | 13.8 dB |
+| input 1 dB compression point | −20.1 dBm | −19.5 dBm | −17.5 dBm |
+| output 1 dB compression point | −5.4 dBm | −5.3 dBm | −4.7 dBm |
+| IIP3 (lines fitted from −50 to −40 dBm a tone) | −8.1 dBm | −7.2 dBm | −6.4 dBm |
+| OIP3 | 7.5 dBm | 7.9 dBm | 7.3 dBm |
+| slope of IM3 over the fit | 3.01 | 3.00 | 3.03 |
 
-Against the circuit without the ESD diodes (P1dB −18.9 and −16.8 dBm, IIP3
-−6.2 and −3.3 dBm) the input figures fell: the input match now runs at a higher
-Q (the gate clamp's C to VSS, the junction shunt at the pad), and the gate
-swings more for the same input power. A run at half the time step (tt, on the
-earlier circuit) moved the figures by at most 0.13 dB.
+The compression is the output's (−5.4 dBm at tt, as before); the input figures
+moved with the gain, 0.5 dB higher with the match set for the arm. The
+anti-parallel diodes at the pad add no visible distortion: at the input P1dB
+the pad swings about 30 mV against their 0.65 V turn-on, and their junction C
+moves oppositely with the swing. Against the circuit without the ESD diodes
+(P1dB −18.9 and −16.8 dBm, IIP3 −6.2 and −3.3 dBm at tt and ss_hot) the input
+figures are lower: the input match runs at a higher Q (the gate clamp's C to
+VSS, the arm's junction C at the pad), and the gate swings more for the same
+input power. A run at half the time step (tt, on the stage-3 circuit) moved the
+figures by at most 0.13 dB.
 
 ## 9. Production trim
 
@@ -680,7 +687,7 @@ mim_xstar, is in signoff/pending). The MIM sweep of the project's own rows
   (2026-12-23, this circuit); the |Z| peak codes from `signoff sim` of the rf
   bench at the five corners (2026-12-23); the ESD cells' capacitance from AC runs
   of each extracted cell alone at tt.
-- Section 8: `make linearity`, doc/runs/linearity.md (extracted, tt and ss_hot).
+- Section 8: the linearity bench, doc/runs/linearity.md (extracted; tt on this circuit, ss_hot on stage 4's).
 - Section 9: tests/trim.test (the procedure's known answers and failures);
   doc/runs/trim_drift.md (the rf bench at tt at 17, 27 and 37 °C, extracted).
 - Section 12: doc/runs/function_gain.md (schematic, tt, stage 2).

@@ -1,18 +1,22 @@
 # Linearity: input 1 dB compression and IIP3 at 5.5 GHz
 
-A recorded run outside CI (`make linearity`), on 2026-12-23, of the
-linearity bench (benches/linearity.tcl) on the drawn cells' extracted
-netlists (the run's cells.spice heads each of the six leaf cells "extracted
-by", pad_diodes and gate_clamp among them), at the trimmed code, at tt (tt,
-1.2 V, 27 C) and ss_hot (ss, 1.14 V, 85 C, wcs passives). The command, one
-corner after the other on one core:
+A recorded run outside CI, on 2026-12-23, of the linearity bench
+(benches/linearity.tcl) on the drawn cells' extracted netlists (the run's
+cells.spice heads each of the six leaf cells "extracted by", pad_diodes and
+gate_clamp among them), at the trimmed code, at tt (tt, 1.2 V, 27 C), on one
+core:
 
-    signoff sim signoff/aretank.toml linearity --corner tt,ss_hot --samples 0 -j 1 --out build/runs/linearity
+    signoff sim signoff/aretank.toml linearity --corner tt --samples 0 -j 1 --out build/runs/linearity
 
-The circuit is that of commit 321bd03 (the ESD cells in place; later commits
-change comments, faults and docs only). The stage-3 circuit, without the ESD
-cells, gave P1dB -18.88 and -16.83 dBm and IIP3 -6.16 and -3.28 dBm at tt and
-ss_hot.
+(`make linearity` runs the same bench at tt and ss_hot.) The circuit is that
+of commit 0d3229f: the pad's shunt arm, pad_diodes, as 6 down-diodes and 9
+up-diodes to VSS, anti-parallel, in place of the down-diode shunt Dsh and the
+old pad_diodes string; Lg 2.0 nH, Ls 0.22 nH, RB 10 kohm. ss_hot was not re-run
+on this circuit. The stage-4 circuit (commit 321bd03: Dsh at the pad, Lg
+2.09 nH, Ls 0.28 nH) gave the figures in the stage-4 columns below, from the
+same bench and command with `--corner tt,ss_hot`; the stage-3 circuit, without
+the ESD cells, gave P1dB -18.88 and -16.83 dBm and IIP3 -6.16 and -3.28 dBm at
+tt and ss_hot.
 
 ## Method
 
@@ -40,55 +44,59 @@ same from -50 dBm alone with the slopes taken as 1 and 3. The fit stops at
 
 ## Figures printed
 
-| figure | tt | ss_hot |
-|---|---|---|
-| code (trim search) | 3 | 1 |
-| search_s21_db (AC, ideal supply) | 15.384 | 13.985 |
-| gain_ss_db (transient, -40 dBm) | 15.176 | 13.794 |
-| **p1db_in_dbm** | **-19.48** | **-17.48** |
-| p1db_out_dbm | -5.30 | -4.68 |
-| **iip3_dbm** (fit, -50 to -40 dBm a tone) | **-7.17** | **-6.35** |
-| iip3_point_dbm (-50 dBm) | -7.14 | -5.77 |
-| oip3_dbm | 7.91 | 7.35 |
-| slope_fund | 0.9990 | 0.9992 |
-| slope_im3 | 3.003 | 3.028 |
-| settle_drift_db | -0.0058 | 0.0016 |
+| figure | tt | tt, stage 4 | ss_hot, stage 4 |
+|---|---|---|---|
+| code (trim search) | 3 | 3 | 1 |
+| search_s21_db (AC, ideal supply) | 15.911 | 15.384 | 13.985 |
+| gain_ss_db (transient, -40 dBm) | 15.720 | 15.176 | 13.794 |
+| **p1db_in_dbm** | **-20.13** | **-19.48** | **-17.48** |
+| p1db_out_dbm | -5.41 | -5.30 | -4.68 |
+| **iip3_dbm** (fit, -50 to -40 dBm a tone) | **-8.09** | **-7.17** | **-6.35** |
+| iip3_point_dbm (-50 dBm) | -7.83 | -7.14 | -5.77 |
+| oip3_dbm | 7.52 | 7.91 | 7.35 |
+| slope_fund | 0.9989 | 0.9990 | 0.9992 |
+| slope_im3 | 3.012 | 3.003 | 3.028 |
+| settle_drift_db | 0.0003 | -0.0058 | 0.0016 |
 
 The two-tone steps (output powers into 50 ohm, dBm):
 
-| corner | Pin a tone | f1 | f2 | 2f1-f2 | 2f2-f1 |
+| circuit, corner | Pin a tone | f1 | f2 | 2f1-f2 | 2f2-f1 |
 |---|---|---|---|---|---|
-| tt | -50 | -34.822 | -34.880 | -120.595 | -120.893 |
-| tt | -45 | -29.824 | -29.882 | -105.993 | -105.880 |
-| tt | -40 | -24.831 | -24.889 | -90.595 | -90.566 |
-| ss_hot | -50 | -36.204 | -36.266 | -124.726 | -125.217 |
-| ss_hot | -45 | -31.205 | -31.267 | -109.890 | -109.866 |
-| ss_hot | -40 | -26.211 | -26.273 | -94.444 | -94.692 |
+| tt | -50 | -34.277 | -34.338 | -118.670 | -119.163 |
+| tt | -45 | -29.279 | -29.340 | -103.795 | -103.717 |
+| tt | -40 | -24.288 | -24.349 | -88.548 | -88.686 |
+| stage 4, tt | -50 | -34.822 | -34.880 | -120.595 | -120.893 |
+| stage 4, tt | -45 | -29.824 | -29.882 | -105.993 | -105.880 |
+| stage 4, tt | -40 | -24.831 | -24.889 | -90.595 | -90.566 |
+| stage 4, ss_hot | -50 | -36.204 | -36.266 | -124.726 | -125.217 |
+| stage 4, ss_hot | -45 | -31.205 | -31.267 | -109.890 | -109.866 |
+| stage 4, ss_hot | -40 | -26.211 | -26.273 | -94.444 | -94.692 |
 
 The single tone's gain (dB) at each step:
 
 | Pin (dBm) | -40 | -30 | -26 | -24 | -22 | -21 | -20 | -19 | -18 | -17 | -16 | -14 | -12 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 15.176 | 15.142 | 15.073 | 14.985 | 14.784 | 14.599 | 14.343 | 14.021 | 13.648 | 13.229 | 12.749 | 11.498 | 10.095 |
-| ss_hot | 13.794 | 13.769 | 13.722 | 13.671 | 13.575 | 13.496 | 13.378 | 13.204 | 12.959 | 12.643 | 12.247 | 11.178 | 9.813 |
+| tt | 15.720 | 15.679 | 15.594 | 15.480 | 15.215 | 14.984 | 14.682 | 14.323 | 13.918 | 13.467 | 12.949 | 11.631 | 10.227 |
+| stage 4, tt | 15.176 | 15.142 | 15.073 | 14.985 | 14.784 | 14.599 | 14.343 | 14.021 | 13.648 | 13.229 | 12.749 | 11.498 | 10.095 |
+| stage 4, ss_hot | 13.794 | 13.769 | 13.722 | 13.671 | 13.575 | 13.496 | 13.378 | 13.204 | 12.959 | 12.643 | 12.247 | 11.178 | 9.813 |
 
 ## Reading
 
-- The compression is the output's: at P1dB the output is -5.3 dBm (tt) and
-  -4.7 dBm (ss_hot) into 50 ohm. ss_hot compresses 2 dB later at the input
-  because its gain is 1.4 dB lower.
-- Against the stage-3 circuit P1dB moved by -0.6 dB (tt) and -0.65 dB
-  (ss_hot) and IIP3 by -1.0 and -3.1 dB: the gain rose by 0.18 dB at tt, and
-  the input match now runs at a higher Q (the gate clamp's C to VSS in place
-  of a gate-source MIM, the junction shunt Dsh at the pad), so the gate swings
-  more for the same input power. The diodes at the pad and the gate sit far
-  below their turn-on at these levels (the pad at 0 V DC, the gate at M1's
-  bias): IM3's slope stays 3.00 (tt) and 3.03 (ss_hot).
+- The compression is the output's: at P1dB the output is -5.4 dBm (tt) into
+  50 ohm, within 0.1 dB of stage 4's -5.3 dBm; the input P1dB moved by
+  -0.65 dB (-20.13 against -19.48 dBm) because the gain rose by 0.54 dB (the
+  match re-set for the arm: Ls 0.22 nH in place of 0.28 nH). IIP3 moved by
+  -0.92 dB (-8.09 against -7.17 dBm), OIP3 by -0.39 dB.
+- The anti-parallel pair at the pad adds no visible distortion: at the input
+  P1dB the pad swings about 30 mV, far below the diodes' turn-on (0.65 V at
+  27 C), and the pair's junction C moves in opposite directions with the
+  pad's swing, so its even-order C(V) cancels. IM3's slope stays 3.01 and the
+  fundamental's 0.999.
 - The transient's small-signal gain reads about 0.2 dB under the AC S21 of the
   same code (the 0.5-ohm supply feed, doc/runs/function_gain.md); P1dB is
   taken against the transient's own small-signal gain.
-- The single tone's two half-windows agree to 0.0016 dB or better at every
-  step but one (-16 dBm at tt, 0.0058 dB).
+- The single tone's two half-windows agree to 0.0003 dB or better at every
+  step.
 - No specification row bounds linearity; these are the datasheet's figures.
 
 ## Time step
