@@ -200,6 +200,16 @@ From `signoff run signoff/aretank_own.toml` (signoff 1.6c), run on 2026-12-23, v
 | hbm2k_mim_max | 2 kV HBM, worst of five modes: peak \|V\| across any pad-side MIM (Csh, Cb, C0, units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 4.7962 V | 4.8826 V | ss_hot | extracted | met (stretch) |
 <!-- results: end -->
 
+What the penalty leaves out: the rf bench's LNA without protection keeps the
+pad's arm (pad_diodes) and gate_clamp, since each is the input match's C, which
+an LNA without protection would have as a MIM. Their own loss is therefore not in
+the penalty rows. The model bench prints it from their block-run admittances
+(row model_esd_loss_share, stretch): 0.061 to 0.088 dB of gain over the five
+corners, of which the arm's part is 0.021 to 0.031 dB and gate_clamp's 0.041 to
+0.059 dB (signoff run of aretank, 2026-12-23, the model bench's
+esd_loss_arm_db and esd_loss_gclamp_db); at ff_hot, where the penalty is worst
+(0.390 dB), it is 0.088 dB.
+
 ## 5. Stability
 
 The rf bench computes Rollett's K and |Δ| and the single-number stability
