@@ -271,12 +271,11 @@ From `signoff run` of aretank (signoff 1.6c), run on 2026-12-23; written by doc/
 
 ![1 kV PS zap at tt](hbm_ps.png)
 
-The pad peaks at 3.88 V and M1's gate at 1.76 V at tt (hbm bench, extracted;
-`make plots`): pad_diodes' string takes part of the zap at the pad, and the coil
-carries the rest to the clamps (1.59 V across Lt), so the tank that isolates the
-clamps at 5.5 GHz stands in the discharge path with its 2.9 ohm of series
-resistance. M1's gate peaks on the zap's first edge (at 0.9 ns), held by
-gate_clamp. RFOUT is not bonded and has no clamps; it is not zapped.
+The pad peaks at 1.50 V and M1's gate at 1.24 V at tt (hbm bench, extracted,
+signoff run of aretank): pad_diodes' up-diodes take the PS zap at the pad, ahead
+of the tank, so the coil and the clamps behind it carry little of it (the tank
+node X peaks at 1.32 V). RFOUT is not bonded and has no clamps; it is not
+zapped.
 
 ### 6.1 HBM at 2 kV
 
@@ -284,8 +283,8 @@ The same bench at 2 kV (bench hbm_2k: the JS-001 network charged to 2 kV, the
 same five modes): each mode's worst thin-oxide voltage is a row of the project's
 own (hbm2k_oxide_MODE, at most 4.0 V, every corner); M1's gate and the pad in
 the PS zap, and the largest voltage across a pad-side MIM (Cb, the bank's C0
-and units), are printed. pad_diodes' string takes the PS zap at the pad before
-the tank's coil, so the gate no longer follows the coil's drop.
+and units), are printed. pad_diodes' up-diodes take the PS zap at the pad before
+the tank's coil: the pad peaks at 2.03 V and M1's gate at 1.54 V at tt.
 
 <!-- hbm2k: begin -->
 From `signoff run` of aretank_own (signoff 1.6c), run on 2026-12-23; written by doc/corners.tcl (`make results`).
@@ -309,14 +308,29 @@ discharge into RFIN of the unpowered IP: the IP's VSS is the chip's body, 6.8 pF
 5 nH, closes from the plate onto RFIN at t = 0. VDD is held only by the IP's
 decap and power clamp; RFOUT, IREF and the TRIM pins float on 1 Gohm. The
 source's calibration into a 1-ohm target at 500 V is a pair of rows (cdm_cal:
-at least 6 A peak and at most 250 ps of 10–90 % rise). A positive level pulls
-the pad below VSS (pad_diodes' DN and the pad shunt's diodes conduct), a
-negative one pushes it above (pad_diodes' string to VSS, which does not wait for
-the power clamp: at CDM speed VDD is held by the decap alone). Rows at +250,
-−250, +500 and −500 V at every corner: the worst thin-oxide voltage over every
-thin gate (the hbm bench's table), at most 4.0 V; the pad's, VDD's and M1's gate
-peaks, the power clamp cell's peak current and the largest voltage across Cb
-and across the bank's MIMs are printed.
+at least 6 A peak and at most 250 ps of 10–90 % rise); in the circuit the pin's
+peak is 4.03 A at ±250 V and 8.09 A at ±500 V.
+
+**The pad's arm.** The input match's shunt C is pad_diodes, drawn as the CDM
+primary in both polarities: 6 down-diodes (diodevss_2kv, VSS to the pad, about
+0.95 ohm and 198 fF at 0 V together) and 9 single up-diodes (diodevdd_2kv with
+their n-well on VSS, the pad to VSS, about 0.92 ohm and 275 fF), anti-parallel,
+with 248 fF of drawn wiring from the pad to VSS: about 0.72 pF, the C that the
+match needs (6 + 9 units; 7 + 10 drew 0.82 pF, doc/failures.md). A positive
+level pulls the pad below VSS and the down-diodes conduct; a negative one
+pushes it above VSS and the up-diodes conduct, without waiting for the power
+clamp (at CDM speed VDD is held by the decap alone). Either way one half is
+forward-biased and holds the pad within about 8 V at ±500 V (7.72 to 7.99 V
+over the corners), while the other half is reverse-biased at that voltage,
+below its breakdown. Each half is drawn for 8 A (doc/layout_esd.md); gate_clamp
+holds M1's gate behind Lg.
+
+Rows at +250, −250, +500 and −500 V at every corner: the worst thin-oxide
+voltage over every thin gate (the hbm bench's table), at most 4.0 V; the largest
+voltage across Cb and across the bank's MIMs, at most 15 V (section 6.3); and
+the reverse conduction of the kit's ESD junctions, at most 5 % of the pin's
+peak current. The pad's, VDD's and M1's gate peaks and the power clamp cell's
+peak current are printed.
 
 <!-- cdm: begin -->
 From `signoff run` of aretank_own (signoff 1.6c), run on 2026-12-23; written by doc/corners.tcl (`make results`).
@@ -329,6 +343,29 @@ From `signoff run` of aretank_own (signoff 1.6c), run on 2026-12-23; written by 
 | ff_cold | 2.2 V | 3.295 V | 2.389 V | 3.442 V | – | – |
 | ff_hot | 1.909 V | 3.099 V | 2.112 V | 3.383 V | – | – |
 <!-- cdm: end -->
+
+The MIMs on the pad's side, the binding rows (at most 15 V):
+
+<!-- cdmmim: begin -->
+<!-- cdmmim: end -->
+
+The reverse conduction, the binding rows (at most 5 % of the pin's peak): for
+each of the kit's ESD junctions, the main diode and the dsub junction (n-well
+to substrate) of every diodevss_2kv and diodevdd_2kv unit in pad_diodes and
+gate_clamp, found by walking the netlists, the bench takes ngspice's id less
+its capcur (id includes the junction's charging current) while the junction is
+reverse-biased, sums that over all of them at each time step, and prints the
+sum's peak as a share of the pin's peak. Beside it, the peak of the summed
+charging current (ichg_peak_a: 0.12 to 0.21 A over the levels and corners)
+and each group's peak (the arm's down-, up- and dsub junctions, gate_clamp's):
+every group stays under 1e-11 A at tt and the cold corners and under 6.2e-10 A
+at the hot corners, leakage. The largest reverse voltage on any junction is the
+pad's, 7.99 V (vrev_max_v, +500 V, ff_cold), against the kit model's breakdown
+of 11.3 V (diodevss), 11.8 V (diodevdd) and 10 V (dsub). Figures from the
+signoff run of aretank_own, 2026-12-23, each cdm run's printed figures.
+
+<!-- cdmrev: begin -->
+<!-- cdmrev: end -->
 
 Peaks at ±250 V:
 
@@ -358,27 +395,30 @@ From `signoff run` of aretank_own (signoff 1.6c), run on 2026-12-23; written by 
 | ff_hot | 3.683 V | 13.88 V | 1.436 V | 2.107 V | 3.072 V | 2.268 A | 3.941 V | 18.43 V | 12.06 V |
 <!-- cdm500: end -->
 
-![−500 V CDM at tt: pad, VDD and M1's gate](cdm_m500.png)
+![−500 V CDM at tt: pad, VDD, M1's gate and the arm's diode currents](cdm_m500.png)
 
-At −500 V the worst gate is a trim switch's (gate to bulk): Lt's current lifts
-the tank node X, the switches' source, by several volts while their gates are
-held by their weak pulls. In a negative discharge the pad is held partly by
-pad_diodes' down-diode in reverse breakdown (11.3 V in the kit's model, which
-gives no rating for that current), so the negative levels' figures lean on how
-well the kit models that breakdown. Cb sees more than the pad: Cb and Lg ring
-against gate_clamp, and Cb's far end swings several volts below VSS while the
-pad is still high.
+At −500 V the up-diodes carry the pin's current forward and the pad peaks at
+7.76 V (tt); Cb sees 8.2 V and the bank's MIMs 5.8 V. The worst gate at the
+negative levels is M1's (gate to source, 2.83 V at tt, 3.03 V at ss_cold): Cb
+and Lg ring against gate_clamp as the pad swings. No path relies on a junction
+in breakdown: the kit's model gives the down-diode a breakdown at 11.3 V, the
+up-diode 11.8 V and the dsub junction 10 V, none of which the kit rates for
+current, and no junction comes within 3 V of them at any level or corner. The
+drawn arm's wiring adds an estimated 1.1 to 1.8 V at 8 A in series with each
+half (doc/layout_esd.md), which the capacitance-only extracted netlist leaves
+out: the pad's true peak at ±500 V may be that much higher, still under the
+breakdowns.
 
 ### 6.3 The MIMs under discharge
 
 The kit's process specification (SG13G2 process specification, section 2.12,
 MIM capacitor) gives the MIM's breakdown voltage BVMIM as 15 V minimum and
 23 V typical, a DC figure (1 pA/µm² into the top plate); it gives no rating for
-a pulse of a nanosecond. The rows cdm_mim_cb_LEVEL and cdm_mim_bank_LEVEL
-(stretch: printed, gating nothing) hold the largest voltage across Cb and across
-the bank's MIMs to that 15 V; the tables above say where a CDM level exceeds it.
-That is a stress beyond the DC breakdown figure for well under a nanosecond,
-which the kit does not rate; it stands as a finding, not a pass.
+a pulse of a nanosecond. The rows cdm_mim_cb_LEVEL and cdm_mim_bank_LEVEL hold
+the largest voltage across Cb and across the bank's MIMs to that 15 V minimum
+at every level and corner, and bind: the largest is Cb's 9.98 V at +500 V,
+ff_hot (table above). At 2 kV HBM the MIMs see under 2 V (hbm2k_mim_cb,
+hbm2k_mim_max, printed).
 
 ## 7. Power-up and the power clamp
 
