@@ -6,7 +6,8 @@ specification and the locked limits; later readings added cases (F11–F13 from 
 reading, checked on the first circuit; R1–R6 from a review of the first circuit's
 netlists and runs; F14–F19 from a review of the changed plan; F20–F24 from a review of
 the stage-3 plan; R7–R9 from a review of stage 2; R10–R12 from a review of stage 3;
-F25–F27 from a review of the stage-4 and stage-5 plan). Each finding below is a
+F25–F27 from a review of the stage-4 and stage-5 plan; R13–R15 from a review of
+stage 4; F28–F31 from a review of the stage-5 and stage-6 plan). Each finding below is a
 failing case that could be shown. Figures in the last column name their run:
 
 - "signoff run": ``signoff run signoff/aretank.toml`` of 2026-12-22 at commit 9a75b95 (the drawn
@@ -25,6 +26,13 @@ failing case that could be shown. Figures in the last column name their run:
 - "``signoff sim``" with a corner list: the named bench alone at those corners on the
   extracted netlists, 2026-12-22, on the circuit of this tree.
 - "``--only faults``": ``signoff run signoff/aretank.toml --only faults`` of 2026-12-22.
+- "stage-5 run": ``signoff run signoff/aretank.toml`` and ``signoff run
+  signoff/aretank_own.toml`` of 2026-12-23 on the circuit of the pad's arm (commit
+  0d3229f: pad_diodes as 6 down-diodes and 9 up-diodes, C0 16.7 µm, Lg 2.0 nH,
+  Ls 0.22 nH), every cell drawn and extracted, five corners, 20 mismatch samples
+  at tt, the MIM swept over 21 points at each corner; each with its planted
+  faults. The items R13–R15 and F28–F31 name it; the figures of earlier items
+  come from the runs named above, and their rows hold in it too.
 
 Status: *covered* means that the named row or run exists and holds now; *open* means
 that a row or run shows the case and it stands in signoff/pending.
@@ -370,13 +378,14 @@ that a row or run shows the case and it stands in signoff/pending.
        signoff run. Not covered: Cb's voltage at the negative levels, 15.5–18.4 V
        against the MIM's DC breakdown of 15 V minimum (stretch rows
        cdm_mim_cb_m250 and _m500; datasheet section 6.3), which the kit does not
-       rate for a nanosecond pulse.
+       rate for a nanosecond pulse. Since stage 5 that is covered too: R13 (the
+       pad's anti-parallel arm; the MIM rows bind).
    * - F25
      - Negative CDM with a gate clamp whose upper leg goes to VDD: VDD is held only
        by the decap at CDM speed and rises 2.5–3.4 V, and the gate follows it.
      - serious
      - Every fast path returns to VSS: gate_clamp's string and pad_diodes' string
-       go to VSS and wait for no power clamp; the drain's diode to VDD only limits
+       (since stage 5, its up-diodes) go to VSS and wait for no power clamp; the drain's diode to VDD only limits
        Ld's flyback (doc/failures.md).
      - *Covered*: own run: cdm_oxide_m250 and _m500 at most 3.29 and 3.45 V with
        VDD rising to 1.70 and 1.75 V (cdm_vdd_m250, _m500, five corners); a gate
@@ -389,7 +398,8 @@ that a row or run shows the case and it stands in signoff/pending.
      - serious
      - pad_diodes kept to two units a leg (drawn: 171.5 fF at the pad), C0 smaller by
        the pad's C; the LNA's own shunt at the pad (Dsh) lies on the LNA's side of
-       the rf bench's link and does not enter Y_ESD.
+       the rf bench's link and does not enter Y_ESD. Since stage 5 pad_diodes is
+       that shunt, on the LNA's side, and C0 is 16.7 µm (F29).
      - *Covered*: own run: mim_rp at least 553.2 ohm and mim_zesd at least
        273.7 ohm over five corners × 21 MIM points with every cell drawn; model_rp,
        signoff run. bank_q of trim_bank (Q_C at code 7, ff_hot) 87.0 with switches
@@ -419,3 +429,87 @@ that a row or run shows the case and it stands in signoff/pending.
      - *Covered*: both scripts wrote the same tables as before on a test run
        folder; ``make results`` on the clean-clone run (section 14 of the
        datasheet).
+   * - R13
+     - Negative CDM passed its oxide rows through the down-diodes' reverse
+       breakdown, which the kit does not rate: at −500 V the pad held 13.8 V on
+       the breakdown's plateau for 0.5 ns, and Cb saw 15.5–18.4 V at every corner
+       from −250 V on, over the MIM's 15 V minimum.
+     - serious
+     - The input match's shunt arm became pad_diodes, drawn as the CDM primary in
+       both polarities: 6 down-diodes and 9 single up-diodes to VSS (wells on
+       VSS), anti-parallel, at the match's C (about 0.72 pF with wiring); the old
+       three-element string left the pad. The MIM rows bind at 15 V; a
+       reverse-conduction row holds the kit's ESD junctions' conduction while
+       reverse-biased to 5 % of the pin's peak.
+     - *Covered*: stage-5 run (own): cdm_irev_LEVEL at most 2.7e-8 % at every level
+       and corner; cdm_mim_cb_LEVEL at most 9.98 V and cdm_mim_bank_LEVEL at most
+       7.20 V; the pad 7.72–7.99 V at ±500 V; the worst oxide 3.03 V (−500 V,
+       ss_cold). The planted fault pad_diodes_up_left_out (the up-diodes left out)
+       is caught by cdm_irev_m250 (55.8 % at tt, the pad at 14.0 V, while the
+       oxide row, 3.33 V, passes).
+   * - R14
+     - The match's shunt arm (and gate_clamp) sit in the rf bench's reference
+       LNA, so their loss is not in the penalty.
+     - minor
+     - Kept in the reference, since each is the match's C, which an LNA without
+       protection would have as a MIM; the model bench prints the share of the
+       gain their loss takes from their block-run admittances
+       (esd_loss_share_db, with the arm's and gate_clamp's parts), and the
+       datasheet says so (section 4, after the tables; section 10).
+     - *Covered*: stage-5 run: row model_esd_loss_share (stretch) 0.061–0.088 dB
+       over the corners, the arm's part 0.021–0.031 dB and gate_clamp's
+       0.041–0.059 dB; 0.088 dB at ff_hot, where the penalty is worst (0.390 dB).
+   * - R15
+     - benches/ held bench entry points and their helper libraries side by side.
+     - minor
+     - The helpers (deck, rfmeas, hbmdeck, cdmdeck, clamp_rs, linmeas, modelfit)
+       and the testers' source networks moved to benches/lib/; no behaviour
+       change; the README's "Layout of the project" says which is which.
+     - *Covered*: ``signoff sim`` of rf, function, model, hbm, hbm_2k, hbm_cal,
+       cdm_cal and cdm_m500 at tt gave the same figures before and after the move
+       (commit 5ef718f); the tests run from the new paths in ``make test``.
+   * - F28
+     - A pad string of about 0.75 ohm does not fit the tank's C: about 0.93 pF
+       with wells and wiring, and with C0 deleted no code reaches 5.5 GHz.
+     - serious
+     - No string at the pad: the negative path joined the pad's existing junction
+       C, the match's shunt arm (R13's fix). The old string's C left the tank's
+       side, and C0 grew back from 12.9 to 16.7 µm square (trim_bank re-drawn).
+     - *Covered*: stage-5 run (own): the cdm rows at ±250 and ±500 V at every
+       corner (R13); mim_zpeak_code 1–6 over five corners × 21 MIM points; mim_rp
+       at least 564.7 ohm. trim_bank: DRC 0, LVS match, bank_q met (cell runs).
+   * - F29
+     - Pad C costs Rp beyond its own loss (F26's X terms and the wells): an added
+       pad string would take mim_rp under 500 ohm at ss_hot.
+     - serious
+     - No C added at the pad on the tank's side: the arm replaces the match's
+       shunt C on the LNA's side of the rf bench's link, at about the C the match
+       had; pad_diodes no longer sits on the tank's side (its 171.5 fF left).
+       Margin: mim_rp at least 564.7 ohm against 500 (stage 4: 553.2).
+     - *Covered*: stage-5 run: mim_rp at least 564.7 ohm (own, 105 points),
+       model_rp 575.4–616.9 ohm, penalty at most 0.390 dB (ff_hot), mim_penalty
+       at most 0.390 dB; the arm's own loss is R14's share (0.021–0.031 dB).
+   * - F30
+     - The reverse-current row as first written counted the junctions' charging
+       current (ngspice's id includes capcur) and left out the dsub junctions and
+       gate_clamp's diodes.
+     - serious
+     - The cdm bench walks the netlists for every kit ESD cell (pad_diodes and
+       gate_clamp: 12 junctions, main and dsub), takes id less capcur while each
+       is reverse-biased, sums them, and prints the charging current's peak and
+       each group's beside it; a junction vector not saved for every time point
+       fails the bench.
+     - *Covered*: tests/cdmdeck.test: a known deck of the kit's diodes in ngspice
+       (20.0 mA of breakdown counted to 0.1 % of its ammeter; 40 mA of charging
+       and 50 mA of forward current not counted), the walk's cases; stage-5 run:
+       cdm_irev_LEVEL at every corner with ichg_peak_a 0.12–0.21 A printed beside.
+   * - F31
+     - The 5.8 GHz variant's \|Z_ESD\| window has under 10 ohm of margin at the
+       pickable set's edge (B_e about 3.2 mS).
+     - serious
+     - None yet: it binds the 5.8 GHz variant (stage 6), which states its Rp floor
+       and B_e from \|Z\| = 1/√(1/Rp² + B_e²) and centres its pick before its
+       rows are claimed.
+     - *Open until the variant*: no 5.8 GHz variant exists in this tree; the item
+       stands in signoff/pending (review_f31). At 5.5 GHz the same margin is row
+       mim_zesd: at least 266.6 ohm (stage-5 run, own).
