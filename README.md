@@ -272,8 +272,8 @@ draws the cells into build/layout. One bench at one corner while designing:
   parts/design.toml (cells, layouts, benches, included by both aretank configurations),
   parts/crossings.toml (the crossing corners), pending.
 - tests/: tcltest files with known answers (tests/cases/), planted faults
-  (tests/faults/: the tank coil's unit slip, the Cb size slip and gate_clamp's gate on
-  Lg's far end in circuits; a missing via column in esd_clamps, a PAD column's
+  (tests/faults/: the tank coil's unit slip, the Cb size slip, gate_clamp's gate on
+  Lg's far end and the pad arm's up-diodes left out in circuits; a missing via column in esd_clamps, a PAD column's
   missing TopVia1 over a row in pad_diodes and a unit's missing Via2 in gate_clamp
   in the layouts), tests/cputime.tcl (time of each
   bench from the run's logs).
