@@ -572,11 +572,14 @@ scaled from the drawn 7 + 10 cell, before the 6 + 9 cell was drawn.
   the gate's C is part of the match that transforms the source to the gate;
   with less of it Lg grows and Ls shrinks, and Lg's loss and the noise match
   cost more than the clamp's C did. Kept: the drawn gate_clamp.
-- **NF misses the 2.6 dB aim at the hot corners** (rf, stand-in: 2.97 dB at
-  ss_hot, 2.90 dB at ff_hot). Cause: the LNA alone gives 2.60 dB at ss_hot
-  (lna_alone) and the tank adds 0.37 dB (nf_penalty_db), the price of Rp
-  near 600 ohm beside the 50-ohm source. Tried: the stage-4 match (Lg 2.09 nH,
-  Ls 0.28 nH) with the arm: 2.90 dB at ss_hot, but S21 14.00 dB and the pick
-  at the bank's end (one pickable code); the smaller gate clamp (above); RB
-  10 kohm in place of 5 kohm: 0.05 dB less (kept). Not fixed: within the
-  4.0 dB limit; the core's current and M1's size set the rest.
+- **NF misses the 2.6 dB aim at the hot corners** (rf, signoff run of aretank on
+  the drawn 6 + 9 arm: 2.92 dB at ss_hot, 2.84 dB at ff_hot, 2.43 dB at tt;
+  stage 4: 2.89 dB at ss_hot). Cause: the LNA alone gives 2.55 dB at ss_hot
+  (lna_alone, 6 + 9 stand-in, RB 10 kohm) and the tank adds 0.37 dB
+  (nf_penalty_db, ss_hot), the price of Rp near 600 ohm beside the 50-ohm
+  source. Tried: the stage-4 match (Lg 2.09 nH, Ls 0.28 nH) with the arm:
+  2.90 dB at ss_hot, but S21 14.00 dB and the pick at the bank's end (one
+  pickable code; rf, 7 + 10 stand-in); the smaller gate clamp (above); RB
+  10 kohm in place of 5 kohm: 0.05 dB less at ss_hot (lna_alone, kept). Not
+  fixed: within the 4.0 dB limit; the core's current and M1's size set the
+  rest.
