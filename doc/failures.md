@@ -109,18 +109,16 @@ schematics (not drawn yet).
   3.1 A at -500 V (pad 20.9 V), tt, from a copy of the cdm deck with the
   diode's current saved. The ±250 V figures depend on that model of
   breakdown, which the kit gives without a rating for reverse current. Fixed
-  by pad_diodes' up-diodes (10 diodevdd_2kv from the pad to VSS, wells on
-  VSS, anti-parallel with the down-diodes), which take a negative discharge
-  forward: the cdm bench's irev_pct (the kit's ESD junctions' conduction while
+  by pad_diodes' up-diodes (9 diodevdd_2kv from the pad to VSS, wells on VSS,
+  anti-parallel with 6 down-diodes), which take a negative discharge forward:
+  the cdm bench's irev_pct (the kit's ESD junctions' conduction while
   reverse-biased, as a share of the pin's peak current; rows cdm_irev_*, at
-  most 5 %) is at most 2.85e-8 % at ±250 and ±500 V over the five corners,
-  the pad at most 7.19 V (signoff run --only faults of aretank_own.toml, its
-  clean run of the rows; drawn cells, pad_diodes' netlist the schematic's
-  devices with estimated wiring, 200 fF pad to VSS, 10 fF pad to VDD, 60 fF
-  VDD to VSS, while its layout is redrawn). Left out (the planted fault
-  pad_diodes_up_left_out, planted by signoff in a copy whose pad_diodes
-  netlist was remade the same way from the patched schematic), the
-  down-diodes conduct 2.19 A in reverse at -250 V (irev_pct 56.5, tt).
+  most 5 %) is at most 2.7e-8 % at ±250 and ±500 V over the five corners, the
+  pad at most 7.99 V (signoff run of aretank_own.toml, 2026-12-23, every cell
+  drawn and extracted). Left out (the planted fault pad_diodes_up_left_out,
+  planted in a copy whose pad_diodes netlist is remade from the patched
+  schematic), the down-diodes conduct in reverse again: irev_pct 55.8 at
+  -250 V, tt, the pad at 14.0 V.
 - **Cb sees more than the pad** at negative CDM: 19.1-20.3 V at -250 V and
   27.6-29.0 V at -500 V over the corners, against the MIM's breakdown of
   15 V minimum, 23 V typical (DC; the kit's process specification, section
@@ -133,8 +131,8 @@ schematics (not drawn yet).
   as stretch rows (cdm_mim_cb_*, cdm_mim_bank_*, hbm2k_mim_*) against 15 V;
   not fixed then (a clamp at A as well as at G, or a smaller Cb, would bound
   it; not tried). Fixed by pad_diodes' anti-parallel arm, which holds the pad
-  within about 7.2 V in either polarity: Cb at most 8.701 V and the bank at
-  most 6.321 V at ±250 and ±500 V over the five corners (same run as the note
+  within about 8 V in either polarity: Cb at most 9.98 V and the bank at most
+  7.20 V at ±250 and ±500 V over the five corners (same run as the note
   above); rows cdm_mim_cb_* and cdm_mim_bank_* now bind at 15 V.
 
 ## Trim pick and MIM between the corners
