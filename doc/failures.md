@@ -581,3 +581,15 @@ scaled from the drawn 7 + 10 cell, before the 6 + 9 cell was drawn.
   10 kohm in place of 5 kohm: 0.05 dB less at ss_hot (lna_alone, kept). Not
   fixed: within the 4.0 dB limit; the core's current and M1's size set the
   rest.
+- **The pick's detune x* spreads further with the arm** (row mim_xstar; signoff
+  run of aretank_own.toml, 2026-12-23: 50 of 105 points outside +-0.5, from
+  -0.79 at ff_hot to +2.14 at ff_cold with the MIM 10 % low; 27 of 105 in
+  stage 4). Cause: at mid MIM x* runs from -0.70 (ff_hot) to +0.83 (ss_cold),
+  1.5 in x, wider than the 1.0 window whatever B_L is aimed at: the arm's
+  junction C, now all of the match's shunt C (0.72 pF against Dsh's 0.66 pF),
+  shrinks when cold as Dsh's did, while M1's gm rises; where the low MIM sends
+  the tank's peak to code 6 the pick stays at code 7, the bank's end, and x*
+  grows to 2. Not fixed: B_L aimed at -1 mS at tt (xstar_off +0.01, rf); aiming
+  it higher sent ff_hot's pick to |Z_ESD| 249.8 ohm (above); |Z_ESD| at every
+  pickable code holds >= 266.6 ohm (mim_zesd), the row stays in
+  signoff/pending with its best figure, with the four attempts above.
