@@ -622,10 +622,10 @@ The model is exact at 5.5 GHz to the block runs' precision, since every element
 is read there; away from 5.5 GHz the G + jωC form of each admittance departs
 from the transistors by the band figures above. The clamps alone on the pad,
 without the tank (prot = 2, with the clamps' series-resistance estimate of
-0.57 ohm), would cost 17.4 dB of gain at tt (16.9 to 17.9 dB over the corners,
-stretch row model_notank, the clamps' 8.1 to 8.4 pF), against 0.38 dB with the
-tank, the pad diodes and the gate clamp (row penalty, transistors, at most
-0.42 dB over the corners): the technique's point.
+0.57 ohm), would cost 17.0 dB of gain at tt (16.4 to 17.5 dB over the corners,
+stretch row model_notank, the clamps' 8.1 to 8.4 pF), against 0.36 dB with the
+tank (row penalty, transistors, at most 0.39 dB over the corners; the pad's arm
+and the gate clamp, the match's C, stand in both): the technique's point.
 
 ![The model's code sweep at tt](model_sweep.png)
 
