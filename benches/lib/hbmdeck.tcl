@@ -33,7 +33,7 @@ namespace eval hbm {
 
     # ---- the MIMs on the pad's side of the tank, which see the pad's edge:
     # name, one plate, the other plate ----
-    # (the pad's shunt Dsh is junction C, not MIM: its voltage is the pad's
+    # (the pad's shunt arm, pad_diodes, is junction C, not MIM: its voltage is the pad's
     # own, printed as vpad_peak_v) cb: Cb, pad to Lg's end A; c0:
     # the bank's C0, pad to the tank node X; cu4, cu2, cu1: the bank's units
     # (4, 2 and 1 of them in parallel), pad to their switch's drain n2, n1, n0
