@@ -318,7 +318,7 @@ def plot_cdm(wave, out, own):
     ax.axhline(ox, ls=":", color="grey")
     ax.text(740, ox + 0.3, f"row cdm_oxide_{tag}: every thin oxide <= {ox} V", fontsize=7, color="grey")
     ax.axhline(mim, ls="--", color="lightgrey")
-    ax.text(740, mim + 0.3, f"MIM breakdown, kit minimum: {mim} V", fontsize=7, color="grey")
+    ax.text(20, mim + 0.3, f"MIM breakdown, kit minimum: {mim} V", fontsize=7, color="grey")
     ax.set_xlim(0, min(ps[-1], 1500))
     ax.set_xlabel("time (ps)")
     ax.set_ylabel("voltage to VSS (V)")
@@ -334,9 +334,13 @@ def plot_cdm(wave, out, own):
         i = groups[g]
         ax2.plot([v * 1e12 for v in jt], i, ls="--", color=colour, label=f"{label} (peak {peak(i):.2f} A)")
     ax2.set_ylabel("current (A)")
+    # zero amperes level with zero volts; the largest current at 60 % of the height
+    lo, hi = ax.get_ylim()
+    top = max(abs(v) for g in groups.values() for v in g) / 0.6
+    ax2.set_ylim(lo / hi * top, top)
     h1, l1 = ax.get_legend_handles_labels()
     h2, l2 = ax2.get_legend_handles_labels()
-    ax.legend(h1 + h2, l1 + l2, fontsize=7, loc="center right")
+    ax.legend(h1 + h2, l1 + l2, fontsize=7, loc="upper right")
     ax.set_title(f"{volts:+g} V field-induced CDM into RFIN (lumped: 6.8 pF, 40 ohm, 5 nH), tt, {netlist}\nfrom {os.path.relpath(wave, ROOT)}", fontsize=8)
     save(fig, os.path.join(out, f"cdm_{tag}.png"))
 

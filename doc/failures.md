@@ -593,3 +593,12 @@ scaled from the drawn 7 + 10 cell, before the 6 + 9 cell was drawn.
   it higher sent ff_hot's pick to |Z_ESD| 249.8 ohm (above); |Z_ESD| at every
   pickable code holds >= 266.6 ohm (mim_zesd), the row stays in
   signoff/pending with its best figure, with the four attempts above.
+- **s11_band misses its -10 dB at one crossing corner** (make crossings,
+  2026-12-23: -9.88 dB at x_ss_cold_pfast, ss MOS with bcs passives at
+  -40 C; -10.98 dB at worst at the five corners, ff_cold, signoff run; the
+  stretch row gates nothing). Cause: the match set for the arm (Ls 0.22 nH in
+  place of 0.28 nH, G_L about 21 mS at tt) runs at a higher Q, so S11 at the
+  band's edges rose about 1 dB at every crossing corner (-10.88 dB there in
+  stage 4). Not fixed: the locked s11 row holds with margin (-17.0 dB at worst,
+  ss_cold); a lower-Q match costs the B_L aim and the gain (the stage-4 match
+  above).

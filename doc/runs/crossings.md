@@ -22,41 +22,41 @@ Each cell is the worst of that corner's runs; a row with mismatch samples runs a
 
 | row | unit | bar | x_ss_cold_pfast | x_ss_hot_pfast | x_ff_hot_lowv | x_ff_hot_lowv_pslow | x_ff_cold_pslow | x_ss_cold_highv | met |
 |---|---|---|---|---|---|---|---|---|---|
-| s21 | dB | >= 11 | 16.46 | 14.96 | 15.07 | 14.18 | 15.73 | 15.68 | yes |
-| nf | dB | <= 4.0 | 1.886 | 2.93 | 2.836 | 2.755 | 1.818 | 1.885 | yes |
-| s11 | dB | <= -7 | -21.39 | -23.3 | -21.4 | -28.54 | -22.02 | -20.72 | yes |
-| zesd | ohm | >= 260 | 470.3 | 401.7 | 403.9 | 451 | 379.3 | 370.9 | yes |
-| penalty | dB | <= 0.8 | 0.3674 | 0.4064 | 0.4198 | 0.3664 | 0.3589 | 0.3551 | yes |
-| penalty_mid | dB | printed | 0.4088 | 0.4139 | 0.4155 | 0.4125 | 0.3713 | 0.3551 | yes |
-| stability_k |  | >= 1.0 | 1.631 | 1.715 | 1.638 | 1.61 | 1.558 | 1.592 | yes |
-| stability_delta |  | <= 1.0 | 0.986 | 0.9852 | 0.9846 | 0.9893 | 0.9901 | 0.9906 | yes |
-| nf_penalty | dB | <= 0.5 | 0.3216 | 0.437 | 0.4388 | 0.3496 | 0.3065 | 0.3387 | yes |
-| s11_band | dB | <= -10 | -10.88 | -13.39 | -14.64 | -18.43 | -17.47 | -16.31 | yes |
-| hbm | V | <= 4.0 | 1.907 | 1.639 | 1.591 | 1.608 | 1.876 | 1.915 | yes |
+| s21 | dB | >= 11 | 17.07 | 15.49 | 15.62 | 14.66 | 16.26 | 16.2 | yes |
+| nf | dB | <= 4.0 | 1.934 | 2.963 | 2.868 | 2.79 | 1.839 | 1.907 | yes |
+| s11 | dB | <= -7 | -20.14 | -22.68 | -22.45 | -22.88 | -19.65 | -17.44 | yes |
+| zesd | ohm | >= 260 | 517.1 | 506.1 | 367.9 | 526.1 | 519.9 | 395.6 | yes |
+| penalty | dB | <= 0.8 | 0.3476 | 0.3858 | 0.3949 | 0.3365 | 0.3264 | 0.3182 | yes |
+| penalty_mid | dB | printed | 0.3845 | 0.3935 | 0.3911 | 0.3794 | 0.3475 | 0.3252 | yes |
+| stability_k |  | >= 1.0 | 1.423 | 1.506 | 1.436 | 1.416 | 1.359 | 1.391 | yes |
+| stability_delta |  | <= 1.0 | 0.9858 | 0.985 | 0.9844 | 0.989 | 0.9898 | 0.9903 | yes |
+| nf_penalty | dB | <= 0.5 | 0.2943 | 0.3831 | 0.3837 | 0.3306 | 0.2829 | 0.3126 | yes |
+| s11_band | dB | <= -10 | -9.883 | -12.09 | -13.43 | -16.76 | -15.37 | -14.4 | NO |
+| hbm | V | <= 4.0 | 1.285 | 1.176 | 1.147 | 1.196 | 1.305 | 1.336 | yes |
 | clamp_ramp | uA | <= 100 | 1.54 | 1.599 | 19.69 | 70.72 | 2.041 | 1.814 | yes |
-| function | dB | >= 11 | 16.25 | 14.8 | 14.88 | 14.07 | 15.61 | 15.57 | yes |
-| model | dB | <= 0.5 | 0.0002752 | 5.755e-05 | 0.0002167 | 0.0002851 | 2.349e-05 | 0.0001649 | yes |
-| model_notank | dB | printed | 17.37 | 17.87 | 17.85 | 17.36 | 16.94 | 16.9 | yes |
+| function | dB | >= 11 | 16.88 | 15.34 | 15.44 | 14.55 | 16.16 | 16.11 | yes |
+| model | dB | <= 0.5 | 0.0001558 | 5.704e-05 | 0.0001501 | 0.0002931 | 3.693e-05 | 2.274e-05 | yes |
+| model_notank | dB | printed | 17 | 17.48 | 17.51 | 16.93 | 16.54 | 16.45 | yes |
 
 ## Block benches at the crossing corners
 
 ### lna_alone
 
-- x_ss_cold_pfast: i_core_ma=5.01, p_mw=6.281, vds_m1_v=0.3822, s21_db=17.32, s11_db=-5.521, bl_ms=23.17, k_min=2.825, delta_max=0.9735, nf_db=1.673
-- x_ss_hot_pfast: i_core_ma=5.152, p_mw=6.443, vds_m1_v=0.4228, s21_db=16.71, s11_db=-6.286, bl_ms=6.629, k_min=2.633, delta_max=0.9727, nf_db=2.624
-- x_ff_hot_lowv: i_core_ma=5.624, p_mw=6.982, vds_m1_v=0.5111, s21_db=17.2, s11_db=-7.137, bl_ms=3.155, k_min=2.298, delta_max=0.9724, nf_db=2.526
-- x_ff_hot_lowv_pslow: i_core_ma=5.624, p_mw=6.981, vds_m1_v=0.5111, s21_db=17.64, s11_db=-8.041, bl_ms=8.574, k_min=2.299, delta_max=0.9788, nf_db=2.56
-- x_ff_cold_pslow: i_core_ma=5.646, p_mw=7.744, vds_m1_v=0.5719, s21_db=18.76, s11_db=-6.989, bl_ms=17.33, k_min=2.478, delta_max=0.9797, nf_db=1.635
-- x_ss_cold_highv: i_core_ma=5.268, p_mw=7.267, vds_m1_v=0.4872, s21_db=18.58, s11_db=-6.118, bl_ms=22.15, k_min=2.796, delta_max=0.9799, nf_db=1.681
+- x_ss_cold_pfast: i_core_ma=5.044, p_mw=6.32, vds_m1_v=0.3822, s21_db=17.87, s11_db=-4.766, bl_ms=26.06, k_min=2.521, delta_max=0.9642, nf_db=1.435
+- x_ss_hot_pfast: i_core_ma=5.18, p_mw=6.476, vds_m1_v=0.4228, s21_db=17.02, s11_db=-5.005, bl_ms=4.893, k_min=2.367, delta_max=0.964, nf_db=2.346
+- x_ff_hot_lowv: i_core_ma=5.66, p_mw=7.023, vds_m1_v=0.5111, s21_db=17.55, s11_db=-5.597, bl_ms=-2.435, k_min=2.065, delta_max=0.9636, nf_db=2.241
+- x_ff_hot_lowv_pslow: i_core_ma=5.66, p_mw=7.022, vds_m1_v=0.5111, s21_db=18.05, s11_db=-6.833, bl_ms=1.913, k_min=2.062, delta_max=0.9697, nf_db=2.222
+- x_ff_cold_pslow: i_core_ma=5.688, p_mw=7.797, vds_m1_v=0.5719, s21_db=19.4, s11_db=-6.465, bl_ms=13, k_min=2.208, delta_max=0.9701, nf_db=1.353
+- x_ss_cold_highv: i_core_ma=5.305, p_mw=7.315, vds_m1_v=0.4872, s21_db=19.2, s11_db=-5.672, bl_ms=20.42, k_min=2.486, delta_max=0.9703, nf_db=1.396
 
 ### protect_codes
 
-- x_ss_cold_pfast: cx_pf=10.16, rp_peak_ohm=948.7, zesd_best_ohm=300.5, zesd_best_code=7, ipull_ua=0.5896
-- x_ss_hot_pfast: cx_pf=10.25, rp_peak_ohm=927.7, zesd_best_ohm=342.4, zesd_best_code=7, ipull_ua=0.7854
-- x_ff_hot_lowv: cx_pf=10.13, rp_peak_ohm=929.2, zesd_best_ohm=344, zesd_best_code=7, ipull_ua=0.7953
-- x_ff_hot_lowv_pslow: cx_pf=11.29, rp_peak_ohm=833.7, zesd_best_ohm=512.9, zesd_best_code=6, ipull_ua=0.4815
-- x_ff_cold_pslow: cx_pf=11.2, rp_peak_ohm=874.8, zesd_best_ohm=554.9, zesd_best_code=6, ipull_ua=0.4002
-- x_ss_cold_highv: cx_pf=11.3, rp_peak_ohm=870.5, zesd_best_ohm=552.4, zesd_best_code=6, ipull_ua=0.3914
+- x_ss_cold_pfast: cx_pf=10.16, rp_peak_ohm=889.1, zesd_best_ohm=538.4, zesd_best_code=7, ipull_ua=0.5896
+- x_ss_hot_pfast: cx_pf=10.25, rp_peak_ohm=885.4, zesd_best_ohm=527.5, zesd_best_code=7, ipull_ua=0.7854
+- x_ff_hot_lowv: cx_pf=10.13, rp_peak_ohm=887.1, zesd_best_ohm=533.1, zesd_best_code=7, ipull_ua=0.7953
+- x_ff_hot_lowv_pslow: cx_pf=11.29, rp_peak_ohm=749.3, zesd_best_ohm=574.4, zesd_best_code=3, ipull_ua=0.4815
+- x_ff_cold_pslow: cx_pf=11.2, rp_peak_ohm=754.7, zesd_best_ohm=585.5, zesd_best_code=3, ipull_ua=0.4002
+- x_ss_cold_highv: cx_pf=11.3, rp_peak_ohm=751.3, zesd_best_ohm=587.1, zesd_best_code=3, ipull_ua=0.3914
 
 ### pclamp_ramp
 
