@@ -81,17 +81,19 @@ peak's code, the pick's detune x* against the |Z| peak, and the worst |Z| at 0.0
 ## Results
 
 The figures below come from `make test` through .ci/run on a clean clone of commit
-1d0e671 (2026-12-23, 16 min 13 s on 8 cores), the circuit, layout and model of this
-tree: every locked row on the six drawn cells' extracted netlists at the five corners
-and in 20 mismatch samples, the model rows from the model bench (the Verilog-A model with
-its parameters from block runs of the extracted cells, against the extracted
-transistors), the project's own rows over five corners times 21 MIM points and the CDM
-and 2 kV HBM rows at the five corners. Each drawn cell's own configuration (DRC, LVS, one
-row) ended SIGNOFF PASS in the same run. Only SIGNOFF PASS is signed off: aretank ended
-**SIGNOFF PASS**, every locked row met and both of its planted circuit faults caught;
-aretank_own ended SIGNOFF OPEN (its planted fault gate_clamp_on_a caught), with the trim pick's x* budget (mim_xstar) in
-signoff/pending after four recorded attempts (doc/failures.md), its |Z_ESD| row over the
-same points met. Later commits change docs only.
+7d501cb (2026-12-23, 13 min 37 s on 8 cores, with an empty HOME), the circuit, layout
+and model of this tree: every locked row on the six drawn cells' extracted netlists at
+the five corners and in 20 mismatch samples, the model rows from the model bench (the
+Verilog-A model with its parameters from block runs of the extracted cells, against the
+extracted transistors), the project's own rows over five corners times 21 MIM points and
+the CDM and 2 kV HBM rows at the five corners. Each drawn cell's own configuration (DRC,
+LVS, one or two rows, its planted layout fault) ended SIGNOFF PASS in the same run. Only
+SIGNOFF PASS is signed off: aretank ended **SIGNOFF PASS**, every locked row met and
+both of its planted circuit faults caught; aretank_own ended SIGNOFF OPEN (its planted
+faults gate_clamp_on_a and pad_diodes_up_left_out caught), with the trim pick's x*
+budget (mim_xstar) in signoff/pending after four recorded attempts and the re-matches
+of stages 4 and 5 (doc/failures.md; the row carries them as out_of_reach), its |Z_ESD|
+row over the same points met. Later commits change docs and plots only.
 
 <!-- results: begin -->
 The tables are written by doc/results.tcl (`make results`) from the last runs named under each. "tt" is the typical corner; "worst" is over the corners, and over the 20 mismatch samples or the MIM points where a row has them; "from" says whether the figure comes from the drawn cells' extracted netlists, from the schematic, or from the Verilog-A model (its parameters from block runs of the extracted cells, held against the extracted transistors).
@@ -102,47 +104,48 @@ From `signoff run signoff/aretank.toml` (signoff 1.6c), run on 2026-12-23, verdi
 
 | row | about | limit | tt | worst | where | from | status |
 |---|---|---|---|---|---|---|---|
-| s21 | S21 at 5.5 GHz, trimmed code | at least 11 | 15.379 dB | 13.98 dB | ss_hot | extracted | met |
-| nf | noise figure at 5.5 GHz from .noise, trimmed code | at most 4 | 2.3873 dB | 2.8851 dB | ss_hot | extracted | met |
-| s11 | S11 at 5.5 GHz, trimmed code | at most -7 | -24.075 dB | -20.089 dB | ss_cold | extracted | met |
-| zesd | \|Z\| from the pad into the tank and clamps at 5.5 GHz, trimmed code | at least 260 | 412.1 ohm | 367.56 ohm | ss_cold | extracted | met |
-| penalty | S21 of the same LNA without protection less S21 trimmed, 5.5 GHz | at most 0.8 | 0.382 dB | 0.41619 dB | ff_hot | extracted | met |
-| penalty_mismatch | gain penalty after trim, every mismatch sample at typical | at most 0.8 |  | 0.38463 dB | tt sample 9 | extracted | met |
-| penalty_mid | gain penalty at the untrimmed mid code 4, printed beside the trimmed one | no limit | 0.37817 dB | 0.3561 to 0.41253 dB |  | extracted | measured (stretch) |
-| stability_k | least Rollett K, 0.1 to 20 GHz, every trim code | at least 1 | 1.6061 | 1.5751 | ff_cold | extracted | met |
-| stability_delta | largest Rollett \|delta\|, 0.1 to 20 GHz, every trim code | at most 1 | 0.98793 | 0.99062 | ss_cold | extracted | met |
-| nf_penalty | NF trimmed less NF of the same LNA without protection, 5.5 GHz | at most 0.5 | 0.38924 dB | 0.43504 dB | ff_hot | extracted | met (stretch) |
-| s11_band | worst S11 from 5.3 to 5.7 GHz at the one code that makes it least | at most -10 | -16.758 dB | -11.858 dB | ff_cold | extracted | met (stretch) |
-| hbm | peak input-gate voltage, 1 kV HBM into the unpowered pad, positive to VSS | at most 4 | 1.7561 V | 1.9154 V | ss_cold | extracted | met |
-| power | supply power after power-up, from the transient | at most 12 | 7.0797 mW | 7.0797 mW | tt | extracted | met |
+| s21 | S21 at 5.5 GHz, trimmed code | at least 11 | 15.903 dB | 14.437 dB | ss_hot | extracted | met |
+| nf | noise figure at 5.5 GHz from .noise, trimmed code | at most 4 | 2.4335 dB | 2.9211 dB | ss_hot | extracted | met |
+| s11 | S11 at 5.5 GHz, trimmed code | at most -7 | -20.339 dB | -16.959 dB | ss_cold | extracted | met |
+| zesd | \|Z\| from the pad into the tank and clamps at 5.5 GHz, trimmed code | at least 260 | 409.94 ohm | 367.83 ohm | ff_hot | extracted | met |
+| penalty | S21 of the same LNA without protection less S21 trimmed, 5.5 GHz | at most 0.8 | 0.35553 dB | 0.39043 dB | ff_hot | extracted | met |
+| penalty_mismatch | gain penalty after trim, every mismatch sample at typical | at most 0.8 |  | 0.35661 dB | tt sample 9 | extracted | met |
+| penalty_mid | gain penalty at the untrimmed mid code 4, printed beside the trimmed one | no limit | 0.34946 dB | 0.32299 to 0.38731 dB |  | extracted | measured (stretch) |
+| stability_k | least Rollett K, 0.1 to 20 GHz, every trim code | at least 1 | 1.4056 | 1.3719 | ff_cold | extracted | met |
+| stability_delta | largest Rollett \|delta\|, 0.1 to 20 GHz, every trim code | at most 1 | 0.9877 | 0.99036 | ss_cold | extracted | met |
+| nf_penalty | NF trimmed less NF of the same LNA without protection, 5.5 GHz | at most 0.5 | 0.36617 dB | 0.37997 dB | ff_hot | extracted | met (stretch) |
+| s11_band | worst S11 from 5.3 to 5.7 GHz at the one code that makes it least | at most -10 | -15.45 dB | -10.985 dB | ff_cold | extracted | met (stretch) |
+| hbm | peak input-gate voltage, 1 kV HBM into the unpowered pad, positive to VSS | at most 4 | 1.2436 V | 1.3358 V | ss_cold | extracted | met |
+| power | supply power after power-up, from the transient | at most 12 | 7.1236 mW | 7.1236 mW | tt | extracted | met |
 | clamp_ramp | peak power-clamp current during the 10 us supply ramp (no false trigger) | at most 100 | 1.9793 uA | 22.443 uA | ff_hot | extracted | met |
-| function_tt | whole circuit in transient after power-up and trim: 5.5 GHz gain | at least 11 | 15.228 dB | 15.228 dB | tt | extracted | met |
-| function | whole circuit in transient after power-up and trim: 5.5 GHz gain, every corner | at least 11 | 15.228 dB | 13.886 dB | ss_hot | extracted | met |
-| model | \|S21 of the Verilog-A model less S21 of the transistors\| at 5.5 GHz, trimmed code | at most 0.5 | 7.1452e-05 dB | 0.00019478 dB | ss_cold | model | met |
-| model_notank | printed reference: gain penalty of the same clamps placed on the pad without the tank (model) | no limit | 17.371 dB | 16.897 to 17.858 dB |  | model | measured (stretch) |
+| function_tt | whole circuit in transient after power-up and trim: 5.5 GHz gain | at least 11 | 15.774 dB | 15.774 dB | tt | extracted | met |
+| function | whole circuit in transient after power-up and trim: 5.5 GHz gain, every corner | at least 11 | 15.774 dB | 14.357 dB | ss_hot | extracted | met |
+| model | \|S21 of the Verilog-A model less S21 of the transistors\| at 5.5 GHz, trimmed code | at most 0.5 | 4.7003e-05 dB | 0.00022196 dB | ss_cold | model | met |
+| model_notank | printed reference: gain penalty of the same clamps placed on the pad without the tank (model) | no limit | 16.972 dB | 16.419 to 17.537 dB |  | model | measured (stretch) |
 | link_closed_zero | penalty with the bench link closed in both states: must read 0.00 dB in every sample | at least -0.005, at most 0.005 |  | 0 dB | tt sample 1 | extracted | met |
 | hbm_cal_ipeak | HBM source into a short: peak current at 1 kV | at least 0.6, at most 0.74 | 0.63554 A | 0.63554 A | tt | extracted | met |
 | hbm_cal_rise | HBM source into a short: 10-90% rise time | at least 2, at most 10 | 6.3493 ns | 6.3493 ns | tt | extracted | met |
-| hbm_oxide_ps | worst thin-oxide voltage in the PS zap (every thin gate, the input gate's bar) | at most 4 | 1.8215 V | 1.9305 V | ss_cold | extracted | met |
-| hbm_oxide_ns | worst thin-oxide voltage, negative zap into RFIN, VSS grounded | at most 4 | 0.80791 V | 0.92115 V | ss_cold | extracted | met |
-| hbm_oxide_nd | worst thin-oxide voltage, negative zap into RFIN, VDD grounded | at most 4 | 1.3626 V | 1.4225 V | ss_cold | extracted | met |
-| hbm_oxide_pd | worst thin-oxide voltage, positive zap into RFIN, VDD grounded | at most 4 | 1.6121 V | 1.7822 V | ss_cold | extracted | met |
+| hbm_oxide_ps | worst thin-oxide voltage in the PS zap (every thin gate, the input gate's bar) | at most 4 | 1.2436 V | 1.3358 V | ss_cold | extracted | met |
+| hbm_oxide_ns | worst thin-oxide voltage, negative zap into RFIN, VSS grounded | at most 4 | 0.82489 V | 0.92997 V | ss_cold | extracted | met |
+| hbm_oxide_nd | worst thin-oxide voltage, negative zap into RFIN, VDD grounded | at most 4 | 1.3727 V | 1.4312 V | ss_cold | extracted | met |
+| hbm_oxide_pd | worst thin-oxide voltage, positive zap into RFIN, VDD grounded | at most 4 | 1.0612 V | 1.1198 V | ss_cold | extracted | met |
 | hbm_oxide_vddvss | worst thin-oxide voltage, positive zap into VDD, VSS grounded | at most 4 | 0.93422 V | 1.3497 V | ff_hot | extracted | met |
-| zesd_open_pins | \|Z_ESD\| with the TRIM pins open (weak pulls to code 4), printed | no limit | 520.49 ohm | 314.26 to 536.72 ohm |  | extracted | measured (stretch) |
-| penalty_open_pins | gain penalty with the TRIM pins open (weak pulls to code 4) | at most 0.8 | 0.37857 dB | 0.41362 dB | ff_hot | extracted | met |
-| zesd_mismatch | \|Z_ESD\| at the pickable codes, 20 mismatch samples | at least 260 |  | 325.27 ohm | tt sample 12 | extracted | met |
-| s21_mismatch | S21 at the pickable codes, 20 mismatch samples | at least 11 |  | 15.144 dB | tt sample 12 | extracted | met |
-| nf_mismatch | NF at the pickable codes, 20 mismatch samples | at most 4 |  | 2.4516 dB | tt sample 12 | extracted | met |
-| s11_mismatch | S11 at the pickable codes, 20 mismatch samples | at most -7 |  | -23.024 dB | tt sample 12 | extracted | met |
-| stability_mu | least Edwards-Sinsky mu, 0.1 to 20 GHz, every trim code | at least 1 | 1.0086 | 1.0063 | ss_cold | extracted | met |
-| model_band | \|S21 model less S21 transistors\| at 5.0, 5.5 and 6.0 GHz, worst over the pickable codes | at most 0.5 | 0.10668 dB | 0.12812 dB | ss_hot | model | met |
-| model_zesd_err | \|Z_ESD\| of the model against the transistors' protect alone, 5.5 GHz, worst over the eight codes | at most 10 | 0.65063 % | 0.6916 % | ss_cold | model | met |
-| model_s21 | the model's own S21 at 5.5 GHz at its own pick | at least 11 | 15.385 dB | 13.985 dB | ss_hot | model | met |
-| model_zesd | the model's own \|Z_ESD\| at 5.5 GHz at its own pick | at least 260 | 575.96 ohm | 474.63 ohm | ff_cold | model | met |
-| model_rp | the model's tank Rp, 1/Re Y_ESD at its \|Z\|-peak code | at least 500 | 578.44 ohm | 562.23 ohm | ff_hot | model | met |
-| model_s11_err | \|S11 model less S11 transistors\| at 5.5 GHz, trimmed code (the model's aim) | at most 1 | 0.0050066 dB | 0.10483 dB | ff_cold | model | met (stretch) |
+| zesd_open_pins | \|Z_ESD\| with the TRIM pins open (weak pulls to code 4), printed | no limit | 532.09 ohm | 292.89 to 532.09 ohm |  | extracted | measured (stretch) |
+| penalty_open_pins | gain penalty with the TRIM pins open (weak pulls to code 4) | at most 0.8 | 0.34984 dB | 0.38832 dB | ff_hot | extracted | met |
+| zesd_mismatch | \|Z_ESD\| at the pickable codes, 20 mismatch samples | at least 260 |  | 331.11 ohm | tt sample 12 | extracted | met |
+| s21_mismatch | S21 at the pickable codes, 20 mismatch samples | at least 11 |  | 15.655 dB | tt sample 12 | extracted | met |
+| nf_mismatch | NF at the pickable codes, 20 mismatch samples | at most 4 |  | 2.5002 dB | tt sample 12 | extracted | met |
+| s11_mismatch | S11 at the pickable codes, 20 mismatch samples | at most -7 |  | -19.968 dB | tt sample 16 | extracted | met |
+| stability_mu | least Edwards-Sinsky mu, 0.1 to 20 GHz, every trim code | at least 1 | 1.0091 | 1.0068 | ss_cold | extracted | met |
+| model_band | \|S21 model less S21 transistors\| at 5.0, 5.5 and 6.0 GHz, worst over the pickable codes | at most 0.5 | 0.11143 dB | 0.13446 dB | ss_hot | model | met |
+| model_zesd_err | \|Z_ESD\| of the model against the transistors' protect alone, 5.5 GHz, worst over the eight codes | at most 10 | 0.66478 % | 0.70098 % | ss_hot | model | met |
+| model_s21 | the model's own S21 at 5.5 GHz at its own pick | at least 11 | 15.911 dB | 14.441 dB | ss_hot | model | met |
+| model_zesd | the model's own \|Z_ESD\| at 5.5 GHz at its own pick | at least 260 | 597.18 ohm | 523.11 ohm | ss_cold | model | met |
+| model_rp | the model's tank Rp, 1/Re Y_ESD at its \|Z\|-peak code | at least 500 | 598.45 ohm | 575.35 ohm | ff_hot | model | met |
+| model_s11_err | \|S11 model less S11 transistors\| at 5.5 GHz, trimmed code (the model's aim) | at most 1 | 0.0044443 dB | 0.16554 dB | ff_hot | model | met (stretch) |
 | model_zpeak_code_err | the model's \|Z\|-peak code less the transistors', printed | no limit | 0 | 0 to 0 |  | model | measured (stretch) |
 | model_clamps_c | the clamps' capacitance at 5.5 GHz, printed beside model_notank | no limit | 8.2616 pF | 8.1323 to 8.418 pF |  | model | measured (stretch) |
+| model_esd_loss_share | the loss of pad_diodes and gate_clamp, which the reference LNA keeps: S21 with their conductances at zero less S21, 5.5 GHz, trimmed code (model) | no limit | 0.074279 dB | 0.06135 to 0.088382 dB |  | model | measured (stretch) |
 
 ### aretank_own
 
@@ -150,51 +153,55 @@ From `signoff run signoff/aretank_own.toml` (signoff 1.6c), run on 2026-12-23, v
 
 | row | about | limit | tt | worst | where | from | status |
 |---|---|---|---|---|---|---|---|
-| mim_zesd | \|Z_ESD\| at the pickable codes, MIM from -10 to +10 % at each corner | at least 260 |  | 273.66 ohm | ff_cold cap_carea=1.5150e-15 | extracted | met |
-| mim_s21 | S21 at the pickable codes, MIM from -10 to +10 % at each corner | at least 11 |  | 13.98 dB | ss_hot cap_carea=1.6500e-15 | extracted | met |
-| mim_penalty | gain penalty at the pickable codes, MIM from -10 to +10 % at each corner | at most 0.8 |  | 0.41623 dB | ss_hot cap_carea=1.3500e-15 | extracted | met |
-| mim_xstar | the S21 search's detune x* less the \|Z\| peak's, MIM from -10 to +10 % at each corner (budget of the trim pick) | at least -0.5, at most 0.5 |  | 2.3039 | ff_cold cap_carea=1.3500e-15 | extracted | missed |
-| mim_zpeak_code | the code of the \|Z\| peak, MIM from -10 to +10 % at each corner: the bank is centred | at least 1, at most 6 |  | 1 | ss_hot cap_carea=1.6350e-15 | extracted | met |
-| mim_rp | the tank's parallel resistance (1/Re Y_ESD at the \|Z\| peak code), MIM from -10 to +10 % at each corner | at least 500 |  | 553.21 ohm | ss_hot cap_carea=1.3500e-15 | extracted | met |
+| mim_zesd | \|Z_ESD\| at the pickable codes, MIM from -10 to +10 % at each corner | at least 260 |  | 266.62 ohm | ss_cold cap_carea=1.5000e-15 | extracted | met |
+| mim_s21 | S21 at the pickable codes, MIM from -10 to +10 % at each corner | at least 11 |  | 14.437 dB | ss_hot cap_carea=1.6500e-15 | extracted | met |
+| mim_penalty | gain penalty at the pickable codes, MIM from -10 to +10 % at each corner | at most 0.8 |  | 0.39043 dB | ff_hot cap_carea=1.3500e-15 | extracted | met |
+| mim_xstar | the S21 search's detune x* less the \|Z\| peak's, MIM from -10 to +10 % at each corner (budget of the trim pick) | at least -0.5, at most 0.5 |  | 2.145 | ff_cold cap_carea=1.3500e-15 | extracted | missed |
+| mim_zpeak_code | the code of the \|Z\| peak, MIM from -10 to +10 % at each corner: the bank is centred | at least 1, at most 6 |  | 6 | tt cap_carea=1.3500e-15 | extracted | met |
+| mim_rp | the tank's parallel resistance (1/Re Y_ESD at the \|Z\| peak code), MIM from -10 to +10 % at each corner | at least 500 |  | 564.74 ohm | ss_hot cap_carea=1.3500e-15 | extracted | met |
 | cdm_cal_ipeak | CDM source at 500 V into a 1-ohm target: peak current | at least 6 | 8.0872 A | 8.0872 A | tt | extracted | met |
 | cdm_cal_rise | CDM source at 500 V into a 1-ohm target: 10-90 % rise time | at most 250 | 118.05 ps | 118.05 ps | tt | extracted | met |
-| cdm_oxide_p250 | CDM +250 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.0326 V | 2.2002 V | ff_cold | extracted | met |
-| cdm_pad_p250 | CDM +250 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 2.3559 V | 2.32 to 2.3931 V |  | extracted | measured (stretch) |
-| cdm_vdd_p250 | CDM +250 V: peak \|V\| of VDD to VSS, printed | no limit | 0.59985 V | 0.5212 to 0.66007 V |  | extracted | measured (stretch) |
-| cdm_gate_p250 | CDM +250 V: peak \|V\| of M1's gate to VSS, printed | no limit | 1.973 V | 1.8616 to 2.1055 V |  | extracted | measured (stretch) |
-| cdm_clamp_p250 | CDM +250 V: peak current of the power clamp cell, printed | no limit | 0.0067247 A | 0.00557 to 0.026195 A |  | extracted | measured (stretch) |
-| cdm_mim_cb_p250 | CDM +250 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 1.9831 V | 2.0521 V | ff_hot | extracted | met (stretch) |
-| cdm_mim_bank_p250 | CDM +250 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 2.5949 V | 2.8158 V | ff_cold | extracted | met (stretch) |
-| cdm_oxide_m250 | CDM -250 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 3.1644 V | 3.2947 V | ff_cold | extracted | met |
-| cdm_pad_m250 | CDM -250 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 12.455 V | 12.325 to 12.569 V |  | extracted | measured (stretch) |
-| cdm_vdd_m250 | CDM -250 V: peak \|V\| of VDD to VSS, printed | no limit | 1.5366 V | 1.4062 to 1.6974 V |  | extracted | measured (stretch) |
-| cdm_gate_m250 | CDM -250 V: peak \|V\| of M1's gate to VSS, printed | no limit | 3.0718 V | 2.9502 to 3.1891 V |  | extracted | measured (stretch) |
-| cdm_clamp_m250 | CDM -250 V: peak current of the power clamp cell, printed | no limit | 1.8767 A | 1.8406 to 1.906 A |  | extracted | measured (stretch) |
-| cdm_mim_cb_m250 | CDM -250 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 16.018 V | 16.555 V | ff_hot | extracted | missed (stretch) |
-| cdm_mim_bank_m250 | CDM -250 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 11.497 V | 11.613 V | ss_hot | extracted | met (stretch) |
-| cdm_oxide_p500 | CDM +500 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.2513 V | 2.3906 V | ss_cold | extracted | met |
-| cdm_pad_p500 | CDM +500 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 3.71 V | 3.68 to 3.7402 V |  | extracted | measured (stretch) |
-| cdm_vdd_p500 | CDM +500 V: peak \|V\| of VDD to VSS, printed | no limit | 0.96597 V | 0.89283 to 1.0165 V |  | extracted | measured (stretch) |
-| cdm_gate_p500 | CDM +500 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.2437 V | 2.1074 to 2.3726 V |  | extracted | measured (stretch) |
-| cdm_clamp_p500 | CDM +500 V: peak current of the power clamp cell, printed | no limit | 0.17747 A | 0.14188 to 0.2082 A |  | extracted | measured (stretch) |
-| cdm_mim_cb_p500 | CDM +500 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 3.8344 V | 3.9406 V | ff_hot | extracted | met (stretch) |
-| cdm_mim_bank_p500 | CDM +500 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 4.1608 V | 4.2881 V | ff_cold | extracted | met (stretch) |
-| cdm_oxide_m500 | CDM -500 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 3.3206 V | 3.4483 V | ss_cold | extracted | met |
-| cdm_pad_m500 | CDM -500 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 13.761 V | 13.62 to 13.884 V |  | extracted | measured (stretch) |
-| cdm_vdd_m500 | CDM -500 V: peak \|V\| of VDD to VSS, printed | no limit | 1.5651 V | 1.4359 to 1.746 V |  | extracted | measured (stretch) |
-| cdm_gate_m500 | CDM -500 V: peak \|V\| of M1's gate to VSS, printed | no limit | 3.1978 V | 3.0717 to 3.3178 V |  | extracted | measured (stretch) |
-| cdm_clamp_m500 | CDM -500 V: peak current of the power clamp cell, printed | no limit | 2.2296 A | 2.1843 to 2.2684 A |  | extracted | measured (stretch) |
-| cdm_mim_cb_m500 | CDM -500 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 17.863 V | 18.433 V | ff_hot | extracted | missed (stretch) |
-| cdm_mim_bank_m500 | CDM -500 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 11.943 V | 12.08 V | ss_hot | extracted | met (stretch) |
-| hbm2k_oxide_ps | 2 kV HBM, positive into RFIN, VSS grounded: worst thin-oxide voltage | at most 4 | 2.3358 V | 2.41 V | ss_hot | extracted | met |
-| hbm2k_oxide_ns | 2 kV HBM, negative into RFIN, VSS grounded: worst thin-oxide voltage | at most 4 | 0.81226 V | 0.90613 V | ss_cold | extracted | met |
-| hbm2k_oxide_nd | 2 kV HBM, negative into RFIN, VDD grounded: worst thin-oxide voltage | at most 4 | 1.5802 V | 1.6443 V | ss_cold | extracted | met |
-| hbm2k_oxide_pd | 2 kV HBM, positive into RFIN, VDD grounded: worst thin-oxide voltage | at most 4 | 1.694 V | 1.86 V | ss_cold | extracted | met |
+| cdm_oxide_p250 | CDM +250 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.2495 V | 2.3934 V | ss_cold | extracted | met |
+| cdm_pad_p250 | CDM +250 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 4.4887 V | 4.458 to 4.5191 V |  | extracted | measured (stretch) |
+| cdm_vdd_p250 | CDM +250 V: peak \|V\| of VDD to VSS, printed | no limit | 0.48691 V | 0.41572 to 0.55898 V |  | extracted | measured (stretch) |
+| cdm_gate_p250 | CDM +250 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.0563 V | 1.9018 to 2.2178 V |  | extracted | measured (stretch) |
+| cdm_clamp_p250 | CDM +250 V: peak current of the power clamp cell, printed | no limit | 0.0056592 A | 0.0044157 to 0.0066098 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_p250 | CDM +250 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 4.91 V | 5.046 V | ff_hot | extracted | met |
+| cdm_mim_bank_p250 | CDM +250 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 3.6701 V | 3.7236 V | ss_hot | extracted | met |
+| cdm_irev_p250 | CDM +250 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 1.4827e-10 % | 2.662e-08 % | ss_hot | extracted | met |
+| cdm_oxide_m250 | CDM -250 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.2678 V | 2.4266 V | ss_cold | extracted | met |
+| cdm_pad_m250 | CDM -250 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 4.3645 V | 4.3241 to 4.4059 V |  | extracted | measured (stretch) |
+| cdm_vdd_m250 | CDM -250 V: peak \|V\| of VDD to VSS, printed | no limit | 1.1975 V | 1.0743 to 1.3041 V |  | extracted | measured (stretch) |
+| cdm_gate_m250 | CDM -250 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.0989 V | 1.9774 to 2.2251 V |  | extracted | measured (stretch) |
+| cdm_clamp_m250 | CDM -250 V: peak current of the power clamp cell, printed | no limit | 0.52188 A | 0.49206 to 0.55255 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_m250 | CDM -250 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 3.4733 V | 3.6649 V | ff_hot | extracted | met |
+| cdm_mim_bank_m250 | CDM -250 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 3.1752 V | 3.2065 V | ss_cold | extracted | met |
+| cdm_irev_m250 | CDM -250 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 3.0525e-10 % | 2.6302e-08 % | ff_hot | extracted | met |
+| cdm_oxide_p500 | CDM +500 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.6317 V | 2.7867 V | ss_cold | extracted | met |
+| cdm_pad_p500 | CDM +500 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 7.966 V | 7.9378 to 7.9945 V |  | extracted | measured (stretch) |
+| cdm_vdd_p500 | CDM +500 V: peak \|V\| of VDD to VSS, printed | no limit | 0.70562 V | 0.63314 to 0.74511 V |  | extracted | measured (stretch) |
+| cdm_gate_p500 | CDM +500 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.3436 V | 2.2208 to 2.4638 V |  | extracted | measured (stretch) |
+| cdm_clamp_p500 | CDM +500 V: peak current of the power clamp cell, printed | no limit | 0.011016 A | 0.0088601 to 0.036388 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_p500 | CDM +500 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 9.7383 V | 9.9751 V | ff_hot | extracted | met |
+| cdm_mim_bank_p500 | CDM +500 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 7.1382 V | 7.1995 V | ff_hot | extracted | met |
+| cdm_irev_p500 | CDM +500 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 1.2174e-10 % | 1.3017e-08 % | ss_hot | extracted | met |
+| cdm_oxide_m500 | CDM -500 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.8336 V | 3.0272 V | ss_cold | extracted | met |
+| cdm_pad_m500 | CDM -500 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 7.7601 V | 7.7211 to 7.7988 V |  | extracted | measured (stretch) |
+| cdm_vdd_m500 | CDM -500 V: peak \|V\| of VDD to VSS, printed | no limit | 1.3557 V | 1.2249 to 1.4679 V |  | extracted | measured (stretch) |
+| cdm_gate_m500 | CDM -500 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.482 V | 2.3579 to 2.6088 V |  | extracted | measured (stretch) |
+| cdm_clamp_m500 | CDM -500 V: peak current of the power clamp cell, printed | no limit | 0.87399 A | 0.87399 to 0.91773 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_m500 | CDM -500 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 8.1714 V | 8.4537 V | ff_hot | extracted | met |
+| cdm_mim_bank_m500 | CDM -500 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 5.8129 V | 5.8416 V | ss_hot | extracted | met |
+| cdm_irev_m500 | CDM -500 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 2.138e-10 % | 1.319e-08 % | ss_hot | extracted | met |
+| hbm2k_oxide_ps | 2 kV HBM, positive into RFIN, VSS grounded: worst thin-oxide voltage | at most 4 | 1.5372 V | 1.7033 V | ss_cold | extracted | met |
+| hbm2k_oxide_ns | 2 kV HBM, negative into RFIN, VSS grounded: worst thin-oxide voltage | at most 4 | 0.84219 V | 0.93272 V | ss_cold | extracted | met |
+| hbm2k_oxide_nd | 2 kV HBM, negative into RFIN, VDD grounded: worst thin-oxide voltage | at most 4 | 1.5914 V | 1.6531 V | ss_cold | extracted | met |
+| hbm2k_oxide_pd | 2 kV HBM, positive into RFIN, VDD grounded: worst thin-oxide voltage | at most 4 | 1.4291 V | 1.5119 V | ss_cold | extracted | met |
 | hbm2k_oxide_vddvss | 2 kV HBM, positive into VDD, VSS grounded: worst thin-oxide voltage | at most 4 | 1.1683 V | 1.6375 V | ff_hot | extracted | met |
-| hbm2k_gate_ps | 2 kV HBM, PS: peak of M1's gate to VSS, printed | no limit | 1.8117 V | 1.6602 to 1.9728 V |  | extracted | measured (stretch) |
-| hbm2k_pad_ps | 2 kV HBM, PS: peak of the pad to VSS, printed | no limit | 5.9209 V | 5.8091 to 6.0362 V |  | extracted | measured (stretch) |
-| hbm2k_mim_cb | 2 kV HBM, worst of five modes: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 4.7962 V | 4.8826 V | ss_hot | extracted | met (stretch) |
-| hbm2k_mim_max | 2 kV HBM, worst of five modes: peak \|V\| across any pad-side MIM (Csh, Cb, C0, units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 4.7962 V | 4.8826 V | ss_hot | extracted | met (stretch) |
+| hbm2k_gate_ps | 2 kV HBM, PS: peak of M1's gate to VSS, printed | no limit | 1.5372 V | 1.3774 to 1.7033 V |  | extracted | measured (stretch) |
+| hbm2k_pad_ps | 2 kV HBM, PS: peak of the pad to VSS, printed | no limit | 2.0286 V | 1.9708 to 2.0879 V |  | extracted | measured (stretch) |
+| hbm2k_mim_cb | 2 kV HBM, worst of five modes: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 1.2278 V | 1.2901 V | ff_hot | extracted | met (stretch) |
+| hbm2k_mim_max | 2 kV HBM, worst of five modes: peak \|V\| across any pad-side MIM (Cb, C0, units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 1.9161 V | 1.9956 V | ff_cold | extracted | met (stretch) |
 <!-- results: end -->
 
 ## Commands

@@ -94,7 +94,7 @@ counts the source at 290 K whatever the corner (IEEE).
 
 The trimmed figures are each the worst over the codes that production may
 pick (every code whose S21 lies within ε = 0.01 dB of the highest; section 9).
-The runs are those of `make test` on a clean clone of commit 9a75b95 (section 14).
+The runs are those of `make test` on a clean clone of commit 7d501cb (section 14).
 
 <!-- results: begin -->
 The tables are written by doc/results.tcl (`make results`) from the last runs named under each. "tt" is the typical corner; "worst" is over the corners, and over the 20 mismatch samples or the MIM points where a row has them; "from" says whether the figure comes from the drawn cells' extracted netlists, from the schematic, or from the Verilog-A model (its parameters from block runs of the extracted cells, held against the extracted transistors).
@@ -105,47 +105,48 @@ From `signoff run signoff/aretank.toml` (signoff 1.6c), run on 2026-12-23, verdi
 
 | row | about | limit | tt | worst | where | from | status |
 |---|---|---|---|---|---|---|---|
-| s21 | S21 at 5.5 GHz, trimmed code | at least 11 | 15.379 dB | 13.98 dB | ss_hot | extracted | met |
-| nf | noise figure at 5.5 GHz from .noise, trimmed code | at most 4 | 2.3873 dB | 2.8851 dB | ss_hot | extracted | met |
-| s11 | S11 at 5.5 GHz, trimmed code | at most -7 | -24.075 dB | -20.089 dB | ss_cold | extracted | met |
-| zesd | \|Z\| from the pad into the tank and clamps at 5.5 GHz, trimmed code | at least 260 | 412.1 ohm | 367.56 ohm | ss_cold | extracted | met |
-| penalty | S21 of the same LNA without protection less S21 trimmed, 5.5 GHz | at most 0.8 | 0.382 dB | 0.41619 dB | ff_hot | extracted | met |
-| penalty_mismatch | gain penalty after trim, every mismatch sample at typical | at most 0.8 |  | 0.38463 dB | tt sample 9 | extracted | met |
-| penalty_mid | gain penalty at the untrimmed mid code 4, printed beside the trimmed one | no limit | 0.37817 dB | 0.3561 to 0.41253 dB |  | extracted | measured (stretch) |
-| stability_k | least Rollett K, 0.1 to 20 GHz, every trim code | at least 1 | 1.6061 | 1.5751 | ff_cold | extracted | met |
-| stability_delta | largest Rollett \|delta\|, 0.1 to 20 GHz, every trim code | at most 1 | 0.98793 | 0.99062 | ss_cold | extracted | met |
-| nf_penalty | NF trimmed less NF of the same LNA without protection, 5.5 GHz | at most 0.5 | 0.38924 dB | 0.43504 dB | ff_hot | extracted | met (stretch) |
-| s11_band | worst S11 from 5.3 to 5.7 GHz at the one code that makes it least | at most -10 | -16.758 dB | -11.858 dB | ff_cold | extracted | met (stretch) |
-| hbm | peak input-gate voltage, 1 kV HBM into the unpowered pad, positive to VSS | at most 4 | 1.7561 V | 1.9154 V | ss_cold | extracted | met |
-| power | supply power after power-up, from the transient | at most 12 | 7.0797 mW | 7.0797 mW | tt | extracted | met |
+| s21 | S21 at 5.5 GHz, trimmed code | at least 11 | 15.903 dB | 14.437 dB | ss_hot | extracted | met |
+| nf | noise figure at 5.5 GHz from .noise, trimmed code | at most 4 | 2.4335 dB | 2.9211 dB | ss_hot | extracted | met |
+| s11 | S11 at 5.5 GHz, trimmed code | at most -7 | -20.339 dB | -16.959 dB | ss_cold | extracted | met |
+| zesd | \|Z\| from the pad into the tank and clamps at 5.5 GHz, trimmed code | at least 260 | 409.94 ohm | 367.83 ohm | ff_hot | extracted | met |
+| penalty | S21 of the same LNA without protection less S21 trimmed, 5.5 GHz | at most 0.8 | 0.35553 dB | 0.39043 dB | ff_hot | extracted | met |
+| penalty_mismatch | gain penalty after trim, every mismatch sample at typical | at most 0.8 |  | 0.35661 dB | tt sample 9 | extracted | met |
+| penalty_mid | gain penalty at the untrimmed mid code 4, printed beside the trimmed one | no limit | 0.34946 dB | 0.32299 to 0.38731 dB |  | extracted | measured (stretch) |
+| stability_k | least Rollett K, 0.1 to 20 GHz, every trim code | at least 1 | 1.4056 | 1.3719 | ff_cold | extracted | met |
+| stability_delta | largest Rollett \|delta\|, 0.1 to 20 GHz, every trim code | at most 1 | 0.9877 | 0.99036 | ss_cold | extracted | met |
+| nf_penalty | NF trimmed less NF of the same LNA without protection, 5.5 GHz | at most 0.5 | 0.36617 dB | 0.37997 dB | ff_hot | extracted | met (stretch) |
+| s11_band | worst S11 from 5.3 to 5.7 GHz at the one code that makes it least | at most -10 | -15.45 dB | -10.985 dB | ff_cold | extracted | met (stretch) |
+| hbm | peak input-gate voltage, 1 kV HBM into the unpowered pad, positive to VSS | at most 4 | 1.2436 V | 1.3358 V | ss_cold | extracted | met |
+| power | supply power after power-up, from the transient | at most 12 | 7.1236 mW | 7.1236 mW | tt | extracted | met |
 | clamp_ramp | peak power-clamp current during the 10 us supply ramp (no false trigger) | at most 100 | 1.9793 uA | 22.443 uA | ff_hot | extracted | met |
-| function_tt | whole circuit in transient after power-up and trim: 5.5 GHz gain | at least 11 | 15.228 dB | 15.228 dB | tt | extracted | met |
-| function | whole circuit in transient after power-up and trim: 5.5 GHz gain, every corner | at least 11 | 15.228 dB | 13.886 dB | ss_hot | extracted | met |
-| model | \|S21 of the Verilog-A model less S21 of the transistors\| at 5.5 GHz, trimmed code | at most 0.5 | 7.1452e-05 dB | 0.00019478 dB | ss_cold | model | met |
-| model_notank | printed reference: gain penalty of the same clamps placed on the pad without the tank (model) | no limit | 17.371 dB | 16.897 to 17.858 dB |  | model | measured (stretch) |
+| function_tt | whole circuit in transient after power-up and trim: 5.5 GHz gain | at least 11 | 15.774 dB | 15.774 dB | tt | extracted | met |
+| function | whole circuit in transient after power-up and trim: 5.5 GHz gain, every corner | at least 11 | 15.774 dB | 14.357 dB | ss_hot | extracted | met |
+| model | \|S21 of the Verilog-A model less S21 of the transistors\| at 5.5 GHz, trimmed code | at most 0.5 | 4.7003e-05 dB | 0.00022196 dB | ss_cold | model | met |
+| model_notank | printed reference: gain penalty of the same clamps placed on the pad without the tank (model) | no limit | 16.972 dB | 16.419 to 17.537 dB |  | model | measured (stretch) |
 | link_closed_zero | penalty with the bench link closed in both states: must read 0.00 dB in every sample | at least -0.005, at most 0.005 |  | 0 dB | tt sample 1 | extracted | met |
 | hbm_cal_ipeak | HBM source into a short: peak current at 1 kV | at least 0.6, at most 0.74 | 0.63554 A | 0.63554 A | tt | extracted | met |
 | hbm_cal_rise | HBM source into a short: 10-90% rise time | at least 2, at most 10 | 6.3493 ns | 6.3493 ns | tt | extracted | met |
-| hbm_oxide_ps | worst thin-oxide voltage in the PS zap (every thin gate, the input gate's bar) | at most 4 | 1.8215 V | 1.9305 V | ss_cold | extracted | met |
-| hbm_oxide_ns | worst thin-oxide voltage, negative zap into RFIN, VSS grounded | at most 4 | 0.80791 V | 0.92115 V | ss_cold | extracted | met |
-| hbm_oxide_nd | worst thin-oxide voltage, negative zap into RFIN, VDD grounded | at most 4 | 1.3626 V | 1.4225 V | ss_cold | extracted | met |
-| hbm_oxide_pd | worst thin-oxide voltage, positive zap into RFIN, VDD grounded | at most 4 | 1.6121 V | 1.7822 V | ss_cold | extracted | met |
+| hbm_oxide_ps | worst thin-oxide voltage in the PS zap (every thin gate, the input gate's bar) | at most 4 | 1.2436 V | 1.3358 V | ss_cold | extracted | met |
+| hbm_oxide_ns | worst thin-oxide voltage, negative zap into RFIN, VSS grounded | at most 4 | 0.82489 V | 0.92997 V | ss_cold | extracted | met |
+| hbm_oxide_nd | worst thin-oxide voltage, negative zap into RFIN, VDD grounded | at most 4 | 1.3727 V | 1.4312 V | ss_cold | extracted | met |
+| hbm_oxide_pd | worst thin-oxide voltage, positive zap into RFIN, VDD grounded | at most 4 | 1.0612 V | 1.1198 V | ss_cold | extracted | met |
 | hbm_oxide_vddvss | worst thin-oxide voltage, positive zap into VDD, VSS grounded | at most 4 | 0.93422 V | 1.3497 V | ff_hot | extracted | met |
-| zesd_open_pins | \|Z_ESD\| with the TRIM pins open (weak pulls to code 4), printed | no limit | 520.49 ohm | 314.26 to 536.72 ohm |  | extracted | measured (stretch) |
-| penalty_open_pins | gain penalty with the TRIM pins open (weak pulls to code 4) | at most 0.8 | 0.37857 dB | 0.41362 dB | ff_hot | extracted | met |
-| zesd_mismatch | \|Z_ESD\| at the pickable codes, 20 mismatch samples | at least 260 |  | 325.27 ohm | tt sample 12 | extracted | met |
-| s21_mismatch | S21 at the pickable codes, 20 mismatch samples | at least 11 |  | 15.144 dB | tt sample 12 | extracted | met |
-| nf_mismatch | NF at the pickable codes, 20 mismatch samples | at most 4 |  | 2.4516 dB | tt sample 12 | extracted | met |
-| s11_mismatch | S11 at the pickable codes, 20 mismatch samples | at most -7 |  | -23.024 dB | tt sample 12 | extracted | met |
-| stability_mu | least Edwards-Sinsky mu, 0.1 to 20 GHz, every trim code | at least 1 | 1.0086 | 1.0063 | ss_cold | extracted | met |
-| model_band | \|S21 model less S21 transistors\| at 5.0, 5.5 and 6.0 GHz, worst over the pickable codes | at most 0.5 | 0.10668 dB | 0.12812 dB | ss_hot | model | met |
-| model_zesd_err | \|Z_ESD\| of the model against the transistors' protect alone, 5.5 GHz, worst over the eight codes | at most 10 | 0.65063 % | 0.6916 % | ss_cold | model | met |
-| model_s21 | the model's own S21 at 5.5 GHz at its own pick | at least 11 | 15.385 dB | 13.985 dB | ss_hot | model | met |
-| model_zesd | the model's own \|Z_ESD\| at 5.5 GHz at its own pick | at least 260 | 575.96 ohm | 474.63 ohm | ff_cold | model | met |
-| model_rp | the model's tank Rp, 1/Re Y_ESD at its \|Z\|-peak code | at least 500 | 578.44 ohm | 562.23 ohm | ff_hot | model | met |
-| model_s11_err | \|S11 model less S11 transistors\| at 5.5 GHz, trimmed code (the model's aim) | at most 1 | 0.0050066 dB | 0.10483 dB | ff_cold | model | met (stretch) |
+| zesd_open_pins | \|Z_ESD\| with the TRIM pins open (weak pulls to code 4), printed | no limit | 532.09 ohm | 292.89 to 532.09 ohm |  | extracted | measured (stretch) |
+| penalty_open_pins | gain penalty with the TRIM pins open (weak pulls to code 4) | at most 0.8 | 0.34984 dB | 0.38832 dB | ff_hot | extracted | met |
+| zesd_mismatch | \|Z_ESD\| at the pickable codes, 20 mismatch samples | at least 260 |  | 331.11 ohm | tt sample 12 | extracted | met |
+| s21_mismatch | S21 at the pickable codes, 20 mismatch samples | at least 11 |  | 15.655 dB | tt sample 12 | extracted | met |
+| nf_mismatch | NF at the pickable codes, 20 mismatch samples | at most 4 |  | 2.5002 dB | tt sample 12 | extracted | met |
+| s11_mismatch | S11 at the pickable codes, 20 mismatch samples | at most -7 |  | -19.968 dB | tt sample 16 | extracted | met |
+| stability_mu | least Edwards-Sinsky mu, 0.1 to 20 GHz, every trim code | at least 1 | 1.0091 | 1.0068 | ss_cold | extracted | met |
+| model_band | \|S21 model less S21 transistors\| at 5.0, 5.5 and 6.0 GHz, worst over the pickable codes | at most 0.5 | 0.11143 dB | 0.13446 dB | ss_hot | model | met |
+| model_zesd_err | \|Z_ESD\| of the model against the transistors' protect alone, 5.5 GHz, worst over the eight codes | at most 10 | 0.66478 % | 0.70098 % | ss_hot | model | met |
+| model_s21 | the model's own S21 at 5.5 GHz at its own pick | at least 11 | 15.911 dB | 14.441 dB | ss_hot | model | met |
+| model_zesd | the model's own \|Z_ESD\| at 5.5 GHz at its own pick | at least 260 | 597.18 ohm | 523.11 ohm | ss_cold | model | met |
+| model_rp | the model's tank Rp, 1/Re Y_ESD at its \|Z\|-peak code | at least 500 | 598.45 ohm | 575.35 ohm | ff_hot | model | met |
+| model_s11_err | \|S11 model less S11 transistors\| at 5.5 GHz, trimmed code (the model's aim) | at most 1 | 0.0044443 dB | 0.16554 dB | ff_hot | model | met (stretch) |
 | model_zpeak_code_err | the model's \|Z\|-peak code less the transistors', printed | no limit | 0 | 0 to 0 |  | model | measured (stretch) |
 | model_clamps_c | the clamps' capacitance at 5.5 GHz, printed beside model_notank | no limit | 8.2616 pF | 8.1323 to 8.418 pF |  | model | measured (stretch) |
+| model_esd_loss_share | the loss of pad_diodes and gate_clamp, which the reference LNA keeps: S21 with their conductances at zero less S21, 5.5 GHz, trimmed code (model) | no limit | 0.074279 dB | 0.06135 to 0.088382 dB |  | model | measured (stretch) |
 
 ### aretank_own
 
@@ -153,51 +154,55 @@ From `signoff run signoff/aretank_own.toml` (signoff 1.6c), run on 2026-12-23, v
 
 | row | about | limit | tt | worst | where | from | status |
 |---|---|---|---|---|---|---|---|
-| mim_zesd | \|Z_ESD\| at the pickable codes, MIM from -10 to +10 % at each corner | at least 260 |  | 273.66 ohm | ff_cold cap_carea=1.5150e-15 | extracted | met |
-| mim_s21 | S21 at the pickable codes, MIM from -10 to +10 % at each corner | at least 11 |  | 13.98 dB | ss_hot cap_carea=1.6500e-15 | extracted | met |
-| mim_penalty | gain penalty at the pickable codes, MIM from -10 to +10 % at each corner | at most 0.8 |  | 0.41623 dB | ss_hot cap_carea=1.3500e-15 | extracted | met |
-| mim_xstar | the S21 search's detune x* less the \|Z\| peak's, MIM from -10 to +10 % at each corner (budget of the trim pick) | at least -0.5, at most 0.5 |  | 2.3039 | ff_cold cap_carea=1.3500e-15 | extracted | missed |
-| mim_zpeak_code | the code of the \|Z\| peak, MIM from -10 to +10 % at each corner: the bank is centred | at least 1, at most 6 |  | 1 | ss_hot cap_carea=1.6350e-15 | extracted | met |
-| mim_rp | the tank's parallel resistance (1/Re Y_ESD at the \|Z\| peak code), MIM from -10 to +10 % at each corner | at least 500 |  | 553.21 ohm | ss_hot cap_carea=1.3500e-15 | extracted | met |
+| mim_zesd | \|Z_ESD\| at the pickable codes, MIM from -10 to +10 % at each corner | at least 260 |  | 266.62 ohm | ss_cold cap_carea=1.5000e-15 | extracted | met |
+| mim_s21 | S21 at the pickable codes, MIM from -10 to +10 % at each corner | at least 11 |  | 14.437 dB | ss_hot cap_carea=1.6500e-15 | extracted | met |
+| mim_penalty | gain penalty at the pickable codes, MIM from -10 to +10 % at each corner | at most 0.8 |  | 0.39043 dB | ff_hot cap_carea=1.3500e-15 | extracted | met |
+| mim_xstar | the S21 search's detune x* less the \|Z\| peak's, MIM from -10 to +10 % at each corner (budget of the trim pick) | at least -0.5, at most 0.5 |  | 2.145 | ff_cold cap_carea=1.3500e-15 | extracted | missed |
+| mim_zpeak_code | the code of the \|Z\| peak, MIM from -10 to +10 % at each corner: the bank is centred | at least 1, at most 6 |  | 6 | tt cap_carea=1.3500e-15 | extracted | met |
+| mim_rp | the tank's parallel resistance (1/Re Y_ESD at the \|Z\| peak code), MIM from -10 to +10 % at each corner | at least 500 |  | 564.74 ohm | ss_hot cap_carea=1.3500e-15 | extracted | met |
 | cdm_cal_ipeak | CDM source at 500 V into a 1-ohm target: peak current | at least 6 | 8.0872 A | 8.0872 A | tt | extracted | met |
 | cdm_cal_rise | CDM source at 500 V into a 1-ohm target: 10-90 % rise time | at most 250 | 118.05 ps | 118.05 ps | tt | extracted | met |
-| cdm_oxide_p250 | CDM +250 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.0326 V | 2.2002 V | ff_cold | extracted | met |
-| cdm_pad_p250 | CDM +250 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 2.3559 V | 2.32 to 2.3931 V |  | extracted | measured (stretch) |
-| cdm_vdd_p250 | CDM +250 V: peak \|V\| of VDD to VSS, printed | no limit | 0.59985 V | 0.5212 to 0.66007 V |  | extracted | measured (stretch) |
-| cdm_gate_p250 | CDM +250 V: peak \|V\| of M1's gate to VSS, printed | no limit | 1.973 V | 1.8616 to 2.1055 V |  | extracted | measured (stretch) |
-| cdm_clamp_p250 | CDM +250 V: peak current of the power clamp cell, printed | no limit | 0.0067247 A | 0.00557 to 0.026195 A |  | extracted | measured (stretch) |
-| cdm_mim_cb_p250 | CDM +250 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 1.9831 V | 2.0521 V | ff_hot | extracted | met (stretch) |
-| cdm_mim_bank_p250 | CDM +250 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 2.5949 V | 2.8158 V | ff_cold | extracted | met (stretch) |
-| cdm_oxide_m250 | CDM -250 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 3.1644 V | 3.2947 V | ff_cold | extracted | met |
-| cdm_pad_m250 | CDM -250 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 12.455 V | 12.325 to 12.569 V |  | extracted | measured (stretch) |
-| cdm_vdd_m250 | CDM -250 V: peak \|V\| of VDD to VSS, printed | no limit | 1.5366 V | 1.4062 to 1.6974 V |  | extracted | measured (stretch) |
-| cdm_gate_m250 | CDM -250 V: peak \|V\| of M1's gate to VSS, printed | no limit | 3.0718 V | 2.9502 to 3.1891 V |  | extracted | measured (stretch) |
-| cdm_clamp_m250 | CDM -250 V: peak current of the power clamp cell, printed | no limit | 1.8767 A | 1.8406 to 1.906 A |  | extracted | measured (stretch) |
-| cdm_mim_cb_m250 | CDM -250 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 16.018 V | 16.555 V | ff_hot | extracted | missed (stretch) |
-| cdm_mim_bank_m250 | CDM -250 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 11.497 V | 11.613 V | ss_hot | extracted | met (stretch) |
-| cdm_oxide_p500 | CDM +500 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.2513 V | 2.3906 V | ss_cold | extracted | met |
-| cdm_pad_p500 | CDM +500 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 3.71 V | 3.68 to 3.7402 V |  | extracted | measured (stretch) |
-| cdm_vdd_p500 | CDM +500 V: peak \|V\| of VDD to VSS, printed | no limit | 0.96597 V | 0.89283 to 1.0165 V |  | extracted | measured (stretch) |
-| cdm_gate_p500 | CDM +500 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.2437 V | 2.1074 to 2.3726 V |  | extracted | measured (stretch) |
-| cdm_clamp_p500 | CDM +500 V: peak current of the power clamp cell, printed | no limit | 0.17747 A | 0.14188 to 0.2082 A |  | extracted | measured (stretch) |
-| cdm_mim_cb_p500 | CDM +500 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 3.8344 V | 3.9406 V | ff_hot | extracted | met (stretch) |
-| cdm_mim_bank_p500 | CDM +500 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 4.1608 V | 4.2881 V | ff_cold | extracted | met (stretch) |
-| cdm_oxide_m500 | CDM -500 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 3.3206 V | 3.4483 V | ss_cold | extracted | met |
-| cdm_pad_m500 | CDM -500 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 13.761 V | 13.62 to 13.884 V |  | extracted | measured (stretch) |
-| cdm_vdd_m500 | CDM -500 V: peak \|V\| of VDD to VSS, printed | no limit | 1.5651 V | 1.4359 to 1.746 V |  | extracted | measured (stretch) |
-| cdm_gate_m500 | CDM -500 V: peak \|V\| of M1's gate to VSS, printed | no limit | 3.1978 V | 3.0717 to 3.3178 V |  | extracted | measured (stretch) |
-| cdm_clamp_m500 | CDM -500 V: peak current of the power clamp cell, printed | no limit | 2.2296 A | 2.1843 to 2.2684 A |  | extracted | measured (stretch) |
-| cdm_mim_cb_m500 | CDM -500 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 17.863 V | 18.433 V | ff_hot | extracted | missed (stretch) |
-| cdm_mim_bank_m500 | CDM -500 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 11.943 V | 12.08 V | ss_hot | extracted | met (stretch) |
-| hbm2k_oxide_ps | 2 kV HBM, positive into RFIN, VSS grounded: worst thin-oxide voltage | at most 4 | 2.3358 V | 2.41 V | ss_hot | extracted | met |
-| hbm2k_oxide_ns | 2 kV HBM, negative into RFIN, VSS grounded: worst thin-oxide voltage | at most 4 | 0.81226 V | 0.90613 V | ss_cold | extracted | met |
-| hbm2k_oxide_nd | 2 kV HBM, negative into RFIN, VDD grounded: worst thin-oxide voltage | at most 4 | 1.5802 V | 1.6443 V | ss_cold | extracted | met |
-| hbm2k_oxide_pd | 2 kV HBM, positive into RFIN, VDD grounded: worst thin-oxide voltage | at most 4 | 1.694 V | 1.86 V | ss_cold | extracted | met |
+| cdm_oxide_p250 | CDM +250 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.2495 V | 2.3934 V | ss_cold | extracted | met |
+| cdm_pad_p250 | CDM +250 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 4.4887 V | 4.458 to 4.5191 V |  | extracted | measured (stretch) |
+| cdm_vdd_p250 | CDM +250 V: peak \|V\| of VDD to VSS, printed | no limit | 0.48691 V | 0.41572 to 0.55898 V |  | extracted | measured (stretch) |
+| cdm_gate_p250 | CDM +250 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.0563 V | 1.9018 to 2.2178 V |  | extracted | measured (stretch) |
+| cdm_clamp_p250 | CDM +250 V: peak current of the power clamp cell, printed | no limit | 0.0056592 A | 0.0044157 to 0.0066098 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_p250 | CDM +250 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 4.91 V | 5.046 V | ff_hot | extracted | met |
+| cdm_mim_bank_p250 | CDM +250 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 3.6701 V | 3.7236 V | ss_hot | extracted | met |
+| cdm_irev_p250 | CDM +250 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 1.4827e-10 % | 2.662e-08 % | ss_hot | extracted | met |
+| cdm_oxide_m250 | CDM -250 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.2678 V | 2.4266 V | ss_cold | extracted | met |
+| cdm_pad_m250 | CDM -250 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 4.3645 V | 4.3241 to 4.4059 V |  | extracted | measured (stretch) |
+| cdm_vdd_m250 | CDM -250 V: peak \|V\| of VDD to VSS, printed | no limit | 1.1975 V | 1.0743 to 1.3041 V |  | extracted | measured (stretch) |
+| cdm_gate_m250 | CDM -250 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.0989 V | 1.9774 to 2.2251 V |  | extracted | measured (stretch) |
+| cdm_clamp_m250 | CDM -250 V: peak current of the power clamp cell, printed | no limit | 0.52188 A | 0.49206 to 0.55255 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_m250 | CDM -250 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 3.4733 V | 3.6649 V | ff_hot | extracted | met |
+| cdm_mim_bank_m250 | CDM -250 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 3.1752 V | 3.2065 V | ss_cold | extracted | met |
+| cdm_irev_m250 | CDM -250 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 3.0525e-10 % | 2.6302e-08 % | ff_hot | extracted | met |
+| cdm_oxide_p500 | CDM +500 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.6317 V | 2.7867 V | ss_cold | extracted | met |
+| cdm_pad_p500 | CDM +500 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 7.966 V | 7.9378 to 7.9945 V |  | extracted | measured (stretch) |
+| cdm_vdd_p500 | CDM +500 V: peak \|V\| of VDD to VSS, printed | no limit | 0.70562 V | 0.63314 to 0.74511 V |  | extracted | measured (stretch) |
+| cdm_gate_p500 | CDM +500 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.3436 V | 2.2208 to 2.4638 V |  | extracted | measured (stretch) |
+| cdm_clamp_p500 | CDM +500 V: peak current of the power clamp cell, printed | no limit | 0.011016 A | 0.0088601 to 0.036388 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_p500 | CDM +500 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 9.7383 V | 9.9751 V | ff_hot | extracted | met |
+| cdm_mim_bank_p500 | CDM +500 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 7.1382 V | 7.1995 V | ff_hot | extracted | met |
+| cdm_irev_p500 | CDM +500 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 1.2174e-10 % | 1.3017e-08 % | ss_hot | extracted | met |
+| cdm_oxide_m500 | CDM -500 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.8336 V | 3.0272 V | ss_cold | extracted | met |
+| cdm_pad_m500 | CDM -500 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 7.7601 V | 7.7211 to 7.7988 V |  | extracted | measured (stretch) |
+| cdm_vdd_m500 | CDM -500 V: peak \|V\| of VDD to VSS, printed | no limit | 1.3557 V | 1.2249 to 1.4679 V |  | extracted | measured (stretch) |
+| cdm_gate_m500 | CDM -500 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.482 V | 2.3579 to 2.6088 V |  | extracted | measured (stretch) |
+| cdm_clamp_m500 | CDM -500 V: peak current of the power clamp cell, printed | no limit | 0.87399 A | 0.87399 to 0.91773 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_m500 | CDM -500 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 8.1714 V | 8.4537 V | ff_hot | extracted | met |
+| cdm_mim_bank_m500 | CDM -500 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 5.8129 V | 5.8416 V | ss_hot | extracted | met |
+| cdm_irev_m500 | CDM -500 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 2.138e-10 % | 1.319e-08 % | ss_hot | extracted | met |
+| hbm2k_oxide_ps | 2 kV HBM, positive into RFIN, VSS grounded: worst thin-oxide voltage | at most 4 | 1.5372 V | 1.7033 V | ss_cold | extracted | met |
+| hbm2k_oxide_ns | 2 kV HBM, negative into RFIN, VSS grounded: worst thin-oxide voltage | at most 4 | 0.84219 V | 0.93272 V | ss_cold | extracted | met |
+| hbm2k_oxide_nd | 2 kV HBM, negative into RFIN, VDD grounded: worst thin-oxide voltage | at most 4 | 1.5914 V | 1.6531 V | ss_cold | extracted | met |
+| hbm2k_oxide_pd | 2 kV HBM, positive into RFIN, VDD grounded: worst thin-oxide voltage | at most 4 | 1.4291 V | 1.5119 V | ss_cold | extracted | met |
 | hbm2k_oxide_vddvss | 2 kV HBM, positive into VDD, VSS grounded: worst thin-oxide voltage | at most 4 | 1.1683 V | 1.6375 V | ff_hot | extracted | met |
-| hbm2k_gate_ps | 2 kV HBM, PS: peak of M1's gate to VSS, printed | no limit | 1.8117 V | 1.6602 to 1.9728 V |  | extracted | measured (stretch) |
-| hbm2k_pad_ps | 2 kV HBM, PS: peak of the pad to VSS, printed | no limit | 5.9209 V | 5.8091 to 6.0362 V |  | extracted | measured (stretch) |
-| hbm2k_mim_cb | 2 kV HBM, worst of five modes: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 4.7962 V | 4.8826 V | ss_hot | extracted | met (stretch) |
-| hbm2k_mim_max | 2 kV HBM, worst of five modes: peak \|V\| across any pad-side MIM (Csh, Cb, C0, units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 4.7962 V | 4.8826 V | ss_hot | extracted | met (stretch) |
+| hbm2k_gate_ps | 2 kV HBM, PS: peak of M1's gate to VSS, printed | no limit | 1.5372 V | 1.3774 to 1.7033 V |  | extracted | measured (stretch) |
+| hbm2k_pad_ps | 2 kV HBM, PS: peak of the pad to VSS, printed | no limit | 2.0286 V | 1.9708 to 2.0879 V |  | extracted | measured (stretch) |
+| hbm2k_mim_cb | 2 kV HBM, worst of five modes: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 1.2278 V | 1.2901 V | ff_hot | extracted | met (stretch) |
+| hbm2k_mim_max | 2 kV HBM, worst of five modes: peak \|V\| across any pad-side MIM (Cb, C0, units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 1.9161 V | 1.9956 V | ff_cold | extracted | met (stretch) |
 <!-- results: end -->
 
 What the penalty leaves out: the rf bench's LNA without protection keeps the
@@ -225,11 +230,11 @@ From `signoff run` of aretank (signoff 1.6c), run on 2026-12-23; written by doc/
 
 | corner | stability_k | stability_delta | stability_mu |
 |---|---|---|---|
-| tt | 1.606 | 0.9879 | 1.009 |
-| ss_cold | 1.618 | 0.9906 | 1.006 |
-| ss_hot | 1.691 | 0.9899 | 1.007 |
-| ff_cold | 1.575 | 0.9854 | 1.011 |
-| ff_hot | 1.61 | 0.9845 | 1.012 |
+| tt | 1.406 | 0.9877 | 1.009 |
+| ss_cold | 1.415 | 0.9904 | 1.007 |
+| ss_hot | 1.49 | 0.9896 | 1.007 |
+| ff_cold | 1.372 | 0.9852 | 1.012 |
+| ff_hot | 1.41 | 0.9843 | 1.012 |
 <!-- stability: end -->
 
 The least μ and the largest |Δ| fall at 20 GHz, the top of the sweep, where
@@ -262,11 +267,11 @@ From `signoff run` of aretank (signoff 1.6c), run on 2026-12-23; written by doc/
 
 | corner | hbm | hbm_oxide_ps | hbm_oxide_ns | hbm_oxide_nd | hbm_oxide_pd | hbm_oxide_vddvss | hbm_cal_ipeak | hbm_cal_rise |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.756 V | 1.822 V | 0.8079 V | 1.363 V | 1.612 V | 0.9342 V | 0.6355 A | 6.349 ns |
-| ss_cold | 1.915 V | 1.931 V | 0.9211 V | 1.422 V | 1.782 V | 1.011 V | – | – |
-| ss_hot | 1.652 V | 1.851 V | 0.7217 V | 1.328 V | 1.479 V | 1.012 V | – | – |
-| ff_cold | 1.862 V | 1.875 V | 0.9058 V | 1.415 V | 1.767 V | 1.031 V | – | – |
-| ff_hot | 1.591 V | 1.744 V | 0.7069 V | 1.349 V | 1.464 V | 1.35 V | – | – |
+| tt | 1.244 V | 1.244 V | 0.8249 V | 1.373 V | 1.061 V | 0.9342 V | 0.6355 A | 6.349 ns |
+| ss_cold | 1.336 V | 1.336 V | 0.93 V | 1.431 V | 1.12 V | 1.011 V | – | – |
+| ss_hot | 1.221 V | 1.221 V | 0.7495 V | 1.34 V | 1.053 V | 1.012 V | – | – |
+| ff_cold | 1.251 V | 1.251 V | 0.9175 V | 1.424 V | 1.057 V | 1.031 V | – | – |
+| ff_hot | 1.147 V | 1.147 V | 0.7316 V | 1.349 V | 0.9953 V | 1.35 V | – | – |
 <!-- hbm: end -->
 
 ![1 kV PS zap at tt](hbm_ps.png)
@@ -291,11 +296,11 @@ From `signoff run` of aretank_own (signoff 1.6c), run on 2026-12-23; written by 
 
 | corner | hbm2k_oxide_ps | hbm2k_oxide_ns | hbm2k_oxide_nd | hbm2k_oxide_pd | hbm2k_oxide_vddvss | hbm2k_gate_ps | hbm2k_pad_ps | hbm2k_mim_cb | hbm2k_mim_max |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.336 V | 0.8123 V | 1.58 V | 1.694 V | 1.168 V | 1.812 V | 5.921 V | 4.796 V | 4.796 V |
-| ss_cold | 2.397 V | 0.9061 V | 1.644 V | 1.86 V | 1.243 V | 1.973 V | 6.036 V | 4.733 V | 4.733 V |
-| ss_hot | 2.41 V | 0.7499 V | 1.608 V | 1.561 V | 1.313 V | 1.698 V | 5.967 V | 4.883 V | 4.883 V |
-| ff_cold | 2.28 V | 0.8975 V | 1.596 V | 1.847 V | 1.198 V | 1.923 V | 5.889 V | 4.753 V | 4.753 V |
-| ff_hot | 2.282 V | 0.7459 V | 1.637 V | 1.547 V | 1.637 V | 1.66 V | 5.809 V | 4.854 V | 4.854 V |
+| tt | 1.537 V | 0.8422 V | 1.591 V | 1.429 V | 1.168 V | 1.537 V | 2.029 V | 1.228 V | 1.916 V |
+| ss_cold | 1.703 V | 0.9327 V | 1.653 V | 1.512 V | 1.243 V | 1.703 V | 2.088 V | 1.156 V | 1.995 V |
+| ss_hot | 1.408 V | 0.7754 V | 1.621 V | 1.351 V | 1.313 V | 1.408 V | 1.994 V | 1.286 V | 1.851 V |
+| ff_cold | 1.629 V | 0.9204 V | 1.606 V | 1.428 V | 1.198 V | 1.629 V | 2.06 V | 1.179 V | 1.996 V |
+| ff_hot | 1.377 V | 0.7592 V | 1.637 V | 1.31 V | 1.637 V | 1.377 V | 1.971 V | 1.29 V | 1.832 V |
 <!-- hbm2k: end -->
 
 ![2 kV PS zap at tt](hbm_ps_2k.png)
@@ -337,16 +342,25 @@ From `signoff run` of aretank_own (signoff 1.6c), run on 2026-12-23; written by 
 
 | corner | cdm_oxide_p250 | cdm_oxide_m250 | cdm_oxide_p500 | cdm_oxide_m500 | cdm_cal_ipeak | cdm_cal_rise |
 |---|---|---|---|---|---|---|
-| tt | 2.033 V | 3.164 V | 2.251 V | 3.321 V | 8.087 A | 118 ps |
-| ss_cold | 2.159 V | 3.216 V | 2.391 V | 3.448 V | – | – |
-| ss_hot | 1.944 V | 3.184 V | 2.135 V | 3.424 V | – | – |
-| ff_cold | 2.2 V | 3.295 V | 2.389 V | 3.442 V | – | – |
-| ff_hot | 1.909 V | 3.099 V | 2.112 V | 3.383 V | – | – |
+| tt | 2.249 V | 2.268 V | 2.632 V | 2.834 V | 8.087 A | 118 ps |
+| ss_cold | 2.393 V | 2.427 V | 2.787 V | 3.027 V | – | – |
+| ss_hot | 2.111 V | 2.175 V | 2.519 V | 2.87 V | – | – |
+| ff_cold | 2.384 V | 2.401 V | 2.769 V | 2.791 V | – | – |
+| ff_hot | 2.096 V | 2.105 V | 2.491 V | 2.62 V | – | – |
 <!-- cdm: end -->
 
 The MIMs on the pad's side, the binding rows (at most 15 V):
 
 <!-- cdmmim: begin -->
+From `signoff run` of aretank_own (signoff 1.6c), run on 2026-12-23; written by doc/corners.tcl (`make results`).
+
+| corner | cdm_mim_cb_p250 | cdm_mim_cb_m250 | cdm_mim_cb_p500 | cdm_mim_cb_m500 | cdm_mim_bank_p250 | cdm_mim_bank_m250 | cdm_mim_bank_p500 | cdm_mim_bank_m500 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.91 V | 3.473 V | 9.738 V | 8.171 V | 3.67 V | 3.175 V | 7.138 V | 5.813 V |
+| ss_cold | 4.772 V | 3.275 V | 9.501 V | 7.884 V | 3.608 V | 3.207 V | 7.068 V | 5.838 V |
+| ss_hot | 4.847 V | 3.517 V | 9.576 V | 8.12 V | 3.724 V | 3.179 V | 7.192 V | 5.842 V |
+| ff_cold | 4.963 V | 3.41 V | 9.894 V | 8.207 V | 3.615 V | 3.173 V | 7.084 V | 5.799 V |
+| ff_hot | 5.046 V | 3.665 V | 9.975 V | 8.454 V | 3.722 V | 3.149 V | 7.2 V | 5.783 V |
 <!-- cdmmim: end -->
 
 The reverse conduction, the binding rows (at most 5 % of the pin's peak): for
@@ -365,6 +379,15 @@ of 11.3 V (diodevss), 11.8 V (diodevdd) and 10 V (dsub). Figures from the
 signoff run of aretank_own, 2026-12-23, each cdm run's printed figures.
 
 <!-- cdmrev: begin -->
+From `signoff run` of aretank_own (signoff 1.6c), run on 2026-12-23; written by doc/corners.tcl (`make results`).
+
+| corner | cdm_irev_p250 | cdm_irev_m250 | cdm_irev_p500 | cdm_irev_m500 |
+|---|---|---|---|---|
+| tt | 1.483e-10 % | 3.053e-10 % | 1.217e-10 % | 2.138e-10 % |
+| ss_cold | 1.481e-10 % | 3.048e-10 % | 1.216e-10 % | 2.147e-10 % |
+| ss_hot | 2.662e-08 % | 2.623e-08 % | 1.302e-08 % | 1.319e-08 % |
+| ff_cold | 1.489e-10 % | 2.947e-10 % | 1.21e-10 % | 2.046e-10 % |
+| ff_hot | 2.548e-08 % | 2.63e-08 % | 1.272e-08 % | 1.308e-08 % |
 <!-- cdmrev: end -->
 
 Peaks at ±250 V:
@@ -372,13 +395,13 @@ Peaks at ±250 V:
 <!-- cdm250: begin -->
 From `signoff run` of aretank_own (signoff 1.6c), run on 2026-12-23; written by doc/corners.tcl (`make results`).
 
-| corner | cdm_pad_p250 | cdm_pad_m250 | cdm_vdd_m250 | cdm_gate_p250 | cdm_gate_m250 | cdm_clamp_m250 | cdm_mim_cb_p250 | cdm_mim_cb_m250 | cdm_mim_bank_m250 |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.356 V | 12.45 V | 1.537 V | 1.973 V | 3.072 V | 1.877 A | 1.983 V | 16.02 V | 11.5 V |
-| ss_cold | 2.392 V | 12.32 V | 1.645 V | 2.09 V | 3.189 V | 1.841 A | 1.911 V | 15.47 V | 11.38 V |
-| ss_hot | 2.32 V | 12.56 V | 1.697 V | 1.862 V | 3.046 V | 1.857 A | 1.982 V | 16.12 V | 11.61 V |
-| ff_cold | 2.393 V | 12.33 V | 1.418 V | 2.106 V | 3.098 V | 1.881 A | 1.974 V | 15.88 V | 11.38 V |
-| ff_hot | 2.322 V | 12.57 V | 1.406 V | 1.867 V | 2.95 V | 1.906 A | 2.052 V | 16.55 V | 11.61 V |
+| corner | cdm_pad_p250 | cdm_pad_m250 | cdm_vdd_p250 | cdm_vdd_m250 | cdm_gate_p250 | cdm_gate_m250 | cdm_clamp_p250 | cdm_clamp_m250 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.489 V | 4.365 V | 0.4869 V | 1.197 V | 2.056 V | 2.099 V | 0.005659 A | 0.5219 A |
+| ss_cold | 4.511 V | 4.396 V | 0.4258 V | 1.304 V | 2.218 V | 2.225 V | 0.004416 A | 0.5525 A |
+| ss_hot | 4.458 V | 4.324 V | 0.4157 V | 1.269 V | 1.939 V | 2.013 V | 0.004744 A | 0.5196 A |
+| ff_cold | 4.519 V | 4.406 V | 0.559 V | 1.136 V | 2.191 V | 2.194 V | 0.006576 A | 0.5202 A |
+| ff_hot | 4.468 V | 4.335 V | 0.5186 V | 1.074 V | 1.902 V | 1.977 V | 0.00661 A | 0.4921 A |
 <!-- cdm250: end -->
 
 Peaks at ±500 V:
@@ -386,13 +409,13 @@ Peaks at ±500 V:
 <!-- cdm500: begin -->
 From `signoff run` of aretank_own (signoff 1.6c), run on 2026-12-23; written by doc/corners.tcl (`make results`).
 
-| corner | cdm_pad_p500 | cdm_pad_m500 | cdm_vdd_m500 | cdm_gate_p500 | cdm_gate_m500 | cdm_clamp_m500 | cdm_mim_cb_p500 | cdm_mim_cb_m500 | cdm_mim_bank_m500 |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.71 V | 13.76 V | 1.565 V | 2.244 V | 3.198 V | 2.23 A | 3.834 V | 17.86 V | 11.94 V |
-| ss_cold | 3.738 V | 13.62 V | 1.674 V | 2.373 V | 3.318 V | 2.184 A | 3.725 V | 17.28 V | 11.82 V |
-| ss_hot | 3.68 V | 13.87 V | 1.746 V | 2.135 V | 3.179 V | 2.208 A | 3.801 V | 17.96 V | 12.08 V |
-| ff_cold | 3.74 V | 13.63 V | 1.44 V | 2.352 V | 3.217 V | 2.236 A | 3.857 V | 17.73 V | 11.79 V |
-| ff_hot | 3.683 V | 13.88 V | 1.436 V | 2.107 V | 3.072 V | 2.268 A | 3.941 V | 18.43 V | 12.06 V |
+| corner | cdm_pad_p500 | cdm_pad_m500 | cdm_vdd_p500 | cdm_vdd_m500 | cdm_gate_p500 | cdm_gate_m500 | cdm_clamp_p500 | cdm_clamp_m500 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7.966 V | 7.76 V | 0.7056 V | 1.356 V | 2.344 V | 2.482 V | 0.01102 A | 0.874 A |
+| ss_cold | 7.978 V | 7.782 V | 0.7037 V | 1.468 V | 2.464 V | 2.609 V | 0.01015 A | 0.9177 A |
+| ss_hot | 7.938 V | 7.721 V | 0.6331 V | 1.464 V | 2.286 V | 2.419 V | 0.00886 A | 0.891 A |
+| ff_cold | 7.994 V | 7.799 V | 0.7451 V | 1.269 V | 2.404 V | 2.55 V | 0.03639 A | 0.8961 A |
+| ff_hot | 7.955 V | 7.738 V | 0.6462 V | 1.225 V | 2.221 V | 2.358 V | 0.03192 A | 0.8919 A |
 <!-- cdm500: end -->
 
 ![−500 V CDM at tt: pad, VDD, M1's gate and the arm's diode currents](cdm_m500.png)
@@ -437,11 +460,11 @@ From `signoff run` of aretank (signoff 1.6c), run on 2026-12-23; written by doc/
 
 | corner | power | clamp_ramp | function_tt | function |
 |---|---|---|---|---|
-| tt | 7.08 mW | 1.979 uA | 15.23 dB | 15.23 dB |
-| ss_cold | – | 1.633 uA | – | 15.32 dB |
-| ss_hot | – | 2.306 uA | – | 13.89 dB |
-| ff_cold | – | 1.4 uA | – | 16.47 dB |
-| ff_hot | – | 22.44 uA | – | 15.11 dB |
+| tt | 7.124 mW | 1.979 uA | 15.77 dB | 15.77 dB |
+| ss_cold | – | 1.633 uA | – | 15.84 dB |
+| ss_hot | – | 2.306 uA | – | 14.36 dB |
+| ff_cold | – | 1.4 uA | – | 17.13 dB |
+| ff_hot | – | 22.44 uA | – | 15.67 dB |
 <!-- power: end -->
 
 The tone's gain reads about 0.2 dB under the small-signal S21 of the same code:
@@ -611,11 +634,11 @@ From `signoff run` of aretank (signoff 1.6c), run on 2026-12-23; written by doc/
 
 | corner | model | model_band | model_zesd_err | model_s11_err | model_zpeak_code_err | model_s21 | model_rp | model_notank | model_clamps_c |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 7.145e-05 dB | 0.1067 dB | 0.6506 % | 0.005007 dB | 0 | 15.38 dB | 578.4 ohm | 17.37 dB | 8.262 pF |
-| ss_cold | 0.0001948 dB | 0.1137 dB | 0.6916 % | 0.02066 dB | 0 | 15.44 dB | 585 ohm | 16.9 dB | 8.316 pF |
-| ss_hot | 3.908e-05 dB | 0.1281 dB | 0.648 % | 0.0183 dB | 0 | 13.98 dB | 590.4 ohm | 17.44 dB | 8.418 pF |
-| ff_cold | 0.0001471 dB | 0.08703 dB | 0.5788 % | 0.1048 dB | 0 | 16.68 dB | 575.2 ohm | 17.46 dB | 8.132 pF |
-| ff_hot | 0.0001886 dB | 0.09885 dB | 0.6209 % | 0.03541 dB | 0 | 15.3 dB | 562.2 ohm | 17.86 dB | 8.208 pF |
+| tt | 4.7e-05 dB | 0.1114 dB | 0.6648 % | 0.004444 dB | 0 | 15.91 dB | 598.4 ohm | 16.97 dB | 8.262 pF |
+| ss_cold | 0.000222 dB | 0.1192 dB | 0.695 % | 0.005554 dB | 0 | 15.94 dB | 616.9 ohm | 16.42 dB | 8.316 pF |
+| ss_hot | 4.798e-05 dB | 0.1345 dB | 0.701 % | 0.00193 dB | 0 | 14.44 dB | 612.1 ohm | 16.95 dB | 8.418 pF |
+| ff_cold | 5.257e-05 dB | 0.09021 dB | 0.5215 % | 0.06789 dB | 0 | 17.32 dB | 588.3 ohm | 17.17 dB | 8.132 pF |
+| ff_hot | 0.0001423 dB | 0.103 dB | 0.5124 % | 0.1655 dB | 0 | 15.86 dB | 575.4 ohm | 17.54 dB | 8.208 pF |
 <!-- model: end -->
 
 The model is exact at 5.5 GHz to the block runs' precision, since every element
@@ -725,7 +748,7 @@ corner (mim_zesd, at least 266.6 ohm).
 ## 14. Sources of the figures
 
 - Section 4, 5, 6, 7 and 10 tables: `make test` through .ci/run on a clean clone
-  of commit 1d0e671 (2026-12-23, 16 min 13 s on 8 cores, the circuit, layout and
+  of commit 7d501cb (2026-12-23, 13 min 37 s on 8 cores, the circuit, layout and
   model of this tree): `signoff run signoff/aretank.toml` (every locked row and the
   project's rows on the benches and the model, five corners, 20 mismatch samples
   at tt) and `signoff run signoff/aretank_own.toml` (five corners × 21 MIM
