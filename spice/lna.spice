@@ -38,7 +38,7 @@ Xpd IN VDD VSS pad_diodes
 XCb IN A cap_cmim w=60u l=60u m=1
 * Lg: gate coil, 2.0 nH (R = 4.6 ohm at Q = 15): with Cb, resonates the gate's C
 * (M1's Cgs and the drawn gate clamp's 323 fF) and with the arm's C matches the
-* gate to 50 ohm at B_L about -1 mS at tt (lna_alone), where the pick lands near
+* gate to 50 ohm at B_L -1.29 mS at tt (lna_alone, drawn cells), where the pick lands near
 * the tank's |Z| peak (rf, tt: code 3 on the peak).
 XLg A G coil l=2.0n
 * RB: bias feed from the mirror node to the gate, 10 kohm of rppd (0.5 x 19.2 um);
@@ -71,7 +71,7 @@ XLs S VSS coil l=0.22n
 * below its resonance, where the MIM of Co and Cp and the corners move B_L through
 * M1's Cgd: 2.45 nH (with Ls 0.38 nH) sent the pick from x* -0.89 (ss_hot) to
 * +2.49 (ff_cold, code 7) at the corners, against -0.72 to +1.81 at 2.6 nH (rf).
-* S22 -6.8 dB at tt, -5.1 dB at ss_hot (lna_alone; RFOUT drives an on-chip stage).
+* S22 -6.0 dB at tt, -4.6 dB at ss_hot (lna_alone; RFOUT drives an on-chip stage).
 XLd VDD D coil l=2.6n
 * Co (11.5 um square, 0.20 pF) and Cp (14.5 um square, 0.32 pF): capacitive tap of the
 * drain tank down to 50 ohm at OUT.
