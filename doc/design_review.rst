@@ -31,8 +31,8 @@ failing case that could be shown. Figures in the last column name their run:
   0d3229f: pad_diodes as 6 down-diodes and 9 up-diodes, C0 16.7 µm, Lg 2.0 nH,
   Ls 0.22 nH), every cell drawn and extracted, five corners, 20 mismatch samples
   at tt, the MIM swept over 21 points at each corner; each with its planted
-  faults; ``make test`` through .ci/run on a clean clone of commit 7d501cb
-  (2026-12-23, the same circuit) gave the same figures and verdicts (aretank
+  faults; ``make test`` through .ci/run on clean clones of commits 7d501cb and
+  b95e12e (2026-12-23, the same circuit) gave the same figures and verdicts (aretank
   SIGNOFF PASS, aretank_own OPEN on mim_xstar alone, every cell PASS). The items
   R13–R15 and F28–F31 name it; the figures of earlier items come from the runs
   named above, and their rows hold in it too.

@@ -81,7 +81,7 @@ peak's code, the pick's detune x* against the |Z| peak, and the worst |Z| at 0.0
 ## Results
 
 The figures below come from `make test` through .ci/run on a clean clone of commit
-7d501cb (2026-12-23, 13 min 37 s on 8 cores, with an empty HOME), the circuit, layout
+b95e12e (2026-12-23, 13 min 10 s on 8 cores, with an empty HOME), the circuit, layout
 and model of this tree: every locked row on the six drawn cells' extracted netlists at
 the five corners and in 20 mismatch samples, the model rows from the model bench (the
 Verilog-A model with its parameters from block runs of the extracted cells, against the

@@ -94,7 +94,7 @@ counts the source at 290 K whatever the corner (IEEE).
 
 The trimmed figures are each the worst over the codes that production may
 pick (every code whose S21 lies within ε = 0.01 dB of the highest; section 9).
-The runs are those of `make test` on a clean clone of commit 7d501cb (section 14).
+The runs are those of `make test` on a clean clone of commit b95e12e (section 14).
 
 <!-- results: begin -->
 The tables are written by doc/results.tcl (`make results`) from the last runs named under each. "tt" is the typical corner; "worst" is over the corners, and over the 20 mismatch samples or the MIM points where a row has them; "from" says whether the figure comes from the drawn cells' extracted netlists, from the schematic, or from the Verilog-A model (its parameters from block runs of the extracted cells, held against the extracted transistors).
@@ -748,7 +748,7 @@ corner (mim_zesd, at least 266.6 ohm).
 ## 14. Sources of the figures
 
 - Section 4, 5, 6, 7 and 10 tables: `make test` through .ci/run on a clean clone
-  of commit 7d501cb (2026-12-23, 13 min 37 s on 8 cores, the circuit, layout and
+  of commit b95e12e (2026-12-23, 13 min 10 s on 8 cores, the circuit, layout and
   model of this tree): `signoff run signoff/aretank.toml` (every locked row and the
   project's rows on the benches and the model, five corners, 20 mismatch samples
   at tt) and `signoff run signoff/aretank_own.toml` (five corners × 21 MIM
