@@ -148,13 +148,13 @@ foreach line [lrange [deck::includes] 1 end] {
     lappend walked $f
 }
 set junctions [cdm::junctions $walked aretank_core x$m.xcore]
-lassign [cdm::junction_lines $junctions $dir/cdm_junctions.txt] jsaves jlines jcols
+lassign [cdm::junction_lines $junctions $dir/cdm_junctions.txt] jcols jlines
 # the columns' groups beside the waveform, for the datasheet's plot (doc/plots.py)
 set fh [open $dir/cdm_junctions_groups.txt w]
 foreach j $junctions { puts $fh [lrange $j 0 1] }
 close $fh
 lappend ctl {*}$jlines
-lappend saves {*}$jsaves
+lappend saves {*}$jcols
 
 set log [hbm::run $dir cdm \
     "cdm: a lumped field-induced CDM discharge at [format %g $volts] V into RFIN of the unpowered aretank, at $corner" \

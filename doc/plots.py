@@ -24,7 +24,8 @@
 #   hbm_ps.png    the 1 kV PS zap at tt: pad, X and M1's gate against time
 #   hbm_ps_2k.png the 2 kV PS zap at tt, the same
 #   cdm_m500.png  the -500 V CDM discharge at tt: pad, VDD and M1's gate
-#                 and the pad arm's up- and down-diode currents against time (cdm_LEVEL.png for another level's run)
+#                 and the pad arm's up- and down-diode currents against time
+#                 (cdm_LEVEL.png for another level's run)
 # Each picture's title names the run that made it (bench, corners, netlist,
 # date). The bars drawn are the locked rows' (signoff/aretank.limits.toml),
 # and on the CDM and 2 kV plots the project's own rows' (signoff/

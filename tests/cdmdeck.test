@@ -251,7 +251,7 @@ proc known_deck {name junctions saves} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { error "PDK_ROOT is not set" }
     set lib [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_esd.lib]
     if {![file readable $lib]} { error "no $lib" }
-    lassign [cdm::junction_lines $junctions $::dir/${name}_junctions.txt] - jlines jcols
+    lassign [cdm::junction_lines $junctions $::dir/${name}_junctions.txt] jcols jlines
     set fh [open $::dir/$name.sp w]
     puts $fh [join [list "* $name: the known answer of the reverse conduction" \
         ".include $lib" ".include $::cases/cdm_irev_known.spice" \

@@ -351,13 +351,13 @@ proc cdm::junctions {files top prefix} {
 # The vectors of each junction that the bench saves and writes: its current
 # id (ngspice: anode to cathode, through all m units, the junction's
 # charging current capcur included), capcur, and its junction voltage vd
-# (anode to cathode, without the series resistance). Returns {saves lines
-# columns}: the .save entries; the control lines, to follow the transient,
+# (anode to cathode, without the series resistance). Returns {columns
+# lines}: the vectors, which are both the .save entries and the written
+# file's columns after time; and the control lines, to follow the transient,
 # that print the length of each saved vector and of time (read back by
 # cdm::check_saved: ngspice answers a junction vector that was not saved
 # with one value, the device's last, and one of a device that does not
-# exist with none) and write the vectors with time into file (wrdata); and
-# the file's columns after time.
+# exist with none) and write the vectors with time into file (wrdata).
 proc cdm::junction_lines {junctions file} {
     if {![llength $junctions]} { error "cdm: no junction to write" }
     set cols {}
@@ -374,7 +374,7 @@ proc cdm::junction_lines {junctions file} {
     # sixteen digits: a junction's conduction is the small difference of
     # two currents (id and capcur) that may each be a tenth of an ampere
     lappend lines "set numdgt=16" "wrdata $file [join $cols]" "unset numdgt"
-    list $cols $lines $cols
+    list $cols $lines
 }
 
 # The log of a run with cdm::junction_lines' control lines, for columns
