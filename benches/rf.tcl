@@ -52,13 +52,16 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib deck.tcl]
 
-set f0 5.5e9
-# protected: 0.1 to 20 GHz in 100 MHz steps (5.5 GHz is a point; K, |Delta| and
-# the S11 band need the sweep); the other states need 5.5 GHz alone
+# the product's arguments (--top, --f0, --eps: benches/lib/deck.tcl)
+set argv [deck::args $argv]
+set f0 $deck::f0
+# protected: 0.1 to 20 GHz in 100 MHz steps (f0, 5.5 or 5.8 GHz, is a point; K,
+# |Delta| and the S11 band need the sweep); the other states need f0 alone
 set sweep "lin 200 0.1e9 20e9"
-set sweep_f0 "lin 1 5.5e9 5.5e9"
-# production's repeatability (the difference of two averaged code readings)
-set eps_db 0.01
+set sweep_f0 "lin 1 $f0 $f0"
+# production's repeatability (the difference of two averaged code readings):
+# 0.01 dB for aretank, 0.005 dB for aretank58 (--eps)
+set eps_db $deck::eps_db
 # M1's drain current: the DC current of the source coil Ls.
 set m1_probe "l.xdut.xlna.xls.l1#branch"
 
@@ -168,7 +171,7 @@ foreach c {0 1 2 3 4 5 6 7} {
     if {$kmin eq "" || $k < $kmin} { set kmin $k }
     if {$dmax eq "" || $d > $dmax} { set dmax $d }
     if {$mumin eq "" || $mu < $mumin} { set mumin $mu }
-    set b [rf::s11_worst_db $rec(p$c) 5.3e9 5.7e9]
+    set b [rf::s11_worst_db $rec(p$c) [expr {$f0 - 0.2e9}] [expr {$f0 + 0.2e9}]]
     if {$band eq "" || $b < $band} { set band $b }
     if {$zpeak eq "" || $zc($c) > $zpeak} { set zpeak $zc($c); set zpeak_code $c }
 }

@@ -15,7 +15,12 @@
 * of its own between VDD and VDDPC (the drawn cell's devices have no fixed names
 * in its extracted netlist). In the product VDDPC is VDD itself.
 * Parameter rcl: the clamps' series resistance, passed down to protect.
-.subckt aretank_core RFIN PROT RFOUT VDD VDDPC VSS IREF TRIM2 TRIM1 TRIM0 rcl=1e-3
+* Parameters of the product, passed down to protect and lna (spice/protect.spice and
+* spice/lna.spice give each one's meaning and the reason for its default): fq (the
+* coils' Q frequency), lt, lg, ls, ld (the coils), cbw, cow, cpw (the sides of the
+* MIMs Cb, Co, Cp). The defaults are the 5.5 GHz product's values, the same as the
+* levels' own; aretank58 (spice/aretank58.spice) gives the 5.8 GHz variant's.
+.subckt aretank_core RFIN PROT RFOUT VDD VDDPC VSS IREF TRIM2 TRIM1 TRIM0 rcl=1e-3 fq=5.5e9 lt=1.25n lg=2.0n ls=0.22n ld=2.6n cbw=60u cow=11.5u cpw=14.5u
 * Estimated pad and wire loads (the kit's bondpad model is empty): an RF pad of
 * about 60x60 um on top metal with its ESD-free pad ring, 60 fF; the supply and
 * static pads 80 fF each.
@@ -25,8 +30,8 @@ XCiref IREF VSS cparasitic C=80f
 XCt2 TRIM2 VSS cparasitic C=80f
 XCt1 TRIM1 VSS cparasitic C=80f
 XCt0 TRIM0 VSS cparasitic C=80f
-Xprot PROT VDD VSS TRIM2 TRIM1 TRIM0 protect rcl={rcl}
-Xlna RFIN RFOUT VDD VSS IREF lna
+Xprot PROT VDD VSS TRIM2 TRIM1 TRIM0 protect rcl={rcl} lt={lt} fq={fq}
+Xlna RFIN RFOUT VDD VSS IREF lna fq={fq} lg={lg} ls={ls} ld={ld} cbw={cbw} cow={cow} cpw={cpw}
 Xpc VDDPC VSS power_clamp
 .ends aretank_core
 

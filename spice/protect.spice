@@ -27,13 +27,15 @@ Xrb X VSS VSS rppd w=2e-6 l=7.6e-6 m=1 b=0
 Xcw X VSS cparasitic C=30f
 .ends protect_xnode
 
-.subckt protect PAD VDD VSS TRIM2 TRIM1 TRIM0 rcl=1e-3
+.subckt protect PAD VDD VSS TRIM2 TRIM1 TRIM0 rcl=1e-3 lt=1.25n fq=5.5e9
+* Parameters lt (Lt's inductance) and fq (the frequency of the coils' Q): the
+* defaults are the 5.5 GHz product's; aretank58 gives its own (spice/aretank58.spice).
 * Lt: 1.25 nH, R = 2.88 ohm (Q 15): Rp = 648 ohm of the coil alone, and about
 * 600 ohm with the bank's switch loss (rf bench, rp_ohm 598 at tt), so that the
 * pick's window (every code within 0.01 dB of the best S21) keeps |Z_ESD| >= 260
 * ohm; at HBM it carries the discharge from the pad to the clamps, beside the
 * pad's arm (pad_diodes, in the lna level) at the pad.
-Xlt PAD X coil l=1.25n
+Xlt PAD X coil l={lt} fq={fq}
 * The tank capacitor, 0.67 pF at resonance in all, trimmed by the 3-bit code.
 Xbank PAD X TRIM2 TRIM1 TRIM0 VDD VSS trim_bank
 Xxn X VDD VSS protect_xnode rcl={rcl}

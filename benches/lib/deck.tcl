@@ -3,17 +3,32 @@
 # hbm.tcl and model.tcl.
 # Needs rfmeas.tcl and trim/trim.tcl, which it sources.
 #
+# deck::args ARGV       takes the product's arguments out of a bench's ARGV and
+#                       returns the rest: --top NAME (the top cell, aretank or
+#                       aretank58: spice/NAME.spice, default aretank), --f0 HZ
+#                       (the centre frequency, default 5.5e9) and --eps DB (the
+#                       tester's repeatability on a code-to-code S21 difference,
+#                       default 0.01), into deck::top, deck::f0 and deck::eps_db;
+#                       fails on a top cell with no file, a frequency or window
+#                       that is no positive number, or an option given twice
+# deck::core_params     the parameters that the top cell gives aretank_core:
+#                       the "name=value" words of the Xcore instance line of
+#                       subckt $deck::top in spice/$deck::top.spice, less rcl
+#                       (the benches pass their own); empty for aretank, whose
+#                       core takes its defaults. Fails where that subckt or line
+#                       is missing. The benches that instantiate aretank_core
+#                       (with its PROT and VDDPC ports) give it these
 # deck::env NAME        a variable that signoff sets ($SIGNOFF_DIR, ...); fails
 #                       when it is unset (the bench runs under signoff only)
 # deck::includes        the kit's header, the cells' netlists (extracted where
-#                       a cell has its layout) and spice/aretank.spice
+#                       a cell has its layout) and spice/$deck::top.spice
 # deck::rf_dut VDD TEMP LINK
 #                       the small-signal circuit: the two 50-ohm ports of
 #                       rfmeas.tcl at RFIN and RFOUT, the bench link Rlink
 #                       (LINK ohm) from the pad to the protection's terminal, an
 #                       ideal supply, IREF (0.5 mA drawn from it), each TRIM pin
 #                       driven through Rtrim (1 ohm; 1 Tohm leaves it to its weak
-#                       pull), and aretank_core
+#                       pull), and aretank_core with the top cell's parameters
 # deck::rf_case DIR STATE CODE RLINK RTRIM VDD SWEEP FNOISE ?NOISE? ?PROBE?
 #                       control lines of one case of rf_dut: the link and the
 #                       code set by alter, an op whose PROBE is written to
@@ -21,8 +36,8 @@
 #                       rfmeas.tcl's forward, reverse and noise runs into
 #                       DIR/STATECODE_*.txt (FNOISE a frequency or a sweep)
 # deck::trim_search DIR VDD TEMP
-#                       the production trim at full DC supply: S21 at 5.5 GHz
-#                       of each code from a 50-ohm port into a 50-ohm load, one
+#                       the production trim at full DC supply: S21 at deck::f0
+#                       of each code of the top cell from a 50-ohm port into a 50-ohm load, one
 #                       ngspice run (DIR/search.sp), and trim/trim.tcl's pick;
 #                       returns {code table} (table: code -> S21 in dB)
 # deck::powered VDD CODE SOURCE
@@ -49,9 +64,59 @@ namespace eval deck {
     variable here [file dirname [file normalize [info script]]]
     variable root [file normalize [file join $here .. ..]]
     variable f0 5.5e9
+    variable eps_db 0.01
+    variable top aretank
 }
 source [file join $deck::here rfmeas.tcl]
+source [file join $deck::here modelfit.tcl]
 source [file join $deck::root trim trim.tcl]
+
+proc deck::args {argv} {
+    variable root
+    set rest {}
+    set seen {}
+    while {[llength $argv]} {
+        set argv [lassign $argv opt]
+        if {$opt ni {--top --f0 --eps}} { lappend rest $opt; continue }
+        if {$opt in $seen} { error "deck: $opt given twice" }
+        lappend seen $opt
+        if {![llength $argv]} { error "deck: $opt needs a value" }
+        set argv [lassign $argv v]
+        switch -- $opt {
+            --top {
+                if {![regexp {^\w+$} $v] || ![file readable $root/spice/$v.spice]} {
+                    error "deck: no top cell '$v' (spice/$v.spice)"
+                }
+                set deck::top $v
+            }
+            --f0 - --eps {
+                if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v] || $v <= 0} {
+                    error "deck: $opt '$v' is no positive number"
+                }
+                if {$opt eq "--f0"} { set deck::f0 $v } else { set deck::eps_db $v }
+            }
+        }
+    }
+    return $rest
+}
+
+proc deck::core_params {} {
+    variable root
+    variable top
+    set lv [fit::read_levels $root [list spice/$top.spice]]
+    if {![dict exists $lv $top elements Xcore]} {
+        error "deck: spice/$top.spice has no subckt $top with an instance Xcore"
+    }
+    set e [dict get $lv $top elements Xcore]
+    if {[dict get $e model] ne "aretank_core"} {
+        error "deck: $top's Xcore is [dict get $e model], not aretank_core"
+    }
+    set out {}
+    dict for {k v} [dict get $e params] {
+        if {$k ne "rcl"} { lappend out "$k=$v" }
+    }
+    return $out
+}
 
 proc deck::env {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -62,7 +127,8 @@ proc deck::env {name} {
 
 proc deck::includes {} {
     variable root
-    list ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]" ".include $root/spice/aretank.spice"
+    variable top
+    list ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]" ".include $root/spice/$top.spice"
 }
 
 proc deck::rf_dut {vdd temp link} {
@@ -75,7 +141,7 @@ proc deck::rf_dut {vdd temp link} {
         "Vtrim2 t2 0 dc 0" "Rtrim2 t2 trim2 1" \
         "Vtrim1 t1 0 dc 0" "Rtrim1 t1 trim1 1" \
         "Vtrim0 t0 0 dc 0" "Rtrim0 t0 trim0 1" \
-        "Xdut rfin prot rfout vdd vdd 0 iref trim2 trim1 trim0 aretank_core"
+        [join [list Xdut rfin prot rfout vdd vdd 0 iref trim2 trim1 trim0 aretank_core {*}[core_params]]]
 }
 
 proc deck::rf_case {dir state code rlink rtrim vdd sweep fnoise {noise 1} {probe ""}} {
@@ -90,6 +156,7 @@ proc deck::rf_case {dir state code rlink rtrim vdd sweep fnoise {noise 1} {probe
 
 proc deck::trim_search {dir vdd temp} {
     variable f0
+    variable top
     set ctl {}
     foreach code {0 1 2 3 4 5 6 7} {
         foreach n {2 1 0} {
@@ -103,7 +170,7 @@ proc deck::trim_search {dir vdd temp} {
         [rf::ports rfin rfout $temp] \
         "Vdd vdd 0 dc $vdd" "Iref vdd iref dc 0.5m" \
         "Vtrim2 trim2 0 dc 0" "Vtrim1 trim1 0 dc 0" "Vtrim0 trim0 0 dc 0" \
-        "Xdut rfin rfout vdd 0 iref trim2 trim1 trim0 aretank" \
+        "Xdut rfin rfout vdd 0 iref trim2 trim1 trim0 $top" \
         ".control" "set wr_singlescale" "set wr_vecnames" {*}$ctl ".endc" ".end"]
     trim::sweep [list deck::search_s21 $dir]
 }
