@@ -1,5 +1,6 @@
 # aretank: build and check.
-#   make        netlists, layouts and the model, then the main job (rf, function and model) at typical
+#   make        netlists, layouts and the model, then the main job at typical: rf, function
+#               and model of aretank (5.5 GHz), rf of the 5.8 GHz variant aretank58
 #   make test   what CI runs: unit tests, then signoff run on each configuration
 SHELL := /bin/bash
 comma := ,
@@ -61,9 +62,10 @@ build/merged/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml lay
 	signoff extract signoff/$*.toml $* > build/merged/$*.extract.log 2>&1 || { cat build/merged/$*.extract.log; exit 1; }
 	tclsh layout/merge.tcl build/extracted/$*.spice $@
 
-# The Verilog-A model, compiled by OpenVAF; the model bench loads it.
+# The Verilog-A model, compiled by OpenVAF; the model bench loads it. Its coils'
+# equation is model/coil.vams, which it includes.
 model: build/model/aretank.osdi
-build/model/aretank.osdi: model/aretank.va
+build/model/aretank.osdi: model/aretank.va model/coil.vams
 	@mkdir -p build/model
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 	@test -s $@ || { echo "model: OpenVAF wrote no $@"; exit 1; }
@@ -80,6 +82,7 @@ main: netlist layout extract model
 	signoff sim signoff/aretank.toml rf --corner tt || rc=1; \
 	signoff sim signoff/aretank.toml function --corner tt || rc=1; \
 	signoff sim signoff/aretank.toml model --corner tt || rc=1; \
+	signoff sim signoff/aretank58.toml rf --corner tt || rc=1; \
 	[ $$rc = 0 ] || echo "make: a row was missed at tt (signoff/pending lists those not met yet)"; \
 	exit $$rc
 
@@ -109,10 +112,11 @@ crossings: netlist layout extract
 
 # The README's and the datasheet's results tables (and the datasheet's table of
 # the model at each corner), from the last `signoff run` of aretank.toml and
-# aretank_own.toml (RUNS= names another build folder, such as a clean clone's).
+# aretank_own.toml, and of the 5.8 GHz variant's aretank58.toml (RUNS= names
+# another build folder, such as a clean clone's).
 RUNS ?= build/signoff
 results:
-	for f in README.md doc/datasheet.md; do tclsh doc/results.tcl $$f signoff/aretank.toml $(RUNS)/aretank signoff/aretank_own.toml $(RUNS)/aretank_own || exit 1; done
+	for f in README.md doc/datasheet.md; do tclsh doc/results.tcl $$f signoff/aretank.toml $(RUNS)/aretank signoff/aretank_own.toml $(RUNS)/aretank_own signoff/aretank58.toml $(RUNS)/aretank58 || exit 1; done
 	tclsh doc/corners.tcl doc/datasheet.md model $(RUNS)/aretank model model_band model_zesd_err model_s11_err model_zpeak_code_err model_s21 model_rp model_notank model_clamps_c
 	tclsh doc/corners.tcl doc/datasheet.md stability $(RUNS)/aretank stability_k stability_delta stability_mu
 	tclsh doc/corners.tcl doc/datasheet.md hbm $(RUNS)/aretank hbm hbm_oxide_ps hbm_oxide_ns hbm_oxide_nd hbm_oxide_pd hbm_oxide_vddvss hbm_cal_ipeak hbm_cal_rise

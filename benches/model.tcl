@@ -1,28 +1,47 @@
-# model.tcl: the model bench of aretank (a signoff command bench).
+# model.tcl: the model bench of aretank and of its 5.8 GHz variant aretank58
+# (a signoff command bench).
+#
+# Arguments (deck::args): --top NAME (the top cell, spice/NAME.spice; aretank
+# unless given), --f0 HZ (the product's centre, 5.5e9 unless given), --eps DB
+# (the tester's repeatability, the pickable set's window; 0.01 unless given).
+# The 5.5 GHz product runs it bare, aretank58 with --top aretank58 --f0 5.8e9
+# --eps 0.005 (signoff/parts/design58.toml).
+#
+# The levels' parameters: the top cell gives aretank_core its coils and
+# undrawn passives (deck::core_params: the "k=v" words of its Xcore line, less
+# rcl); over aretank_core's defaults they pass down to protect, protect_xnode
+# and lna, over their own defaults, as ngspice passes them. Every {name} in an
+# element line of the levels is resolved through that hierarchy
+# (benches/lib/modelfit.tcl, fit::level_params): the coils' L and fq, the
+# passive lines that the block runs copy, the plain resistors rcl and rarm. A
+# name that no level gives, an expression or a bare word fails the bench. The
+# coils' fq is one value for every coil (the model has one): the card's fq.
 #
 # At its corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (so a drawn
 # cell is its extraction), it
 #   1. runs the block runs that give the Verilog-A model's parameters
-#      (model/aretank.va), all at 5.5 GHz:
+#      (model/aretank.va), all at f0:
 #      - every passive element of the SPICE levels (spice/aretank.spice,
 #        protect.spice, lna.spice), alone, with the very instance line of its
-#        level: its one- or two-port admittance (MIMs, rppd, wire loads);
-#        the coils are their own equation (spice/coil.spice), read by value;
+#        level, its parameters resolved: its one- or two-port admittance
+#        (MIMs, rppd, wire loads); the coils are their own equation
+#        (spice/coil.spice, model/coil.vams), read by value (L and fq), and the
+#        plain resistors (rcl, the pad arm's Rarm) by value;
 #      - trim_bank alone at each of the eight codes: its two-port admittance
 #        from the pad side A to the tank node B, and its TRIM pins' DC pulls;
 #      - esd_clamps alone, X driven, VDD at the supply: the admittance from X
 #        to VDD and to VSS;
 #      - power_clamp alone: its admittance across the supply;
-#      - pad_diodes alone, the pad at 0 V driven, VDD at the supply (an AC
-#        ground): its admittance at the pad. It is the lna level's shunt arm
-#        (the match's shunt C), on the LNA's side of the rf bench's link, so
-#        the model keeps it on the pad in every view (prot = 0, 1 and 2);
+#      - pad_diodes alone, its pad terminal at 0 V driven, VDD at the supply
+#        (an AC ground): its admittance there. It is the lna level's shunt arm
+#        (the match's shunt C) behind Rarm, on the LNA's side of the rf bench's
+#        link, so the model keeps it on the pad in every view (prot = 0, 1, 2);
 #      - gate_clamp alone at the lna level's bias: its admittance at G (to
 #        VSS) and at D (to VDD), each port driven with the others held;
 #      - lna_core inside the lna level: the operating point of the lna level
-#        (its own mirror, coils, IREF) gives the voltages of G, S, D and the
-#        bias node; the core alone held at those voltages gives its 4 x 4
-#        admittance matrix at G, S, D and BIAS;
+#        (its own mirror, coils, IREF, with the top cell's parameters) gives the
+#        voltages of G, S, D and the bias node; the core alone held at those
+#        voltages gives its 4 x 4 admittance matrix at G, S, D and BIAS;
 #   2. writes the parameters on a .model card (params.inc in the run folder),
 #      checks that the card's parameters are the module's (model/aretank.va
 #      declares each, and each that it declares is given, but its own
@@ -30,80 +49,90 @@
 #      (lossless.inc), the same with the conductances of pad_diodes (pd_g), of
 #      gate_clamp (gcg_g, gcd_g, gcx_g) or of both at zero, their
 #      capacitances kept;
-#   3. runs the model over the eight codes from 4 to 7 GHz in 10 MHz steps,
-#      with the protection (prot = 1), without it (prot = 0) and with the
-#      clamps alone on the pad (prot = 2), and on the three lossless cards at
-#      prot = 1;
-#   4. runs the transistors (aretank_core with the rf bench's ports and link)
-#      over the eight codes at 4.5, 5.0, 5.5, 6.0 and 6.5 GHz, and with the
-#      link open (the same LNA without protection, pad_diodes kept) at 5.5 GHz,
-#      and protect alone at each code for |Z_ESD|; picks the code with
-#      trim/trim.tcl;
+#   3. runs the model over the eight codes from f0 - 1.5 to f0 + 1.5 GHz in
+#      10 MHz steps (4 to 7 GHz at 5.5 GHz), with the protection (prot = 1),
+#      without it (prot = 0) and with the clamps alone on the pad (prot = 2),
+#      and on the three lossless cards at prot = 1;
+#   4. runs the transistors (aretank_core with the rf bench's ports and link
+#      and the top cell's parameters) over the eight codes at f0 - 1, f0 - 0.5,
+#      f0, f0 + 0.5 and f0 + 1 GHz, and with the link open (the same LNA without
+#      protection, pad_diodes kept) at f0, and protect alone at each code for
+#      |Z_ESD|; picks the code with trim/trim.tcl;
 #   5. prints (name = number):
-#      s21_err_db       |S21 model - S21 transistors| at 5.5 GHz at the
+#      s21_err_db       |S21 model - S21 transistors| at f0 at the
 #                       transistors' trimmed code (the locked row model)
-#      s21_err_band_db  the same, worst over 5.0, 5.5 and 6.0 GHz and over the
-#                       transistors' pickable codes (within 0.01 dB)
-#      s21_err_wide_db  the same over 4.5 to 6.5 GHz (printed)
-#      s11_err_db       |S11 model - S11 transistors| in dB, 5.5 GHz, trimmed code
+#      s21_err_band_db  the same, worst over f0 - 0.5, f0 and f0 + 0.5 GHz and
+#                       over the transistors' pickable codes (within eps)
+#      s21_err_wide_db  the same over f0 - 1 to f0 + 1 GHz, every code (printed)
+#      s11_err_db       |S11 model - S11 transistors| in dB, f0, trimmed code
 #      s21_err_unprot_db  |S21 model - S21 transistors| without protection
-#                       (prot = 0, the link open), 5.5 GHz (printed)
+#                       (prot = 0, the link open), f0 (printed)
 #      zesd_err_pct     the worst |Z_ESD| error of the model over the eight
-#                       codes at 5.5 GHz, in per cent of the transistors'
+#                       codes at f0, in per cent of the transistors'
 #      zpeak_code_err   the model's |Z|-peak code less the transistors'
 #      s21_db zesd_ohm  the model's own S21 and |Z_ESD| at its own pick
 #      rp_ohm           the model's Rp, 1/Re Y_ESD at its |Z|-peak code
 #      penalty_notank_db  the model's S21 without protection less its S21 with
 #                       the same clamps alone on the pad (no tank, Cx, bleed),
-#                       the usual protection, at 5.5 GHz
-#      clamps_c_pf      the clamps' capacitance, X to both rails, at 5.5 GHz
+#                       the usual protection, at f0
+#      clamps_c_pf      the clamps' capacitance, X to both rails, at f0
 #      esd_loss_share_db  the ESD cells' loss that the penalty does not count:
 #                       pad_diodes (the pad's arm) and gate_clamp are each the
 #                       match's C, which an LNA without protection would have
 #                       as a MIM, so the rf bench's reference LNA keeps them,
 #                       and their loss with them. The model's S21 with
 #                       both cells' conductances at zero (their C kept) less
-#                       its S21 with them, at 5.5 GHz at the transistors'
+#                       its S21 with them, at f0 at the transistors'
 #                       trimmed code, prot = 1
 #      esd_loss_arm_db, esd_loss_gclamp_db  the same with pad_diodes' alone, or
 #                       gate_clamp's alone, at zero
 #      penalty_model_db the model's own penalty with the tank at its pick
 #      code code_model  the transistors' and the model's picks
 #      bank_fit_pct     the largest residual of the bank's fit over the codes
+#      fq_ghz           the card's fq, the coils' Q frequency (printed)
 #   The code x frequency table of the model goes to model_sweep.txt in the run
 #   folder, the transistors' to transistor_sweep.txt; nothing is shared with
 #   another bench and nothing is cached.
 #
 # The model is compiled by the build (make: build/model/aretank.osdi); the
 # bench copies it into its run folder and loads it from there (pre_osdi with
-# a relative path), and fails if it is missing or older than the source.
+# a relative path), and fails if it is missing or older than its sources
+# (model/aretank.va and the coils' model/coil.vams).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib deck.tcl]
 source [file join $here lib modelfit.tcl]
 source [file join $here lib clamp_rs.tcl]
 set root $deck::root
+set argv [deck::args $argv]
+if {[llength $argv]} { error "model: unknown arguments '$argv'" }
+set top $deck::top
 
 set dir [deck::env SIGNOFF_DIR]
 set vdd [deck::env SIGNOFF_VDD]
 set temp [deck::env SIGNOFF_TEMP]
 set corner [deck::env SIGNOFF_CORNER]
 
-set f0 $fit::f0
+# the block runs, the comparison and the card at the product's centre
+set f0 [fit::set_f0 $deck::f0]
 set w0 $fit::w0
-set eps_db 0.01
+set eps_db $deck::eps_db
+# the band rows' frequencies and the wider table's, about f0
+set f_band [list [expr {$f0 - 0.5e9}] $f0 [expr {$f0 + 0.5e9}]]
+set f_wide [list [expr {$f0 - 1e9}] [expr {$f0 - 0.5e9}] $f0 [expr {$f0 + 0.5e9}] [expr {$f0 + 1e9}]]
 set codes {0 1 2 3 4 5 6 7}
 set iref 0.5e-3
 
 # ---- the SPICE levels, and the model's element for each of their elements ----
 # subckt instance nodes kind parameter. Kinds: shunt (G and C to VSS), mim
 # (R and C in series to VSS), mim2 and res2 (between two signal nodes, with
-# shunts), coil (L by value), rcl (a plain resistor by its level's parameter),
-# cell (a leaf cell: a block run), level (a SPICE level: its own elements).
-# aretank_core's PROT and VDDPC are RFIN and VDD in the product (aretank ties
-# them), as in the model.
-set elements {
-    aretank       Xcore  {RFIN RFIN RFOUT VDD VDD VSS IREF TRIM2 TRIM1 TRIM0} level aretank_core
+# shunts), coil (L and fq by value), res (a plain resistor by value), cell (a
+# leaf cell: a block run), level (a SPICE level: its own elements).
+# aretank_core's PROT and VDDPC are RFIN and VDD in the product (the top cell
+# ties them), as in the model. The first row is the top cell's.
+set elements [list \
+    $top          Xcore  {RFIN RFIN RFOUT VDD VDD VSS IREF TRIM2 TRIM1 TRIM0} level aretank_core]
+lappend elements {*}{
     aretank_core  XCrfin {RFIN VSS}               shunt pad_rfin
     aretank_core  XCvdd  {VDD VSS}                shunt pad_vdd
     aretank_core  XCiref {IREF VSS}               shunt pad_iref
@@ -117,12 +146,13 @@ set elements {
     protect       Xbank  {PAD X TRIM2 TRIM1 TRIM0 VDD VSS} cell bank
     protect       Xxn    {X VDD VSS}              level protect_xnode
     protect       Xcw    {PAD VSS}                shunt cwpad
-    protect_xnode Rcl    {X XC}                   rcl rcl
+    protect_xnode Rcl    {X XC}                   res rcl
     protect_xnode Xcl    {XC VDD VSS}             cell clamps
     protect_xnode Xcx    {X VSS}                  mim cx
     protect_xnode Xrb    {X VSS VSS}              shunt rb
     protect_xnode Xcw    {X VSS}                  shunt cwx
-    lna           Xpd    {IN VDD VSS}             cell paddiodes
+    lna           Rarm   {IN PA}                  res rarm
+    lna           Xpd    {PA VDD VSS}             cell paddiodes
     lna           XCb    {IN A}                   mim2 cb
     lna           XLg    {A G}                    coil lg
     lna           XRB    {IREF G VSS}             res2 rbias
@@ -140,9 +170,10 @@ set elements {
     lna           XCdec  {VDD VSS}                mim cdec
 }
 # the levels whose every element the model holds (coil's own two elements are
-# its equation)
-set levels {aretank aretank_core protect protect_xnode lna}
-set level_files {spice/aretank.spice spice/protect.spice spice/lna.spice}
+# its equation); coil.spice is read for the coils' defaults
+set levels [list $top aretank_core protect protect_xnode lna]
+set level_files {spice/aretank.spice spice/protect.spice spice/lna.spice spice/coil.spice}
+if {$top ne "aretank"} { lappend level_files spice/$top.spice }
 
 # the leaf cell that each cell element's block run holds
 set cells {bank trim_bank clamps esd_clamps pclamp power_clamp paddiodes pad_diodes core lna_core gclamp gate_clamp}
@@ -172,6 +203,31 @@ foreach sub $levels {
     }
 }
 
+# ---- the levels' parameters ----
+# aretank_core as the transistors' benches instantiate it (deck::rf_dut): the top
+# cell's Xcore parameters over its defaults; passed down from there to protect,
+# protect_xnode and lna over their own defaults. Every element line of every
+# level is resolved, so that a name that no level gives fails here, whether or
+# not a block run copies its line; the top cell's own line in its own defaults.
+set core_ctx [fit::level_ctx $lv aretank_core [deck::core_params] "the top cell $top's Xcore"]
+set ctx [fit::level_params $lv aretank_core $core_ctx {protect protect_xnode lna}]
+dict set ctx $top [fit::level_ctx $lv $top {} "the top cell $top"]
+foreach sub $levels {
+    if {![dict exists $ctx $sub]} { error "model: level $sub is not reached from aretank_core" }
+    dict for {inst e} [dict get $lv $sub elements] {
+        fit::resolve_line [dict get $e line] [dict get $ctx $sub] "$sub/$inst"
+    }
+}
+# a level instantiated alone by this bench's decks (lna for its bias, protect for
+# |Z_ESD|) gets every parameter that aretank_core passes it, as resolved above:
+# the product's level, not the level's defaults
+proc level_words {level} {
+    set out {}
+    dict for {k v} [dict get $::ctx $level] { lappend out "$k=$v" }
+    return $out
+}
+puts "model: $top at [format %.4g [expr {$f0/1e9}]] GHz, eps $eps_db dB; aretank_core given: [join [deck::core_params] { }]"
+
 # ---- 1. block runs ----
 # The passives, each alone with the very line of its level, its nodes renamed.
 set passive_vecs {}
@@ -180,7 +236,7 @@ set i 0
 foreach {sub inst nodes kind par} $elements {
     if {$kind ni {shunt mim mim2 res2}} continue
     set e [dict get $lv $sub elements $inst]
-    set w [regexp -all -inline {\S+} [dict get $e line]]
+    set w [regexp -all -inline {\S+} [fit::resolve_line [dict get $e line] [dict get $ctx $sub] $sub/$inst]]
     set n1 "e${i}a"; set n2 "e${i}b"
     # the first node is port a, the other signal node (if any) port b, VSS the ground
     set new [list "X$par"]
@@ -254,8 +310,8 @@ deck::run $dir blocks [list \
     "Xpcl pcv 0 power_clamp" "Vpcv pcv 0 dc $vdd ac 1" \
     "* pad_diodes alone: the pad at 0 V driven, VDD at the supply" \
     "Xpdd pdp pdv 0 pad_diodes" "Vpdp pdp 0 dc 0 ac 1" "Vpdv pdv 0 dc $vdd" \
-    "* the lna level at its own bias: 50 ohm at the pad and the output, IREF from the supply" \
-    "Xlna lpad lout lvdd 0 liref lna" "Rlpad lpad 0 50" "Rlout lout 0 50" \
+    "* the lna level (the product's parameters) at its own bias: 50 ohm at the pad and the output, IREF from the supply" \
+    [join [list Xlna lpad lout lvdd 0 liref lna {*}[level_words lna]]] "Rlpad lpad 0 50" "Rlout lout 0 50" \
     "Vlvdd lvdd 0 dc $vdd" "Ilref lvdd liref dc $iref" \
     ".control" "set wr_singlescale" "set wr_vecnames" {*}$ctl ".endc" ".end"]
 
@@ -287,6 +343,7 @@ proc setp {name value} {
 }
 
 # passives
+set coil_fq {}
 lassign [fit::series_rc [yin_of $dir/blocks_fwd0.txt "i(vcuunit_a)"] "the bank's unit MIM"] r cu_unit
 foreach {sub inst nodes kind p} $elements {
     switch -- $kind {
@@ -316,20 +373,33 @@ foreach {sub inst nodes kind p} $elements {
             }
         }
         coil {
-            set l [fit::spice_num [dict get $lv $sub elements $inst params l]]
+            # L and fq of this instance: its line's values resolved in its level,
+            # over coil.spice's defaults
+            set cp [fit::instance_params $lv $sub $inst [dict get $ctx $sub]]
+            set l [fit::spice_num [dict get $cp l]]
             if {$l <= 0} { error "model: $sub/$inst has no inductance" }
             setp ${p}_l $l
+            lappend coil_fq $sub/$inst [fit::spice_num [dict get $cp fq]]
         }
-        rcl {
-            # the resistor's value names a parameter of its level, passed down from
-            # aretank_core, whose default the circuit takes
-            set v [dict get $lv $sub elements $inst params value]
-            if {![regexp {^\{(\w+)\}$} $v -> pname]} { error "model: $sub/$inst is not given by a parameter: '$v'" }
-            if {![dict exists $lv aretank_core params $pname]} { error "model: aretank_core has no parameter $pname" }
-            setp $p [fit::spice_num [dict get $lv aretank_core params $pname]]
+        res {
+            # a plain resistor: its value, resolved in its level
+            set v [fit::resolve_value [dict get $lv $sub elements $inst params value] [dict get $ctx $sub] $sub/$inst]
+            set r [fit::spice_num $v]
+            if {$r <= 0} { error "model: $sub/$inst is $r ohm, not a resistor" }
+            setp $p $r
         }
     }
 }
+
+# the card's fq: every coil's Q frequency, one value (the model has one fq)
+if {![llength $coil_fq]} { error "model: the levels have no coil" }
+set fq [lindex $coil_fq 1]
+foreach {what f} $coil_fq {
+    if {abs($f - $fq) > 1e-9*$fq} {
+        error "model: the coils' Q frequencies differ ($what: $f Hz, [lindex $coil_fq 0]: $fq Hz); the model has one fq"
+    }
+}
+setp fq $fq
 
 # trim_bank: the series admittance at each code, the shunts at A and B, the pulls
 set ys {}; set ya {}; set yb {}
@@ -462,7 +532,7 @@ proc card_of {name zero} {
     }
     return $card
 }
-set head "* aretank model parameters at $corner, from the block runs of benches/model.tcl"
+set head "* aretank model parameters of $top ([format %.4g [expr {$f0/1e9}]] GHz, coils' fq [format %.4g [expr {$fq/1e9}]] GHz) at $corner, from the block runs of benches/model.tcl"
 set fh [open $dir/params.inc w]; puts $fh [join [list $head {*}[card_of aretank_m {}]] "\n"]; close $fh
 set card [list "$head, with the ESD cells' conductances at zero"]
 foreach {name zero} {
@@ -472,10 +542,12 @@ foreach {name zero} {
 } { lappend card {*}[card_of $name $zero] }
 set fh [open $dir/lossless.inc w]; puts $fh [join $card "\n"]; close $fh
 
-# ---- 3. the model over the codes, 4 to 7 GHz ----
+# ---- 3. the model over the codes, f0 - 1.5 to f0 + 1.5 GHz ----
 set osdi $root/build/model/aretank.osdi
 if {![file exists $osdi]} { error "model: $osdi is not built (make model)" }
-if {[file mtime $osdi] < [file mtime $va]} { error "model: $osdi is older than $va (make model)" }
+foreach src [list $va $root/model/coil.vams] {
+    if {[file mtime $osdi] < [file mtime $src]} { error "model: $osdi is older than $src (make model)" }
+}
 file copy -force $osdi $dir/aretank.osdi
 set mctl {}
 # view, prot, card: the product (p), without protection (u), the usual
@@ -486,7 +558,7 @@ foreach code $codes {
     foreach n {2 1 0} { lappend mctl "alter vmt$n dc = [deck::pin_level $vdd $code $n]" }
     set vecs {}
     foreach {v prot card} $views { lappend vecs v(in_$v) v(out_$v) }
-    lappend mctl "ac lin 301 4e9 7e9" "wrdata $dir/model$code.txt [join $vecs]"
+    lappend mctl [format "ac lin 301 %.10g %.10g" [expr {$f0 - 1.5e9}] [expr {$f0 + 1.5e9}]] "wrdata $dir/model$code.txt [join $vecs]"
 }
 set inst {}
 foreach {v prot card} $views {
@@ -511,17 +583,17 @@ foreach code $codes {
         set v [deck::pin_level $vdd $code $n]
         lappend tctl "alter vtrim$n dc = $v" "alter vpt$n dc = $v"
     }
-    lappend tctl "ac lin 5 4.5e9 6.5e9" "wrdata $dir/tr$code.txt v(rfin) v(rfout) v(pz)"
+    lappend tctl [format "ac lin 5 %.10g %.10g" [expr {$f0 - 1e9}] [expr {$f0 + 1e9}]] "wrdata $dir/tr$code.txt v(rfin) v(rfout) v(pz)"
 }
 lappend tctl "alter rlink = 1e12" "ac lin 1 $f0 $f0" "wrdata $dir/tr_unprot.txt v(rfin) v(rfout)"
 deck::run $dir transistors [list \
     "* aretank model bench: the transistors at $corner" \
     {*}[deck::includes] \
     {*}[deck::rf_dut $vdd $temp 1e-3] \
-    "* protect alone, from a 50-ohm port: |Z_ESD|" \
+    "* protect alone (the product's parameters), from a 50-ohm port: |Z_ESD|" \
     "Vpz pz_e 0 dc 0 ac 1" "Rpz pz_e pz 50" \
     "Vpt2 pt2 0 dc 0" "Vpt1 pt1 0 dc 0" "Vpt0 pt0 0 dc 0" \
-    "Xpz pz vdd 0 pt2 pt1 pt0 protect" \
+    [join [list Xpz pz vdd 0 pt2 pt1 pt0 protect {*}[level_words protect]]] \
     ".control" "set wr_singlescale" "set wr_vecnames" {*}$tctl ".endc" ".end"]
 
 # ---- 5. figures ----
@@ -573,14 +645,14 @@ set code_m [trim::pick $tab_m]
 set err [expr {abs([dict get $tab_m $code] - [dict get $tab_t $code])}]
 set band 0.0
 foreach c $pickable {
-    foreach f {5.0e9 5.5e9 6.0e9} {
+    foreach f $f_band {
         set e [expr {abs([db [lindex [ms $c $f p] 1]] - [db [lindex [ts $c $f] 1]])}]
         if {$e > $band} { set band $e }
     }
 }
 set wide 0.0
 foreach c $codes {
-    foreach f {4.5e9 5.0e9 5.5e9 6.0e9 6.5e9} {
+    foreach f $f_wide {
         set e [expr {abs([db [lindex [ms $c $f p] 1]] - [db [lindex [ts $c $f] 1]])}]
         if {$e > $wide} { set wide $e }
     }
@@ -646,7 +718,8 @@ set figures [list \
     penalty_model_db [expr {$s21u - [dict get $tab_m $code_m]}] \
     code $code \
     code_model $code_m \
-    bank_fit_pct [expr {100.0*$resid}]]
+    bank_fit_pct [expr {100.0*$resid}] \
+    fq_ghz [expr {$fq/1e9}]]
 foreach {name value} $figures {
     puts [format "%s = %.6g" $name $value]
 }

@@ -1,23 +1,38 @@
-// aretank.va: the small-signal behavioural view of aretank, the 5.5 GHz LNA
-// whose input ESD clamps sit behind a trimmed parallel LC tank.
+// aretank.va: the small-signal behavioural view of aretank, the LNA whose
+// input ESD clamps sit behind a trimmed parallel LC tank: the 5.5 GHz product
+// (spice/aretank.spice) and its 5.8 GHz variant aretank58
+// (spice/aretank58.spice), one module for both, each product its own card.
 //
 // A linear, continuous-time model for the receive chain's designers: gain and
 // input match against frequency and trim code. It reads like the circuit
-// (spice/aretank.spice, protect.spice, lna.spice and the six leaf cells):
-// every element of the SPICE levels is an element here, and each leaf cell is
-// the admittance that a block run of that cell gives at 5.5 GHz, at the
-// corner, on the drawn cell's extraction. benches/model.tcl runs those block
-// runs and writes every parameter on a .model card for its run.
+// (the top cell, aretank_core, protect.spice, lna.spice and the six leaf
+// cells): every element of the SPICE levels is an element here, and each leaf
+// cell is the admittance that a block run of that cell gives at the product's
+// centre frequency f0, at the corner, on the drawn cell's extraction.
+// benches/model.tcl runs those block runs and writes every parameter on a
+// .model card for its run, the values of the coils, the undrawn passives and
+// rarm resolved through the levels' parameters as the top cell gives them.
 //
-// Element forms, as the block runs read them at w0 = 2*pi*5.5 GHz:
+// Element forms, as the block runs read them at w0 = 2*pi*f0:
 //   a MIM (cap_cmim)          series R and C                 (NAME_r, NAME_c)
 //   a resistor (rppd), a wire load (cparasitic), a pad
 //                             G in parallel with C           (NAME_g, NAME_c)
 //   an element between two signal nodes also has a shunt G and C to VSS at
 //   each end                                                (NAME_g1 NAME_c1, NAME_g2 NAME_c2)
-//   a coil (spice/coil.spice) L with R = 2*pi*5.5 GHz*L/15 (Q = 15), the same
-//                             at DC: V = L dI/dt + R I        (NAME_l)
+//   a plain resistor of a level (the clamps' rcl, the pad arm's rarm)
+//                             its level's parameter, resolved (rcl, rarm)
+//   a coil (spice/coil.spice) L with R = 2*pi*fq*L/15 (Q = 15 at fq), the same
+//                             at DC: V = L dI/dt + R I       (NAME_l; fq)
 //   a leaf cell's port        G in parallel with C, read at the port's bias
+//
+// fq, the frequency at which every coil's Q is 15, is a parameter of the card
+// (default 5.5e9), from the same place as coil.spice's: the fq that the top
+// cell gives aretank_core (5.5 GHz for aretank, 5.8 GHz for aretank58). The
+// coils' equation is model/coil.vams, shared with the known-answer test of one
+// coil's R (tests/coil.test). The model once compiled 5.5 GHz into every
+// coil's R (a macro W0 = 2*pi*5.5 GHz); W0 was used in the four coils' R and
+// nowhere else, so it is gone: every other element is read at f0 by the block
+// runs and enters only through the card's values.
 //
 // The model has no bias solution of its own (the LNA core is its admittance
 // matrix at the bias of the lna level); its DC paths only hold the nodes.
@@ -28,13 +43,12 @@
 //   2  the usual protection, for reference: the same clamps on the pad through
 //      their series resistance rcl_ref, with no tank, no Cx, no bleed
 // pad_diodes, the pad's shunt arm, is the lna level's (the input match's shunt
-// C), so it stays on the pad in all three views.
+// C), behind the arm's wiring R (Rarm) from the pad, so it stays on the pad in
+// all three views.
 
 `include "disciplines.vams"
 `include "constants.vams"
-
-`define W0 (2.0*`M_PI*5.5e9)
-`define QCOIL 15.0
+`include "coil.vams"
 
 module aretank(RFIN, RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0);
     inout RFIN, RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0;
@@ -42,8 +56,9 @@ module aretank(RFIN, RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0);
     // protect: P the tank's pad side, X the tank node, XC the clamps behind rcl,
     // N0..N2 the units' inner nodes; XR the reference clamps (prot = 2)
     electrical P, X, XC, N0, N1, N2, XR;
-    // lna: A between Cb and Lg, G the gate, S the source, D the cascode's drain
-    electrical A, G, S, D;
+    // lna: PA the pad arm's end (pad_diodes) behind Rarm, A between Cb and Lg,
+    // G the gate, S the source, D the cascode's drain
+    electrical PA, A, G, S, D;
     // inner nodes of the MIMs' series R and C
     electrical ib, ix, io, ip, idc;
     branch (P, X) b_lt;
@@ -56,6 +71,9 @@ module aretank(RFIN, RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0);
     parameter real rdc = 1e9 from (0:inf);      // DC path of a unit's inner node
     parameter real glink = 1e3 from (0:inf);    // a closed link (1 mohm)
     parameter real gopen = 1e-12 from (0:inf);  // an open link (1 Tohm)
+    // the frequency at which every coil's Q is 15 (spice/coil.spice's fq), from
+    // the top cell's parameters: 5.5e9 for aretank, 5.8e9 for aretank58
+    parameter real fq = 5.5e9 from (0:inf);
 
     // ---- aretank_core: pads (estimated loads) and the power clamp ----
     parameter real pad_rfin_g = 0, pad_rfin_c = 0;
@@ -92,7 +110,8 @@ module aretank(RFIN, RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0);
     parameter real rb_g = 0, rb_c = 0;                    // the bleed Rb
     parameter real cwx_g = 0, cwx_c = 0;                  // wire load of X
     // ---- lna ----
-    parameter real pd_g = 0, pd_c = 0;                    // pad_diodes at the pad (VDD an AC ground)
+    parameter real rarm = 0.22 from (0:inf);              // Rarm, the pad arm's wiring, pad to PA
+    parameter real pd_g = 0, pd_c = 0;                    // pad_diodes at PA (VDD an AC ground)
     parameter real cb_r = 1e-3 from (0:inf), cb_c = 1e-12;// Cb, pad to A
     parameter real cb_g1 = 0, cb_c1 = 0, cb_g2 = 0, cb_c2 = 0;
     parameter real lg_l = 1e-9 from (0:inf);              // Lg
@@ -137,8 +156,8 @@ module aretank(RFIN, RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0);
         // ---- protect, joined to the pad (prot = 1) or not (prot = 0) ----
         I(RFIN, P) <+ (prot == 1 ? glink : gopen)*V(RFIN, P);
         I(P, VSS) <+ cwpad_g*V(P, VSS) + ddt(cwpad_c*V(P, VSS));
-        // the tank: Lt, a coil of Q = 15 at 5.5 GHz ...
-        V(b_lt) <+ lt_l*ddt(I(b_lt)) + `W0*lt_l/`QCOIL*I(b_lt);
+        // the tank: Lt, a coil of Q = 15 at fq ...
+        `COIL(b_lt, lt_l, fq);
         // ... in parallel with trim_bank: C0, and the units Cu2 (4 Cu), Cu1 (2 Cu), Cu0 (Cu)
         I(P, X) <+ bank_g0*V(P, X) + ddt(bank_c0*V(P, X));
         I(P, N2) <+ ddt(cu2*V(P, N2));
@@ -173,16 +192,18 @@ module aretank(RFIN, RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0);
         I(XR, VSS) <+ cln_g*V(XR, VSS) + ddt(cln_c*V(XR, VSS));
 
         // ---- lna ----
+        // Rarm, the pad arm's wiring from the pad to its diodes (an estimate)
+        I(RFIN, PA) <+ V(RFIN, PA)/rarm;
         // pad_diodes, the pad's shunt arm (the match's shunt C): the down-diodes
         // and the up-diodes to VSS, junction C with its loss and the cell's wiring
-        I(RFIN, VSS) <+ pd_g*V(RFIN, VSS) + ddt(pd_c*V(RFIN, VSS));
+        I(PA, VSS) <+ pd_g*V(PA, VSS) + ddt(pd_c*V(PA, VSS));
         // Cb, pad to A
         I(RFIN, ib) <+ V(RFIN, ib)/cb_r;
         I(ib, A) <+ ddt(cb_c*V(ib, A));
         I(RFIN, VSS) <+ cb_g1*V(RFIN, VSS) + ddt(cb_c1*V(RFIN, VSS));
         I(A, VSS) <+ cb_g2*V(A, VSS) + ddt(cb_c2*V(A, VSS));
         // Lg, A to G
-        V(b_lg) <+ lg_l*ddt(I(b_lg)) + `W0*lg_l/`QCOIL*I(b_lg);
+        `COIL(b_lg, lg_l, fq);
         // RB, IREF (the mirror node) to G
         I(IREF, G) <+ rbias_g*V(IREF, G) + ddt(rbias_c*V(IREF, G));
         I(IREF, VSS) <+ rbias_g1*V(IREF, VSS) + ddt(rbias_c1*V(IREF, VSS));
@@ -208,8 +229,8 @@ module aretank(RFIN, RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0);
         I(IREF, VSS) <+ ybg_g*vg + ybs_g*vsrc + ybd_g*vd + ybb_g*vb
                    + ddt(ybg_c*vg + ybs_c*vsrc + ybd_c*vd + ybb_c*vb);
         // Ls, S to VSS; Ld, VDD to D
-        V(b_ls) <+ ls_l*ddt(I(b_ls)) + `W0*ls_l/`QCOIL*I(b_ls);
-        V(b_ld) <+ ld_l*ddt(I(b_ld)) + `W0*ld_l/`QCOIL*I(b_ld);
+        `COIL(b_ls, ls_l, fq);
+        `COIL(b_ld, ld_l, fq);
         // output tap: Co, D to OUT; Cp and Ro, OUT to VSS
         I(D, io) <+ V(D, io)/co_r;
         I(io, RFOUT) <+ ddt(co_c*V(io, RFOUT));

@@ -1,6 +1,10 @@
 # Known answers for the model's parameter extraction (benches/lib/modelfit.tcl),
 # and the failures it must give on a swapped sign or port, a missing or garbled
-# block-run file, and a SPICE level it can't read.
+# block-run file, and a SPICE level it can't read; the levels' parameters
+# resolved through the hierarchy (tests/cases/levels_hier.spice and spice/), and
+# the failures on a name that no level gives, an expression, a bare word, a
+# parameter a level does not take and a level reached twice; the block runs'
+# frequency set to the product's (fit::set_f0).
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
@@ -172,5 +176,84 @@ test va-params-none {a file that declares no parameter fails} -body {
 test va-params-missing {a missing Verilog-A file fails} -body {
     fit::va_params [file join $here cases none.va]
 } -returnCodes error -match glob -result {*no Verilog-A file*}
+
+# the levels' parameters, resolved through the hierarchy (the model bench's
+# fit::level_ctx, fit::level_params, fit::instance_params, fit::resolve_line)
+set hier [fit::read_levels $here cases/levels_hier.spice]
+proc hier_ctx {words} {
+    set c [fit::level_ctx $::hier core $words "the top"]
+    fit::level_params $::hier core $c {sub}
+}
+test levels-continued {a continued line with a comment between and an inline comment is read whole} -body {
+    dict get $hier sub elements XL line
+} -result {XL A B coil l={lt} fq={fq}}
+test resolve-known {core given fq and lt by the top: sub gets them, its own cw from core's default and rarm its own} -body {
+    set ctx [hier_ctx {fq=5.8e9 lt=1.124n}]
+    dict get $ctx sub
+} -result {lt 1.124n fq 5.8e9 cw 10u rarm 0.22}
+test resolve-coil {the coil's L and fq, passed down two levels, over coil's defaults} -body {
+    set ctx [hier_ctx {fq=5.8e9 lt=1.124n}]
+    set cp [fit::instance_params $hier sub XL [dict get $ctx sub]]
+    list [dict get $cp l] [dict get $cp fq]
+} -result {1.124n 5.8e9}
+test resolve-defaults {nothing given: every level's own defaults as passed down} -body {
+    set ctx [hier_ctx {}]
+    set cp [fit::instance_params $hier sub XL [dict get $ctx sub]]
+    list [dict get $cp l] [dict get $cp fq] [dict get $ctx sub cw]
+} -result {1.25n 5.5e9 10u}
+test resolve-line {a copied line: each {name} replaced, the rest kept} -body {
+    set ctx [hier_ctx {cw=57u}]
+    list [fit::resolve_line [dict get $hier sub elements XC line] [dict get $ctx sub] sub/XC] \
+        [fit::resolve_line [dict get $hier sub elements Rarm line] [dict get $ctx sub] sub/Rarm]
+} -result {{XC A VSS cap_cmim w=57u l=57u m=1} {Rarm A B 0.22}}
+test resolve-unresolved {a name that no level gives fails, naming it} -body {
+    set c [fit::level_ctx $hier orphan {} orphan]
+    fit::resolve_line [dict get $hier orphan elements XC line] $c orphan/XC
+} -returnCodes error -match glob -result {*orphan/XC: the parameter cx is not resolved*}
+test resolve-expression {an expression is refused} -body {
+    set c [fit::level_ctx $hier expr {} expr]
+    fit::resolve_line [dict get $hier expr elements XC line] $c expr/XC
+} -returnCodes error -match glob -result {*is an expression*}
+test resolve-bare {a bare name is refused, not taken for a value} -body {
+    set c [fit::level_ctx $hier bare {} bare]
+    fit::resolve_line [dict get $hier bare elements XC line] $c bare/XC
+} -returnCodes error -match glob -result {*'w' is no number and no \{parameter\}*}
+test resolve-unknown-given {a level given a parameter it does not take fails} -body {
+    fit::level_ctx $hier core {lq=1n} "the top"
+} -returnCodes error -match glob -result {*gives core the parameter lq, which core does not take*}
+test resolve-given-not-number {a value given from above that is no number fails} -body {
+    fit::level_ctx $hier core {lt={lt}} "the top"
+} -returnCodes error -match glob -result {*not resolved*}
+test resolve-twice {a level reached twice fails} -body {
+    fit::level_params $hier twice {} {sub}
+} -returnCodes error -match glob -result {*level sub is reached twice*}
+
+# the project's own levels: aretank_core given the variant's fq and Lt passes them
+# to protect's Lt and to every coil of lna, and every line of every level resolves
+test resolve-levels {spice/: fq and lt given to aretank_core reach Xlt and lna's coils; every line resolves} -body {
+    set root [file normalize [file join $here ..]]
+    set lv [fit::read_levels $root {spice/aretank.spice spice/protect.spice spice/lna.spice spice/coil.spice}]
+    set c [fit::level_ctx $lv aretank_core {fq=5.8e9 lt=1.124n} "aretank58's Xcore"]
+    set ctx [fit::level_params $lv aretank_core $c {protect protect_xnode lna}]
+    set left 0
+    foreach sub {aretank_core protect protect_xnode lna} {
+        dict for {inst e} [dict get $lv $sub elements] {
+            if {[regexp {[{}]} [fit::resolve_line [dict get $e line] [dict get $ctx $sub] $sub/$inst]]} { incr left }
+        }
+    }
+    set lt [fit::instance_params $lv protect Xlt [dict get $ctx protect]]
+    set fqs {}
+    foreach inst {XLg XLs XLd} { lappend fqs [dict get [fit::instance_params $lv lna $inst [dict get $ctx lna]] fq] }
+    list [dict get $lt l] [dict get $lt fq] $fqs [dict get $ctx lna rarm] $left
+} -result {1.124n 5.8e9 {5.8e9 5.8e9 5.8e9} 0.22 0}
+
+# the block runs' frequency follows the product's
+test set-f0 {fit::set_f0 5.8e9 sets f0 and w0; a garbled frequency fails} -body {
+    set old $fit::f0
+    fit::set_f0 5.8e9
+    set r [list $fit::f0 [near $fit::w0 [expr {2*acos(-1)*5.8e9}] 1e-12] [catch {fit::set_f0 -1}] [catch {fit::set_f0 abc}]]
+    fit::set_f0 $old
+    set r
+} -result {5800000000.0 1 1 1}
 
 cleanupTests

@@ -1,9 +1,12 @@
 # modelfit.tcl: the parameter extraction of aretank's Verilog-A model
 # (model/aretank.va), used by the model bench (benches/model.tcl).
 #
-# Every block run gives admittances at one frequency, w0 = 2*pi*5.5 GHz,
-# as complex numbers {re im} (the helpers of rfmeas.tcl):
+# Every block run gives admittances at one frequency, the product's centre
+# f0 (w0 = 2*pi*f0; 5.5 GHz unless fit::set_f0 sets another, as the model bench
+# does with its --f0), as complex numbers {re im} (the helpers of rfmeas.tcl):
 #
+#   fit::set_f0 F           the block runs' frequency F (hertz): fit::f0 and
+#                           fit::w0; fails unless F is a positive number
 #   fit::series_rc Y        a MIM: R and C in series,  1/Y = R + 1/(jwC)
 #                           returns {r c}; fails unless R >= 0 and C > 0
 #   fit::parallel_gc Y      a resistor, a wire load, a cell's port:
@@ -34,6 +37,28 @@
 #                           both are positive (a sign or a port swapped).
 #   fit::spice_num S       a SPICE number with its scale suffix (60f, 1.25n, 1meg)
 #   fit::read_levels ROOT FILES   the elements of the hand-written SPICE levels
+#   fit::resolve_value WORD CTX WHAT   a value of an element line in the
+#                           parameters CTX of its level: {name} is CTX's value
+#                           of name, a number is itself; fails on a name that
+#                           CTX lacks (unresolved), an expression or a word
+#                           that is no number
+#   fit::level_ctx LV SUB WORDS WHAT   the parameters of level SUB: its
+#                           defaults, over them the "name=number" WORDS (those
+#                           that the level above gives it); fails on a name
+#                           that SUB does not take or a value that is no number
+#   fit::instance_params LV SUB INST CTX   the parameters of element INST of
+#                           level SUB, whose parameters are CTX: its line's
+#                           values resolved in CTX, over its subckt's defaults
+#                           where its subckt is one of LV (a coil, a level)
+#   fit::level_params LV ROOT CTX LEVELS   the parameters of every level
+#                           reached from ROOT (parameters CTX) through
+#                           instances of the subckts LEVELS, as a dict level ->
+#                           its parameters: each level's values passed down from
+#                           the one above, over its own defaults; fails on a
+#                           level reached twice (the model holds each once)
+#   fit::resolve_line LINE CTX WHAT   an element line with each value resolved
+#                           in CTX (fit::resolve_value): what the block runs
+#                           copy; fails on any brace left
 #   fit::va_params FILE     the names of the parameters that a Verilog-A file
 #                           declares (parameter real|integer a = .., b = ..;),
 #                           in order; fails on a missing file or none declared
@@ -45,6 +70,15 @@
 namespace eval fit {
     variable f0 5.5e9
     variable w0 [expr {2.0*acos(-1.0)*5.5e9}]
+}
+
+proc fit::set_f0 {f} {
+    variable f0
+    variable w0
+    if {![finite $f] || $f <= 0} { error "modelfit: the block runs' frequency '$f' is no positive number" }
+    set f0 [expr {double($f)}]
+    set w0 [expr {2.0*acos(-1.0)*$f0}]
+    return $f0
 }
 
 proc fit::finite {x} {
@@ -162,23 +196,39 @@ proc fit::spice_num {s} {
 
 # Reads the SPICE levels (FILES relative to ROOT): a dict
 #   subckt -> {file F ports P params {k v ..} elements {name {nodes model params line} ..}}
-# Takes subckts of X (subcircuit or kit device) and R lines; fails on any other
-# element (an ideal source in the IP's levels), a continuation line, or a dot
-# line other than .include, .subckt and .ends.
+# Takes subckts of X (subcircuit or kit device), R and L lines; fails on any
+# other element (an ideal source in the IP's levels), on a dot line other than
+# .include, .subckt and .ends, and on a subckt defined twice. As ngspice does,
+# it joins a continuation line (+) to the line before it (comment lines between
+# them dropped), drops an inline comment ($ or ; after a blank) and takes
+# "name = value" as "name=value"; parameter names are taken in lower case.
 proc fit::read_levels {root files} {
     set out [dict create]
     foreach f $files {
         set fh [open $root/$f]; set text [read $fh]; close $fh
+        set lines {}
+        foreach raw [split $text "\n"] {
+            set line [string trim $raw]
+            if {$line eq "" || [string index $line 0] eq "*"} continue
+            regsub {\s[$;].*$} $line "" line
+            if {[string index $line 0] eq "+"} {
+                if {![llength $lines]} { error "modelfit: $f: a continuation line with no line before it: '$line'" }
+                lset lines end "[lindex $lines end] [string range $line 1 end]"
+                continue
+            }
+            lappend lines $line
+        }
         set cur ""
-        foreach line [split $text "\n"] {
+        foreach line $lines {
+            regsub -all {\s*=\s*} $line "=" line
             set line [string trim $line]
-            if {$line eq "" || [string index $line 0] eq "*" || [regexp -nocase {^\.include} $line]} continue
-            if {[string index $line 0] eq "+"} { error "modelfit: $f has a continuation line, which this reader does not take: '$line'" }
+            if {[regexp -nocase {^\.include} $line]} continue
             set w [regexp -all -inline {\S+} $line]
             if {[string tolower [lindex $w 0]] eq ".subckt"} {
                 set cur [lindex $w 1]; set ports {}; set params {}
+                if {[dict exists $out $cur]} { error "modelfit: $f defines subckt $cur, which [dict get $out $cur file] defines too" }
                 foreach t [lrange $w 2 end] {
-                    if {[regexp {^(\w+)=(\S+)$} $t -> k v]} { dict set params $k $v } else { lappend ports [string toupper $t] }
+                    if {[regexp {^(\w+)=(\S+)$} $t -> k v]} { dict set params [string tolower $k] $v } else { lappend ports [string toupper $t] }
                 }
                 dict set out $cur [dict create file $f ports $ports params $params elements {}]
                 continue
@@ -200,17 +250,102 @@ proc fit::read_levels {root files} {
                         dict set params [string tolower $k] $v
                     }
                 }
-                R {
-                    if {[llength $w] != 4} { error "modelfit: $f: a resistor line this reader does not take: '$line'" }
-                    set nodes [lrange $w 1 2]; set model R; set params [dict create value [lindex $w 3]]
+                R - L {
+                    set kind [string toupper [string index $name 0]]
+                    if {[llength $w] != 4} { error "modelfit: $f: a line of $kind this reader does not take: '$line'" }
+                    set nodes [lrange $w 1 2]; set model $kind; set params [dict create value [lindex $w 3]]
                 }
                 default { error "modelfit: $f has an element the model does not know: '$line' (an ideal source or other element in the IP's levels)" }
             }
             set dl [dict get $out $cur elements]
-            dict set dl $name [dict create nodes [string toupper $nodes] model $model params $params line $line]
+            if {[dict exists $dl $name]} { error "modelfit: $f: subckt $cur has two elements $name" }
+            dict set dl $name [dict create nodes [string toupper $nodes] model $model params $params line [join $w " "]]
             dict set out $cur elements $dl
         }
     }
+    return $out
+}
+
+# ---- the levels' parameters, resolved through the hierarchy ----
+# A value of an element line: {name} in the parameters CTX of its level (a dict
+# name -> SPICE number), or a number; anything else is refused, loudly: a name
+# that no level gives, an expression ({2*x}) and a bare word (x), which this
+# reader does not evaluate and the model would not follow.
+proc fit::resolve_value {word ctx what} {
+    if {[regexp {^\{\s*(\w+)\s*\}$} $word -> name]} {
+        set name [string tolower $name]
+        if {![dict exists $ctx $name]} {
+            error "modelfit: $what: the parameter $name is not resolved: its level has no parameter $name and no level above gives it"
+        }
+        return [dict get $ctx $name]
+    }
+    if {[string first "\{" $word] >= 0 || [string first "\}" $word] >= 0} {
+        error "modelfit: $what: '$word' is an expression, which the model bench does not evaluate"
+    }
+    if {[catch {spice_num $word}]} { error "modelfit: $what: '$word' is no number and no {parameter}" }
+    return $word
+}
+
+proc fit::level_ctx {lv sub words what} {
+    if {![dict exists $lv $sub]} { error "modelfit: $what: no subckt $sub in the levels" }
+    set ctx [dict create]
+    dict for {k v} [dict get $lv $sub params] {
+        dict set ctx $k [resolve_value $v {} "$sub's default $k"]
+    }
+    foreach t $words {
+        if {![regexp {^(\w+)=(\S+)$} $t -> k v]} { error "modelfit: $what: '$t' is no name=value" }
+        set k [string tolower $k]
+        if {![dict exists $ctx $k]} { error "modelfit: $what gives $sub the parameter $k, which $sub does not take" }
+        dict set ctx $k [resolve_value $v {} "$what, $k"]
+    }
+    return $ctx
+}
+
+proc fit::instance_params {lv sub inst ctx} {
+    if {![dict exists $lv $sub elements $inst]} { error "modelfit: no element $sub/$inst in the levels" }
+    set e [dict get $lv $sub elements $inst]
+    set model [dict get $e model]
+    if {[dict exists $lv $model]} {
+        set words {}
+        dict for {k v} [dict get $e params] { lappend words "$k=[resolve_value $v $ctx $sub/$inst]" }
+        return [level_ctx $lv $model $words $sub/$inst]
+    }
+    set out [dict create]
+    dict for {k v} [dict get $e params] { dict set out $k [resolve_value $v $ctx $sub/$inst] }
+    return $out
+}
+
+proc fit::level_params {lv root ctx levels} {
+    set out [dict create $root $ctx]
+    set todo [list $root]
+    while {[llength $todo]} {
+        set todo [lassign $todo sub]
+        dict for {inst e} [dict get $lv $sub elements] {
+            set model [dict get $e model]
+            if {$model ni $levels} continue
+            if {[dict exists $out $model]} { error "modelfit: level $model is reached twice (again as $sub/$inst): the model holds each level once" }
+            dict set out $model [instance_params $lv $sub $inst [dict get $out $sub]]
+            lappend todo $model
+        }
+    }
+    return $out
+}
+
+proc fit::resolve_line {line ctx what} {
+    set w [regexp -all -inline {\S+} $line]
+    switch -- [string toupper [string index [lindex $w 0] 0]] {
+        X {
+            set out {}
+            foreach t $w {
+                if {[regexp {^(\w+)=(\S+)$} $t -> k v]} { set t "$k=[resolve_value $v $ctx $what]" }
+                lappend out $t
+            }
+        }
+        R - L { set out [lreplace $w 3 3 [resolve_value [lindex $w 3] $ctx $what]] }
+        default { error "modelfit: $what: a line this reader does not resolve: '$line'" }
+    }
+    set out [join $out " "]
+    if {[regexp {[\{\}]} $out]} { error "modelfit: $what: '$out' keeps a brace after resolution" }
     return $out
 }
 
