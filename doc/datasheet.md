@@ -589,12 +589,13 @@ model/aretank.va is the IP's behavioural view for the receive chain's
 designers: a linear, continuous-time module with the top cell's ports (RFIN,
 RFOUT, VDD, VSS, IREF, TRIM2, TRIM1, TRIM0) that gives gain and input match
 against frequency and trim code. It reads like the circuit: every element of
-the SPICE levels (pads, Cb, Lg, RB, the wire loads,
-Ls, Ld, Co, Cp, Ro, the decap, Lt, Cx, the bleed Rb, the clamps' series
-resistance) is an element of the model, each leaf cell (pad_diodes and
+the SPICE levels (pads, the pad arm's wiring estimate Rarm, Cb, Lg, RB, the
+wire loads, Ls, Ld, Co, Cp, Ro, the decap, Lt, Cx, the bleed Rb, the clamps'
+series resistance) is an element of the model, each leaf cell (pad_diodes and
 gate_clamp among them, each a one-port at its node: the pad, M1's gate, the
 drain) is the admittance its block run gives, and each coil is
-its own equation (V = L dI/dt + R I, R = 2π·5.5 GHz·L/15). pad_diodes, the
+its own equation (V = L dI/dt + R I, R = 2π·fq·L/15, fq = 5.5 GHz for
+aretank and 5.8 GHz for aretank58). pad_diodes, the
 pad's shunt arm and the input match's shunt C, is the lna level's, so it stays
 on the pad in every view of the model, as in the rf bench's LNA without
 protection, and the model bench prints the share of the gain that its loss and
@@ -622,6 +623,19 @@ pad (no tank, Cx or bleed), the usual protection, for reference. The model is
 linear and small-signal: it has no bias point of its own, no noise and no
 compression; each value is its corner's, so the card must match the corner
 simulated.
+
+The card carries fq, the frequency at which every coil's Q is 15 (R = 2π·fq·L/15,
+spice/coil.spice's equation, shared by the model's four coils in model/coil.vams):
+the model bench writes on it the fq that the top cell gives its coils, with the
+coils' L, the undrawn passives and the pad arm's wiring estimate Rarm (0.22 ohm) as
+the levels pass them down, so aretank's card has fq = 5.5e9. The 5.8 GHz variant
+aretank58 uses the same compiled model with a card of its own, fq = 5.8e9 and its
+own coils and passives, from the model bench run for the variant (`tclsh
+benches/model.tcl --top aretank58 --f0 5.8e9 --eps 0.005`, bench model of
+signoff/aretank58.toml; params.inc in its run folder), held against the variant's
+transistors at 5.8 GHz. A card is its product's: one product's card on the other's
+circuit gives neither. A test (tests/coil.test) holds one coil's R equal in
+coil.spice and in the compiled model at fq = 5.8 GHz.
 
 The model bench (benches/model.tcl) makes the parameters at each corner from
 block runs on the drawn cells' extracted netlists, runs the model over the eight
