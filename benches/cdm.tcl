@@ -1,9 +1,15 @@
 # cdm.tcl: a lumped field-induced charged-device-model discharge into RFIN of
-# the unpowered aretank (a signoff command bench), or its calibration.
+# the unpowered aretank or aretank58 (a signoff command bench), or its
+# calibration.
 #
 #   tclsh benches/cdm.tcl --volts V     the chip charged to V (signed) against
 #                                       the field plate, discharged through RFIN
 #   tclsh benches/cdm.tcl --cal         the same source at 500 V into 1 ohm
+#
+# with the product's arguments of benches/lib/deck.tcl (--top NAME: aretank_core
+# is given that top cell's parameters, deck::core_params, and the walk of the
+# kit's ESD junctions reads spice/NAME.spice and what it includes; --f0 and
+# --eps are taken and do not enter a discharge).
 #
 # The source (benches/lib/cdm_network.spice): C_body 6.8 pF from the chip's body
 # (the IP's VSS, the sim's ground) to the field plate, charged to V, and the
@@ -88,7 +94,7 @@ source [file join $here lib clamp_rs.tcl]
 set dir [deck::env SIGNOFF_DIR]
 set corner [deck::env SIGNOFF_CORNER]
 
-lassign [cdm::args $argv] what volts
+lassign [cdm::args [deck::args $argv]] what volts
 # 2 ns at steps of at most 1 ps: the pulse and its ringing die within about
 # 1 ns (C_body times the pogo's R is 0.27 ns)
 set tran "tran 1p 2n 0 1p uic"
@@ -107,7 +113,7 @@ if {$what eq "cal"} {
 }
 
 set m cdm
-set net [cdm::dut $m rcl_est]
+set net [cdm::dut $m rcl_est [deck::core_params]]
 lappend net "* the pogo's current into RFIN, through the bench's ammeter" \
     "Vpin pin [hbm::node RFIN $m VSS] 0" \
     "Xsrc pin 0 cdm_src v0=[format %g $volts]"
@@ -157,7 +163,7 @@ lappend ctl {*}$jlines
 lappend saves {*}$jcols
 
 set log [hbm::run $dir cdm \
-    "cdm: a lumped field-induced CDM discharge at [format %g $volts] V into RFIN of the unpowered aretank, at $corner" \
+    "cdm: a lumped field-induced CDM discharge at [format %g $volts] V into RFIN of the unpowered $deck::top, at $corner" \
     $here/lib/cdm_network.spice $net $saves $tran $ctl $clamp_rs_est]
 
 set w [cdm::read_wave $dir/cdm_wave.txt $vecs]

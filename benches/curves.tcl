@@ -1,14 +1,16 @@
-# curves.tcl: the datasheet's small-signal curves of aretank (a signoff
-# command bench; no row uses it: `make plots` runs it and doc/plots.py draws
-# what it writes).
+# curves.tcl: the datasheet's small-signal curves of aretank or aretank58 (a
+# signoff command bench; no row uses it: `make plots` runs it and doc/plots.py
+# draws what it writes), at the product's centre f0 (the product's arguments
+# --top, --f0, --eps of benches/lib/deck.tcl; aretank_core takes the top cell's
+# parameters, deck::rf_dut).
 #
 # The rf bench's circuit and cases (benches/lib/deck.tcl, rfmeas.tcl), in one
 # ngspice run, so one parse: for each code, protected (bench link closed),
-# AC forward and reverse from 3 to 8 GHz in 100 MHz steps and .noise from 4.5
-# to 6.5 GHz in 100 MHz steps; unprotected (link open), 5.5 GHz alone, for
+# AC forward and reverse from 3 to 8 GHz in 100 MHz steps and .noise from
+# f0 - 1 to f0 + 1 GHz in 100 MHz steps; unprotected (link open), f0 alone, for
 # Z_ESD (the admittance that the protection adds at the pad, as in rf.tcl).
 # The trimmed code is the exact pick of the production trim (trim/trim.tcl:
-# the highest S21 at 5.5 GHz, a tie to the lower code), as the rf bench
+# the highest S21 at f0, a tie to the lower code), as the rf bench
 # prints it under "code"; the curves are at that code alone, not the worst
 # over the pickable codes.
 #
@@ -16,8 +18,8 @@
 # lines naming the bench, the corner and the netlist:
 #   curves_sparams.txt   f_ghz s21_db s11_db       (trimmed code)
 #   curves_nf.txt        f_ghz nf_db               (trimmed code)
-#   curves_zesd.txt      code zesd_ohm s21_db      (5.5 GHz, every code)
-# Printed figures (name = number), at 5.5 GHz and the trimmed code:
+#   curves_zesd.txt      code zesd_ohm s21_db      (f0, every code)
+# Printed figures (name = number), at f0 and the trimmed code:
 #   code s21_db s11_db nf_db zesd_ohm
 
 set here [file dirname [file normalize [info script]]]
@@ -27,9 +29,12 @@ set dir [deck::env SIGNOFF_DIR]
 set vdd [deck::env SIGNOFF_VDD]
 set temp [deck::env SIGNOFF_TEMP]
 set corner [deck::env SIGNOFF_CORNER]
+# the product's arguments (--top, --f0, --eps: benches/lib/deck.tcl)
+set argv [deck::args $argv]
+if {[llength $argv]} { error "curves: unknown arguments '$argv'" }
 set f0 $deck::f0
 set sweep "lin 51 3e9 8e9"
-set nsweep "lin 21 4.5e9 6.5e9"
+set nsweep [format "lin 21 %.10g %.10g" [expr {$f0 - 1e9}] [expr {$f0 + 1e9}]]
 
 set ctl {}
 foreach code {0 1 2 3 4 5 6 7} {
@@ -37,7 +42,7 @@ foreach code {0 1 2 3 4 5 6 7} {
     lappend ctl {*}[deck::rf_case $dir u $code 1e12 1 $vdd "lin 1 $f0 $f0" $f0 0]
 }
 deck::run $dir curves [list \
-    "* aretank curves at $corner" \
+    "* $deck::top curves at $corner, [format %g [expr {$f0/1e9}]] GHz" \
     {*}[deck::includes] \
     {*}[deck::rf_dut $vdd $temp 1e-3] \
     ".control" "set wr_singlescale" "set wr_vecnames" {*}$ctl ".endc" ".end"]
@@ -61,7 +66,7 @@ if {[llength $rec(p$code)] != 51} { error "curves: the AC sweep has [llength $re
 set head [list \
     "# bench curves, corner $corner ($::env(SIGNOFF_PROCESS), $vdd V, $temp C), netlist [deck::netlist_kind]" \
     "# written [clock format [clock seconds] -format %Y-%m-%d -gmt 1] by benches/curves.tcl under signoff sim, in $dir" \
-    "# trimmed code $code (the exact pick: highest S21 at 5.5 GHz)"]
+    "# trimmed code $code (the exact pick: highest S21 at [format %g [expr {$f0/1e9}]] GHz)"]
 proc write_table {name head cols rows} {
     set fh [open $::dir/$name w]
     puts $fh [join $head "\n"]
@@ -83,7 +88,7 @@ write_table curves_zesd.txt $head "code zesd_ohm s21_db" $rows
 
 set nf0 ""
 foreach p $nf { if {abs([lindex $p 0] - $f0) <= 1.0} { set nf0 [lindex $p 1] } }
-if {$nf0 eq ""} { error "curves: the noise sweep has no point at 5.5 GHz" }
+if {$nf0 eq ""} { error "curves: the noise sweep has no point at $f0 Hz" }
 foreach {name value} [list code $code s21_db [dict get $table $code] \
         s11_db [rf::db20 [dict get $at(p$code) S11]] nf_db $nf0 zesd_ohm $zesd($code)] {
     puts [format "%s = %.6g" $name $value]

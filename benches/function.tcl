@@ -1,13 +1,15 @@
-# function.tcl: the whole aretank powered up, trimmed and amplifying
-# (a signoff command bench).
+# function.tcl: the whole aretank (or aretank58) powered up, trimmed and
+# amplifying (a signoff command bench), at the product's centre f0 (the
+# product's arguments --top, --f0, --eps of benches/lib/deck.tcl: 5.5 GHz for
+# aretank, 5.8 GHz for aretank58).
 #
 # 1. The trim search, as production runs it: at full supply (DC), S21 at
-#    5.5 GHz for each code from a 50-ohm port into a 50-ohm load, and the
+#    f0 for each code from a 50-ohm port into a 50-ohm load, and the
 #    trim procedure (trim/trim.tcl) keeps the highest.
 # 2. One transient of the whole circuit: VDD ramps from 0 to vdd in 10 us
 #    through 0.5 ohm, IREF (0.5 mA drawn from that supply) and the TRIM pins
 #    (the picked code) follow the ramp; after 2 us of settling a -30 dBm
-#    5.5 GHz tone arrives from a 50-ohm source for 5 + 100 cycles.
+#    tone at f0 arrives from a 50-ohm source for 5 + 100 cycles.
 #    Time steps are 1 ns until the tone starts; the tone is a PWL of 64
 #    points a cycle, whose corners hold the steps at RF over its window alone.
 #    This transient integrates by the trapezoidal rule: gear's numerical
@@ -16,7 +18,7 @@
 #
 # Printed figures:
 #   gain_db         transducer gain of the tone: 20 log10(2 |Vout| / |Vemf|),
-#                   |Vout| from the 5.5 GHz Fourier component of V(RFOUT)
+#                   |Vout| from the Fourier component at f0 of V(RFOUT)
 #                   over the last 100 cycles
 #   p_mw            supply power (VDD pin voltage times its current, IREF
 #                   included) averaged over the 1 us before the tone
@@ -38,14 +40,20 @@ set dir [deck::env SIGNOFF_DIR]
 set vdd [deck::env SIGNOFF_VDD]
 set temp [deck::env SIGNOFF_TEMP]
 
-set f0 5.5e9
+# the product's arguments (--top, --f0, --eps: benches/lib/deck.tcl)
+set argv [deck::args $argv]
+set f0 $deck::f0
 set t_ramp 10e-6
 set t_tone 12e-6
 set cycles_settle 5
 set cycles_meas 100
 set points_per_cycle 64
 set pin_dbm -30
+if {[llength $argv] % 2} { error "function: an option without a value in '$argv'" }
+set seen {}
 foreach {opt val} $argv {
+    if {$opt in $seen} { error "function: $opt given twice" }
+    lappend seen $opt
     switch -- $opt {
         --pin-dbm { set pin_dbm $val }
         --points { set points_per_cycle $val }
@@ -83,17 +91,18 @@ for {set i 0} {$i < [llength $pwl]} {incr i 8} {
 proc ramp {level} { format "PWL(0 0 %g %g)" $::t_ramp $level }
 
 set log [deck::run $dir function [list \
-    "* aretank power-up, trim and tone at $::env(SIGNOFF_CORNER), code $code" \
+    "* $deck::top power-up, trim and tone at [format %g [expr {$f0/1e9}]] GHz at $::env(SIGNOFF_CORNER), code $code" \
     {*}[deck::includes] \
     {*}[deck::powered $vdd $code ramp] \
-    "* the tone: -30 dBm available from 50 ohm" \
+    "* the tone: $pin_dbm dBm available from 50 ohm" \
     "Vrf rfemf 0 PWL(" {*}$pwl_lines "+ )" \
     "Rrf rfemf rfin 50" \
     "Rload rfout 0 50" \
     "* the power clamp's VDD port joined to VDD through a 0 V ammeter; the pad" \
-    "* is the protection's terminal too, as in the product cell aretank" \
+    "* is the protection's terminal too, as in the product cell $deck::top," \
+    "* whose parameters aretank_core takes" \
     "Vpc vdd vddpc 0" \
-    "Xdut rfin rfin rfout vdd vddpc 0 iref trim2 trim1 trim0 aretank_core" \
+    [join [list Xdut rfin rfin rfout vdd vddpc 0 iref trim2 trim1 trim0 aretank_core {*}[deck::core_params]]] \
     ".save v(vdd) v(sup) v(rfout) v(rfin) $clamp_probe" ".option method=trap" \
     ".control" \
     [format "tran 1n %.9e 0 1n" $t_end] \

@@ -1,7 +1,11 @@
-# hbm.tcl: human-body-model zaps into the unpowered aretank, five pin
-# combinations (a signoff command bench), at 1 kV or at the level given:
+# hbm.tcl: human-body-model zaps into the unpowered aretank (or aretank58),
+# five pin combinations (a signoff command bench), at 1 kV or at the level given:
 #
 #   tclsh benches/hbm.tcl [--volts V]     (bench hbm: 1000; hbm_2k: 2000)
+#
+# with the product's arguments of benches/lib/deck.tcl (--top NAME: the top cell
+# zapped, aretank or aretank58, which has the same ports; --f0 and --eps are
+# taken and do not enter a zap).
 #
 # The JS-001 source (benches/lib/hbm_network.spice: 100 pF at the level, 1.5 kohm,
 # 7.5 uH) zaps one pin of an unpowered aretank, all from an all-zero state
@@ -51,8 +55,10 @@ source [file join $here lib cdmdeck.tcl]
 source [file join $here lib clamp_rs.tcl]
 set dir [deck::env SIGNOFF_DIR]
 
+# the product's arguments (--top, --f0, --eps: benches/lib/deck.tcl), then
 # the level: "--volts V" (the JS-001 charge, positive; the modes set the
 # polarity), 1 kV by default (the locked rows; bench hbm_2k gives 2000)
+set argv [deck::args $argv]
 set v_hbm [hbm::level $argv 1000]
 # the transient: 0.1 ns steps to 500 ns, over three time constants of the
 # source (100 pF times 1.5 kohm, 150 ns); t_end is its end in seconds
@@ -97,7 +103,7 @@ set mim_measures {}
 if {[llength $modes] % 6} { error "hbm: the table of modes is not rows of six" }
 foreach {m zap gnd pol fig about} $modes {
     if {$pol ni {+ -}} { error "hbm: mode $m has polarity '$pol', not + or -" }
-    lappend net "" "* $about" {*}[hbm::copy $m $zap $gnd ${pol}$v_hbm {rcl_est}]
+    lappend net "" "* $about" {*}[hbm::copy $m $zap $gnd ${pol}$v_hbm {rcl_est} $deck::top]
     lassign [hbm::oxide_peaks $m $gnd $oxides] lines names
     lappend ctl "* $about" {*}$lines
     dict set measures $m $names
@@ -112,7 +118,7 @@ lassign [hbm::wave $wave ps $dir/hbm_ps_wave.txt] lines vecs
 lappend ctl {*}$lines
 
 set log [hbm::run $dir hbm \
-    "hbm: [format %g $v_hbm] V HBM zaps into the unpowered aretank, five modes, at [deck::env SIGNOFF_CORNER]" \
+    "hbm: [format %g $v_hbm] V HBM zaps into the unpowered $deck::top, five modes, at [deck::env SIGNOFF_CORNER]" \
     $here/lib/hbm_network.spice $net [hbm::saves $ctl] $tran $ctl $clamp_rs_est]
 
 # ---- the figures ----

@@ -1,19 +1,23 @@
 # linearity.tcl: input-referred 1 dB compression and third-order intercept of
-# aretank at 5.5 GHz, trimmed (a signoff command bench; no row uses it: `make
-# linearity` runs it at tt and ss_hot, recorded in doc/runs/linearity.md).
+# aretank at 5.5 GHz (or aretank58 at 5.8 GHz), trimmed (a signoff command
+# bench; no row uses it: `make linearity` runs it at tt and ss_hot, recorded in
+# doc/runs/linearity.md). The product's arguments --top, --f0, --eps of
+# benches/lib/deck.tcl give the top cell and its centre f0 (below, f1 = f0;
+# the figures in cycles are those of 5.5 GHz).
 #
-# 1. The trim search of the function bench (benches/lib/deck.tcl: S21 at 5.5 GHz
+# 1. The trim search of the function bench (benches/lib/deck.tcl: S21 at f0
 #    of each code at full DC supply, trim/trim.tcl keeps the highest).
 # 2. One transient of the whole circuit powered as in the function bench
 #    (supply through 0.5 ohm, IREF drawn from it, the TRIM pins at the picked
 #    code) but from its operating point, not a ramp: after 11 cycles of
-#    5.5 GHz without a tone (2 ns), a 50-ohm source steps its power:
-#    a. two tones, f1 = 5.5 GHz and f2 = 5.51 GHz (10 MHz apart), of equal
+#    f1 without a tone (2 ns), a 50-ohm source steps its power:
+#    a. two tones, f1 = f0 and f2 = f0 + 10 MHz, of equal
 #       available power each, at -50, -45 and -40 dBm a tone; each step
 #       ramps in 8 cycles of f1, settles 47 more and is measured over the next
-#       550 cycles (100 ns: 550 cycles of f1, 551 of f2, 549 of 2f1-f2 and 552
-#       of 2f2-f1, so that each is a whole number);
-#    b. one tone at 5.5 GHz, from -40 dBm to -12 dBm, in 1 dB steps from -22
+#       100 ns (at 5.5 GHz 550 cycles of f1, 551 of f2, 549 of 2f1-f2 and 552
+#       of 2f2-f1, so that each is a whole number; f0 must be a whole number
+#       of 10 MHz, and the bench fails otherwise);
+#    b. one tone at f1, from -40 dBm to -12 dBm, in 1 dB steps from -22
 #       to -16 dBm; each step ramps in 8 cycles, settles 24 more and is
 #       measured over the next 22 (4 ns).
 #    The tones are a behavioural source: EMF = a1(t) sin(2 pi f1 t) +
@@ -59,15 +63,22 @@ set dir [deck::env SIGNOFF_DIR]
 set vdd [deck::env SIGNOFF_VDD]
 set temp [deck::env SIGNOFF_TEMP]
 
-set f1 5.5e9
-set f2 5.51e9
+# the product's arguments (--top, --f0, --eps: benches/lib/deck.tcl)
+set argv [deck::args $argv]
+set f1 $deck::f0
+set f2 [expr {$f1 + 10e6}]
 set points 32
 set pins_two {-50 -45 -40}
 set pins_one {-40 -30 -26 -24 -22 -21 -20 -19 -18 -17 -16 -14 -12}
 # steps, in cycles of f1: {ramp settle window}
-set step_two {8 47 550}
+# the two-tone window: 100 ns, a whole number of cycles of f1, f2 and both
+# third-order products when f1 is a whole number of 10 MHz
+set n100 [expr {$f1*100e-9}]
+if {abs($n100 - round($n100)) > 1e-6} { error "linearity: f0 [format %g $f1] Hz is no whole number of 10 MHz" }
+set step_two [list 8 47 [expr {round($n100)}]]
 set step_one {8 24 22}
 set cycles_dc 11
+if {[llength $argv] % 2} { error "linearity: an option without a value in '$argv'" }
 foreach {opt val} $argv {
     switch -- $opt {
         --points { set points $val }
@@ -107,10 +118,10 @@ proc pwl {pairs} {
 proc dc {level} { format "dc %g" $level }
 
 set log [deck::run $dir linearity [list \
-    "* aretank linearity at $::env(SIGNOFF_CORNER), code $code: two tones, then one, stepped in power" \
+    "* $deck::top linearity at [format %g [expr {$f1/1e9}]] GHz at $::env(SIGNOFF_CORNER), code $code: two tones, then one, stepped in power" \
     {*}[deck::includes] \
     {*}[deck::powered $vdd $code dc] \
-    "Xdut rfin rfout vdd 0 iref trim2 trim1 trim0 aretank" \
+    "Xdut rfin rfout vdd 0 iref trim2 trim1 trim0 $deck::top" \
     "* the tones' peak EMF, stepped (nodes a1, a2 hold them as voltages)" \
     "Va1 a1 0 [pwl $a1]" \
     "Va2 a2 0 [pwl $a2]" \

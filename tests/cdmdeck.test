@@ -58,6 +58,12 @@ test dut-lines {aretank_core with VDDPC through the ammeter Vpc, pins but RFIN a
 test dut-paths {an inner path of the copy is the one hbm's tables name} -body {
     list [hbm::node xcore.xlna.g cdm VSS] [lindex [cdm::dut cdm r] 1]
 } -result {xcdm.xcore.xlna.g {Xcore RFIN RFIN RFOUT VDD VDDPC VSS IREF TRIM2 TRIM1 TRIM0 aretank_core rcl={rcl}}}
+test dut-params {the top cell's parameters of aretank_core (aretank58's) follow rcl on the Xcore line} -body {
+    lindex [cdm::dut cdm r {fq=5.8e9 lt=1.124n}] 1
+} -result {Xcore RFIN RFIN RFOUT VDD VDDPC VSS IREF TRIM2 TRIM1 TRIM0 aretank_core rcl={rcl} fq=5.8e9 lt=1.124n}
+test dut-params-bad {a word that is no parameter, or a second rcl, fails} -body {
+    list [catch {cdm::dut cdm r {fq=5.8e9 1.1n}}] [catch {cdm::dut cdm r {rcl=1}}]
+} -result {1 1}
 
 # ---- the written waveform ----
 test wave-good {a table of time and one column} -body {
@@ -199,6 +205,12 @@ test walk-garbled {a line that is no netlist line fails} -body {
 test walk-missing {a netlist that can't be read fails} -body {
     cdm::junctions $cases/no_such_netlist.spice top xdut
 } -returnCodes error -match glob -result {*no netlist*no_such_netlist.spice*}
+test walk-variant {the walk of spice/aretank58.spice (which includes aretank.spice) finds the same kit ESD cells as that of spice/aretank.spice, under aretank_core} -body {
+    set stub $cases/cdm_walk_stub_cells.spice
+    set a [cdm::junctions [list $stub $here/../spice/aretank.spice] aretank_core xcdm.xcore]
+    set b [cdm::junctions [list $stub $here/../spice/aretank58.spice] aretank_core xcdm.xcore]
+    list [expr {$a eq $b}] [llength $b] [lsort -unique [lmap j $b {lindex $j 0}]]
+} -result {1 6 {gate_clamp_down gate_clamp_dsub pad_diodes_down pad_diodes_dsub pad_diodes_up}}
 test walk-no-top {a top cell that no netlist defines fails} -body {
     cdm::junctions $cases/cdm_walk_cells.spice top xdut
 } -returnCodes error -match glob -result {*no subcircuit top*}

@@ -33,6 +33,12 @@ test vdiff-self {a voltage from a node to itself fails} -body {
 test copy-nd {ND: VDD grounded, every other pin held to the floating VSS, VSS to ground} -body {
     hbm::copy nd RFIN VDD -1000 rcl_est
 } -result {{Xnd rfin_nd rfout_nd 0 vss_nd iref_nd trim2_nd trim1_nd trim0_nd aretank rcl={rcl_est}} {Xznd rfin_nd 0 hbm_src v0=-1000} {Rnd_rfout rfout_nd vss_nd 1G} {Rnd_vss vss_nd 0 1G} {Rnd_iref iref_nd vss_nd 1G} {Rnd_trim2 trim2_nd vss_nd 1G} {Rnd_trim1 trim1_nd vss_nd 1G} {Rnd_trim0 trim0_nd vss_nd 1G}}
+test copy-top {the copy of the top cell named (aretank58, the same ports)} -body {
+    lindex [hbm::copy ps RFIN VSS 1000 rcl_est aretank58] 0
+} -result {Xps rfin_ps rfout_ps vdd_ps 0 iref_ps trim2_ps trim1_ps trim0_ps aretank58 rcl={rcl_est}}
+test copy-top-bad {a top cell that is no name fails} -body {
+    hbm::copy ps RFIN VSS 1000 rcl_est {aretank 58}
+} -returnCodes error -match glob -result {*bad top cell*}
 test copy-zap-ground {zapping the grounded pin fails} -body {
     hbm::copy ps VSS VSS 1000 rcl_est
 } -returnCodes error -match glob -result {*not a pin other than*}

@@ -28,15 +28,23 @@ proc cdm::args {argv} {
 # as aretank with its power clamp's VDD terminal (VDDPC) as a port of its
 # own, joined to VDD through the bench's 0 V ammeter Vpc, and every pin but
 # RFIN and VSS held only by 1 Gohm to VSS (VDD's only other hold is the IP's
-# own decap and power clamp). rcl: the clamps' series resistance parameter.
-proc cdm::dut {m rcl} {
+# own decap and power clamp). rcl: the clamps' series resistance parameter;
+# params: the top cell's parameters of aretank_core ("name=value" words,
+# deck::core_params: empty for aretank, the variant's coils and passives for
+# aretank58).
+proc cdm::dut {m rcl {params {}}} {
+    foreach t $params {
+        if {![regexp {^(\w+)=\S+$} $t -> k] || [string tolower $k] eq "rcl"} {
+            error "cdm: '$t' is no parameter of aretank_core that the top cell gives"
+        }
+    }
     set vss [hbm::node VSS $m VSS]
     if {$vss ne "0"} { error "cdm: VSS is not the sim's ground" }
     set nodes {}
     foreach p $hbm::pins { lappend nodes [hbm::node $p $m VSS] }
     set l [list \
         ".subckt cdm_dut RFIN RFOUT VDD VSS IREF TRIM2 TRIM1 TRIM0 VDDPC rcl=1e-3" \
-        "Xcore RFIN RFIN RFOUT VDD VDDPC VSS IREF TRIM2 TRIM1 TRIM0 aretank_core rcl={rcl}" \
+        [join [list Xcore RFIN RFIN RFOUT VDD VDDPC VSS IREF TRIM2 TRIM1 TRIM0 aretank_core "rcl={rcl}" {*}$params]] \
         ".ends cdm_dut" \
         "X$m [join $nodes] vddpc_$m cdm_dut rcl={$rcl}" \
         "Vpc [hbm::node VDD $m VSS] vddpc_$m 0"]

@@ -11,20 +11,24 @@
 #                       default 0.01), into deck::top, deck::f0 and deck::eps_db;
 #                       fails on a top cell with no file, a frequency or window
 #                       that is no positive number, or an option given twice
-# deck::core_params     the parameters that the top cell gives aretank_core:
+# deck::core_params ?FILE?
+#                       the parameters that the top cell gives aretank_core:
 #                       the "name=value" words of the Xcore instance line of
-#                       subckt $deck::top in spice/$deck::top.spice, less rcl
-#                       (the benches pass their own); empty for aretank, whose
-#                       core takes its defaults. Fails where that subckt or line
-#                       is missing. The benches that instantiate aretank_core
-#                       (with its PROT and VDDPC ports) give it these
+#                       subckt $deck::top in FILE (default spice/$deck::top.spice),
+#                       less rcl (the benches pass their own); empty for aretank,
+#                       whose core takes its defaults. Fails where that subckt
+#                       or its Xcore line is missing, is there twice, or
+#                       instantiates another cell than aretank_core. The benches
+#                       that instantiate aretank_core (with its PROT and VDDPC
+#                       ports) give it these
 # deck::env NAME        a variable that signoff sets ($SIGNOFF_DIR, ...); fails
 #                       when it is unset (the bench runs under signoff only)
 # deck::includes        the kit's header, the cells' netlists (extracted where
 #                       a cell has its layout) and spice/$deck::top.spice
-# deck::rf_dut VDD TEMP LINK
+# deck::rf_dut VDD TEMP LINK ?VDC?
 #                       the small-signal circuit: the two 50-ohm ports of
-#                       rfmeas.tcl at RFIN and RFOUT, the bench link Rlink
+#                       rfmeas.tcl at RFIN and RFOUT (port 1's EMF at VDC volts
+#                       DC, default 0), the bench link Rlink
 #                       (LINK ohm) from the pad to the protection's terminal, an
 #                       ideal supply, IREF (0.5 mA drawn from it), each TRIM pin
 #                       driven through Rtrim (1 ohm; 1 Tohm leaves it to its weak
@@ -40,6 +44,21 @@
 #                       of each code of the top cell from a 50-ohm port into a 50-ohm load, one
 #                       ngspice run (DIR/search.sp), and trim/trim.tcl's pick;
 #                       returns {code table} (table: code -> S21 in dB)
+# deck::prod_search DIR TEMP_CORNER
+#                       the production trim's reading at the test conditions
+#                       (deck::test_temp 27 C, deck::test_vdd 1.2 V, RFIN at
+#                       deck::test_vdc 0 V DC) with the corner's process, MIM and
+#                       mismatch sample (its header): rf_dut with the link
+#                       closed, its temperature set by a ".temp" line after the
+#                       header (which holds the corner's), S21 at deck::f0 of
+#                       each code, one ngspice run (DIR/prod.sp, 8 single-point
+#                       AC runs each way). Fails unless every analysis of the run
+#                       reports ngspice's "TEMP = 27" (deck::run_temps): the run
+#                       is proved to be at the test temperature. Returns {code
+#                       table temp}: the exact pick, code -> S21 in dB, and the
+#                       temperature that ngspice reported
+# deck::run_temps LOG   the temperatures of every analysis in an ngspice log
+#                       ("Doing analysis at TEMP = ..."), in order
 # deck::powered VDD CODE SOURCE
 #                       the sources of the powered circuit for a transient:
 #                       the supply through 0.5 ohm (node sup to vdd), IREF
@@ -66,9 +85,13 @@ namespace eval deck {
     variable f0 5.5e9
     variable eps_db 0.01
     variable top aretank
+    # production's test conditions (datasheet section 9): the trim is read
+    # once, at 27 C and 1.2 V, with RFIN at 0 V DC
+    variable test_temp 27
+    variable test_vdd 1.2
+    variable test_vdc 0
 }
 source [file join $deck::here rfmeas.tcl]
-source [file join $deck::here modelfit.tcl]
 source [file join $deck::root trim trim.tcl]
 
 proc deck::args {argv} {
@@ -100,20 +123,47 @@ proc deck::args {argv} {
     return $rest
 }
 
-proc deck::core_params {} {
+proc deck::core_params {{file ""}} {
     variable root
     variable top
-    set lv [fit::read_levels $root [list spice/$top.spice]]
-    if {![dict exists $lv $top elements Xcore]} {
-        error "deck: spice/$top.spice has no subckt $top with an instance Xcore"
+    if {$file eq ""} { set file $root/spice/$top.spice }
+    if {![file readable $file]} { error "deck: no top-cell file $file" }
+    set fh [open $file]; set text [read $fh]; close $fh
+    # the lines, inline comments ($ or ; after a blank) dropped, continuation
+    # lines (+) joined to the line before them (comment lines between them
+    # dropped first, as ngspice does)
+    set lines {}
+    foreach raw [split $text "\n"] {
+        set line [string trim $raw]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        regsub {\s[$;].*$} $line "" line
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} { error "deck: $file: a continuation line with no line before it" }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+            continue
+        }
+        lappend lines $line
     }
-    set e [dict get $lv $top elements Xcore]
-    if {[dict get $e model] ne "aretank_core"} {
-        error "deck: $top's Xcore is [dict get $e model], not aretank_core"
+    set cur ""; set found {}; set subckts 0
+    foreach line $lines {
+        regsub -all {\s*=\s*} $line "=" line
+        set w [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $w 0]]
+        if {$first eq ".subckt"} { set cur [string tolower [lindex $w 1]]; if {$cur eq [string tolower $top]} { incr subckts }; continue }
+        if {$first eq ".ends"} { set cur ""; continue }
+        if {$cur eq [string tolower $top] && $first eq "xcore"} { lappend found $w }
     }
+    if {$subckts != 1} { error "deck: $file defines subckt $top $subckts times, not once" }
+    if {[llength $found] != 1} { error "deck: $file: subckt $top has [llength $found] instances Xcore, not one" }
+    set w [lindex $found 0]
+    set i 1
+    while {$i < [llength $w] && [string first = [lindex $w $i]] < 0} { incr i }
+    set cell [lindex $w [expr {$i - 1}]]
+    if {$cell ne "aretank_core"} { error "deck: $file: $top's Xcore is $cell, not aretank_core" }
     set out {}
-    dict for {k v} [dict get $e params] {
-        if {$k ne "rcl"} { lappend out "$k=$v" }
+    foreach t [lrange $w $i end] {
+        if {![regexp {^(\w+)=(\S+)$} $t -> k v]} { error "deck: $file: '$t' is no parameter on $top's Xcore" }
+        if {[string tolower $k] ne "rcl"} { lappend out "[string tolower $k]=$v" }
     }
     return $out
 }
@@ -131,8 +181,8 @@ proc deck::includes {} {
     list ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]" ".include $root/spice/$top.spice"
 }
 
-proc deck::rf_dut {vdd temp link} {
-    list [rf::ports rfin rfout $temp] \
+proc deck::rf_dut {vdd temp link {vdc 0}} {
+    list [rf::ports rfin rfout $temp $vdc] \
         "* the bench link from the pad to the protection" \
         "Rlink rfin prot $link" \
         "Vdd vdd 0 dc $vdd" \
@@ -175,9 +225,49 @@ proc deck::trim_search {dir vdd temp} {
     trim::sweep [list deck::search_s21 $dir]
 }
 
-proc deck::search_s21 {dir code} {
+proc deck::prod_search {dir temp_corner} {
     variable f0
-    set r [rf::at [rf::sparams $dir/search${code}_fwd.txt $dir/search${code}_rev.txt v(rfin) v(rfout)] $f0]
+    variable test_temp
+    variable test_vdd
+    variable test_vdc
+    set ctl {}
+    foreach code {0 1 2 3 4 5 6 7} {
+        foreach n {2 1 0} {
+            lappend ctl "alter vtrim$n dc = [pin_level $test_vdd $code $n]"
+        }
+        lappend ctl [rf::control_case $dir/prod$code vport1 vport2 rfin rfout "lin 1 $f0 $f0" $f0 0]
+    }
+    set log [run $dir prod [list \
+        "* aretank production trim at the test conditions ($test_temp C, $test_vdd V, RFIN at $test_vdc V DC), process of [env SIGNOFF_CORNER]" \
+        {*}[includes] \
+        "* the test temperature: this line follows the header's .temp ($temp_corner C, the corner's)" \
+        ".temp $test_temp" \
+        {*}[rf_dut $test_vdd $test_temp 1e-3 $test_vdc] \
+        ".control" "set wr_singlescale" "set wr_vecnames" {*}$ctl ".endc" ".end"]]
+    set temps [run_temps $log]
+    if {[llength $temps] < 16} { error "deck: the production run reported [llength $temps] analyses, not 16 or more" }
+    foreach t $temps {
+        if {abs($t - $test_temp) > 1e-9} { error "deck: the production run ran at $t C, not at $test_temp C" }
+    }
+    lassign [trim::sweep [list deck::prefix_s21 $dir prod]] code table
+    list $code $table [lindex $temps 0]
+}
+
+proc deck::run_temps {log} {
+    set out {}
+    foreach {- t} [regexp -all -inline -line {^\s*Doing analysis at TEMP\s*=\s*(\S+)} $log] {
+        if {![string is double -strict $t]} { error "deck: ngspice reported the temperature '$t'" }
+        lappend out $t
+    }
+    return $out
+}
+
+proc deck::search_s21 {dir code} { prefix_s21 $dir search $code }
+
+# S21 in dB at f0 of the run files DIR/PREFIXCODE_fwd.txt and _rev.txt
+proc deck::prefix_s21 {dir prefix code} {
+    variable f0
+    set r [rf::at [rf::sparams $dir/$prefix${code}_fwd.txt $dir/$prefix${code}_rev.txt v(rfin) v(rfout)] $f0]
     rf::db20 [dict get $r S21]
 }
 

@@ -73,17 +73,19 @@ proc hbm::vdiff {a b} {
     return "v($a)-v($b)"
 }
 
-# The netlist of mode m: the copy of aretank, the HBM source (benches/
+# The netlist of mode m: the copy of the top cell (top, aretank unless given:
+# aretank58 has the same ports), the HBM source (benches/
 # hbm_network.spice) at volts v0 into the zapped pin, and 1 Gohm from every
 # other pin but the grounded one to VSS (from VSS to ground when it floats).
-proc hbm::copy {m zap gnd v0 rcl} {
+proc hbm::copy {m zap gnd v0 rcl {top aretank}} {
     variable pins
     variable r_float
     if {$zap ni $pins || $zap eq $gnd} { error "hbm: mode $m zaps '$zap', not a pin other than the grounded $gnd" }
     if {![string is double -strict $v0] || $v0 == 0} { error "hbm: mode $m has no zap voltage ('$v0')" }
     set nodes {}
     foreach p $pins { lappend nodes [node $p $m $gnd] }
-    set l [list "X$m [join $nodes] aretank rcl={$rcl}" "Xz$m [node $zap $m $gnd] 0 hbm_src v0=[format %g $v0]"]
+    if {![regexp {^\w+$} $top]} { error "hbm: bad top cell '$top'" }
+    set l [list "X$m [join $nodes] $top rcl={$rcl}" "Xz$m [node $zap $m $gnd] 0 hbm_src v0=[format %g $v0]"]
     set vss [node VSS $m $gnd]
     foreach p $pins {
         if {$p eq $zap || $p eq $gnd} continue

@@ -247,13 +247,15 @@ proc rf::control_case {prefix v1 v2 p1 p2 sweep fnoise {noise 1}} {
     join $l "\n"
 }
 
-# The ngspice lines of the two ports; T is the corner's temperature in Celsius.
-proc rf::ports {p1 p2 temp} {
+# The ngspice lines of the two ports; T is the corner's temperature in Celsius,
+# vdc port 1's EMF at DC (volts; default 0: the source puts no DC on the pad).
+proc rf::ports {p1 p2 temp {vdc 0}} {
     variable t0
+    if {![string is double -strict $vdc] || [regexp -nocase {nan|inf} $vdc]} { error "rfmeas: port 1's DC '$vdc' is no number" }
     set dtemp [expr {$t0 - 273.15 - $temp}]
     join [list \
         "* port 1: 50 ohm, its thermal noise at T0 = 290 K whatever the corner" \
-        "Vport1 port1_emf 0 dc 0 ac 1" \
+        "Vport1 port1_emf 0 dc $vdc ac 1" \
         "Rport1 port1_emf $p1 50 dtemp=$dtemp" \
         "* port 2: 50 ohm, noiseless (the load's noise is no part of the two-port's NF)" \
         "Vport2 port2_emf 0 dc 0 ac 0" \

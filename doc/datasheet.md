@@ -65,7 +65,7 @@ The IP holds:
 
 | port | kind | level | note |
 |---|---|---|---|
-| RFIN | RF input, the pad | 0 V DC through Lt and the bleed Rb; DC range ±0.3 V | from a 50-ohm source; a DC short to ground is harmless (Cb blocks it). The pad's arm puts a single diode each way to VSS (section 6): it turns on near ±0.65 V at 27 °C and ±0.45 V at 85 °C, so a DC level on RFIN stays within ±0.3 V and DC plus RF peak within ±0.45 V (a 0 dBm tone peaks at 0.32 V) |
+| RFIN | RF input, the pad | 0 V DC through Lt and the bleed Rb; DC-grounded or AC-coupled. DC range: every row holds from −0.3 to +0.1 V; no conduction within ±0.3 V | from a 50-ohm source; a DC short to ground is harmless (Cb blocks it). Two DC ranges, side by side (section 12): the range over which every row holds, −0.3 to +0.1 V for both products (rf bench with the DC on RFIN, both trim cases, section 9.7), and the no-conduction range, ±0.3 V: the pad's arm puts a single diode each way to VSS (section 6), which turns on near ±0.65 V at 27 °C and ±0.45 V at 85 °C, so DC plus RF peak stays within ±0.45 V (a 0 dBm tone peaks at 0.32 V) |
 | RFOUT | RF output, on-chip | AC-coupled by Co | into the next on-chip stage's 50 ohm; not bonded, and has no clamps of its own |
 | VDD, VSS | supply | 1.2 V nominal | one domain, the power clamp across it |
 | IREF | bias current in | 0.5 mA sunk, about 0.66 V | drawn from VDD (it counts in the supply power) |
@@ -503,15 +503,21 @@ figures by at most 0.13 dB.
 ## 9. Production trim
 
 The tank's resonance moves with the MIM and with the corner, so each part is
-trimmed once, in production, to the code with the highest S21 at 5.5 GHz. The
-procedure is trim/trim.tcl; this section is the test engineer's procedure around
-it.
+trimmed once, in production, to the code with the highest S21 at the product's
+centre (5.5 GHz for aretank, 5.8 GHz for aretank58), at the test conditions:
+27 °C, VDD = 1.2 V, RFIN at 0 V DC (section 9.7). The procedure is trim/trim.tcl;
+this section is the test engineer's procedure around it. Each product reads to
+its own window ε (0.01 dB for aretank, 0.005 dB for aretank58; section 9.8). A
+system that re-trims in the field, at power-up at its operating conditions, runs
+the same procedure and must read to the same ε; the datasheet's rows cover both
+cases (section 9.7).
 
 ### 9.1 What is read
 
 RFOUT is an on-chip port and is not bonded, so S21 is not read at the IP's
 pins. The tester reads it in relative terms, code to code, in one insertion:
-a 5.5 GHz tone from a 50-ohm source into RFIN (−30 dBm, well inside the linear
+a tone at the centre (5.5 or 5.8 GHz) from a 50-ohm source into RFIN, with no
+DC on the pin (−30 dBm, well inside the linear
 range of section 8), the receive chain that RFOUT drives in its normal mode, and
 the chain's output power read in dB at each code. The chain's own gain is the
 same at every code and cancels in the differences; S21 of the LNA is all that
@@ -530,21 +536,23 @@ and so does any drift that is linear over the three readings.
 S21 sees the tank only to second order: near the |Z_ESD| peak, neighbouring codes
 differ by a few thousandths of a dB (at tt, 0.0037 dB from code 3 to code 2
 and 0.0027 dB to code 4, doc/runs/trim_drift.md), so the pick needs the difference
-of two codes' values to be known within ε = 0.01 dB. A code's value carries
+of two codes' values to be known within ε (0.01 dB for aretank, 0.005 dB for
+aretank58; section 9.8). A code's value carries
 1.5 σ1² of variance a round, σ1 being one reading's repeatability; two codes that
 share no reference reading differ with 3 σ1² a round. At three sigma the count
 of rounds is `trim::rounds σ1 ε`, N ≥ 27 (σ1/ε)²:
 
-| one reading's repeatability σ1 | rounds N | readings (17 a round) |
-|---|---|---|
-| 0.005 dB | 7 | 119 |
-| 0.01 dB | 27 | 459 |
-| 0.02 dB | 108 | 1836 |
+| one reading's repeatability σ1 | aretank (ε = 0.01 dB): rounds N | readings (17 a round) | aretank58 (ε = 0.005 dB): rounds N | readings |
+|---|---|---|---|---|
+| 0.005 dB | 7 | 119 | 27 | 459 |
+| 0.01 dB | 27 | 459 | 108 | 1836 |
+| 0.02 dB | 108 | 1836 | 432 | 7344 |
 
 σ1 is the tester's figure (source level, receiver and contact repeatability over
 a few readings, read on a golden part); take it from the tester, not from this
-table. After N rounds each code's value has a sigma of at most 0.0024 dB, the
-bound that the rf bench's pickable window assumes.
+table. After N rounds each code's value has a sigma of at most 0.24 ε (0.0024 dB
+for aretank, 0.0012 dB for aretank58), the bound that the rf bench's pickable
+window assumes.
 
 Drift with temperature. S21 at the pick moves by −0.0083 dB/K (rf bench at
 tt at 17, 27 and 37 °C, extracted; doc/runs/trim_drift.md), two to three times
@@ -582,6 +590,74 @@ weak pulls (TRIM2 up, TRIM1 and TRIM0 down): an open pin set reads code 4, the
 middle of the bank, where the penalty is still within its limit (row
 penalty_open_pins, section 4). During the trim the tester drives the pins
 directly.
+
+### 9.7 Test conditions and the two trim cases
+
+Production reads the codes once, at the test conditions: 27 °C (the die settled,
+section 9.3), VDD = 1.2 V, and RFIN driven by the tester's 50-ohm source with no DC
+on the pin (0 V DC; the pad is DC-grounded through Lt and the bleed at X). The part
+then runs from −40 to 85 °C and 1.14 to 1.26 V on that code. The code is on pins,
+so a system may instead re-trim at power-up, at its own temperature and supply.
+The two pick differently: the LNA's input susceptance B_L drifts with temperature
+(most of the pick's spread), the tank hardly does. Both cases are printed, and
+both bind:
+
+- **Field case** (re-trimmed at power-up at the operating conditions): the pick is
+  made at the corner's own temperature, supply and RFIN DC. The trimmed rows of
+  section 4 (s21, nf, s11, zesd, penalty, the mismatch rows) and the MIM sweep's
+  mim_zesd, mim_s21, mim_penalty and mim_xstar are this case.
+- **Production case** (trimmed once at the test conditions): the rf bench's second,
+  small run reads S21 of each code at 27 °C, 1.2 V and 0 V DC with the corner's
+  process, MIM and mismatch draw (a `.temp` line after the corner's header; the
+  bench fails unless ngspice reports 27 °C for every analysis of that run, and at
+  tt, where both runs are at the test conditions, their S21 must agree code for code
+  within 1e-4 dB: in two mismatch samples at tt they agree exactly, one draw). The
+  production set is every code within ε of that run's highest S21; each figure is
+  the worst over that set, at the corner's own temperature and supply. Rows
+  prod_s21, prod_nf, prod_s11, prod_zesd and prod_penalty (five corners; aretank_own
+  and aretank58), and mim_prod_zesd, mim_prod_s21 and mim_prod_penalty over the MIM
+  sweep.
+
+At the five corners (nominal MIM; `signoff sim` of the rf bench, 2026-12-23, this
+circuit with the arm's wiring estimate; aretank58 its first cut):
+
+| product | case | least \|Z_ESD\| | least S21 | largest NF | largest S11 | largest penalty | codes picked (tt, ss_cold, ss_hot, ff_cold, ff_hot) |
+|---|---|---|---|---|---|---|---|
+| aretank | field | 367.8 ohm (ff_hot) | 14.41 dB (ss_hot) | 2.95 dB (ss_hot) | −16.8 dB (ss_cold) | 0.389 dB (ff_hot) | 1–5, 0–3, 0–2, 6–7, 3–7 |
+| aretank | production | 387.5 ohm (ss_hot) | 14.40 dB (ss_hot) | 2.99 dB (ss_hot) | −16.8 dB (ss_cold) | 0.387 dB (ff_hot) | 1–5, 0–3, 0–3, 5–7, 5–7 |
+| aretank58 | field | 348.3 ohm (ff_hot) | 14.09 dB (ss_hot) | 3.03 dB (ss_hot) | −15.0 dB (ss_cold) | 0.388 dB (ff_hot) | 1–3, 0–1, 0–1, 7, 3–7 |
+| aretank58 | production | 388.4 ohm (tt) | 14.09 dB (ss_hot) | 3.03 dB (ss_hot) | −15.0 dB (ss_cold) | 0.388 dB (ff_hot) | 1–3, 0–1, 0–1, 5–7, 5–7 |
+
+Over the MIM sweep (aretank, five corners × 21 points, `signoff sim` of rf_mim,
+2026-12-23): the production case's least |Z_ESD| is 316.1 ohm (ss_hot, MIM −3 %)
+against the field case's 266.6 ohm (ss_cold, MIM nominal); S21 at least 14.40 dB
+and the penalty at most 0.391 dB in both. The production pick lands nearer the
+|Z| peak: its detune less the peak's runs from −0.40 to +1.00 (17 of 105 points
+outside ±0.5) against the field case's −0.79 to +2.15 (50 of 105), since at one
+process its code is read at one temperature and the tank's peak moves little
+with temperature.
+
+With a DC level on RFIN (section 12), the field case picks with the DC on; the
+production case still trims at 0 V and is judged with the DC on.
+
+### 9.8 The window per product
+
+ε is a per-product figure (the benches' argument `--eps`):
+
+| product | ε | rounds N at σ1 = 0.01 dB (`trim::rounds`) | readings | a code's sigma after N rounds |
+|---|---|---|---|---|
+| aretank | 0.01 dB | 27 | 459 | 0.0024 dB |
+| aretank58 | 0.005 dB | 108 | 1836 | 0.0012 dB |
+
+aretank58 reads to half the window, at four times the rounds and the test time
+(N grows as 1/ε²): its tank's |Z| lies about 5 % under aretank's at each code, so
+the codes at the edge of a 0.01 dB set fall nearer the 260-ohm row, and the
+variant prints its |Z_ESD| at 0.01 dB beside its row (zesd_w01, mim_zesd_w01 of
+signoff/aretank58.toml). A system that re-trims in the field (the field case, section 9.7)
+must read to the same ε as its product: 0.01 dB for aretank, 0.005 dB for
+aretank58. The rf bench prints |Z_ESD| at 0.01, 0.02 and 0.05 dB too
+(zesd_w01_ohm, zesd_w02_ohm, zesd_w05_ohm): a looser reading does not hold the
+|Z_ESD| row (aretank at ff_hot: 367.8, 301.3 and 212.0 ohm).
 
 ## 10. The Verilog-A model
 
@@ -722,17 +798,41 @@ capacitance-only netlist leaves out (doc/failures.md).
 - RFOUT is an on-chip port into the next stage's 50 ohm, AC-coupled by Co. It
   has no ESD path of its own and must not be bonded; a bonded output would need
   its own clamps.
-- RFIN tolerates a DC short to ground (Cb blocks it) and sits at 0 V DC through
-  Lt and the bleed resistor at X. The pad carries the kit's ESD diodes of the
-  match's shunt arm, pad_diodes: down-diodes from VSS and single up-diodes to
-  VSS, anti-parallel. Each half turns on near 0.65 V at 27 °C and 0.45 V at
-  85 °C, so RFIN's DC range is ±0.3 V, and DC plus the RF peak must stay within
-  ±0.45 V (a 0 dBm tone from 50 ohm peaks at 0.32 V; the input P1dB, section 8,
-  lies well below that). An external bias on RFIN needs its own DC block. A
-  single up-diode was chosen over two in series: two turn on near 0.9 V at
-  85 °C and would widen the positive side to about +0.7 V (the negative side
-  stays at one down-diode), but at about 25 % more C for the same R, which the
-  match and the tank's Rp cannot spare (section 6.2).
+- RFIN must be DC-grounded or AC-coupled: it sits at 0 V DC through Lt and the
+  bleed resistor at X, and tolerates a DC short to ground (Cb blocks it). An
+  external bias on RFIN needs its own DC block. The pad carries the kit's ESD
+  diodes of the match's shunt arm, pad_diodes: down-diodes from VSS and single
+  up-diodes to VSS, anti-parallel. Two DC ranges, side by side:
+
+  | range | aretank | aretank58 | from |
+  |---|---|---|---|
+  | every row holds (both trim cases) | −0.3 to +0.1 V | −0.3 to +0.1 V | rf bench with RFIN's DC set (`--vdc`), five corners at +0.1, −0.15 and −0.3 V, the hot corners at +0.15, +0.2 and +0.3 V; rows dc_* of signoff/aretank_own.toml and signoff/aretank58.toml |
+  | no conduction | ±0.3 V | ±0.3 V | the arm's diodes turn on near 0.65 V at 27 °C and 0.45 V at 85 °C |
+
+  Within the first range every trimmed figure holds in both trim cases
+  (section 9.7): the field case picks with the DC on, the production case trims at
+  0 V and runs with the DC on. A DC level moves the arm's junction C and the bias
+  of the tank's bank and clamps, and with them the field case's pick: at ff_hot the
+  field case's least |Z_ESD| over its pickable codes falls from 367.8 ohm at 0 V to
+  298.7 ohm at +0.1 V, 296.6 ohm at +0.15 V, 244.5 ohm at +0.2 V and 203.4 ohm at
+  +0.3 V, under the 260-ohm row from +0.2 V (at +0.15 V the next code, 246.6 ohm,
+  stands 0.003 dB outside the window, so the stated range stops at +0.1 V); the
+  production case keeps at least 511.4 ohm there up to +0.3 V. On the negative
+  side the least figure is 297.3 ohm (field case, ss_cold, −0.15 V); at −0.3 V the
+  least are 299.6 ohm (field, ss_cold) and 366.6 ohm (production, ss_hot). S21,
+  NF, S11 and the penalty hold with wide margins at every level run (S21 at least
+  14.06 dB, NF at most 3.13 dB, S11 at most −14.96 dB, penalty at most 0.44 dB,
+  both products). aretank58's first cut held every row at +0.1, +0.2, −0.15 and
+  −0.3 V at the five corners and at +0.15 V at the hot ones (least 278.1 ohm,
+  field case, ff_hot, +0.2 V) and missed at +0.3 V (192.9 ohm, ff_hot); its stated
+  range is aretank's. (Runs: `signoff sim` of rf_dc_p010 … rf_dc_m030,
+  2026-12-23, this circuit with the arm's wiring estimate, nominal MIM.)
+  DC plus the RF peak must stay within ±0.45 V, the turn-on at 85 °C (a 0 dBm
+  tone from 50 ohm peaks at 0.32 V; the input P1dB, section 8, lies well below
+  that). A single up-diode was chosen over two in series: two turn on near 0.9 V
+  at 85 °C and would widen the positive side of the no-conduction range to about
+  +0.7 V (the negative side stays at one down-diode), but at about 25 % more C for
+  the same R, which the match and the tank's Rp cannot spare (section 6.2).
 - IREF is 0.5 mA sunk into the pin, drawn from VDD; without it the LNA is off
   (no start-up circuit is needed: the mirror is fed from outside).
 - TRIM pins are static; see section 9.6. An open pin set reads code 4.
