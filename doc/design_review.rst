@@ -7,7 +7,8 @@ reading, checked on the first circuit; R1–R6 from a review of the first circui
 netlists and runs; F14–F19 from a review of the changed plan; F20–F24 from a review of
 the stage-3 plan; R7–R9 from a review of stage 2; R10–R12 from a review of stage 3;
 F25–F27 from a review of the stage-4 and stage-5 plan; R13–R15 from a review of
-stage 4; F28–F31 from a review of the stage-5 and stage-6 plan). Each finding below is a
+stage 4; F28–F31 from a review of the stage-5 and stage-6 plan; R16–R19 from a review of
+stage 5; F32–F35 from a review of the stage-6 plan). Each finding below is a
 failing case that could be shown. Figures in the last column name their run:
 
 - "signoff run": ``signoff run signoff/aretank.toml`` of 2026-12-22 at commit 9a75b95 (the drawn
@@ -36,6 +37,13 @@ failing case that could be shown. Figures in the last column name their run:
   SIGNOFF PASS, aretank_own OPEN on mim_xstar alone, every cell PASS). The items
   R13–R15 and F28–F31 name it; the figures of earlier items come from the runs
   named above, and their rows hold in it too.
+
+- "stage-6 runs": ``signoff sim`` of single benches on 2026-12-23 on the circuit of
+  this tree (the levels with their parameters, the pad arm's Rarm 0.22 ohm, the
+  variant aretank58), each named with its bench and corners where an item cites it;
+  "stage-6 signoff run" names ``signoff run`` of signoff/aretank.toml,
+  aretank_own.toml and aretank58.toml in ``make test`` through .ci/run on a clean
+  clone (README, Results). The items R16–R19 and F32–F35 name them.
 
 Status: *covered* means that the named row or run exists and holds now; *open* means
 that a row or run shows the case and it stands in signoff/pending.
@@ -516,3 +524,56 @@ that a row or run shows the case and it stands in signoff/pending.
      - *Open until the variant*: no 5.8 GHz variant exists in this tree; the item
        stands in signoff/pending (review_f31). At 5.5 GHz the same margin is row
        mim_zesd: at least 266.6 ohm (stage-5 run, own).
+   * - R16
+     - The cdm, hbm and hbm_2k benches left out the drawn arm's wiring resistance
+       (0.14–0.22 ohm a half, estimated from the drawing) while they carried the
+       clamps' rcl: the printed pad and Cb peaks were 1.2–1.8 V optimistic.
+     - moderate
+     - spice/lna.spice carries Rarm, 0.22 ohm (the high-end sheet and via figures'
+       estimate of signoff/pad_diodes.toml, written beside the element), in series
+       with pad_diodes: every bench on the lna level carries it (cdm, hbm, hbm_2k,
+       rf, function, the model bench's transistors), the model has it as an
+       element, and the drop bench puts it in series with each half. No row
+       missed: the drop bars stand as they were.
+     - *Covered*: stage-6 runs at tt: cdm_p500 pad 9.315 V and Cb 11.60 V (were
+       7.97 and 9.74 V), cdm_m500 9.150 and 10.10 V (7.76, 8.17 V), worst oxide
+       2.80 and 3.04 V; drop at tt, ss_hot, ff_cold: DN at most 10.559 V, DU at most
+       10.218 V against 10.6 and 10.3 V; every CDM and HBM row of both products at
+       the five corners in the stage-6 signoff run.
+   * - R17
+     - Every trimmed row took the pick at the operating conditions, as if the part
+       were trimmed at −40 or 85 °C; production trims once at one test condition.
+     - moderate
+     - The rf bench reads a second, small run at the test conditions (27 °C, 1.2 V,
+       RFIN at 0 V DC; its temperature checked in ngspice's log) with the corner's
+       process, MIM and mismatch draw; its pickable set gives the prod_* figures,
+       judged at the corner. The field rows stay binding beside them; the datasheet
+       (section 9) says which is which.
+     - *Covered*: rows prod_s21, prod_nf, prod_s11, prod_zesd, prod_penalty (five
+       corners) and mim_prod_zesd, mim_prod_s21, mim_prod_penalty (105 MIM points)
+       of aretank_own.toml and of aretank58.toml. Stage-6 runs (rf and rf_mim,
+       aretank): mim_prod_zesd at least 316.1 ohm against the field's 266.6 ohm.
+   * - R19
+     - RFIN's DC range (±0.3 V) came from the up-diodes' turn-on alone: with DC on
+       the pad during a trim the arm's C and the pick move (ff_hot, +0.3 V: 203 ohm).
+     - moderate
+     - The rf bench takes --vdc; benches rf_dc_* run both trim cases at DC levels.
+       The datasheet gives the range over which every row holds (−0.3 to +0.1 V)
+       beside the no-conduction range (±0.3 V) and asks for RFIN DC-grounded or
+       AC-coupled.
+     - *Covered*: rows rf_dc_* at ss_cold, ss_hot and ff_hot: +0.1, −0.15 and −0.3 V
+       gate; +0.15, +0.2 and +0.3 V are printed (stretch). Stage-6 runs (aretank,
+       ff_hot, field case): 298.7 ohm at +0.1 V, 244.5 at +0.2 V, 203.4 at +0.3 V;
+       the production case at least 511 ohm up to +0.3 V.
+   * - F34
+     - The Verilog-A model compiled 5.5 GHz into every coil's R: the variant's model
+       coils would carry 5.2 % too little R, inside the model rows' tolerances.
+     - serious
+     - fq is a parameter of the model's card (model/coil.vams holds the coils'
+       equation for the model), written by the model bench from the fq that the top
+       cell gives its coils, resolved through the levels like every other value.
+     - *Covered*: tests/coil.test (coil.spice's R against the compiled model's Lt
+       and Ld at fq 5.8 GHz within 1e-6; a model at 5.5 GHz caught as 5.17 % off);
+       the variant's model rows (aretank58.toml: model, model_band, model_zesd_err,
+       model_rp ...); stage-6 run of the variant's model bench at tt: model
+       6.5e-5 dB, model_rp 565.4 ohm.
