@@ -49,7 +49,7 @@ stands in signoff/pending, which CI prints.
 | trim_bank | xschem/trim_bank.sch | C0 and units Cu, 2Cu, 4Cu (cap_cmim, units of one size with dummies around), each unit in series with an lv NMOS switch beside it, whose gate is fed through 20 kohm or more; weak pulls to code 4 | layout/trim_bank.tcl, 93 x 91 um |
 | esd_clamps | xschem/esd_clamps.sch | gate-tied sg13_hv_pmos (up-diode to VDD) and sg13_hv_nmos (down-diode to VSS), 600 fingers each in guard rings, 24 um buses for 0.7 A | layout/esd_clamps.tcl, 135 x 220 um |
 | power_clamp | xschem/power_clamp.sch | rhigh-cap_cmim RC trigger, inverter, 3000 um lv NMOS clamp | layout/power_clamp.tcl, 178 x 94 um |
-| pad_diodes | xschem/pad_diodes.sch | the pad's shunt arm (the input match's shunt C) and CDM primary, ahead of the tank: the kit's ESD diodes, 6 diodevss_2kv from VSS to the pad and 9 diodevdd_2kv (wells on VSS) from the pad to VSS, anti-parallel | layout/pad_diodes.tcl, 68 x 127 um (8 702 um²; 248 fF of wiring from the pad to VSS; pad_dn_drop 8.799 V, pad_du_drop 8.458 V at 8 A) |
+| pad_diodes | xschem/pad_diodes.sch | the pad's shunt arm (the input match's shunt C) and CDM primary, ahead of the tank: the kit's ESD diodes, 6 diodevss_2kv from VSS to the pad and 9 diodevdd_2kv (wells on VSS) from the pad to VSS, anti-parallel | layout/pad_diodes.tcl, 68 x 127 um (8 702 um²; 248 fF of wiring from the pad to VSS; pad_dn_drop 10.559 V, pad_du_drop 10.218 V at 8 A with the wiring's 0.22 ohm estimate) |
 | gate_clamp | xschem/gate_clamp.sch | the secondary clamps: 2 diodevss_2kv from VSS to M1's gate, a string of two elements of 6 diodevdd_2kv from the gate to VSS, one diodevdd_2kv from the cascode's drain to VDD | layout/gate_clamp.tcl, 76 x 122 um |
 | coil | spice/coil.spice | lumped coil: L with R = 2π·5.5 GHz·L/15 (Q = 15 at 5.5 GHz), the same at DC | no (coils lie outside the core) |
 | lna | spice/lna.spice | pad_diodes (the pad's shunt arm: the match's shunt C) and Cb, Lg, lna_core, gate_clamp, Ls, Ld, output tap Co/Cp, Ro, RB, supply decap | no |

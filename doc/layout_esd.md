@@ -65,7 +65,11 @@ for 3.56 A); the table of each path, with the cuts counted in the GDS, is in tha
 header. The wiring adds about 0.14 ohm a half in series (an estimate from the
 drawing, in signoff/pad_diodes.toml: 1.10 and 1.20 V at 8 A at the typical sheet
 figures, 1.76 V at the high-end ones), which the extracted netlist, capacitance
-only, lacks; the drop rows carry it as a 1.8 V margin on the schematic's worst.
+only, lacks. Every bench carries it as the resistor Rarm, 0.22 ohm (the high-end
+figure), in series with the arm (spice/lna.spice), and the drop bench in series with
+each half: at 8 A DN drops at most 10.559 V and DU 10.218 V (tt, ss_hot, ff_cold,
+`signoff sim signoff/pad_diodes.toml drop` of 2026-12-23), under the bars of 10.6 and
+10.3 V, which were set as the schematic's worst plus 1.8 V for this wiring.
 
 ## Series resistance of the clamps (an estimate from the drawing)
 
