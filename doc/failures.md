@@ -602,3 +602,33 @@ scaled from the drawn 7 + 10 cell, before the 6 + 9 cell was drawn.
   stage 4). Not fixed: the locked s11 row holds with margin (-17.0 dB at worst,
   ss_cold); a lower-Q match costs the B_L aim and the gain (the stage-4 match
   above).
+
+## The 5.8 GHz variant's match and window (aretank58, stage 6)
+
+- **The scaled first cut put the pick low at ff_hot** (rf_mim of aretank58,
+  2026-12-23, eps 0.005 dB: least |Z_ESD| 283.8 ohm at ff_hot, MIM -1 %, the
+  pickable codes 0-3; 260.8 ohm at 0.01 dB). Cause: Ls was scaled up by 1.2
+  for the 18-ohm real part that the arm's 26 mS asks at 5.8 GHz, and each
+  0.02 nH of Ls moves B_L by about +0.55 mS (lna_alone58, tt): B_L came to
+  -0.69 mS at tt, above the aim, so the S21 search walked to the low codes
+  where B_L is highest (ff_hot). Fix: Lg 1.81 nH, Ls 0.24 nH, B_L -1.06 mS at
+  tt with G_L 22.5 mS (lna_alone58): 296.6 ohm at 0.005 dB and 267.5 ohm at
+  0.01 dB (rf_mim), the aim mid-way between ff_hot and ss_cold, the two ends
+  that bind.
+- **The variant's x* misses its +-0.5 window as the 5.5 GHz product's does**
+  (rf_mim of aretank58, 2026-12-23: 50 of 105 points outside, from -0.99 at
+  ff_hot, MIM +2 %, to +2.41 at ff_cold, MIM -10 %; at mid MIM -0.94 at ff_hot
+  to +0.54 at ss_cold). Cause: the same core and arm, so the same B_L spread
+  over temperature (lna_alone58 at mid MIM: -2.53 mS at ss_cold, +0.27 mS at
+  ff_hot, 2.8 mS, against a window of about 1.8 mS at Rp 560 ohm), and where the
+  low MIM sends the tank's peak to code 6 the pick stays at code 7, the bank's
+  end. Not fixed: B_L's aim centres the spread (above); the output network
+  (Ld 2.27 or 2.41 nH, B_L re-aimed for each) changes the least |Z_ESD| by -13
+  to +6 ohm and not the spread's cause; the |Z_ESD| row over the same points
+  holds at 296.6 ohm.
+- **The block decks' MIM sweep was refused** (signoff sim of protect_codes58
+  with at cap_carea: "the deck never uses {cap_carea}"). Cause: signoff sets
+  the kit's cap_carea in the header, which a deck reaches only through the
+  cells, and it holds a deck to name the parameter that it sweeps. Fix: each
+  block deck prints the MIM scale it ran at (mim_scale, a .csparam of
+  cap_carea over 1.5 fF/um^2), which shows the sweep reached the circuit.
