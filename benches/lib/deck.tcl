@@ -129,24 +129,8 @@ proc deck::core_params {{file ""}} {
     if {$file eq ""} { set file $root/spice/$top.spice }
     if {![file readable $file]} { error "deck: no top-cell file $file" }
     set fh [open $file]; set text [read $fh]; close $fh
-    # the lines, inline comments ($ or ; after a blank) dropped, continuation
-    # lines (+) joined to the line before them (comment lines between them
-    # dropped first, as ngspice does)
-    set lines {}
-    foreach raw [split $text "\n"] {
-        set line [string trim $raw]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        regsub {\s[$;].*$} $line "" line
-        if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} { error "deck: $file: a continuation line with no line before it" }
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-            continue
-        }
-        lappend lines $line
-    }
     set cur ""; set found {}; set subckts 0
-    foreach line $lines {
-        regsub -all {\s*=\s*} $line "=" line
+    foreach line [rf::netlist_lines $text "deck: $file"] {
         set w [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $w 0]]
         if {$first eq ".subckt"} { set cur [string tolower [lindex $w 1]]; if {$cur eq [string tolower $top]} { incr subckts }; continue }
@@ -204,16 +188,23 @@ proc deck::rf_case {dir state code rlink rtrim vdd sweep fnoise {noise 1} {probe
     return $l
 }
 
-proc deck::trim_search {dir vdd temp} {
+# control lines of a search: each code set on the TRIM sources (pins at VDD or
+# 0), then the forward and reverse runs at f0 into DIR/PREFIXCODE_*.txt
+proc deck::code_sweep {dir prefix vdd} {
     variable f0
-    variable top
     set ctl {}
     foreach code {0 1 2 3 4 5 6 7} {
         foreach n {2 1 0} {
             lappend ctl "alter vtrim$n dc = [pin_level $vdd $code $n]"
         }
-        lappend ctl [rf::control_case $dir/search$code vport1 vport2 rfin rfout "lin 1 $f0 $f0" $f0 0]
+        lappend ctl [rf::control_case $dir/$prefix$code vport1 vport2 rfin rfout "lin 1 $f0 $f0" $f0 0]
     }
+    return $ctl
+}
+
+proc deck::trim_search {dir vdd temp} {
+    variable top
+    set ctl [code_sweep $dir search $vdd]
     run $dir search [list \
         "* aretank trim search at [env SIGNOFF_CORNER]" \
         {*}[includes] \
@@ -226,17 +217,10 @@ proc deck::trim_search {dir vdd temp} {
 }
 
 proc deck::prod_search {dir temp_corner} {
-    variable f0
     variable test_temp
     variable test_vdd
     variable test_vdc
-    set ctl {}
-    foreach code {0 1 2 3 4 5 6 7} {
-        foreach n {2 1 0} {
-            lappend ctl "alter vtrim$n dc = [pin_level $test_vdd $code $n]"
-        }
-        lappend ctl [rf::control_case $dir/prod$code vport1 vport2 rfin rfout "lin 1 $f0 $f0" $f0 0]
-    }
+    set ctl [code_sweep $dir prod $test_vdd]
     set log [run $dir prod [list \
         "* aretank production trim at the test conditions ($test_temp C, $test_vdd V, RFIN at $test_vdc V DC), process of [env SIGNOFF_CORNER]" \
         {*}[includes] \

@@ -206,22 +206,8 @@ proc fit::read_levels {root files} {
     set out [dict create]
     foreach f $files {
         set fh [open $root/$f]; set text [read $fh]; close $fh
-        set lines {}
-        foreach raw [split $text "\n"] {
-            set line [string trim $raw]
-            if {$line eq "" || [string index $line 0] eq "*"} continue
-            regsub {\s[$;].*$} $line "" line
-            if {[string index $line 0] eq "+"} {
-                if {![llength $lines]} { error "modelfit: $f: a continuation line with no line before it: '$line'" }
-                lset lines end "[lindex $lines end] [string range $line 1 end]"
-                continue
-            }
-            lappend lines $line
-        }
         set cur ""
-        foreach line $lines {
-            regsub -all {\s*=\s*} $line "=" line
-            set line [string trim $line]
+        foreach line [rf::netlist_lines $text "modelfit: $f"] {
             if {[regexp -nocase {^\.include} $line]} continue
             set w [regexp -all -inline {\S+} $line]
             if {[string tolower [lindex $w 0]] eq ".subckt"} {

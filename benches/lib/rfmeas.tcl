@@ -277,3 +277,29 @@ proc rf::ngspice {deck log} {
     }
     return $text
 }
+
+# The lines of a hand-written SPICE file's text, as ngspice reads them: blank and
+# comment (*) lines dropped, an inline comment ($ or ; after a blank) dropped, a
+# continuation line (+) joined to the line before it (comment lines between
+# them dropped first), "name = value" taken as "name=value". WHAT names the
+# file in an error (a continuation line with no line before it).
+proc rf::netlist_lines {text what} {
+    set lines {}
+    foreach raw [split $text "\n"] {
+        set line [string trim $raw]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        regsub {\s[$;].*$} $line "" line
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} { error "$what: a continuation line with no line before it: '$line'" }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+            continue
+        }
+        lappend lines $line
+    }
+    set out {}
+    foreach line $lines {
+        regsub -all {\s*=\s*} $line "=" line
+        lappend out [string trim $line]
+    }
+    return $out
+}
