@@ -127,6 +127,9 @@ results:
 	tclsh doc/corners.tcl doc/datasheet.md cdmrev $(RUNS)/aretank_own cdm_irev_p250 cdm_irev_m250 cdm_irev_p500 cdm_irev_m500
 	tclsh doc/corners.tcl doc/datasheet.md cdm250 $(RUNS)/aretank_own cdm_pad_p250 cdm_pad_m250 cdm_vdd_p250 cdm_vdd_m250 cdm_gate_p250 cdm_gate_m250 cdm_clamp_p250 cdm_clamp_m250
 	tclsh doc/corners.tcl doc/datasheet.md cdm500 $(RUNS)/aretank_own cdm_pad_p500 cdm_pad_m500 cdm_vdd_p500 cdm_vdd_m500 cdm_gate_p500 cdm_gate_m500 cdm_clamp_p500 cdm_clamp_m500
+	tclsh doc/corners.tcl doc/datasheet.md rf58 $(RUNS)/aretank58 s21 nf s11 zesd penalty stability_k prod_zesd zesd_w01 zpeak_code
+	tclsh doc/corners.tcl doc/datasheet.md esd58 $(RUNS)/aretank58 hbm_oxide_ps hbm_oxide_ns hbm_oxide_nd hbm_oxide_pd hbm_oxide_vddvss cdm_oxide_p250 cdm_oxide_m250 cdm_oxide_p500 cdm_oxide_m500 cdm_mim_cb_p500 cdm_mim_cb_m500
+	tclsh doc/corners.tcl doc/datasheet.md model58 $(RUNS)/aretank58 model model_band model_zesd_err model_s21 model_rp
 
 # The datasheet's curves (not in CI): the curves bench at the five corners and
 # the hbm, hbm_2k and cdm_m500 benches at tt, each on the extracted core into

@@ -7,7 +7,7 @@
 * cells, 2026-12-23: lna_alone58 (the LNA alone at 5.8 GHz), protect_codes58 (the
 * tank and clamps alone over the codes), rf (five corners) and rf_mim (five corners
 * x 21 MIM points, cap_carea 1.35 to 1.65 fF/um^2), eps 0.005 dB. The budget of the
-* |Z_ESD| window that these values give is doc/variant58.md.
+* |Z_ESD| window that these values give is section 15 of doc/datasheet.md.
 .include aretank.spice
 
 .subckt aretank58 RFIN RFOUT VDD VSS IREF TRIM2 TRIM1 TRIM0 rcl=1e-3
