@@ -22,6 +22,16 @@ its breakdown, which the kit does not rate; and at M1's gate (gate_clamp), every
 path returning to VSS. What is not met
 stands in signoff/pending, which CI prints.
 
+A second product, **aretank58**, the 5.8 GHz variant, stands on the same six drawn
+cells and the same SPICE levels: its top cell (spice/aretank58.spice) gives
+aretank_core its own coils (Q = 15 at 5.8 GHz; Lt 1.124 nH, so that the same bank
+centres the tank) and undrawn passives as parameters, and its tester reads the trim to
+ε = 0.005 dB, which holds its |Z_ESD| window (datasheet section 15). Both products
+print two trim cases: the field case (re-trimmed at power-up at the operating
+conditions) and the production case (trimmed once at 27 °C, 1.2 V, RFIN at 0 V DC),
+and both are run with DC on RFIN (datasheet sections 9 and 12). Every bench carries
+the drawn pad arm's wiring resistance as an estimate (Rarm, 0.22 ohm, spice/lna.spice).
+
 ## Block diagram
 
 ```
@@ -51,11 +61,12 @@ stands in signoff/pending, which CI prints.
 | power_clamp | xschem/power_clamp.sch | rhigh-cap_cmim RC trigger, inverter, 3000 um lv NMOS clamp | layout/power_clamp.tcl, 178 x 94 um |
 | pad_diodes | xschem/pad_diodes.sch | the pad's shunt arm (the input match's shunt C) and CDM primary, ahead of the tank: the kit's ESD diodes, 6 diodevss_2kv from VSS to the pad and 9 diodevdd_2kv (wells on VSS) from the pad to VSS, anti-parallel | layout/pad_diodes.tcl, 68 x 127 um (8 702 um²; 248 fF of wiring from the pad to VSS; pad_dn_drop 10.559 V, pad_du_drop 10.218 V at 8 A with the wiring's 0.22 ohm estimate) |
 | gate_clamp | xschem/gate_clamp.sch | the secondary clamps: 2 diodevss_2kv from VSS to M1's gate, a string of two elements of 6 diodevdd_2kv from the gate to VSS, one diodevdd_2kv from the cascode's drain to VDD | layout/gate_clamp.tcl, 76 x 122 um |
-| coil | spice/coil.spice | lumped coil: L with R = 2π·5.5 GHz·L/15 (Q = 15 at 5.5 GHz), the same at DC | no (coils lie outside the core) |
+| coil | spice/coil.spice | lumped coil: L with R = 2π·fq·L/15 (Q = 15 at fq: 5.5 GHz for aretank, 5.8 GHz for aretank58), the same at DC | no (coils lie outside the core) |
 | lna | spice/lna.spice | pad_diodes (the pad's shunt arm: the match's shunt C) and Cb, Lg, lna_core, gate_clamp, Ls, Ld, output tap Co/Cp, Ro, RB, supply decap | no |
 | protect | spice/protect.spice | Lt (1.25 nH) ∥ trim_bank from the pad to X; esd_clamps, Cx and the bleed Rb at X | no |
-| aretank | spice/aretank.spice | pads (estimated capacitance), protect, lna, power_clamp (its VDD a port of aretank_core, tied to VDD in aretank) | no |
-| model | model/aretank.va | the Verilog-A model: every element of the SPICE levels, each leaf cell as the admittance of its block run | no |
+| aretank | spice/aretank.spice | pads (estimated capacitance), protect, lna, power_clamp (its VDD a port of aretank_core, tied to VDD in aretank); aretank_core takes the coils and undrawn passives as parameters, whose defaults are the 5.5 GHz product's | no |
+| aretank58 | spice/aretank58.spice | the 5.8 GHz variant's top cell: aretank_core with the variant's fq, Lt, Lg, Ls, Ld, Cb, Co and Cp, each with its reason | no |
+| model | model/aretank.va, model/coil.vams | the Verilog-A model: every element of the SPICE levels, each leaf cell as the admittance of its block run; the coils' Q frequency fq on its card (one compiled model, a card per product and corner) | no |
 
 Ports of `aretank`: RFIN (the pad, 50-ohm source), RFOUT (an on-chip port into the
 next stage's 50 ohm, AC-coupled; it is not bonded and has no clamps of its own), VDD,
@@ -64,19 +75,24 @@ VSS, IREF (0.5 mA sunk, drawn from VDD), TRIM2..TRIM0 (static CMOS; code = 4·TR
 
 ## The trim pick
 
-Production trims the tank by the code with the highest S21 at 5.5 GHz (trim/trim.tcl).
+Production trims the tank by the code with the highest S21 at the centre, 5.5 GHz
+(aretank) or 5.8 GHz (aretank58) (trim/trim.tcl).
 RFOUT is not bonded, so the tester reads S21 in relative terms, code to code, in one
 insertion, through the receive chain that RFOUT drives: a 5.5 GHz tone into RFIN and
 the chain's output read at each code, whose own gain cancels in the differences. The
-repeatability taken is eps = 0.01 dB on the difference of two averaged code readings
+repeatability taken is eps = 0.01 dB for aretank and 0.005 dB for aretank58 (four
+times the rounds) on the difference of two averaged code readings
 (each reading's sigma at most 0.0024 dB), with a reference code read between the codes
 to take out drift (trim::plan and trim::relative; the count of rounds from a reading's
 repeatability, trim::rounds; the write-up is section 9 of the datasheet). S21
 sees the tank only to second order, so every code within eps of the highest is one that
 production may pick: the rf bench takes them all as pickable, and S21, S11, NF, |Z_ESD|
 and the penalty are each the worst over them. It prints also the exact pick, the |Z|
-peak's code, the pick's detune x* against the |Z| peak, and the worst |Z| at 0.02 and
-0.05 dB (a looser tester would not hold the |Z_ESD| row).
+peak's code, the pick's detune x* against the |Z| peak, and the worst |Z| at 0.01, 0.02
+and 0.05 dB (a looser tester would not hold the |Z_ESD| row). These are the field case
+(a re-trim at power-up at the operating conditions); the prod_* figures are the
+production case, the set read at 27 °C, 1.2 V and RFIN at 0 V DC with the corner's
+process, MIM and mismatch draw, judged at the corner.
 
 ## Results
 
@@ -210,7 +226,7 @@ Two commands do all the set-up and work on a fresh machine with the tools below:
 
     make          # netlists from xschem, the drawn cells (Magic) and their merged
                   # extractions, the model (OpenVAF), then the rf, function and
-                  # model benches at typical
+                  # model benches of aretank and the rf bench of aretank58 at typical
     make test     # what CI (.ci/run) calls: unit tests, signoff run on each configuration,
                   # the pending list, and the time of each bench
 
@@ -230,7 +246,9 @@ draws the cells into build/layout. One bench at one corner while designing:
 - `signoff`, the sign-off command installed on this machine: `signoff run
   signoff/aretank.toml` runs every bench at the five corners and in mismatch and holds
   each figure to the locked limits; signoff/aretank_own.toml holds the project's own
-  rows (the MIM sweep, the trim pick's budget, CDM and 2 kV HBM); signoff/lna_core.toml,
+  rows (the MIM sweep, the trim pick's budget, the production-trim case, RFIN's DC
+  levels, CDM and 2 kV HBM); signoff/aretank58.toml the 5.8 GHz variant's rows (its
+  own, none locked); signoff/lna_core.toml,
   trim_bank.toml, esd_clamps.toml, power_clamp.toml, pad_diodes.toml and gate_clamp.toml
   judge each drawn cell (DRC, LVS, one row). Its
   last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -243,8 +261,9 @@ draws the cells into build/layout. One bench at one corner while designing:
 
 ## Layout of the project
 
-- xschem/: the leaf cells; spice/: the levels above them; model/aretank.va: the
-  Verilog-A model.
+- xschem/: the leaf cells; spice/: the levels above them and the two top cells,
+  aretank.spice and aretank58.spice; model/aretank.va: the Verilog-A model, with the
+  coils' equation in model/coil.vams.
 - layout/: CELL.tcl, the six leaf cells drawn in Magic with the kit's device
   generators (the ESD diodes as the kit's own cells), one file a cell, with their shared
   helpers in draw.tcl; rhigh_marks.py: trim_bank's rhigh markers (klayout.db);
@@ -262,7 +281,9 @@ draws the cells into build/layout. One bench at one corner while designing:
   (lna_core_mirror.sp, trim_bank_q.sp, esd_clamps_drop.sp, power_clamp_on.sp,
   pad_diodes_drop.sp, gate_clamp_drop.sp); curves.tcl and linearity.tcl (the
   datasheet's curves and linearity, no row); crossings.tcl; and block benches used while
-  designing: lna_alone.sp, protect_codes.sp, pclamp_ramp.sp.
+  designing: lna_alone.sp, protect_codes.sp, pclamp_ramp.sp, and the variant's
+  lna_alone58.sp and protect_codes58.sp. Every command bench takes the product's
+  arguments --top, --f0 and --eps (benches/lib/deck.tcl); rf.tcl also --vdc (RFIN's DC).
 - benches/lib/: the benches' helper libraries, which no signoff bench names: deck.tcl
   (deck pieces shared by the command benches), rfmeas.tcl (the two-port measurements),
   hbmdeck.tcl (the HBM modes, the tables of thin-oxide devices and pad-side MIMs),
@@ -275,14 +296,20 @@ draws the cells into build/layout. One bench at one corner while designing:
   the pickable codes within eps).
 - signoff/: aretank.limits.toml (a copy of the locked limits), aretank.toml (the locked
   rows, the project's own rows on the benches and the model, two planted faults),
-  aretank_own.toml (the project's own rows), one configuration a drawn cell,
-  parts/design.toml (cells, layouts, benches, included by both aretank configurations),
+  aretank_own.toml (the project's own rows), aretank58.toml (the 5.8 GHz variant's rows
+  and its planted fault), one configuration a drawn cell, parts/cells.toml (cells and
+  layouts, included by all three), parts/design.toml and parts/design58.toml (each
+  product's benches),
   parts/crossings.toml (the crossing corners), pending.
 - tests/: tcltest files with known answers (tests/cases/), planted faults
   (tests/faults/: the tank coil's unit slip, the Cb size slip, gate_clamp's gate on
-  Lg's far end and the pad arm's up-diodes left out in circuits; a missing via column in esd_clamps, a PAD column's
+  Lg's far end and the pad arm's up-diodes left out in circuits, and aretank58's Lt
+  left at the 5.5 GHz value; a missing via column in esd_clamps, a PAD column's
   missing TopVia1 over a row in pad_diodes and a unit's missing Via2 in gate_clamp
-  in the layouts), tests/cputime.tcl (time of each
+  in the layouts), tests/coil.test (one coil's R the same in coil.spice and the
+  compiled model), tests/deck.test (the product's arguments and the top cell's
+  parameters), tests/variant58.test (the variant's block decks held to its top
+  cell), tests/cputime.tcl (time of each
   bench from the run's logs).
 - doc/: datasheet.md; design_review.rst (the review table); failures.md (design
   failures, cause and fix); plots.py, plots.md and model_plot.py with the curves they
