@@ -518,12 +518,13 @@ that a row or run shows the case and it stands in signoff/pending.
      - The 5.8 GHz variant's \|Z_ESD\| window has under 10 ohm of margin at the
        pickable set's edge (B_e about 3.2 mS).
      - serious
-     - None yet: it binds the 5.8 GHz variant (stage 6), which states its Rp floor
-       and B_e from \|Z\| = 1/√(1/Rp² + B_e²) and centres its pick before its
-       rows are claimed.
-     - *Open until the variant*: no 5.8 GHz variant exists in this tree; the item
-       stands in signoff/pending (review_f31). At 5.5 GHz the same margin is row
-       mim_zesd: at least 266.6 ohm (stage-5 run, own).
+     - The variant states its Rp floor, B_ε and B_e from \|Z\| = 1/√(1/Rp² + B_e²)
+       before its rows are claimed (datasheet section 15.4), and takes the
+       levers of F32 and F33.
+     - *Covered*: the variant's mim_zesd (aretank58.toml, 105 points): stage-6
+       runs (rf_mim of aretank58) at least 296.6 ohm at ε = 0.005 dB (ff_hot, MIM
+       nominal), Rp floor 531.9 ohm, B_e 2.91 mS there; at 5.5 GHz mim_zesd
+       holds at least 266.6 ohm.
    * - R16
      - The cdm, hbm and hbm_2k benches left out the drawn arm's wiring resistance
        (0.14–0.22 ohm a half, estimated from the drawing) while they carried the
@@ -577,3 +578,50 @@ that a row or run shows the case and it stands in signoff/pending.
        the variant's model rows (aretank58.toml: model, model_band, model_zesd_err,
        model_rp ...); stage-6 run of the variant's model bench at tt: model
        6.5e-5 dB, model_rp 565.4 ohm.
+   * - R18
+     - The 5.5 GHz product's \|Z_ESD\| margin over the MIM sweep fell to 6.6 ohm
+       (266.6 ohm at ss_cold, MIM nominal); at the variant's lower Rp the same B_e
+       would give about 260 ohm.
+     - serious for the variant
+     - The variant's window budgeted from the formula (section 15.4) with the
+       levers of F33; its B_L aimed at −1.06 mS at tt (Lg 1.81 nH, Ls 0.24 nH,
+       lna_alone58), mid-way between the two corners that bind (ff_hot, ss_cold).
+     - *Covered*: stage-6 runs (rf_mim of aretank58): 296.6 ohm at ε = 0.005 dB;
+       the first cut (B_L −0.69 mS) gave 283.8 ohm; row mim_zesd of
+       aretank58.toml in the stage-6 signoff run.
+   * - F32
+     - With Lt scaled every code keeps its detune x while \|Z\| at each code falls
+       5.3 %: stage 5's worst point would give 252.5 ohm at 5.8 GHz; B_ε is not the
+       matched-input 1.9 mS.
+     - serious
+     - The window is budgeted by protect alone over the codes, corners and MIM
+       points (protect_codes58) and by the rf bench's per-code S21 (B_ε fitted:
+       1.43–1.63 mS at 0.005 dB, 2.02–2.31 mS at 0.01 dB); the variant's floor is
+       stated with its Rp floor (531.9 ohm) and B_e.
+     - *Covered*: datasheet section 15.4 (stage-6 runs: rf_mim, protect_codes58
+       and lna_alone58 of aretank58 over the 105 points; the two block runs give
+       the rf bench's least \|Z_ESD\| to 0.2 ohm); rows mim_zesd and
+       mim_prod_zesd of aretank58.toml.
+   * - F33
+     - Of the plan's levers only ε moves the binding row; tying ε to both products
+       would put four times the test time on the 5.5 GHz product.
+     - serious
+     - ε is a per-product argument (--eps of every bench): aretank58 0.005 dB
+       (108 rounds at σ1 0.01 dB, datasheet section 9.8; a field re-trim must read
+       to the same ε, a condition of use), aretank keeps 0.01 dB. \|Z_ESD\| at
+       0.01, 0.02 and 0.05 dB printed beside the row.
+     - *Covered*: stage-6 runs (rf_mim of aretank58): 296.6 ohm at 0.005 dB,
+       267.5 at 0.01, 238.9 at 0.02, 179.1 at 0.05 (rows mim_zesd_w01, _w02, _w05,
+       printed); the production case 339.0 ohm (mim_prod_zesd); the B_L aim
+       bought 283.8 → 296.6 ohm and is spent; a bank of the variant's own was not
+       needed.
+   * - F35
+     - The variant's x* row opens unmet: the same core and arm give the same B_L
+       spread, and the pick is pinned at the bank's end at the MIM extremes.
+     - moderate
+     - Carried as at 5.5 GHz: the row cites stage 5's four attempts and the
+       variant's own trials (B_L aim, Ld 2.27 and 2.41 nH) as out_of_reach, and
+       stands in signoff/pending with its figure.
+     - *Open*: aretank58:spec:mim_xstar in signoff/pending: 50 of 105 points
+       outside ±0.5, −0.99 (ff_hot) to +2.41 (ff_cold, MIM −10 %) (stage-6 runs);
+       \|Z_ESD\| holds at every pickable code (mim_zesd).
