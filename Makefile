@@ -136,7 +136,10 @@ results:
 # its own folder under build/plots, then doc/plots.py draws doc/*.png
 # (doc/plots.md; the 2 kV PS zap and the -500 V CDM discharge among them) with
 # matplotlib from a venv under build/ that this target makes itself (the
-# Debian python3, since python3 on PATH may be a shim that needs HOME).
+# Debian python3, since python3 on PATH may be a shim that needs HOME). Then
+# the variant's: aretank58's curves bench at the five corners (5.8 GHz) into
+# build/plots/curves58, and doc/plots.py --product aretank58 draws
+# doc/s_params58.png and doc/zesd_codes58.png.
 # HBM_WAVE names another PS waveform (time, pad, X, gate) in place of the
 # hbm bench's own.
 PLOT_PYTHON ?= /usr/bin/python3
@@ -153,6 +156,8 @@ plots: netlist layout extract $(PLOTENV)/bin/python
 	signoff sim signoff/aretank_own.toml cdm_m500 --corner tt --samples 0 -j 1 --out $(PLOTRUNS)/cdm_m500
 	MPLCONFIGDIR=$(PLOTENV)/mpl $(PLOTENV)/bin/python doc/plots.py --curves $(PLOTRUNS)/curves/spec/curves --hbm-wave $(HBM_WAVE) \
 	  --hbm2k-wave $(PLOTRUNS)/hbm_2k/spec/hbm_2k/tt/hbm_ps_wave.txt --cdm-wave $(PLOTRUNS)/cdm_m500/spec/cdm_m500/tt/cdm_wave.txt --out doc
+	signoff sim signoff/aretank58.toml curves --corner tt,ss_hot,ff_cold,ss_cold,ff_hot --samples 0 -j 1 --out $(PLOTRUNS)/curves58
+	MPLCONFIGDIR=$(PLOTENV)/mpl $(PLOTENV)/bin/python doc/plots.py --curves $(PLOTRUNS)/curves58/spec/curves --product aretank58 --out doc
 
 # Recorded run (not in CI): input 1 dB compression and IIP3 at 5.5 GHz at the
 # trimmed code, at tt and ss_hot on the extracted core (benches/linearity.tcl,

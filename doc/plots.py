@@ -1,10 +1,19 @@
-# plots.py: the datasheet's curves of aretank, as small PNGs (doc/plots.md),
-# from the tables that the bench runs write into their run folders.
+# plots.py: the datasheet's curves of aretank and of its 5.8 GHz variant
+# aretank58, as small PNGs (doc/plots.md), from the tables that the bench runs
+# write into their run folders.
 #
 #   python doc/plots.py --curves RUNS/curves/spec/curves --hbm-wave FILE --out doc
+#   python doc/plots.py --curves RUNS/curves58/spec/curves --product aretank58 --out doc
 #
 # --curves   the curves bench's run folders, one a corner (CORNER/curves_*.txt,
-#            written by benches/curves.tcl under signoff sim)
+#            written by benches/curves.tcl under signoff sim, and the deck
+#            CORNER/curves.sp, whose title names the top cell and the centre)
+# --product  a variant's top cell, aretank followed by its suffix (aretank58):
+#            the variant's curves alone, s_params58.png and zesd_codes58.png,
+#            each titled with the product and the centre frequency of its run,
+#            the bars its configuration's rows (signoff/aretank58.toml); the
+#            waveform options are left out. Without it, the run must be of
+#            aretank and every waveform option is given
 # --hbm-wave time, then the pad, X and M1's gate voltages to VSS of the 1 kV
 #            PS zap (ngspice wrdata with wr_singlescale and wr_vecnames), from
 #            the hbm bench's run folder; a cells.spice beside it tells whether
@@ -21,6 +30,8 @@
 #   nf.png        NF against frequency at the trimmed code, the same corners
 #   zesd_codes.png  |Z_ESD| at 5.5 GHz against the code, the five corners, the
 #                 trimmed code of each marked
+#   s_params58.png, zesd_codes58.png  with --product aretank58: the same two
+#                 at its centre (5.8 GHz), S21 and S11 at the five corners
 #   hbm_ps.png    the 1 kV PS zap at tt: pad, X and M1's gate against time
 #   hbm_ps_2k.png the 2 kV PS zap at tt, the same
 #   cdm_m500.png  the -500 V CDM discharge at tt: pad, VDD and M1's gate
@@ -28,8 +39,10 @@
 #                 (cdm_LEVEL.png for another level's run)
 # Each picture's title names the run that made it (bench, corners, netlist,
 # date). The bars drawn are the locked rows' (signoff/aretank.limits.toml),
-# and on the CDM and 2 kV plots the project's own rows' (signoff/
-# aretank_own.toml).
+# on the CDM and 2 kV plots the project's own rows' (signoff/
+# aretank_own.toml), and on a variant's its configuration's rows. The centre
+# frequency of the bars' words, the dotted vertical and the |Z_ESD| axis is
+# the run's (the deck's title and the tables' headers, which must agree).
 # `make plots` runs the benches and this script with matplotlib from a venv
 # under build/. A missing or garbled table, corner or column stops it.
 import argparse
@@ -89,13 +102,53 @@ def read_table(path, columns):
 
 
 def run_label(head, path):
-    """(corner text, netlist, date, trimmed code) from a table's header."""
+    """(corner text, netlist, date, trimmed code, centre in GHz) from a
+    table's header."""
     m = re.match(r"bench curves, corner (\S+) \(.*\), netlist (\w+)$", head[0])
     d = re.search(r"written (\d{4}-\d\d-\d\d)", head[1]) if len(head) > 1 else None
-    c = re.match(r"trimmed code (\d)", head[2]) if len(head) > 2 else None
+    c = re.match(r"trimmed code (\d) \(the exact pick: highest S21 at (\S+) GHz\)$", head[2]) if len(head) > 2 else None
     if not (m and d and c):
-        fail(f"{path}: no bench, corner, netlist, date or code in its header")
-    return m.group(1), m.group(2), d.group(1), int(c.group(1))
+        fail(f"{path}: no bench, corner, netlist, date, code or centre in its header")
+    return m.group(1), m.group(2), d.group(1), int(c.group(1)), ghz(c.group(2), path)
+
+
+def ghz(text, path):
+    try:
+        f = float(text)
+    except ValueError:
+        fail(f"{path}: no frequency in '{text}'")
+    if not 0 < f < 100:
+        fail(f"{path}: a centre of {text} GHz")
+    return f
+
+
+def run_product(folder, corner):
+    """(top cell, centre in GHz) from the title of the deck that the curves
+    bench wrote beside its tables: '* TOP curves at CORNER, F GHz'."""
+    path = os.path.join(folder, corner, "curves.sp")
+    if not os.path.isfile(path):
+        fail(f"no deck {path}")
+    with open(path) as fh:
+        m = re.match(r"^\* (\w+) curves at (\S+), (\S+) GHz$", fh.readline().rstrip("\n"))
+    if not m:
+        fail(f"{path}: its title names no top cell, corner or centre")
+    if m.group(2) != corner:
+        fail(f"{path} is of corner {m.group(2)}")
+    return m.group(1), ghz(m.group(3), path)
+
+
+def product_rows(product):
+    """A variant's rows s21, s11 and zesd from its configuration
+    (signoff/PRODUCT.toml), the bars of its plots."""
+    path = os.path.join(ROOT, "signoff", f"{product}.toml")
+    if not os.path.isfile(path):
+        fail(f"no configuration {path} of {product}")
+    with open(path, "rb") as fh:
+        rows = {r["name"]: r for r in tomllib.load(fh).get("spec", [])}
+    for name, key in (("s21", "min"), ("s11", "max"), ("zesd", "min")):
+        if name not in rows or key not in rows[name]:
+            fail(f"{path} has no {key} for row {name}")
+    return rows
 
 
 def limits():
@@ -107,14 +160,23 @@ def limits():
     return rows
 
 
-def corner_tables(folder, corners, name, columns):
+def corner_tables(folder, corners, name, columns, product):
+    """Each corner's table NAME, of a run of PRODUCT's curves bench: the top
+    cell of every corner's deck, and one centre in every deck and header."""
     out = {}
     for c in corners:
         head, cols = read_table(os.path.join(folder, c, name), columns)
-        corner, netlist, date, code = run_label(head, os.path.join(folder, c, name))
+        corner, netlist, date, code, f0 = run_label(head, os.path.join(folder, c, name))
         if corner != c:
             fail(f"{folder}/{c}/{name} is of corner {corner}")
-        out[c] = dict(cols=cols, netlist=netlist, date=date, code=code)
+        top, deck_f0 = run_product(folder, c)
+        if top != product:
+            fail(f"{folder}/{c} is a run of {top}, not {product}")
+        if deck_f0 != f0:
+            fail(f"{folder}/{c}: the deck's centre {deck_f0:g} GHz, the table's {f0:g} GHz")
+        out[c] = dict(cols=cols, netlist=netlist, date=date, code=code, f0=f0)
+    if len({t["f0"] for t in out.values()}) != 1:
+        fail(f"{folder}: the corners' centres differ")
     return out
 
 
@@ -134,30 +196,43 @@ def save(fig, path):
     print(f"plots: wrote {path} ({size} bytes)")
 
 
-def plot_sparams(folder, out, bars):
-    t = corner_tables(folder, CORNERS_3, "curves_sparams.txt", ["f_ghz", "s21_db", "s11_db"])
+def plot_sparams(folder, out, bars, product="aretank", suffix="", corners=CORNERS_3):
+    """S21 and S11 at the trimmed code; a variant (a suffix) names its product
+    and centre in the title."""
+    t = corner_tables(folder, corners, "curves_sparams.txt", ["f_ghz", "s21_db", "s11_db"], product)
+    f0 = t[corners[0]]["f0"]
     fig, (a21, a11) = plt.subplots(1, 2, figsize=FIGSIZE)
-    for c in CORNERS_3:
+    for c in corners:
         f, s21, s11 = t[c]["cols"]
         lab = f"{c} (code {t[c]['code']})"
         a21.plot(f, s21, color=COLOURS[c], label=lab)
         a11.plot(f, s11, color=COLOURS[c], label=lab)
+    # a variant's five corners: the bars' words on a light ground where the
+    # curves cross them, and one legend, S21's, which names the same corners
+    # and codes: S11's would cover its dip
+    words = dict(fontsize=7, color="grey")
+    if suffix:
+        words["bbox"] = dict(boxstyle="square,pad=0.1", fc="white", ec="none", alpha=0.8)
     a21.axhline(bars["s21"]["min"], ls=":", color="grey")
-    a21.text(5.6, bars["s21"]["min"] - 1.2, f"row s21: >= {bars['s21']['min']} dB at 5.5 GHz", fontsize=7, color="grey")
+    a21.text(f0 + 0.1, bars["s21"]["min"] - 1.2, f"row s21: >= {bars['s21']['min']} dB at {f0:g} GHz", **words)
     a11.axhline(bars["s11"]["max"], ls=":", color="grey")
-    a11.text(3.1, bars["s11"]["max"] + 0.8, f"row s11: <= {bars['s11']['max']} dB at 5.5 GHz", fontsize=7, color="grey")
+    a11.text(3.1, bars["s11"]["max"] + 0.8, f"row s11: <= {bars['s11']['max']} dB at {f0:g} GHz", **words)
     for ax, name in ((a21, "S21 (dB)"), (a11, "S11 (dB)")):
-        ax.axvline(5.5, ls=":", color="lightgrey")
+        ax.axvline(f0, ls=":", color="lightgrey")
         ax.set_xlabel("frequency (GHz)")
         ax.set_ylabel(name)
         ax.grid(alpha=0.3)
-        ax.legend(fontsize=7)
-    fig.suptitle(f"S21 and S11 at the trimmed code; {provenance(t)}", fontsize=8)
-    save(fig, os.path.join(out, "s_params.png"))
+        if not (suffix and ax is a11):
+            ax.legend(fontsize=7)
+    what = "S21 and S11 at the trimmed code"
+    if suffix:
+        what = f"{product} at {f0:g} GHz: {what}"
+    fig.suptitle(f"{what}; {provenance(t)}", fontsize=8)
+    save(fig, os.path.join(out, f"s_params{suffix}.png"))
 
 
 def plot_nf(folder, out, bars):
-    t = corner_tables(folder, CORNERS_3, "curves_nf.txt", ["f_ghz", "nf_db"])
+    t = corner_tables(folder, CORNERS_3, "curves_nf.txt", ["f_ghz", "nf_db"], "aretank")
     fig, ax = plt.subplots(figsize=FIGSIZE)
     for c in CORNERS_3:
         f, nf = t[c]["cols"]
@@ -174,8 +249,11 @@ def plot_nf(folder, out, bars):
     save(fig, os.path.join(out, "nf.png"))
 
 
-def plot_zesd(folder, out, bars):
-    t = corner_tables(folder, CORNERS_5, "curves_zesd.txt", ["code", "zesd_ohm", "s21_db"])
+def plot_zesd(folder, out, bars, product="aretank", suffix=""):
+    """|Z_ESD| at the centre against the code; a variant (a suffix) names its
+    product and centre in the title."""
+    t = corner_tables(folder, CORNERS_5, "curves_zesd.txt", ["code", "zesd_ohm", "s21_db"], product)
+    f0 = t[CORNERS_5[0]]["f0"]
     fig, ax = plt.subplots(figsize=FIGSIZE)
     for c in CORNERS_5:
         code, z, _ = t[c]["cols"]
@@ -187,11 +265,16 @@ def plot_zesd(folder, out, bars):
     ax.axhline(bars["zesd"]["min"], ls=":", color="grey")
     ax.text(0, bars["zesd"]["min"] + 8, f"row zesd: >= {bars['zesd']['min']} ohm at the pickable codes", fontsize=7, color="grey")
     ax.set_xlabel("trim code (4 TRIM2 + 2 TRIM1 + TRIM0)")
-    ax.set_ylabel("|Z_ESD| at 5.5 GHz (ohm)")
+    ax.set_ylabel(f"|Z_ESD| at {f0:g} GHz (ohm)")
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7, ncol=5)
-    ax.set_title(f"|Z_ESD| against the code, circles: the exact pick; {provenance(t)}", fontsize=8)
-    save(fig, os.path.join(out, "zesd_codes.png"))
+    what = "|Z_ESD| against the code, circles: the exact pick"
+    if suffix:
+        what = f"{product} at {f0:g} GHz: {what}\n"
+    else:
+        what += "; "
+    ax.set_title(f"{what}{provenance(t)}", fontsize=8)
+    save(fig, os.path.join(out, f"zesd_codes{suffix}.png"))
 
 
 def read_wave(wave, columns, what):
@@ -347,13 +430,31 @@ def plot_cdm(wave, out, own):
 
 
 def main():
-    p = argparse.ArgumentParser(description="the datasheet's curves of aretank")
+    p = argparse.ArgumentParser(description="the datasheet's curves of aretank or of a variant")
     p.add_argument("--curves", required=True)
-    p.add_argument("--hbm-wave", required=True)
-    p.add_argument("--hbm2k-wave", required=True)
-    p.add_argument("--cdm-wave", required=True)
+    p.add_argument("--product")
+    p.add_argument("--hbm-wave")
+    p.add_argument("--hbm2k-wave")
+    p.add_argument("--cdm-wave")
     p.add_argument("--out", required=True)
     a = p.parse_args()
+    waves = {"--hbm-wave": a.hbm_wave, "--hbm2k-wave": a.hbm2k_wave, "--cdm-wave": a.cdm_wave}
+    if not os.path.isdir(a.out):
+        fail(f"no folder {a.out} for the PNGs")
+    if a.product is not None:
+        m = re.fullmatch(r"aretank(\w+)", a.product)
+        if not m:
+            p.error(f"--product {a.product}: not a variant's top cell (aretank followed by its suffix)")
+        given = [k for k, v in waves.items() if v is not None]
+        if given:
+            p.error(f"{', '.join(given)}: the waveform plots are aretank's; leave them out with --product")
+        rows = product_rows(a.product)
+        plot_sparams(a.curves, a.out, rows, a.product, m.group(1), CORNERS_5)
+        plot_zesd(a.curves, a.out, rows, a.product, m.group(1))
+        return
+    missing = [k for k, v in waves.items() if v is None]
+    if missing:
+        p.error(f"the arguments {', '.join(missing)} are required (or --product for a variant's curves)")
     bars = limits()
     own = own_rows()
     plot_sparams(a.curves, a.out, bars)
