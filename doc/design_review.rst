@@ -619,9 +619,9 @@ that a row or run shows the case and it stands in signoff/pending.
      - The variant's x* row opens unmet: the same core and arm give the same B_L
        spread, and the pick is pinned at the bank's end at the MIM extremes.
      - moderate
-     - Carried as at 5.5 GHz: the row cites stage 5's four attempts and the
-       variant's own trials (B_L aim, Ld 2.27 and 2.41 nH) as out_of_reach, and
-       stands in signoff/pending with its figure.
+     - Carried as at 5.5 GHz: stage 5's four attempts and the variant's own
+       trials (B_L aim, Ld 2.27 and 2.41 nH) are in doc/failures.md, cited beside
+       the row; it stands in signoff/pending with its figure.
      - *Open*: aretank58:spec:mim_xstar in signoff/pending: 50 of 105 points
        outside ±0.5, −0.99 (ff_hot) to +2.41 (ff_cold, MIM −10 %) (stage-6 runs);
        \|Z_ESD\| holds at every pickable code (mim_zesd).
