@@ -97,19 +97,27 @@ process, MIM and mismatch draw, judged at the corner.
 ## Results
 
 The figures below come from `make test` through .ci/run on a clean clone of commit
-b95e12e (2026-12-23, 13 min 10 s on 8 cores, with an empty HOME), the circuit, layout
+5ee6711 (2026-12-23, 23 min 34 s on 8 cores, with an empty HOME), the circuit, layout
 and model of this tree: every locked row on the six drawn cells' extracted netlists at
 the five corners and in 20 mismatch samples, the model rows from the model bench (the
 Verilog-A model with its parameters from block runs of the extracted cells, against the
-extracted transistors), the project's own rows over five corners times 21 MIM points and
-the CDM and 2 kV HBM rows at the five corners. Each drawn cell's own configuration (DRC,
-LVS, one or two rows, its planted layout fault) ended SIGNOFF PASS in the same run. Only
-SIGNOFF PASS is signed off: aretank ended **SIGNOFF PASS**, every locked row met and
-both of its planted circuit faults caught; aretank_own ended SIGNOFF OPEN (its planted
-faults gate_clamp_on_a and pad_diodes_up_left_out caught), with the trim pick's x*
-budget (mim_xstar) in signoff/pending after four recorded attempts and the re-matches
-of stages 4 and 5 (doc/failures.md; the row carries them as out_of_reach), its |Z_ESD|
-row over the same points met. Later commits change docs and plots only.
+extracted transistors), the project's own rows over five corners times 21 MIM points,
+both trim cases, RFIN's DC levels, and the CDM and 2 kV HBM rows at the five corners;
+and the same for the 5.8 GHz variant aretank58 (its own rows, 1 kV HBM and CDM). Each
+drawn cell's own configuration (DRC, LVS, one or two rows, its planted layout fault)
+ended SIGNOFF PASS in the same run. Only SIGNOFF PASS is signed off: aretank ended
+**SIGNOFF PASS**, every locked row met and both of its planted circuit faults caught;
+aretank_own ended SIGNOFF OPEN (its planted faults gate_clamp_on_a and
+pad_diodes_up_left_out caught), with the trim pick's x* budget (mim_xstar) in
+signoff/pending after four recorded attempts and the re-matches of stages 4 and 5
+(doc/failures.md), its |Z_ESD| row over the same points met (and the production
+case's); aretank58 ended SIGNOFF OPEN (its planted fault aretank58_lt_unscaled caught
+by zpeak_code), with its own mim_xstar in signoff/pending for the same cause, its
+|Z_ESD| rows met: at least 296.6 ohm over the 105 MIM points at ε = 0.005 dB. The
+stretch rows print the field case's |Z_ESD| at RFIN +0.2 and +0.3 V (aretank) and
++0.3 V (aretank58) under 260 ohm: outside the DC range the datasheet states (section
+12). Later commits change docs and comments only (and turn aretank_own's mim_xstar
+attempts from out_of_reach entries into a comment).
 
 <!-- results: begin -->
 The tables are written by doc/results.tcl (`make results`) from the last runs named under each. "tt" is the typical corner; "worst" is over the corners, and over the 20 mismatch samples or the MIM points where a row has them; "from" says whether the figure comes from the drawn cells' extracted netlists, from the schematic, or from the Verilog-A model (its parameters from block runs of the extracted cells, held against the extracted transistors).
@@ -120,48 +128,48 @@ From `signoff run signoff/aretank.toml` (signoff 1.6c), run on 2026-12-23, verdi
 
 | row | about | limit | tt | worst | where | from | status |
 |---|---|---|---|---|---|---|---|
-| s21 | S21 at 5.5 GHz, trimmed code | at least 11 | 15.903 dB | 14.437 dB | ss_hot | extracted | met |
-| nf | noise figure at 5.5 GHz from .noise, trimmed code | at most 4 | 2.4335 dB | 2.9211 dB | ss_hot | extracted | met |
-| s11 | S11 at 5.5 GHz, trimmed code | at most -7 | -20.339 dB | -16.959 dB | ss_cold | extracted | met |
-| zesd | \|Z\| from the pad into the tank and clamps at 5.5 GHz, trimmed code | at least 260 | 409.94 ohm | 367.83 ohm | ff_hot | extracted | met |
-| penalty | S21 of the same LNA without protection less S21 trimmed, 5.5 GHz | at most 0.8 | 0.35553 dB | 0.39043 dB | ff_hot | extracted | met |
-| penalty_mismatch | gain penalty after trim, every mismatch sample at typical | at most 0.8 |  | 0.35661 dB | tt sample 9 | extracted | met |
-| penalty_mid | gain penalty at the untrimmed mid code 4, printed beside the trimmed one | no limit | 0.34946 dB | 0.32299 to 0.38731 dB |  | extracted | measured (stretch) |
-| stability_k | least Rollett K, 0.1 to 20 GHz, every trim code | at least 1 | 1.4056 | 1.3719 | ff_cold | extracted | met |
-| stability_delta | largest Rollett \|delta\|, 0.1 to 20 GHz, every trim code | at most 1 | 0.9877 | 0.99036 | ss_cold | extracted | met |
-| nf_penalty | NF trimmed less NF of the same LNA without protection, 5.5 GHz | at most 0.5 | 0.36617 dB | 0.37997 dB | ff_hot | extracted | met (stretch) |
-| s11_band | worst S11 from 5.3 to 5.7 GHz at the one code that makes it least | at most -10 | -15.45 dB | -10.985 dB | ff_cold | extracted | met (stretch) |
-| hbm | peak input-gate voltage, 1 kV HBM into the unpowered pad, positive to VSS | at most 4 | 1.2436 V | 1.3358 V | ss_cold | extracted | met |
+| s21 | S21 at 5.5 GHz, trimmed code | at least 11 | 15.873 dB | 14.406 dB | ss_hot | extracted | met |
+| nf | noise figure at 5.5 GHz from .noise, trimmed code | at most 4 | 2.4587 dB | 2.9512 dB | ss_hot | extracted | met |
+| s11 | S11 at 5.5 GHz, trimmed code | at most -7 | -20.165 dB | -16.833 dB | ss_cold | extracted | met |
+| zesd | \|Z\| from the pad into the tank and clamps at 5.5 GHz, trimmed code | at least 260 | 409.94 ohm | 367.82 ohm | ff_hot | extracted | met |
+| penalty | S21 of the same LNA without protection less S21 trimmed, 5.5 GHz | at most 0.8 | 0.35428 dB | 0.38884 dB | ff_hot | extracted | met |
+| penalty_mismatch | gain penalty after trim, every mismatch sample at typical | at most 0.8 |  | 0.35538 dB | tt sample 9 | extracted | met |
+| penalty_mid | gain penalty at the untrimmed mid code 4, printed beside the trimmed one | no limit | 0.34827 dB | 0.32207 to 0.38576 dB |  | extracted | measured (stretch) |
+| stability_k | least Rollett K, 0.1 to 20 GHz, every trim code | at least 1 | 1.4072 | 1.3736 | ff_cold | extracted | met |
+| stability_delta | largest Rollett \|delta\|, 0.1 to 20 GHz, every trim code | at most 1 | 0.98489 | 0.98786 | ss_cold | extracted | met |
+| nf_penalty | NF trimmed less NF of the same LNA without protection, 5.5 GHz | at most 0.5 | 0.36442 dB | 0.3778 dB | ff_hot | extracted | met (stretch) |
+| s11_band | worst S11 from 5.3 to 5.7 GHz at the one code that makes it least | at most -10 | -15.372 dB | -10.981 dB | ff_cold | extracted | met (stretch) |
+| hbm | peak input-gate voltage, 1 kV HBM into the unpowered pad, positive to VSS | at most 4 | 1.3248 V | 1.423 V | ss_cold | extracted | met |
 | power | supply power after power-up, from the transient | at most 12 | 7.1236 mW | 7.1236 mW | tt | extracted | met |
 | clamp_ramp | peak power-clamp current during the 10 us supply ramp (no false trigger) | at most 100 | 1.9793 uA | 22.443 uA | ff_hot | extracted | met |
-| function_tt | whole circuit in transient after power-up and trim: 5.5 GHz gain | at least 11 | 15.774 dB | 15.774 dB | tt | extracted | met |
-| function | whole circuit in transient after power-up and trim: 5.5 GHz gain, every corner | at least 11 | 15.774 dB | 14.357 dB | ss_hot | extracted | met |
-| model | \|S21 of the Verilog-A model less S21 of the transistors\| at 5.5 GHz, trimmed code | at most 0.5 | 4.7003e-05 dB | 0.00022196 dB | ss_cold | model | met |
-| model_notank | printed reference: gain penalty of the same clamps placed on the pad without the tank (model) | no limit | 16.972 dB | 16.419 to 17.537 dB |  | model | measured (stretch) |
+| function_tt | whole circuit in transient after power-up and trim: 5.5 GHz gain | at least 11 | 15.745 dB | 15.745 dB | tt | extracted | met |
+| function | whole circuit in transient after power-up and trim: 5.5 GHz gain, every corner | at least 11 | 15.745 dB | 14.326 dB | ss_hot | extracted | met |
+| model | \|S21 of the Verilog-A model less S21 of the transistors\| at 5.5 GHz, trimmed code | at most 0.5 | 4.882e-05 dB | 0.00022195 dB | ss_cold | model | met |
+| model_notank | printed reference: gain penalty of the same clamps placed on the pad without the tank (model) | no limit | 16.943 dB | 16.394 to 17.503 dB |  | model | measured (stretch) |
 | link_closed_zero | penalty with the bench link closed in both states: must read 0.00 dB in every sample | at least -0.005, at most 0.005 |  | 0 dB | tt sample 1 | extracted | met |
 | hbm_cal_ipeak | HBM source into a short: peak current at 1 kV | at least 0.6, at most 0.74 | 0.63554 A | 0.63554 A | tt | extracted | met |
 | hbm_cal_rise | HBM source into a short: 10-90% rise time | at least 2, at most 10 | 6.3493 ns | 6.3493 ns | tt | extracted | met |
-| hbm_oxide_ps | worst thin-oxide voltage in the PS zap (every thin gate, the input gate's bar) | at most 4 | 1.2436 V | 1.3358 V | ss_cold | extracted | met |
-| hbm_oxide_ns | worst thin-oxide voltage, negative zap into RFIN, VSS grounded | at most 4 | 0.82489 V | 0.92997 V | ss_cold | extracted | met |
-| hbm_oxide_nd | worst thin-oxide voltage, negative zap into RFIN, VDD grounded | at most 4 | 1.3727 V | 1.4312 V | ss_cold | extracted | met |
-| hbm_oxide_pd | worst thin-oxide voltage, positive zap into RFIN, VDD grounded | at most 4 | 1.0612 V | 1.1198 V | ss_cold | extracted | met |
-| hbm_oxide_vddvss | worst thin-oxide voltage, positive zap into VDD, VSS grounded | at most 4 | 0.93422 V | 1.3497 V | ff_hot | extracted | met |
+| hbm_oxide_ps | worst thin-oxide voltage in the PS zap (every thin gate, the input gate's bar) | at most 4 | 1.3248 V | 1.423 V | ss_cold | extracted | met |
+| hbm_oxide_ns | worst thin-oxide voltage, negative zap into RFIN, VSS grounded | at most 4 | 0.82552 V | 0.93036 V | ss_cold | extracted | met |
+| hbm_oxide_nd | worst thin-oxide voltage, negative zap into RFIN, VDD grounded | at most 4 | 1.3747 V | 1.4327 V | ss_cold | extracted | met |
+| hbm_oxide_pd | worst thin-oxide voltage, positive zap into RFIN, VDD grounded | at most 4 | 1.1058 V | 1.1636 V | ss_cold | extracted | met |
+| hbm_oxide_vddvss | worst thin-oxide voltage, positive zap into VDD, VSS grounded | at most 4 | 0.93421 V | 1.3497 V | ff_hot | extracted | met |
 | zesd_open_pins | \|Z_ESD\| with the TRIM pins open (weak pulls to code 4), printed | no limit | 532.09 ohm | 292.89 to 532.09 ohm |  | extracted | measured (stretch) |
-| penalty_open_pins | gain penalty with the TRIM pins open (weak pulls to code 4) | at most 0.8 | 0.34984 dB | 0.38832 dB | ff_hot | extracted | met |
+| penalty_open_pins | gain penalty with the TRIM pins open (weak pulls to code 4) | at most 0.8 | 0.34864 dB | 0.38677 dB | ff_hot | extracted | met |
 | zesd_mismatch | \|Z_ESD\| at the pickable codes, 20 mismatch samples | at least 260 |  | 331.11 ohm | tt sample 12 | extracted | met |
-| s21_mismatch | S21 at the pickable codes, 20 mismatch samples | at least 11 |  | 15.655 dB | tt sample 12 | extracted | met |
-| nf_mismatch | NF at the pickable codes, 20 mismatch samples | at most 4 |  | 2.5002 dB | tt sample 12 | extracted | met |
-| s11_mismatch | S11 at the pickable codes, 20 mismatch samples | at most -7 |  | -19.968 dB | tt sample 16 | extracted | met |
+| s21_mismatch | S21 at the pickable codes, 20 mismatch samples | at least 11 |  | 15.626 dB | tt sample 12 | extracted | met |
+| nf_mismatch | NF at the pickable codes, 20 mismatch samples | at most 4 |  | 2.5251 dB | tt sample 12 | extracted | met |
+| s11_mismatch | S11 at the pickable codes, 20 mismatch samples | at most -7 |  | -19.803 dB | tt sample 16 | extracted | met |
 | stability_mu | least Edwards-Sinsky mu, 0.1 to 20 GHz, every trim code | at least 1 | 1.0091 | 1.0068 | ss_cold | extracted | met |
-| model_band | \|S21 model less S21 transistors\| at 5.0, 5.5 and 6.0 GHz, worst over the pickable codes | at most 0.5 | 0.11143 dB | 0.13446 dB | ss_hot | model | met |
+| model_band | \|S21 model less S21 transistors\| at 5.0, 5.5 and 6.0 GHz, worst over the pickable codes | at most 0.5 | 0.11129 dB | 0.13424 dB | ss_hot | model | met |
 | model_zesd_err | \|Z_ESD\| of the model against the transistors' protect alone, 5.5 GHz, worst over the eight codes | at most 10 | 0.66478 % | 0.70098 % | ss_hot | model | met |
-| model_s21 | the model's own S21 at 5.5 GHz at its own pick | at least 11 | 15.911 dB | 14.441 dB | ss_hot | model | met |
+| model_s21 | the model's own S21 at 5.5 GHz at its own pick | at least 11 | 15.882 dB | 14.41 dB | ss_hot | model | met |
 | model_zesd | the model's own \|Z_ESD\| at 5.5 GHz at its own pick | at least 260 | 597.18 ohm | 523.11 ohm | ss_cold | model | met |
 | model_rp | the model's tank Rp, 1/Re Y_ESD at its \|Z\|-peak code | at least 500 | 598.45 ohm | 575.35 ohm | ff_hot | model | met |
-| model_s11_err | \|S11 model less S11 transistors\| at 5.5 GHz, trimmed code (the model's aim) | at most 1 | 0.0044443 dB | 0.16554 dB | ff_hot | model | met (stretch) |
+| model_s11_err | \|S11 model less S11 transistors\| at 5.5 GHz, trimmed code (the model's aim) | at most 1 | 0.0040375 dB | 0.16223 dB | ff_hot | model | met (stretch) |
 | model_zpeak_code_err | the model's \|Z\|-peak code less the transistors', printed | no limit | 0 | 0 to 0 |  | model | measured (stretch) |
 | model_clamps_c | the clamps' capacitance at 5.5 GHz, printed beside model_notank | no limit | 8.2616 pF | 8.1323 to 8.418 pF |  | model | measured (stretch) |
-| model_esd_loss_share | the loss of pad_diodes and gate_clamp, which the reference LNA keeps: S21 with their conductances at zero less S21, 5.5 GHz, trimmed code (model) | no limit | 0.074279 dB | 0.06135 to 0.088382 dB |  | model | measured (stretch) |
+| model_esd_loss_share | the loss of pad_diodes and gate_clamp, which the reference LNA keeps: S21 with their conductances at zero less S21, 5.5 GHz, trimmed code (model) | no limit | 0.074212 dB | 0.061317 to 0.088258 dB |  | model | measured (stretch) |
 
 ### aretank_own
 
@@ -170,54 +178,230 @@ From `signoff run signoff/aretank_own.toml` (signoff 1.6c), run on 2026-12-23, v
 | row | about | limit | tt | worst | where | from | status |
 |---|---|---|---|---|---|---|---|
 | mim_zesd | \|Z_ESD\| at the pickable codes, MIM from -10 to +10 % at each corner | at least 260 |  | 266.62 ohm | ss_cold cap_carea=1.5000e-15 | extracted | met |
-| mim_s21 | S21 at the pickable codes, MIM from -10 to +10 % at each corner | at least 11 |  | 14.437 dB | ss_hot cap_carea=1.6500e-15 | extracted | met |
-| mim_penalty | gain penalty at the pickable codes, MIM from -10 to +10 % at each corner | at most 0.8 |  | 0.39043 dB | ff_hot cap_carea=1.3500e-15 | extracted | met |
-| mim_xstar | the S21 search's detune x* less the \|Z\| peak's, MIM from -10 to +10 % at each corner (budget of the trim pick) | at least -0.5, at most 0.5 |  | 2.145 | ff_cold cap_carea=1.3500e-15 | extracted | missed |
+| mim_s21 | S21 at the pickable codes, MIM from -10 to +10 % at each corner | at least 11 |  | 14.406 dB | ss_hot cap_carea=1.6500e-15 | extracted | met |
+| mim_penalty | gain penalty at the pickable codes, MIM from -10 to +10 % at each corner | at most 0.8 |  | 0.38884 dB | ff_hot cap_carea=1.3500e-15 | extracted | met |
+| mim_xstar | the S21 search's detune x* less the \|Z\| peak's, MIM from -10 to +10 % at each corner (budget of the trim pick) | at least -0.5, at most 0.5 |  | 2.1478 | ff_cold cap_carea=1.3500e-15 | extracted | missed |
 | mim_zpeak_code | the code of the \|Z\| peak, MIM from -10 to +10 % at each corner: the bank is centred | at least 1, at most 6 |  | 6 | tt cap_carea=1.3500e-15 | extracted | met |
 | mim_rp | the tank's parallel resistance (1/Re Y_ESD at the \|Z\| peak code), MIM from -10 to +10 % at each corner | at least 500 |  | 564.74 ohm | ss_hot cap_carea=1.3500e-15 | extracted | met |
+| prod_s21 | S21 at 5.5 GHz, the worst over the codes pickable at the test conditions (production trim: 27 C, 1.2 V, RFIN at 0 V DC), at the corner's temperature and supply | at least 11 | 15.873 dB | 14.4 dB | ss_hot | extracted | met |
+| prod_nf | NF at 5.5 GHz, the worst over the codes pickable at the test conditions (production trim: 27 C, 1.2 V, RFIN at 0 V DC), at the corner's temperature and supply | at most 4 | 2.4587 dB | 2.9875 dB | ss_hot | extracted | met |
+| prod_s11 | S11 at 5.5 GHz, the worst over the codes pickable at the test conditions (production trim: 27 C, 1.2 V, RFIN at 0 V DC), at the corner's temperature and supply | at most -7 | -20.165 dB | -16.833 dB | ss_cold | extracted | met |
+| prod_zesd | \|Z_ESD\| at 5.5 GHz, the worst over the codes pickable at the test conditions (production trim: 27 C, 1.2 V, RFIN at 0 V DC), at the corner's temperature and supply | at least 260 | 409.94 ohm | 387.5 ohm | ss_hot | extracted | met |
+| prod_penalty | gain penalty at 5.5 GHz, the worst over the codes pickable at the test conditions (production trim: 27 C, 1.2 V, RFIN at 0 V DC), at the corner's temperature and supply | at most 0.8 | 0.35428 dB | 0.38674 dB | ff_hot | extracted | met |
+| mim_prod_s21 | S21 at the codes pickable at the test conditions (production trim), MIM from -10 to +10 % at each corner | at least 11 |  | 14.4 dB | ss_hot cap_carea=1.6500e-15 | extracted | met |
+| mim_prod_zesd | \|Z_ESD\| at the codes pickable at the test conditions (production trim), MIM from -10 to +10 % at each corner | at least 260 |  | 316.12 ohm | ss_hot cap_carea=1.4550e-15 | extracted | met |
+| mim_prod_penalty | gain penalty at the codes pickable at the test conditions (production trim), MIM from -10 to +10 % at each corner | at most 0.8 |  | 0.39099 dB | ff_hot cap_carea=1.4250e-15 | extracted | met |
+| dc_p010_s21 | S21 at 5.5 GHz, RFIN at +0.1 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 11 |  | 14.408 dB | ss_hot | extracted | met |
+| dc_p010_nf | NF at 5.5 GHz, RFIN at +0.1 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 4 |  | 2.9271 dB | ss_hot | extracted | met |
+| dc_p010_s11 | S11 at 5.5 GHz, RFIN at +0.1 V DC, field case: picked with the DC on; the worst over its pickable codes | at most -7 |  | -16.931 dB | ss_cold | extracted | met |
+| dc_p010_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at +0.1 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 298.73 ohm | ff_hot | extracted | met |
+| dc_p010_penalty | gain penalty at 5.5 GHz, RFIN at +0.1 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 0.8 |  | 0.39383 dB | ff_hot | extracted | met |
+| dc_p010_prod_s21 | S21 at 5.5 GHz, RFIN at +0.1 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 11 |  | 14.39 dB | ss_hot | extracted | met |
+| dc_p010_prod_nf | NF at 5.5 GHz, RFIN at +0.1 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 4 |  | 3.0066 dB | ss_hot | extracted | met |
+| dc_p010_prod_s11 | S11 at 5.5 GHz, RFIN at +0.1 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most -7 |  | -16.931 dB | ss_cold | extracted | met |
+| dc_p010_prod_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at +0.1 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 387.04 ohm | ss_hot | extracted | met |
+| dc_p010_prod_penalty | gain penalty at 5.5 GHz, RFIN at +0.1 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 0.8 |  | 0.39264 dB | ff_hot | extracted | met |
+| dc_m015_s21 | S21 at 5.5 GHz, RFIN at -0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 11 |  | 14.406 dB | ss_hot | extracted | met |
+| dc_m015_nf | NF at 5.5 GHz, RFIN at -0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 4 |  | 2.9796 dB | ss_hot | extracted | met |
+| dc_m015_s11 | S11 at 5.5 GHz, RFIN at -0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at most -7 |  | -17.35 dB | ss_cold | extracted | met |
+| dc_m015_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at -0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 297.26 ohm | ss_cold | extracted | met |
+| dc_m015_penalty | gain penalty at 5.5 GHz, RFIN at -0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 0.8 |  | 0.39021 dB | ff_hot | extracted | met |
+| dc_m015_prod_s21 | S21 at 5.5 GHz, RFIN at -0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 11 |  | 14.406 dB | ss_hot | extracted | met |
+| dc_m015_prod_nf | NF at 5.5 GHz, RFIN at -0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 4 |  | 2.9796 dB | ss_hot | extracted | met |
+| dc_m015_prod_s11 | S11 at 5.5 GHz, RFIN at -0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most -7 |  | -16.789 dB | ss_cold | extracted | met |
+| dc_m015_prod_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at -0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 389.84 ohm | ss_hot | extracted | met |
+| dc_m015_prod_penalty | gain penalty at 5.5 GHz, RFIN at -0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 0.8 |  | 0.38198 dB | ff_hot | extracted | met |
+| dc_m030_s21 | S21 at 5.5 GHz, RFIN at -0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 11 |  | 14.398 dB | ss_hot | extracted | met |
+| dc_m030_nf | NF at 5.5 GHz, RFIN at -0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 4 |  | 3.0132 dB | ss_hot | extracted | met |
+| dc_m030_s11 | S11 at 5.5 GHz, RFIN at -0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at most -7 |  | -17.432 dB | ss_cold | extracted | met |
+| dc_m030_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at -0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 299.61 ohm | ss_cold | extracted | met |
+| dc_m030_penalty | gain penalty at 5.5 GHz, RFIN at -0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 0.8 |  | 0.37976 dB | ff_hot | extracted | met |
+| dc_m030_prod_s21 | S21 at 5.5 GHz, RFIN at -0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 11 |  | 14.398 dB | ss_hot | extracted | met |
+| dc_m030_prod_nf | NF at 5.5 GHz, RFIN at -0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 4 |  | 3.0132 dB | ss_hot | extracted | met |
+| dc_m030_prod_s11 | S11 at 5.5 GHz, RFIN at -0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most -7 |  | -16.886 dB | ss_cold | extracted | met |
+| dc_m030_prod_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at -0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 366.6 ohm | ss_hot | extracted | met |
+| dc_m030_prod_penalty | gain penalty at 5.5 GHz, RFIN at -0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 0.8 |  | 0.44018 dB | ff_hot | extracted | met |
+| dc_p015_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at +0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 296.61 ohm | ff_hot | extracted | met (stretch) |
+| dc_p015_prod_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at +0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 387.41 ohm | ss_hot | extracted | met (stretch) |
+| dc_p020_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at +0.2 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 244.46 ohm | ff_hot | extracted | missed (stretch) |
+| dc_p020_prod_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at +0.2 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 388.33 ohm | ss_hot | extracted | met (stretch) |
+| dc_p030_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at +0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 203.44 ohm | ff_hot | extracted | missed (stretch) |
+| dc_p030_prod_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at +0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 390.71 ohm | ss_hot | extracted | met (stretch) |
 | cdm_cal_ipeak | CDM source at 500 V into a 1-ohm target: peak current | at least 6 | 8.0872 A | 8.0872 A | tt | extracted | met |
 | cdm_cal_rise | CDM source at 500 V into a 1-ohm target: 10-90 % rise time | at most 250 | 118.05 ps | 118.05 ps | tt | extracted | met |
-| cdm_oxide_p250 | CDM +250 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.2495 V | 2.3934 V | ss_cold | extracted | met |
-| cdm_pad_p250 | CDM +250 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 4.4887 V | 4.458 to 4.5191 V |  | extracted | measured (stretch) |
-| cdm_vdd_p250 | CDM +250 V: peak \|V\| of VDD to VSS, printed | no limit | 0.48691 V | 0.41572 to 0.55898 V |  | extracted | measured (stretch) |
-| cdm_gate_p250 | CDM +250 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.0563 V | 1.9018 to 2.2178 V |  | extracted | measured (stretch) |
-| cdm_clamp_p250 | CDM +250 V: peak current of the power clamp cell, printed | no limit | 0.0056592 A | 0.0044157 to 0.0066098 A |  | extracted | measured (stretch) |
-| cdm_mim_cb_p250 | CDM +250 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 4.91 V | 5.046 V | ff_hot | extracted | met |
-| cdm_mim_bank_p250 | CDM +250 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 3.6701 V | 3.7236 V | ss_hot | extracted | met |
-| cdm_irev_p250 | CDM +250 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 1.4827e-10 % | 2.662e-08 % | ss_hot | extracted | met |
-| cdm_oxide_m250 | CDM -250 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.2678 V | 2.4266 V | ss_cold | extracted | met |
-| cdm_pad_m250 | CDM -250 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 4.3645 V | 4.3241 to 4.4059 V |  | extracted | measured (stretch) |
-| cdm_vdd_m250 | CDM -250 V: peak \|V\| of VDD to VSS, printed | no limit | 1.1975 V | 1.0743 to 1.3041 V |  | extracted | measured (stretch) |
-| cdm_gate_m250 | CDM -250 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.0989 V | 1.9774 to 2.2251 V |  | extracted | measured (stretch) |
-| cdm_clamp_m250 | CDM -250 V: peak current of the power clamp cell, printed | no limit | 0.52188 A | 0.49206 to 0.55255 A |  | extracted | measured (stretch) |
-| cdm_mim_cb_m250 | CDM -250 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 3.4733 V | 3.6649 V | ff_hot | extracted | met |
-| cdm_mim_bank_m250 | CDM -250 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 3.1752 V | 3.2065 V | ss_cold | extracted | met |
-| cdm_irev_m250 | CDM -250 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 3.0525e-10 % | 2.6302e-08 % | ff_hot | extracted | met |
-| cdm_oxide_p500 | CDM +500 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.6317 V | 2.7867 V | ss_cold | extracted | met |
-| cdm_pad_p500 | CDM +500 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 7.966 V | 7.9378 to 7.9945 V |  | extracted | measured (stretch) |
-| cdm_vdd_p500 | CDM +500 V: peak \|V\| of VDD to VSS, printed | no limit | 0.70562 V | 0.63314 to 0.74511 V |  | extracted | measured (stretch) |
-| cdm_gate_p500 | CDM +500 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.3436 V | 2.2208 to 2.4638 V |  | extracted | measured (stretch) |
-| cdm_clamp_p500 | CDM +500 V: peak current of the power clamp cell, printed | no limit | 0.011016 A | 0.0088601 to 0.036388 A |  | extracted | measured (stretch) |
-| cdm_mim_cb_p500 | CDM +500 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 9.7383 V | 9.9751 V | ff_hot | extracted | met |
-| cdm_mim_bank_p500 | CDM +500 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 7.1382 V | 7.1995 V | ff_hot | extracted | met |
-| cdm_irev_p500 | CDM +500 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 1.2174e-10 % | 1.3017e-08 % | ss_hot | extracted | met |
-| cdm_oxide_m500 | CDM -500 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.8336 V | 3.0272 V | ss_cold | extracted | met |
-| cdm_pad_m500 | CDM -500 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 7.7601 V | 7.7211 to 7.7988 V |  | extracted | measured (stretch) |
-| cdm_vdd_m500 | CDM -500 V: peak \|V\| of VDD to VSS, printed | no limit | 1.3557 V | 1.2249 to 1.4679 V |  | extracted | measured (stretch) |
-| cdm_gate_m500 | CDM -500 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.482 V | 2.3579 to 2.6088 V |  | extracted | measured (stretch) |
-| cdm_clamp_m500 | CDM -500 V: peak current of the power clamp cell, printed | no limit | 0.87399 A | 0.87399 to 0.91773 A |  | extracted | measured (stretch) |
-| cdm_mim_cb_m500 | CDM -500 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 8.1714 V | 8.4537 V | ff_hot | extracted | met |
-| cdm_mim_bank_m500 | CDM -500 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 5.8129 V | 5.8416 V | ss_hot | extracted | met |
-| cdm_irev_m500 | CDM -500 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 2.138e-10 % | 1.319e-08 % | ss_hot | extracted | met |
-| hbm2k_oxide_ps | 2 kV HBM, positive into RFIN, VSS grounded: worst thin-oxide voltage | at most 4 | 1.5372 V | 1.7033 V | ss_cold | extracted | met |
-| hbm2k_oxide_ns | 2 kV HBM, negative into RFIN, VSS grounded: worst thin-oxide voltage | at most 4 | 0.84219 V | 0.93272 V | ss_cold | extracted | met |
-| hbm2k_oxide_nd | 2 kV HBM, negative into RFIN, VDD grounded: worst thin-oxide voltage | at most 4 | 1.5914 V | 1.6531 V | ss_cold | extracted | met |
-| hbm2k_oxide_pd | 2 kV HBM, positive into RFIN, VDD grounded: worst thin-oxide voltage | at most 4 | 1.4291 V | 1.5119 V | ss_cold | extracted | met |
+| cdm_oxide_p250 | CDM +250 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.3371 V | 2.503 V | ss_cold | extracted | met |
+| cdm_pad_p250 | CDM +250 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 5.1572 V | 5.1247 to 5.1899 V |  | extracted | measured (stretch) |
+| cdm_vdd_p250 | CDM +250 V: peak \|V\| of VDD to VSS, printed | no limit | 0.49166 V | 0.4182 to 0.56598 V |  | extracted | measured (stretch) |
+| cdm_gate_p250 | CDM +250 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.0494 V | 1.8891 to 2.2152 V |  | extracted | measured (stretch) |
+| cdm_clamp_p250 | CDM +250 V: peak current of the power clamp cell, printed | no limit | 0.0053467 A | 0.0044532 to 0.006509 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_p250 | CDM +250 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 5.8256 V | 5.9829 V | ff_hot | extracted | met |
+| cdm_mim_bank_p250 | CDM +250 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 4.3363 V | 4.3899 V | ff_hot | extracted | met |
+| cdm_irev_p250 | CDM +250 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 1.4918e-10 % | 2.6261e-08 % | ss_hot | extracted | met |
+| cdm_oxide_m250 | CDM -250 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.3461 V | 2.5116 V | ss_cold | extracted | met |
+| cdm_pad_m250 | CDM -250 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 5.0571 V | 5.0146 to 5.1009 V |  | extracted | measured (stretch) |
+| cdm_vdd_m250 | CDM -250 V: peak \|V\| of VDD to VSS, printed | no limit | 1.2393 V | 1.1137 to 1.347 V |  | extracted | measured (stretch) |
+| cdm_gate_m250 | CDM -250 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.1838 V | 2.062 to 2.3099 V |  | extracted | measured (stretch) |
+| cdm_clamp_m250 | CDM -250 V: peak current of the power clamp cell, printed | no limit | 0.60213 A | 0.56571 to 0.63762 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_m250 | CDM -250 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 4.4241 V | 4.6348 V | ff_hot | extracted | met |
+| cdm_mim_bank_m250 | CDM -250 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 3.7216 V | 3.7505 V | ss_cold | extracted | met |
+| cdm_irev_m250 | CDM -250 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 3.1467e-10 % | 2.644e-08 % | ss_hot | extracted | met |
+| cdm_oxide_p500 | CDM +500 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.7978 V | 2.9551 V | ss_cold | extracted | met |
+| cdm_pad_p500 | CDM +500 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 9.3149 V | 9.2834 to 9.3472 V |  | extracted | measured (stretch) |
+| cdm_vdd_p500 | CDM +500 V: peak \|V\| of VDD to VSS, printed | no limit | 0.70605 V | 0.62792 to 0.74893 V |  | extracted | measured (stretch) |
+| cdm_gate_p500 | CDM +500 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.5101 V | 2.3825 to 2.6337 V |  | extracted | measured (stretch) |
+| cdm_clamp_p500 | CDM +500 V: peak current of the power clamp cell, printed | no limit | 0.01438 A | 0.0088211 to 0.035564 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_p500 | CDM +500 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 11.598 V | 11.88 V | ff_hot | extracted | met |
+| cdm_mim_bank_p500 | CDM +500 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 8.4843 V | 8.548 V | ff_hot | extracted | met |
+| cdm_irev_p500 | CDM +500 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 1.2162e-10 % | 1.3242e-08 % | ss_hot | extracted | met |
+| cdm_oxide_m500 | CDM -500 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 3.0409 V | 3.2386 V | ss_cold | extracted | met |
+| cdm_pad_m500 | CDM -500 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 9.1503 V | 9.1086 to 9.1915 V |  | extracted | measured (stretch) |
+| cdm_vdd_m500 | CDM -500 V: peak \|V\| of VDD to VSS, printed | no limit | 1.4023 V | 1.2702 to 1.5227 V |  | extracted | measured (stretch) |
+| cdm_gate_m500 | CDM -500 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.6399 V | 2.5106 to 2.7692 V |  | extracted | measured (stretch) |
+| cdm_clamp_m500 | CDM -500 V: peak current of the power clamp cell, printed | no limit | 1.0643 A | 1.0343 to 1.0885 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_m500 | CDM -500 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 10.101 V | 10.426 V | ff_hot | extracted | met |
+| cdm_mim_bank_m500 | CDM -500 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 6.974 V | 7.0127 V | ss_hot | extracted | met |
+| cdm_irev_m500 | CDM -500 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 2.1738e-10 % | 1.3275e-08 % | ss_hot | extracted | met |
+| hbm2k_oxide_ps | 2 kV HBM, positive into RFIN, VSS grounded: worst thin-oxide voltage | at most 4 | 1.5744 V | 1.7511 V | ss_cold | extracted | met |
+| hbm2k_oxide_ns | 2 kV HBM, negative into RFIN, VSS grounded: worst thin-oxide voltage | at most 4 | 0.84717 V | 0.93739 V | ss_cold | extracted | met |
+| hbm2k_oxide_nd | 2 kV HBM, negative into RFIN, VDD grounded: worst thin-oxide voltage | at most 4 | 1.5937 V | 1.6549 V | ss_cold | extracted | met |
+| hbm2k_oxide_pd | 2 kV HBM, positive into RFIN, VDD grounded: worst thin-oxide voltage | at most 4 | 1.4998 V | 1.6184 V | ss_cold | extracted | met |
 | hbm2k_oxide_vddvss | 2 kV HBM, positive into VDD, VSS grounded: worst thin-oxide voltage | at most 4 | 1.1683 V | 1.6375 V | ff_hot | extracted | met |
-| hbm2k_gate_ps | 2 kV HBM, PS: peak of M1's gate to VSS, printed | no limit | 1.5372 V | 1.3774 to 1.7033 V |  | extracted | measured (stretch) |
-| hbm2k_pad_ps | 2 kV HBM, PS: peak of the pad to VSS, printed | no limit | 2.0286 V | 1.9708 to 2.0879 V |  | extracted | measured (stretch) |
-| hbm2k_mim_cb | 2 kV HBM, worst of five modes: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 1.2278 V | 1.2901 V | ff_hot | extracted | met (stretch) |
-| hbm2k_mim_max | 2 kV HBM, worst of five modes: peak \|V\| across any pad-side MIM (Cb, C0, units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 1.9161 V | 1.9956 V | ff_cold | extracted | met (stretch) |
+| hbm2k_gate_ps | 2 kV HBM, PS: peak of M1's gate to VSS, printed | no limit | 1.5744 V | 1.4103 to 1.7511 V |  | extracted | measured (stretch) |
+| hbm2k_pad_ps | 2 kV HBM, PS: peak of the pad to VSS, printed | no limit | 2.2291 V | 2.1684 to 2.2918 V |  | extracted | measured (stretch) |
+| hbm2k_mim_cb | 2 kV HBM, worst of five modes: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 1.3711 V | 1.432 V | ff_hot | extracted | met (stretch) |
+| hbm2k_mim_max | 2 kV HBM, worst of five modes: peak \|V\| across any pad-side MIM (Cb, C0, units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 2.0382 V | 2.1187 V | ff_cold | extracted | met (stretch) |
+
+### aretank58
+
+From `signoff run signoff/aretank58.toml` (signoff 1.6c), run on 2026-12-23, verdict OPEN.
+
+| row | about | limit | tt | worst | where | from | status |
+|---|---|---|---|---|---|---|---|
+| s21 | S21 at 5.8 GHz, the worst over the pickable codes (eps 0.005 dB) | at least 11 | 15.633 dB | 14.212 dB | ss_hot | extracted | met |
+| nf | noise figure at 5.8 GHz from .noise, the worst over the pickable codes | at most 4 | 2.5352 dB | 3.0324 dB | ss_hot | extracted | met |
+| s11 | S11 at 5.8 GHz, the worst over the pickable codes | at most -7 | -19.426 dB | -15.742 dB | ss_cold | extracted | met |
+| zesd | \|Z\| from the pad into the tank and clamps at 5.8 GHz, the least over the pickable codes | at least 260 | 498.4 ohm | 434.39 ohm | ff_hot | extracted | met |
+| penalty | S21 of the same LNA without protection less S21 trimmed, 5.8 GHz, the worst over the pickable codes | at most 0.8 | 0.35858 dB | 0.39675 dB | ff_hot | extracted | met |
+| penalty_mismatch | gain penalty after trim, every mismatch sample at typical | at most 0.8 |  | 0.36044 dB | tt sample 6 | extracted | met |
+| zesd_mismatch | \|Z_ESD\| at the pickable codes, 20 mismatch samples | at least 260 |  | 388.58 ohm | tt sample 9 | extracted | met |
+| s21_mismatch | S21 at the pickable codes, 20 mismatch samples | at least 11 |  | 15.397 dB | tt sample 12 | extracted | met |
+| nf_mismatch | NF at the pickable codes, 20 mismatch samples | at most 4 |  | 2.575 dB | tt sample 12 | extracted | met |
+| s11_mismatch | S11 at the pickable codes, 20 mismatch samples | at most -7 |  | -18.803 dB | tt sample 12 | extracted | met |
+| stability_k | least Rollett K, 0.1 to 20 GHz, every trim code | at least 1 | 1.5438 | 1.5089 | ff_cold | extracted | met |
+| stability_delta | largest Rollett \|delta\|, 0.1 to 20 GHz, every trim code | at most 1 | 0.98435 | 0.98747 | ss_cold | extracted | met |
+| stability_mu | least Edwards-Sinsky mu, 0.1 to 20 GHz, every trim code | at least 1 | 1.0095 | 1.0071 | ss_cold | extracted | met |
+| penalty_mid | gain penalty at the untrimmed mid code 4, printed beside the trimmed one | no limit | 0.35858 dB | 0.33974 to 0.39659 dB |  | extracted | measured (stretch) |
+| nf_penalty | NF trimmed less NF of the same LNA without protection, 5.8 GHz | at most 0.5 | 0.34496 dB | 0.38928 dB | ff_hot | extracted | met (stretch) |
+| s11_band | worst S11 from 5.6 to 6.0 GHz at the one code that makes it least | at most -10 | -14.074 dB | -10.089 dB | ff_cold | extracted | met (stretch) |
+| zesd_open_pins | \|Z_ESD\| with the TRIM pins open (weak pulls to code 4), printed | no limit | 502.84 ohm | 277.4 to 502.84 ohm |  | extracted | measured (stretch) |
+| penalty_open_pins | gain penalty with the TRIM pins open (weak pulls to code 4) | at most 0.8 | 0.35898 dB | 0.39768 dB | ff_hot | extracted | met |
+| zesd_w01 | \|Z_ESD\| at the codes within 0.01 dB of the best S21 (a tester reading to 0.01 dB), printed | no limit | 388.38 ohm | 348.26 to 508.84 ohm |  | extracted | measured (stretch) |
+| zesd_w02 | \|Z_ESD\| at the codes within 0.02 dB of the best S21, printed | no limit | 302.01 ohm | 280.11 to 497.43 ohm |  | extracted | measured (stretch) |
+| zesd_w05 | \|Z_ESD\| at the codes within 0.05 dB of the best S21, printed | no limit | 254.51 ohm | 201.01 to 348.22 ohm |  | extracted | measured (stretch) |
+| zpeak_code | the code of the \|Z\| peak at 5.8 GHz: the bank is centred on the variant's Lt | at least 1, at most 6 | 3 | 1 | ss_cold | extracted | met |
+| hbm | peak input-gate voltage, 1 kV HBM into the unpowered pad, positive to VSS | at most 4 | 1.3024 V | 1.4022 V | ss_cold | extracted | met |
+| hbm_oxide_ps | worst thin-oxide voltage in the PS zap (every thin gate, the input gate's bar) | at most 4 | 1.3024 V | 1.4022 V | ss_cold | extracted | met |
+| hbm_oxide_ns | worst thin-oxide voltage, negative zap into RFIN, VSS grounded | at most 4 | 0.82867 V | 0.93023 V | ss_cold | extracted | met |
+| hbm_oxide_nd | worst thin-oxide voltage, negative zap into RFIN, VDD grounded | at most 4 | 1.3716 V | 1.4303 V | ss_cold | extracted | met |
+| hbm_oxide_pd | worst thin-oxide voltage, positive zap into RFIN, VDD grounded | at most 4 | 1.0802 V | 1.1382 V | ss_cold | extracted | met |
+| hbm_oxide_vddvss | worst thin-oxide voltage, positive zap into VDD, VSS grounded | at most 4 | 0.93422 V | 1.3497 V | ff_hot | extracted | met |
+| power | supply power after power-up, from the transient | at most 12 | 7.0994 mW | 7.0994 mW | tt | extracted | met |
+| clamp_ramp | peak power-clamp current during the 10 us supply ramp (no false trigger) | at most 100 | 1.9793 uA | 22.443 uA | ff_hot | extracted | met |
+| function_tt | whole circuit in transient after power-up and trim: 5.8 GHz gain | at least 11 | 15.486 dB | 15.486 dB | tt | extracted | met |
+| function | whole circuit in transient after power-up and trim: 5.8 GHz gain, every corner | at least 11 | 15.486 dB | 14.117 dB | ss_hot | extracted | met |
+| mim_zesd | \|Z_ESD\| at the pickable codes, MIM from -10 to +10 % at each corner | at least 260 |  | 296.59 ohm | ff_hot cap_carea=1.5000e-15 | extracted | met |
+| mim_s21 | S21 at the pickable codes, MIM from -10 to +10 % at each corner | at least 11 |  | 14.212 dB | ss_hot cap_carea=1.6500e-15 | extracted | met |
+| mim_penalty | gain penalty at the pickable codes, MIM from -10 to +10 % at each corner | at most 0.8 |  | 0.39675 dB | ff_hot cap_carea=1.3500e-15 | extracted | met |
+| mim_zpeak_code | the code of the \|Z\| peak, MIM from -10 to +10 % at each corner: the bank is centred | at least 1, at most 6 |  | 6 | tt cap_carea=1.3500e-15 | extracted | met |
+| mim_rp | the tank's parallel resistance (1/Re Y_ESD at the \|Z\| peak code), MIM from -10 to +10 % at each corner | at least 500 |  | 531.92 ohm | ss_hot cap_carea=1.3500e-15 | extracted | met |
+| mim_xstar | the S21 search's detune x* less the \|Z\| peak's, MIM from -10 to +10 % at each corner (budget of the trim pick) | at least -0.5, at most 0.5 |  | 2.4126 | ff_cold cap_carea=1.3500e-15 | extracted | missed |
+| mim_zesd_w01 | \|Z_ESD\| at the codes within 0.01 dB of the best S21, MIM from -10 to +10 % at each corner, printed | no limit |  | 267.49 to 508.84 ohm |  | extracted | measured (stretch) |
+| mim_zesd_w02 | \|Z_ESD\| at the codes within 0.02 dB of the best S21, MIM from -10 to +10 % at each corner, printed | no limit |  | 238.88 to 497.43 ohm |  | extracted | measured (stretch) |
+| mim_zesd_w05 | \|Z_ESD\| at the codes within 0.05 dB of the best S21, MIM from -10 to +10 % at each corner, printed | no limit |  | 179.06 to 404.37 ohm |  | extracted | measured (stretch) |
+| mim_prod_zesd | \|Z_ESD\| at the codes pickable at the test conditions (production trim), MIM from -10 to +10 % at each corner | at least 260 |  | 338.97 ohm | ff_cold cap_carea=1.5450e-15 | extracted | met |
+| mim_prod_s21 | S21 at the codes pickable at the test conditions (production trim), MIM from -10 to +10 % at each corner | at least 11 |  | 14.212 dB | ss_hot cap_carea=1.6500e-15 | extracted | met |
+| mim_prod_penalty | gain penalty at the codes pickable at the test conditions (production trim), MIM from -10 to +10 % at each corner | at most 0.8 |  | 0.39926 dB | ff_hot cap_carea=1.3950e-15 | extracted | met |
+| cdm_oxide_p250 | CDM +250 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.3442 V | 2.5067 V | ss_cold | extracted | met |
+| cdm_pad_p250 | CDM +250 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 5.1176 V | 5.0834 to 5.1522 V |  | extracted | measured (stretch) |
+| cdm_vdd_p250 | CDM +250 V: peak \|V\| of VDD to VSS, printed | no limit | 0.50434 V | 0.43466 to 0.57713 V |  | extracted | measured (stretch) |
+| cdm_gate_p250 | CDM +250 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.0417 V | 1.8871 to 2.2055 V |  | extracted | measured (stretch) |
+| cdm_clamp_p250 | CDM +250 V: peak current of the power clamp cell, printed | no limit | 0.0054434 A | 0.0046499 to 0.0066443 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_p250 | CDM +250 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 5.8767 V | 6.0161 V | ff_hot | extracted | met |
+| cdm_mim_bank_p250 | CDM +250 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 4.2967 V | 4.3512 V | ff_hot | extracted | met |
+| cdm_irev_p250 | CDM +250 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 1.5368e-10 % | 2.6074e-08 % | ss_hot | extracted | met |
+| cdm_oxide_m250 | CDM -250 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.3749 V | 2.549 V | ss_cold | extracted | met |
+| cdm_pad_m250 | CDM -250 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 5.0276 V | 4.9835 to 5.073 V |  | extracted | measured (stretch) |
+| cdm_vdd_m250 | CDM -250 V: peak \|V\| of VDD to VSS, printed | no limit | 1.2554 V | 1.1291 to 1.3634 V |  | extracted | measured (stretch) |
+| cdm_gate_m250 | CDM -250 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.1722 V | 2.052 to 2.2968 V |  | extracted | measured (stretch) |
+| cdm_clamp_m250 | CDM -250 V: peak current of the power clamp cell, printed | no limit | 0.63143 A | 0.59304 to 0.66789 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_m250 | CDM -250 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 4.4616 V | 4.658 V | ff_hot | extracted | met |
+| cdm_mim_bank_m250 | CDM -250 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 3.6352 V | 3.6644 V | ss_cold | extracted | met |
+| cdm_irev_m250 | CDM -250 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 3.165e-10 % | 2.6439e-08 % | ff_hot | extracted | met |
+| cdm_oxide_p500 | CDM +500 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.7965 V | 2.9642 V | ss_cold | extracted | met |
+| cdm_pad_p500 | CDM +500 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 9.2366 V | 9.2021 to 9.272 V |  | extracted | measured (stretch) |
+| cdm_vdd_p500 | CDM +500 V: peak \|V\| of VDD to VSS, printed | no limit | 0.72022 V | 0.65912 to 0.7589 V |  | extracted | measured (stretch) |
+| cdm_gate_p500 | CDM +500 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.4443 V | 2.3243 to 2.5782 V |  | extracted | measured (stretch) |
+| cdm_clamp_p500 | CDM +500 V: peak current of the power clamp cell, printed | no limit | 0.014243 A | 0.0096614 to 0.040963 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_p500 | CDM +500 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 11.716 V | 11.962 V | ff_hot | extracted | met |
+| cdm_mim_bank_p500 | CDM +500 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 8.4057 V | 8.4714 V | ff_hot | extracted | met |
+| cdm_irev_p500 | CDM +500 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 1.2045e-10 % | 1.2748e-08 % | ff_hot | extracted | met |
+| cdm_oxide_m500 | CDM -500 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 3.1168 V | 3.318 V | ss_cold | extracted | met |
+| cdm_pad_m500 | CDM -500 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 9.0898 V | 9.0459 to 9.133 V |  | extracted | measured (stretch) |
+| cdm_vdd_m500 | CDM -500 V: peak \|V\| of VDD to VSS, printed | no limit | 1.4232 V | 1.291 to 1.548 V |  | extracted | measured (stretch) |
+| cdm_gate_m500 | CDM -500 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.621 V | 2.4919 to 2.7502 V |  | extracted | measured (stretch) |
+| cdm_clamp_m500 | CDM -500 V: peak current of the power clamp cell, printed | no limit | 1.1378 A | 1.1059 to 1.1624 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_m500 | CDM -500 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 10.215 V | 10.506 V | ff_hot | extracted | met |
+| cdm_mim_bank_m500 | CDM -500 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 6.8173 V | 6.8577 V | ss_hot | extracted | met |
+| cdm_irev_m500 | CDM -500 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 2.1627e-10 % | 1.3252e-08 % | ss_hot | extracted | met |
+| model | \|S21 of the Verilog-A model less S21 of the transistors\| at 5.8 GHz, trimmed code | at most 0.5 | 5.944e-05 dB | 0.00028563 dB | ss_hot | model | met |
+| model_band | \|S21 model less S21 transistors\| at 5.3, 5.8 and 6.3 GHz, worst over the pickable codes | at most 0.5 | 0.10956 dB | 0.1324 dB | ss_hot | model | met |
+| model_zesd_err | \|Z_ESD\| of the model against the transistors' protect alone, 5.8 GHz, worst over the eight codes | at most 10 | 0.66433 % | 0.70353 % | ss_hot | model | met |
+| model_s21 | the model's own S21 at 5.8 GHz at its own pick | at least 11 | 15.638 dB | 14.214 dB | ss_hot | model | met |
+| model_zesd | the model's own \|Z_ESD\| at 5.8 GHz at its own pick | at least 260 | 564.2 ohm | 495.11 ohm | ff_cold | model | met |
+| model_rp | the model's tank Rp at 5.8 GHz, 1/Re Y_ESD at its \|Z\|-peak code | at least 500 | 565.42 ohm | 542.48 ohm | ff_hot | model | met |
+| model_s11_err | \|S11 model less S11 transistors\| at 5.8 GHz, trimmed code (the model's aim) | at most 1 | 0.0015337 dB | 0.06331 dB | ff_hot | model | met (stretch) |
+| model_zpeak_code_err | the model's \|Z\|-peak code less the transistors', printed | no limit | 0 | 0 to 0 |  | model | measured (stretch) |
+| prod_s21 | S21 at 5.8 GHz, the worst over the codes pickable at the test conditions (production trim: 27 C, 1.2 V, RFIN at 0 V DC), at the corner's temperature and supply | at least 11 | 15.633 dB | 14.212 dB | ss_hot | extracted | met |
+| prod_nf | NF at 5.8 GHz, the worst over the codes pickable at the test conditions (production trim: 27 C, 1.2 V, RFIN at 0 V DC), at the corner's temperature and supply | at most 4 | 2.5352 dB | 3.0324 dB | ss_hot | extracted | met |
+| prod_s11 | S11 at 5.8 GHz, the worst over the codes pickable at the test conditions (production trim: 27 C, 1.2 V, RFIN at 0 V DC), at the corner's temperature and supply | at most -7 | -19.426 dB | -15.742 dB | ss_cold | extracted | met |
+| prod_zesd | \|Z_ESD\| at 5.8 GHz, the worst over the codes pickable at the test conditions (production trim: 27 C, 1.2 V, RFIN at 0 V DC), at the corner's temperature and supply | at least 260 | 498.4 ohm | 486.29 ohm | ff_hot | extracted | met |
+| prod_penalty | gain penalty at 5.8 GHz, the worst over the codes pickable at the test conditions (production trim: 27 C, 1.2 V, RFIN at 0 V DC), at the corner's temperature and supply | at most 0.8 | 0.35858 dB | 0.39675 dB | ff_hot | extracted | met |
+| dc_p010_s21 | S21 at 5.8 GHz, RFIN at +0.1 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 11 |  | 14.214 dB | ss_hot | extracted | met |
+| dc_p010_nf | NF at 5.8 GHz, RFIN at +0.1 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 4 |  | 3.0068 dB | ss_hot | extracted | met |
+| dc_p010_s11 | S11 at 5.8 GHz, RFIN at +0.1 V DC, field case: picked with the DC on; the worst over its pickable codes | at most -7 |  | -15.802 dB | ss_cold | extracted | met |
+| dc_p010_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at +0.1 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 344.76 ohm | ff_hot | extracted | met |
+| dc_p010_penalty | gain penalty at 5.8 GHz, RFIN at +0.1 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 0.8 |  | 0.39858 dB | ff_hot | extracted | met |
+| dc_p010_prod_s21 | S21 at 5.8 GHz, RFIN at +0.1 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 11 |  | 14.208 dB | ss_hot | extracted | met |
+| dc_p010_prod_nf | NF at 5.8 GHz, RFIN at +0.1 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 4 |  | 3.0472 dB | ss_hot | extracted | met |
+| dc_p010_prod_s11 | S11 at 5.8 GHz, RFIN at +0.1 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most -7 |  | -15.802 dB | ss_cold | extracted | met |
+| dc_p010_prod_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at +0.1 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 483.83 ohm | ff_hot | extracted | met |
+| dc_p010_prod_penalty | gain penalty at 5.8 GHz, RFIN at +0.1 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 0.8 |  | 0.40309 dB | ff_hot | extracted | met |
+| dc_m015_s21 | S21 at 5.8 GHz, RFIN at -0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 11 |  | 14.214 dB | ss_hot | extracted | met |
+| dc_m015_nf | NF at 5.8 GHz, RFIN at -0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 4 |  | 3.0286 dB | ss_hot | extracted | met |
+| dc_m015_s11 | S11 at 5.8 GHz, RFIN at -0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at most -7 |  | -15.715 dB | ss_cold | extracted | met |
+| dc_m015_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at -0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 374.19 ohm | ss_cold | extracted | met |
+| dc_m015_penalty | gain penalty at 5.8 GHz, RFIN at -0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 0.8 |  | 0.39208 dB | ff_hot | extracted | met |
+| dc_m015_prod_s21 | S21 at 5.8 GHz, RFIN at -0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 11 |  | 14.214 dB | ss_hot | extracted | met |
+| dc_m015_prod_nf | NF at 5.8 GHz, RFIN at -0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 4 |  | 3.0286 dB | ss_hot | extracted | met |
+| dc_m015_prod_s11 | S11 at 5.8 GHz, RFIN at -0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most -7 |  | -15.715 dB | ss_cold | extracted | met |
+| dc_m015_prod_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at -0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 493.25 ohm | ff_hot | extracted | met |
+| dc_m015_prod_penalty | gain penalty at 5.8 GHz, RFIN at -0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 0.8 |  | 0.39129 dB | ff_hot | extracted | met |
+| dc_m030_s21 | S21 at 5.8 GHz, RFIN at -0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 11 |  | 14.204 dB | ss_hot | extracted | met |
+| dc_m030_nf | NF at 5.8 GHz, RFIN at -0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 4 |  | 3.0699 dB | ss_hot | extracted | met |
+| dc_m030_s11 | S11 at 5.8 GHz, RFIN at -0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at most -7 |  | -16.086 dB | ss_cold | extracted | met |
+| dc_m030_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at -0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 376.96 ohm | ss_cold | extracted | met |
+| dc_m030_penalty | gain penalty at 5.8 GHz, RFIN at -0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 0.8 |  | 0.38933 dB | ff_hot | extracted | met |
+| dc_m030_prod_s21 | S21 at 5.8 GHz, RFIN at -0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 11 |  | 14.204 dB | ss_hot | extracted | met |
+| dc_m030_prod_nf | NF at 5.8 GHz, RFIN at -0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 4 |  | 3.0699 dB | ss_hot | extracted | met |
+| dc_m030_prod_s11 | S11 at 5.8 GHz, RFIN at -0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most -7 |  | -15.775 dB | ss_cold | extracted | met |
+| dc_m030_prod_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at -0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 505.19 ohm | ss_cold | extracted | met |
+| dc_m030_prod_penalty | gain penalty at 5.8 GHz, RFIN at -0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 0.8 |  | 0.4143 dB | ff_hot | extracted | met |
+| dc_p015_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at +0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 341.86 ohm | ff_hot | extracted | met (stretch) |
+| dc_p015_prod_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at +0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 483.2 ohm | ff_hot | extracted | met (stretch) |
+| dc_p020_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at +0.2 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 278.12 ohm | ff_hot | extracted | met (stretch) |
+| dc_p020_prod_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at +0.2 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 483.09 ohm | ff_hot | extracted | met (stretch) |
+| dc_p030_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at +0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 192.88 ohm | ff_hot | extracted | missed (stretch) |
+| dc_p030_prod_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at +0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 483.23 ohm | ff_hot | extracted | met (stretch) |
 <!-- results: end -->
 
 ## Commands

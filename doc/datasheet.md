@@ -94,7 +94,8 @@ counts the source at 290 K whatever the corner (IEEE).
 
 The trimmed figures are each the worst over the codes that production may
 pick (every code whose S21 lies within ε = 0.01 dB of the highest; section 9).
-The runs are those of `make test` on a clean clone of commit b95e12e (section 14).
+The runs are those of `make test` on a clean clone of commit 5ee6711 (section 14).
+aretank58, the 5.8 GHz variant, takes ε = 0.005 dB (section 15).
 
 <!-- results: begin -->
 The tables are written by doc/results.tcl (`make results`) from the last runs named under each. "tt" is the typical corner; "worst" is over the corners, and over the 20 mismatch samples or the MIM points where a row has them; "from" says whether the figure comes from the drawn cells' extracted netlists, from the schematic, or from the Verilog-A model (its parameters from block runs of the extracted cells, held against the extracted transistors).
@@ -105,48 +106,48 @@ From `signoff run signoff/aretank.toml` (signoff 1.6c), run on 2026-12-23, verdi
 
 | row | about | limit | tt | worst | where | from | status |
 |---|---|---|---|---|---|---|---|
-| s21 | S21 at 5.5 GHz, trimmed code | at least 11 | 15.903 dB | 14.437 dB | ss_hot | extracted | met |
-| nf | noise figure at 5.5 GHz from .noise, trimmed code | at most 4 | 2.4335 dB | 2.9211 dB | ss_hot | extracted | met |
-| s11 | S11 at 5.5 GHz, trimmed code | at most -7 | -20.339 dB | -16.959 dB | ss_cold | extracted | met |
-| zesd | \|Z\| from the pad into the tank and clamps at 5.5 GHz, trimmed code | at least 260 | 409.94 ohm | 367.83 ohm | ff_hot | extracted | met |
-| penalty | S21 of the same LNA without protection less S21 trimmed, 5.5 GHz | at most 0.8 | 0.35553 dB | 0.39043 dB | ff_hot | extracted | met |
-| penalty_mismatch | gain penalty after trim, every mismatch sample at typical | at most 0.8 |  | 0.35661 dB | tt sample 9 | extracted | met |
-| penalty_mid | gain penalty at the untrimmed mid code 4, printed beside the trimmed one | no limit | 0.34946 dB | 0.32299 to 0.38731 dB |  | extracted | measured (stretch) |
-| stability_k | least Rollett K, 0.1 to 20 GHz, every trim code | at least 1 | 1.4056 | 1.3719 | ff_cold | extracted | met |
-| stability_delta | largest Rollett \|delta\|, 0.1 to 20 GHz, every trim code | at most 1 | 0.9877 | 0.99036 | ss_cold | extracted | met |
-| nf_penalty | NF trimmed less NF of the same LNA without protection, 5.5 GHz | at most 0.5 | 0.36617 dB | 0.37997 dB | ff_hot | extracted | met (stretch) |
-| s11_band | worst S11 from 5.3 to 5.7 GHz at the one code that makes it least | at most -10 | -15.45 dB | -10.985 dB | ff_cold | extracted | met (stretch) |
-| hbm | peak input-gate voltage, 1 kV HBM into the unpowered pad, positive to VSS | at most 4 | 1.2436 V | 1.3358 V | ss_cold | extracted | met |
+| s21 | S21 at 5.5 GHz, trimmed code | at least 11 | 15.873 dB | 14.406 dB | ss_hot | extracted | met |
+| nf | noise figure at 5.5 GHz from .noise, trimmed code | at most 4 | 2.4587 dB | 2.9512 dB | ss_hot | extracted | met |
+| s11 | S11 at 5.5 GHz, trimmed code | at most -7 | -20.165 dB | -16.833 dB | ss_cold | extracted | met |
+| zesd | \|Z\| from the pad into the tank and clamps at 5.5 GHz, trimmed code | at least 260 | 409.94 ohm | 367.82 ohm | ff_hot | extracted | met |
+| penalty | S21 of the same LNA without protection less S21 trimmed, 5.5 GHz | at most 0.8 | 0.35428 dB | 0.38884 dB | ff_hot | extracted | met |
+| penalty_mismatch | gain penalty after trim, every mismatch sample at typical | at most 0.8 |  | 0.35538 dB | tt sample 9 | extracted | met |
+| penalty_mid | gain penalty at the untrimmed mid code 4, printed beside the trimmed one | no limit | 0.34827 dB | 0.32207 to 0.38576 dB |  | extracted | measured (stretch) |
+| stability_k | least Rollett K, 0.1 to 20 GHz, every trim code | at least 1 | 1.4072 | 1.3736 | ff_cold | extracted | met |
+| stability_delta | largest Rollett \|delta\|, 0.1 to 20 GHz, every trim code | at most 1 | 0.98489 | 0.98786 | ss_cold | extracted | met |
+| nf_penalty | NF trimmed less NF of the same LNA without protection, 5.5 GHz | at most 0.5 | 0.36442 dB | 0.3778 dB | ff_hot | extracted | met (stretch) |
+| s11_band | worst S11 from 5.3 to 5.7 GHz at the one code that makes it least | at most -10 | -15.372 dB | -10.981 dB | ff_cold | extracted | met (stretch) |
+| hbm | peak input-gate voltage, 1 kV HBM into the unpowered pad, positive to VSS | at most 4 | 1.3248 V | 1.423 V | ss_cold | extracted | met |
 | power | supply power after power-up, from the transient | at most 12 | 7.1236 mW | 7.1236 mW | tt | extracted | met |
 | clamp_ramp | peak power-clamp current during the 10 us supply ramp (no false trigger) | at most 100 | 1.9793 uA | 22.443 uA | ff_hot | extracted | met |
-| function_tt | whole circuit in transient after power-up and trim: 5.5 GHz gain | at least 11 | 15.774 dB | 15.774 dB | tt | extracted | met |
-| function | whole circuit in transient after power-up and trim: 5.5 GHz gain, every corner | at least 11 | 15.774 dB | 14.357 dB | ss_hot | extracted | met |
-| model | \|S21 of the Verilog-A model less S21 of the transistors\| at 5.5 GHz, trimmed code | at most 0.5 | 4.7003e-05 dB | 0.00022196 dB | ss_cold | model | met |
-| model_notank | printed reference: gain penalty of the same clamps placed on the pad without the tank (model) | no limit | 16.972 dB | 16.419 to 17.537 dB |  | model | measured (stretch) |
+| function_tt | whole circuit in transient after power-up and trim: 5.5 GHz gain | at least 11 | 15.745 dB | 15.745 dB | tt | extracted | met |
+| function | whole circuit in transient after power-up and trim: 5.5 GHz gain, every corner | at least 11 | 15.745 dB | 14.326 dB | ss_hot | extracted | met |
+| model | \|S21 of the Verilog-A model less S21 of the transistors\| at 5.5 GHz, trimmed code | at most 0.5 | 4.882e-05 dB | 0.00022195 dB | ss_cold | model | met |
+| model_notank | printed reference: gain penalty of the same clamps placed on the pad without the tank (model) | no limit | 16.943 dB | 16.394 to 17.503 dB |  | model | measured (stretch) |
 | link_closed_zero | penalty with the bench link closed in both states: must read 0.00 dB in every sample | at least -0.005, at most 0.005 |  | 0 dB | tt sample 1 | extracted | met |
 | hbm_cal_ipeak | HBM source into a short: peak current at 1 kV | at least 0.6, at most 0.74 | 0.63554 A | 0.63554 A | tt | extracted | met |
 | hbm_cal_rise | HBM source into a short: 10-90% rise time | at least 2, at most 10 | 6.3493 ns | 6.3493 ns | tt | extracted | met |
-| hbm_oxide_ps | worst thin-oxide voltage in the PS zap (every thin gate, the input gate's bar) | at most 4 | 1.2436 V | 1.3358 V | ss_cold | extracted | met |
-| hbm_oxide_ns | worst thin-oxide voltage, negative zap into RFIN, VSS grounded | at most 4 | 0.82489 V | 0.92997 V | ss_cold | extracted | met |
-| hbm_oxide_nd | worst thin-oxide voltage, negative zap into RFIN, VDD grounded | at most 4 | 1.3727 V | 1.4312 V | ss_cold | extracted | met |
-| hbm_oxide_pd | worst thin-oxide voltage, positive zap into RFIN, VDD grounded | at most 4 | 1.0612 V | 1.1198 V | ss_cold | extracted | met |
-| hbm_oxide_vddvss | worst thin-oxide voltage, positive zap into VDD, VSS grounded | at most 4 | 0.93422 V | 1.3497 V | ff_hot | extracted | met |
+| hbm_oxide_ps | worst thin-oxide voltage in the PS zap (every thin gate, the input gate's bar) | at most 4 | 1.3248 V | 1.423 V | ss_cold | extracted | met |
+| hbm_oxide_ns | worst thin-oxide voltage, negative zap into RFIN, VSS grounded | at most 4 | 0.82552 V | 0.93036 V | ss_cold | extracted | met |
+| hbm_oxide_nd | worst thin-oxide voltage, negative zap into RFIN, VDD grounded | at most 4 | 1.3747 V | 1.4327 V | ss_cold | extracted | met |
+| hbm_oxide_pd | worst thin-oxide voltage, positive zap into RFIN, VDD grounded | at most 4 | 1.1058 V | 1.1636 V | ss_cold | extracted | met |
+| hbm_oxide_vddvss | worst thin-oxide voltage, positive zap into VDD, VSS grounded | at most 4 | 0.93421 V | 1.3497 V | ff_hot | extracted | met |
 | zesd_open_pins | \|Z_ESD\| with the TRIM pins open (weak pulls to code 4), printed | no limit | 532.09 ohm | 292.89 to 532.09 ohm |  | extracted | measured (stretch) |
-| penalty_open_pins | gain penalty with the TRIM pins open (weak pulls to code 4) | at most 0.8 | 0.34984 dB | 0.38832 dB | ff_hot | extracted | met |
+| penalty_open_pins | gain penalty with the TRIM pins open (weak pulls to code 4) | at most 0.8 | 0.34864 dB | 0.38677 dB | ff_hot | extracted | met |
 | zesd_mismatch | \|Z_ESD\| at the pickable codes, 20 mismatch samples | at least 260 |  | 331.11 ohm | tt sample 12 | extracted | met |
-| s21_mismatch | S21 at the pickable codes, 20 mismatch samples | at least 11 |  | 15.655 dB | tt sample 12 | extracted | met |
-| nf_mismatch | NF at the pickable codes, 20 mismatch samples | at most 4 |  | 2.5002 dB | tt sample 12 | extracted | met |
-| s11_mismatch | S11 at the pickable codes, 20 mismatch samples | at most -7 |  | -19.968 dB | tt sample 16 | extracted | met |
+| s21_mismatch | S21 at the pickable codes, 20 mismatch samples | at least 11 |  | 15.626 dB | tt sample 12 | extracted | met |
+| nf_mismatch | NF at the pickable codes, 20 mismatch samples | at most 4 |  | 2.5251 dB | tt sample 12 | extracted | met |
+| s11_mismatch | S11 at the pickable codes, 20 mismatch samples | at most -7 |  | -19.803 dB | tt sample 16 | extracted | met |
 | stability_mu | least Edwards-Sinsky mu, 0.1 to 20 GHz, every trim code | at least 1 | 1.0091 | 1.0068 | ss_cold | extracted | met |
-| model_band | \|S21 model less S21 transistors\| at 5.0, 5.5 and 6.0 GHz, worst over the pickable codes | at most 0.5 | 0.11143 dB | 0.13446 dB | ss_hot | model | met |
+| model_band | \|S21 model less S21 transistors\| at 5.0, 5.5 and 6.0 GHz, worst over the pickable codes | at most 0.5 | 0.11129 dB | 0.13424 dB | ss_hot | model | met |
 | model_zesd_err | \|Z_ESD\| of the model against the transistors' protect alone, 5.5 GHz, worst over the eight codes | at most 10 | 0.66478 % | 0.70098 % | ss_hot | model | met |
-| model_s21 | the model's own S21 at 5.5 GHz at its own pick | at least 11 | 15.911 dB | 14.441 dB | ss_hot | model | met |
+| model_s21 | the model's own S21 at 5.5 GHz at its own pick | at least 11 | 15.882 dB | 14.41 dB | ss_hot | model | met |
 | model_zesd | the model's own \|Z_ESD\| at 5.5 GHz at its own pick | at least 260 | 597.18 ohm | 523.11 ohm | ss_cold | model | met |
 | model_rp | the model's tank Rp, 1/Re Y_ESD at its \|Z\|-peak code | at least 500 | 598.45 ohm | 575.35 ohm | ff_hot | model | met |
-| model_s11_err | \|S11 model less S11 transistors\| at 5.5 GHz, trimmed code (the model's aim) | at most 1 | 0.0044443 dB | 0.16554 dB | ff_hot | model | met (stretch) |
+| model_s11_err | \|S11 model less S11 transistors\| at 5.5 GHz, trimmed code (the model's aim) | at most 1 | 0.0040375 dB | 0.16223 dB | ff_hot | model | met (stretch) |
 | model_zpeak_code_err | the model's \|Z\|-peak code less the transistors', printed | no limit | 0 | 0 to 0 |  | model | measured (stretch) |
 | model_clamps_c | the clamps' capacitance at 5.5 GHz, printed beside model_notank | no limit | 8.2616 pF | 8.1323 to 8.418 pF |  | model | measured (stretch) |
-| model_esd_loss_share | the loss of pad_diodes and gate_clamp, which the reference LNA keeps: S21 with their conductances at zero less S21, 5.5 GHz, trimmed code (model) | no limit | 0.074279 dB | 0.06135 to 0.088382 dB |  | model | measured (stretch) |
+| model_esd_loss_share | the loss of pad_diodes and gate_clamp, which the reference LNA keeps: S21 with their conductances at zero less S21, 5.5 GHz, trimmed code (model) | no limit | 0.074212 dB | 0.061317 to 0.088258 dB |  | model | measured (stretch) |
 
 ### aretank_own
 
@@ -155,54 +156,230 @@ From `signoff run signoff/aretank_own.toml` (signoff 1.6c), run on 2026-12-23, v
 | row | about | limit | tt | worst | where | from | status |
 |---|---|---|---|---|---|---|---|
 | mim_zesd | \|Z_ESD\| at the pickable codes, MIM from -10 to +10 % at each corner | at least 260 |  | 266.62 ohm | ss_cold cap_carea=1.5000e-15 | extracted | met |
-| mim_s21 | S21 at the pickable codes, MIM from -10 to +10 % at each corner | at least 11 |  | 14.437 dB | ss_hot cap_carea=1.6500e-15 | extracted | met |
-| mim_penalty | gain penalty at the pickable codes, MIM from -10 to +10 % at each corner | at most 0.8 |  | 0.39043 dB | ff_hot cap_carea=1.3500e-15 | extracted | met |
-| mim_xstar | the S21 search's detune x* less the \|Z\| peak's, MIM from -10 to +10 % at each corner (budget of the trim pick) | at least -0.5, at most 0.5 |  | 2.145 | ff_cold cap_carea=1.3500e-15 | extracted | missed |
+| mim_s21 | S21 at the pickable codes, MIM from -10 to +10 % at each corner | at least 11 |  | 14.406 dB | ss_hot cap_carea=1.6500e-15 | extracted | met |
+| mim_penalty | gain penalty at the pickable codes, MIM from -10 to +10 % at each corner | at most 0.8 |  | 0.38884 dB | ff_hot cap_carea=1.3500e-15 | extracted | met |
+| mim_xstar | the S21 search's detune x* less the \|Z\| peak's, MIM from -10 to +10 % at each corner (budget of the trim pick) | at least -0.5, at most 0.5 |  | 2.1478 | ff_cold cap_carea=1.3500e-15 | extracted | missed |
 | mim_zpeak_code | the code of the \|Z\| peak, MIM from -10 to +10 % at each corner: the bank is centred | at least 1, at most 6 |  | 6 | tt cap_carea=1.3500e-15 | extracted | met |
 | mim_rp | the tank's parallel resistance (1/Re Y_ESD at the \|Z\| peak code), MIM from -10 to +10 % at each corner | at least 500 |  | 564.74 ohm | ss_hot cap_carea=1.3500e-15 | extracted | met |
+| prod_s21 | S21 at 5.5 GHz, the worst over the codes pickable at the test conditions (production trim: 27 C, 1.2 V, RFIN at 0 V DC), at the corner's temperature and supply | at least 11 | 15.873 dB | 14.4 dB | ss_hot | extracted | met |
+| prod_nf | NF at 5.5 GHz, the worst over the codes pickable at the test conditions (production trim: 27 C, 1.2 V, RFIN at 0 V DC), at the corner's temperature and supply | at most 4 | 2.4587 dB | 2.9875 dB | ss_hot | extracted | met |
+| prod_s11 | S11 at 5.5 GHz, the worst over the codes pickable at the test conditions (production trim: 27 C, 1.2 V, RFIN at 0 V DC), at the corner's temperature and supply | at most -7 | -20.165 dB | -16.833 dB | ss_cold | extracted | met |
+| prod_zesd | \|Z_ESD\| at 5.5 GHz, the worst over the codes pickable at the test conditions (production trim: 27 C, 1.2 V, RFIN at 0 V DC), at the corner's temperature and supply | at least 260 | 409.94 ohm | 387.5 ohm | ss_hot | extracted | met |
+| prod_penalty | gain penalty at 5.5 GHz, the worst over the codes pickable at the test conditions (production trim: 27 C, 1.2 V, RFIN at 0 V DC), at the corner's temperature and supply | at most 0.8 | 0.35428 dB | 0.38674 dB | ff_hot | extracted | met |
+| mim_prod_s21 | S21 at the codes pickable at the test conditions (production trim), MIM from -10 to +10 % at each corner | at least 11 |  | 14.4 dB | ss_hot cap_carea=1.6500e-15 | extracted | met |
+| mim_prod_zesd | \|Z_ESD\| at the codes pickable at the test conditions (production trim), MIM from -10 to +10 % at each corner | at least 260 |  | 316.12 ohm | ss_hot cap_carea=1.4550e-15 | extracted | met |
+| mim_prod_penalty | gain penalty at the codes pickable at the test conditions (production trim), MIM from -10 to +10 % at each corner | at most 0.8 |  | 0.39099 dB | ff_hot cap_carea=1.4250e-15 | extracted | met |
+| dc_p010_s21 | S21 at 5.5 GHz, RFIN at +0.1 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 11 |  | 14.408 dB | ss_hot | extracted | met |
+| dc_p010_nf | NF at 5.5 GHz, RFIN at +0.1 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 4 |  | 2.9271 dB | ss_hot | extracted | met |
+| dc_p010_s11 | S11 at 5.5 GHz, RFIN at +0.1 V DC, field case: picked with the DC on; the worst over its pickable codes | at most -7 |  | -16.931 dB | ss_cold | extracted | met |
+| dc_p010_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at +0.1 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 298.73 ohm | ff_hot | extracted | met |
+| dc_p010_penalty | gain penalty at 5.5 GHz, RFIN at +0.1 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 0.8 |  | 0.39383 dB | ff_hot | extracted | met |
+| dc_p010_prod_s21 | S21 at 5.5 GHz, RFIN at +0.1 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 11 |  | 14.39 dB | ss_hot | extracted | met |
+| dc_p010_prod_nf | NF at 5.5 GHz, RFIN at +0.1 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 4 |  | 3.0066 dB | ss_hot | extracted | met |
+| dc_p010_prod_s11 | S11 at 5.5 GHz, RFIN at +0.1 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most -7 |  | -16.931 dB | ss_cold | extracted | met |
+| dc_p010_prod_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at +0.1 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 387.04 ohm | ss_hot | extracted | met |
+| dc_p010_prod_penalty | gain penalty at 5.5 GHz, RFIN at +0.1 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 0.8 |  | 0.39264 dB | ff_hot | extracted | met |
+| dc_m015_s21 | S21 at 5.5 GHz, RFIN at -0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 11 |  | 14.406 dB | ss_hot | extracted | met |
+| dc_m015_nf | NF at 5.5 GHz, RFIN at -0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 4 |  | 2.9796 dB | ss_hot | extracted | met |
+| dc_m015_s11 | S11 at 5.5 GHz, RFIN at -0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at most -7 |  | -17.35 dB | ss_cold | extracted | met |
+| dc_m015_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at -0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 297.26 ohm | ss_cold | extracted | met |
+| dc_m015_penalty | gain penalty at 5.5 GHz, RFIN at -0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 0.8 |  | 0.39021 dB | ff_hot | extracted | met |
+| dc_m015_prod_s21 | S21 at 5.5 GHz, RFIN at -0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 11 |  | 14.406 dB | ss_hot | extracted | met |
+| dc_m015_prod_nf | NF at 5.5 GHz, RFIN at -0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 4 |  | 2.9796 dB | ss_hot | extracted | met |
+| dc_m015_prod_s11 | S11 at 5.5 GHz, RFIN at -0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most -7 |  | -16.789 dB | ss_cold | extracted | met |
+| dc_m015_prod_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at -0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 389.84 ohm | ss_hot | extracted | met |
+| dc_m015_prod_penalty | gain penalty at 5.5 GHz, RFIN at -0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 0.8 |  | 0.38198 dB | ff_hot | extracted | met |
+| dc_m030_s21 | S21 at 5.5 GHz, RFIN at -0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 11 |  | 14.398 dB | ss_hot | extracted | met |
+| dc_m030_nf | NF at 5.5 GHz, RFIN at -0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 4 |  | 3.0132 dB | ss_hot | extracted | met |
+| dc_m030_s11 | S11 at 5.5 GHz, RFIN at -0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at most -7 |  | -17.432 dB | ss_cold | extracted | met |
+| dc_m030_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at -0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 299.61 ohm | ss_cold | extracted | met |
+| dc_m030_penalty | gain penalty at 5.5 GHz, RFIN at -0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 0.8 |  | 0.37976 dB | ff_hot | extracted | met |
+| dc_m030_prod_s21 | S21 at 5.5 GHz, RFIN at -0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 11 |  | 14.398 dB | ss_hot | extracted | met |
+| dc_m030_prod_nf | NF at 5.5 GHz, RFIN at -0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 4 |  | 3.0132 dB | ss_hot | extracted | met |
+| dc_m030_prod_s11 | S11 at 5.5 GHz, RFIN at -0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most -7 |  | -16.886 dB | ss_cold | extracted | met |
+| dc_m030_prod_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at -0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 366.6 ohm | ss_hot | extracted | met |
+| dc_m030_prod_penalty | gain penalty at 5.5 GHz, RFIN at -0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 0.8 |  | 0.44018 dB | ff_hot | extracted | met |
+| dc_p015_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at +0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 296.61 ohm | ff_hot | extracted | met (stretch) |
+| dc_p015_prod_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at +0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 387.41 ohm | ss_hot | extracted | met (stretch) |
+| dc_p020_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at +0.2 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 244.46 ohm | ff_hot | extracted | missed (stretch) |
+| dc_p020_prod_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at +0.2 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 388.33 ohm | ss_hot | extracted | met (stretch) |
+| dc_p030_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at +0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 203.44 ohm | ff_hot | extracted | missed (stretch) |
+| dc_p030_prod_zesd | \|Z_ESD\| at 5.5 GHz, RFIN at +0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 390.71 ohm | ss_hot | extracted | met (stretch) |
 | cdm_cal_ipeak | CDM source at 500 V into a 1-ohm target: peak current | at least 6 | 8.0872 A | 8.0872 A | tt | extracted | met |
 | cdm_cal_rise | CDM source at 500 V into a 1-ohm target: 10-90 % rise time | at most 250 | 118.05 ps | 118.05 ps | tt | extracted | met |
-| cdm_oxide_p250 | CDM +250 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.2495 V | 2.3934 V | ss_cold | extracted | met |
-| cdm_pad_p250 | CDM +250 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 4.4887 V | 4.458 to 4.5191 V |  | extracted | measured (stretch) |
-| cdm_vdd_p250 | CDM +250 V: peak \|V\| of VDD to VSS, printed | no limit | 0.48691 V | 0.41572 to 0.55898 V |  | extracted | measured (stretch) |
-| cdm_gate_p250 | CDM +250 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.0563 V | 1.9018 to 2.2178 V |  | extracted | measured (stretch) |
-| cdm_clamp_p250 | CDM +250 V: peak current of the power clamp cell, printed | no limit | 0.0056592 A | 0.0044157 to 0.0066098 A |  | extracted | measured (stretch) |
-| cdm_mim_cb_p250 | CDM +250 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 4.91 V | 5.046 V | ff_hot | extracted | met |
-| cdm_mim_bank_p250 | CDM +250 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 3.6701 V | 3.7236 V | ss_hot | extracted | met |
-| cdm_irev_p250 | CDM +250 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 1.4827e-10 % | 2.662e-08 % | ss_hot | extracted | met |
-| cdm_oxide_m250 | CDM -250 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.2678 V | 2.4266 V | ss_cold | extracted | met |
-| cdm_pad_m250 | CDM -250 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 4.3645 V | 4.3241 to 4.4059 V |  | extracted | measured (stretch) |
-| cdm_vdd_m250 | CDM -250 V: peak \|V\| of VDD to VSS, printed | no limit | 1.1975 V | 1.0743 to 1.3041 V |  | extracted | measured (stretch) |
-| cdm_gate_m250 | CDM -250 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.0989 V | 1.9774 to 2.2251 V |  | extracted | measured (stretch) |
-| cdm_clamp_m250 | CDM -250 V: peak current of the power clamp cell, printed | no limit | 0.52188 A | 0.49206 to 0.55255 A |  | extracted | measured (stretch) |
-| cdm_mim_cb_m250 | CDM -250 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 3.4733 V | 3.6649 V | ff_hot | extracted | met |
-| cdm_mim_bank_m250 | CDM -250 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 3.1752 V | 3.2065 V | ss_cold | extracted | met |
-| cdm_irev_m250 | CDM -250 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 3.0525e-10 % | 2.6302e-08 % | ff_hot | extracted | met |
-| cdm_oxide_p500 | CDM +500 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.6317 V | 2.7867 V | ss_cold | extracted | met |
-| cdm_pad_p500 | CDM +500 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 7.966 V | 7.9378 to 7.9945 V |  | extracted | measured (stretch) |
-| cdm_vdd_p500 | CDM +500 V: peak \|V\| of VDD to VSS, printed | no limit | 0.70562 V | 0.63314 to 0.74511 V |  | extracted | measured (stretch) |
-| cdm_gate_p500 | CDM +500 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.3436 V | 2.2208 to 2.4638 V |  | extracted | measured (stretch) |
-| cdm_clamp_p500 | CDM +500 V: peak current of the power clamp cell, printed | no limit | 0.011016 A | 0.0088601 to 0.036388 A |  | extracted | measured (stretch) |
-| cdm_mim_cb_p500 | CDM +500 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 9.7383 V | 9.9751 V | ff_hot | extracted | met |
-| cdm_mim_bank_p500 | CDM +500 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 7.1382 V | 7.1995 V | ff_hot | extracted | met |
-| cdm_irev_p500 | CDM +500 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 1.2174e-10 % | 1.3017e-08 % | ss_hot | extracted | met |
-| cdm_oxide_m500 | CDM -500 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.8336 V | 3.0272 V | ss_cold | extracted | met |
-| cdm_pad_m500 | CDM -500 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 7.7601 V | 7.7211 to 7.7988 V |  | extracted | measured (stretch) |
-| cdm_vdd_m500 | CDM -500 V: peak \|V\| of VDD to VSS, printed | no limit | 1.3557 V | 1.2249 to 1.4679 V |  | extracted | measured (stretch) |
-| cdm_gate_m500 | CDM -500 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.482 V | 2.3579 to 2.6088 V |  | extracted | measured (stretch) |
-| cdm_clamp_m500 | CDM -500 V: peak current of the power clamp cell, printed | no limit | 0.87399 A | 0.87399 to 0.91773 A |  | extracted | measured (stretch) |
-| cdm_mim_cb_m500 | CDM -500 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 8.1714 V | 8.4537 V | ff_hot | extracted | met |
-| cdm_mim_bank_m500 | CDM -500 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 5.8129 V | 5.8416 V | ss_hot | extracted | met |
-| cdm_irev_m500 | CDM -500 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 2.138e-10 % | 1.319e-08 % | ss_hot | extracted | met |
-| hbm2k_oxide_ps | 2 kV HBM, positive into RFIN, VSS grounded: worst thin-oxide voltage | at most 4 | 1.5372 V | 1.7033 V | ss_cold | extracted | met |
-| hbm2k_oxide_ns | 2 kV HBM, negative into RFIN, VSS grounded: worst thin-oxide voltage | at most 4 | 0.84219 V | 0.93272 V | ss_cold | extracted | met |
-| hbm2k_oxide_nd | 2 kV HBM, negative into RFIN, VDD grounded: worst thin-oxide voltage | at most 4 | 1.5914 V | 1.6531 V | ss_cold | extracted | met |
-| hbm2k_oxide_pd | 2 kV HBM, positive into RFIN, VDD grounded: worst thin-oxide voltage | at most 4 | 1.4291 V | 1.5119 V | ss_cold | extracted | met |
+| cdm_oxide_p250 | CDM +250 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.3371 V | 2.503 V | ss_cold | extracted | met |
+| cdm_pad_p250 | CDM +250 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 5.1572 V | 5.1247 to 5.1899 V |  | extracted | measured (stretch) |
+| cdm_vdd_p250 | CDM +250 V: peak \|V\| of VDD to VSS, printed | no limit | 0.49166 V | 0.4182 to 0.56598 V |  | extracted | measured (stretch) |
+| cdm_gate_p250 | CDM +250 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.0494 V | 1.8891 to 2.2152 V |  | extracted | measured (stretch) |
+| cdm_clamp_p250 | CDM +250 V: peak current of the power clamp cell, printed | no limit | 0.0053467 A | 0.0044532 to 0.006509 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_p250 | CDM +250 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 5.8256 V | 5.9829 V | ff_hot | extracted | met |
+| cdm_mim_bank_p250 | CDM +250 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 4.3363 V | 4.3899 V | ff_hot | extracted | met |
+| cdm_irev_p250 | CDM +250 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 1.4918e-10 % | 2.6261e-08 % | ss_hot | extracted | met |
+| cdm_oxide_m250 | CDM -250 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.3461 V | 2.5116 V | ss_cold | extracted | met |
+| cdm_pad_m250 | CDM -250 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 5.0571 V | 5.0146 to 5.1009 V |  | extracted | measured (stretch) |
+| cdm_vdd_m250 | CDM -250 V: peak \|V\| of VDD to VSS, printed | no limit | 1.2393 V | 1.1137 to 1.347 V |  | extracted | measured (stretch) |
+| cdm_gate_m250 | CDM -250 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.1838 V | 2.062 to 2.3099 V |  | extracted | measured (stretch) |
+| cdm_clamp_m250 | CDM -250 V: peak current of the power clamp cell, printed | no limit | 0.60213 A | 0.56571 to 0.63762 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_m250 | CDM -250 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 4.4241 V | 4.6348 V | ff_hot | extracted | met |
+| cdm_mim_bank_m250 | CDM -250 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 3.7216 V | 3.7505 V | ss_cold | extracted | met |
+| cdm_irev_m250 | CDM -250 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 3.1467e-10 % | 2.644e-08 % | ss_hot | extracted | met |
+| cdm_oxide_p500 | CDM +500 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.7978 V | 2.9551 V | ss_cold | extracted | met |
+| cdm_pad_p500 | CDM +500 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 9.3149 V | 9.2834 to 9.3472 V |  | extracted | measured (stretch) |
+| cdm_vdd_p500 | CDM +500 V: peak \|V\| of VDD to VSS, printed | no limit | 0.70605 V | 0.62792 to 0.74893 V |  | extracted | measured (stretch) |
+| cdm_gate_p500 | CDM +500 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.5101 V | 2.3825 to 2.6337 V |  | extracted | measured (stretch) |
+| cdm_clamp_p500 | CDM +500 V: peak current of the power clamp cell, printed | no limit | 0.01438 A | 0.0088211 to 0.035564 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_p500 | CDM +500 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 11.598 V | 11.88 V | ff_hot | extracted | met |
+| cdm_mim_bank_p500 | CDM +500 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 8.4843 V | 8.548 V | ff_hot | extracted | met |
+| cdm_irev_p500 | CDM +500 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 1.2162e-10 % | 1.3242e-08 % | ss_hot | extracted | met |
+| cdm_oxide_m500 | CDM -500 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 3.0409 V | 3.2386 V | ss_cold | extracted | met |
+| cdm_pad_m500 | CDM -500 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 9.1503 V | 9.1086 to 9.1915 V |  | extracted | measured (stretch) |
+| cdm_vdd_m500 | CDM -500 V: peak \|V\| of VDD to VSS, printed | no limit | 1.4023 V | 1.2702 to 1.5227 V |  | extracted | measured (stretch) |
+| cdm_gate_m500 | CDM -500 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.6399 V | 2.5106 to 2.7692 V |  | extracted | measured (stretch) |
+| cdm_clamp_m500 | CDM -500 V: peak current of the power clamp cell, printed | no limit | 1.0643 A | 1.0343 to 1.0885 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_m500 | CDM -500 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 10.101 V | 10.426 V | ff_hot | extracted | met |
+| cdm_mim_bank_m500 | CDM -500 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 6.974 V | 7.0127 V | ss_hot | extracted | met |
+| cdm_irev_m500 | CDM -500 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 2.1738e-10 % | 1.3275e-08 % | ss_hot | extracted | met |
+| hbm2k_oxide_ps | 2 kV HBM, positive into RFIN, VSS grounded: worst thin-oxide voltage | at most 4 | 1.5744 V | 1.7511 V | ss_cold | extracted | met |
+| hbm2k_oxide_ns | 2 kV HBM, negative into RFIN, VSS grounded: worst thin-oxide voltage | at most 4 | 0.84717 V | 0.93739 V | ss_cold | extracted | met |
+| hbm2k_oxide_nd | 2 kV HBM, negative into RFIN, VDD grounded: worst thin-oxide voltage | at most 4 | 1.5937 V | 1.6549 V | ss_cold | extracted | met |
+| hbm2k_oxide_pd | 2 kV HBM, positive into RFIN, VDD grounded: worst thin-oxide voltage | at most 4 | 1.4998 V | 1.6184 V | ss_cold | extracted | met |
 | hbm2k_oxide_vddvss | 2 kV HBM, positive into VDD, VSS grounded: worst thin-oxide voltage | at most 4 | 1.1683 V | 1.6375 V | ff_hot | extracted | met |
-| hbm2k_gate_ps | 2 kV HBM, PS: peak of M1's gate to VSS, printed | no limit | 1.5372 V | 1.3774 to 1.7033 V |  | extracted | measured (stretch) |
-| hbm2k_pad_ps | 2 kV HBM, PS: peak of the pad to VSS, printed | no limit | 2.0286 V | 1.9708 to 2.0879 V |  | extracted | measured (stretch) |
-| hbm2k_mim_cb | 2 kV HBM, worst of five modes: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 1.2278 V | 1.2901 V | ff_hot | extracted | met (stretch) |
-| hbm2k_mim_max | 2 kV HBM, worst of five modes: peak \|V\| across any pad-side MIM (Cb, C0, units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 1.9161 V | 1.9956 V | ff_cold | extracted | met (stretch) |
+| hbm2k_gate_ps | 2 kV HBM, PS: peak of M1's gate to VSS, printed | no limit | 1.5744 V | 1.4103 to 1.7511 V |  | extracted | measured (stretch) |
+| hbm2k_pad_ps | 2 kV HBM, PS: peak of the pad to VSS, printed | no limit | 2.2291 V | 2.1684 to 2.2918 V |  | extracted | measured (stretch) |
+| hbm2k_mim_cb | 2 kV HBM, worst of five modes: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 1.3711 V | 1.432 V | ff_hot | extracted | met (stretch) |
+| hbm2k_mim_max | 2 kV HBM, worst of five modes: peak \|V\| across any pad-side MIM (Cb, C0, units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 2.0382 V | 2.1187 V | ff_cold | extracted | met (stretch) |
+
+### aretank58
+
+From `signoff run signoff/aretank58.toml` (signoff 1.6c), run on 2026-12-23, verdict OPEN.
+
+| row | about | limit | tt | worst | where | from | status |
+|---|---|---|---|---|---|---|---|
+| s21 | S21 at 5.8 GHz, the worst over the pickable codes (eps 0.005 dB) | at least 11 | 15.633 dB | 14.212 dB | ss_hot | extracted | met |
+| nf | noise figure at 5.8 GHz from .noise, the worst over the pickable codes | at most 4 | 2.5352 dB | 3.0324 dB | ss_hot | extracted | met |
+| s11 | S11 at 5.8 GHz, the worst over the pickable codes | at most -7 | -19.426 dB | -15.742 dB | ss_cold | extracted | met |
+| zesd | \|Z\| from the pad into the tank and clamps at 5.8 GHz, the least over the pickable codes | at least 260 | 498.4 ohm | 434.39 ohm | ff_hot | extracted | met |
+| penalty | S21 of the same LNA without protection less S21 trimmed, 5.8 GHz, the worst over the pickable codes | at most 0.8 | 0.35858 dB | 0.39675 dB | ff_hot | extracted | met |
+| penalty_mismatch | gain penalty after trim, every mismatch sample at typical | at most 0.8 |  | 0.36044 dB | tt sample 6 | extracted | met |
+| zesd_mismatch | \|Z_ESD\| at the pickable codes, 20 mismatch samples | at least 260 |  | 388.58 ohm | tt sample 9 | extracted | met |
+| s21_mismatch | S21 at the pickable codes, 20 mismatch samples | at least 11 |  | 15.397 dB | tt sample 12 | extracted | met |
+| nf_mismatch | NF at the pickable codes, 20 mismatch samples | at most 4 |  | 2.575 dB | tt sample 12 | extracted | met |
+| s11_mismatch | S11 at the pickable codes, 20 mismatch samples | at most -7 |  | -18.803 dB | tt sample 12 | extracted | met |
+| stability_k | least Rollett K, 0.1 to 20 GHz, every trim code | at least 1 | 1.5438 | 1.5089 | ff_cold | extracted | met |
+| stability_delta | largest Rollett \|delta\|, 0.1 to 20 GHz, every trim code | at most 1 | 0.98435 | 0.98747 | ss_cold | extracted | met |
+| stability_mu | least Edwards-Sinsky mu, 0.1 to 20 GHz, every trim code | at least 1 | 1.0095 | 1.0071 | ss_cold | extracted | met |
+| penalty_mid | gain penalty at the untrimmed mid code 4, printed beside the trimmed one | no limit | 0.35858 dB | 0.33974 to 0.39659 dB |  | extracted | measured (stretch) |
+| nf_penalty | NF trimmed less NF of the same LNA without protection, 5.8 GHz | at most 0.5 | 0.34496 dB | 0.38928 dB | ff_hot | extracted | met (stretch) |
+| s11_band | worst S11 from 5.6 to 6.0 GHz at the one code that makes it least | at most -10 | -14.074 dB | -10.089 dB | ff_cold | extracted | met (stretch) |
+| zesd_open_pins | \|Z_ESD\| with the TRIM pins open (weak pulls to code 4), printed | no limit | 502.84 ohm | 277.4 to 502.84 ohm |  | extracted | measured (stretch) |
+| penalty_open_pins | gain penalty with the TRIM pins open (weak pulls to code 4) | at most 0.8 | 0.35898 dB | 0.39768 dB | ff_hot | extracted | met |
+| zesd_w01 | \|Z_ESD\| at the codes within 0.01 dB of the best S21 (a tester reading to 0.01 dB), printed | no limit | 388.38 ohm | 348.26 to 508.84 ohm |  | extracted | measured (stretch) |
+| zesd_w02 | \|Z_ESD\| at the codes within 0.02 dB of the best S21, printed | no limit | 302.01 ohm | 280.11 to 497.43 ohm |  | extracted | measured (stretch) |
+| zesd_w05 | \|Z_ESD\| at the codes within 0.05 dB of the best S21, printed | no limit | 254.51 ohm | 201.01 to 348.22 ohm |  | extracted | measured (stretch) |
+| zpeak_code | the code of the \|Z\| peak at 5.8 GHz: the bank is centred on the variant's Lt | at least 1, at most 6 | 3 | 1 | ss_cold | extracted | met |
+| hbm | peak input-gate voltage, 1 kV HBM into the unpowered pad, positive to VSS | at most 4 | 1.3024 V | 1.4022 V | ss_cold | extracted | met |
+| hbm_oxide_ps | worst thin-oxide voltage in the PS zap (every thin gate, the input gate's bar) | at most 4 | 1.3024 V | 1.4022 V | ss_cold | extracted | met |
+| hbm_oxide_ns | worst thin-oxide voltage, negative zap into RFIN, VSS grounded | at most 4 | 0.82867 V | 0.93023 V | ss_cold | extracted | met |
+| hbm_oxide_nd | worst thin-oxide voltage, negative zap into RFIN, VDD grounded | at most 4 | 1.3716 V | 1.4303 V | ss_cold | extracted | met |
+| hbm_oxide_pd | worst thin-oxide voltage, positive zap into RFIN, VDD grounded | at most 4 | 1.0802 V | 1.1382 V | ss_cold | extracted | met |
+| hbm_oxide_vddvss | worst thin-oxide voltage, positive zap into VDD, VSS grounded | at most 4 | 0.93422 V | 1.3497 V | ff_hot | extracted | met |
+| power | supply power after power-up, from the transient | at most 12 | 7.0994 mW | 7.0994 mW | tt | extracted | met |
+| clamp_ramp | peak power-clamp current during the 10 us supply ramp (no false trigger) | at most 100 | 1.9793 uA | 22.443 uA | ff_hot | extracted | met |
+| function_tt | whole circuit in transient after power-up and trim: 5.8 GHz gain | at least 11 | 15.486 dB | 15.486 dB | tt | extracted | met |
+| function | whole circuit in transient after power-up and trim: 5.8 GHz gain, every corner | at least 11 | 15.486 dB | 14.117 dB | ss_hot | extracted | met |
+| mim_zesd | \|Z_ESD\| at the pickable codes, MIM from -10 to +10 % at each corner | at least 260 |  | 296.59 ohm | ff_hot cap_carea=1.5000e-15 | extracted | met |
+| mim_s21 | S21 at the pickable codes, MIM from -10 to +10 % at each corner | at least 11 |  | 14.212 dB | ss_hot cap_carea=1.6500e-15 | extracted | met |
+| mim_penalty | gain penalty at the pickable codes, MIM from -10 to +10 % at each corner | at most 0.8 |  | 0.39675 dB | ff_hot cap_carea=1.3500e-15 | extracted | met |
+| mim_zpeak_code | the code of the \|Z\| peak, MIM from -10 to +10 % at each corner: the bank is centred | at least 1, at most 6 |  | 6 | tt cap_carea=1.3500e-15 | extracted | met |
+| mim_rp | the tank's parallel resistance (1/Re Y_ESD at the \|Z\| peak code), MIM from -10 to +10 % at each corner | at least 500 |  | 531.92 ohm | ss_hot cap_carea=1.3500e-15 | extracted | met |
+| mim_xstar | the S21 search's detune x* less the \|Z\| peak's, MIM from -10 to +10 % at each corner (budget of the trim pick) | at least -0.5, at most 0.5 |  | 2.4126 | ff_cold cap_carea=1.3500e-15 | extracted | missed |
+| mim_zesd_w01 | \|Z_ESD\| at the codes within 0.01 dB of the best S21, MIM from -10 to +10 % at each corner, printed | no limit |  | 267.49 to 508.84 ohm |  | extracted | measured (stretch) |
+| mim_zesd_w02 | \|Z_ESD\| at the codes within 0.02 dB of the best S21, MIM from -10 to +10 % at each corner, printed | no limit |  | 238.88 to 497.43 ohm |  | extracted | measured (stretch) |
+| mim_zesd_w05 | \|Z_ESD\| at the codes within 0.05 dB of the best S21, MIM from -10 to +10 % at each corner, printed | no limit |  | 179.06 to 404.37 ohm |  | extracted | measured (stretch) |
+| mim_prod_zesd | \|Z_ESD\| at the codes pickable at the test conditions (production trim), MIM from -10 to +10 % at each corner | at least 260 |  | 338.97 ohm | ff_cold cap_carea=1.5450e-15 | extracted | met |
+| mim_prod_s21 | S21 at the codes pickable at the test conditions (production trim), MIM from -10 to +10 % at each corner | at least 11 |  | 14.212 dB | ss_hot cap_carea=1.6500e-15 | extracted | met |
+| mim_prod_penalty | gain penalty at the codes pickable at the test conditions (production trim), MIM from -10 to +10 % at each corner | at most 0.8 |  | 0.39926 dB | ff_hot cap_carea=1.3950e-15 | extracted | met |
+| cdm_oxide_p250 | CDM +250 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.3442 V | 2.5067 V | ss_cold | extracted | met |
+| cdm_pad_p250 | CDM +250 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 5.1176 V | 5.0834 to 5.1522 V |  | extracted | measured (stretch) |
+| cdm_vdd_p250 | CDM +250 V: peak \|V\| of VDD to VSS, printed | no limit | 0.50434 V | 0.43466 to 0.57713 V |  | extracted | measured (stretch) |
+| cdm_gate_p250 | CDM +250 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.0417 V | 1.8871 to 2.2055 V |  | extracted | measured (stretch) |
+| cdm_clamp_p250 | CDM +250 V: peak current of the power clamp cell, printed | no limit | 0.0054434 A | 0.0046499 to 0.0066443 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_p250 | CDM +250 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 5.8767 V | 6.0161 V | ff_hot | extracted | met |
+| cdm_mim_bank_p250 | CDM +250 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 4.2967 V | 4.3512 V | ff_hot | extracted | met |
+| cdm_irev_p250 | CDM +250 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 1.5368e-10 % | 2.6074e-08 % | ss_hot | extracted | met |
+| cdm_oxide_m250 | CDM -250 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.3749 V | 2.549 V | ss_cold | extracted | met |
+| cdm_pad_m250 | CDM -250 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 5.0276 V | 4.9835 to 5.073 V |  | extracted | measured (stretch) |
+| cdm_vdd_m250 | CDM -250 V: peak \|V\| of VDD to VSS, printed | no limit | 1.2554 V | 1.1291 to 1.3634 V |  | extracted | measured (stretch) |
+| cdm_gate_m250 | CDM -250 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.1722 V | 2.052 to 2.2968 V |  | extracted | measured (stretch) |
+| cdm_clamp_m250 | CDM -250 V: peak current of the power clamp cell, printed | no limit | 0.63143 A | 0.59304 to 0.66789 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_m250 | CDM -250 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 4.4616 V | 4.658 V | ff_hot | extracted | met |
+| cdm_mim_bank_m250 | CDM -250 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 3.6352 V | 3.6644 V | ss_cold | extracted | met |
+| cdm_irev_m250 | CDM -250 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 3.165e-10 % | 2.6439e-08 % | ff_hot | extracted | met |
+| cdm_oxide_p500 | CDM +500 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 2.7965 V | 2.9642 V | ss_cold | extracted | met |
+| cdm_pad_p500 | CDM +500 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 9.2366 V | 9.2021 to 9.272 V |  | extracted | measured (stretch) |
+| cdm_vdd_p500 | CDM +500 V: peak \|V\| of VDD to VSS, printed | no limit | 0.72022 V | 0.65912 to 0.7589 V |  | extracted | measured (stretch) |
+| cdm_gate_p500 | CDM +500 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.4443 V | 2.3243 to 2.5782 V |  | extracted | measured (stretch) |
+| cdm_clamp_p500 | CDM +500 V: peak current of the power clamp cell, printed | no limit | 0.014243 A | 0.0096614 to 0.040963 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_p500 | CDM +500 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 11.716 V | 11.962 V | ff_hot | extracted | met |
+| cdm_mim_bank_p500 | CDM +500 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 8.4057 V | 8.4714 V | ff_hot | extracted | met |
+| cdm_irev_p500 | CDM +500 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 1.2045e-10 % | 1.2748e-08 % | ff_hot | extracted | met |
+| cdm_oxide_m500 | CDM -500 V into RFIN: worst thin-oxide voltage (every thin gate) | at most 4 | 3.1168 V | 3.318 V | ss_cold | extracted | met |
+| cdm_pad_m500 | CDM -500 V: peak \|V\| of the pad (RFIN) to VSS, printed | no limit | 9.0898 V | 9.0459 to 9.133 V |  | extracted | measured (stretch) |
+| cdm_vdd_m500 | CDM -500 V: peak \|V\| of VDD to VSS, printed | no limit | 1.4232 V | 1.291 to 1.548 V |  | extracted | measured (stretch) |
+| cdm_gate_m500 | CDM -500 V: peak \|V\| of M1's gate to VSS, printed | no limit | 2.621 V | 2.4919 to 2.7502 V |  | extracted | measured (stretch) |
+| cdm_clamp_m500 | CDM -500 V: peak current of the power clamp cell, printed | no limit | 1.1378 A | 1.1059 to 1.1624 A |  | extracted | measured (stretch) |
+| cdm_mim_cb_m500 | CDM -500 V: peak \|V\| across Cb, against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 10.215 V | 10.506 V | ff_hot | extracted | met |
+| cdm_mim_bank_m500 | CDM -500 V: peak \|V\| across the bank's MIMs (C0 and units), against the MIM's minimum breakdown (kit, 15 V) | at most 15 | 6.8173 V | 6.8577 V | ss_hot | extracted | met |
+| cdm_irev_m500 | CDM -500 V: the conduction through the kit's ESD junctions while reverse-biased, as a share of the pin's peak current | at most 5 | 2.1627e-10 % | 1.3252e-08 % | ss_hot | extracted | met |
+| model | \|S21 of the Verilog-A model less S21 of the transistors\| at 5.8 GHz, trimmed code | at most 0.5 | 5.944e-05 dB | 0.00028563 dB | ss_hot | model | met |
+| model_band | \|S21 model less S21 transistors\| at 5.3, 5.8 and 6.3 GHz, worst over the pickable codes | at most 0.5 | 0.10956 dB | 0.1324 dB | ss_hot | model | met |
+| model_zesd_err | \|Z_ESD\| of the model against the transistors' protect alone, 5.8 GHz, worst over the eight codes | at most 10 | 0.66433 % | 0.70353 % | ss_hot | model | met |
+| model_s21 | the model's own S21 at 5.8 GHz at its own pick | at least 11 | 15.638 dB | 14.214 dB | ss_hot | model | met |
+| model_zesd | the model's own \|Z_ESD\| at 5.8 GHz at its own pick | at least 260 | 564.2 ohm | 495.11 ohm | ff_cold | model | met |
+| model_rp | the model's tank Rp at 5.8 GHz, 1/Re Y_ESD at its \|Z\|-peak code | at least 500 | 565.42 ohm | 542.48 ohm | ff_hot | model | met |
+| model_s11_err | \|S11 model less S11 transistors\| at 5.8 GHz, trimmed code (the model's aim) | at most 1 | 0.0015337 dB | 0.06331 dB | ff_hot | model | met (stretch) |
+| model_zpeak_code_err | the model's \|Z\|-peak code less the transistors', printed | no limit | 0 | 0 to 0 |  | model | measured (stretch) |
+| prod_s21 | S21 at 5.8 GHz, the worst over the codes pickable at the test conditions (production trim: 27 C, 1.2 V, RFIN at 0 V DC), at the corner's temperature and supply | at least 11 | 15.633 dB | 14.212 dB | ss_hot | extracted | met |
+| prod_nf | NF at 5.8 GHz, the worst over the codes pickable at the test conditions (production trim: 27 C, 1.2 V, RFIN at 0 V DC), at the corner's temperature and supply | at most 4 | 2.5352 dB | 3.0324 dB | ss_hot | extracted | met |
+| prod_s11 | S11 at 5.8 GHz, the worst over the codes pickable at the test conditions (production trim: 27 C, 1.2 V, RFIN at 0 V DC), at the corner's temperature and supply | at most -7 | -19.426 dB | -15.742 dB | ss_cold | extracted | met |
+| prod_zesd | \|Z_ESD\| at 5.8 GHz, the worst over the codes pickable at the test conditions (production trim: 27 C, 1.2 V, RFIN at 0 V DC), at the corner's temperature and supply | at least 260 | 498.4 ohm | 486.29 ohm | ff_hot | extracted | met |
+| prod_penalty | gain penalty at 5.8 GHz, the worst over the codes pickable at the test conditions (production trim: 27 C, 1.2 V, RFIN at 0 V DC), at the corner's temperature and supply | at most 0.8 | 0.35858 dB | 0.39675 dB | ff_hot | extracted | met |
+| dc_p010_s21 | S21 at 5.8 GHz, RFIN at +0.1 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 11 |  | 14.214 dB | ss_hot | extracted | met |
+| dc_p010_nf | NF at 5.8 GHz, RFIN at +0.1 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 4 |  | 3.0068 dB | ss_hot | extracted | met |
+| dc_p010_s11 | S11 at 5.8 GHz, RFIN at +0.1 V DC, field case: picked with the DC on; the worst over its pickable codes | at most -7 |  | -15.802 dB | ss_cold | extracted | met |
+| dc_p010_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at +0.1 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 344.76 ohm | ff_hot | extracted | met |
+| dc_p010_penalty | gain penalty at 5.8 GHz, RFIN at +0.1 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 0.8 |  | 0.39858 dB | ff_hot | extracted | met |
+| dc_p010_prod_s21 | S21 at 5.8 GHz, RFIN at +0.1 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 11 |  | 14.208 dB | ss_hot | extracted | met |
+| dc_p010_prod_nf | NF at 5.8 GHz, RFIN at +0.1 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 4 |  | 3.0472 dB | ss_hot | extracted | met |
+| dc_p010_prod_s11 | S11 at 5.8 GHz, RFIN at +0.1 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most -7 |  | -15.802 dB | ss_cold | extracted | met |
+| dc_p010_prod_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at +0.1 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 483.83 ohm | ff_hot | extracted | met |
+| dc_p010_prod_penalty | gain penalty at 5.8 GHz, RFIN at +0.1 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 0.8 |  | 0.40309 dB | ff_hot | extracted | met |
+| dc_m015_s21 | S21 at 5.8 GHz, RFIN at -0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 11 |  | 14.214 dB | ss_hot | extracted | met |
+| dc_m015_nf | NF at 5.8 GHz, RFIN at -0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 4 |  | 3.0286 dB | ss_hot | extracted | met |
+| dc_m015_s11 | S11 at 5.8 GHz, RFIN at -0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at most -7 |  | -15.715 dB | ss_cold | extracted | met |
+| dc_m015_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at -0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 374.19 ohm | ss_cold | extracted | met |
+| dc_m015_penalty | gain penalty at 5.8 GHz, RFIN at -0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 0.8 |  | 0.39208 dB | ff_hot | extracted | met |
+| dc_m015_prod_s21 | S21 at 5.8 GHz, RFIN at -0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 11 |  | 14.214 dB | ss_hot | extracted | met |
+| dc_m015_prod_nf | NF at 5.8 GHz, RFIN at -0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 4 |  | 3.0286 dB | ss_hot | extracted | met |
+| dc_m015_prod_s11 | S11 at 5.8 GHz, RFIN at -0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most -7 |  | -15.715 dB | ss_cold | extracted | met |
+| dc_m015_prod_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at -0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 493.25 ohm | ff_hot | extracted | met |
+| dc_m015_prod_penalty | gain penalty at 5.8 GHz, RFIN at -0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 0.8 |  | 0.39129 dB | ff_hot | extracted | met |
+| dc_m030_s21 | S21 at 5.8 GHz, RFIN at -0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 11 |  | 14.204 dB | ss_hot | extracted | met |
+| dc_m030_nf | NF at 5.8 GHz, RFIN at -0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 4 |  | 3.0699 dB | ss_hot | extracted | met |
+| dc_m030_s11 | S11 at 5.8 GHz, RFIN at -0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at most -7 |  | -16.086 dB | ss_cold | extracted | met |
+| dc_m030_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at -0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 376.96 ohm | ss_cold | extracted | met |
+| dc_m030_penalty | gain penalty at 5.8 GHz, RFIN at -0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at most 0.8 |  | 0.38933 dB | ff_hot | extracted | met |
+| dc_m030_prod_s21 | S21 at 5.8 GHz, RFIN at -0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 11 |  | 14.204 dB | ss_hot | extracted | met |
+| dc_m030_prod_nf | NF at 5.8 GHz, RFIN at -0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 4 |  | 3.0699 dB | ss_hot | extracted | met |
+| dc_m030_prod_s11 | S11 at 5.8 GHz, RFIN at -0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most -7 |  | -15.775 dB | ss_cold | extracted | met |
+| dc_m030_prod_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at -0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 505.19 ohm | ss_cold | extracted | met |
+| dc_m030_prod_penalty | gain penalty at 5.8 GHz, RFIN at -0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at most 0.8 |  | 0.4143 dB | ff_hot | extracted | met |
+| dc_p015_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at +0.15 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 341.86 ohm | ff_hot | extracted | met (stretch) |
+| dc_p015_prod_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at +0.15 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 483.2 ohm | ff_hot | extracted | met (stretch) |
+| dc_p020_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at +0.2 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 278.12 ohm | ff_hot | extracted | met (stretch) |
+| dc_p020_prod_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at +0.2 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 483.09 ohm | ff_hot | extracted | met (stretch) |
+| dc_p030_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at +0.3 V DC, field case: picked with the DC on; the worst over its pickable codes | at least 260 |  | 192.88 ohm | ff_hot | extracted | missed (stretch) |
+| dc_p030_prod_zesd | \|Z_ESD\| at 5.8 GHz, RFIN at +0.3 V DC, production case: trimmed at 0 V at the test conditions; the worst over its pickable codes | at least 260 |  | 483.23 ohm | ff_hot | extracted | met (stretch) |
 <!-- results: end -->
 
 What the penalty leaves out: the rf bench's LNA without protection keeps the
@@ -230,11 +407,11 @@ From `signoff run` of aretank (signoff 1.6c), run on 2026-12-23; written by doc/
 
 | corner | stability_k | stability_delta | stability_mu |
 |---|---|---|---|
-| tt | 1.406 | 0.9877 | 1.009 |
-| ss_cold | 1.415 | 0.9904 | 1.007 |
-| ss_hot | 1.49 | 0.9896 | 1.007 |
-| ff_cold | 1.372 | 0.9852 | 1.012 |
-| ff_hot | 1.41 | 0.9843 | 1.012 |
+| tt | 1.407 | 0.9849 | 1.009 |
+| ss_cold | 1.416 | 0.9879 | 1.007 |
+| ss_hot | 1.491 | 0.9869 | 1.007 |
+| ff_cold | 1.374 | 0.9823 | 1.012 |
+| ff_hot | 1.411 | 0.9812 | 1.012 |
 <!-- stability: end -->
 
 The least μ and the largest |Δ| fall at 20 GHz, the top of the sweep, where
@@ -267,11 +444,11 @@ From `signoff run` of aretank (signoff 1.6c), run on 2026-12-23; written by doc/
 
 | corner | hbm | hbm_oxide_ps | hbm_oxide_ns | hbm_oxide_nd | hbm_oxide_pd | hbm_oxide_vddvss | hbm_cal_ipeak | hbm_cal_rise |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.244 V | 1.244 V | 0.8249 V | 1.373 V | 1.061 V | 0.9342 V | 0.6355 A | 6.349 ns |
-| ss_cold | 1.336 V | 1.336 V | 0.93 V | 1.431 V | 1.12 V | 1.011 V | – | – |
-| ss_hot | 1.221 V | 1.221 V | 0.7495 V | 1.34 V | 1.053 V | 1.012 V | – | – |
-| ff_cold | 1.251 V | 1.251 V | 0.9175 V | 1.424 V | 1.057 V | 1.031 V | – | – |
-| ff_hot | 1.147 V | 1.147 V | 0.7316 V | 1.349 V | 0.9953 V | 1.35 V | – | – |
+| tt | 1.325 V | 1.325 V | 0.8255 V | 1.375 V | 1.106 V | 0.9342 V | 0.6355 A | 6.349 ns |
+| ss_cold | 1.423 V | 1.423 V | 0.9304 V | 1.433 V | 1.164 V | 1.011 V | – | – |
+| ss_hot | 1.285 V | 1.285 V | 0.7527 V | 1.342 V | 1.101 V | 1.012 V | – | – |
+| ff_cold | 1.329 V | 1.329 V | 0.9179 V | 1.426 V | 1.098 V | 1.031 V | – | – |
+| ff_hot | 1.216 V | 1.216 V | 0.7347 V | 1.349 V | 1.039 V | 1.35 V | – | – |
 <!-- hbm: end -->
 
 ![1 kV PS zap at tt](hbm_ps.png)
@@ -296,11 +473,11 @@ From `signoff run` of aretank_own (signoff 1.6c), run on 2026-12-23; written by 
 
 | corner | hbm2k_oxide_ps | hbm2k_oxide_ns | hbm2k_oxide_nd | hbm2k_oxide_pd | hbm2k_oxide_vddvss | hbm2k_gate_ps | hbm2k_pad_ps | hbm2k_mim_cb | hbm2k_mim_max |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.537 V | 0.8422 V | 1.591 V | 1.429 V | 1.168 V | 1.537 V | 2.029 V | 1.228 V | 1.916 V |
-| ss_cold | 1.703 V | 0.9327 V | 1.653 V | 1.512 V | 1.243 V | 1.703 V | 2.088 V | 1.156 V | 1.995 V |
-| ss_hot | 1.408 V | 0.7754 V | 1.621 V | 1.351 V | 1.313 V | 1.408 V | 1.994 V | 1.286 V | 1.851 V |
-| ff_cold | 1.629 V | 0.9204 V | 1.606 V | 1.428 V | 1.198 V | 1.629 V | 2.06 V | 1.179 V | 1.996 V |
-| ff_hot | 1.377 V | 0.7592 V | 1.637 V | 1.31 V | 1.637 V | 1.377 V | 1.971 V | 1.29 V | 1.832 V |
+| tt | 1.574 V | 0.8472 V | 1.594 V | 1.5 V | 1.168 V | 1.574 V | 2.229 V | 1.371 V | 2.038 V |
+| ss_cold | 1.751 V | 0.9374 V | 1.655 V | 1.618 V | 1.243 V | 1.751 V | 2.292 V | 1.3 V | 2.1 V |
+| ss_hot | 1.436 V | 0.7809 V | 1.624 V | 1.388 V | 1.313 V | 1.436 V | 2.196 V | 1.428 V | 1.971 V |
+| ff_cold | 1.715 V | 0.9247 V | 1.607 V | 1.529 V | 1.198 V | 1.715 V | 2.259 V | 1.318 V | 2.119 V |
+| ff_hot | 1.41 V | 0.7644 V | 1.636 V | 1.357 V | 1.637 V | 1.41 V | 2.168 V | 1.432 V | 1.967 V |
 <!-- hbm2k: end -->
 
 ![2 kV PS zap at tt](hbm_ps_2k.png)
@@ -325,9 +502,10 @@ match needs (6 + 9 units; 7 + 10 drew 0.82 pF, doc/failures.md). A positive
 level pulls the pad below VSS and the down-diodes conduct; a negative one
 pushes it above VSS and the up-diodes conduct, without waiting for the power
 clamp (at CDM speed VDD is held by the decap alone). Either way one half is
-forward-biased and holds the pad within about 8 V at ±500 V (7.72 to 7.99 V
-over the corners), while the other half is reverse-biased at that voltage,
-below its breakdown. Each half is drawn for 8 A (doc/layout_esd.md); gate_clamp
+forward-biased and holds the pad within about 9.4 V at ±500 V (9.11 to 9.35 V
+over the corners, up to about 1.8 V of it across the arm's wiring estimate Rarm,
+0.22 ohm, which every bench carries), while the other half is reverse-biased,
+below its breakdown (the junctions see at most 7.81 V). Each half is drawn for 8 A (doc/layout_esd.md); gate_clamp
 holds M1's gate behind Lg.
 
 Rows at +250, −250, +500 and −500 V at every corner: the worst thin-oxide
@@ -342,11 +520,11 @@ From `signoff run` of aretank_own (signoff 1.6c), run on 2026-12-23; written by 
 
 | corner | cdm_oxide_p250 | cdm_oxide_m250 | cdm_oxide_p500 | cdm_oxide_m500 | cdm_cal_ipeak | cdm_cal_rise |
 |---|---|---|---|---|---|---|
-| tt | 2.249 V | 2.268 V | 2.632 V | 2.834 V | 8.087 A | 118 ps |
-| ss_cold | 2.393 V | 2.427 V | 2.787 V | 3.027 V | – | – |
-| ss_hot | 2.111 V | 2.175 V | 2.519 V | 2.87 V | – | – |
-| ff_cold | 2.384 V | 2.401 V | 2.769 V | 2.791 V | – | – |
-| ff_hot | 2.096 V | 2.105 V | 2.491 V | 2.62 V | – | – |
+| tt | 2.337 V | 2.346 V | 2.798 V | 3.041 V | 8.087 A | 118 ps |
+| ss_cold | 2.503 V | 2.512 V | 2.955 V | 3.239 V | – | – |
+| ss_hot | 2.193 V | 2.326 V | 2.701 V | 3.088 V | – | – |
+| ff_cold | 2.482 V | 2.459 V | 2.902 V | 2.985 V | – | – |
+| ff_hot | 2.195 V | 2.176 V | 2.66 V | 2.822 V | – | – |
 <!-- cdm: end -->
 
 The MIMs on the pad's side, the binding rows (at most 15 V):
@@ -356,11 +534,11 @@ From `signoff run` of aretank_own (signoff 1.6c), run on 2026-12-23; written by 
 
 | corner | cdm_mim_cb_p250 | cdm_mim_cb_m250 | cdm_mim_cb_p500 | cdm_mim_cb_m500 | cdm_mim_bank_p250 | cdm_mim_bank_m250 | cdm_mim_bank_p500 | cdm_mim_bank_m500 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4.91 V | 3.473 V | 9.738 V | 8.171 V | 3.67 V | 3.175 V | 7.138 V | 5.813 V |
-| ss_cold | 4.772 V | 3.275 V | 9.501 V | 7.884 V | 3.608 V | 3.207 V | 7.068 V | 5.838 V |
-| ss_hot | 4.847 V | 3.517 V | 9.576 V | 8.12 V | 3.724 V | 3.179 V | 7.192 V | 5.842 V |
-| ff_cold | 4.963 V | 3.41 V | 9.894 V | 8.207 V | 3.615 V | 3.173 V | 7.084 V | 5.799 V |
-| ff_hot | 5.046 V | 3.665 V | 9.975 V | 8.454 V | 3.722 V | 3.149 V | 7.2 V | 5.783 V |
+| tt | 5.826 V | 4.424 V | 11.6 V | 10.1 V | 4.336 V | 3.722 V | 8.484 V | 6.974 V |
+| ss_cold | 5.667 V | 4.208 V | 11.32 V | 9.774 V | 4.273 V | 3.751 V | 8.412 V | 7.008 V |
+| ss_hot | 5.736 V | 4.443 V | 11.38 V | 10 V | 4.387 V | 3.728 V | 8.535 V | 7.013 V |
+| ff_cold | 5.907 V | 4.387 V | 11.81 V | 10.19 V | 4.284 V | 3.718 V | 8.434 V | 6.947 V |
+| ff_hot | 5.983 V | 4.635 V | 11.88 V | 10.43 V | 4.39 V | 3.697 V | 8.548 V | 6.936 V |
 <!-- cdmmim: end -->
 
 The reverse conduction, the binding rows (at most 5 % of the pin's peak): for
@@ -372,9 +550,10 @@ reverse-biased, sums that over all of them at each time step, and prints the
 sum's peak as a share of the pin's peak. Beside it, the peak of the summed
 charging current (ichg_peak_a: 0.12 to 0.21 A over the levels and corners)
 and each group's peak (the arm's down-, up- and dsub junctions, gate_clamp's):
-every group stays under 1e-11 A at tt and the cold corners and under 6.2e-10 A
-at the hot corners, leakage. The largest reverse voltage on any junction is the
-pad's, 7.99 V (vrev_max_v, +500 V, ff_cold), against the kit model's breakdown
+every group stays under 1.8e-11 A at tt and the cold corners and under 1.1e-9 A
+at the hot corners, leakage. The largest reverse voltage on any junction is
+7.81 V (vrev_max_v, +500 V, ff_cold; the pad is 9.35 V there, the rest across
+Rarm), against the kit model's breakdown
 of 11.3 V (diodevss), 11.8 V (diodevdd) and 10 V (dsub). Figures from the
 signoff run of aretank_own, 2026-12-23, each cdm run's printed figures.
 
@@ -383,11 +562,11 @@ From `signoff run` of aretank_own (signoff 1.6c), run on 2026-12-23; written by 
 
 | corner | cdm_irev_p250 | cdm_irev_m250 | cdm_irev_p500 | cdm_irev_m500 |
 |---|---|---|---|---|
-| tt | 1.483e-10 % | 3.053e-10 % | 1.217e-10 % | 2.138e-10 % |
-| ss_cold | 1.481e-10 % | 3.048e-10 % | 1.216e-10 % | 2.147e-10 % |
-| ss_hot | 2.662e-08 % | 2.623e-08 % | 1.302e-08 % | 1.319e-08 % |
-| ff_cold | 1.489e-10 % | 2.947e-10 % | 1.21e-10 % | 2.046e-10 % |
-| ff_hot | 2.548e-08 % | 2.63e-08 % | 1.272e-08 % | 1.308e-08 % |
+| tt | 1.492e-10 % | 3.147e-10 % | 1.216e-10 % | 2.174e-10 % |
+| ss_cold | 1.482e-10 % | 3.129e-10 % | 1.215e-10 % | 2.191e-10 % |
+| ss_hot | 2.626e-08 % | 2.644e-08 % | 1.324e-08 % | 1.327e-08 % |
+| ff_cold | 1.505e-10 % | 3.028e-10 % | 1.208e-10 % | 2.07e-10 % |
+| ff_hot | 2.584e-08 % | 2.62e-08 % | 1.274e-08 % | 1.322e-08 % |
 <!-- cdmrev: end -->
 
 Peaks at ±250 V:
@@ -397,11 +576,11 @@ From `signoff run` of aretank_own (signoff 1.6c), run on 2026-12-23; written by 
 
 | corner | cdm_pad_p250 | cdm_pad_m250 | cdm_vdd_p250 | cdm_vdd_m250 | cdm_gate_p250 | cdm_gate_m250 | cdm_clamp_p250 | cdm_clamp_m250 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4.489 V | 4.365 V | 0.4869 V | 1.197 V | 2.056 V | 2.099 V | 0.005659 A | 0.5219 A |
-| ss_cold | 4.511 V | 4.396 V | 0.4258 V | 1.304 V | 2.218 V | 2.225 V | 0.004416 A | 0.5525 A |
-| ss_hot | 4.458 V | 4.324 V | 0.4157 V | 1.269 V | 1.939 V | 2.013 V | 0.004744 A | 0.5196 A |
-| ff_cold | 4.519 V | 4.406 V | 0.559 V | 1.136 V | 2.191 V | 2.194 V | 0.006576 A | 0.5202 A |
-| ff_hot | 4.468 V | 4.335 V | 0.5186 V | 1.074 V | 1.902 V | 1.977 V | 0.00661 A | 0.4921 A |
+| tt | 5.157 V | 5.057 V | 0.4917 V | 1.239 V | 2.049 V | 2.184 V | 0.005347 A | 0.6021 A |
+| ss_cold | 5.178 V | 5.087 V | 0.4336 V | 1.347 V | 2.215 V | 2.31 V | 0.004627 A | 0.6376 A |
+| ss_hot | 5.125 V | 5.015 V | 0.4182 V | 1.318 V | 1.938 V | 2.103 V | 0.004453 A | 0.6038 A |
+| ff_cold | 5.19 V | 5.101 V | 0.566 V | 1.172 V | 2.174 V | 2.271 V | 0.00629 A | 0.5957 A |
+| ff_hot | 5.138 V | 5.029 V | 0.5244 V | 1.114 V | 1.889 V | 2.062 V | 0.006509 A | 0.5657 A |
 <!-- cdm250: end -->
 
 Peaks at ±500 V:
@@ -411,26 +590,26 @@ From `signoff run` of aretank_own (signoff 1.6c), run on 2026-12-23; written by 
 
 | corner | cdm_pad_p500 | cdm_pad_m500 | cdm_vdd_p500 | cdm_vdd_m500 | cdm_gate_p500 | cdm_gate_m500 | cdm_clamp_p500 | cdm_clamp_m500 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 7.966 V | 7.76 V | 0.7056 V | 1.356 V | 2.344 V | 2.482 V | 0.01102 A | 0.874 A |
-| ss_cold | 7.978 V | 7.782 V | 0.7037 V | 1.468 V | 2.464 V | 2.609 V | 0.01015 A | 0.9177 A |
-| ss_hot | 7.938 V | 7.721 V | 0.6331 V | 1.464 V | 2.286 V | 2.419 V | 0.00886 A | 0.891 A |
-| ff_cold | 7.994 V | 7.799 V | 0.7451 V | 1.269 V | 2.404 V | 2.55 V | 0.03639 A | 0.8961 A |
-| ff_hot | 7.955 V | 7.738 V | 0.6462 V | 1.225 V | 2.221 V | 2.358 V | 0.03192 A | 0.8919 A |
+| tt | 9.315 V | 9.15 V | 0.7061 V | 1.402 V | 2.51 V | 2.64 V | 0.01438 A | 1.064 A |
+| ss_cold | 9.325 V | 9.171 V | 0.7038 V | 1.515 V | 2.634 V | 2.769 V | 0.009973 A | 1.046 A |
+| ss_hot | 9.283 V | 9.109 V | 0.6279 V | 1.523 V | 2.46 V | 2.585 V | 0.008821 A | 1.034 A |
+| ff_cold | 9.347 V | 9.191 V | 0.7489 V | 1.309 V | 2.561 V | 2.699 V | 0.03556 A | 1.089 A |
+| ff_hot | 9.306 V | 9.13 V | 0.651 V | 1.27 V | 2.382 V | 2.511 V | 0.0322 A | 1.082 A |
 <!-- cdm500: end -->
 
 ![−500 V CDM at tt: pad, VDD, M1's gate and the arm's diode currents](cdm_m500.png)
 
 At −500 V the up-diodes carry the pin's current forward and the pad peaks at
-7.76 V (tt); Cb sees 8.2 V and the bank's MIMs 5.8 V. The worst gate at the
-negative levels is M1's (gate to source, 2.83 V at tt, 3.03 V at ss_cold): Cb
+9.15 V (tt); Cb sees 10.1 V and the bank's MIMs 7.0 V. The worst gate at the
+negative levels is M1's (gate to source, 3.04 V at tt, 3.24 V at ss_cold): Cb
 and Lg ring against gate_clamp as the pad swings. No path relies on a junction
 in breakdown: the kit's model gives the down-diode a breakdown at 11.3 V, the
 up-diode 11.8 V and the dsub junction 10 V, none of which the kit rates for
-current, and no junction comes within 3 V of them at any level or corner. The
-drawn arm's wiring adds an estimated 1.1 to 1.8 V at 8 A in series with each
-half (doc/layout_esd.md), which the capacitance-only extracted netlist leaves
-out: the pad's true peak at ±500 V may be that much higher, still under the
-breakdowns.
+current, and no junction comes within 2 V of them at any level or corner. The
+drawn arm's wiring, which the capacitance-only extracted netlist lacks, is
+carried in every bench as the estimate Rarm, 0.22 ohm (the high end of 0.14 to
+0.22 ohm a half, doc/layout_esd.md): it adds up to about 1.8 V to the pad's
+peak and about 1.9 V to Cb's at ±500 V against the same runs without it.
 
 ### 6.3 The MIMs under discharge
 
@@ -439,7 +618,7 @@ MIM capacitor) gives the MIM's breakdown voltage BVMIM as 15 V minimum and
 23 V typical, a DC figure (1 pA/µm² into the top plate); it gives no rating for
 a pulse of a nanosecond. The rows cdm_mim_cb_LEVEL and cdm_mim_bank_LEVEL hold
 the largest voltage across Cb and across the bank's MIMs to that 15 V minimum
-at every level and corner, and bind: the largest is Cb's 9.98 V at +500 V,
+at every level and corner, and bind: the largest is Cb's 11.88 V at +500 V,
 ff_hot (table above). At 2 kV HBM the MIMs see under 2 V (hbm2k_mim_cb,
 hbm2k_mim_max, printed).
 
@@ -460,11 +639,11 @@ From `signoff run` of aretank (signoff 1.6c), run on 2026-12-23; written by doc/
 
 | corner | power | clamp_ramp | function_tt | function |
 |---|---|---|---|---|
-| tt | 7.124 mW | 1.979 uA | 15.77 dB | 15.77 dB |
-| ss_cold | – | 1.633 uA | – | 15.84 dB |
-| ss_hot | – | 2.306 uA | – | 14.36 dB |
-| ff_cold | – | 1.4 uA | – | 17.13 dB |
-| ff_hot | – | 22.44 uA | – | 15.67 dB |
+| tt | 7.124 mW | 1.979 uA | 15.74 dB | 15.74 dB |
+| ss_cold | – | 1.633 uA | – | 15.82 dB |
+| ss_hot | – | 2.306 uA | – | 14.33 dB |
+| ff_cold | – | 1.4 uA | – | 17.1 dB |
+| ff_hot | – | 22.44 uA | – | 15.64 dB |
 <!-- power: end -->
 
 The tone's gain reads about 0.2 dB under the small-signal S21 of the same code:
@@ -618,15 +797,16 @@ both bind:
   and aretank58), and mim_prod_zesd, mim_prod_s21 and mim_prod_penalty over the MIM
   sweep.
 
-At the five corners (nominal MIM; `signoff sim` of the rf bench, 2026-12-23, this
-circuit with the arm's wiring estimate; aretank58 its first cut):
+At the five corners (nominal MIM; the rf bench in the signoff runs of aretank_own
+and aretank58 through .ci/run on a clean clone of commit 5ee6711, 2026-12-23, this
+circuit with the arm's wiring estimate):
 
 | product | case | least \|Z_ESD\| | least S21 | largest NF | largest S11 | largest penalty | codes picked (tt, ss_cold, ss_hot, ff_cold, ff_hot) |
 |---|---|---|---|---|---|---|---|
 | aretank | field | 367.8 ohm (ff_hot) | 14.41 dB (ss_hot) | 2.95 dB (ss_hot) | −16.8 dB (ss_cold) | 0.389 dB (ff_hot) | 1–5, 0–3, 0–2, 6–7, 3–7 |
 | aretank | production | 387.5 ohm (ss_hot) | 14.40 dB (ss_hot) | 2.99 dB (ss_hot) | −16.8 dB (ss_cold) | 0.387 dB (ff_hot) | 1–5, 0–3, 0–3, 5–7, 5–7 |
-| aretank58 | field | 348.3 ohm (ff_hot) | 14.09 dB (ss_hot) | 3.03 dB (ss_hot) | −15.0 dB (ss_cold) | 0.388 dB (ff_hot) | 1–3, 0–1, 0–1, 7, 3–7 |
-| aretank58 | production | 388.4 ohm (tt) | 14.09 dB (ss_hot) | 3.03 dB (ss_hot) | −15.0 dB (ss_cold) | 0.388 dB (ff_hot) | 1–3, 0–1, 0–1, 5–7, 5–7 |
+| aretank58 | field | 434.4 ohm (ff_hot) | 14.21 dB (ss_hot) | 3.03 dB (ss_hot) | −15.7 dB (ss_cold) | 0.397 dB (ff_hot) | 2–4, 0–2, 0–1, 7, 4–7 |
+| aretank58 | production | 486.3 ohm (ff_hot) | 14.21 dB (ss_hot) | 3.03 dB (ss_hot) | −15.7 dB (ss_cold) | 0.397 dB (ff_hot) | 2–4, 0–1, 0–1, 6–7, 6–7 |
 
 Over the MIM sweep (aretank, five corners × 21 points, `signoff sim` of rf_mim,
 2026-12-23): the production case's least |Z_ESD| is 316.1 ohm (ss_hot, MIM −3 %)
@@ -724,11 +904,11 @@ From `signoff run` of aretank (signoff 1.6c), run on 2026-12-23; written by doc/
 
 | corner | model | model_band | model_zesd_err | model_s11_err | model_zpeak_code_err | model_s21 | model_rp | model_notank | model_clamps_c |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 4.7e-05 dB | 0.1114 dB | 0.6648 % | 0.004444 dB | 0 | 15.91 dB | 598.4 ohm | 16.97 dB | 8.262 pF |
-| ss_cold | 0.000222 dB | 0.1192 dB | 0.695 % | 0.005554 dB | 0 | 15.94 dB | 616.9 ohm | 16.42 dB | 8.316 pF |
-| ss_hot | 4.798e-05 dB | 0.1345 dB | 0.701 % | 0.00193 dB | 0 | 14.44 dB | 612.1 ohm | 16.95 dB | 8.418 pF |
-| ff_cold | 5.257e-05 dB | 0.09021 dB | 0.5215 % | 0.06789 dB | 0 | 17.32 dB | 588.3 ohm | 17.17 dB | 8.132 pF |
-| ff_hot | 0.0001423 dB | 0.103 dB | 0.5124 % | 0.1655 dB | 0 | 15.86 dB | 575.4 ohm | 17.54 dB | 8.208 pF |
+| tt | 4.882e-05 dB | 0.1113 dB | 0.6648 % | 0.004038 dB | 0 | 15.88 dB | 598.4 ohm | 16.94 dB | 8.262 pF |
+| ss_cold | 0.0002219 dB | 0.1191 dB | 0.695 % | 0.005275 dB | 0 | 15.92 dB | 616.9 ohm | 16.39 dB | 8.316 pF |
+| ss_hot | 4.67e-05 dB | 0.1342 dB | 0.701 % | 0.001784 dB | 0 | 14.41 dB | 612.1 ohm | 16.92 dB | 8.418 pF |
+| ff_cold | 5.453e-05 dB | 0.09016 dB | 0.5215 % | 0.06417 dB | 0 | 17.29 dB | 588.3 ohm | 17.14 dB | 8.132 pF |
+| ff_hot | 0.0001466 dB | 0.1029 dB | 0.5124 % | 0.1622 dB | 0 | 15.83 dB | 575.4 ohm | 17.5 dB | 8.208 pF |
 <!-- model: end -->
 
 The model is exact at 5.5 GHz to the block runs' precision, since every element
@@ -822,10 +1002,13 @@ capacitance-only netlist leaves out (doc/failures.md).
   least are 299.6 ohm (field, ss_cold) and 366.6 ohm (production, ss_hot). S21,
   NF, S11 and the penalty hold with wide margins at every level run (S21 at least
   14.06 dB, NF at most 3.13 dB, S11 at most −14.96 dB, penalty at most 0.44 dB,
-  both products). aretank58's first cut held every row at +0.1, +0.2, −0.15 and
-  −0.3 V at the five corners and at +0.15 V at the hot ones (least 278.1 ohm,
-  field case, ff_hot, +0.2 V) and missed at +0.3 V (192.9 ohm, ff_hot); its stated
-  range is aretank's. (Runs: `signoff sim` of rf_dc_p010 … rf_dc_m030,
+  both products). aretank58 holds every row at +0.1, −0.15 and −0.3 V (least
+  |Z_ESD| 344.8, 374.2 and 377.0 ohm in the field case) and its printed rows at
+  +0.15 and +0.2 V at the hot corners (341.9 and 278.1 ohm, ff_hot), and misses at
+  +0.3 V (192.9 ohm, ff_hot, field case; the production case 483.2 ohm); its
+  stated range is aretank's, since +0.2 V runs at the hot corners alone (the
+  signoff runs of aretank_own and aretank58 through .ci/run on a clean clone of
+  commit 5ee6711). (Runs: `signoff sim` of rf_dc_p010 … rf_dc_m030,
   2026-12-23, this circuit with the arm's wiring estimate, nominal MIM.)
   DC plus the RF peak must stay within ±0.45 V, the turn-on at 85 °C (a 0 dBm
   tone from 50 ohm peaks at 0.32 V; the input P1dB, section 8, lies well below
@@ -862,7 +1045,7 @@ corner (mim_zesd, at least 266.6 ohm).
 ## 14. Sources of the figures
 
 - Section 4, 5, 6, 7 and 10 tables: `make test` through .ci/run on a clean clone
-  of commit b95e12e (2026-12-23, 13 min 10 s on 8 cores, the circuit, layout and
+  of commit 5ee6711 (2026-12-23, 23 min 34 s on 8 cores, the circuit, layout and
   model of this tree): `signoff run signoff/aretank.toml` (every locked row and the
   project's rows on the benches and the model, five corners, 20 mismatch samples
   at tt) and `signoff run signoff/aretank_own.toml` (five corners × 21 MIM
@@ -882,6 +1065,11 @@ corner (mim_zesd, at least 266.6 ohm).
 - Section 10 plot: `make model-record` (model bench, tt, extracted); section 6
   and 13 plots: `make plots` (curves and hbm benches, extracted; doc/plots.md);
   section 11 pictures: `make layout-pictures`.
+- Sections 4, 9.7, 12 and 15's tables at each corner: `make test` through .ci/run
+  on a clean clone of commit 5ee6711 (2026-12-23, 23 min 34 s on 8 cores): `signoff
+  run` of signoff/aretank.toml, aretank_own.toml and aretank58.toml (the 5.8 GHz
+  variant: its rows at the five corners, 20 mismatch samples at tt, 21 MIM points a
+  corner, CDM, HBM, the model, RFIN's DC levels), written by `make results`.
 - Section 15: the runs named in its text (signoff sim of the variant's benches,
   2026-12-23) and, for its tables at each corner, the signoff run of
   signoff/aretank58.toml named in section 4.
@@ -1059,17 +1247,44 @@ RF at 5.8 GHz (field case, worst over the pickable codes at ε = 0.005 dB) and t
 production case's |Z_ESD|:
 
 <!-- rf58: begin -->
+From `signoff run` of aretank58 (signoff 1.6c), run on 2026-12-23; written by doc/corners.tcl (`make results`).
+
+| corner | s21 | nf | s11 | zesd | penalty | stability_k | prod_zesd | zesd_w01 | zpeak_code |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 15.63 dB | 2.535 dB | -19.43 dB | 498.4 ohm | 0.3586 dB | 1.544 | 498.4 ohm | 388.4 ohm | 3 |
+| ss_cold | 15.69 dB | 2.014 dB | -15.74 dB | 491.6 ohm | 0.3228 dB | 1.553 | 506.3 ohm | 371.4 ohm | 1 |
+| ss_hot | 14.21 dB | 3.032 dB | -18.31 dB | 508.8 ohm | 0.3382 dB | 1.631 | 508.8 ohm | 508.8 ohm | 1 |
+| ff_cold | 16.95 dB | 1.971 dB | -21.31 dB | 497.4 ohm | 0.3622 dB | 1.509 | 497.4 ohm | 497.4 ohm | 6 |
+| ff_hot | 15.55 dB | 2.99 dB | -24.09 dB | 434.4 ohm | 0.3968 dB | 1.548 | 486.3 ohm | 348.3 ohm | 6 |
 <!-- rf58: end -->
 
 ESD (the worst thin oxide of each HBM mode at 1 kV, and of each CDM level; the pad
 arm's wiring estimate Rarm in every bench):
 
 <!-- esd58: begin -->
+From `signoff run` of aretank58 (signoff 1.6c), run on 2026-12-23; written by doc/corners.tcl (`make results`).
+
+| corner | hbm_oxide_ps | hbm_oxide_ns | hbm_oxide_nd | hbm_oxide_pd | hbm_oxide_vddvss | cdm_oxide_p250 | cdm_oxide_m250 | cdm_oxide_p500 | cdm_oxide_m500 | cdm_mim_cb_p500 | cdm_mim_cb_m500 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.302 V | 0.8287 V | 1.372 V | 1.08 V | 0.9342 V | 2.344 V | 2.375 V | 2.796 V | 3.117 V | 11.72 V | 10.21 V |
+| ss_cold | 1.402 V | 0.9302 V | 1.43 V | 1.138 V | 1.011 V | 2.507 V | 2.549 V | 2.964 V | 3.318 V | 11.47 V | 9.915 V |
+| ss_hot | 1.27 V | 0.7463 V | 1.338 V | 1.077 V | 1.012 V | 2.203 V | 2.385 V | 2.694 V | 3.175 V | 11.54 V | 10.15 V |
+| ff_cold | 1.305 V | 0.9166 V | 1.424 V | 1.069 V | 1.031 V | 2.483 V | 2.493 V | 2.889 V | 3.052 V | 11.89 V | 10.26 V |
+| ff_hot | 1.195 V | 0.7295 V | 1.349 V | 1.013 V | 1.35 V | 2.187 V | 2.182 V | 2.643 V | 2.894 V | 11.96 V | 10.51 V |
 <!-- esd58: end -->
 
 The Verilog-A model with its own card (fq = 5.8 GHz) against the transistors:
 
 <!-- model58: begin -->
+From `signoff run` of aretank58 (signoff 1.6c), run on 2026-12-23; written by doc/corners.tcl (`make results`).
+
+| corner | model | model_band | model_zesd_err | model_s21 | model_rp |
+|---|---|---|---|---|---|
+| tt | 5.944e-05 dB | 0.1096 dB | 0.6643 % | 15.64 dB | 565.4 ohm |
+| ss_cold | 3.51e-05 dB | 0.1175 dB | 0.6971 % | 15.69 dB | 583.9 ohm |
+| ss_hot | 0.0002856 dB | 0.1324 dB | 0.7035 % | 14.21 dB | 579.3 ohm |
+| ff_cold | 8.351e-05 dB | 0.0857 dB | 0.5196 % | 16.95 dB | 555.3 ohm |
+| ff_hot | 0.0001548 dB | 0.1019 dB | 0.5099 % | 15.55 dB | 542.5 ohm |
 <!-- model58: end -->
 
 ### 15.7 Curves
