@@ -117,7 +117,8 @@ by zpeak_code), with its own mim_xstar in signoff/pending for the same cause, it
 stretch rows print the field case's |Z_ESD| at RFIN +0.2 and +0.3 V (aretank) and
 +0.3 V (aretank58) under 260 ohm: outside the DC range the datasheet states (section
 12). Later commits change docs and comments only (and turn aretank_own's mim_xstar
-attempts from out_of_reach entries into a comment).
+attempts from out_of_reach entries into a comment). The same `make test` on a clean clone of
+ed95c6b (21 min 55 s, rc 0) gave the same values.csv files and verdicts.
 
 <!-- results: begin -->
 The tables are written by doc/results.tcl (`make results`) from the last runs named under each. "tt" is the typical corner; "worst" is over the corners, and over the 20 mismatch samples or the MIM points where a row has them; "from" says whether the figure comes from the drawn cells' extracted netlists, from the schematic, or from the Verilog-A model (its parameters from block runs of the extracted cells, held against the extracted transistors).
