@@ -625,3 +625,9 @@ that a row or run shows the case and it stands in signoff/pending.
      - *Open*: aretank58:spec:mim_xstar in signoff/pending: 50 of 105 points
        outside ±0.5, −0.99 (ff_hot) to +2.41 (ff_cold, MIM −10 %) (stage-6 runs);
        \|Z_ESD\| holds at every pickable code (mim_zesd).
+   * - R20
+     - Source and chain-input mismatch move with the code; uncalibrated, they can move
+       the pick to a code under 260 ohm.
+     - serious
+     - Conditions of use, datasheet 9.1.
+     - *Covered*: stated in the datasheet (sections 9, 9.1); no bench reads it.

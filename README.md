@@ -78,10 +78,11 @@ VSS, IREF (0.5 mA sunk, drawn from VDD), TRIM2..TRIM0 (static CMOS; code = 4·TR
 Production trims the tank by the code with the highest S21 at the centre, 5.5 GHz
 (aretank) or 5.8 GHz (aretank58) (trim/trim.tcl).
 RFOUT is not bonded, so the tester reads S21 in relative terms, code to code, in one
-insertion, through the receive chain that RFOUT drives: a 5.5 GHz tone into RFIN and
-the chain's output read at each code, whose own gain cancels in the differences. The
-repeatability taken is eps = 0.01 dB for aretank and 0.005 dB for aretank58 (four
-times the rounds) on the difference of two averaged code readings
+insertion, through the receive chain that RFOUT drives: a 5.5 GHz tone into RFIN
+(datasheet section 9.1) and the chain's output read at each code, whose own gain
+cancels in the differences. The repeatability taken is eps = 0.01 dB for aretank
+and 0.005 dB for aretank58 (four times the rounds) on the difference of two averaged
+code readings
 (each reading's sigma at most 0.0024 dB), with a reference code read between the codes
 to take out drift (trim::plan and trim::relative; the count of rounds from a reading's
 repeatability, trim::rounds; the write-up is section 9 of the datasheet). S21

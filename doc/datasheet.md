@@ -688,8 +688,10 @@ centre (5.5 GHz for aretank, 5.8 GHz for aretank58), at the test conditions:
 this section is the test engineer's procedure around it. Each product reads to
 its own window ε (0.01 dB for aretank, 0.005 dB for aretank58; section 9.8). A
 system that re-trims in the field, at power-up at its operating conditions, runs
-the same procedure and must read to the same ε; the datasheet's rows cover both
-cases (section 9.7).
+the same procedure, must read to the same ε, and must read through a source and a
+chain input that meet section 9.1; a re-trim through an antenna path that is not
+calibrated at the pad does not hold the |Z_ESD| row. The datasheet's rows cover
+both cases (section 9.7).
 
 ### 9.1 What is read
 
@@ -699,8 +701,16 @@ a tone at the centre (5.5 or 5.8 GHz) from a 50-ohm source into RFIN, with no
 DC on the pin (−30 dBm, well inside the linear
 range of section 8), the receive chain that RFOUT drives in its normal mode, and
 the chain's output power read in dB at each code. The chain's own gain is the
-same at every code and cancels in the differences; S21 of the LNA is all that
-differs from one code to the next.
+same at every code and cancels in the differences. The mismatch at the LNA's two
+ports does not cancel: S11 and S22 move with the code, while near the |Z_ESD| peak
+the codes' S21 differ by a few thousandths of a dB (section 9.3), so each reading
+carries the source's mismatch term 20·log|1 − S11·Γs| (Γs the source's reflection
+at the pad) and the like term of the chain's input, and these can differ from
+code to code by more than the codes' S21 do. A source of 20 dB return loss at the
+pad, or a chain input of 14 dB return loss, can move the pick to a code whose
+|Z_ESD| is under the specification's 260 ohm. For both products, the pick holds
+only with the source's reflection at the pad calibrated out of each code's reading
+and the chain's input at 50 ohm (section 2).
 
 ### 9.2 The order of the readings
 
@@ -773,10 +783,11 @@ directly.
 ### 9.7 Test conditions and the two trim cases
 
 Production reads the codes once, at the test conditions: 27 °C (the die settled,
-section 9.3), VDD = 1.2 V, and RFIN driven by the tester's 50-ohm source with no DC
-on the pin (0 V DC; the pad is DC-grounded through Lt and the bleed at X). The part
-then runs from −40 to 85 °C and 1.14 to 1.26 V on that code. The code is on pins,
-so a system may instead re-trim at power-up, at its own temperature and supply.
+section 9.3), VDD = 1.2 V, and RFIN driven by the tester's 50-ohm source
+(section 9.1) with no DC on the pin (0 V DC; the pad is DC-grounded through Lt and
+the bleed at X). The part then runs from −40 to 85 °C and 1.14 to 1.26 V on that
+code. The code is on pins, so a system may instead re-trim at power-up, at its own
+temperature and supply.
 The two pick differently: the LNA's input susceptance B_L drifts with temperature
 (most of the pick's spread), the tank hardly does. Both cases are printed, and
 both bind:
